@@ -14,7 +14,8 @@ vdd     vdd     0       {vdd}
 * ============================================================================
 
 * fb edges sit at these errors from the reference, one a cycle:
-* 0 0 +1.0 0 -1.0 +3.5 0 -3.5 0 +0.3 -0.3 +3.5 0 -3.5 0 ns
+* 0 0 +1.0 0 -1.0 +3.5 0 -3.5 0 +0.3 -0.3 +3.5 0 -3.5 0 ns, then with the
+* phase detector held: +3.5 0 -3.5 +1.0 ns.
 * A positive error is a late fb, so up is the long pulse.
 vrefs   refs    0       pulse(0 {vdd} 4n 30p 30p 3.97n 8n)
 vfbs    fbs     0       pwl(0 0 4.00n 0 4.03n {vdd} 5.50n {vdd} 5.53n 0
@@ -31,15 +32,23 @@ vfbs    fbs     0       pwl(0 0 4.00n 0 4.03n {vdd} 5.50n {vdd} 5.53n 0
 +                           95.50n 0 95.53n {vdd} 97.00n {vdd} 97.03n 0
 +                          100.00n 0 100.03n {vdd} 101.50n {vdd} 101.53n 0
 +                          104.50n 0 104.53n {vdd} 106.00n {vdd} 106.03n 0
-+                          116.00n 0 116.03n {vdd} 117.50n {vdd} 117.53n 0)
++                          116.00n 0 116.03n {vdd} 117.50n {vdd} 117.53n 0
++                          127.50n 0 127.53n {vdd} 129.00n {vdd} 129.03n 0
++                          132.00n 0 132.03n {vdd} 133.50n {vdd} 133.53n 0
++                          136.50n 0 136.53n {vdd} 138.00n {vdd} 138.03n 0
++                          149.00n 0 149.03n {vdd} 150.50n {vdd} 150.53n 0)
 xbref   ref     refs    vdd     0       sg13g2_buf_4
 xbfb    fb      fbs     vdd     0       sg13g2_buf_4
+
+* hold from 120 ns, between the last free cycle and the first held one
+vholds  holds   0       pwl(0 0 120n 0 120.05n {vdd})
+xbhold  hold    holds   vdd     0       sg13g2_buf_1
 
 * ============================================================================
 * Phase detector, window and their loads
 * ============================================================================
 
-xpfd    ref fb 0 up upb dn dnb vdd 0 pfd
+xpfd    ref fb hold up upb dn dnb vdd 0 pfd
 xwin    ref up dn slip vdd 0 lockwin
 
 * pump switch gates as the pump presents them
@@ -54,7 +63,7 @@ xload   slipb   slip    vdd     0       sg13g2_inv_1
 .options method=trap
 
 .control
-tran 10p 124n
+tran 10p 156n
 
 * slip of cycle k is read at the next reference edge, 8 ns after its own
 compose expected values 0 0 0 0 0 1 0 1 0 0 0 1 0 1 0
@@ -81,8 +90,20 @@ while k < 15
   let k = k + 1
 end
 
+* no up or dn pulse while held
+let held = 0
+meas tran upheld max v(up) from=124.2n to=156n
+meas tran dnheld max v(dn) from=124.2n to=156n
+if upheld gt half
+  let held = held + 1
+end
+if dnheld gt half
+  let held = held + 1
+end
+
 echo "missed_flags = $&missed"
 echo "false_flags = $&spurious"
+echo "held_pulses = $&held"
 .endc
 
 .end
