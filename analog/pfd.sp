@@ -2,7 +2,7 @@
 * pfd.sp  TSPC phase-frequency detector
 * ----------------------------------------------------------------------------
 
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb hold up upb dn dnb vdd vss
 
 * ----------------------------------------------------------------------------
 * TSPC flops, D tied high
@@ -42,10 +42,20 @@ xmr8   rn2   ut    vss   vss sg13_lv_nmos w=0.8u l=0.13u
 * Part of the minimum pulse comes from rppd and cmim. Their product spreads
 * 1.5 times from the fast to the slow corner where gate delay spreads twice,
 * and the pulse must stay within 150 to 300 ps.
-xrr1   rstb  rsd   vss   rppd w=0.5u l=6.6u b=0 $ 3.4 kohm
+xrr1   rstb  rsd   vss   rppd w=0.5u l=5.2u b=0 $ 2.8 kohm
 xcr1   rsd   vss   cap_cmim w=3.2u l=3.2u $ 16 fF
 xmr5   rst   rsd   vdd   vdd sg13_lv_pmos w=1.2u l=0.13u
-xmr6   rst   rsd   vss   vss sg13_lv_nmos w=0.6u l=0.13u
+xmr6   rst   rsd   rn3   vss sg13_lv_nmos w=1.2u l=0.13u
+xmr9   rst   holdb vdd   vdd sg13_lv_pmos w=0.3u l=0.13u
+xmr10  rn3   holdb vss   vss sg13_lv_nmos w=2.4u l=0.13u $ wide, the stack adds little to the pulse
+
+* ----------------------------------------------------------------------------
+* Hold
+* ----------------------------------------------------------------------------
+* hold keeps both flops in reset, so no up or dn reaches the pump while the
+* calibration ramp runs with cal_up
+xmh1   holdb hold  vdd   vdd sg13_lv_pmos w=0.6u l=0.13u
+xmh2   holdb hold  vss   vss sg13_lv_nmos w=0.3u l=0.13u
 
 * ----------------------------------------------------------------------------
 * Output buffers
@@ -90,5 +100,6 @@ cw2    upb   vss   3f
 cw3    dn    vss   3f
 cw4    dnb   vss   3f
 cw5    rst   vss   2f
+cw6    holdb vss   1f
 
 .ends pfd
