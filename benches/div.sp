@@ -62,14 +62,22 @@ cl4   oqn   0  150f
 * Transient, 200 steps a cycle of the input
 * ============================================================================
 
-.options method=trap
-.tran {1/(200*fin)} 19n 0 {1/(200*fin)}
+* At the slow corner the divider locks near 3.3 ns, so the window starts at
+* 5 ns. Four output cycles from there give the figure of a 19 ns run within
+* 0.03 degree (slow, and typical mismatch sample 17).
+
+* With the tank kicked by the .ic, gmin and source stepping failed in 3 of 20
+* mismatch samples at typical. A 1 Gohm shunt on every node lets all of them
+* converge and draws under 3 nA from any node.
+.options method=trap rshunt=1e9
+.tran {1/(200*fin)} 8.5n 0 {1/(200*fin)}
 
 .control
 run
-let tset  = 7n
-let tend  = 19n
-let ncyc  = 16
+let tset  = 5n
+let tend  = 8.5n
+let ncyc  = 4
+let last  = ncyc + 1
 let fails = 0
 
 * I+ level, period and swing
@@ -87,7 +95,7 @@ let swing = hi - lo
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(oip)=$&midi rise=1 td=$&tset
-meas tran t2 when v(oip)=$&midi rise=17 td=$&tset
+meas tran t2 when v(oip)=$&midi rise=$&last td=$&tset
 if t1 < 0 or t2 < 0
   echo "error: I+ does not toggle"
   quit 1
@@ -98,10 +106,11 @@ let period = (t2 - t1) / ncyc
 * settled the divider can free-run. Refuse a window that is not locked.
 let c1 = -1
 let c2 = -1
+let clast = 2 * ncyc + 1
 meas tran c1 when v(clkp)=v(clkn) rise=1 td=$&tset
-meas tran c2 when v(clkp)=v(clkn) rise=33 td=$&tset
-let ta = tset + 2n
-let tb = tend - 2n
+meas tran c2 when v(clkp)=v(clkn) rise=$&clast td=$&tset
+let ta = tset + 1n
+let tb = tend - 1n
 let pa = -1
 let pb = -1
 meas tran pa pp v(clkp) from=$&tset to=$&ta
@@ -110,7 +119,7 @@ if c1 < 0 or c2 < 0 or pa < 0 or pb < 0
   echo "error: no clock"
   quit 1
 end
-let lock   = abs(period / ((c2 - c1) / 16) - 1)
+let lock   = abs(period / ((c2 - c1) / ncyc) - 1)
 let settle = abs(pa / pb - 1)
 if lock > 1e-3 or settle > 0.05
   echo "error: divider not locked or clock not settled"
