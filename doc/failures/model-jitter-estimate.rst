@@ -1,0 +1,8 @@
+Model: jitter estimate over its limit
+=====================================
+
+**Failing case.** The jitter estimate was 1.694 ps rms at 3.245 GHz at the typical corner, 1.595 ps at 3.245 GHz at the slow corner and 2.038 ps at 3.230 GHz at the fast corner, against the limit of 1.5 ps (model bench, schematic blocks). At the fast corner the folding line alone was 1.18 ps. At typical the modulator gave 1.31 ps, the folding line 0.80 ps and the pump 0.70 ps, where the budget allows 1.20, 0.30 and 0.40 ps. Every other source was under 0.15 ps. In an earlier typical run, before the coil and oscillator changed, the pump gave 0.99 ps and the folding line 0.
+
+**Cause.** In the typical run the pump's output current noise from .noise is 2.7e-22 A^2/Hz at 0.8 MHz with both mirrors on and still falling with frequency, so flicker noise reaches past the loop bandwidth. With offset code 3 the offset sink (12 % of Icp) conducts all the time and adds 1.8e-23 A^2/Hz, and the up mirror is on for about 1.2 ns of each 8 ns cycle. In band this puts the pump near -104 dBc/Hz at the oscillator. The folding line is the model's own phase record against the linear modulator estimate, so it holds whatever the pump's curve adds to the modulator's noise on that channel, and its cause there was not traced.
+
+**Fix.** Open. The pump's noise is set in the pump, which was not changed here. Larger offset-sink and mirror devices, or a smaller offset code if the folding allows it, would bring the pump line down. Row jitter stands in signoff/pending with these figures.

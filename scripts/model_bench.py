@@ -1,0 +1,984 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model_bench.py  block fit and loop model at one corner
+# ----------------------------------------------------------------------------
+import csv
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import filter_design as fd  # noqa: E402
+import fit as model_fit  # noqa: E402
+import loop_figures as lf  # noqa: E402
+
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# ----------------------------------------------------------------------------
+# Loop settings
+# ----------------------------------------------------------------------------
+
+KVCO_NOM      = fd.KVCO                 # Hz/V, gain the filter was placed for
+OFFSET_CODE   = 3                       # 12 % of Icp, the filter design's 12 uA offset
+PUMP_VOLTS    = (0.30, 0.90, 0.01)
+VCO_VOLTS     = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+VCO_STEP      = 6e-12                   # s, 50 steps a cycle at 3.3 GHz
+VCO_LEAD      = 6e-9                    # s, tank start and varactor bias, once a run
+VCO_FIRST     = 3e-9                    # s, first step of a band, the bank settles with it
+VCO_POINT     = 1.5e-9                  # s, each control step
+VCO_SETTLE    = 0.5e-9                  # s, left out at the start of each step
+PROBE_BANDS   = (0, 16, 31)
+DIVIDER_CLOCK = 3.3e9
+DIVIDER_P     = 10
+SETTLE_CYCLES = 400                     # reference cycles before the phase record
+RECORD_CYCLES = 16384
+NOISE_POINTS  = 20                      # a decade
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vcc": float(os.environ["SIGNOFF_VCC"]),
+    }
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------------
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.#()]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def ngspice(setup, name, body, options=""):
+    """Run one deck in its own folder; return its printed figures and the folder."""
+    folder = setup["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(
+        f"stiquad model bench {name}\n"
+        f".include {setup['header']}\n"
+        f".include {setup['netlist']}\n"
+        f".include {STDCELLS}\n"
+        f"{options}\n{body}\n.end\n"
+    )
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.search(r"\berror\b|simulation interrupted|timestep too small", line, re.I)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed: {(errors or ['exit %d' % result.returncode])[0]}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures, folder
+
+
+def need(figures, names, deck):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{deck}: no figure {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def columns(path, count):
+    """The value columns of a wrdata file (wr_singlescale, wr_vecnames)."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines()[1:] if line.strip()]
+        data = np.array(rows, dtype=float)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from error
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != count + 1 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: expected {count + 1} finite columns")
+    return data[:, 0], [data[:, k + 1] for k in range(count)]
+
+
+def bits(value, width, high="vdd"):
+    return " ".join(high if (value >> index) & 1 else "0" for index in reversed(range(width)))
+
+
+CONTROL = """
+.control
+set wr_singlescale
+set wr_vecnames
+set noaskquit
+"""
+
+# ----------------------------------------------------------------------------
+# Bias levels, pump curves and force switch
+# ----------------------------------------------------------------------------
+
+PUMP_CIRCUIT = """
+vdd     vdd 0 {{vdd}}
+ven     en 0 {{vdd}}
+xbias   en ib_cp ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vfrc_lo vfrc_mid vfrc_hi vdd 0 bias
+xq_vco  ib_vco ib_vco 0 0 npn13G2 Nx=1
+xq_qdiv ib_qdiv ib_qdiv 0 0 npn13G2 Nx=1
+xq_buf0 ib_buf0 ib_buf0 0 0 npn13G2 Nx=1
+xq_buf1 ib_buf1 ib_buf1 0 0 npn13G2 Nx=1
+xq_div  ib_div ib_div 0 0 npn13G2 Nx=1
+vup_in  up_in 0 0
+vdn_in  dn_in 0 0
+xi_upb  upb up_in vdd 0 sg13g2_inv_1
+xi_up   up upb vdd 0 sg13g2_inv_1
+xi_dnb  dnb dn_in vdd 0 sg13g2_inv_1
+xi_dn   dn dnb vdd 0 sg13g2_inv_1
+{trim_sources}
+voff1   offset1 0 0
+voff0   offset0 0 {offset0}
+vcal    cal_up 0 0
+vfrc    frc 0 0
+vsel1   frc_sel1 0 0
+vsel0   frc_sel0 0 0
+xcp     up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0
++       cal_up frc frc_sel1 frc_sel0 vfrc_lo vfrc_mid vfrc_hi ib_cp out vdd 0 cp
+vout    out 0 dc {vout} ac 1
+"""
+
+
+def trim_sources(code, vdd):
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(6))
+
+
+def set_trim(code):
+    return "\n".join(f"alter vtrim{bit} dc = {'$vhi' if (code >> bit) & 1 else 0}" for bit in range(6))
+
+
+def pump(setup, trims):
+    """Bias taps, up and down curves at each trim, offset and cal_up shares, force resistance."""
+    vdd = setup["vdd"]
+    first, last, step = PUMP_VOLTS
+    body = PUMP_CIRCUIT.format(trim_sources=trim_sources(32, vdd), offset0=0, vout=0.6) + CONTROL + """
+op
+let hi = v(vdd)
+set vhi = $&hi
+let vfrc_lo = v(vfrc_lo)
+let vfrc_mid = v(vfrc_mid)
+let vfrc_hi = v(vfrc_hi)
+print vfrc_lo vfrc_mid vfrc_hi
+print all
+"""
+    for code in trims:
+        body += f"""
+{set_trim(code)}
+alter vup_in dc = $vhi
+alter vdn_in dc = 0
+dc vout {first} {last} {step}
+let iup = i(vout)
+wrdata up_t{code}.txt iup
+alter vup_in dc = 0
+alter vdn_in dc = $vhi
+dc vout {first} {last} {step}
+let idn = -i(vout)
+wrdata dn_t{code}.txt idn
+alter vdn_in dc = 0
+"""
+    body += f"""
+{set_trim(32)}
+alter vup_in dc = $vhi
+op
+let up_mid = i(vout)
+print up_mid
+alter vup_in dc = 0
+alter vdn_in dc = $vhi
+op
+let dn_mid = -i(vout)
+print dn_mid
+alter vdn_in dc = 0
+alter voff0 dc = $vhi
+op
+let off1_mid = -i(vout)
+print off1_mid
+alter voff0 dc = 0
+alter voff1 dc = $vhi
+op
+let off2_mid = -i(vout)
+print off2_mid
+alter voff0 dc = $vhi
+op
+let off3_mid = -i(vout)
+print off3_mid
+alter voff0 dc = 0
+alter voff1 dc = 0
+alter vcal dc = $vhi
+op
+let cal_mid = i(vout)
+print cal_mid
+alter vcal dc = 0
+alter vfrc dc = $vhi
+alter vsel0 dc = $vhi
+alter vout dc = {{0.5 * {vdd} + 0.05}}
+op
+let force_above = i(vout)
+print force_above
+alter vout dc = {{0.5 * {vdd} - 0.05}}
+op
+let force_below = i(vout)
+print force_below
+.endc
+"""
+    figures, folder = ngspice(setup, "pump", body)
+    vfrc = need(figures, ["vfrc_lo", "vfrc_mid", "vfrc_hi"], "pump")
+    up_mid, dn_mid, off1, off2, off3, cal, above, below = need(
+        figures, ["up_mid", "dn_mid", "off1_mid", "off2_mid", "off3_mid", "cal_mid", "force_above", "force_below"], "pump")
+    if not (up_mid > 0 and dn_mid > 0 and below > above):
+        raise BenchError("pump: up, down or force current of the wrong sign")
+    shares = [off1 / dn_mid, off2 / dn_mid, off3 / dn_mid, cal / up_mid, 0.1 / (below - above)]
+    up, dn = [], []
+    for code in trims:
+        volts, (current,) = columns(folder / f"up_t{code}.txt", 1)
+        up.append(current)
+        _, (current,) = columns(folder / f"dn_t{code}.txt", 1)
+        dn.append(current)
+    hints = {name.split(".", 1)[1]: value for name, value in figures.items()
+             if name.startswith("xbias.") and "#" not in name}
+    return {
+        "vfrc": vfrc,
+        "cp": {"volts": np.round(volts, 6), "trims": list(trims), "up": np.array(up), "dn": np.array(dn),
+               "offset_share": [0.0] + shares[:3], "cal_share": shares[3]},
+        "r_force": shares[4],
+        "hints": hints,
+    }
+
+
+def nodeset(hints, prefix):
+    if not hints:
+        raise BenchError("the pump deck printed no bias nodes")
+    return ".nodeset " + " ".join(f"v({prefix}.{name})={value:.4f}" for name, value in sorted(hints.items()))
+
+
+# ----------------------------------------------------------------------------
+# Filter elements from the netlist at this corner
+# ----------------------------------------------------------------------------
+
+def subcircuit(text, name):
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    ports = [word for word in match.group(1).split() if "=" not in word]
+    lines = [line.split("$")[0].split() for line in match.group(2).splitlines()]
+    return ports, [line for line in lines if line and not line[0].startswith("*")]
+
+
+def filter_elements(lines, ports):
+    """Resistors and capacitors of the filter, each capacitor placed on its node and trim bit."""
+    node_in, node_vctrl, vss = ports[0].lower(), ports[1].lower(), ports[-1].lower()
+    trim_bit = {ports[2 + k].lower(): 2 - k for k in range(3)}
+    switched = {}
+    for words in lines:
+        if words[0].lower().startswith("xm") and len(words) > 2 and words[2].lower() in trim_bit:
+            switched[words[1].lower()] = trim_bit[words[2].lower()]
+    resistors, capacitors = [], []
+    for words in lines:
+        kind = words[0].lower()
+        if kind.startswith("xr"):
+            resistors.append((words[0], words[1].lower(), words[2].lower(), " ".join(words[4:])))
+        elif kind.startswith("xc") or kind.startswith("c"):
+            a, b = words[1].lower(), words[2].lower()
+            model = " ".join(words[3:])
+            if b == vss:
+                capacitors.append((words[0], a, None, model))
+            elif b in switched:
+                capacitors.append((words[0], a, switched[b], model))
+            elif a in switched:
+                capacitors.append((words[0], b, switched[a], model))
+            else:
+                raise BenchError(f"lpf: capacitor {words[0]} is neither grounded nor switched")
+    r2 = [r for r in resistors if {r[1], r[2]} == {node_in, node_vctrl}]
+    r1 = [r for r in resistors if node_in in (r[1], r[2]) and node_vctrl not in (r[1], r[2])]
+    if len(r1) != 1 or len(r2) != 1:
+        raise BenchError("lpf: R1 (in to C1) and R2 (in to vctrl) not found once each")
+    node_c1 = r1[0][2] if r1[0][1] == node_in else r1[0][1]
+    names = {node_c1: "C1", node_in: "C2", node_vctrl: "C3"}
+    for cap in capacitors:
+        if cap[1] not in names:
+            raise BenchError(f"lpf: capacitor {cap[0]} sits on {cap[1]}, not on a filter node")
+    return r1[0], r2[0], [(names[c[1]], c[2], c[0], c[3]) for c in capacitors]
+
+
+def filter_values(setup):
+    ports, lines = subcircuit(setup["netlist"].read_text(), "lpf")
+    r1, r2, caps = filter_elements(lines, ports)
+    body = []
+    for label, element in (("r1", r1), ("r2", r2)):
+        body.append(f"v{label} n{label} 0 0.5\n{element[0]}_{label} n{label} 0 0 {element[3]}")
+    for index, (_, _, name, model) in enumerate(caps):
+        element = f"{name}_{index}" if name.lower().startswith("x") else f"c{index}"
+        body.append(f"vc{index} nc{index} 0 dc 0 ac 1\n{element} nc{index} 0 {model}")
+    control = CONTROL + "op\n" + "".join(f"let res_{label} = 0.5 / abs(i(v{label}))\nprint res_{label}\n"
+                                          for label in ("r1", "r2"))
+    control += "ac lin 1 1meg 1meg\n" + "".join(f"let cap_{index} = abs(imag(i(vc{index}))) / (2 * pi * 1e6)\n"
+                                                 f"print cap_{index}\n" for index in range(len(caps)))
+    figures, _ = ngspice(setup, "filter", "\n".join(body) + control + ".endc\n")
+    elements = {"R1": need(figures, ["res_r1"], "filter")[0], "R2": need(figures, ["res_r2"], "filter")[0]}
+    for node in ("C1", "C2", "C3"):
+        elements[node] = 0.0
+        elements[node + "_segments"] = [0.0, 0.0, 0.0]
+    for index, (node, bit, _, _) in enumerate(caps):
+        value = need(figures, [f"cap_{index}"], "filter")[0]
+        if bit is None:
+            elements[node] += value
+        else:
+            elements[node + "_segments"][bit] += value
+    return elements
+
+
+# ----------------------------------------------------------------------------
+# Phase detector reset
+# ----------------------------------------------------------------------------
+
+def pfd_reset(setup):
+    period = 8e-9
+    body = f"""
+vdd vdd 0 {{vdd}}
+vrs rs 0 pulse(0 {{vdd}} 1n 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})
+vfs fs 0 pulse(0 {{vdd}} 1n 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})
+xbr ref rs vdd 0 sg13g2_buf_4
+xbf fb fs vdd 0 sg13g2_buf_4
+xpfd ref fb 0 up upb dn dnb vdd 0 pfd
+cup up 0 5f
+cupb upb 0 5f
+cdn dn 0 5f
+cdnb dnb 0 5f
+.options method=trap
+.save v(up) v(dn)
+""" + CONTROL + f"""
+tran 2p {3 * period:.4e}
+meas tran up_rise when v(up)={setup['vdd'] / 2} rise=2
+meas tran up_fall when v(up)={setup['vdd'] / 2} fall=2
+meas tran up_low when v(up)={setup['vdd'] * 0.2} rise=2
+meas tran up_high when v(up)={setup['vdd'] * 0.8} rise=2
+let pfd_reset = up_fall - up_rise
+let up_slew = {setup['vdd'] * 0.6} / (up_high - up_low)
+print pfd_reset up_slew
+.endc
+"""
+    figures, _ = ngspice(setup, "pfd", body)
+    width, slew = need(figures, ["pfd_reset", "up_slew"], "pfd")
+    if not 50e-12 < width < 1e-9:
+        raise BenchError(f"pfd: reset pulse of {width:.3g} s")
+    if not slew > 1e9:
+        raise BenchError(f"pfd: up edge of {slew:.3g} V/s")
+    return width, slew
+
+
+# ----------------------------------------------------------------------------
+# Oscillator bands
+# ----------------------------------------------------------------------------
+
+def vco_deck(setup, bands, volts, first, point):
+    """One transient through the bands in the order given, each stepped through volts.
+
+    The oscillator runs on from band to band, as in the vco bench, because a new
+    operating point for each band failed at the slow corner. The first step of
+    a band is longer, since the bank settles with it.
+    """
+    span = [first] + [point] * (len(volts) - 1)
+    edges = VCO_LEAD + np.concatenate([[0.0], np.cumsum(span)])
+    length = edges[-1] - VCO_LEAD
+    tune = [f"0 {volts[0]}"]
+    levels = {bit: [f"0 {setup['vdd'] if (bands[0] >> bit) & 1 else 0}"] for bit in range(5)}
+    for index, band in enumerate(bands):
+        start = index * length
+        tune += [f"{start + edges[k] + 20e-12:.4e} {v} {start + edges[k + 1]:.4e} {v}" for k, v in enumerate(volts)]
+        for bit in range(5):
+            level = setup["vdd"] if (band >> bit) & 1 else 0
+            levels[bit].append(f"{start + VCO_LEAD + 30e-12:.4e} {level} {start + edges[-1]:.4e} {level}")
+    body = f"""
+vdd vdd 0 {{vdd}}
+vcc vcc 0 {{vcc}}
+vtune tune 0 pwl({" ".join(tune)})
+rtune tune vctrl 500
+{chr(10).join(f"vb{bit} b{bit} 0 pwl({' '.join(levels[bit])})" for bit in range(5))}
+* 20 uA references from a PMOS mirror, as in the vco bench
+xrref vcc nset 0 rppd w=0.5u l=192u b=0
+xmnr nset nset 0 0 sg13_lv_nmos w=2u l=1u
+xmno nref nset 0 0 sg13_lv_nmos w=2u l=1u
+xmpr nref nref vdd vdd sg13_lv_pmos w=2u l=1u
+xmpv ibvco nref vdd vdd sg13_lv_pmos w=2u l=1u
+xmpq ibqdiv nref vdd vdd sg13_lv_pmos w=2u l=1u
+xmpd ibdiv nref vdd vdd sg13_lv_pmos w=2u l=1u
+xvco vctrl b4 b3 b2 b1 b0 vdd ibvco vp vn vcc vdd 0 vco
+xqdiv vp vn ibqdiv ip in qp qn vcc 0 qdiv
+xcml vp vn pdiv modin modout dp dn ibdiv vcc vdd 0 div23_cml
+rpdiv pdiv 0 10k
+rmodin modin 0 10k
+* buffer inputs, as the vco bench loads them
+cip ip 0 20f
+cin in 0 20f
+cqp qp 0 20f
+cqn qn 0 20f
+cdp dp 0 15f
+cdn dn 0 15f
+.ic v(xvco.base_p)=1.60 v(xvco.base_n)=1.50
+.options method=trap
+.save v(vp) v(vn) i(vtune)
+""" + CONTROL + f"""
+tran {VCO_STEP:.4e} {VCO_LEAD + len(bands) * length:.4e} 0 {VCO_STEP:.4e}
+let d = v(vp) - v(vn)
+let itune = i(vtune)
+wrdata bands.txt d itune
+.endc
+"""
+    return body, edges
+
+
+def band_frequencies(table, index, edges, settle):
+    """Frequency at each step of the index-th band of a run, its control current and its amplitude."""
+    time_axis, (diff, current) = table
+    offset = index * (edges[-1] - edges[0])
+    result = []
+    for k in range(len(edges) - 1):
+        start = offset + (edges[k] + settle if k else edges[1] - 1.5e-9)
+        stop = offset + edges[k + 1] - 20e-12
+        inside = (time_axis >= start) & (time_axis <= stop)
+        t, v = time_axis[inside], diff[inside]
+        rise = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+        if rise.size < 3:
+            raise BenchError(f"band {index} of the run: the oscillator gave {rise.size} edges in step {k}")
+        crossings = t[rise] - v[rise] * (t[rise + 1] - t[rise]) / (v[rise + 1] - v[rise])
+        result.append((crossings.size - 1) / (crossings[-1] - crossings[0]))
+        amplitude = (v.max() - v.min()) / 2
+    return result, current, amplitude
+
+
+def oscillator(setup, vmid, channels):
+    """Tuning curves of the bands that the grid needs, and the control-port capacitance."""
+    probe_bands = sorted(PROBE_BANDS, reverse=True)
+    body, edges = vco_deck(setup, probe_bands, [vmid, vmid], VCO_FIRST, 1.5e-9)
+    _, folder = ngspice(setup, "vco_probe", body)
+    table = columns(folder / "bands.txt", 2)
+    probe = {band: band_frequencies(table, index, edges, 0.2e-9)[0][-1] for index, band in enumerate(probe_bands)}
+    codes = np.array(probe_bands, dtype=float)
+    shape = np.polyfit(codes, [probe[b] for b in probe_bands], 2)
+    estimate = np.polyval(shape, np.arange(32))
+    if np.any(np.diff(estimate) <= 0):
+        raise BenchError("the probe frequencies do not rise with the band code")
+    bands = sorted({int(np.argmin(np.abs(estimate - frequency))) for frequency in channels}, reverse=True)
+    volts = [0.6] + VCO_VOLTS
+    step = volts.index(0.6, 2)
+    measured, cport, amplitudes = {}, None, []
+
+    # A band that the measured curves choose at vfrc_mid but that the probe
+    # missed is measured in a second run.
+    for run in range(2):
+        body, edges = vco_deck(setup, bands, volts, VCO_FIRST, VCO_POINT)
+        _, folder = ngspice(setup, f"vco_bands{run}", body)
+        table = columns(folder / "bands.txt", 2)
+        for index, band in enumerate(bands):
+            freqs, current, amplitude = band_frequencies(table, index, edges, VCO_SETTLE)
+            measured[band] = freqs[1:]
+            amplitudes.append(amplitude)
+            if cport is None:
+                moment = index * (edges[-1] - edges[0]) + edges[step]
+                inside = (table[0] >= moment - 0.1e-9) & (table[0] <= moment + VCO_SETTLE)
+                cport = abs(np.trapezoid(current[inside], table[0][inside])) / 0.1
+        curves = model_fit.full_table(measured, VCO_VOLTS)
+        at_mid = np.array([np.interp(vmid, VCO_VOLTS, row) for row in curves])
+        chosen = {int(np.argmin(np.abs(at_mid - lf.channel_word(f)[2]))) for f in channels}
+        bands = sorted(chosen - set(measured), reverse=True)
+        if not bands:
+            break
+    if bands:
+        raise BenchError("bands " + " ".join(map(str, bands)) + " are chosen but were not measured")
+    if not 0 < cport < 2e-12:
+        raise BenchError(f"control-port capacitance of {cport:.3g} F")
+    return measured, cport, probe, float(np.median(amplitudes))
+
+
+# ----------------------------------------------------------------------------
+# Divider delay
+# ----------------------------------------------------------------------------
+
+def divider_delay(setup):
+    """Oscillator edge to divider output edge, stage by stage, each under one period of its clock."""
+    period = 1 / DIVIDER_CLOCK
+    body = f"""
+vcc vcc 0 {{vcc}}
+vdd vdd 0 {{vdd}}
+vclkp gp 0 pulse({{vcc-0.2}} {{vcc}} 0 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})
+vclkn gn 0 pulse({{vcc}} {{vcc-0.2}} 0 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})
+rsp gp bp 50
+rsn gn bn 50
+xqfp vcc bp clkp 0 npn13G2 Nx=4
+xqfn vcc bn clkn 0 npn13G2 Nx=4
+xrfp clkp 0 0 rppd w=2u l=11u b=0
+xrfn clkn 0 0 rppd w=2u l=11u b=0
+xmb1 ibr ibr vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xmb2 ib ibr vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xrb ibr 0 0 rppd w=0.5u l=55u b=0
+xdiv0 clkp clkn {'vdd' if DIVIDER_P & 1 else '0'} mod1 mod0 c0p c0n ib vcc vdd 0 div23_cml
+xconv c0p c0n clk1 vcc vdd 0 cml2cmos
+xdiv1 clk1 {'vdd' if DIVIDER_P & 2 else '0'} mod2 mod1 clk2 vdd 0 div23_tspc
+xdiv2 clk2 {'vdd' if DIVIDER_P & 4 else '0'} mod3 mod2 clk3 vdd 0 div23_tspc
+xdiv3 clk3 {'vdd' if DIVIDER_P & 8 else '0'} vdd mod3 clk4 vdd 0 div23_tspc
+xret clk1 mod1 out vdd 0 retime
+cw1 clk1 0 5f
+cw2 mod1 0 5f
+cout out 0 20f
+.options method=trap
+.save v(clkp) v(clkn) v(c0p) v(c0n) v(clk1) v(out)
+""" + CONTROL + """
+tran 2p 21n 0 2p uic
+let clk = v(clkp) - v(clkn)
+let c0 = v(c0p) - v(c0n)
+wrdata divider.txt clk c0 v(clk1) v(out)
+.endc
+"""
+    _, folder = ngspice(setup, "divider", body)
+    time_axis, (clock, first, converted, out) = columns(folder / "divider.txt", 4)
+    return divider_stages(time_axis, clock, first, converted, out, setup["vdd"])
+
+
+def divider_stages(time_axis, clock, first, converted, out, vdd, after=12e-9):
+    """Mean delay from the oscillator edge to the output edge, and the output edge rate.
+
+    Each output edge is traced back through the converter edge, the first cell's
+    edge of either sign and the clock edge that precede it.
+    """
+    half = vdd / 2
+
+    def rising(values, level):
+        index = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+        return time_axis[index] + (level - values[index]) * (time_axis[index + 1] - time_axis[index]) \
+            / (values[index + 1] - values[index])
+
+    def before(edges, moment):
+        earlier = edges[edges < moment]
+        if earlier.size == 0:
+            raise BenchError("divider: no earlier edge to time a stage from")
+        return earlier[-1]
+
+    clock_edges = rising(clock, 0.0)
+    first_edges = np.sort(np.concatenate([rising(first, 0.0), rising(-first, 0.0)]))
+    converted_edges = rising(converted, half)
+    out_edges = rising(out, half)
+    out_edges = out_edges[out_edges > after]
+    if out_edges.size < 1 or clock_edges.size < 10:
+        raise BenchError(f"divider: {out_edges.size} output edges after {after * 1e9:.0f} ns")
+    index = np.searchsorted(time_axis, out_edges[-1])
+    slew = (out[index] - out[index - 1]) / (time_axis[index] - time_axis[index - 1])
+    delays = [edge - before(clock_edges, before(first_edges, before(converted_edges, edge))) for edge in out_edges]
+    if not slew > 1e9:
+        raise BenchError(f"divider: output edge of {slew:.3g} V/s")
+    return float(np.mean(delays)), slew
+
+
+# ----------------------------------------------------------------------------
+# Noise of the pump and the filter
+# ----------------------------------------------------------------------------
+
+def noise(setup, hints, trim, vlock, elements, cport):
+    """Pump output current noise (both mirrors on, and idle with the offset) and vctrl noise of the filter."""
+    vdd = setup["vdd"]
+    body = PUMP_CIRCUIT.format(trim_sources=trim_sources(trim, vdd), offset0=0, vout=f"{vlock:.4f}")
+    body += f"""
+hsense sense 0 vout 1
+* filter alone, its input held through a resistor too large to add noise
+vfin fin_src 0 dc {vlock:.4f} ac 1
+rfin fin_src fin 1e12
+xlpf fin fvc 0 0 0 0 lpf
+cport fvc 0 {cport:.4e}
+{nodeset(hints, "xbias")}
+""" + CONTROL + f"""
+alter voff1 dc = {vdd if OFFSET_CODE & 2 else 0}
+alter voff0 dc = {vdd if OFFSET_CODE & 1 else 0}
+alter vup_in dc = {vdd}
+alter vdn_in dc = {vdd}
+noise v(sense) vout dec {NOISE_POINTS} {lf.F_LOW:.4e} {lf.F_HIGH * 1.01:.4e}
+setplot noise1
+let pump_both = onoise_spectrum * onoise_spectrum
+wrdata pump_both.txt pump_both
+alter vup_in dc = 0
+alter vdn_in dc = 0
+noise v(sense) vout dec {NOISE_POINTS} {lf.F_LOW:.4e} {lf.F_HIGH * 1.01:.4e}
+setplot noise3
+let pump_idle = onoise_spectrum * onoise_spectrum
+wrdata pump_idle.txt pump_idle
+noise v(fvc) vfin dec {NOISE_POINTS} {lf.F_LOW:.4e} {lf.F_HIGH * 1.01:.4e}
+setplot noise5
+let filter_v = onoise_spectrum * onoise_spectrum
+wrdata filter_v.txt filter_v
+.endc
+"""
+    _, folder = ngspice(setup, "noise", body, options=".options sparse")
+    result = {}
+    for name in ("pump_both", "pump_idle", "filter_v"):
+        freq, (density,) = columns(folder / f"{name}.txt", 1)
+        result[name] = (freq, density)
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Settings that the logic would choose
+# ----------------------------------------------------------------------------
+
+def ctrim_code(elements, cport):
+    """Code whose R1 times total capacitance lies nearest the filter's nominal product."""
+    nominal = fd.design()
+    target = nominal["R1"] * (nominal["C1"] + nominal["C2"] + nominal["C3"])
+    errors = []
+    for code in range(8):
+        parts = model_fit.filter_parts(elements, code, cport)
+        errors.append(abs(parts["R1"] * (parts["C1"] + parts["C2"] + parts["C3"]) / target - 1))
+    return int(np.argmin(errors)), min(errors)
+
+
+def lock_point(curve, volts, frequency):
+    """Control voltage for frequency on a piecewise-linear curve, and the local gain there."""
+    curve = np.asarray(curve)
+    volts = np.asarray(volts)
+    if frequency <= curve[0]:
+        index = 0
+    elif frequency >= curve[-1]:
+        index = len(volts) - 2
+    else:
+        index = int(np.searchsorted(curve, frequency) - 1)
+    slope = (curve[index + 1] - curve[index]) / (volts[index + 1] - volts[index])
+    return volts[index] + (frequency - curve[index]) / slope, slope
+
+
+def pump_trim(kvco):
+    return int(min(63, max(0, round(64 * KVCO_NOM / kvco - 32))))
+
+
+def pump_current(cp, trim, volt):
+    """Mean of the up and down currents at a trim and voltage, as the model reads its curves."""
+    trims = np.asarray(cp["trims"])
+    row = int(np.clip(np.searchsorted(trims, trim) - 1, 0, len(trims) - 2))
+    share = (trim - trims[row]) / (trims[row + 1] - trims[row])
+    values = []
+    for side in ("up", "dn"):
+        low = np.interp(volt, cp["volts"], cp[side][row])
+        high = np.interp(volt, cp["volts"], cp[side][row + 1])
+        values.append(low + share * (high - low))
+    return float(np.mean(values))
+
+
+def plan(fit, elements, cport, channels):
+    """Band, lock voltage, gain, trims and margin for every channel."""
+    table = np.asarray(fit["vco"]["table"])
+    volts = fit["vco"]["volts"]
+    vmid = fit["vfrc"][1]
+    ctrim, rc_error = ctrim_code(elements, cport)
+    parts = model_fit.filter_parts(elements, ctrim, cport)
+    rows = []
+    for frequency in channels:
+        nint, x, exact = lf.channel_word(frequency)
+        at_mid = [np.interp(vmid, volts, table[band]) for band in range(32)]
+        band = int(np.argmin(np.abs(np.asarray(at_mid) - exact)))
+        if band not in fit["vco"]["measured"]:
+            raise BenchError(f"channel {exact / 1e9:.4f} GHz falls in band {band}, which was not measured")
+        vlock, kvco = lock_point(table[band], volts, exact)
+        if kvco <= 0:
+            raise BenchError(f"band {band} has no positive gain at {vlock:.3f} V")
+        trim = pump_trim(kvco)
+        icp = pump_current(fit["cp"], trim, min(max(vlock, volts[0]), volts[-1]))
+        n = exact / lf.F_REF
+        fc, margin = lf.crossover(lambda f: fd.open_loop(parts, f, icp, kvco, n))
+        rows.append({"frequency": exact, "nint": nint, "x": x, "band": band, "vlock": vlock, "kvco": kvco,
+                     "trim": trim, "icp": icp, "ctrim": ctrim, "n": n, "fc": fc, "pm": margin})
+    return rows, parts, rc_error
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+
+def build_model(setup):
+    folder = setup["dir"] / "verilator"
+    if folder.exists():
+        shutil.rmtree(folder)
+    sources = [ROOT / line for line in (ROOT / "model/files.f").read_text().split()]
+    sources += [ROOT / "rtl/hk_mash.sv", ROOT / "rtl/pword.sv", ROOT / "model/loop_tb.sv"]
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", f"-I{ROOT / 'model'}",
+               f'-DSTIQUAD_FIT="fit/{setup["name"]}.svh"', "--top-module", "loop_tb", "--Mdir", str(folder),
+               "-o", "loop_tb", *map(str, sources)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("verilator build failed: " + (result.stderr.strip().splitlines() or ["?"])[-1])
+    return folder / "loop_tb"
+
+
+def run_channel(setup, image, row, name):
+    record = setup["dir"] / "records" / f"{name}.txt"
+    record.parent.mkdir(parents=True, exist_ok=True)
+    settings = {"cycles": SETTLE_CYCLES + RECORD_CYCLES + 1, "window": 64, "force_until": 20,
+                "lpf_preset": f"{row['vlock']:.4f}", "band": row["band"], "trim": row["trim"], "ctrim": row["ctrim"],
+                "offset": OFFSET_CODE, "x": row["x"], "nint": row["nint"], "record": record,
+                "record_from": SETTLE_CYCLES}
+    command = [str(image)] + [f"+{key}={value}" for key, value in settings.items()]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"model run {name} failed: {result.stderr.strip()[-200:]}")
+    figures = {key: float(value) for key, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", result.stdout, re.M)}
+    need(figures, ["freq_error_ppm", "count_errors", "vctrl_v"], f"model run {name}")
+    try:
+        cycles = np.loadtxt(record, ndmin=1)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{record}: {error}") from error
+    if cycles.size < RECORD_CYCLES:
+        raise BenchError(f"{record}: {cycles.size} samples of {RECORD_CYCLES}")
+    return figures, 2 * np.pi * cycles
+
+
+# ----------------------------------------------------------------------------
+# Cold start of the logic around the model
+# ----------------------------------------------------------------------------
+
+COLD_CYCLES = 400000                    # reference cycles, the cap of one run
+COLD_AFTER  = 3000                      # cycles after calibration ends, for lock detection
+
+
+def cold_start(setup, fit_text, rows):
+    """Channels of the grid that do not calibrate and lock from power-up, with the logic's own testbench."""
+    sys.path.insert(0, str(ROOT / "tests"))
+    import logic_bench
+    folder = setup["dir"] / "logic"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    fit = folder / "fit_bench.svh"
+    fit.write_text(logic_bench.variant_text(fit_text))
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", "1",
+               "--top-module", "stiquad_logic_tb", f"-I{ROOT / 'model'}", f'-DSTIQUAD_FIT="{fit}"',
+               "--Mdir", str(folder / "verilator"), "-o", "logic_tb",
+               *[str(ROOT / name) for name in (ROOT / "model/files.f").read_text().split()],
+               *[str(ROOT / "rtl" / name) for name in logic_bench.LOGIC], str(ROOT / "tests/stiquad_logic_tb.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("logic testbench build failed: " + (result.stderr.strip().splitlines() or ["?"])[-1])
+    failures = []
+    for row in rows:
+        word = (row["nint"] << 13) | row["x"]
+        run = subprocess.run([str(folder / "verilator" / "logic_tb"), f"+cycles={COLD_CYCLES}", f"+channel={word}",
+                              f"+stop_after={COLD_AFTER}"], capture_output=True, text=True)
+        if run.returncode != 0:
+            raise BenchError(f"cold start at {row['frequency'] / 1e9:.4f} GHz: testbench exit {run.returncode}")
+        try:
+            figures = logic_bench.parse(run.stdout)
+        except ValueError as error:
+            raise BenchError(f"cold start at {row['frequency'] / 1e9:.4f} GHz: {error}") from error
+        if figures["locked"] != 1 or figures["cal_fail"] != 0 or figures["channel_error"] != 0:
+            failures.append((row["frequency"], figures))
+    return failures
+
+
+# ----------------------------------------------------------------------------
+# Jitter budget
+# ----------------------------------------------------------------------------
+
+BOLTZMANN   = 1.380649e-23
+EDGE_LOAD   = 20e-15       # F, the divider output and PFD loads of the benches above
+NOISE_FACTOR = 2.0         # active pair over the tank loss
+ISF_RMS     = 2 ** -0.5    # sinusoidal tank
+
+
+def kelvin():
+    return 273.15 + float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+
+def edge_jitter(slew):
+    """kT/C noise on a CMOS edge over its slew, in s rms."""
+    return np.sqrt(BOLTZMANN * kelvin() / EDGE_LOAD) / slew
+
+
+def coil(setup):
+    """Series inductance and resistance of the coil at this temperature."""
+    _, lines = subcircuit(setup["netlist"].read_text(), "coil")
+    inductance = resistance = 0.0
+    for words in lines:
+        kind = words[0].lower()
+        if kind[0] == "l":
+            inductance += parse_value(words[3])
+        elif kind[0] == "r" and not kind.startswith("rsi"):
+            coefficient = next((parse_value(w.split("=")[1]) for w in words if w.lower().startswith("tc1=")), 0.0)
+            resistance += parse_value(words[3]) * (1 + coefficient * (kelvin() - 300.15))
+    if not inductance > 0 or not resistance > 0:
+        raise BenchError("the coil has no series inductance or resistance")
+    return inductance, resistance
+
+
+def parse_value(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
+    if not match:
+        raise BenchError(f"unreadable value {text}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    unit = match.group(2).lower()
+    unit = "meg" if unit.startswith("meg") else unit[:1]
+    if unit not in scale:
+        raise BenchError(f"unknown unit in {text}")
+    return float(match.group(1)) * scale[unit]
+
+
+def oscillator_ssb(inductance, resistance, amplitude, frequency, offset=1e6):
+    """Phase noise in dBc/Hz at offset from the tank loss, by the impulse sensitivity expression."""
+    omega = 2 * np.pi * frequency
+    parallel = (omega * inductance) ** 2 / resistance
+    charge = amplitude / (omega ** 2 * inductance)
+    current = 4 * BOLTZMANN * kelvin() / parallel * NOISE_FACTOR
+    return 10 * np.log10(ISF_RMS ** 2 * current / (2 * charge ** 2 * (2 * np.pi * offset) ** 2)), offset
+
+
+def budget(row, parts, noise_runs, pfd_width, sigma_pfd, sigma_divider, vco_ssb, phase_record):
+    """Phase density of each source at the oscillator for one channel, and its jitter in s."""
+    f = np.geomspace(lf.F_LOW, lf.F_HIGH, 600)
+    loop = fd.open_loop(parts, f, row["icp"], row["kvco"], row["n"])
+    pulse = pfd_width + OFFSET_CODE * 0.04 / lf.F_REF
+    both_f, both = noise_runs["pump_both"]
+    idle_f, idle = noise_runs["pump_idle"]
+    filter_f, filter_v = noise_runs["filter_v"]
+    # Gated noise: the wideband part scales with the duty, the slow (flicker)
+    # part with its square, because the pulse then samples a near-constant current.
+    duty = pulse * lf.F_REF
+    white = both[-1]
+    gated = duty * white + duty ** 2 * np.clip(np.interp(f, both_f, both) - white, 0, None)
+    current = gated + np.interp(f, idle_f, idle)
+    sources = {
+        "modulator": lf.modulator_density(f, loop),
+        "pump": lf.pump_density(f, current, row["icp"], row["n"], loop),
+        "pfd": lf.edge_density(f, sigma_pfd, row["n"], loop),
+        "filter": lf.control_density(f, np.interp(f, filter_f, filter_v), row["kvco"], loop),
+        "divider": lf.edge_density(f, sigma_divider, row["n"], loop),
+        "oscillator": lf.oscillator_density(f, vco_ssb[0], vco_ssb[1], loop),
+        "reference": lf.reference_density(f, row["n"], loop),
+    }
+    jitters = {name: lf.jitter(f, density, row["frequency"]) for name, density in sources.items()}
+    record_f, record = lf.record_density(phase_record, lf.F_REF)
+    inside = (record_f >= lf.F_LOW) & (record_f <= lf.F_HIGH)
+    model_jitter = np.sqrt(np.trapezoid(record[inside], record_f[inside])) / (2 * np.pi * row["frequency"])
+    jitters["folding"] = np.sqrt(max(model_jitter ** 2 - jitters["modulator"] ** 2, 0.0))
+    return f, sources, jitters, model_jitter
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    setup = corner()
+    started = time.monotonic()
+
+    def log(text):
+        print(f"# {text}", flush=True)
+
+    def cpu():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    channels = lf.channel_grid()
+    measured_pump = pump(setup, [0, 32, 63])
+    hints = measured_pump["hints"]
+    vfrc = measured_pump["vfrc"]
+    elements = filter_values(setup)
+    width, pfd_slew = pfd_reset(setup)
+    bands, cport, probe, amplitude = oscillator(setup, vfrc[1], channels)
+    delay, divider_slew = divider_delay(setup)
+    sigma_pfd, sigma_divider = edge_jitter(pfd_slew), edge_jitter(divider_slew)
+    vco_ssb = oscillator_ssb(*coil(setup), amplitude, 3.3e9)
+    log("bias taps " + ", ".join(f"{v:.4f}" for v in vfrc) + f" V, pfd reset {width * 1e12:.0f} ps, "
+        f"divider delay {delay * 1e12:.0f} ps, control port {cport * 1e12:.3f} pF, force {measured_pump['r_force'] / 1e3:.1f} kohm")
+    log(f"edge jitter pfd {sigma_pfd * 1e15:.1f} fs, divider {sigma_divider * 1e15:.1f} fs; oscillator "
+        f"{vco_ssb[0]:.1f} dBc/Hz at 1 MHz from amplitude {amplitude:.3f} V")
+    log("bands measured " + " ".join(str(b) for b in sorted(bands)) + "; probe "
+        + ", ".join(f"band {b} {f / 1e9:.4f} GHz" for b, f in probe.items()))
+
+    fit = {
+        "corner": setup["name"], "source": f"scripts/model_bench.py (bench model, corner {setup['name']})",
+        "vdd": setup["vdd"], "vfrc": vfrc, "bias_start": 200e-9, "pfd_reset": width, "lockwin_window": 2.1e-9,
+        "cp": measured_pump["cp"], "elements": elements, "cport": cport, "r_force": measured_pump["r_force"],
+        "vco": {"volts": VCO_VOLTS, "measured": bands, "table": model_fit.full_table(bands, VCO_VOLTS)},
+        "vco_start": 20e-9, "mmd_delay": delay,
+    }
+    fit_text = model_fit.render(fit)
+    (ROOT / "model/fit" / f"{setup['name']}.svh").write_text(fit_text)
+    rows, parts, rc_error = plan(fit, elements, cport, channels)
+    log(f"ctrim {rows[0]['ctrim']} (RC within {rc_error * 100:.1f} % of nominal)")
+    fit_cpu = cpu()
+
+    noise_row = min(rows, key=lambda r: r["pm"])
+    noise_runs = noise(setup, hints, noise_row["trim"], noise_row["vlock"], elements, cport)
+    image = build_model(setup)
+    spurs, worst_budget = [], None
+    for index, row in enumerate(rows):
+        figures, phase = run_channel(setup, image, row, f"channel{index:02d}")
+        if figures["count_errors"] != 0:
+            raise BenchError(f"channel {row['frequency'] / 1e9:.4f} GHz: {figures['count_errors']:.0f} division errors")
+        tones = lf.spur_frequencies(row["x"])
+        level, at = lf.worst_spur(phase, lf.F_REF, tones) if tones else (-np.inf, 0.0)
+        spurs.append((level, at, row))
+        result = budget(row, parts, noise_runs, width, sigma_pfd, sigma_divider, vco_ssb, phase)
+        total = np.sqrt(sum(value ** 2 for value in result[2].values()))
+        if worst_budget is None or total > worst_budget[0]:
+            worst_budget = (total, row, result)
+        log(f"{row['frequency'] / 1e9:.4f} GHz band {row['band']:2d} vlock {row['vlock']:.3f} V Kvco "
+            f"{row['kvco'] / 1e6:5.1f} MHz/V trim {row['trim']:2d} fc {row['fc'] / 1e6:.2f} MHz pm {row['pm']:.1f} deg "
+            f"lock {figures['freq_error_ppm']:+.2f} ppm spur {level:.1f} dBc at {at / 1e6:.2f} MHz")
+
+    # The cold start needs the calibration logic; without it the figure is left out.
+    cold = None
+    if (ROOT / "rtl/stiquad_logic.sv").exists():
+        cold = cold_start(setup, fit_text, rows)
+        for frequency, figures in cold:
+            log(f"cold start failed at {frequency / 1e9:.4f} GHz: state {figures['state']}, locked "
+                f"{figures['locked']}, cal_fail {figures['cal_fail']} (cause {figures['fail_cause']}), band {figures['band']}")
+    else:
+        log("no calibration logic (rtl/stiquad_logic.sv), so lock_failures is not measured")
+
+    total, row, (f, sources, jitters, model_jitter) = worst_budget
+    with open(setup["dir"] / "phase_noise.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frequency_hz"] + list(sources))
+        for k in range(f.size):
+            writer.writerow([f"{f[k]:.6e}"] + [f"{sources[name][k]:.6e}" for name in sources])
+    worst_spur = max(spurs, key=lambda item: item[0])
+    worst_margin = min(rows, key=lambda r: r["pm"])
+    log(f"jitter budget at {row['frequency'] / 1e9:.4f} GHz, an estimate; model phase record alone "
+        f"{model_jitter * 1e12:.3f} ps")
+    for name, value in jitters.items():
+        print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+    # root sum of squares of the sources above: an estimate, not a simulation of random jitter
+    print(f"jitter_ps = {total * 1e12:.4f}")
+    print(f"pm_deg = {worst_margin['pm']:.2f}")
+    print(f"pm_channel_ghz = {worst_margin['frequency'] / 1e9:.4f}")
+    print(f"fc_min_mhz = {min(r['fc'] for r in rows) / 1e6:.3f}")
+    print(f"fc_max_mhz = {max(r['fc'] for r in rows) / 1e6:.3f}")
+    print(f"spur_dbc = {worst_spur[0]:.2f}")
+    print(f"spur_offset_mhz = {worst_spur[1] / 1e6:.3f}")
+    print(f"spur_channel_ghz = {worst_spur[2]['frequency'] / 1e9:.4f}")
+    if cold is not None:
+        print(f"lock_failures = {len(cold)}")
+    print(f"fit_cpu_s = {fit_cpu:.0f}")
+    print(f"cpu_s = {cpu():.0f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, model_fit.FitError, lf.FigureError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,131 @@
+# stiquad loop model
+
+## 1 Design
+
+The loop model is a real-number SystemVerilog model of every analog block of stiquad, with the ports of the analog top level as the logic sees them. Each block is one module in its own file. Its parameters come from one generated include file a corner, `model/fit/CORNER.svh`, which the model bench (`scripts/model_bench.py`) writes from transistor runs at that corner. The model builds in Icarus (`iverilog -g2012`) and in Verilator (`--binary --timing`), and the logic, its testbench and the bring-up code close their loops around it.
+
+The model is event driven. The filter's state is propagated exactly between events, in the modes of its state matrix, which the fit gives for each ctrim code with and without the force switch. The oscillator's phase grows by the fitted tuning curve, using the exact area of vctrl over each interval, and the divider finds the oscillator edge that ends a division from that phase. The pump's current is read from its measured DC curves at the trim in use and at the present pump-node voltage, and it is read again every 50 ps while a pump pulse lasts, so the charge of a pulse follows the curve as the node moves. The state is also sampled at every reference edge, so that vctrl and the phase are exact there once a cycle.
+
+## 2 Blocks
+
+The table below lists the block models and what each takes from the fit.
+
+| File | Block | Behaviour | From the fit |
+|---|---|---|---|
+| `bias.sv` | bias | force taps after a start-up delay | vfrc_lo, vfrc_mid, vfrc_hi |
+| `pfd.sv` | pfd | D flops tied high, reset after a delay, held by pfd_hold | reset pulse width |
+| `lockwin.sv` | lockwin | slip when up or dn is still high a window after its edge, latched on the falling reference edge | window (2.1 ns, from the lockwin design) |
+| `cp.sv` | cp | up and down curves against trim and voltage, offset sink and cal_up as shares of them, gating as drawn, force to a tap | curves at trims 0, 32 and 63, shares, force resistance |
+| `lpf.sv` | lpf | C1 R1 C2 R2 C3 with ctrim, exact propagation | element values, control-port capacitance |
+| `vco.sv` | vco | band and vctrl to frequency, phase accumulated | tuning curves at 0.3 to 0.9 V in 0.1 V steps |
+| `qdiv.sv` | qdiv | half the oscillator's phase and frequency | none |
+| `mmd.sv` | mmd | 16 + p oscillator cycles, p read one input cycle after the output rises | divider delay |
+| `ramp_cmp.sv` | ramp comparator | vctrl above vfrc_hi | none |
+| `stiquad_model.sv` | top level | wiring | none |
+
+Outside its measured range each pump mirror falls linearly to zero at its own rail, so the filter stays between vss and vdd. The tuning curves are extrapolated linearly beyond 0.3 and 0.9 V. Bands that the channel grid does not use are not measured at a corner and follow the mean band step of the measured ones.
+
+## 3 Ports
+
+The ports of `stiquad_model` are those of the analog top level as seen by the logic.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| refclk | in | 1 | 125 MHz reference |
+| en | in | 1 | bias, oscillator and dividers on |
+| band | in | 5 | oscillator bank, 31 at the top of the range |
+| trim | in | 6 | pump current, (32 + trim) / 64 of 100 uA |
+| offset | in | 2 | pump offset sink, 4 % of Icp a code |
+| cal_up | in | 1 | pump sources Icp / 64 into the filter while frc is low |
+| frc | in | 1 | filter forced to the selected tap |
+| frc_sel | in | 2 | 0 vfrc_lo, 1 vfrc_mid, 2 or 3 vfrc_hi |
+| ctrim | in | 3 | filter capacitor trim, code 3 nominal |
+| pfd_hold | in | 1 | PFD held in reset |
+| p | in | 4 | divider modulus 16 + p |
+| fb | out | 1 | divider output |
+| slip | out | 1 | lock window flag |
+| ramp_hi | out | 1 | filter voltage above vfrc_hi |
+| vctrl | out | real | control voltage, for observation |
+
+## 4 Building
+
+The sources are listed in `model/files.f`, in compile order, relative to the project root. The model folder must be on the include path. The typical fit is used unless STIQUAD_FIT names another, for example `-DSTIQUAD_FIT='"fit/slow.svh"'`. The time precision is 1 fs, because 1 ps rounding of the divider's period moved a 16384-cycle count of the logic tests by about one edge (failure note "Logic tests: divider periods rounded to 1 ps").
+
+```
+iverilog -g2012 -I model -o loop.vvp $(cat model/files.f) rtl/hk_mash.sv rtl/pword.sv model/loop_tb.sv
+verilator --binary --timing -Imodel --top-module loop_tb $(cat model/files.f) rtl/hk_mash.sv rtl/pword.sv model/loop_tb.sv
+```
+
+`model/loop_tb.sv` closes the loop around the modulator from a preset band, trim and control voltage, and prints the mean frequency error over the last 64 reference cycles. With `+record=FILE` it writes the oscillator phase at each reference edge, less the channel's, which the model bench uses for spurs and for the folding check.
+
+## 5 Model bench
+
+The model bench is a command bench (`model`) with every analog block in its cell list. At each corner it measures the blocks through the corner's header and netlist, writes the fit, chooses the band, trims and lock voltage of every channel of the grid as the logic would, and runs the model on each channel. The measurements are listed below.
+
+| Run | Measured |
+|---|---|
+| pump | bias taps; up and down DC curves from 0.30 to 0.90 V at trims 0, 32 and 63; offset and cal_up shares at 0.6 V; force resistance at vfrc_mid |
+| filter | every rppd and cap_cmim of the filter alone, at its corner value, each capacitor placed on its node and trim bit |
+| pfd | reset pulse width and edge rate with ref and fb together |
+| vco_probe, vco_bands | bands 31, 16 and 0 at vfrc_mid, then every band that the grid chooses at 0.3 to 0.9 V, each in one transient and loaded as in the vco bench, and the control-port capacitance from the charge of a 0.1 V step |
+| divider | oscillator edge to divider output at 3.3 GHz, stage by stage, and the output edge rate |
+| noise | pump output current noise with both mirrors on and idle with the offset, and vctrl noise of the filter, by .noise with the sparse solver |
+
+The band of a channel is the one whose frequency at vfrc_mid lies nearest the channel. The pump trim sets Icp times the local gain at the expected lock voltage to 100 uA times 80 MHz/V, the filter's nominal product (fc 2.0 MHz). The ctrim code is the one whose R1 times total capacitance lies nearest the nominal. The pump offset code is 3 (12 % of Icp), the 12 uA that the filter design assumes.
+
+The figures are printed in the units of their rows.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| pm_deg | deg | least phase margin of the open loop over the grid, with the measured filter, pump current at lock and local gain |
+| spur_dbc | dBc | highest fractional spur beyond 2 MHz over the grid, from the model's phase at 16384 reference edges (flat-top window, each sideband half the peak) |
+| jitter_ps | ps | root sum of squares of the sources below, at the channel with the largest sum (an estimate) |
+| lock_failures | channels | channels that do not calibrate and lock from power-up in the logic's own testbench around this corner's fit |
+
+## 6 Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate. Each source is turned into a one-sided phase density at the oscillator and integrated from 10 kHz to 62.5 MHz.
+
+| Source | How it is estimated |
+|---|---|
+| modulator | HK-MASH 1-1-1 quantization, shaped by (1 - z^-1)^2, through the closed loop |
+| pump | .noise of the pump output current; the gated part scales with the pump's duty for its white part and with the duty squared for its flicker part, and the offset sink runs continuously |
+| pfd, divider | kT/C of a 20 fF edge over the measured edge rate, white at the reference rate |
+| filter | .noise of vctrl from the filter's resistors, through the oscillator gain, high-passed by the loop |
+| oscillator | impulse-sensitivity expression with a sinusoidal tank (0.707 rms), the coil's series loss at the corner's temperature, the measured amplitude and a noise factor of 2 |
+| reference | crystal with -135 dBc/Hz at 10 kHz falling as 1/f^2 to a -150 dBc/Hz floor |
+| folding | the model's own phase record against the linear modulator estimate, as the root of the difference of squares |
+
+The folding line is only as good as the record, which is 131 us long and so starts at about 7.6 kHz. The oscillator line does not come from a simulated impulse-sensitivity function.
+
+## 7 Results
+
+The figures of the model bench at each corner are given below, with every block a schematic. Bold figures miss their limit. The slow column comes from a run made before the last changes to the oscillator and pump schematics, and the typical and fast columns from runs after them.
+
+| Figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| pm_deg (deg) | at least 50 | 57.34 | 57.37 | 56.52 |
+| spur_dbc (dBc) | at most -40 | -55.35 | -56.81 | -54.91 |
+| jitter_ps (ps, estimate) | at most 1.5 | **1.694** | **1.595** | **2.038** |
+| lock_failures (channels) | 0 | 0 | 0 | 0 |
+| CPU time (s) | | 540 | 593 | 592 |
+
+The jitter estimate at the typical corner is made up as follows (3.245 GHz, the channel with the largest sum).
+
+| Source | Jitter (ps rms) |
+|---|---|
+| modulator | 1.314 |
+| folding | 0.795 |
+| pump | 0.696 |
+| reference | 0.117 |
+| filter | 0.093 |
+| oscillator | 0.054 |
+| pfd | 0.005 |
+| divider | 0.004 |
+| sum | 1.694 |
+
+The phase noise of each source but folding, at the same channel, is plotted below. `model/noise_plot.py` draws it from the bench's `phase_noise.csv` (`make model` runs both).
+
+![phase noise by source](../doc/img/phase_noise_sources.png)
+
+An earlier typical run, made before the coil and oscillator changed and every band moved about 40 MHz lower, failed the cold start on 3.205 and 3.220 GHz. The failure notes "Model: jitter estimate over its limit" and "Model: cold start fails on two channels with too little oscillator gain" give the details.
