@@ -1,0 +1,573 @@
+// ----------------------------------------------------------------------------
+// stiquad_seq.sv  start-up sequencer and calibration
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module stiquad_seq #(
+    parameter int unsigned BAND_CYCLES   = 4096,
+    parameter int unsigned KVCO_CYCLES   = 16384,
+    parameter int unsigned BAND_SETTLE   = 64,
+    parameter int unsigned EDGE_TIMEOUT  = 64
+) (
+    input  logic        refclk,
+    input  logic        rst_n,
+
+    // control
+    input  logic        enable,
+    input  logic        auto_relock,
+    input  logic        recalibrate,
+    input  logic        channel_new,
+    input  logic [4:0]  nint,
+    input  logic [12:0] frac,
+    input  logic [15:0] settle_cycles,
+    input  logic [15:0] start_cycles,
+    input  logic [15:0] ramp_nominal,
+
+    // measurement inputs
+    input  logic [17:0] fb_count,
+    input  logic        ramp_hi,
+    input  logic        loss,
+
+    // analog controls
+    output logic        en,
+    output logic [4:0]  band,
+    output logic [5:0]  trim,
+    output logic [2:0]  ctrim,
+    output logic        cal_up,
+    output logic        frc,
+    output logic [1:0]  frc_sel,
+    output logic        pfd_hold,
+    output logic        modulator_on,
+    output logic        loop_closed,
+
+    // status and events
+    output logic [3:0]  state_code,
+    output logic        busy,
+    output logic        cal_fail,
+    output logic [3:0]  fail_cause,
+    output logic        rc_valid,
+    output logic [13:0] band_count,
+    output logic [15:0] chord_low,
+    output logic [15:0] chord_high,
+    output logic [15:0] ramp_count,
+    output logic        cal_done_event,
+    output logic        cal_fail_event,
+    output logic        table_write,
+    output logic [4:0]  table_band,
+    output logic [5:0]  table_trim
+);
+
+    // ------------------------------------------------------------------------
+    // Encodings
+    // ------------------------------------------------------------------------
+
+    typedef enum logic [3:0] {
+        S_OFF         = 4'd0,
+        S_START       = 4'd1,
+        S_BAND_SETTLE = 4'd2,
+        S_BAND_COUNT  = 4'd3,
+        S_BAND_PICK   = 4'd4,
+        S_TAP_SETTLE  = 4'd5,
+        S_TAP_COUNT   = 4'd6,
+        S_KVCO_CALC   = 4'd7,
+        S_RC_SETTLE   = 4'd8,
+        S_RC_RAMP     = 4'd9,
+        S_RC_PICK     = 4'd10,
+        S_PRESET      = 4'd11,
+        S_CLOSED      = 4'd12,
+        S_FAIL        = 4'd13
+    } state_t;
+
+    localparam logic [3:0] FAIL_NONE        = 4'd0;
+    localparam logic [3:0] FAIL_BAND_ORDER  = 4'd1;
+    localparam logic [3:0] FAIL_NO_EDGE     = 4'd2;
+    localparam logic [3:0] FAIL_GAIN_SIGN   = 4'd3;
+    localparam logic [3:0] FAIL_LOCK_RANGE  = 4'd4;
+    localparam logic [3:0] FAIL_GAIN_RANGE  = 4'd5;
+    localparam logic [3:0] FAIL_RAMP_TIME   = 4'd6;
+    localparam logic [3:0] FAIL_RC_RANGE    = 4'd7;
+
+    localparam logic [1:0] TAP_LO  = 2'd0;
+    localparam logic [1:0] TAP_MID = 2'd1;
+    localparam logic [1:0] TAP_HI  = 2'd2;
+
+    localparam logic [5:0] TRIM_NOMINAL  = 6'd32;
+    localparam logic [2:0] CTRIM_NOMINAL = 3'd3;
+
+    // A gain of g edges a tap step (vdd/8) in 16384 cycles asks for
+    // 32 + trim = 100663.3 / (Nint g) to set Icp Kvco to 100 uA x 80 MHz/V
+    // at 1.2 V, and GAIN_SCALE is 2 x 8191 x 100663.3 for the scaled words
+    // below. Quotients 41 to 89 are Kvco 60 to 120 MHz/V with vdd anywhere
+    // within 5 %. The accepted range is wider by the 3 % that two counts can
+    // read, so that a gain on the edge is never refused.
+    localparam logic signed [31:0] GAIN_SCALE = 32'sd1649066115;
+    localparam logic [47:0]        QUOTIENT_MIN = 48'd39;
+    localparam logic [47:0]        QUOTIENT_MAX = 48'd93;
+    localparam logic [15:0]        CHORD_MAX    = 16'd4095;
+
+    // ------------------------------------------------------------------------
+    // Channel words
+    // ------------------------------------------------------------------------
+
+    logic [17:0] nint_modulus;
+    logic [17:0] word;
+
+    assign nint_modulus = {nint, 13'd0} - {13'd0, nint};
+    assign word         = nint_modulus + {5'd0, frac};
+
+    // ------------------------------------------------------------------------
+    // Shared multiplier, one registered product a cycle
+    // ------------------------------------------------------------------------
+
+    logic signed [31:0] mul_a;
+    logic signed [19:0] mul_b;
+    logic signed [47:0] product;
+
+    always_ff @(posedge refclk or negedge rst_n) begin
+        if (!rst_n)
+            product <= '0;
+        else
+            product <= 48'(mul_a * mul_b);
+    end
+
+    // ------------------------------------------------------------------------
+    // Divider for the trim quotient
+    // ------------------------------------------------------------------------
+
+    logic        div_start;
+    logic [47:0] div_dividend;
+    logic [47:0] div_divisor;
+    logic [47:0] quotient;
+    logic        div_done;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic        div_busy;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    divider #(.WIDTH(48)) trim_divider (
+        .clk      (refclk),
+        .rst_n    (rst_n),
+        .start    (div_start),
+        .dividend (div_dividend),
+        .divisor  (div_divisor),
+        .quotient (quotient),
+        .busy     (div_busy),
+        .done     (div_done)
+    );
+
+    // ------------------------------------------------------------------------
+    // State
+    // ------------------------------------------------------------------------
+
+    state_t             state;
+    logic [16:0]        timer;
+    logic [3:0]         step;
+    logic [17:0]        count_start;
+    logic [17:0]        count_seen;
+    logic [13:0]        previous_count;
+    logic signed [35:0] previous_error;
+    logic [1:0]         tap;
+    logic [15:0]        tap_count [3];
+    logic signed [35:0] scaled_mid;
+    logic signed [35:0] scaled_low;
+    logic signed [31:0] lock_error;
+    logic signed [16:0] chord;
+    logic signed [47:0] gain_term;
+    logic signed [47:0] denominator;
+    logic [5:0]         trim_measured;
+    logic [2:0]         ctrim_measured;
+    logic [2:0]         ctrim_step;
+    logic [47:0]        rc_best;
+
+    // combinational views
+    logic [13:0]        window_count;
+    logic signed [35:0] band_error;
+    logic signed [35:0] band_error_abs;
+    logic signed [35:0] previous_error_abs;
+    logic [15:0]        tap_window;
+    logic signed [16:0] chord_lo_mid;
+    logic signed [16:0] chord_mid_hi;
+    logic signed [19:0] chord_bend;
+    logic signed [35:0] target;
+    logic [47:0]        rc_error;
+    logic [31:0]        rc_target;
+
+    assign window_count       = 14'(fb_count - count_start);
+    assign tap_window         = 16'(fb_count - count_start);
+    assign band_error         = $signed(product[35:0]) - $signed({6'd0, word, 12'd0});
+    assign band_error_abs     = band_error[35] ? -band_error : band_error;
+    assign previous_error_abs = previous_error[35] ? -previous_error : previous_error;
+    assign chord_lo_mid       = $signed({1'b0, tap_count[1]}) - $signed({1'b0, tap_count[0]});
+    assign chord_mid_hi       = $signed({1'b0, tap_count[2]}) - $signed({1'b0, tap_count[1]});
+    assign chord_bend         = 20'(chord_mid_hi) - 20'(chord_lo_mid);
+    assign target             = $signed({4'd0, word, 14'd0});
+    assign rc_target          = ramp_nominal * 16'd1000;
+    assign rc_error           = (product[47:0] > {16'd0, rc_target})
+                              ? product[47:0] - {16'd0, rc_target}
+                              : {16'd0, rc_target} - product[47:0];
+
+    // accepted ramps are 0.75 to 1.30 of nominal, which ctrim can still centre
+    logic [23:0] ramp_scaled;
+    logic        ramp_short;
+    logic        ramp_long;
+
+    assign ramp_scaled    = 24'(timer) * 24'd20;
+    assign ramp_short     = ramp_scaled < 24'(ramp_nominal) * 24'd15;
+    assign ramp_long      = ramp_scaled > 24'(ramp_nominal) * 24'd26;
+
+    assign state_code  = state;
+    assign busy        = (state != S_OFF) && (state != S_CLOSED) && (state != S_FAIL);
+    assign loop_closed = (state == S_CLOSED);
+    assign chord_low   = $unsigned(chord_lo_mid[15:0]);
+    assign chord_high  = $unsigned(chord_mid_hi[15:0]);
+
+    // ------------------------------------------------------------------------
+    // Multiplier operands by state and step
+    // ------------------------------------------------------------------------
+
+    always_comb begin
+        mul_a = '0;
+        mul_b = '0;
+        case (state)
+            S_BAND_COUNT: begin
+                mul_a = $signed({14'd0, nint_modulus});
+                mul_b = $signed({6'd0, window_count});
+            end
+            S_KVCO_CALC: begin
+                case (step)
+                    4'd0: begin mul_a = $signed({14'd0, nint_modulus}); mul_b = $signed({4'd0, tap_count[1]}); end
+                    4'd1: begin mul_a = $signed({14'd0, nint_modulus}); mul_b = $signed({4'd0, tap_count[0]}); end
+                    4'd2: begin mul_a = $signed({14'd0, nint_modulus}); mul_b = $signed({4'd0, tap_count[2]}); end
+                    4'd3: begin mul_a = $signed({14'd0, nint_modulus}); mul_b = 20'(chord_lo_mid + chord_mid_hi); end
+                    4'd4: begin mul_a = 32'(product);                   mul_b = 20'(chord); end
+                    4'd5: begin mul_a = 32'(lock_error);                mul_b = chord_bend <<< 1; end
+                    4'd6: begin mul_a = GAIN_SCALE;                     mul_b = 20'(chord); end
+                    default: ;
+                endcase
+            end
+            S_RC_PICK: begin
+                mul_a = $signed({16'd0, ramp_count});
+                mul_b = 20'sd835 + 20'sd55 * $signed({17'd0, ctrim_step});
+            end
+            default: ;
+        endcase
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    task automatic fail(input logic [3:0] cause);
+        state          <= S_FAIL;
+        cal_fail       <= 1'b1;
+        fail_cause     <= cause;
+        cal_fail_event <= 1'b1;
+        cal_up         <= 1'b0;
+        frc            <= 1'b1;
+        frc_sel        <= TAP_MID;
+        pfd_hold       <= 1'b1;
+        trim           <= TRIM_NOMINAL;
+    endtask
+
+    task automatic search(input logic full);
+        state        <= S_BAND_SETTLE;
+        timer        <= '0;
+        band         <= '0;
+        cal_fail     <= 1'b0;
+        fail_cause   <= FAIL_NONE;
+        cal_up       <= 1'b0;
+        frc          <= 1'b1;
+        frc_sel      <= TAP_MID;
+        pfd_hold     <= 1'b1;
+        modulator_on <= 1'b0;
+        trim         <= TRIM_NOMINAL;
+        if (full)
+            rc_valid <= 1'b0;
+    endtask
+
+    always_ff @(posedge refclk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= S_OFF;
+            timer          <= '0;
+            step           <= '0;
+            count_start    <= '0;
+            count_seen     <= '0;
+            previous_count <= '0;
+            previous_error <= '0;
+            tap            <= TAP_LO;
+            for (int k = 0; k < 3; k++)
+                tap_count[k] <= '0;
+            scaled_mid     <= '0;
+            scaled_low     <= '0;
+            lock_error     <= '0;
+            chord          <= '0;
+            gain_term      <= '0;
+            denominator    <= '0;
+            trim_measured  <= TRIM_NOMINAL;
+            ctrim_measured <= CTRIM_NOMINAL;
+            ctrim_step     <= '0;
+            rc_best        <= '1;
+            div_start      <= 1'b0;
+            div_dividend   <= '0;
+            div_divisor    <= '0;
+            en             <= 1'b0;
+            band           <= 5'd16;
+            trim           <= TRIM_NOMINAL;
+            ctrim          <= CTRIM_NOMINAL;
+            cal_up         <= 1'b0;
+            frc            <= 1'b1;
+            frc_sel        <= TAP_MID;
+            pfd_hold       <= 1'b1;
+            modulator_on   <= 1'b0;
+            cal_fail       <= 1'b0;
+            fail_cause     <= FAIL_NONE;
+            rc_valid       <= 1'b0;
+            band_count     <= '0;
+            ramp_count     <= '0;
+            cal_done_event <= 1'b0;
+            cal_fail_event <= 1'b0;
+            table_write    <= 1'b0;
+            table_band     <= '0;
+            table_trim     <= '0;
+        end else begin
+            cal_done_event <= 1'b0;
+            cal_fail_event <= 1'b0;
+            table_write    <= 1'b0;
+            div_start      <= 1'b0;
+            timer          <= timer + 1'b1;
+
+            if (!enable) begin
+                state        <= S_OFF;
+                en           <= 1'b0;
+                cal_up       <= 1'b0;
+                frc          <= 1'b1;
+                frc_sel      <= TAP_MID;
+                pfd_hold     <= 1'b1;
+                modulator_on <= 1'b0;
+                rc_valid     <= 1'b0;
+                cal_fail     <= 1'b0;
+                fail_cause   <= FAIL_NONE;
+            end else if (state == S_OFF) begin
+                state <= S_START;
+                en    <= 1'b1;
+                timer <= '0;
+            end else if ((recalibrate || channel_new) && state != S_START) begin
+                search(recalibrate);
+            end else begin
+                case (state)
+
+                    // bias, oscillator and dividers start
+                    S_START: begin
+                        if (timer >= {1'b0, start_cycles})
+                            search(1'b1);
+                    end
+
+                    // --------------------------------------------------------
+                    // Band search, upward from band 0 at vfrc_mid
+                    // --------------------------------------------------------
+
+                    S_BAND_SETTLE: begin
+                        if (timer >= 17'(BAND_SETTLE)) begin
+                            state       <= S_BAND_COUNT;
+                            timer       <= '0;
+                            count_start <= fb_count;
+                        end
+                    end
+
+                    S_BAND_COUNT: begin
+                        if (timer == 17'(BAND_CYCLES - 1)) begin
+                            state      <= S_BAND_PICK;
+                            band_count <= window_count;
+                        end
+                    end
+
+                    // Counts must rise with band. The search stops at the
+                    // first band at or above the channel, so the dividers
+                    // never run in bands far above it.
+                    S_BAND_PICK: begin
+                        if (band != 5'd0 && band_count <= previous_count) begin
+                            fail(FAIL_BAND_ORDER);
+                        end else if (!band_error[35] || band == 5'd31) begin
+                            if (band != 5'd0 && !band_error[35]
+                                    && band_error_abs >= previous_error_abs) begin
+                                band       <= band - 1'b1;
+                                band_count <= previous_count;
+                            end
+                            state   <= S_TAP_SETTLE;
+                            timer   <= '0;
+                            tap     <= TAP_LO;
+                            frc_sel <= TAP_LO;
+                        end else begin
+                            previous_count <= band_count;
+                            previous_error <= band_error;
+                            band           <= band + 1'b1;
+                            state          <= S_BAND_SETTLE;
+                            timer          <= '0;
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Gain at the three force taps
+                    // --------------------------------------------------------
+
+                    S_TAP_SETTLE: begin
+                        if (timer <= {1'b0, settle_cycles}) begin
+                            count_seen <= fb_count;
+                        end else if (fb_count != count_seen) begin
+                            state       <= S_TAP_COUNT;
+                            timer       <= '0;
+                            count_start <= fb_count;
+                        end else if (timer >= {1'b0, settle_cycles} + 17'(EDGE_TIMEOUT)) begin
+                            fail(FAIL_NO_EDGE);
+                        end
+                    end
+
+                    S_TAP_COUNT: begin
+                        if (timer == 17'(KVCO_CYCLES - 1)) begin
+                            tap_count[tap] <= tap_window;
+                            timer          <= '0;
+                            if (tap == TAP_HI) begin
+                                state   <= S_KVCO_CALC;
+                                step    <= '0;
+                                frc_sel <= TAP_MID;
+                            end else begin
+                                state   <= S_TAP_SETTLE;
+                                tap     <= tap + 1'b1;
+                                frc_sel <= tap + 1'b1;
+                            end
+                        end
+                    end
+
+                    // The gain is taken at the expected lock point x (in
+                    // tap steps from vfrc_mid) from the parabola through the
+                    // three counts: g = (d1 + d2)/2 + (d2 - d1) x, with x from
+                    // the half chord that holds the channel. The half chord
+                    // alone reads 5 % low on band 17 of the first loop.
+                    S_KVCO_CALC: begin
+                        step <= step + 1'b1;
+                        case (step)
+                            4'd0: ;
+                            4'd1: scaled_mid <= $signed(product[35:0]);
+                            4'd2: scaled_low <= $signed(product[35:0]);
+                            4'd3: begin
+                                lock_error  <= 32'(target - scaled_mid);
+                                chord       <= (target < scaled_mid) ? chord_lo_mid : chord_mid_hi;
+                                if (chord_lo_mid <= 17'sd0 || chord_mid_hi <= 17'sd0
+                                        || chord_lo_mid > $signed({1'b0, CHORD_MAX})
+                                        || chord_mid_hi > $signed({1'b0, CHORD_MAX}))
+                                    fail(FAIL_GAIN_SIGN);
+                                else if (target < scaled_low || target > $signed(product[35:0]))
+                                    fail(FAIL_LOCK_RANGE);
+                            end
+                            4'd4: ;
+                            4'd5: gain_term <= 48'(product);
+                            4'd6: begin
+                                denominator <= gain_term + 48'(product);
+                                if (gain_term + 48'(product) <= 48'sd0)
+                                    fail(FAIL_GAIN_SIGN);
+                            end
+                            4'd7: begin
+                                div_dividend <= ($unsigned(product[47:0]) << 1) + $unsigned(denominator);
+                                div_divisor  <= $unsigned(denominator) << 1;
+                                div_start    <= 1'b1;
+                            end
+                            default: begin
+                                step <= step;
+                                if (div_done) begin
+                                    if (quotient < QUOTIENT_MIN || quotient > QUOTIENT_MAX) begin
+                                        fail(FAIL_GAIN_RANGE);
+                                    end else begin
+                                        trim_measured <= 6'(quotient - 48'd32);
+                                        table_write   <= 1'b1;
+                                        table_band    <= band;
+                                        table_trim    <= 6'(quotient - 48'd32);
+                                        timer         <= '0;
+                                        if (rc_valid) begin
+                                            state   <= S_PRESET;
+                                            frc_sel <= TAP_MID;
+                                        end else begin
+                                            state   <= S_RC_SETTLE;
+                                            frc_sel <= TAP_LO;
+                                            ctrim   <= CTRIM_NOMINAL;
+                                        end
+                                    end
+                                end
+                            end
+                        endcase
+                    end
+
+                    // --------------------------------------------------------
+                    // Filter RC from the cal_up ramp, PFD held
+                    // --------------------------------------------------------
+
+                    S_RC_SETTLE: begin
+                        if (timer >= {1'b0, settle_cycles}) begin
+                            state  <= S_RC_RAMP;
+                            timer  <= '0;
+                            frc    <= 1'b0;
+                            cal_up <= 1'b1;
+                        end
+                    end
+
+                    S_RC_RAMP: begin
+                        if (ramp_hi) begin
+                            ramp_count <= timer[15:0];
+                            cal_up     <= 1'b0;
+                            frc        <= 1'b1;
+                            frc_sel    <= TAP_MID;
+                            state      <= S_RC_PICK;
+                            ctrim_step <= '0;
+                            step       <= '0;
+                            rc_best    <= '1;
+                            if (ramp_short || ramp_long)
+                                fail(FAIL_RC_RANGE);
+                        end else if (timer >= {ramp_nominal, 1'b0}) begin
+                            ramp_count <= timer[15:0];
+                            fail(FAIL_RAMP_TIME);
+                        end
+                    end
+
+                    // nearest of the eight capacitor codes, C = 0.835 + 0.055 k
+                    S_RC_PICK: begin
+                        step <= step + 1'b1;
+                        if (step != 4'd0) begin
+                            if (rc_error < rc_best) begin
+                                rc_best        <= rc_error;
+                                ctrim_measured <= ctrim_step - 1'b1;
+                            end
+                        end
+                        ctrim_step <= ctrim_step + 1'b1;
+                        if (step == 4'd8) begin
+                            state    <= S_PRESET;
+                            timer    <= '0;
+                            rc_valid <= 1'b1;
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Close the loop from vfrc_mid
+                    // --------------------------------------------------------
+
+                    S_PRESET: begin
+                        trim  <= trim_measured;
+                        ctrim <= ctrim_measured;
+                        if (timer >= {1'b0, settle_cycles}) begin
+                            state          <= S_CLOSED;
+                            frc            <= 1'b0;
+                            pfd_hold       <= 1'b0;
+                            modulator_on   <= 1'b1;
+                            cal_done_event <= 1'b1;
+                        end
+                    end
+
+                    S_CLOSED: begin
+                        if (loss && auto_relock)
+                            search(1'b0);
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule
