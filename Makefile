@@ -8,7 +8,7 @@ CORNER  ?= typical
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all setup loop bench test rtl check plots clean
+.PHONY: all setup loop bench test rtl logic check plots clean
 
 all: loop
 
@@ -19,12 +19,33 @@ setup:
 loop: setup rtl
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
+# Development decks of the loop, outside sign-off. Each replays the newest
+# typical loop run with behavioural blocks, then the transistor PFD, then
+# the transistor pump, then the pump with its compensators frozen.
+LOOP_STAGES := loop-behavioural loop-pfd loop-pump loop-frozen
+.PHONY: $(LOOP_STAGES)
+
+$(LOOP_STAGES): setup rtl
+	$(PYTHON) scripts/loop_bench.py --develop $(@:loop-%=%)
+
 # any bench at one corner: make bench BENCH=cp CORNER=slow
 bench: setup rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 rtl: setup
 	$(MAKE) -C rtl
+
+# logic: lint, latch check, reset test and the bench around the model
+logic: setup
+	$(MAKE) -C rtl lint synth reset
+	$(PYTHON) tests/logic_bench.py
+
+# loop model: fit and figures at one corner, then its phase noise plot
+.PHONY: model
+model: setup
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+	$(PYTHON) model/noise_plot.py build/model/$(CORNER)/spec/model/$(CORNER)/phase_noise.csv \
+		--title "model bench, $(CORNER) corner"
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests

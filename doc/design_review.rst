@@ -85,8 +85,8 @@ it, with its state in the current tree.
 2 Second review of the plan
 ===========================
 
-A second reading of the plan found six more cases. None was simulated when
-it was found.
+A second reading of the plan found six more cases (S1 to S6). None was
+simulated when it was found.
 
 .. list-table::
    :header-rows: 1
@@ -97,46 +97,49 @@ it was found.
      - Severity
      - Fix
      - Test or run, state
-   * - R1
+   * - S1
      - The RC measurement drives the pump into the supply (Icp times R1 is
        4.1 V), so it reads the wrong RC, and the node floats during a long
        count.
      - high
      - cal_up sources Icp/64, about 1.6 uA, from the trimmed reference, to
        ramp the filter from vfrc_lo to vfrc_hi for a comparator to time.
-     - The comparator and the calibration logic are not built. Listed in
-       signoff/pending.
-   * - R2
+     - ramp bench on transistors at every corner (own row ramp_ratio), the
+       ramp comparator's bench (rampcmp rows), and the logic bench's
+       rc_ramp case.
+   * - S2
      - With C2 near 0.3 pF a 0.6 ns error moves the pump node by 0.2 V, so
        the pump output leaves 0.30 to 0.90 V in fractional lock.
      - high
      - Swing budgeted at the pump output, offset included.
      - loop bench prints the pump node's extremes in lock (own rows
        pump_node_low and pump_node_high).
-   * - R3
+   * - S3
      - The pump mismatch rows are judged on the schematic, not on the
        extracted pump.
      - medium
      - A drawn pump with its own configuration of kind analog.
-     - Not built. Listed in signoff/pending.
-   * - R4
+     - signoff/cp.toml, of kind analog, holds the pump with no layout yet.
+       Its rows stand in signoff/pending until the pump is drawn.
+   * - S4
      - A fixed offset current makes false slips at 120 MHz/V and too little
        offset at 60 MHz/V.
      - medium
      - The offset is a share of the trimmed pump current (4 % a code).
-     - cp schematic. The lock detector that reads the slips is not built.
-   * - R5
+     - cp schematic, and the logic bench's lock and loss cases.
+   * - S5
      - A feedback edge that leads the reference is not flagged by a window
        timed from the reference edge.
      - high
      - lockwin times each of up and dn from its own rising edge.
-     - lockwin development deck at both signs of error.
-   * - R6
+     - lockwin bench at every corner (own rows lockwin_missed and
+       lockwin_false).
+   * - S6
      - A 4-bit pump trim leaves up to 4.3 % gain error, over the 5 % budget
        with the Kvco count.
      - medium
-     - The trim has 6 bits (1.56 uA steps). The trim from the local slope at
-       the lock voltage waits for the calibration logic.
+     - The trim has 6 bits (1.56 uA steps), set by the logic from the gain
+       at the expected lock voltage.
      - cp bench prints Icp at codes 0, 32 and 63.
 
 3 Findings of the first closed loop
@@ -178,28 +181,165 @@ note in doc/failures.
      - Above about 0.65 V the oscillator gain falls to 11 to 37 MHz/V, and a
        loop locked there rang for over 0.5 us.
      - high
-     - The loop bench picks the band for the channel at 0.5 V. The
-       oscillator's gain curve is to be reshaped.
-     - loop bench prints the local Kvco at the preset.
+     - PMOS varactors on a vdd tap ladder spread the gain over the range
+       (see R3).
+     - Own rows kvco_min and kvco_max (vco bench). kvco_min is still
+       missed and listed in signoff/pending.
    * - L5
      - At the fast corner the lowest band reaches only 3.2015 GHz. More
        fixed tank capacitance stops the oscillator at the slow corner.
      - medium
-     - Open. The slow corner's start-up margin must grow first.
-     - Row range_low, listed in signoff/pending.
+     - A larger coil with a smaller fixed capacitor and bank (see R4).
+     - Row range_low, met at every corner with 20 MHz to spare.
    * - L6
      - Sample 17 of the mismatch run gives a quadrature error of 2.37
        degrees, half of it from the oscillator's own duty error.
      - medium
-     - Open. Unit-device splitting halved the divider's share in a
-       development run.
-     - Row quadrature_mc, listed in signoff/pending.
+     - Every npn13G2 of the divider, buffers and oscillator followers split
+       into Nx=1 units (see R5).
+     - Row quadrature_mc, met (1.33 degrees worst of 20).
    * - L7
      - After settling, the typical loop breaks into an oscillation near
        3 MHz, 291 ppm off after 3 us at 0.75 of the nominal gain and 926
        ppm at the nominal gain.
      - high
-     - Open. The trim aims at 0.75 of the nominal gain, and the pump offset
-       did not help. The filter is to be placed again with the measured PFD
-       gain and pump response.
-     - Rows lock_typical and lock, listed in signoff/pending.
+     - Static pump compensation (see R1).
+     - Rows lock_typical and lock.
+
+4 Review of the first loop
+==========================
+
+The first loop was reviewed by reading its netlists, benches and waveforms
+and by rerunning its settling deck with single changes. The table gives
+each finding with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - R1
+     - The pump's compensator amplifiers take the pump output as their
+       reference, slew on its per-cycle jumps, and the loop breaks into a
+       limit cycle 291 ppm off.
+     - high
+     - Static compensation as in Design of Fractional-N Phase Locked Loop
+       for X-Band Frequency, section III: a sense device on out feeds each
+       compensator mirror, with no amplifier loop. Cascoded NMOS mirrors.
+       The loop runs at the filter's nominal gain with offset code 2.
+     - Rows lock_typical, lock, lock_point, pump_node_low and
+       pump_node_high (loop bench). vcp and vcn are printed over the whole
+       settling run. make loop-frozen holds them by 1 uF and gave a worst
+       window within 15 % of the free pump's.
+   * - R2
+     - The pump was characterised in DC only, and the detector gain near
+       zero error was about 1.6 in the loop.
+     - high
+     - Pulse bench of the PFD and pump together, whose charge curves the
+       model reads.
+     - Rows pulse_gain_low, pulse_gain_high, pulse_linearity and
+       pulse_step_settle. The gain near zero is still 1.6 to 1.8 of Icp,
+       listed in signoff/pending with three attempts.
+   * - R3
+     - Band 17's local gain falls from 122 to 12 MHz/V across the range, so
+       the trim leaves the gain 1.47 times nominal.
+     - high
+     - PMOS varactors with the gate on vctrl and taps from a vdd ladder.
+       The trim is set from the gain at the expected lock voltage.
+     - Own rows kvco_min and kvco_max. kvco_max is met. kvco_min (43 to 52
+       MHz/V against 60) is listed in signoff/pending with three attempts.
+   * - R4
+     - The lowest band reaches only 3.2015 GHz at the fast corner.
+     - medium
+     - A 1.35 nH coil with a smaller fixed capacitor and bank, and a core
+       that starts in every band at the slow corner.
+     - Rows range_low and range_high at every corner.
+   * - R5
+     - Sample 17 of the mismatch run gives 1.76 degrees of quadrature
+       error.
+     - medium
+     - npn13G2 devices of the divider, buffers and oscillator followers
+       split into Nx=1 units, which the kit's mismatch model favours.
+     - Row quadrature_mc (div bench, 20 samples).
+   * - R6
+     - The fast-corner transistor cycles start with the control voltage
+       falling to 0.06 V and one wrong division.
+     - medium
+     - The reference is placed on the first regular division, the cycles
+       start at the settled phase, and the PFD is held until 1 ns before
+       the first reference edge.
+     - Rows loop_count and loop_correction at every corner.
+   * - R7
+     - CI took 78 minutes, and a fresh machine had no pytest.
+     - medium
+     - xtrtol restores the truncation limit that XSPICE cuts, the settling
+       run has a 200 ps step limit, the div and buf benches are cut to the
+       cycles they need, and make installs what it uses through
+       scripts/setup.sh.
+     - .ci/run's printed wall time and the bench times in the README. The
+       loop bench still takes about 45 minutes a corner, listed in
+       signoff/pending.
+   * - R8
+     - The loop's decks existed only inside a Python script.
+     - low
+     - Plain decks under benches/loop/ with .param lines that the script
+       fills in.
+     - The loop bench runs from those decks.
+   * - R9
+     - The loop was never closed on behavioural blocks.
+     - medium
+     - benches/loop/swap.sp with make targets loop-behavioural, loop-pfd,
+       loop-pump and loop-frozen, outside sign-off.
+     - Runs recorded in the failure note of the loop's oscillation.
+   * - R10
+     - The README's figures came from an earlier tree.
+     - low
+     - The results table is taken from a whole run of the tree it
+       describes.
+     - README section 2.
+   * - R11
+     - During the RC ramp the PFD pumps about 50 uA down against the 1.56
+       uA of cal_up, so the ramp never ends.
+     - high
+     - The PFD has a hold port that keeps both flops in reset, driven by
+       the sequencer through pfd_hold. The model gates the pump as it is
+       drawn.
+     - Row pfd_hold (lockwin bench, both signs of error), row ramp_ratio
+       (ramp bench on transistors at every corner), and the logic bench's
+       rc_ramp case.
+   * - R12
+     - A chord over 0.45 to 0.75 V sets the trim from 84.5 MHz/V where the
+       loop runs on 113 MHz/V.
+     - high
+     - The logic measures the gain around the channel's expected lock
+       voltage from counts at all three force taps, in 16384-cycle windows
+       started on a divider edge.
+     - Logic bench cases window_phase and band17_curve (loop gain within 5
+       %).
+   * - R13
+     - A settled oscillator bench would take 91 CPU minutes a run.
+     - high
+     - Each band is swept by a ramp up and back down after a 4 ns dwell, so
+       the settling lag cancels, in four transients of eight bands.
+     - vco bench, 11 to 19 CPU minutes a corner against a target of 8.
+   * - R14
+     - A smaller limit cycle would pass every lock row.
+     - high
+     - The lock figure is the worst of the last four 64-cycle windows, and
+       own row loop_tone holds the largest tone beyond 2 MHz in the
+       oscillator's phase.
+     - Rows lock and loop_tone at every corner. loop_tone misses at the
+       fast corner, listed in signoff/pending.
+   * - R15
+     - The pump's planted fault stops reaching the simulation once the pump
+       is drawn.
+     - medium
+     - The fault moves to signoff/cp.toml when the pump gets its layout.
+       Until then the pump is schematic in both configurations and the
+       fault stays in signoff/stiquad.toml.
+     - Fault cp_comp_wrong_side. The move is listed under pump_layout in
+       signoff/pending.

@@ -12,10 +12,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, correction_check, count_check, mean_frequency, read_table,  # noqa: E402
-                     rising_crossings, window_mean)
+from measure import (MeasureError, correction_check, count_check, first_regular_edge,  # noqa: E402
+                     mean_frequency, phase_errors, phase_tone, read_named, rising_crossings, window_errors,
+                     window_mean, worst)
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT  = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches/loop"
 
 # ----------------------------------------------------------------------------
 # Channel and loop settings
@@ -27,19 +29,32 @@ NINT        = 26
 X_WORD      = 3276                        # 3.30 GHz channel
 F_TARGET    = F_REF * (NINT + X_WORD / MODULUS)
 KVCO_NOM    = 80e6                        # Hz/V, gain the filter was placed for
-
-# At the filter's nominal gain the typical loop rang near 3 MHz with the pump
-# output swinging 0.3 V, so the trim aims 25 % lower until the filter is placed
-# again (fc near 1.6 MHz).
-LOOP_GAIN   = 0.75
-PHASE_ERROR = 0.2e-9                      # feedback leads the reference by this
+LOOP_GAIN   = 1.0
+OFFSET      = 2                           # pump offset code, 4 % of Icp a step
+PHASE_ERROR = 0.2e-9                      # feedback leads its locked phase by this at the start
 RUN_TIME    = 3.0e-6
-WINDOW      = 64 / F_REF                  # last 64 reference cycles
-STEP_VCO    = 1 / (F_TARGET * 50)         # 50 steps a cycle
-STEP_SETTLE = 25e-12                      # no tank in the settling run; edges set the step
+WINDOW      = 64 / F_REF                  # one lock window, 64 reference cycles
+WINDOWS     = 4                           # lock is judged on the worst of the last four
+TONE_FLOOR  = 2e6                         # tones are counted beyond the loop bandwidth
 BAND_GUESS  = 16
 LOCK_CENTRE = 0.5                         # V, where the varactor's gain is highest at every corner
+FIT_VOLTS   = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 DIVIDER_DELAY = 250e-12                   # clkp to out of the transistor divider at 3.3 GHz, typical
+BASE_KICK   = 0.05                        # V on one tank base, so the oscillator starts at once
+
+# The modulator moves the divider phase by up to 1.97 oscillator cycles
+# (0.60 ns) either side of its mean on this channel. In lock the offset sink
+# is balanced by an up pulse of STATIC_PHASE every reference cycle, 0.32 ns
+# at code 1 and 0.64 ns at code 2, so code 2 is the smallest that keeps the
+# phase error on one side. The settling run starts 0.2 ns from this phase;
+# the transistor cycles start at the phase that the settling run locks to.
+STATIC_PHASE = 0.04 * OFFSET / F_REF
+
+# Step limits. The oscillator runs keep 50 steps a cycle. The settling run
+# has no tank, so the pump and PFD edges set its steps.
+STEP_FIT    = 1 / (F_TARGET * 50)
+STEP_SETTLE = 200e-12
+STEP_CYCLES = 1 / (F_TARGET * 50)
 
 # Filter trim by corner, from the filter's own runs (lpf development deck); the
 # calibration logic that measures RC is not built yet.
@@ -67,134 +82,100 @@ def corner():
     }
 
 
+def cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
 # ----------------------------------------------------------------------------
-# ngspice runs
+# Decks
 # ----------------------------------------------------------------------------
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.#]*)\s*=\s*([-+0-9.eE]+)\s*$")
+def fill(text, values):
+    """The deck with each named .param set to its value; every name must appear exactly once."""
+    found = dict.fromkeys(values, 0)
+
+    def one(line):
+        if not line.startswith(".param"):
+            return line
+        for name, value in values.items():
+            line, count = re.subn(rf"\b{name}(\s*=\s*)\S+", lambda m: f"{name}{m.group(1)}{value}", line)
+            found[name] += count
+        return line
+
+    text = "\n".join(one(line) for line in text.split("\n"))
+    wrong = [name for name, count in found.items() if count != 1]
+    if wrong:
+        raise BenchError("deck parameters not found exactly once: " + ", ".join(wrong))
+    return text
 
 
-def ngspice(setup, name, body, top=None, extra=""):
-    """Run one deck in its own folder; return its printed figures."""
+def number(value):
+    if isinstance(value, str):
+        return value
+    return str(value) if isinstance(value, (int, np.integer)) else f"{value:.9g}"
+
+
+def run_deck(setup, name, deck, values, files=None):
+    """Run a copy of a deck under benches/loop with its parameters set; return its folder."""
     folder = setup["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    # d_cosim finds its compiled model through $ROOT, which only signoff's own decks expand
-    logic = (ROOT / "benches/lib/logic_cosim.sp").read_text().replace("$ROOT", str(ROOT))
-    (folder / "logic_cosim.sp").write_text(logic)
-    if top is None:
-        top = (ROOT / "analog/stiquad.sp").read_text()
-    (folder / "stiquad.sp").write_text(top)
-    deck.write_text(
-        f"stiquad loop bench {name}\n"
-        f".include {setup['header']}\n"
-        f".include {setup['netlist']}\n"
-        f".include {ROOT / 'analog/mmd.sp'}\n"
-        f".include stiquad.sp\n"
-        f".include {STDCELLS}\n"
-        f".include logic_cosim.sp\n"
-        f"{extra}\n{body}\n.end\n"
-    )
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.search(r"\berror\b|simulation interrupted|timestep too small", line, re.I)]
+    links = {"header.spice": setup["header"], "cells.spice": setup["netlist"],
+             "stdcells.spice": STDCELLS, "root": ROOT}
+    for link, target in links.items():
+        path = folder / link
+        if path.is_symlink() or path.exists():
+            path.unlink()
+        path.symlink_to(target)
+    for file, text in (files or {}).items():
+        (folder / file).write_text(text)
+    text = fill((DECKS / deck).read_text(), {key: number(value) for key, value in values.items()})
+    (folder / deck).write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    errors = [line for line in output.splitlines()
+              if re.search(r"\berror\b|simulation interrupted|timestep too small|aborted", line, re.I)]
     if result.returncode != 0 or errors:
         raise BenchError(f"{name}: ngspice failed: {(errors or ['exit %d' % result.returncode])[0]}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
-    return figures
+    return folder
 
 
-def bias_nodeset(setup):
-    """Operating point of the bias block alone, as .nodeset hints for the decks that hold it.
-
-    At the slow corner the oscillator decks found no operating point without them.
-    """
-    if "bias_nodes" not in setup:
-        body = """
-vdd vdd 0 {vdd}
-xbias vdd ibcp ibvco ibqdiv ibbuf0 ibbuf1 ibdiv vlo vmid vhi vdd 0 bias
-.control
-op
-print all
-.endc
-"""
-        figures = ngspice(setup, "bias", body)
-        setup["bias_nodes"] = {name.split(".", 1)[1]: value for name, value in figures.items()
-                               if name.startswith("xbias.") and "#" not in name}
-        if not setup["bias_nodes"]:
-            raise BenchError("the bias block printed no inner nodes")
-    return setup["bias_nodes"]
-
-
-def nodeset(setup, prefix):
-    return ".nodeset " + " ".join(f"v({prefix}.{name})={value:.4f}" for name, value in sorted(bias_nodeset(setup).items()))
-
-
-def bits(value, width):
-    """Static control word, tied to the rails."""
-    return " ".join("vdd" if (value >> index) & 1 else "0" for index in reversed(range(width)))
+def first_edge(time, fb, vdd, after):
+    edges = rising_crossings(time, fb, vdd / 2)
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise BenchError(f"the divider gave no edge after {after * 1e9:.0f} ns")
+    return edges[0]
 
 
 # ----------------------------------------------------------------------------
 # Oscillator at the corner, loaded as in the loop
 # ----------------------------------------------------------------------------
 
-def vco_frequencies(setup, band, volts, port=False):
-    """Frequency of one band at each control voltage, from one stepped transient.
+def vco_run(setup, name, band, levels, port=False):
+    """Frequency of one band at each level after the first, from one stepped transient.
 
-    The first step holds the first voltage while the tank starts, and is not measured. With
-    port set, the charge drawn by the step from 0.5 to 0.6 V also gives the control-port
-    capacitance (an ac run for it lost the operating point at the slow corner).
+    The first level holds while the tank starts, and is not measured. With port set, the
+    charge drawn by the step from 0.5 to 0.6 V gives the control-port capacitance.
     """
-    volts = [volts[0]] + list(volts)
-    settle, measure = 2e-9, 6e-9
-    span = settle + measure
-    points = " ".join(f"{index * span:.4e} {v} {(index + 1) * span - 20e-12:.4e} {v}" for index, v in enumerate(volts))
-    name = f"vco_b{band}" + ("_table" if port else "")
-    body = f"""
-vdd vdd 0 {{vdd}}
-vcc vcc 0 {{vcc}}
-vtune tune 0 pwl({points})
-rtune tune vctrl 1k
-xbias vdd ibcp ibvco ibqdiv ibbuf0 ibbuf1 ibdiv vlo vmid vhi vdd 0 bias
-xvco vctrl {bits(band, 5)} vdd ibvco vp vn vcc vdd 0 vco
-xqdiv vp vn ibqdiv ip in qp qn vcc 0 qdiv
-xcml vp vn 0 vdd modout dp dn ibdiv vcc vdd 0 div23_cml
-xbuf0 ip in ibbuf0 ipo ino vcc 0 clkbuf
-xbuf1 qp qn ibbuf1 qpo qno vcc 0 clkbuf
-vcp ibcp 0 0.6
-{nodeset(setup, "xbias")}
-.ic v(xvco.base_p)=1.60 v(xvco.base_n)=1.50
-.options method=trap
-.control
-tran {STEP_VCO:.4e} {len(volts) * span:.4e}
-let d = v(vp) - v(vn)
-wrdata vco_steps.txt d i(vtune)
-.endc
-"""
-    ngspice(setup, name, body)
-    time, (diff, current) = read_table(setup["dir"] / name / "vco_steps.txt", 2)
-    result = []
-    for index in range(1, len(volts)):
-        start, stop = index * span + settle, (index + 1) * span
-        result.append(mean_frequency(time, diff, start, stop))
+    settle, span = 2e-9, 8e-9
+    values = {"band": band, "steps": len(levels), "span": span, "tmax": STEP_FIT}
+    values.update({f"l{index}": level for index, level in enumerate(levels + [levels[-1]] * (9 - len(levels)))})
+    folder = run_deck(setup, name, "vco.sp", values)
+    table = read_named(folder / "vco.txt")
+    time, (diff, current) = table["time"], list(table.values())[1:]
+    freqs = [mean_frequency(time, diff, index * span + settle, (index + 1) * span) for index in range(1, len(levels))]
     if not port:
-        return result
-    steps = [index for index in range(2, len(volts)) if (volts[index - 1], volts[index]) == (0.5, 0.6)]
+        return freqs
+    steps = [index for index in range(1, len(levels)) if (levels[index - 1], levels[index]) == (0.5, 0.6)]
     if not steps:
-        raise BenchError("the table has no step from 0.5 to 0.6 V for the control port")
+        raise BenchError("the levels hold no step from 0.5 to 0.6 V for the control port")
     edge = steps[0] * span
     inside = (time >= edge - 0.1e-9) & (time <= edge + settle)
-    charge = np.trapezoid(current[inside], time[inside])
-    capacitance = abs(charge) / 0.1
+    capacitance = abs(np.trapezoid(current[inside], time[inside])) / 0.1
     if not 0 < capacitance < 2e-12:
         raise BenchError(f"{name}: control-port capacitance of {capacitance:.3g} F")
-    return result, capacitance
+    return freqs, capacitance
 
 
 def choose_band(setup, log):
@@ -203,7 +184,7 @@ def choose_band(setup, log):
 
     def sweep(band):
         if band not in seen:
-            seen[band] = vco_frequencies(setup, band, [LOCK_CENTRE])[0]
+            seen[band] = vco_run(setup, f"vco_b{band}", band, [LOCK_CENTRE, LOCK_CENTRE])[0]
             log(f"band {band}: {seen[band] / 1e9:.4f} GHz at {LOCK_CENTRE} V")
         return seen[band]
 
@@ -236,208 +217,67 @@ def pump_trim(kvco):
     return int(min(63, max(0, round(64 * current / 100e-6 - 32))))
 
 
-# ----------------------------------------------------------------------------
-# Closed loop
-# ----------------------------------------------------------------------------
-
-def circuit(band, trim, ctrim, ref_delay):
-    return f"""
-vdd vdd 0 {{vdd}}
-vcc vcc 0 {{vcc}}
-vbench vddb 0 {{vdd}}
-
-* reference through a kit buffer
-vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.4e} 30p 30p {0.5 / F_REF - 30e-12:.4e} {1 / F_REF:.4e})
-xrefbuf ref refsrc vddb 0 sg13g2_buf_4
-
-* logic: modulator and P word
-xlogic ref fb rst p3 p2 p1 p0 vdd 0 loop_logic x_frac={X_WORD} n_int={NINT}
-vrst rst 0 pulse({{vdd}} 0 1n 50p 50p 1 2)
-
-* the IP
-xtop ref vdd {bits(band, 5)} {bits(trim, 6)} 0 0 0 0 0 0 {bits(ctrim, 3)}
-+ p3 p2 p1 p0 fb slip iplus qplus iminus qminus vcc vdd 0 stiquad
-cli iplus 0 150f
-clq qplus 0 150f
-clib iminus 0 150f
-clqb qminus 0 150f
-.options method=trap
+def fitted_oscillator(volts, freqs):
+    order = np.argsort(volts)
+    control = " ".join(f"{volts[i]:.4f}" for i in order)
+    frequency = " ".join(f"{freqs[i]:.6e}" for i in order)
+    return f"""* fit.sp  oscillator fitted at this corner by scripts/loop_bench.py
+.subckt vco_fit vctrl clk
+aosc vctrl clk vco_fit_table
+.model vco_fit_table d_osc(cntl_array = [{control}]
++ freq_array = [{frequency}]
++ duty_cycle = 0.5 init_phase = 0 rise_delay = 1e-12 fall_delay = 1e-12)
+.ends vco_fit
 """
-
-
-def start_state(setup, band, trim, ctrim, vctrl):
-    """Node voltages of the loop with the divider left out and the filter held at the preset.
-
-    The TSPC divider has no operating point of its own (its dynamic nodes leave the matrix
-    nearly singular), so the loop starts from this state with the divider's nodes at zero,
-    as the divider bench does. The .ic lines then hold every node through the operating
-    point, so device-internal nodes start consistent.
-    """
-    top = (ROOT / "analog/stiquad.sp").read_text()
-    divider = re.search(r"^xmmd\s.*$", top, re.M)
-    if not divider:
-        raise BenchError("analog/stiquad.sp has no xmmd line")
-    held = f"vfbtie fb vss 0\nvholdcp cpout vss {vctrl:.4f}\nvholdvc vctrl vss {vctrl:.4f}"
-    body = circuit(band, trim, ctrim, 1.0) + nodeset(setup, "xtop.xbias") + "\n.control\nop\nprint all\n.endc\n"
-    figures = ngspice(setup, "start", body, top=top.replace(divider.group(0), held))
-    nodes = {name: value for name, value in figures.items()
-             if "#" not in name and not name.startswith(("i(", "xtop.ib_div"))}
-    if "xtop.xvco.base_p" not in nodes or "xtop.vctrl" not in nodes:
-        raise BenchError("the start state lacks the oscillator or filter nodes")
-    # CMOS part of the divider held low; the CML cell and converter solve as usual
-    circuits = subckt_nets(setup["netlist"].read_text() + (ROOT / "analog/mmd.sp").read_text())
-    mmd = circuits["mmd"]
-    for instance, child, ports in mmd["instances"]:
-        if child in ("div23_tspc", "retime"):
-            held = inner_nodes(circuits, child, f"xtop.xmmd.{instance}")
-            held |= {f"xtop.xmmd.{net}" for net in ports if net in mmd["nets"] - set(mmd["ports"])}
-            nodes.update({node: 0.0 for node in held})
-    # retime output high, as its held inner nodes give, so the divider makes no edge at the start
-    nodes["fb"] = float(setup["vdd"])
-    # unbalance the tank so it starts at once
-    nodes["xtop.xvco.base_p"] += 0.05
-    return nodes
-
-
-def subckt_nets(text):
-    """Inner nets and instances of every subcircuit in a netlist."""
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-    circuits, name = {}, None
-    for line in lines:
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        key = words[0].lower()
-        if key == ".subckt":
-            name = words[1].lower()
-            ports = [w.lower() for w in words[2:] if "=" not in w]
-            circuits[name] = {"ports": ports, "nets": set(), "instances": []}
-        elif key.startswith(".ends"):
-            name = None
-        elif name and key[0] in "xcrmqv":
-            plain = [w.lower() for w in words[1:] if "=" not in w]
-            if key[0] == "x":
-                nodes, child = plain[:-1], plain[-1]
-                circuits[name]["instances"].append((key, child, nodes))
-            else:
-                nodes = plain[:2] if key[0] in "crv" else plain[:4]
-            circuits[name]["nets"].update(nodes)
-    return circuits
-
-
-def inner_nodes(circuits, name, prefix):
-    """Flattened names of the nets inside one instance, its children included."""
-    circuit = circuits[name]
-    found = {f"{prefix}.{net}" for net in circuit["nets"] - set(circuit["ports"]) - {"0"}}
-    for instance, child, _ in circuit["instances"]:
-        if child in circuits:
-            found |= inner_nodes(circuits, child, f"{prefix}.{instance}")
-    return found
-
-
-def loop_deck(band, trim, ctrim, nodes, ref_delay, stop, probe, probes=""):
-    ics = "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(nodes.items()))
-    return circuit(band, trim, ctrim, ref_delay) + f"""
-{ics}
-.save v(xtop.vp) v(xtop.vn) v(xtop.vctrl) v(fb) v(vdd) v(vcc) vdd#branch vcc#branch v(xtop.cpout) {probes}
-.control
-tran {STEP_VCO:.4e} {stop:.4e}
-let d = v(xtop.vp) - v(xtop.vn)
-let pdd = -v(vdd) * i(vdd)
-let pcc = -v(vcc) * i(vcc)
-wrdata {probe} d v(xtop.vctrl) v(fb) pdd pcc v(xtop.cpout) {probes}
-.endc
-"""
-
-
-def first_feedback_edge(setup, deck_args, vdd):
-    """Feedback edge time in a run whose reference has not started yet."""
-    ngspice(setup, "dry", loop_deck(*deck_args, 1.0, 12e-9, "dry.txt"))
-    time, (_, _, fb, _, _, _) = read_table(setup["dir"] / "dry" / "dry.txt", 6)
-    return first_edge(time, fb, vdd, 0.0)
 
 
 # ----------------------------------------------------------------------------
 # Settling run: oscillator and divider behavioural, fitted at this corner
 # ----------------------------------------------------------------------------
 
-def behavioural_top(cport):
-    """The top level with the oscillator and divider replaced by their fitted models."""
-    top = (ROOT / "analog/stiquad.sp").read_text()
-    swaps = {
-        r"qminus vcc vdd vss$": "qminus vcc vdd vss vcoclk",
-        r"^xvco\s.*$": f"xvco vctrl vcoclk vco_fit\ncport vctrl vss {cport:.4e}",
-        r"^xqdiv\s.*$": "",
-        r"^xbufi\s.*$": "",
-        r"^xbufq\s.*$": "rout1 iplus vss 1meg\nrout2 qplus vss 1meg\nrout3 iminus vss 1meg\nrout4 qminus vss 1meg",
-        r"^xmmd\s.*$": "",
-    }
-    for pattern, text in swaps.items():
-        top, count = re.subn(pattern, text, top, flags=re.M)
-        if count != 1:
-            raise BenchError(f"analog/stiquad.sp: {pattern} matched {count} lines")
-    return top
+def settle_run(setup, codes, vctrl, volts, freqs, cport):
+    """Lock from the preset with a phase error, judged on the fitted curve at vctrl."""
+    files = {"fit.sp": fitted_oscillator(volts, freqs)}
+    values = dict(codes, vpreset=vctrl, cport=cport, n_int=NINT, x_frac=X_WORD, tdiv=DIVIDER_DELAY, tmax=STEP_SETTLE)
+    folder = run_deck(setup, "settle_dry", "settle.sp", dict(values, tref=1.0, thold=1.0, tstop=20e-9), files)
+    dry = read_named(folder / "settle.txt")
+    tref = first_edge(dry["time"], dry["v(fb)"], setup["vdd"], 2e-9) - STATIC_PHASE + PHASE_ERROR
+    stop = tref + RUN_TIME
+    folder = run_deck(setup, "settle", "settle.sp", dict(values, tref=tref, thold=tref - 1e-9, tstop=stop), files)
+    table = read_named(folder / "settle.txt")
+    if abs(table["time"][-1] - stop) > 1e-12:
+        raise BenchError(f"the settling run ended at {table['time'][-1]:.4g} s, not {stop:.4g} s")
+    settled = lock_figures(table, "v(xloop.cpout)", volts, freqs, table["time"][-1], setup["vdd"])
+    if not settled["inner"]:
+        raise BenchError("the settling run wrote no inner pump nodes")
+    return settled
 
 
-def behavioural_models(volts, freqs):
+def lock_figures(table, pump_vector, volts, freqs, stop, vdd):
+    """Window errors, tone, phase error and pump extremes of a settling run."""
+    time, vc, pump = table["time"], table["v(vctrl)"], table[pump_vector]
+    begin = stop - WINDOWS * WINDOW
+    fb_edges = rising_crossings(time, table["v(fb)"], vdd / 2)
+    phase = phase_errors(rising_crossings(time, table["v(ref)"], vdd / 2), fb_edges[fb_edges >= begin], 1 / F_REF)
     order = np.argsort(volts)
-    control = " ".join(f"{volts[i]:.4f}" for i in order)
-    frequency = " ".join(f"{freqs[i]:.6e}" for i in order)
-    logic = (ROOT / "benches/lib/settle_cosim.sp").read_text().replace("$ROOT", str(ROOT))
-    return f"""{logic}
-.subckt vco_fit vctrl clk
-aosc vctrl clk vco_fit_table
-.model vco_fit_table d_osc(cntl_array = [{control}] freq_array = [{frequency}]
-+ duty_cycle = 0.5 init_phase = 0 rise_delay = 1e-12 fall_delay = 1e-12)
-.ends vco_fit
-"""
-
-
-def settle_deck(band, trim, ctrim, vctrl, ref_delay, stop, probe, hints):
-    deck = circuit(band, trim, ctrim, ref_delay)
-    deck = deck.replace(" vcc vdd 0 stiquad", " vcc vdd 0 vcoclk stiquad")
-    deck = re.sub(r"^xlogic .*$", f"xlogic ref fb rst vcoclk fb vdd 0 settle_logic x_frac={X_WORD} n_int={NINT} delay={DIVIDER_DELAY:.3e}",
-                  deck, flags=re.M)
-    return deck + f"""
-.options reltol=1e-3
-{hints}
-.ic v(xtop.vctrl)={vctrl:.4f} v(xtop.cpout)={vctrl:.4f}
-.save v(xtop.vctrl) v(xtop.cpout) v(fb)
-.control
-tran {STEP_SETTLE:.4e} {stop:.4e}
-wrdata {probe} v(xtop.vctrl) v(xtop.cpout) v(fb)
-.endc
-"""
-
-
-def first_edge(time, fb, vdd, after):
-    edges = rising_crossings(time, fb, vdd / 2)
-    edges = edges[edges > after]
-    if edges.size == 0:
-        raise BenchError(f"the divider gave no edge after {after * 1e9:.0f} ns")
-    return edges[0]
-
-
-def settle_run(setup, band, trim, ctrim, vctrl, volts, freqs, cport):
-    """Lock from the preset with a phase error; frequency from the fitted curve at vctrl."""
-    top = behavioural_top(cport)
-    extra = behavioural_models(volts, freqs)
-    hints = nodeset(setup, "xtop.xbias")
-    ngspice(setup, "settle_dry", settle_deck(band, trim, ctrim, vctrl, 1.0, 20e-9, "dry.txt", hints), top=top, extra=extra)
-    time, (_, _, fb) = read_table(setup["dir"] / "settle_dry" / "dry.txt", 3)
-    ref_delay = first_edge(time, fb, setup["vdd"], 0.0) + PHASE_ERROR
-    stop = ref_delay + RUN_TIME
-    ngspice(setup, "settle", settle_deck(band, trim, ctrim, vctrl, ref_delay, stop, "settle.txt", hints), top=top, extra=extra)
-    time, (vc, pump, _) = read_table(setup["dir"] / "settle" / "settle.txt", 3)
-    start = stop - WINDOW
-    order = np.argsort(volts)
-    frequency = window_mean(time, np.interp(vc, np.asarray(volts)[order], np.asarray(freqs)[order]), start, stop)
-    inside = time >= start
+    frequency = np.interp(vc, np.asarray(volts)[order], np.asarray(freqs)[order])
+    errors = window_errors(time, frequency, F_TARGET, stop, WINDOW, WINDOWS)
+    tone, tone_frequency = phase_tone(time, frequency, begin, stop, TONE_FLOOR)
+    last = time >= stop - WINDOW
+    inner = {name: (values.min(), values.max()) for name, values in table.items()
+             if name not in ("time", "v(vctrl)", pump_vector, "v(fb)", "v(ref)")}
     return {
-        "error_ppm": (frequency / F_TARGET - 1) * 1e6,
-        "vctrl": window_mean(time, vc, start, stop),
-        "pump_low": pump[inside].min(),
-        "pump_high": pump[inside].max(),
+        "errors": errors,
+        "vctrl": window_mean(time, vc, stop - WINDOW, stop),
+        "pump_low": pump[last].min(),
+        "pump_high": pump[last].max(),
+        "tone_dbc": tone,
+        "tone_hz": tone_frequency,
+        "phase_low": phase.min(),
+        "phase_high": phase.max(),
+        "phase_mean": phase.mean(),
+        "inner": inner,
+        "points": time.size,
     }
 
 
@@ -445,34 +285,139 @@ def settle_run(setup, band, trim, ctrim, vctrl, volts, freqs, cport):
 # Ten reference cycles on transistors, started in lock
 # ----------------------------------------------------------------------------
 
-def transistor_cycles(setup, band, trim, ctrim, vctrl):
-    nodes = start_state(setup, band, trim, ctrim, vctrl)
-    deck_args = (band, trim, ctrim, nodes)
-    ref_delay = first_feedback_edge(setup, deck_args, setup["vdd"]) + PHASE_ERROR
-    stop = ref_delay + 10 / F_REF + 1e-9
-    probes = "v(ref) v(p3) v(p2) v(p1) v(p0)"
-    ngspice(setup, "cycles", loop_deck(*deck_args, ref_delay, stop, "cycles.txt", probes))
-    time, (diff, vc, fb, pdd, pcc, pump, ref, *bitv) = read_table(setup["dir"] / "cycles" / "cycles.txt", 11)
+IC_LINE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", re.I)
+
+
+def start_state(setup, codes, vctrl):
+    """Operating point of the loop without its divider, written by ngspice as .ic lines."""
+    folder = run_deck(setup, "start", "start.sp", dict(codes, vpreset=vctrl, n_int=NINT, x_frac=X_WORD, tref=1.0))
+    state = (folder / "start.ic").read_text()
+    bases = {}
+    for line in state.splitlines():
+        match = IC_LINE.match(line)
+        if match and match.group(1).lower() in ("xtop.xvco.base_p", "xtop.vctrl"):
+            bases[match.group(1).lower()] = float(match.group(2))
+    if len(bases) != 2 or abs(bases["xtop.vctrl"] - vctrl) > 1e-3:
+        raise BenchError("the start state lacks the tank base or the preset control voltage")
+    return state, bases["xtop.xvco.base_p"] + BASE_KICK
+
+
+def words(table, edges, half):
+    """P word on p3 to p0 just before each divider edge."""
+    bits = [table[f"v(p{index})"] for index in (3, 2, 1, 0)]
+    return [sum(int(np.interp(edge - 20e-12, table["time"], bit) > half) << (3 - index) for index, bit in enumerate(bits))
+            for edge in edges]
+
+
+def transistor_cycles(setup, codes, vctrl, phase):
+    """Ten reference cycles from the settled control voltage and the settled mean phase error."""
+    state, vbase = start_state(setup, codes, vctrl)
+    files = {"start.ic": state}
+    values = dict(codes, vbase=vbase, n_int=NINT, x_frac=X_WORD, tmax=STEP_CYCLES)
+    folder = run_deck(setup, "cycles_dry", "cycles.sp", dict(values, tref=1.0, thold=1.0, tstop=22e-9), files)
+    dry = read_named(folder / "cycles.txt")
     half = setup["vdd"] / 2
-    vco_edges = rising_crossings(time, diff)
-    fb_edges = rising_crossings(time, fb, half)
-    fb_edges = fb_edges[fb_edges > ref_delay - 1e-9]
-    ref_edges = rising_crossings(time, ref, half)
+    fb_edges = rising_crossings(dry["time"], dry["v(fb)"], half)
+    tref = first_regular_edge(rising_crossings(dry["time"], dry["osc"]), fb_edges,
+                              words(dry, fb_edges, half), 2e-9) - phase
+    stop = tref + 10 / F_REF + 1e-9
+    start_cpu = cpu()
+    folder = run_deck(setup, "cycles", "cycles.sp", dict(values, tref=tref, thold=tref - 1e-9, tstop=stop), files)
+    table = read_named(folder / "cycles.txt")
+    time = table["time"]
+    half = setup["vdd"] / 2
+    vco_edges = rising_crossings(time, table["osc"])
+    fb_edges = rising_crossings(time, table["v(fb)"], half)
+    fb_edges = fb_edges[fb_edges > tref - 1e-9]
+    ref_edges = rising_crossings(time, table["v(ref)"], half)
     if fb_edges.size < 8 or ref_edges.size < 8:
         raise BenchError(f"only {fb_edges.size} divider and {ref_edges.size} reference edges in ten cycles")
-    words = [sum(int(np.interp(edge - 20e-12, time, bit) > half) << (3 - index) for index, bit in enumerate(bitv))
-             for edge in fb_edges]
-    misses, latency, compared = count_check(vco_edges, fb_edges, words)
-    wrong, checked = correction_check(time, pump, ref_edges, fb_edges)
-    last = time >= stop - 5 / F_REF
+    misses, latency, compared = count_check(vco_edges, fb_edges, words(table, fb_edges, half))
+    wrong, checked = correction_check(time, table["v(xtop.xloop.cpout)"], ref_edges, fb_edges)
+    begin = stop - 5 / F_REF
+    vdd_power = window_mean(time, table["pdd"], begin, stop)
+    vcc_power = window_mean(time, table["pcc"], begin, stop)
     return {
         "count_errors": misses, "count_latency": latency, "counts_compared": compared,
         "correction_errors": wrong, "corrections_checked": checked,
-        "power_mw": 1e3 * (window_mean(time, pdd, time[last][0], stop) + window_mean(time, pcc, time[last][0], stop)),
-        "vdd_power_mw": 1e3 * window_mean(time, pdd, time[last][0], stop),
-        "vcc_power_mw": 1e3 * window_mean(time, pcc, time[last][0], stop),
-        "vctrl_end": vc[-1],
+        "power_mw": 1e3 * (vdd_power + vcc_power), "vdd_power_mw": 1e3 * vdd_power, "vcc_power_mw": 1e3 * vcc_power,
+        "vctrl_low": table["v(xtop.vctrl)"][time >= tref].min(),
+        "vctrl_end": table["v(xtop.vctrl)"][-1],
+        "points": time.size,
+        "start_cpu": start_cpu,
     }
+
+
+# ----------------------------------------------------------------------------
+# Development decks, outside sign-off
+# ----------------------------------------------------------------------------
+
+# transistor PFD, transistor pump and frozen compensators for each stage
+STAGES = {"behavioural": (0, 0, 0), "pfd": (1, 0, 0), "pump": (1, 1, 0), "frozen": (1, 1, 1)}
+
+# compensator outputs of the pump, each with the rail its hold capacitor returns to
+FROZEN = {"vcp": "vdd", "vcn": "vss"}
+
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)", re.M)
+
+
+def frozen_pump():
+    """analog/cp.sp with its compensator outputs held by 1 uF, as a debugging copy."""
+    lines = (ROOT / "analog/cp.sp").read_text().split("\n")
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".ends cp"]
+    if len(ends) != 1:
+        raise BenchError("analog/cp.sp has no single .ends cp line")
+    holds = [f"cfreeze_{node} {node} {rail} 1u" for node, rail in FROZEN.items()]
+    return "\n".join(["* cp_frozen.sp  analog/cp.sp with its compensator outputs held"]
+                      + lines[:ends[0]] + holds + lines[ends[0]:])
+
+
+def develop(stage):
+    """Replay the newest typical settling run on swap.sp with the stage's blocks."""
+    runs = sorted(ROOT.glob("build/**/spec/loop/typical/settle/settle.sp"), key=lambda path: path.stat().st_mtime)
+    if not runs:
+        raise BenchError("no typical loop run under build/: run make loop first")
+    source = runs[-1].parent
+    corner_dir = source.parent
+    params = dict(PARAM.findall(source.joinpath("settle.sp").read_text()))
+    volts, freqs = [], []
+    for line in source.joinpath("fit.sp").read_text().splitlines():
+        if "cntl_array" in line:
+            volts = [float(value) for value in line.split("[")[1].split("]")[0].split()]
+        if "freq_array" in line:
+            freqs = [float(value) for value in line.split("[")[1].split("]")[0].split()]
+    if len(volts) < 2 or len(volts) != len(freqs):
+        raise BenchError(f"{source / 'fit.sp'}: no fitted curve")
+    os.environ["SPICE_USERINIT_DIR"] = str(corner_dir.parent.parent.parent / "spice")
+    setup = {"header": corner_dir / "header.spice", "netlist": corner_dir / "cells.spice",
+             "dir": ROOT / "build/loop/develop", "vdd": float(os.environ.get("SIGNOFF_VDD", "1.2"))}
+    use_pfd, use_pump, frozen = STAGES[stage]
+    values = {name: params[name] for name in ("trim", "ctrim", "offset", "vpreset", "cport", "tref", "thold", "tstop")}
+    values.update(use_pfd=use_pfd, use_pump=use_pump)
+    files = {"fit.sp": source.joinpath("fit.sp").read_text(),
+             "cp_frozen.sp": frozen_pump() if frozen else "* cp_frozen.sp  empty, the pump is not frozen\n"}
+    print(f"# {stage}: replaying {source}", flush=True)
+    started = cpu()
+    folder = run_deck(setup, stage, "swap.sp", values, files)
+    table = read_named(folder / "settle.txt")
+    settled = lock_figures(table, "v(cpout)", volts, freqs, table["time"][-1], setup["vdd"])
+    print("window_errors_ppm = " + " ".join(f"{error:.2f}" for error in settled["errors"]))
+    print(f"freq_error_ppm = {abs(worst(settled['errors'])):.3f}")
+    print(f"vctrl_v = {settled['vctrl']:.4f}")
+    print(f"tone_dbc = {settled['tone_dbc']:.2f}")
+    print(f"tone_mhz = {settled['tone_hz'] / 1e6:.3f}")
+    print(f"phase_error_low_ns = {settled['phase_low'] * 1e9:.3f}")
+    print(f"phase_error_high_ns = {settled['phase_high'] * 1e9:.3f}")
+    print(f"cpu_s = {cpu() - started:.0f}")
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def inner_name(vector):
+    """Figure stem of an inner pump node: v(xloop.xcp.vcp) gives pump_vcp."""
+    return "pump_" + re.sub(r"\W+", "_", vector.split(".")[-1].rstrip(")")).strip("_")
 
 
 def main():
@@ -481,58 +426,78 @@ def main():
     def log(text):
         print(f"# {text}", flush=True)
 
-    def cpu():
-        return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
     started = cpu()
     band, step = choose_band(setup, log)
-    volts = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
-    freqs, cport = vco_frequencies(setup, band, [0.6] + volts, port=True)
-    freqs = freqs[1:]
-    vctrl, kvco = preset(volts, freqs)
-    trim = pump_trim(kvco)
-    ctrim = CTRIM[setup["name"]]
+    freqs, cport = vco_run(setup, f"vco_b{band}_table", band, [FIT_VOLTS[0]] + FIT_VOLTS, port=True)
+    vctrl, kvco = preset(FIT_VOLTS, freqs)
+    codes = {"trim": pump_trim(kvco), "ctrim": CTRIM[setup["name"]], "offset": OFFSET}
     fit_cpu = cpu() - started
     log(f"band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in freqs) + " GHz at 0.3 to 0.9 V")
     log(f"band {band}, preset vctrl {vctrl:.4f} V, local Kvco {kvco / 1e6:.1f} MHz/V, band step {step / 1e6:.2f} MHz, "
-        f"control port {cport * 1e12:.3f} pF, trim {trim}, ctrim {ctrim}")
+        f"control port {cport * 1e12:.3f} pF, trim {codes['trim']}, ctrim {codes['ctrim']}, offset {codes['offset']}")
 
-    settled = settle_run(setup, band, trim, ctrim, vctrl, volts, freqs, cport)
+    settled = settle_run(setup, codes, vctrl, FIT_VOLTS, freqs, cport)
     settle_cpu = cpu() - started - fit_cpu
-    log(f"settling run (transistor pump, PFD, filter, bias and logic; fitted oscillator and divider): "
-        f"{settled['error_ppm']:.2f} ppm, vctrl {settled['vctrl']:.4f} V")
+    log("settling run (transistor pump, PFD, lock window, filter, bias and logic; fitted oscillator and divider): "
+        "last four 64-cycle windows " + ", ".join(f"{error:.2f}" for error in settled["errors"]) + " ppm, "
+        f"vctrl {settled['vctrl']:.4f} V, tone {settled['tone_dbc']:.1f} dBc at {settled['tone_hz'] / 1e6:.2f} MHz")
 
-    cycles = transistor_cycles(setup, band, trim, ctrim, settled["vctrl"])
-    cycles_cpu = cpu() - started - fit_cpu - settle_cpu
-    log(f"ten reference cycles on transistors from vctrl {settled['vctrl']:.4f} V: "
+    before = cpu()
+    cycles = transistor_cycles(setup, dict(codes, band=band), settled["vctrl"], settled["phase_mean"])
+    start_cpu = cycles["start_cpu"] - before
+    cycles_cpu = cpu() - cycles["start_cpu"]
+    log(f"ten reference cycles on transistors from vctrl {settled['vctrl']:.4f} V and {settled['phase_mean'] * 1e9:.3f} ns: "
         f"{cycles['count_errors']} count errors in {cycles['counts_compared']} divisions (word latency "
-        f"{cycles['count_latency']}), {cycles['correction_errors']} wrong corrections in {cycles['corrections_checked']}")
+        f"{cycles['count_latency']}), {cycles['correction_errors']} wrong corrections in {cycles['corrections_checked']}, "
+        f"vctrl {cycles['vctrl_low']:.4f} V at its lowest")
 
-    print(f"freq_error_ppm = {abs(settled['error_ppm']):.3f}")
-    print(f"freq_error_signed_ppm = {settled['error_ppm']:.3f}")
+    error = worst(settled["errors"])
+    print(f"freq_error_ppm = {abs(error):.3f}")
+    print(f"freq_error_signed_ppm = {error:.3f}")
+    for index, value in enumerate(settled["errors"]):
+        print(f"freq_window{index + 1}_ppm = {value:.3f}")
     print(f"vctrl_v = {settled['vctrl']:.4f}")
     print(f"pump_node_low_v = {settled['pump_low']:.4f}")
     print(f"pump_node_high_v = {settled['pump_high']:.4f}")
+    print(f"tone_dbc = {settled['tone_dbc']:.2f}")
+    print(f"tone_mhz = {settled['tone_hz'] / 1e6:.3f}")
+    print(f"phase_error_low_ns = {settled['phase_low'] * 1e9:.3f}")
+    print(f"phase_error_high_ns = {settled['phase_high'] * 1e9:.3f}")
+    print(f"phase_error_mean_ns = {settled['phase_mean'] * 1e9:.3f}")
+    for vector, (low, high) in settled["inner"].items():
+        print(f"{inner_name(vector)}_low_v = {low:.4f}")
+        print(f"{inner_name(vector)}_high_v = {high:.4f}")
     print(f"count_errors = {cycles['count_errors']}")
     print(f"counts_compared = {cycles['counts_compared']}")
     print(f"correction_errors = {cycles['correction_errors']}")
     print(f"corrections_checked = {cycles['corrections_checked']}")
+    print(f"cycles_vctrl_low_v = {cycles['vctrl_low']:.4f}")
     print(f"power_mw = {cycles['power_mw']:.2f}")
     print(f"vdd_power_mw = {cycles['vdd_power_mw']:.3f}")
     print(f"vcc_power_mw = {cycles['vcc_power_mw']:.2f}")
     print(f"band_code = {band}")
-    print(f"trim_code = {trim}")
-    print(f"ctrim_code = {ctrim}")
+    print(f"trim_code = {codes['trim']}")
+    print(f"ctrim_code = {codes['ctrim']}")
+    print(f"offset_code = {codes['offset']}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"cport_pf = {cport * 1e12:.4f}")
+    print(f"settle_points = {settled['points']}")
+    print(f"cycles_points = {cycles['points']}")
     print(f"fit_cpu_s = {fit_cpu:.0f}")
     print(f"settle_cpu_s = {settle_cpu:.0f}")
+    print(f"start_cpu_s = {start_cpu:.0f}")
     print(f"cycles_cpu_s = {cycles_cpu:.0f}")
+    print(f"total_cpu_s = {cpu() - started:.0f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if len(sys.argv) == 3 and sys.argv[1] == "--develop" and sys.argv[2] in STAGES:
+            develop(sys.argv[2])
+        elif len(sys.argv) == 1:
+            main()
+        else:
+            raise BenchError("usage: loop_bench.py [--develop " + "|".join(STAGES) + "]")
     except (BenchError, MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,20 +8,6 @@ class MeasureError(ValueError):
     pass
 
 
-def read_table(path, columns):
-    """Rows of an ngspice wrdata file, as one array a column."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from error
-    # wrdata repeats the time column before every vector
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
-        raise MeasureError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: values that are not finite")
-    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
-
-
 def rising_crossings(time, value, level=0.0):
     """Interpolated times where value rises through level."""
     time = np.asarray(time, dtype=float)
@@ -94,3 +80,102 @@ def correction_check(time, pump, ref_edges, fb_edges, window=1.5e-9, least=30e-1
         checked += 1
         wrong += int(np.sign(after - before) != np.sign(error))
     return wrong, checked
+
+
+def read_named(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if len(names) < 2 or names[0] != "time" or len(set(names)) != len(names):
+        raise MeasureError(f"{path}: the header names no time column and distinct vectors")
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names over {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# Lock figures
+# ----------------------------------------------------------------------------
+
+def window_errors(time, frequency, target, stop, window, count):
+    """Mean frequency error in ppm over each of the last count windows before stop, oldest first."""
+    if count < 1 or window <= 0 or target <= 0:
+        raise MeasureError("window errors need a window, a target and at least one window")
+    starts = stop - window * np.arange(count, 0, -1)
+    if starts[0] < np.min(time) or stop > np.max(time):
+        raise MeasureError(f"{count} windows of {window:g} s do not fit in the run")
+    return np.array([(window_mean(time, frequency, start, start + window) / target - 1) * 1e6 for start in starts])
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to take the worst of")
+    return values[np.argmax(np.abs(values))]
+
+
+def phase_tone(time, frequency, start, stop, least, step=1e-9):
+    """Largest tone beyond least in the phase of an oscillator whose frequency is given, in dBc.
+
+    The phase is the integral of the frequency, less its mean slope, sampled every step and
+    taken through a Blackman window. A tone of peak deviation beta (rad) has sidebands of
+    beta / 2 against the carrier. Returns the level in dBc and the tone's frequency.
+    """
+    time = np.asarray(time, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if time.shape != frequency.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must increase and match the frequency")
+    if not np.all(np.isfinite(frequency)):
+        raise MeasureError("frequency values that are not finite")
+    if start < time[0] or stop > time[-1] or stop - start < 4 / least:
+        raise MeasureError(f"the span {start:g} to {stop:g} s is outside the run or too short for {least:g} Hz")
+    cycles = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
+    grid = np.arange(start, stop, step)
+    phase = 2 * np.pi * np.interp(grid, time, cycles)
+    phase -= np.polyval(np.polyfit(grid - start, phase, 1), grid - start)
+    weights = np.blackman(grid.size)
+    spectrum = np.abs(np.fft.rfft(phase * weights)) / np.sum(weights)
+    bins = np.fft.rfftfreq(grid.size, step)
+    beyond = bins > least
+    if not np.any(beyond):
+        raise MeasureError(f"no bin beyond {least:g} Hz")
+    index = np.argmax(np.where(beyond, spectrum, -1.0))
+    return 20 * np.log10(max(spectrum[index], 1e-15)), bins[index]
+
+
+def phase_errors(ref_edges, fb_edges, period):
+    """Feedback edge less its nearest reference edge, for every feedback edge (late is positive).
+
+    Every feedback edge must lie within a third of a period of a reference edge.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("phase errors need reference and feedback edges")
+    nearest = ref_edges[np.argmin(np.abs(fb_edges[:, None] - ref_edges[None, :]), axis=1)]
+    errors = fb_edges - nearest
+    if np.any(np.abs(errors) > period / 3):
+        raise MeasureError("a feedback edge lies far from every reference edge")
+    return errors
+
+
+def first_regular_edge(vco_edges, fb_edges, words, after):
+    """First divider edge after a time whose next division lasts 16 + P oscillator cycles."""
+    vco_edges = np.asarray(vco_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if len(words) != fb_edges.size:
+        raise MeasureError("one word is needed for every divider edge")
+    for index in range(fb_edges.size - 1):
+        if fb_edges[index] <= after:
+            continue
+        count = np.count_nonzero((vco_edges > fb_edges[index]) & (vco_edges <= fb_edges[index + 1]))
+        if count == 16 + words[index]:
+            return fb_edges[index]
+    raise MeasureError(f"no divider edge after {after:g} s starts a division of 16 + P cycles")

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import read_table  # noqa: E402
+from measure import read_named  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "img"
@@ -58,11 +58,11 @@ def pump_curves():
 
 
 def lock_transient():
-    probe = newest("*loop*/spec/loop/typical/settle/settle.txt")
-    time, (vctrl, pump, _) = read_table(probe, 3)
+    table = read_named(newest("*loop*/spec/loop/typical/settle/settle.txt"))
+    time = table["time"] * 1e6
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=110)
-    axes.plot(time * 1e6, pump, lw=0.5, color="tab:orange", label="pump output")
-    axes.plot(time * 1e6, vctrl, lw=0.8, color="tab:blue", label="vctrl")
+    axes.plot(time, table["v(xloop.cpout)"], lw=0.5, color="tab:orange", label="pump output")
+    axes.plot(time, table["v(vctrl)"], lw=0.8, color="tab:blue", label="vctrl")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")
     axes.set_title("Settling run, typical corner, 3.30 GHz (loop bench)", fontsize=9)

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError, mean_frequency, read_table, rising_crossings, window_mean
+from measure import MeasureError, mean_frequency, rising_crossings, window_mean
 
 
 def sine(frequency, stop=20e-9, points=20001, phase=0.3):
@@ -49,27 +49,11 @@ def test_too_few_edges_fail():
         mean_frequency(time, value, 0.0, 20e-9)
 
 
-def test_garbled_inputs_fail(tmp_path):
+def test_garbled_inputs_fail():
     with pytest.raises(MeasureError):
         rising_crossings([0.0, 1.0, 0.5], [0.0, 1.0, 2.0])
     with pytest.raises(MeasureError):
         rising_crossings([0.0, 1.0], [0.0])
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 1 0 2\n1e-9 nan\n")
-    with pytest.raises(MeasureError):
-        read_table(garbled, 2)
-    with pytest.raises(MeasureError):
-        read_table(tmp_path / "missing.txt", 2)
-
-
-def test_table_columns(tmp_path):
-    table = tmp_path / "table.txt"
-    table.write_text("0 1 0 5\n1e-9 2 1e-9 6\n")
-    time, (first, second) = read_table(table, 2)
-    assert list(time) == [0.0, 1e-9]
-    assert list(first) == [1.0, 2.0] and list(second) == [5.0, 6.0]
-    with pytest.raises(MeasureError):
-        read_table(table, 3)
 
 
 # ----------------------------------------------------------------------------
@@ -141,3 +125,193 @@ def test_correction_wrong_sign_both_ways():
 def test_correction_needs_edges():
     with pytest.raises(MeasureError):
         correction_check([0.0, 1.0], [0.0, 0.0], [], [0.5])
+
+
+# ----------------------------------------------------------------------------
+# Named tables
+# ----------------------------------------------------------------------------
+
+from measure import phase_tone, read_named, window_errors, worst  # noqa: E402
+
+
+def test_named_columns(tmp_path):
+    table = tmp_path / "named.txt"
+    table.write_text(" time v(vctrl) v(fb)\n0 0.5 0\n1e-9 0.6 1.2\n")
+    columns = read_named(table)
+    assert list(columns["v(vctrl)"]) == [0.5, 0.6]
+    assert list(columns["v(fb)"]) == [0.0, 1.2]
+
+
+def test_named_table_garbled_fails(tmp_path):
+    cases = {
+        "no_header.txt": "0 0.5\n1e-9 0.6\n",
+        "short_row.txt": "time v(a) v(b)\n0 1 2\n1e-9 1\n",
+        "not_finite.txt": "time v(a)\n0 1\n1e-9 nan\n",
+        "repeated.txt": "time v(a) v(a)\n0 1 2\n1e-9 1 2\n",
+    }
+    for name, text in cases.items():
+        (tmp_path / name).write_text(text)
+        with pytest.raises(MeasureError):
+            read_named(tmp_path / name)
+    with pytest.raises(MeasureError):
+        read_named(tmp_path / "missing.txt")
+
+
+# ----------------------------------------------------------------------------
+# Worst 64-cycle window
+# ----------------------------------------------------------------------------
+
+WINDOW = 512e-9
+
+
+def stepped_frequency(offsets_ppm, target=3.3e9):
+    """Frequency that holds each offset for one window, on an uneven time grid."""
+    time = np.sort(np.concatenate([np.linspace(0.0, WINDOW * len(offsets_ppm), 4001),
+                                   np.linspace(0.0, WINDOW * len(offsets_ppm), 733)[1:-1] + 1e-12]))
+    index = np.minimum((time / WINDOW).astype(int), len(offsets_ppm) - 1)
+    return time, target * (1 + np.asarray(offsets_ppm)[index] * 1e-6)
+
+
+def test_window_errors_in_order():
+    time, frequency = stepped_frequency([300.0, 5.0, -8.0, 12.0, -3.0])
+    errors = window_errors(time, frequency, 3.3e9, time[-1], WINDOW, 4)
+    assert errors == pytest.approx([5.0, -8.0, 12.0, -3.0], abs=0.05)
+
+
+def test_worst_window_either_order():
+    time, frequency = stepped_frequency([5.0, -40.0, 10.0, 2.0])
+    assert worst(window_errors(time, frequency, 3.3e9, time[-1], WINDOW, 4)) == pytest.approx(-40.0, abs=0.05)
+    time, frequency = stepped_frequency([2.0, 10.0, -40.0, 5.0][::-1])
+    assert worst(window_errors(time, frequency, 3.3e9, time[-1], WINDOW, 4)) == pytest.approx(-40.0, abs=0.05)
+    assert worst([3.0, -7.0]) == -7.0 and worst([-7.0, 3.0]) == -7.0
+    assert worst([7.0, -3.0]) == 7.0 and worst([-3.0, 7.0]) == 7.0
+
+
+def test_limit_cycle_windows_of_known_mean():
+    # 40 ppm peak at 1.5 MHz: each window's mean is the sine's integral over it
+    time = np.linspace(0.0, 4 * WINDOW, 40001)
+    frequency = 3.3e9 * (1 + 40e-6 * np.sin(2 * np.pi * 1.5e6 * time))
+    errors = window_errors(time, frequency, 3.3e9, time[-1], WINDOW, 4)
+    starts = WINDOW * np.arange(4)
+    omega = 2 * np.pi * 1.5e6
+    expected = 40 * (np.cos(omega * starts) - np.cos(omega * (starts + WINDOW))) / (omega * WINDOW)
+    assert errors == pytest.approx(expected, abs=0.05)
+    assert worst(errors) == pytest.approx(expected[np.argmax(np.abs(expected))], abs=0.05)
+
+
+def test_window_errors_catch_a_factor_of_two():
+    time, frequency = stepped_frequency([20.0, 20.0, 20.0, 20.0])
+    doubled = 3.3e9 + 2 * (frequency - 3.3e9)
+    assert worst(window_errors(time, doubled, 3.3e9, time[-1], WINDOW, 4)) == pytest.approx(40.0, abs=0.05)
+
+
+def test_window_errors_need_the_run():
+    time, frequency = stepped_frequency([1.0, 2.0, 3.0])
+    with pytest.raises(MeasureError):
+        window_errors(time, frequency, 3.3e9, time[-1], WINDOW, 4)
+    with pytest.raises(MeasureError):
+        worst([])
+    with pytest.raises(MeasureError):
+        worst([1.0, np.nan])
+
+
+# ----------------------------------------------------------------------------
+# Tone in the oscillator phase
+# ----------------------------------------------------------------------------
+
+def modulated(beta, tone, stop=2.048e-6, carrier=3.3e9, points=30001):
+    """Frequency of a carrier whose phase is beta cos(2 pi tone t), with a small offset."""
+    time = np.linspace(0.0, stop, points)
+    return time, carrier * (1 + 3e-6) - beta * tone * np.sin(2 * np.pi * tone * time)
+
+
+def test_tone_of_known_level():
+    # beta 0.02 rad gives sidebands at -40 dBc; 2.9296875 MHz sits on a bin of 2.048 us
+    time, frequency = modulated(0.02, 2.9296875e6)
+    level, where = phase_tone(time, frequency, 0.0, time[-1], 2e6)
+    assert level == pytest.approx(-40.0, abs=0.2)
+    assert where == pytest.approx(2.93e6, abs=0.1e6)
+
+
+def test_tone_between_bins_and_a_factor_of_two():
+    time, frequency = modulated(0.04, 3.1e6)
+    level, _ = phase_tone(time, frequency, 0.0, time[-1], 2e6)
+    assert level == pytest.approx(-34.0, abs=1.3)
+    time, frequency = modulated(0.02, 3.1e6)
+    assert phase_tone(time, frequency, 0.0, time[-1], 2e6)[0] == pytest.approx(level - 6.0, abs=0.3)
+
+
+def test_tone_below_the_bandwidth_is_left_out():
+    time, low = modulated(0.5, 0.5e6)
+    _, high = modulated(0.01, 5.0e6)
+    level, where = phase_tone(time, low + high - 3.3e9 * (1 + 3e-6), 0.0, time[-1], 2e6)
+    assert level == pytest.approx(-46.0, abs=1.5)
+    assert where == pytest.approx(5.0e6, abs=0.3e6)
+
+
+def test_tone_needs_a_clean_run():
+    time, frequency = modulated(0.02, 3e6)
+    with pytest.raises(MeasureError):
+        phase_tone(time, frequency, 0.0, time[-1] + 1e-9, 2e6)
+    with pytest.raises(MeasureError):
+        phase_tone(time, frequency, 0.0, 0.5e-6, 5e6)
+    broken = frequency.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        phase_tone(time, broken, 0.0, time[-1], 2e6)
+    with pytest.raises(MeasureError):
+        phase_tone(time[::-1], frequency, 0.0, time[-1], 2e6)
+
+
+# ----------------------------------------------------------------------------
+# Phase error at the detector
+# ----------------------------------------------------------------------------
+
+from measure import phase_errors  # noqa: E402
+
+
+def test_phase_error_sign_and_size():
+    ref = np.arange(10) * 8e-9 + 1e-9
+    late = np.array([0.6e-9, 0.9e-9, 1.2e-9])
+    assert phase_errors(ref, ref[[2, 5, 7]] + late, 8e-9) == pytest.approx(late, abs=1e-15)
+    assert phase_errors(ref, ref[[2, 5, 7]] - late, 8e-9) == pytest.approx(-late, abs=1e-15)
+    assert phase_errors(ref, ref[[3]] + 2 * 0.6e-9, 8e-9) == pytest.approx([1.2e-9], abs=1e-15)
+
+
+def test_phase_error_needs_edges_near_the_reference():
+    ref = np.arange(10) * 8e-9
+    with pytest.raises(MeasureError):
+        phase_errors(ref, [20e-9], 8e-9)
+    with pytest.raises(MeasureError):
+        phase_errors([], [1e-9], 8e-9)
+    with pytest.raises(MeasureError):
+        phase_errors(ref, [], 8e-9)
+
+
+# ----------------------------------------------------------------------------
+# First regular division
+# ----------------------------------------------------------------------------
+
+from measure import first_regular_edge  # noqa: E402
+
+
+def test_regular_edge_skips_a_short_division():
+    vco = np.arange(1, 200) * 0.3e-9
+    fb = vco[[9, 27, 53, 79]]
+    assert first_regular_edge(vco, fb, [10, 10, 10, 10], 0.0) == pytest.approx(vco[27])
+    assert first_regular_edge(vco, fb, [2, 10, 10, 10], 0.0) == pytest.approx(vco[9])
+
+
+def test_regular_edge_after_a_time():
+    vco = np.arange(1, 200) * 0.3e-9
+    fb = vco[[0, 26, 52, 78]]
+    assert first_regular_edge(vco, fb, [10, 10, 10, 10], 0.0) == pytest.approx(vco[0])
+    assert first_regular_edge(vco, fb, [10, 10, 10, 10], vco[0]) == pytest.approx(vco[26])
+
+
+def test_regular_edge_missing_fails():
+    vco = np.arange(1, 200) * 0.3e-9
+    with pytest.raises(MeasureError):
+        first_regular_edge(vco, vco[[9, 27]], [10, 10], 0.0)
+    with pytest.raises(MeasureError):
+        first_regular_edge(vco, vco[[9, 27]], [10], 0.0)

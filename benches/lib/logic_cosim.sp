@@ -53,12 +53,13 @@ xx2  vdd x2  loop_logic_bit word={x_frac} weight=4
 xx1  vdd x1  loop_logic_bit word={x_frac} weight=2
 xx0  vdd x0  loop_logic_bit word={x_frac} weight=1
 
-* RTL, listed most significant bit first as in loop_logic.sv
+* RTL, listed most significant bit first as in loop_logic.sv; the path is
+* relative to the run folder, where root links to the project
 artl [rst_d ref_d fbclk_d n4 n3 n2 n1 n0 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0]
 +    [p3_d p2_d p1_d p0_d] loop_logic_rtl
 .model loop_logic_rtl d_cosim
 + simulation = "ivlng"
-+ sim_args   = ["$ROOT/build/logic/loop_logic.vvp"]
++ sim_args   = ["root/build/logic/loop_logic.vvp"]
 + delay      = 100p
 
 * output drivers

@@ -32,12 +32,13 @@ xx2  vdd x2  loop_logic_bit word={x_frac} weight=4
 xx1  vdd x1  loop_logic_bit word={x_frac} weight=2
 xx0  vdd x0  loop_logic_bit word={x_frac} weight=1
 
-* logic and divider, most significant bit first as in settle_logic.sv
+* logic and divider, most significant bit first as in settle_logic.sv; the
+* path is relative to the run folder, where root links to the project
 artl [rst_d ref_d fbclk_d n4 n3 n2 n1 n0 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0 vcoclk]
 +    [p3_d p2_d p1_d p0_d out_d] settle_logic_rtl
 .model settle_logic_rtl d_cosim
 + simulation = "ivlng"
-+ sim_args   = ["$ROOT/build/logic/settle_logic.vvp"]
++ sim_args   = ["root/build/logic/settle_logic.vvp"]
 + delay      = {delay}
 
 * divider output driver

@@ -1,8 +1,59 @@
 Loop: transistor loop too slow for a 3 us run
 =============================================
 
-**Failing case.** A 2 ns transient of the whole transistor loop at the typical corner took 27 s of CPU (about 42 ms a time point at 50 points a 3.3 GHz cycle), so 3 us would take over ten hours a corner.
+**Failing case.** A 2 ns transient of the whole transistor loop at the typical corner took 27 s of CPU (about 42 ms a time point at 50 points a 3.3 GHz cycle), so 3 us would take over ten hours a corner. The loop bench that replaced it took over an hour a corner: about 5 CPU minutes of oscillator fits, 40 for the settling run, 8 for the start state and dry runs, and over 30 for the ten transistor cycles.
 
-**Cause.** Every time point evaluates some 600 PSP and VBIC devices, most of them in the oscillator loads and the divider, and XSPICE co-simulation forces trtol to 1.
+**Cause.** Every time point evaluates some 600 PSP and VBIC devices, most of them in the oscillator loads and the divider. Any XSPICE instance makes ngspice cut trtol to 1 for the whole circuit, which multiplies the time points that the truncation error asks for. The settling run also had a 25 ps step limit although it holds no tank. The table below gives 300 ns of the settling deck at the typical corner (build/loop/dev, machine loaded with 8 runs).
 
-**Fix.** The loop bench follows the specification's replacement for runs over 30 minutes. A settling run of 3 us uses the fitted oscillator and divider with the pump, PFD, filter, bias and logic on transistors. Ten reference cycles of the whole transistor loop, started at the settled control voltage, check the division count and the sign of the correction.
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Time points
+     - Newton iterations
+     - CPU (s)
+   * - 25 ps step limit, trtol 1
+     - 15835
+     - 49234
+     - 316
+   * - 250 ps step limit, trtol 1
+     - 8467
+     - 32731
+     - 221
+   * - 250 ps step limit, xtrtol 7
+     - 3867
+     - 17907
+     - 123
+
+The control voltage of the last two runs stayed within 1 mV of the first, and the divider edges within 16 ps.
+
+**Fix.** The settling run has no tank, so it takes a 200 ps step limit and xtrtol=7, which gives back the default truncation limit. The start state is one operating point of the loop without its TSPC cells, which ngspice writes out, so the transistor run needs no gmin stepping. The table below gives the whole loop bench after these changes (loaded machine, 8 runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Typical (build/loop/run3)
+     - Fast (build/loop/fast3)
+   * - Oscillator fits
+     - 273 s
+     - 489 s
+   * - Settling run
+     - 721 s, 35106 points
+     - 813 s, 37652 points
+   * - Start state and dry run
+     - 184 s
+     - 257 s
+   * - Ten transistor cycles
+     - 1247 s, 37309 points
+     - 1279 s, 32491 points
+   * - Whole bench, CPU
+     - 2426 s
+     - 2837 s
+   * - Whole bench, wall time
+     - 45 min
+     - 49 min
+
+The bench is still above the 30 minutes a corner that it aims at. The ten transistor cycles are now the largest part: they keep trtol at 1 and a step limit of 50 points a cycle, and take about 130 time points an oscillator cycle because of the TSPC edges. xtrtol=7 has not been tried on them.
+
+The start fix of the fast-corner note lengthened the dry run to 22 ns. The fast-corner cycles rerun with it (build/loop/dev/fast_cycles) took 406 s for the start state and dry run and 1654 s for the ten cycles (52986 points).

@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# results_table.py  figures of a signoff run by corner
+# ----------------------------------------------------------------------------
+import csv
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ("typical", "slow", "fast")
+
+
+def number(value):
+    return f"{float(value):.4g}"
+
+
+def table(path):
+    figures = defaultdict(dict)
+    samples = defaultdict(list)
+    units, order = {}, []
+    with open(path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            row, where = record["row"], record["where"]
+            if row not in units:
+                order.append(row)
+            units[row] = f"{record['unit']}, {record['netlist']}".strip(", ")
+            if " sample " in where:
+                samples[row].append(float(record["value"]))
+            else:
+                figures[row][where] = number(record["value"])
+    lines = ["| Row | Unit, netlist | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for row in order:
+        if samples[row]:
+            cells = [f"{number(min(samples[row]))} to {number(max(samples[row]))} ({len(samples[row])} samples)", "", ""]
+        else:
+            cells = [figures[row].get(corner, "") for corner in CORNERS]
+        lines.append(f"| {row} | {units[row]} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or not Path(sys.argv[1]).is_file():
+        sys.exit("usage: results_table.py build/signoff/NAME/spec/values.csv")
+    print(table(sys.argv[1]))
