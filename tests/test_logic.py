@@ -64,6 +64,7 @@ def image():
     # Verilator, because a calibration is some 80k reference cycles and
     # Icarus runs the logic at about 12k cycles a second
     objects = BUILD / "verilator"
+    objects.mkdir(parents=True, exist_ok=True)
     sources = [str(RTL / name) for name in SOURCES]
     subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint",
                     "-Wno-style", "-j", "1", "--top-module", "stiquad_logic_unit_tb",
