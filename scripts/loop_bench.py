@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, correction_check, count_check, first_regular_edge,  # noqa: E402
                      mean_frequency, phase_errors, phase_tone, read_named, rising_crossings, window_errors,
                      window_mean, worst)
+from signoff_corner import BenchError, corner  # noqa: E402
 
 ROOT  = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches/loop"
@@ -61,25 +62,6 @@ STEP_CYCLES = 1 / (F_TARGET * 50)
 CTRIM = {"typical": 3, "slow": 0, "fast": 7}
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def corner():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "dir": Path(os.environ["SIGNOFF_DIR"]),
-        "name": os.environ["SIGNOFF_CORNER"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "vcc": float(os.environ["SIGNOFF_VCC"]),
-    }
 
 
 def cpu():

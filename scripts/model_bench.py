@@ -16,9 +16,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "scripts"))
 import filter_design as fd  # noqa: E402
 import fit as model_fit  # noqa: E402
 import loop_figures as lf  # noqa: E402
+from signoff_corner import BenchError, corner  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -41,25 +43,6 @@ DIVIDER_P     = 10
 SETTLE_CYCLES = 400                     # reference cycles before the phase record
 RECORD_CYCLES = 16384
 NOISE_POINTS  = 20                      # a decade
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def corner():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "dir": Path(os.environ["SIGNOFF_DIR"]),
-        "name": os.environ["SIGNOFF_CORNER"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "vcc": float(os.environ["SIGNOFF_VCC"]),
-    }
 
 
 # ----------------------------------------------------------------------------
