@@ -164,16 +164,16 @@ def build(text):
     return objects / "logic_tb"
 
 
-def parse(text):
+def parse(text, fields=FIELDS):
     figures = {}
     for line in text.splitlines():
         if "$finish" in line or line.startswith("- ") or not line.strip():
             continue
         name, equals, value = line.partition(" = ")
-        if not equals or name not in FIELDS:
+        if not equals or name not in fields:
             raise ValueError(f"unparsed line from the testbench: {line!r}")
         figures[name] = int(value)
-    missing = [name for name in FIELDS if name not in figures]
+    missing = [name for name in fields if name not in figures]
     if missing:
         raise ValueError(f"testbench printed no {', '.join(missing)}")
     return figures

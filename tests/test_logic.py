@@ -1,11 +1,16 @@
 # ----------------------------------------------------------------------------
-# test_logic.py  sequencer, calibration and lock detection in Icarus
+# test_logic.py  sequencer, calibration and lock detection in Verilator
 # ----------------------------------------------------------------------------
 import os
 import pathlib
 import subprocess
+import sys
 
 import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import logic_bench  # noqa: E402
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
 RTL     = pathlib.Path(os.environ.get("STIQUAD_RTL", ROOT / "rtl"))
@@ -45,18 +50,7 @@ CALIBRATED = 80000
 # ----------------------------------------------------------------------------
 
 def parse(text):
-    figures = {}
-    for line in text.splitlines():
-        if "$finish" in line or line.startswith("- ") or not line.strip():
-            continue
-        name, equals, value = line.partition(" = ")
-        if not equals or name not in FIELDS:
-            raise ValueError(f"unparsed line from the testbench: {line!r}")
-        figures[name] = int(value)
-    missing = [name for name in FIELDS if name not in figures]
-    if missing:
-        raise ValueError(f"testbench printed no {', '.join(missing)}")
-    return figures
+    return logic_bench.parse(text, FIELDS)
 
 
 @pytest.fixture(scope="session")
