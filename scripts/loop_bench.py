@@ -227,7 +227,8 @@ def settle_run(setup, codes, vctrl, volts, freqs, cport):
     stop = tref + RUN_TIME
     folder = run_deck(setup, "settle", "settle.sp", dict(values, tref=tref, thold=tref - 1e-9, tstop=stop), files)
     table = read_named(folder / "settle.txt")
-    if abs(table["time"][-1] - stop) > 1e-12:
+    # ngspice may write its last point a few ps past tstop (4 ps at slow)
+    if table["time"][-1] < stop - 0.1e-9:
         raise BenchError(f"the settling run ended at {table['time'][-1]:.4g} s, not {stop:.4g} s")
     settled = lock_figures(table, "v(xloop.cpout)", volts, freqs, table["time"][-1], setup["vdd"])
     if not settled["inner"]:
