@@ -60,7 +60,7 @@ cramp   ramp_hi 0       5f
 .control
 tran 2n $&tstop 0 2n
 
-* ramp in reference cycles; 680 is the calibration's nominal
+* ramp in reference cycles; 705 is the calibration's nominal
 let half = v(vdd)[0] / 2
 let tstart = trelease + 25p
 let tcross = -1
@@ -71,7 +71,7 @@ if tcross < 0
   quit 1
 end
 let cycles = (tcross - tstart) / 8n
-let ratio = cycles / 680
+let ratio = cycles / 705
 meas tran vhi find v(xloop.vfrc_hi) at=$&tcross
 echo "ramp_cycles = $&cycles"
 echo "ramp_ratio = $&ratio"

@@ -343,3 +343,57 @@ each finding with its fix and the run that covers it.
        fault stays in signoff/stiquad.toml.
      - Fault cp_comp_wrong_side. The move is listed under pump_layout in
        signoff/pending.
+
+5 Cases found while repairing the first loop
+============================================
+
+These cases were found while the findings above were repaired. The table
+gives the figures that show each, and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - C1
+     - The loop bench runs with pump offset code 2 (8 % of Icp), the
+       smallest that keeps the phase error on one side on the 3.30 GHz
+       channel, while the model bench holds code 3 (12 %), which the filter
+       design assumed. The jitter estimate's pump line grows with the
+       offset sink's noise.
+     - medium
+     - Open. One code is to be chosen from the jitter estimate at both
+       codes, and written by the logic's CONFIG register at start-up.
+     - loop and model benches.
+   * - C2
+     - The transistor ramp took 709 reference cycles at typical against the
+       nominal of 680 that the filter's design values give, so the logic
+       bench's rc_ramp case set ctrim 2 at the typical filter, and at slow
+       the ramp was 1.283 of that nominal against the 1.30 that calibration
+       accepts.
+     - medium
+     - RAMP_NOMINAL resets to 705, between the transistor ramp (709) and
+       the model's typical fit (701). The ramp is then 1.006, 1.237 and
+       0.783 of it at typical, slow and fast.
+     - Row ramp_ratio (ramp bench) and the logic bench's rc_ramp case.
+   * - C3
+     - The slow-corner loop bench stopped in the oscillator fit: with the new
+       oscillator, the start kick of 1.60 and 1.50 V on the bases, 0.27 V
+       above vbb, failed the operating point in band 28.
+     - high
+     - The bases start 0.1 V either side of 0.565 vcc, near vbb, in
+       benches/loop/vco.sp. Bands 16, 17, 28 and 29 at slow, 17 at typical
+       and 6 at fast started with it in development runs.
+     - loop bench at the slow corner.
+   * - C4
+     - With the new oscillator the whole transistor loop's start state has
+       no operating point at typical (band 19) and slow (band 28), so the
+       loop bench stops after its settling run and signoff records no loop
+       figure at those corners.
+     - high
+     - Open after three attempts on the core's bases.
+     - Loop bench; its rows stand in signoff/pending.

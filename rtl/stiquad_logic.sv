@@ -3,11 +3,12 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// The nominal ramp is the filter as designed at ctrim 3 (37.6 pF in all,
-// R1 48.9 kohm) charged by cal_up at trim 32 (1.5625 uA) from vfrc_lo to
-// vfrc_hi at 1.2 V, 677 cycles, plus two cycles of synchronizer.
+// The nominal ramp is the filter at ctrim 3 charged by cal_up from vfrc_lo
+// to vfrc_hi at the typical corner. The filter's design values give 680
+// cycles, but cal_up runs about 4 % under its share of Icp, so the ramp
+// bench on transistors takes 709 cycles and the model's typical fit 701.
 module stiquad_logic #(
-    parameter logic [15:0] RAMP_NOMINAL_RESET = 16'd680
+    parameter logic [15:0] RAMP_NOMINAL_RESET = 16'd705
 ) (
     // APB slave
     input  logic        pclk,

@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module stiquad_regs #(
-    parameter logic [15:0] RAMP_NOMINAL_RESET = 16'd680,
+    parameter logic [15:0] RAMP_NOMINAL_RESET = 16'd705,
     parameter logic [15:0] SETTLE_RESET       = 16'd4096,
     parameter logic [15:0] START_RESET        = 16'd2048,
     parameter logic [4:0]  NINT_RESET         = 5'd26,

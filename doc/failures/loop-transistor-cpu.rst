@@ -57,3 +57,5 @@ The control voltage of the last two runs stayed within 1 mV of the first, and th
 The bench is still above the 30 minutes a corner that it aims at. The ten transistor cycles are now the largest part: they keep trtol at 1 and a step limit of 50 points a cycle, and take about 130 time points an oscillator cycle because of the TSPC edges. xtrtol=7 has not been tried on them.
 
 The start fix of the fast-corner note lengthened the dry run to 22 ns. The fast-corner cycles rerun with it (build/loop/dev/fast_cycles) took 406 s for the start state and dry run and 1654 s for the ten cycles (52986 points).
+
+xtrtol=7 was then tried on the ten transistor cycles of build/loop/run3 at typical, rerun from that run's folder with the present analog/stiquad.sp. It took 618 s and 20201 points against 1282 s and 37309 points. The divider edges moved by up to 0.31 ns and the final control voltage by 0.1 V, but the top level had changed between the two runs, so the two effects are not separated. It is not applied until a run on one deck compares them.
