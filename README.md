@@ -71,7 +71,7 @@ The loop bench gives no figure at typical and slow, because the operating point 
 | power (mW) | | | 59.4 |
 | run | whole run, loop/typical | build/coord/loop_slow | whole run, loop/fast |
 
-Every row that is missed or not measured stands in `signoff/pending` with its best figure. The stiquad configuration ends in SIGNOFF OPEN only when each of them is listed, and the pump's configuration (signoff/cp.toml) ends in SIGNOFF OPEN because the pump is not drawn yet.
+Every row that is missed or not measured stands in `signoff/pending` with its best figure. The whole run above ended in SIGNOFF FAIL for signoff/stiquad.toml, on the logic bench and its fault (both mended after it by the nominal ramp) and on loop rows that were listed only after it. The pump's configuration (signoff/cp.toml) ended in SIGNOFF OPEN, because the pump is not drawn yet.
 
 ![tuning curves](doc/img/tuning_curves.png) ![pump curves](doc/img/pump_curves.png) ![settling run](doc/img/lock_transient.png) ![phase noise by source](doc/img/phase_noise_sources.png)
 
