@@ -11,4 +11,6 @@ Loop: no start state with the new oscillator at typical and slow
 2. A symmetric .ic of both bases at 0.562 vcc: the same failure.
 3. The fit deck's own start, an .ic of the bases 0.1 V either side of 0.565 vcc: the same failure.
 
-**Fix.** Open. The three attempts held only the core's bases; the next step is to find which part of the loop without its divider (the qdiv latches, the buffers or the div23_cml cell at their new loads) leaves the operating point without a solution, by solving the oscillator with one load at a time. The rows that the bench gives stand in signoff/pending.
+Two probes followed on the same deck. With the quadrature divider, the buffers and the divider's first cell removed, the operating point still failed, and the solver reported NaN on the thermal node of a follower cascode (xtop.xvco.xqc2.t). With rshunt=1e9 it failed as before.
+
+**Fix.** Open. The loads are not the cause. The oscillator fit of the same bench solves the same band with the control voltage driven through 1 kohm and the bases held by an .ic, so the next step is to compare the two decks' operating points device by device, starting at the self-heating nodes of the npn13G2 followers. The rows that the bench gives stand in signoff/pending.
