@@ -40,10 +40,19 @@ logic: setup
 	$(MAKE) -C rtl lint synth reset
 	$(PYTHON) tests/logic_bench.py
 
+.PHONY: flow
+flow:
+	flow/run.sh
+
+.PHONY: firmware
+firmware: setup
+	$(MAKE) -s -C firmware/sim run
+
 # loop model: fit and figures at one corner, then its phase noise plot
 .PHONY: model
 model: setup
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+	cp build/model/$(CORNER)/spec/model/$(CORNER)/fit.svh model/fit/$(CORNER).svh
 	$(PYTHON) model/noise_plot.py build/model/$(CORNER)/spec/model/$(CORNER)/phase_noise.csv \
 		--title "model bench, $(CORNER) corner"
 
@@ -52,10 +61,14 @@ test: setup rtl
 
 # The test command: unit tests, then the whole sign-off of every
 # configuration. Each runs even when one before it fails.
-check: test
+check: test layout
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config --out build/signoff/$$(basename $$config .toml) || status=1; \
 	done; exit $$status
+
+.PHONY: layout
+layout: setup
+	$(PYTHON) layout/cp.py
 
 plots: setup
 	$(PYTHON) scripts/plots.py

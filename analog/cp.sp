@@ -234,19 +234,4 @@ xf_mid_p   out mid_b vfrc_mid vdd        sg13_lv_pmos w=2u    l=0.13u
 xf_hi_n    out hi_en vfrc_hi vss         sg13_lv_nmos w=1u    l=0.13u
 xf_hi_p    out hi_b vfrc_hi vdd          sg13_lv_pmos w=2u    l=0.13u
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-xw_out     out vss                       cparasitic c=30f
-xw_pu      pu vss                        cparasitic c=15f
-xw_nd      nd vss                        cparasitic c=15f
-xw_nb      nb vss                        cparasitic c=15f
-xw_x       x vss                         cparasitic c=15f
-xw_vtp     vtp vss                       cparasitic c=20f
-xw_vtn     vtn vss                       cparasitic c=20f
-xw_vcasn   vcasn vss                     cparasitic c=20f
-xw_vcp     vcp vss                       cparasitic c=5f
-xw_vcn     vcn vss                       cparasitic c=5f
-
 .ends cp

@@ -96,24 +96,7 @@ foreach code 0 32 63
 end
 alter vdn_in dc = 0
 
-* dc1 dc2: trim 0; dc3 dc4: trim 32; dc5 dc6: trim 63
-setplot dc6
-let out_v    = dc1.v(out)
-let iup_t0   = dc1.i(vout) * 1e6
-let idn_t0   = -dc2.i(vout) * 1e6
-let iup_t32  = dc3.i(vout) * 1e6
-let idn_t32  = -dc4.i(vout) * 1e6
-let iup_t63  = dc5.i(vout) * 1e6
-let idn_t63  = -dc6.i(vout) * 1e6
-
-let mismatch_ua        = vecmax(abs(iup_t32 - idn_t32))
-let mismatch_ua_trim0  = vecmax(abs(iup_t0 - idn_t0))
-let mismatch_ua_trim63 = vecmax(abs(iup_t63 - idn_t63))
-let icp_ua             = (iup_t32[30] + idn_t32[30]) / 2
-let icp_ua_trim0       = (iup_t0[30] + idn_t0[30]) / 2
-let icp_ua_trim63      = (iup_t63[30] + idn_t63[30]) / 2
-print mismatch_ua mismatch_ua_trim0 mismatch_ua_trim63
-print icp_ua icp_ua_trim0 icp_ua_trim63
+.include lib/measure_cp.inc
 
 wrdata cp_curves.txt out_v iup_t0 idn_t0 iup_t32 idn_t32 iup_t63 idn_t63
 .endc

@@ -83,40 +83,7 @@ tran 1.389e-12 104e-9 0 1.389e-12 uic
 * Moduli
 * ----------------------------------------------------------------------------
 
-let tin    = 1/3.6e9
-let starts = vector(5)
-let starts[0] = 12e-9
-let starts[1] = 26.5e-9
-let starts[2] = 44e-9
-let starts[3] = 63.5e-9
-let starts[4] = 85.5e-9
-let wanted = vector(5)
-let wanted[0] = 16
-let wanted[1] = 22
-let wanted[2] = 26
-let wanted[3] = 30
-let wanted[4] = 31
-let errors = 0
-let k = 0
-while k < 5
-  let ts = starts[k]
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(out)=0.6 rise=1 td=$&ts
-  meas tran tb when v(out)=0.6 rise=2 td=$&ts
-  if ta < 0 or tb < 0
-    echo "error: no divider output in segment" $&k
-    quit 1
-  end
-  let modulus = (tb - ta)/tin
-  let n = wanted[k]
-  echo "modulus_$&n = $&modulus"
-  if abs(modulus - n) > 0.5
-    let errors = errors + 1
-  end
-  let k = k + 1
-end
-echo "modulus_errors = $&errors"
+.include lib/measure_mmd.inc
 
 * ----------------------------------------------------------------------------
 * TSPC loop delay, clock rise to qab rise to first-stage fall

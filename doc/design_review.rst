@@ -29,16 +29,17 @@ it, with its state in the current tree.
      - high
      - Windows of 16384 reference cycles, each started on a divider edge.
        Ratiometric voltage step. Kvco outside 60 to 120 MHz/V raises cal_fail.
-     - Logic bench case over window start phase. Open: the calibration logic
-       is not built, and the case stands in signoff/pending.
+     - Logic bench case window_phase, 36 runs over the window start phase
+       at 60, 80 and 120 MHz/V, worst loop gain error 1.6 % (build/coord/logic).
+       Met.
    * - DR2
      - At the slow corner every time constant grows 23.5 %, and a Kvco-only
        trim leaves 47.2 degrees.
      - high
      - Icp is vfrc_mid over an rppd Rref, so Icp times R1 holds. The filter
        carries a 3-bit capacitor trim (ctrim) that centres RC within 8 %.
-     - Row phase_margin at the slow corner (model, open). The pump's
-       reference and the ctrim segments are in the schematics.
+     - Row phase_margin, 57.4 degrees at slow (model bench, whole run of
+       094197f). Met.
    * - DR3
      - A 4 uA mismatch folds modulator noise, the fast corner moves the
        poles, and the filter resistors and control-port capacitance were
@@ -46,15 +47,16 @@ it, with its state in the current tree.
      - high
      - RC trim, a pump offset current, control port of at most 0.3 pF and a
        filter placed on the realizable ladder.
-     - vco bench prints the control-port capacitance. Row jitter (model) is
-       open.
+     - Row jitter (model bench) misses at 1.694, 1.595 and 2.038 ps, and
+       row cport at 0.31 to 0.36 pF at its worst bias. Both stand in
+       signoff/pending.
    * - DR4
      - A 256-cycle count cannot tell an open loop from lock.
      - high
      - lockwin flags a slip, lock needs 256 clean cycles, loss raises an
        interrupt and may relock.
-     - lockwin is built. The lock detector and its logic-bench cases are
-       open.
+     - Logic bench cases force_stuck, pump_dead, clamped_short and
+       slow_drift (build/coord/logic). Met.
    * - DR5
      - The pump was characterised at trim 8 only, but runs from 50 to
        144 uA.
@@ -80,7 +82,8 @@ it, with its state in the current tree.
      - medium
      - The loop bench characterises only the chosen band and prints its CPU
        time.
-     - loop bench prints fit_cpu_s and loop_cpu_s at every corner.
+     - loop bench prints fit_cpu_s, settle_cpu_s, start_cpu_s and
+       cycles_cpu_s at every corner.
 
 2 Second review of the plan
 ===========================
@@ -119,8 +122,9 @@ simulated when it was found.
        extracted pump.
      - medium
      - A drawn pump with its own configuration of kind analog.
-     - signoff/cp.toml, of kind analog, holds the pump with no layout yet.
-       Its rows stand in signoff/pending until the pump is drawn.
+     - signoff/cp.toml, of kind analog, holds the pump drawn by
+       layout/cp.py, with DRC, LVS and the mismatch rows on its extracted
+       netlist.
    * - S4
      - A fixed offset current makes false slips at 120 MHz/V and too little
        offset at 60 MHz/V.
@@ -169,7 +173,8 @@ note in doc/failures.
      - The loop has no operating point with the TSPC divider in place.
      - medium
      - The bench solves the loop without the divider and holds every node
-       with .ic lines, the CMOS part of the divider held low.
+       with .ic lines, the CMOS part of the divider held low. Newton for
+       that point starts from a power-up run (see C4).
      - loop bench.
    * - L3
      - The P word, changed on the divider's rising edge, races the first
@@ -230,7 +235,7 @@ each finding with its fix and the run that covers it.
      - Static compensation as in Design of Fractional-N Phase Locked Loop
        for X-Band Frequency, section III: a sense device on out feeds each
        compensator mirror, with no amplifier loop. Cascoded NMOS mirrors.
-       The loop runs at the filter's nominal gain with offset code 2.
+       The loop runs at the filter's nominal gain with offset code 3 (C1).
      - Rows lock_typical, lock, lock_point, pump_node_low and
        pump_node_high (loop bench). vcp and vcn are printed over the whole
        settling run. make loop-frozen holds them by 1 uF and gave a worst
@@ -332,17 +337,16 @@ each finding with its fix and the run that covers it.
      - The lock figure is the worst of the last four 64-cycle windows, and
        own row loop_tone holds the largest tone beyond 2 MHz in the
        oscillator's phase.
-     - Rows lock and loop_tone at every corner. loop_tone misses at the
-       fast corner, listed in signoff/pending.
+     - Rows lock and loop_tone at every corner. loop_tone misses at every
+       corner with the drawn pump (C6), listed in signoff/pending.
    * - R15
      - The pump's planted fault stops reaching the simulation once the pump
        is drawn.
      - medium
-     - The fault moves to signoff/cp.toml when the pump gets its layout.
-       Until then the pump is schematic in both configurations and the
-       fault stays in signoff/stiquad.toml.
-     - Fault cp_comp_wrong_side. The move is listed under pump_layout in
-       signoff/pending.
+     - The fault moved to signoff/cp.toml, where LVS of the drawn pump
+       catches it. The layout fault cp_layout_dummy_gate sits beside it.
+     - Faults cp_comp_wrong_side and cp_layout_dummy_gate of
+       signoff/cp.toml.
 
 5 Cases found while repairing the first loop
 ============================================
@@ -366,9 +370,13 @@ gives the figures that show each, and its state.
        design assumed. The jitter estimate's pump line grows with the
        offset sink's noise.
      - medium
-     - Open. One code is to be chosen from the jitter estimate at both
-       codes, and written by the logic's CONFIG register at start-up.
-     - loop and model benches.
+     - Code 3 in both benches and in the bring-up code, which writes it to
+       CONFIG at power-up. With code 2 the typical settling run crossed into
+       the pump's excess charge near zero error and carried a -35.6 dBc tone
+       at 2.93 MHz. With code 3 on the same deck the phase error stayed
+       within 0.76 to 1.83 ns, and the tone fell to -44.3 dBc
+       (build/loop/st/typ_off3, schematic pump).
+     - loop and model benches, bring-up run.
    * - C2
      - The transistor ramp took 709 reference cycles at typical against the
        nominal of 680 that the filter's design values give, so the logic
@@ -395,5 +403,40 @@ gives the figures that show each, and its state.
        loop bench stops after its settling run and signoff records no loop
        figure at those corners.
      - high
-     - Open after three attempts on the core's bases.
-     - Loop bench; its rows stand in signoff/pending.
+     - The start state is solved in two runs: a 2 ns power-up transient with
+       vcc ramped in 1 ns, whose end state seeds Newton as nodesets for the
+       operating point. It converged at every corner in 1 to 3 minutes
+       (build/loop/dev/q_CORNER), and the ten transistor cycles ran from it
+       at typical and slow with no wrong division or correction
+       (build/loop/ct).
+     - Loop bench at every corner, rows loop_count, loop_correction and
+       power.
+   * - C5
+     - LVS of the drawn pump refused the ten estimated wire loads of the
+       schematic, which are ideal capacitors.
+     - medium
+     - The wire loads left analog/cp.sp, and the pump has its layout key in
+       both configurations, so every bench simulates its extracted netlist.
+       The pump's schematic fault moved to signoff/cp.toml, where LVS sees
+       it (R15).
+     - DRC, LVS and extraction in signoff/cp.toml, fault
+       cp_comp_wrong_side.
+   * - C6
+     - The first drawn pump carries 3 pF of wiring, 115 fF on out and 115
+       to 158 fF on pu, nb and x against the 15 to 30 fF that the
+       schematic assumed. On it the pulse bench at typical gives a detector
+       gain of 0.84 to 1.06 of Icp near zero error, a 60 ps dead zone and a
+       12.7 ns settling after a step (build/loop/ext_pulse), and the
+       settling runs give -39.6, -33.2 and -38.3 dBc tones at typical,
+       slow and fast (build/loop/ext_CORNER).
+     - high
+     - Open. The fast nets are to be placed and wired short.
+     - Pulse bench rows and loop_tone, listed in signoff/pending.
+   * - C7
+     - The model bench wrote its fit into model/fit/, so a CI run rewrote
+       the committed typical fit while the logic bench and the bring-up run
+       read it.
+     - medium
+     - The fit stays in the bench's run folder. make model copies the
+       typical fit into model/fit/.
+     - model bench.

@@ -3,8 +3,8 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1fs
 
-// Another corner is built by defining STIQUAD_FIT as "fit/slow.svh", with
-// the model folder on the include path.
+// Another corner is built by defining STIQUAD_FIT as the absolute path of
+// the fit.svh that the model bench wrote at that corner.
 `ifndef STIQUAD_FIT
 `define STIQUAD_FIT "fit/typical.svh"
 `endif

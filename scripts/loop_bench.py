@@ -12,9 +12,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, correction_check, count_check, first_regular_edge,  # noqa: E402
-                     mean_frequency, phase_errors, phase_tone, read_named, rising_crossings, window_errors,
-                     window_mean, worst)
+from measure import (IC_LINE, MeasureError, correction_check, count_check, first_regular_edge,  # noqa: E402
+                     mean_frequency, nodesets, phase_errors, phase_tone, read_named, rising_crossings,
+                     window_errors, window_mean, worst)
 from signoff_corner import BenchError, corner  # noqa: E402
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -31,7 +31,7 @@ X_WORD      = 3276                        # 3.30 GHz channel
 F_TARGET    = F_REF * (NINT + X_WORD / MODULUS)
 KVCO_NOM    = 80e6                        # Hz/V, gain the filter was placed for
 LOOP_GAIN   = 1.0
-OFFSET      = 2                           # pump offset code, 4 % of Icp a step
+OFFSET      = 3                           # pump offset code, 4 % of Icp a step
 PHASE_ERROR = 0.2e-9                      # feedback leads its locked phase by this at the start
 RUN_TIME    = 3.0e-6
 WINDOW      = 64 / F_REF                  # one lock window, 64 reference cycles
@@ -45,9 +45,11 @@ BASE_KICK   = 0.05                        # V on one tank base, so the oscillato
 
 # The modulator moves the divider phase by up to 1.97 oscillator cycles
 # (0.60 ns) either side of its mean on this channel. In lock the offset sink
-# is balanced by an up pulse of STATIC_PHASE every reference cycle, 0.32 ns
-# at code 1 and 0.64 ns at code 2, so code 2 is the smallest that keeps the
-# phase error on one side. The settling run starts 0.2 ns from this phase;
+# is balanced by an up pulse of STATIC_PHASE every reference cycle, 0.96 ns
+# at code 3, the 12 uA that the filter design and the jitter estimate take.
+# Code 2 (0.64 ns) also keeps the phase error on one side, but its settling
+# runs crossed into the pump's excess charge near zero error and carried a
+# -35.6 dBc tone at typical. The settling run starts 0.2 ns from this phase;
 # the transistor cycles start at the phase that the settling run locks to.
 STATIC_PHASE = 0.04 * OFFSET / F_REF
 
@@ -268,12 +270,12 @@ def lock_figures(table, pump_vector, volts, freqs, stop, vdd):
 # Ten reference cycles on transistors, started in lock
 # ----------------------------------------------------------------------------
 
-IC_LINE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", re.I)
-
-
 def start_state(setup, codes, vctrl):
-    """Operating point of the loop without its divider, written by ngspice as .ic lines."""
-    folder = run_deck(setup, "start", "start.sp", dict(codes, vpreset=vctrl, n_int=NINT, x_frac=X_WORD, tref=1.0))
+    """Operating point of the loop without its divider, from a guess made by a power-up run."""
+    values = dict(codes, vpreset=vctrl, n_int=NINT, x_frac=X_WORD, tref=1.0)
+    folder = run_deck(setup, "power", "start.sp", dict(values, power=1), {"guess.ns": ""})
+    guess = nodesets((folder / "power.ic").read_text())
+    folder = run_deck(setup, "start", "start.sp", dict(values, power=0), {"guess.ns": guess})
     state = (folder / "start.ic").read_text()
     bases = {}
     for line in state.splitlines():

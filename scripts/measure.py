@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # measure.py  waveform measurements for the loop bench
 # ----------------------------------------------------------------------------
+import re
+
 import numpy as np
 
 
@@ -179,3 +181,27 @@ def first_regular_edge(vco_edges, fb_edges, words, after):
         if count == 16 + words[index]:
             return fb_edges[index]
     raise MeasureError(f"no divider edge after {after:g} s starts a division of 16 + P cycles")
+
+
+IC_LINE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", re.I)
+
+
+def nodesets(state):
+    """A state written by ngspice's wrnodev, as .nodeset lines for the next run."""
+    lines = []
+    for line in state.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = IC_LINE.match(line)
+        if not match:
+            raise MeasureError(f"unreadable line in a state: {line.strip()}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"unreadable value in a state: {line.strip()}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"a state holds a value that is not finite: {line.strip()}")
+        lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise MeasureError("the state is empty")
+    return "\n".join(lines) + "\n"

@@ -697,7 +697,7 @@ def build_model(setup):
     sources = [ROOT / line for line in (ROOT / "model/files.f").read_text().split()]
     sources += [ROOT / "rtl/hk_mash.sv", ROOT / "rtl/pword.sv", ROOT / "model/loop_tb.sv"]
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", f"-I{ROOT / 'model'}",
-               f'-DSTIQUAD_FIT="fit/{setup["name"]}.svh"', "--top-module", "loop_tb", "--Mdir", str(folder),
+               f'-DSTIQUAD_FIT="{setup["dir"] / "fit.svh"}"', "--top-module", "loop_tb", "--Mdir", str(folder),
                "-o", "loop_tb", *map(str, sources)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -897,7 +897,9 @@ def main():
         "vco_start": 20e-9, "mmd_delay": delay,
     }
     fit_text = model_fit.render(fit)
-    (ROOT / "model/fit" / f"{setup['name']}.svh").write_text(fit_text)
+    # The fit stays in the run folder, so a run never rewrites the committed
+    # typical fit that the logic bench and the bring-up run read.
+    (setup["dir"] / "fit.svh").write_text(fit_text)
     rows, parts, rc_error = plan(fit, elements, cport, channels)
     log(f"ctrim {rows[0]['ctrim']} (RC within {rc_error * 100:.1f} % of nominal)")
     fit_cpu = cpu()

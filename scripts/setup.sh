@@ -16,6 +16,9 @@ fi
 if ! python3 -c "import numpy, pytest, matplotlib" 2>/dev/null; then
     python3 -m pip install -q --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 fi
+if ! python3 -c "import klayout.db" 2>/dev/null; then
+    python3 -m pip install -q --no-cache-dir --disable-pip-version-check klayout
+fi
 
 # tools that come with the machine
 for tool in signoff ngspice iverilog vvp verilator yosys; do

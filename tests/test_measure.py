@@ -315,3 +315,23 @@ def test_regular_edge_missing_fails():
         first_regular_edge(vco, vco[[9, 27]], [10, 10], 0.0)
     with pytest.raises(MeasureError):
         first_regular_edge(vco, vco[[9, 27]], [10], 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Start state handed on as nodesets
+# ----------------------------------------------------------------------------
+
+from measure import nodesets  # noqa: E402
+
+
+def test_state_to_nodesets():
+    state = ("* Intermediate Transient Solution\n* Circuit: loop\n"
+             ".ic v(xtop.vctrl) = 0.514018\n.ic v(xtop.xvco.base_p) = -1.25e-03\n")
+    assert nodesets(state) == ".nodeset v(xtop.vctrl)=0.514018\n.nodeset v(xtop.xvco.base_p)=-1.25e-03\n"
+
+
+def test_garbled_state_fails():
+    for state in ("", "* only a title\n", ".ic v(a) = nan\n", ".ic v(a) = -nan\n",
+                  ".ic v(a) = 1.2\n.ic v(b) =\n", ".ic v(a) = 0.5\nv(b) 0.7\n", ".ic v(a) = 1.2x\n"):
+        with pytest.raises(MeasureError):
+            nodesets(state)

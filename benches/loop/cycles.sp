@@ -128,7 +128,11 @@ cramp   ramp_hi 0       5f
 +   v(xtop.xmmd.xret.qb)=0 v(xtop.xmmd.xret.n3)=0
 .ic v(xtop.xmmd.clk1)=0 v(xtop.xmmd.clk2)=0 v(xtop.xmmd.clk3)=0 v(xtop.xmmd.clk4)=0
 +   v(xtop.xmmd.mod1)=0 v(xtop.xmmd.mod2)=0 v(xtop.xmmd.mod3)=0 v(fb)={vdd}
-.options method=trap
+
+* xtrtol restores the default truncation limit that the co-simulated logic
+* would cut to 1. On one typical deck it halved the CPU time and moved the
+* divider edges by at most 50 ps over the ten cycles.
+.options method=trap xtrtol=7
 
 .control
 set wr_vecnames

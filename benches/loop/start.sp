@@ -1,6 +1,6 @@
 stiquad loop start state
 * ----------------------------------------------------------------------------
-* start.sp  operating point of the loop with the divider left out
+* start.sp  operating point of the loop without its divider
 * ----------------------------------------------------------------------------
 
 * ============================================================================
@@ -15,6 +15,7 @@ stiquad loop start state
 .param tref    = 1
 .param n_int   = 26
 .param x_frac  = 3276
+.param power   = 0
 
 .func bit(word, index) {floor(word / pow(2, index)) - 2 * floor(word / pow(2, index + 1))}
 
@@ -33,7 +34,7 @@ stiquad loop start state
 * ============================================================================
 
 vdd     vdd     0       {vdd}
-vcc     vcc     0       {vcc}
+vcc     vcc     0       pwl(0 {vcc * (1 - power)} 1n {vcc})
 vbench  vddb    0       {vdd}
 
 * ============================================================================
@@ -136,14 +137,25 @@ vholdvc  vctrl vss {vpreset}
 * Operating point
 * ============================================================================
 
-* The beta multiplier also has a state with no current, so the solver is
-* pointed at the running one.
+* Newton from a flat guess fails in the oscillator core at typical and slow,
+* so the point is solved in two runs. With power set, vcc ramps up in 1 ns
+* and the state after 2 ns is written out. The next run starts Newton from
+* that state, read as nodesets from guess.ns. The beta multiplier also has a
+* state with no current, so the solver is pointed at the running one.
 .nodeset v(xtop.xloop.xbias.pg)=0.76 v(xtop.xloop.xbias.ng)=0.36 v(xtop.xloop.xbias.ns)=0.12
 + v(xtop.xloop.xbias.sense)=1.18
+.include guess.ns
+.csparam power = {power}
+.options method=trap
 
 .control
-op
-wrnodev start.ic
+if $&power
+  tran 5p 2n
+  wrnodev power.ic
+else
+  op
+  wrnodev start.ic
+end
 rusage time
 .endc
 

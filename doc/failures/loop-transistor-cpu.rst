@@ -59,3 +59,5 @@ The bench is still above the 30 minutes a corner that it aims at. The ten transi
 The start fix of the fast-corner note lengthened the dry run to 22 ns. The fast-corner cycles rerun with it (build/loop/dev/fast_cycles) took 406 s for the start state and dry run and 1654 s for the ten cycles (52986 points).
 
 xtrtol=7 was then tried on the ten transistor cycles of build/loop/run3 at typical, rerun from that run's folder with the present analog/stiquad.sp. It took 618 s and 20201 points against 1282 s and 37309 points. The divider edges moved by up to 0.31 ns and the final control voltage by 0.1 V, but the top level had changed between the two runs, so the two effects are not separated. It is not applied until a run on one deck compares them.
+
+That comparison was then run on the ten cycles of one typical deck, with its start state, solved in two runs (failure note "Loop: no start state with the new oscillator at typical and slow"), held the same (build/loop/ct/typical/cycles against build/loop/ct/typ_x7). xtrtol=7 took 484 s and 14158 points against 934 s and 22662 points. Both runs gave the same 11 divider edges and 277 oscillator edges, the same divisions, and 57.75 mW. The divider edges moved by at most 50 ps, growing steadily over the 83 ns, and the control voltage by at most 22 mV. The divisions, the signs of the corrections and the power, which are what the ten cycles are judged on, are unchanged, so the cycles deck now takes xtrtol=7.

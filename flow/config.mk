@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# config.mk  stiquad logic in the stock flow for ihp-sg13g2
+# ----------------------------------------------------------------------------
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+
+export DESIGN_NAME     = stiquad_logic
+export DESIGN_NICKNAME = stiquad_logic
+export PLATFORM        = ihp-sg13g2
+
+# Design
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(addprefix $(RTL_DIR)/, sync_bits.sv reset_sync.sv edge_counter.sv \
+                              divider.sv lock_detect.sv stiquad_seq.sv stiquad_regs.sv \
+                              hk_mash.sv pword.sv stiquad_logic.sv)
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+
+# The 32 x 20 multiplier of the sequencer gives its product in one
+# reference cycle, which needs Booth encoding at the slow corner
+export SYNTH_OPERATIONS_ARGS = -extra-map $(FLOW_HOME)/platforms/common/lcu_kogge_stone.v -booth
+
+# Corners and repair
+export CORNERS           = slow fast
+export HOLD_SLACK_MARGIN = 0.05
+
+# Repair after the clock tree is capped (cts_repair.tcl), and the second
+# repair after global routing is left out, because neither can close the
+# multiplier path and each would spend many minutes on it
+export TNS_END_PERCENT         = 5
+export SKIP_CTS_REPAIR_TIMING  = 1
+export POST_CTS_TCL            = $(FLOW_DIR)/cts_repair.tcl
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# Floorplan and placement
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
+
+# Clock tree: the Liberty fanout limit of 8 binds the tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Routing
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
+
+# Finish: corner slacks, no drop analysis
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
+export PWR_NETS_VOLTAGES     =
+export GND_NETS_VOLTAGES     =

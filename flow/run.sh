@@ -1,0 +1,29 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# run.sh  stiquad logic through the stock flow, with its figures
+# ----------------------------------------------------------------------------
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow/work
+
+# Every run starts from synthesis, so no stale report is read
+rm -rf "$work"
+mkdir -p "$work"
+
+logs=$work/logs/ihp-sg13g2/stiquad_logic/base
+reports=$work/reports/ihp-sg13g2/stiquad_logic/base
+
+# The final report is the last step that the figures need, so the GDS is
+# not streamed here.
+start=$(date +%s)
+if ! make -C "$FLOW_HOME" --no-print-directory \
+        DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
+        "$logs/6_report.log" > "$work/flow.log" 2>&1; then
+    tail -n 40 "$work/flow.log" >&2
+    echo "flow failed, log in $work/flow.log" >&2
+    exit 1
+fi
+echo "flow took $(( $(date +%s) - start )) s"
+
+python3 "$root/flow/figures.py" "$reports" "$logs"

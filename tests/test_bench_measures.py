@@ -1,0 +1,254 @@
+# ----------------------------------------------------------------------------
+# test_bench_measures.py  known answers for the bench deck measures
+# ----------------------------------------------------------------------------
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "measure"
+LIBRARY = ROOT / "benches" / "lib"
+FIGURE = re.compile(r"^(\w+) = (\S+(?: \S+)*)$")
+
+
+@dataclass
+class Run:
+    returncode: int
+    output: str
+    errors: list
+    values: dict
+
+    @property
+    def clean(self):
+        return self.returncode == 0 and not self.errors
+
+    def failed_without(self, *names):
+        return (self.returncode != 0 or bool(self.errors)) and not any(name in self.values for name in names)
+
+
+def simulate(tmp_path, case, params=None, edits=()):
+    """Runs a case deck on the measure files of the benches, with .param overrides and text edits."""
+    text = (CASES / f"{case}.sp").read_text()
+    text = text.replace("../../../benches/lib/", f"{LIBRARY}/")
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    if params:
+        # the last .param of a name wins
+        overrides = "".join(f".param {name} = {value}\n" for name, value in params.items())
+        assert text.endswith("\n.end\n")
+        text = text[: -len(".end\n")] + overrides + ".end\n"
+    deck = tmp_path / f"{case}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
+    values = {}
+    for line in output.splitlines():
+        if match := FIGURE.match(line.strip()):
+            try:
+                values[match[1]] = [float(word) for word in match[2].split()]
+            except ValueError:
+                continue
+    return Run(done.returncode, output, errors, values)
+
+
+def figure(run, name):
+    assert run.clean, run.output[-3000:]
+    assert name in run.values, f"{name} not printed"
+    return run.values[name][0]
+
+
+# ============================================================================
+# Harness
+# ============================================================================
+
+
+def test_figure_lines():
+    assert FIGURE.match("quad_error_deg = 1.5")[2] == "1.5"
+    assert FIGURE.match("spacing_deg = 91.5 89.0")[2] == "91.5 89.0"
+    assert not FIGURE.match("hi                  =  1.6e+00 at=  4.4e-09")
+
+
+def test_missing_include_fails(tmp_path):
+    run = simulate(tmp_path, "cp", edits=[("measure_cp.inc", "measure_nothing.inc")])
+    assert run.failed_without("mismatch_ua")
+
+
+# ============================================================================
+# Pump
+# ============================================================================
+
+
+def test_cp_known_currents(tmp_path):
+    run = simulate(tmp_path, "cp")
+    assert figure(run, "mismatch_ua_trim0") == pytest.approx(4.0, abs=1e-6)
+    assert figure(run, "mismatch_ua") == pytest.approx(3.5, abs=1e-6)
+    assert figure(run, "mismatch_ua_trim63") == pytest.approx(2.8, abs=1e-6)
+    assert figure(run, "icp_ua_trim0") == pytest.approx(48.5, abs=1e-6)
+    assert figure(run, "icp_ua") == pytest.approx(95.25, abs=1e-6)
+    assert figure(run, "icp_ua_trim63") == pytest.approx(140.5, abs=1e-6)
+
+
+def test_cp_missing_sweep_fails(tmp_path):
+    last = "alter vslope dc = 0\ndc vout 0.3 0.9 0.01\n\n.include"
+    run = simulate(tmp_path, "cp", edits=[(last, "alter vslope dc = 0\n\n.include")])
+    assert run.failed_without("mismatch_ua", "mismatch_ua_trim63")
+
+
+@pytest.mark.parametrize("sweep", ["dc vout 0.3 0.8 0.01", "dc vout 0.35 0.95 0.01"])
+def test_cp_other_sweep_fails(tmp_path, sweep):
+    run = simulate(tmp_path, "cp", edits=[("dc vout 0.3 0.9 0.01", sweep)])
+    assert run.failed_without("mismatch_ua")
+
+
+# ============================================================================
+# Clock buffers
+# ============================================================================
+
+
+def test_buf_known_duty(tmp_path):
+    run = simulate(tmp_path, "buf")
+    assert figure(run, "duty_oip") == pytest.approx(53.0, abs=0.01)
+    assert figure(run, "duty_oqp") == pytest.approx(48.5, abs=0.01)
+    assert figure(run, "duty_oin") == pytest.approx(51.0, abs=0.01)
+    assert figure(run, "duty_oqn") == pytest.approx(50.4, abs=0.01)
+    assert figure(run, "duty_error_pct") == pytest.approx(3.0, abs=0.01)
+    assert figure(run, "edge_ps") == pytest.approx(36.0, abs=0.1)
+    assert figure(run, "icc_ma") == pytest.approx(10.0, abs=1e-6)
+
+
+def test_buf_worst_duty_last(tmp_path):
+    run = simulate(tmp_path, "buf", params={"duty_oip": 50.5, "duty_oqn": 45.5})
+    assert figure(run, "duty_error_pct") == pytest.approx(4.5, abs=0.01)
+
+
+@pytest.mark.parametrize("edits", [
+    [("voqn  oqn  0  pulse", "voqn  oqn  0  1.4 $ pulse")],
+    [(".param period = {2/fin}", ".param period = {1/fin}")],
+    [("voqn  oqn  0", "voqn  spare 0"), ("rqn   oqn", "rqn   spare")],
+], ids=["flat", "clock", "missing"])
+def test_buf_garbled_output_fails(tmp_path, edits):
+    run = simulate(tmp_path, "buf", edits=edits)
+    assert run.failed_without("duty_error_pct")
+
+
+# ============================================================================
+# Quadrature divider
+# ============================================================================
+
+
+def test_div_known_phases(tmp_path):
+    run = simulate(tmp_path, "div")
+    assert run.values["spacing_deg"] == pytest.approx([91.5, 89.0, 89.7, 89.8], abs=0.01)
+    assert figure(run, "quad_error_deg") == pytest.approx(1.5, abs=0.01)
+    assert figure(run, "freq_ghz") == pytest.approx(1.65, abs=1e-4)
+    assert figure(run, "swing_v") == pytest.approx(0.34, abs=1e-3)
+    assert figure(run, "icc_ma") == pytest.approx(5.0, abs=1e-6)
+
+
+def test_div_worst_spacing_late(tmp_path):
+    run = simulate(tmp_path, "div", params={"lag_oqp": 90.3, "lag_oin": 179.9, "lag_oqn": 271.8})
+    assert run.values["spacing_deg"] == pytest.approx([90.3, 89.6, 91.9, 88.2], abs=0.01)
+    assert figure(run, "quad_error_deg") == pytest.approx(1.9, abs=0.01)
+
+
+@pytest.mark.parametrize("edits", [
+    [("voqn  oqn  0  sin", "voqn  oqn  0  1.4 $ sin")],
+    [(".param fout    = {fin/2}", ".param fout    = {fin/2.1}")],
+    [("vclkp clkp 0  sin(1.6 0.3", "vclkp clkp 0  sin(1.6 0")],
+    [("voqn  oqn  0", "voqn  spare 0"), ("rqn   oqn", "rqn   spare")],
+], ids=["flat", "unlocked", "clock", "missing"])
+def test_div_garbled_output_fails(tmp_path, edits):
+    run = simulate(tmp_path, "div", edits=edits)
+    assert run.failed_without("quad_error_deg")
+
+
+# ============================================================================
+# Multi-modulus divider
+# ============================================================================
+
+
+def test_mmd_known_moduli(tmp_path):
+    run = simulate(tmp_path, "mmd")
+    for modulus in (16, 22, 26, 30, 31):
+        assert figure(run, f"modulus_{modulus}") == pytest.approx(modulus, abs=1e-3)
+    assert figure(run, "modulus_errors") == 0
+
+
+@pytest.mark.parametrize("params", [
+    {"mod0": 16.6, "mod4": 30.6},
+    {"mod0": 15.6, "mod4": 30.4},
+], ids=["first", "last"])
+def test_mmd_one_error(tmp_path, params):
+    run = simulate(tmp_path, "mmd", params=params)
+    assert figure(run, "modulus_16") == pytest.approx(params["mod0"], abs=1e-3)
+    assert figure(run, "modulus_31") == pytest.approx(params["mod4"], abs=1e-3)
+    assert figure(run, "modulus_errors") == 1
+
+
+def test_mmd_two_errors(tmp_path):
+    run = simulate(tmp_path, "mmd", params={"mod1": 21, "mod3": 32})
+    assert figure(run, "modulus_errors") == 2
+
+
+@pytest.mark.parametrize("edits", [
+    [("vs2   s2   0  pulse", "vs2   s2   0  0 $ pulse")],
+    [("bout  out  0  v = time", "bout  out  0  v = 0.3 $ time")],
+    [("bout  out  0", "bout  spare 0"), ("rout  out", "rout  spare")],
+], ids=["segment", "flat", "missing"])
+def test_mmd_garbled_output_fails(tmp_path, edits):
+    run = simulate(tmp_path, "mmd", edits=edits)
+    assert run.failed_without("modulus_errors")
+
+
+# ============================================================================
+# Oscillator
+# ============================================================================
+
+# ngspice keeps a meas result to 7 digits, so an edge time after 100 ns is
+# rounded to 0.1 ps. A ramp point of the case deck then reads up to 0.4 MHz
+# off, and a gain about 1 % off at 300 MHz/V. The 0.30 V point reads up to
+# 0.34 MHz high, because its last edge falls just after the ramp has started.
+
+
+def test_vco_known_curves(tmp_path):
+    run = simulate(tmp_path, "vco")
+    assert figure(run, "f_low_ghz") == pytest.approx(2.800, abs=1e-3)
+    assert figure(run, "f_high_ghz") == pytest.approx(4.933, abs=1e-3)
+    assert figure(run, "overlap_pct") == pytest.approx(120 / 61.5 * 100, rel=0.01)
+    assert figure(run, "kvco_min_mhz_v") == pytest.approx(300, rel=0.015)
+    assert figure(run, "kvco_max_mhz_v") == pytest.approx(455, rel=0.015)
+    assert figure(run, "kvco_band") == 7
+    assert figure(run, "kvco_mhz_v") == pytest.approx(335, rel=0.015)
+    assert figure(run, "cport_max_pf") == pytest.approx(1.8, abs=1e-6)
+    assert figure(run, "cport_pf") == pytest.approx(1.5, abs=1e-6)
+    assert figure(run, "swing_min_v") == pytest.approx(0.400, abs=2e-3)
+    assert figure(run, "swing_v") == pytest.approx(0.555, abs=2e-3)
+    assert figure(run, "varactor_v") == pytest.approx(0.45, abs=1e-6)
+    assert figure(run, "icc_ma") == pytest.approx(2.5, abs=1e-6)
+    table = (tmp_path / "vco_curves.txt").read_text().split("\n")
+    assert table[0] == "band vctrl_v freq_ghz"
+    assert [float(word) for word in table[1 + 31 * 7 + 6].split()] == pytest.approx([31, 0.9, 4.933], abs=1e-3)
+
+
+def test_vco_worst_band_last(tmp_path):
+    params = {"gain0": "455meg", "gainstep": "-5meg", "cap1": "1.2p", "cap3": "1.6p", "cap4": "2.1p"}
+    run = simulate(tmp_path, "vco", params=params)
+    assert figure(run, "f_high_ghz") == pytest.approx(4.840, abs=1e-3)
+    assert figure(run, "overlap_pct") == pytest.approx(123 / 58.5 * 100, rel=0.01)
+    assert figure(run, "kvco_min_mhz_v") == pytest.approx(300, rel=0.015)
+    assert figure(run, "kvco_max_mhz_v") == pytest.approx(455, rel=0.015)
+    assert figure(run, "cport_max_pf") == pytest.approx(2.1, abs=1e-6)
+    assert figure(run, "cport_pf") == pytest.approx(1.5, abs=1e-6)
+
+
+def test_vco_dead_band_fails(tmp_path):
+    dead = " * u(abs(v(code) - 13) - 0.5)\n"
+    edits = [("sin(2*pi*v(ph))\nboutn", "sin(2*pi*v(ph))" + dead + "boutn"),
+             ("sin(2*pi*v(ph))\nbwellp", "sin(2*pi*v(ph))" + dead + "bwellp")]
+    run = simulate(tmp_path, "vco", edits=edits)
+    assert run.failed_without("f_low_ghz", "overlap_pct", "kvco_min_mhz_v")

@@ -6,8 +6,8 @@ The charge pump is what sets the design apart. On each side a sense device on th
 
 ```
  ref 125 MHz ──► PFD ──up/dn──► CP ──► LPF ──vctrl──► VCO ══► QDIV ══► CLKBUF x2 ══► I+ Q+ I- Q-  (150 fF each)
-                  ▲ fb  ▲ hold │             │                ║
-                  │     │      └─► LOCKWIN   └─► RAMPCMP       ╚══► DIV23 CML ─► CML2CMOS ─► DIV23 TSPC x3 ─► RETIME ─┐
+                  ▲ fb  ▲ hold │             │                 ║
+                  │     │      └─► LOCKWIN   └─► RAMPCMP       ╚══► DIV23 CML ─► CML2CMOS ─► DIV23 TSPC x3 ─► RETIME ──┐
                   └─────┼──────────────────────────────────────────────────────────────────────────────────────────────┘
  logic: APB registers, sequencer, band search, gain and RC measurement, trims, lock and loss, HK-MASH ──► p[3:0], band, trims
 ```
@@ -107,7 +107,7 @@ The logic is reached over APB in 32-bit words. The table below gives the registe
 | 0x04 | CHANNEL | RW | 0x34CCC (Nint 26, X 3276) | [12:0] X, [17:13] Nint; reads the last good channel |
 | 0x08 | CONFIG | RW | 0 | [1:0] pump offset, forced to 0 while cal_up is on |
 | 0x0C | TIMING | RW | 4096, 2048 | [15:0] settle cycles, [31:16] start cycles |
-| 0x10 | RAMP_NOMINAL | RW | 680 | [15:0] nominal ramp in reference cycles |
+| 0x10 | RAMP_NOMINAL | RW | 705 | [15:0] nominal ramp in reference cycles |
 | 0x14 | STATUS | RO | | [3:0] state, [4] locked, [5] busy, [6] cal_fail, [10:7] fail cause, [15:11] band, [21:16] trim, [24:22] ctrim, [25] rc_valid, [27:26] loss cause, [28] channel_error |
 | 0x18 | IRQ_STATUS | W1C | 0 | [0] lock, [1] loss, [2] cal_done, [3] cal_fail, [4] channel_error |
 | 0x1C | IRQ_ENABLE | RW | 0 | same bits; irq is the OR of the enabled status bits |

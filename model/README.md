@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The loop model is a real-number SystemVerilog model of every analog block of stiquad, with the ports of the analog top level as the logic sees them. Each block is one module in its own file. Its parameters come from one generated include file a corner, `model/fit/CORNER.svh`, which the model bench (`scripts/model_bench.py`) writes from transistor runs at that corner. The model builds in Icarus (`iverilog -g2012`) and in Verilator (`--binary --timing`), and the logic, its testbench and the bring-up code close their loops around it.
+The loop model is a real-number SystemVerilog model of every analog block of stiquad, with the ports of the analog top level as the logic sees them. Each block is one module in its own file. Its parameters come from one generated include file a corner, which the model bench (`scripts/model_bench.py`) writes from transistor runs at that corner into its run folder (`fit.svh`) and builds the model with. `make model CORNER=typical` copies the typical fit to `model/fit/typical.svh`, the fit that the logic bench and the bring-up run read. The model builds in Icarus (`iverilog -g2012`) and in Verilator (`--binary --timing`), and the logic, its testbench and the bring-up code close their loops around it.
 
 The model is event driven. The filter's state is propagated exactly between events, in the modes of its state matrix, which the fit gives for each ctrim code with and without the force switch. The oscillator's phase grows by the fitted tuning curve, using the exact area of vctrl over each interval, and the divider finds the oscillator edge that ends a division from that phase. The pump's current is read from its measured DC curves at the trim in use and at the present pump-node voltage, and it is read again every 50 ps while a pump pulse lasts, so the charge of a pulse follows the curve as the node moves. The state is also sampled at every reference edge, so that vctrl and the phase are exact there once a cycle.
 
@@ -49,7 +49,7 @@ The ports of `stiquad_model` are those of the analog top level as seen by the lo
 
 ## 4 Building
 
-The sources are listed in `model/files.f`, in compile order, relative to the project root. The model folder must be on the include path. The typical fit is used unless STIQUAD_FIT names another, for example `-DSTIQUAD_FIT='"fit/slow.svh"'`. The time precision is 1 fs, because 1 ps rounding of the divider's period moved a 16384-cycle count of the logic tests by about one edge (failure note "Logic tests: divider periods rounded to 1 ps").
+The sources are listed in `model/files.f`, in compile order, relative to the project root. The model folder must be on the include path. The typical fit is used unless STIQUAD_FIT names another by its absolute path, for example the `fit.svh` of a model bench run at the slow corner. The time precision is 1 fs, because 1 ps rounding of the divider's period moved a 16384-cycle count of the logic tests by about one edge (failure note "Logic tests: divider periods rounded to 1 ps").
 
 ```
 iverilog -g2012 -I model -o loop.vvp $(cat model/files.f) rtl/hk_mash.sv rtl/pword.sv model/loop_tb.sv
