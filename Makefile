@@ -32,6 +32,11 @@ $(LOOP_STAGES): setup rtl
 bench: setup rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
+# block benches at the crossing corners, outside sign-off (about an hour)
+.PHONY: crossings
+crossings: setup
+	crossings/run.sh
+
 rtl: setup
 	$(MAKE) -C rtl
 

@@ -28,16 +28,21 @@ per-cycle steps of the pump output. Up and down currents therefore stay
 within 4 uA of each other from 0.30 to 0.90 V at every trim and corner
 (section 3.2).
 
-Calibration logic on the reference clock brings the loop up after a single
-register write. It searches the oscillator band, measures the oscillator gain
-and the filter's RC product, trims the pump current and the filter
-capacitance, closes the loop and watches lock.
+Calibration logic on the reference clock brings the loop up once it is
+enabled. It searches the oscillator band, measures the oscillator gain and
+the filter's RC product, trims the pump current and the filter capacitance,
+closes the loop and watches lock. The C bring-up code writes the settings,
+among them pump offset code 3, enables the logic and checks every result
+that it reads back (section 6.1).
 
-Every circuit is a schematic simulated with junction areas and estimated wire
-loads. No block is drawn yet, so no figure in this datasheet comes from an
-extracted netlist. Unless another run is named, figures come from the whole
-run of commit 094197f, a ``signoff run`` of both configurations in a clean
-clone. Section 9 lists every row and part that is not met.
+The charge pump is drawn, and every bench that contains it simulates its
+extracted netlist (section 3.4). Every other circuit is a schematic simulated
+with junction areas and estimated wire loads. The logic has a script for the
+stock OpenROAD flow, which has not finished a run yet. Unless another run is
+named, figures come from the whole run of commit c62bb76, a ``signoff run``
+of both configurations in a clean clone. Figures of the schematic pump come
+from the whole run of commit 094197f, made before the pump was drawn.
+Section 9 lists every row and part that is not met.
 
 2 Block diagram
 ===============
@@ -55,59 +60,71 @@ APB.
      logic: APB registers, sequencer, band search, gain and RC measurement, trims, lock and loss, HK-MASH
             ──► en, band, trim, offset, cal_up, frc, frc_sel, ctrim, pfd_hold, p[3:0]   ◄── fb, slip, ramp_hi
 
-The blocks are listed below.
+The blocks are listed below with the netlist that the benches simulate.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 76
+   :widths: 12 9 11 68
 
    * - Block
      - Supply
+     - Netlist
      - Function
    * - bias
      - vdd
+     - schematic
      - Beta-multiplier with start-up, 20 uA references, and the force taps
        vfrc_lo, vfrc_mid and vfrc_hi at 3/8, 1/2 and 5/8 of vdd from one rppd
        ladder.
    * - pfd
      - vdd
+     - schematic
      - TSPC phase-frequency detector. Its hold input keeps both flops in
        reset.
    * - lockwin
      - vdd
+     - schematic
      - Raises slip when up or dn is still high about 2 ns after its own
        rising edge.
    * - cp
      - vdd
+     - extracted
      - Compensated pump. Icp is vfrc_mid over an rppd resistor Rref matched
        to the filter's R1, so Icp times R1 holds over corners. It also holds
        the 6-bit current trim, the offset sink, the cal_up source and the
        switches that force the filter to a tap.
    * - lpf
      - none
+     - schematic
      - Third-order passive filter (C1 R1 C2 and R2 C3) in rppd and cap_cmim,
        with a 3-bit capacitor trim. C3 includes the oscillator's control
        port.
    * - rampcmp
      - vdd
+     - schematic
      - Raises ramp_hi when vctrl is above vfrc_hi.
    * - vco
      - vcc, vdd
+     - schematic
      - Cross-coupled npn13G2 LC oscillator with a pi-model coil, PMOS
        varactors on vctrl and a 5-bit cap_cmim bank (32 bands).
    * - qdiv
      - vcc
+     - schematic
      - CML quadrature divide-by-two, two HBT latches.
    * - clkbuf
      - vcc
+     - schematic
      - Emitter-follower CML buffers, one for I and one for Q, each output
        loaded by 150 fF.
    * - mmd
      - vcc, vdd
+     - schematic
      - Four 2/3 cells (the first in HBT CML, the rest TSPC) with a CML to
        CMOS converter and a retiming flop. It divides by 16 + P.
    * - logic
      - vdd
+     - RTL
      - APB registers, sequencer, band search, gain and RC measurement, lock
        detection and the modulator.
 
@@ -153,23 +170,37 @@ which four cells still divide.
 The PFD drives the pump through its up, upb, dn and dnb outputs. The pump
 current is (32 + trim)/64 of the reference current, so trim code 32 is the
 nominal 100 uA of the design. Because the reference is vfrc_mid over Rref,
-Icp moves with the rppd corner, and Icp times R1 holds. The currents measured
-by the cp bench in the whole run of 094197f are given below, with the largest
-up/down mismatch over 0.30 to 0.90 V at each trim (schematic, no mismatch).
+Icp moves with the rppd corner, and Icp times R1 holds. The currents that
+the cp bench measured are given below, with the largest up/down mismatch over
+0.30 to 0.90 V at each trim, without device mismatch. The extracted rows
+come from the whole run of c62bb76 and the schematic rows from the whole run
+of 094197f.
 
-=====  ==================  ==================  ==================
-Trim   Typical             Slow                Fast
-=====  ==================  ==================  ==================
-0      48.9 uA, 1.30 uA    42.6 uA, 0.98 uA    58.3 uA, 1.85 uA
-32     95.8 uA, 0.47 uA    81.6 uA, 0.98 uA    114.7 uA, 1.03 uA
-63     142.5 uA, 1.54 uA   120.4 uA, 3.76 uA   171.4 uA, 1.63 uA
-=====  ==================  ==================  ==================
+=====  =========  ==================  ==================  ==================
+Trim   Netlist    Typical             Slow                Fast
+=====  =========  ==================  ==================  ==================
+0      extracted  48.5 uA, 1.30 uA    42.3 uA, 0.98 uA    57.7 uA, 1.84 uA
+0      schematic  48.9 uA, 1.30 uA    42.6 uA, 0.98 uA    58.3 uA, 1.85 uA
+32     extracted  95.0 uA, 0.44 uA    81.1 uA, 0.95 uA    113.6 uA, 1.06 uA
+32     schematic  95.8 uA, 0.47 uA    81.6 uA, 0.98 uA    114.7 uA, 1.03 uA
+63     extracted  141.4 uA, 1.48 uA   119.6 uA, 3.66 uA   169.8 uA, 1.71 uA
+63     schematic  142.5 uA, 1.54 uA   120.4 uA, 3.76 uA   171.4 uA, 1.63 uA
+=====  =========  ==================  ==================  ==================
+
+The drawn pump delivers 0.6 to 1.0 % less current than the schematic, and
+its mismatch differs from the schematic's by about 0.1 uA at most.
 
 The offset sink draws 4 % of the trimmed Icp for each code of CONFIG. It
 holds the phase error on one side of zero, so the residual mismatch folds
 little modulator noise into the band. The logic turns it off while cal_up is
-on. The loop bench runs with code 2 (8 % of Icp) and the model bench with
-code 3 (12 %), and the code to be written at start-up is not chosen yet. cal_up sources Icp/64 into the filter while the force is released, and
+on. CONFIG resets to 0, and the bring-up code writes code 3 (12 % of Icp) at
+power-up, the value that the filter design assumes. The loop bench and the
+model bench run with code 3 as well. With code 2 the phase error of the
+typical settling run reached the pump's excess charge near zero error
+(section 7.4), and the run carried a -35.6 dBc tone at 2.93 MHz (loop bench,
+schematic pump, whole run of 094197f).
+
+cal_up sources Icp/64 into the filter while the force is released, and
 serves only the RC measurement. While frc is high, both mirrors are parked
 and the filter is held at the tap that frc_sel selects (0 vfrc_lo,
 1 vfrc_mid, 2 or 3 vfrc_hi).
@@ -205,8 +236,7 @@ outputs are the in-phase pair (iplus, iminus) and the quadrature pair
 (qplus, qminus).
 
 The band, gain and port capacitance that the loop bench found at the
-3.30 GHz channel are given below (loop bench logs, whole run of 094197f at
-typical and fast, build/coord/loop_slow at slow).
+3.30 GHz channel are given below (loop bench logs, whole run of c62bb76).
 
 ======================================  =======  =======  =======
 Figure at 3.30 GHz                      Typical  Slow     Fast
@@ -216,6 +246,53 @@ Band step (MHz)                         15.68    15.12    15.80
 Local gain at the preset vctrl (MHz/V)  84.6     83.8     75.5
 Control-port capacitance (pF)           0.228    0.223    0.259
 ======================================  =======  =======  =======
+
+3.4 Charge pump layout
+----------------------
+
+The pump is drawn by a klayout script from the device list of its schematic
+(layout/cp.py), in a cell of 149.2 x 465.0 um. Its devices stand in 14 rows,
+from the bottom: the switch logic in an NMOS and a PMOS row, the bias NMOS
+and the reference and trim PMOS, two rows of the down mirror, an NMOS and a
+PMOS row of cascodes, switches, force switches and compensator sense
+devices, the follower in an NMOS and a PMOS row, two rows of the up mirror,
+the rppd resistors and the cap_cmim capacitors. Each mirror is placed in
+common-centroid order over two rows that are each other's reverse, which
+cross-couples the pair. Every transistor row has two dummies at each end and
+a guard ring. Every device pin drops on Metal2 to a Metal3 track of its net
+in the channel above or below its row, and Metal4 spines join the tracks of
+a net. The output and the supplies are 1 um wide, and the ports are labelled
+on Metal3. The plot is in section 8.
+
+The pump passes DRC and LVS, and both planted faults of its configuration
+fail LVS (the up compensator's gate on the wrong line in the schematic, and
+the row end dummies tied to a mirror gate line in the layout), so
+``signoff`` gave SIGNOFF PASS for configuration ``cp`` (whole run of
+c62bb76). The wiring that the extraction finds is much larger than the
+estimate that the schematic carried, because every net has a track of its
+own in each channel that it reaches. The extracted netlist of the whole run
+of c62bb76 holds 3035 fF of wiring capacitance in all, against 160 fF of
+estimated wire loads in the schematic. The capacitance of each net to every
+other node is given below against its estimate.
+
+=======  ==============  ==============
+Net      Extracted (fF)  Estimate (fF)
+=======  ==============  ==============
+out      115.1           30
+pu       129.8           15
+nd       47.7            15
+nb       114.5           15
+x        158.3           15
+vtp      205.4           20
+vtn      353.7           20
+vcasn    41.3            20
+vcp      42.3            5
+vcn      51.4            5
+=======  ==============  ==============
+
+The load on the fast nodes x, pu and nb is 7.6 to 10.6 times the estimate.
+It slows the follower node x and opens a dead zone in the pump's pulse
+response (section 7.4).
 
 4 Pins
 ======
@@ -397,7 +474,8 @@ below.
      - CONFIG
      - RW
      - 0
-     - [1:0] pump offset code, forced to 0 while cal_up is on
+     - [1:0] pump offset code, forced to 0 while cal_up is on. The
+       bring-up code writes 3.
    * - 0x0C
      - TIMING
      - RW
@@ -523,7 +601,103 @@ Code  Cause
 6 Calibration and lock
 ======================
 
-6.1 Sequence
+6.1 Bring-up code
+-----------------
+
+The bring-up code (firmware/stiquad.c, C99) reaches the logic only through a
+register read, a register write and a delay in microseconds, which the
+platform supplies, so the same code runs against the simulation and on a
+processor. It polls every 20 us, and every wait is bounded by a count of
+polls taken from the sequencer's lengths and the TIMING setting. STATUS and
+the count registers cross from the reference domain as plain buses, so the
+code takes each of them once two reads in a row agree.
+
+The power-up sequence (``stiquad_power_up``) with the default settings
+performs the steps below in order. Every write is read back, and a step
+whose check fails returns its error code at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Step
+     - Access
+     - Check
+   * - Start state
+     - Read CTRL and STATUS.
+     - enable clear, state OFF
+   * - Settings
+     - TIMING 0x08001000, RAMP_NOMINAL 705, CONFIG 3, IRQ_ENABLE 0x1F.
+     - each reads back as written
+   * - Channel
+     - CHANNEL 0x34CCC (3.30 GHz), after the word is checked against
+       3.200 to 3.360 GHz without a bus access.
+     - channel_error clear, CHANNEL reads the word
+   * - Enable
+     - IRQ_STATUS 0x1F to clear it, then CTRL.enable (auto_relock clear).
+     - IRQ_STATUS reads 0, CTRL reads back
+   * - Calibration
+     - Poll IRQ_STATUS for cal_done or cal_fail, at most 105 polls at the
+       default timing.
+     - cal_fail clear
+   * - Results
+     - Read STATUS, BAND_COUNT, CHORD, RAMP_COUNT and the band's TRIM_TABLE
+       entry.
+     - state CLOSED, not busy, fail cause 0, rc_valid, band count within
+       1 % of 4096 N / Nint, both chords 1 to 4095, ramp 0.75 to 1.30 of
+       nominal, table entry valid and equal to the trim
+   * - Lock
+     - Poll STATUS for locked, at most 34 polls.
+     - lock interrupt set, no loss interrupt
+
+The other sequences are listed below. Each of them reuses the channel,
+calibration and lock steps above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Function
+     - Action
+   * - ``stiquad_set_channel``
+     - Checks the word against the range before any access and requires the
+       logic enabled, clears IRQ_STATUS, writes CHANNEL, then waits for
+       calibration and lock.
+   * - ``stiquad_check_lock``
+     - Reports and clears a loss interrupt (the loss cause is kept), then
+       requires channel_error and cal_fail clear, state CLOSED, locked and
+       CHANNEL holding the last good word.
+   * - ``stiquad_relock``
+     - Writes CTRL.recalibrate, which reads back as 0, then waits for
+       calibration and lock and checks that the channel is unchanged.
+   * - ``stiquad_power_down``
+     - Clears CTRL and waits up to 16 polls for state OFF, not locked and
+       not busy.
+
+A channel outside the range is refused before the bus is touched, so the loop
+stays locked on its last good channel. A word written to CHANNEL by other
+code and refused by the logic is reported by ``stiquad_check_lock`` until a
+good word is written. The error codes are listed below.
+
+====  ========================  ================================================
+Code  Name                      Meaning
+====  ========================  ================================================
+0     STQ_OK                    sequence completed
+1     STQ_ERR_ARGUMENT          null pointer or a setting outside its field
+2     STQ_ERR_BUS               an access ended in pslverr or never completed
+3     STQ_ERR_READBACK          a register read back other than expected
+4     STQ_ERR_STATE             the logic was not in the state the step needs
+5     STQ_ERR_CAL_TIMEOUT       no cal_done or cal_fail within the bound
+6     STQ_ERR_CAL_FAIL          the logic raised cal_fail
+7     STQ_ERR_CAL_RESULT        a calibration result outside its check
+8     STQ_ERR_LOCK_TIMEOUT      no lock within the bound
+9     STQ_ERR_NOT_LOCKED        the loop is closed but not locked
+10    STQ_ERR_LOSS              a loss interrupt was raised
+11    STQ_ERR_CHANNEL_RANGE     channel outside 3.200 to 3.360 GHz
+12    STQ_ERR_CHANNEL_REJECTED  the logic refused a CHANNEL word
+====  ========================  ================================================
+
+6.2 Sequence
 ------------
 
 Writing CTRL.enable starts the sequence below. Every step counts reference
@@ -564,7 +738,7 @@ off and the divider runs at Nint.
        cal_done is raised. Lock detection runs.
      - until the next event
 
-6.2 Band search
+6.3 Band search
 ---------------
 
 For each band from 0 upward the logic waits 64 cycles and counts divider
@@ -575,7 +749,7 @@ band below instead when that one lies nearer. Band 31 is taken when no band
 reaches the channel. A count that does not rise with band raises cal_fail
 (cause 1). The chosen band's count is kept in BAND_COUNT.
 
-6.3 Gain measurement and pump trim
+6.4 Gain measurement and pump trim
 ----------------------------------
 
 The filter is forced to each of the three taps in turn (3/8, 1/2 and 5/8 of
@@ -594,7 +768,7 @@ follow vdd, the result is ratiometric. A gain that asks for 32 + trim outside
 anywhere within 5 %, plus the 3 % that two counts can read. The trim is
 written to the band's TRIM_TABLE entry.
 
-6.4 RC ramp and filter trim
+6.5 RC ramp and filter trim
 ---------------------------
 
 The filter is forced to vfrc_lo at ctrim 3 for the settle time. The force is
@@ -605,12 +779,13 @@ and one outside 0.75 to 1.30 of RAMP_NOMINAL raises cause 7. The ctrim code k
 chosen is the one for which the count times 0.835 + 0.055 k lies nearest
 RAMP_NOMINAL, which centres the filter's RC product.
 
-RAMP_NOMINAL resets to 705. The ramp bench on transistors takes 709.2 cycles
-at typical, 872.0 at slow and 551.9 at fast, which is 1.006, 1.237 and 0.783
-of that nominal (ramp bench, schematic, signoff sim runs build/coord/ramp2_typical,
-ramp2_slow and ramp2_fast after the whole run).
+RAMP_NOMINAL resets to 705. With the extracted pump the ramp bench takes
+718.0 cycles at typical, 880.9 at slow and 559.9 at fast, which is 1.018,
+1.249 and 0.794 of that nominal (whole run of c62bb76). The schematic pump
+took 709.2, 872.0 and 551.9 cycles (ramp bench, signoff sim runs
+build/coord/ramp2_CORNER after the whole run of 094197f).
 
-6.5 Lock and loss
+6.6 Lock and loss
 -----------------
 
 Lock detection runs only in CLOSED. Lock is declared after 256 consecutive
@@ -624,7 +799,7 @@ With CTRL.auto_relock set, a loss starts the band search and gain
 measurement again. The RC result is kept. Without it the loop stays closed,
 and lock is declared again after 256 clean cycles.
 
-6.6 Channel change and recalibration
+6.7 Channel change and recalibration
 ------------------------------------
 
 An accepted CHANNEL word restarts the sequence at the band search from any
@@ -633,7 +808,7 @@ START is used by the search that follows. CTRL.recalibrate does the same
 but repeats the RC ramp as well. Clearing CTRL.enable returns the logic to
 OFF at once, with en low, and clears rc_valid.
 
-6.7 cal_fail and channel_error
+6.8 cal_fail and channel_error
 ------------------------------
 
 On a calibration failure the logic sets cal_fail and fail_cause, raises the
@@ -642,12 +817,12 @@ vfrc_mid, the PFD held and trim 32. It stays in FAIL until a recalibration,
 an accepted CHANNEL word or a disable. A refused CHANNEL word sets
 channel_error and its interrupt and changes nothing else.
 
-6.8 Logic bench
+6.9 Logic bench
 ---------------
 
 The self-checking logic bench closes the logic around the loop model at its
-typical fit. The rerun after the whole run (``signoff sim``, build/coord/logic)
-passed all 12 cases, listed below.
+typical fit. In the whole run of c62bb76 it passed all 12 cases, listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -680,6 +855,68 @@ passed all 12 cases, listed below.
    * - bad_channel
      - channel_error raised
 
+6.10 Bring-up run
+-----------------
+
+The bring-up run (bench ``firmware``) builds the logic and the loop model at
+its typical fit with Verilator and runs the bring-up code against them. A
+C++ top level drives APB at 50 MHz for each register access of the code and
+lets the model run between the bus edges. Each step is judged by the error
+code that the code returns and by the model. After every step that ends in
+lock the logic must be locked, the divider must give the reference's count
+within one edge over 8192 reference cycles, the oscillator must lie within
+0.1 % of the channel, CHANNEL must hold the channel, and the logic must have
+calibrated as often as the steps asked. A step gets at most 400000 APB
+cycles. The whole run of c62bb76 gave 0 failures in 8 steps (row
+``bringup``), listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 14 34
+
+   * - Step
+     - Action and expected code
+     - Reference cycles
+     - Result
+   * - power_up
+     - power-up on 3.300 GHz (Nint 26, X 3276) with offset code 3, STQ_OK
+     - 166177
+     - band 19 (4160 edges), trim 34, ctrim 3, ramp 700
+   * - channel_change
+     - 3.2475 GHz (Nint 25, X 8027), STQ_OK
+     - 146068
+     - band 16 (4265 edges), trim 35
+   * - channel_out_of_range
+     - six words outside the range or their fields and both ends of the
+       range, STQ_ERR_CHANNEL_RANGE with no bus access
+     - 8217
+     - still locked on 3.2475 GHz
+   * - channel_rejected
+     - four bad words written to CHANNEL by other code,
+       STQ_ERR_CHANNEL_REJECTED
+     - 8278
+     - still locked on 3.2475 GHz
+   * - channel_return
+     - back to 3.300 GHz, STQ_OK
+     - 158612
+     - band 19, trim 34
+   * - loss_of_lock
+     - every tuning curve of the model moved 40 MHz down, STQ_ERR_LOSS
+     - 2520
+     - loss cause 1 (slips) at the first poll
+   * - relock
+     - recalibration on 3.300 GHz, STQ_OK
+     - 176128
+     - band 21 (4155 edges), trim 34
+   * - power_down
+     - enable cleared, STQ_OK
+     - 20
+     - en low, not locked
+
+The planted fault ``firmware_band_field`` reads the band from STATUS one bit
+too high, so the code checks the wrong trim table entry, returns
+STQ_ERR_CAL_RESULT and misses the row.
+
 7 Electrical characteristics
 ============================
 
@@ -701,36 +938,38 @@ fast     ff       1.26 V  2.625 V  -40 C   bcs
 7.2 Characteristics by corner
 -----------------------------
 
-The tables below are generated from the run folders of one whole run. Each
-figure is the one that the row's bench printed at that corner, in the unit
-of its limit. A mismatch row gives the range of its samples. "n/a"
-marks a corner that the row does not name, and "not measured" a corner that
-it names and for which the run gave no figure. The netlist column gives the
-netlist that the figure came from, "model, schematic" for the loop model
-fitted to the schematic blocks at that corner, and "configured" for the
-logic's benches, which simulate no transistor netlist. The status column is
-the one that ``signoff`` printed for the run. The rows of configuration
-``cp`` are bound to the extracted pump, so they stay open until the pump is
-drawn, whatever the schematic gives.
+The tables below are generated from the run folders of the whole run of
+c62bb76. Each figure is the one that the row's bench printed at that corner,
+in the unit of its limit. A mismatch row gives the range of its samples.
+"n/a" marks a corner that the row does not name, and "not measured" a corner
+that it names and for which the run gave no figure. The netlist column gives
+the netlist that the figure came from, "layout" for the extracted pump alone,
+"model, schematic" for the loop model fitted at that corner, and "configured"
+for the benches of the logic and the bring-up code, which simulate no
+transistor netlist. In configuration ``stiquad`` every bench that holds the
+pump simulates its extracted netlist beside the schematic blocks, and the
+column and the status then read "schematic", because the netlist is not
+wholly extracted. The status column is the one that ``signoff`` printed for
+the run, which ended in SIGNOFF OPEN for configuration ``stiquad`` and
+SIGNOFF PASS for configuration ``cp``.
 
 .. include:: datasheet_characteristics.rst
-
-Two rows changed after the whole run. The nominal ramp was set to 705
-cycles, and the ramp rerun gives 1.006, 1.237 and 0.783 (section 6.4). The
-logic bench rerun gives 0 failures in 12 cases (section 6.8).
 
 7.3 Closed loop
 ---------------
 
-The loop bench closes the loop in two runs. The settling run (transistor
-pump, PFD, lock window, filter, ramp comparator, bias and logic, with the
-oscillator and divider fitted at the corner) runs 3 us from a 0.2 ns phase
-error on the 3.30 GHz channel. Ten reference cycles of the whole transistor
-loop, started at the settled phase, then check each division and the sign of
-each pump correction, and give the power. At typical and slow the whole
-transistor loop has no operating point from which to start those ten cycles,
-so signoff records no loop figure there, and the figures below come from the
-settling runs' logs.
+The loop bench closes the loop in two runs, with the extracted pump and
+offset code 3. The settling run (pump, PFD, lock window, filter, ramp
+comparator, bias and logic, with the oscillator and divider fitted at the
+corner) runs 3 us from a 0.2 ns phase error on the 3.30 GHz channel. Its lock
+figure is the worst of the last four 64-cycle windows. The start state of
+the whole transistor loop is then solved in two runs, because Newton's method
+from a flat start does not converge with the npn13G2 oscillator core. A 2 ns
+transient ramps vcc up in 1 ns, and its end state seeds the operating point
+as nodesets. Ten reference cycles of the whole transistor loop, started at
+the settled phase, check each division against 16 + P and the sign of each
+pump correction, and give the power. The figures of the whole run of
+c62bb76 are given below.
 
 .. list-table::
    :header-rows: 1
@@ -741,42 +980,101 @@ settling runs' logs.
      - Slow
      - Fast
    * - band, trim, ctrim, offset code
-     - 19, 28, 3, 2
-     - 28, 29, 0, 2
-     - 9, 36, 7, 2
+     - 19, 28, 3, 3
+     - 28, 29, 0, 3
+     - 9, 36, 7, 3
    * - last four 64-cycle windows (ppm)
-     - 10.64, 10.80, 10.41, -0.11
-     - 1.37, 7.07, 11.24, 8.17
-     - 12.33, 22.77, 4.17, 3.82
+     - -2.10, 9.50, -5.17, 14.30
+     - 0.76, 2.86, -31.24, 26.95
+     - 6.16, 8.67, -3.01, 7.36
    * - largest tone beyond 2 MHz (dBc)
-     - -35.6 at 2.93 MHz
-     - -33.9 at 2.44 MHz
-     - -45.0 at 4.39 MHz
-   * - vctrl at the end (V)
-     - 0.587
-     - 0.514
-     - 0.529
+     - -39.6 at 2.44 MHz
+     - -33.2 at 2.44 MHz
+     - -38.3 at 2.93 MHz
+   * - phase error, last four windows (ns)
+     - 0.341 to 1.446
+     - 0.235 to 1.340
+     - 0.387 to 1.484
+   * - vctrl, last 64 cycles (V)
+     - 0.5875
+     - 0.5147
+     - 0.5294
    * - pump node, last 64 cycles (V)
-     - not measured
-     - not measured
-     - 0.446 to 0.638
+     - 0.522 to 0.661
+     - 0.450 to 0.581
+     - 0.448 to 0.626
    * - divisions off 16 + P, wrong corrections
-     - not measured
-     - not measured
+     - 0 of 10, 0 of 11
+     - 0 of 10, 0 of 11
      - 0 of 10, 0 of 11
    * - power (mW)
-     - not measured
-     - not measured
-     - 59.4 (vcc 57.4, vdd 2.0)
-   * - run
-     - whole run, loop/typical (settling log)
-     - build/coord/loop_slow (settling log)
-     - whole run, loop/fast
+     - 57.63 (vcc 55.89, vdd 1.74)
+     - 58.10 (vcc 56.58, vdd 1.52)
+     - 59.43 (vcc 57.36, vdd 2.08)
 
-The specification states power at typical, where it is not measured. The
-59.4 mW at fast comes from the ten transistor cycles.
+The phase error stays on one side of zero at every corner, as offset code 3
+intends. The lock figure misses its 20 ppm at slow, where the window error
+swings from -31.24 to 26.95 ppm, and the tone misses -40 dBc at every corner.
+In the development run of the slow corner (build/loop/ext_slow, the same
+deck), the 2.44 MHz content stays between -26 and -36 dBc in every 0.8 us
+window of the settling run instead of decaying. That is 10 to 20 dB above
+the modulator's own quantization noise, which points at the pump's excess
+charge near zero error (section 7.4).
 
-7.4 Jitter estimate
+7.4 Extracted pump against schematic
+------------------------------------
+
+The figures that moved when the pump was drawn are compared below. The
+extracted columns come from the whole run of c62bb76. The schematic columns
+come from the whole run of 094197f, except the loop figures, which come from
+settling runs with the schematic pump at offset code 3 (development runs
+build/loop/st/typ_off3, slow_off3 and fast_off3), because the whole run of
+094197f used code 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure (typical, slow, fast)
+     - Extracted pump
+     - Schematic pump
+   * - pump mismatch, no trim (uA)
+     - 0.436, 0.947, 1.057
+     - 0.465, 0.983, 1.034
+   * - pump mismatch, 20 samples at typical (uA)
+     - 0.460 to 1.548
+     - 0.436 to 1.408
+   * - detector gain near zero error (of Icp)
+     - 0.843 to 1.064, 0.534 to 0.970, 1.255 to 1.526
+     - 1.621 to 1.678, 1.730 to 1.819, 1.523 to 1.586
+   * - linearity, 0.1 to 1.5 ns (%)
+     - 62, 71, 105
+     - 67, 81, 59
+   * - inner nodes settled after a step of out (ns)
+     - 12.7, 13.3, 5.8
+     - 6.8, 9.6, 5.5
+   * - dead zone (ps)
+     - 60, 100, 40
+     - not recorded
+   * - lock, worst of the last four windows (ppm)
+     - 14.30, 31.24, 8.67
+     - 17.67, 22.47, 17.89
+   * - largest tone beyond 2 MHz (dBc)
+     - -39.6, -33.2, -38.3
+     - -44.3, -32.0, -43.2
+   * - jitter estimate (ps)
+     - 1.644, 1.564, 1.681
+     - 1.694, 1.595, 2.038
+
+The schematic pump gives too much charge near zero error, because the first
+PFD flop's output stays high up to 60 ps past reset and the pump adds about
+20 ps. The drawn pump's wiring slows the follower node x, which now misses
+its value by 101 to 145 mV after a step, and opens a dead zone, so the gain
+near zero falls below 0.95 of Icp at typical and slow. The mismatch rows
+hold with a wide margin. A placement that wires the fast nets short is not
+finished (section 9).
+
+7.5 Jitter estimate
 -------------------
 
 ngspice has no periodic noise analysis and its devices are silent in
@@ -784,27 +1082,42 @@ transient, so the random jitter is an estimate from .noise runs, the
 modulator's shaped quantization and an impulse-sensitivity expression for the
 oscillator, integrated from 10 kHz to 62.5 MHz. The sources at the typical
 corner, on the channel with the largest sum (3.245 GHz), are given below
-(model bench, typical, whole run of 094197f).
+(model bench, extracted pump, whole run of c62bb76).
 
 ==========  ==================
 Source      Jitter (ps rms)
 ==========  ==================
-modulator   1.314
-folding     0.795
-pump        0.696
+modulator   1.303
+folding     0.739
+pump        0.659
 reference   0.117
-filter      0.093
+filter      0.094
 oscillator  0.054
 pfd         0.005
 divider     0.004
-sum         1.694
+sum         1.644
 ==========  ==================
+
+The pump line includes the noise of the offset sink, which conducts all the
+time, beside the flicker noise of the pump. The folding line is the
+modulator's noise folded through the curvature of the pump's charge against
+phase error. The model bench gives a phase margin of 57.5, 57.5 and 56.7 deg,
+a largest fractional spur of -56.0, -56.8 and -55.0 dBc, and no cold-start
+failure at typical, slow and fast (whole run of c62bb76).
 
 8 Plots
 =======
 
-Every plot below comes from the typical corner of the whole run of 094197f,
-with every block a schematic.
+The layout plot below is drawn from the pump's layout as committed in
+c62bb76 (layout/plot.py). The plots after it come from the typical corner of
+the whole run of 094197f, with every block a schematic and the loop at offset
+code 2, and have not been redrawn from the whole run of c62bb76.
+
+.. figure:: plots/cp_layout.png
+   :width: 40 %
+
+   The drawn charge pump, 149.2 x 465.0 um, with the cap_cmim capacitors at
+   the top and the switch logic at the bottom.
 
 .. figure:: img/tuning_curves.png
    :width: 80 %
@@ -833,8 +1146,9 @@ with every block a schematic.
 9 Not met
 =========
 
-The rows below miss their limit or have no figure. Each stands in
-``signoff/pending`` with its best figure.
+The rows below miss their limit or have no figure in the whole run of
+c62bb76. Each stands in ``signoff/pending`` with its best figure. Figures
+are given at typical, slow and fast.
 
 .. list-table::
    :header-rows: 1
@@ -843,66 +1157,93 @@ The rows below miss their limit or have no figure. Each stands in
    * - Row
      - Best figure
      - Reason
-   * - jitter
-     - 1.694, 1.595 and 2.038 ps at typical, slow and fast against 1.5
-       (model estimate)
-     - The modulator gives 1.31 ps at typical, folding through the pump
-       curve 0.80 ps and the pump 0.70 ps. Three changes were made to the
-       estimate and none yet to the design.
    * - kvco_min
-     - 51.6, 43.4 and 50.7 MHz/V against at least 60 (vco bench)
-     - The gain follows the cube of frequency across the bank, and more
-       varactor breaks the port row at fast. Three attempts on band 17 at
-       slow reached 58 MHz/V at best.
+     - 51.6, 43.4 and 50.7 MHz/V against at least 60 (vco bench,
+       schematic)
+     - The gain follows the cube of frequency across the bank (1.6 from
+       band 0 to 31), and more varactor breaks the port row at fast. Three
+       development attempts on band 17 at slow gave 58, 55 and 53 MHz/V. The deck's
+       edge times are rounded to 0.1 ps, which reads the gain up to about
+       5 % low.
    * - cport
-     - 0.334, 0.310 and 0.357 pF in band 31 against at most 0.3 (vco bench)
+     - 0.334, 0.310 and 0.357 pF in band 31 against at most 0.3 (vco
+       bench, schematic)
      - The largest port capacitance over 0.30 to 0.90 V. At 0.6 V it is
        0.20 to 0.28 pF.
+   * - pulse_gain_low
+     - 0.843, 0.534 and 1.255 of Icp against at least 0.95 (pulse bench,
+       extracted pump)
+     - Met on the schematic pump (1.62, 1.73 and 1.52). The drawn pump's
+       wiring slows the follower node x and opens a dead zone of 60, 100
+       and 40 ps.
    * - pulse_gain_high
-     - 1.68, 1.82 and 1.59 of Icp against at most 1.05 (pulse bench)
-     - The first PFD flop stays high up to 60 ps past reset and the pump adds
-       about 20 ps. Three attempts.
+     - 1.064, 0.970 and 1.526 of Icp against at most 1.05 (pulse bench,
+       extracted pump)
+     - 1.68, 1.82 and 1.59 on the schematic pump, where the first PFD flop
+       stays high up to 60 ps past reset and the pump adds about 20 ps.
+       Three attempts on the schematic (double-drive switch gates, kept;
+       reset-gated flop outputs, which broke the reset pulse at fast;
+       stronger reset devices, no gain).
    * - pulse_linearity
-     - 67, 81 and 59 % against at most 5 % (pulse bench)
-     - The same excess charge at small errors.
+     - 62, 71 and 105 % against at most 5 % (pulse bench, extracted pump)
+     - 67, 81 and 59 % on the schematic pump. The same excess charge at
+       small errors, with the same three attempts.
    * - pulse_step_settle
-     - 9.6 ns at slow against at most 8 ns (pulse bench)
-     - x undershoots by about 13 mV. Three attempts.
-   * - lock_typical, lock
-     - 22.77 ppm at fast against at most 20. The settling logs give 10.80 ppm
-       at typical and 11.24 ppm at slow.
-     - Not measured at typical and slow, where the whole transistor loop has
-       no start state with the new oscillator.
-   * - lock_point, pump_node_low, pump_node_high, loop_count,
-       loop_correction
-     - 0.529 V, 0.446 V, 0.638 V, 0 of 10 and 0 of 11 at fast, all within
-       their limits
-     - Not measured at typical and slow, for the same reason.
+     - 12.7, 13.3 and 5.8 ns against at most 8 ns (pulse bench, extracted
+       pump)
+     - x is off by 101 to 145 mV. 6.8, 9.6 and 5.5 ns on the schematic
+       pump. Three attempts on the schematic (two-stage buffer, never within
+       16 ns; follower with 3x mirrors, 10.0 ns; the present follower,
+       9.6 ns at slow).
+   * - lock
+     - 31.24 ppm at slow against at most 20, and 14.30 and 8.67 ppm at
+       typical and fast (loop bench, extracted pump, offset code 3)
+     - With the schematic pump the slow corner reached 22.47 ppm at code 3
+       (build/loop/st/slow_off3) and 11.24 ppm at code 2 (settling log of
+       build/coord/loop_slow). The window error swings with the tone
+       below.
    * - loop_tone
-     - -35.6 and -33.9 dBc at typical and slow (settling logs), -45.0 dBc at
-       fast, against at most -40
-     - An ideal pump and PFD in the same deck also miss it over 3 us, so the
-       tone is mostly the settling tail.
-   * - power
-     - 59.4 mW at fast
-     - Not measured at typical, for the same reason as the lock rows.
+     - -39.6, -33.2 and -38.3 dBc against at most -40 (loop bench,
+       extracted pump)
+     - -44.3, -32.0 and -43.2 dBc with the schematic pump at code 3
+       (build/loop/st/CORNER_off3). At
+       slow the 2.44 MHz content is carried through the run rather than
+       left from the start, which points at the pump's excess charge.
+   * - jitter
+     - 1.644, 1.564 and 1.681 ps against at most 1.5 (model bench estimate,
+       extracted pump)
+     - 1.694, 1.595 and 2.038 ps on the schematic pump. At typical the
+       modulator gives 1.30 ps, folding 0.74 ps and the pump 0.66 ps. Three
+       changes were made to the estimate (gated flicker scaled by the duty
+       squared, the filter sampled at every reference edge, offset code held
+       at 3), none yet to the design.
    * - model_agreement
      - none
-     - The comparison of the model's and the settling run's step response is
-       not built.
-   * - bringup
-     - none
-     - The C bring-up code and its Verilator run are not built.
-   * - setup_slack, hold_slack, route_violations
-     - none
-     - The logic's stock-flow script is not built.
-   * - pump_mismatch, pump_mismatch_mc (drawn pump)
-     - met on the schematic (1.03 uA worst corner, 1.41 uA worst sample)
-     - The pump is not drawn, so there is no extracted netlist to judge.
+     - The comparison of the model's and the settling run's phase-step
+       response is not built, so the loop bench prints no agreement figure.
+   * - setup_slack
+     - -3.96 ns at slow after the capped repair on placement parasitics,
+       -5.79 ns on global-route parasitics (flow script, development runs
+       under build/flow)
+     - The sequencer's multiplier path (a 32 x 20 multiply with its operand
+       decode in one 8 ns cycle) takes about 12.5 ns at slow. Three
+       attempts (Booth encoding, -5.94 to -4.79 ns, kept; a tighter
+       synthesis period, the same netlist; the stock repair, 800 moves to
+       -3.77 ns, capped at 250). The path needs registered operands in the
+       RTL.
+   * - hold_slack
+     - +0.016 ns at slow on global-route parasitics (flow script,
+       build/flow/work)
+     - The flow has not finished a run, so the row has no figure in CI.
+   * - route_violations
+     - 1164 violations open halfway through the first iteration of
+       detailed routing, when build/flow/run2 stopped at 45 minutes
+     - One flow run takes an estimated 70 to 90 minutes on 2 cores, so the
+       flow is not in CI.
 
 The stretch rows, which gate nothing, are missed as well. The systematic pump
-mismatch reaches 1.034 uA at fast against 1 uA (cp bench), and the jitter
-estimate 2.038 ps against 1.0 ps (model bench).
+mismatch reaches 1.057 uA at fast against 1 uA (cp bench, extracted pump),
+and the jitter estimate 1.681 ps at fast against 1.0 ps (model bench).
 
 The parts below are not built or not finished.
 
@@ -912,27 +1253,33 @@ The parts below are not built or not finished.
 
    * - Part
      - State
-   * - pump layout
-     - The klayout.db script of the pump, its DRC, LVS and extraction, and the
-       extracted pump in the loop.
-   * - bring-up code
-     - C code for power-up, band search, trim, channel change and relock.
-   * - crossing runs
-     - Each block's shortest bench at slow and cold, at fast and hot at low
-       supply, and passives against transistors.
+   * - pump wiring
+     - The drawn pump carries 3035 fF of wiring from its track-per-net
+       routing, which moves the pulse rows. A placement that wires the fast
+       nets short is not finished.
+   * - logic flow
+     - The flow has not finished once. Synthesis gives 17,777 cells and
+       1,600 registers, and synthesis, placement, clock tree and global
+       route take about 23 minutes before detailed routing.
    * - loop bench time
-     - The loop bench takes 37 to 50 minutes a corner against the 30 it aims
-       at, so CI goes over its 45 minutes.
+     - The loop bench took 2636, 2536 and 2715 CPU seconds at typical, slow
+       and fast in the whole run of c62bb76 (settling run 1294 to 1436 s,
+       start state 326 to 501 s, ten cycles 638 to 724 s), over the 30
+       minutes a corner that it aims at, and it is CI's critical path. The
+       whole run took 4202 s of wall time.
    * - oscillator noise
      - The jitter estimate's oscillator line comes from the
-       impulse-sensitivity expression, not from a simulated
-       impulse-sensitivity run.
+       impulse-sensitivity expression (coil loss, measured amplitude, noise
+       factor 2), not from a simulated impulse-sensitivity run.
    * - model fit
      - The model's ramp comparator is ideal, its lock window is the 2.1 ns
        design value, and bias and oscillator start-up times are assumed.
-   * - faults
-     - A circuit fault that moves a row of the model, and a layout fault,
-       are not planted yet.
-   * - measurement tests
-     - The measurements in the cp, vco, div, buf and mmd decks have no
-       known-answer tests yet.
+   * - vco measurement
+     - The vco deck's edge times come from meas results, which ngspice
+       keeps to 7 digits, so kvco_min and the band overlap read up to about
+       5 % and 0.7 % off on a known-answer deck. Edges timed from each
+       window's start fix it on that deck and are not yet applied to the
+       bench.
+   * - model fault
+     - A circuit fault in a block that stays schematic, which moves a row of
+       the model, is not planted yet.

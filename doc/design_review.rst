@@ -247,8 +247,9 @@ each finding with its fix and the run that covers it.
      - Pulse bench of the PFD and pump together, whose charge curves the
        model reads.
      - Rows pulse_gain_low, pulse_gain_high, pulse_linearity and
-       pulse_step_settle. The gain near zero is still 1.6 to 1.8 of Icp,
-       listed in signoff/pending with three attempts.
+       pulse_step_settle. The gain near zero was 1.6 to 1.8 of Icp on the
+       schematic pump and is 0.53 to 1.53 on the drawn pump (C6), listed in
+       signoff/pending with three attempts.
    * - R3
      - Band 17's local gain falls from 122 to 12 MHz/V across the range, so
        the trim leaves the gain 1.47 times nominal.
@@ -426,11 +427,15 @@ gives the figures that show each, and its state.
        to 158 fF on pu, nb and x against the 15 to 30 fF that the
        schematic assumed. On it the pulse bench at typical gives a detector
        gain of 0.84 to 1.06 of Icp near zero error, a 60 ps dead zone and a
-       12.7 ns settling after a step (build/loop/ext_pulse), and the
+       12.7 ns settling after a step, and the
        settling runs give -39.6, -33.2 and -38.3 dBc tones at typical,
-       slow and fast (build/loop/ext_CORNER).
+       slow and fast (whole run of c62bb76).
      - high
-     - Open. The fast nets are to be placed and wired short.
+     - Open. A rework that wired the fast nets short (out 74 fF, x 63 fF)
+       gave a detector gain of 1.87 to 2.00 of Icp and 12.8 ns of settling
+       at typical, so the surplus charge near zero error comes from the
+       pump's switching, which is to be changed before the wiring. The
+       rework is not applied.
      - Pulse bench rows and loop_tone, listed in signoff/pending.
    * - C7
      - The model bench wrote its fit into model/fit/, so a CI run rewrote
@@ -440,3 +445,13 @@ gives the figures that show each, and its state.
      - The fit stays in the bench's run folder. make model copies the
        typical fit into model/fit/.
      - model bench.
+   * - C8
+     - At the slow-and-cold crossing (ss, -40 C) the lockwin and pulse
+       benches find no operating point, because TSPC nodes of the PFD and
+       lockwin have no DC path with the clocks low. At the same crossing
+       kvco_min falls to 21.3 MHz/V, because the varactor well taps do not
+       follow the PMOS threshold.
+     - high
+     - Open. Keepers on the floating nodes, and well taps set below a
+       diode-connected PMOS.
+     - make crossings (doc/crossings.rst), listed in signoff/pending.

@@ -1,0 +1,297 @@
+.. ----------------------------------------------------------------------------
+.. crossings.rst  block benches at the crossing corners
+.. ----------------------------------------------------------------------------
+
+==============================
+stiquad crossing runs
+==============================
+
+1 Corners
+=========
+
+The three corners of sign-off pair slow transistors with slow passives, heat
+and low supply, and fast transistors with fast passives, cold and high supply.
+The crossing runs take each block's shortest bench to the combinations that
+those corners leave out but the specification's ranges allow. They are not
+part of CI. The configuration ``crossings/stiquad_crossings.toml`` includes
+the sign-off configuration, so its cells, benches, rows and ``[spice]``
+settings are the same, and adds four corners of its own:
+
+- ``slow_cold``: ss transistors, wcs rppd, cmim and HBT, -40 C, vdd 1.14 V,
+  vcc 2.375 V.
+- ``fast_hot_low``: ff transistors, bcs rppd, cmim and HBT, 125 C, vdd
+  1.14 V, vcc 2.375 V.
+- ``slow_mos_fast_rc``: ss transistors and wcs HBT with bcs rppd and cmim,
+  27 C, vdd 1.2 V, vcc 2.5 V.
+- ``fast_mos_slow_rc``: ff transistors and bcs HBT with wcs rppd and cmim,
+  27 C, vdd 1.2 V, vcc 2.5 V.
+
+``make crossings`` runs every bench below with ``signoff sim`` at
+``--samples 0``, two runs at a time, each on one ngspice thread, and ends
+non-zero when a run fails or a row is missed. ``crossings/run.sh vco
+slow_cold`` repeats the runs that match every word given. The oscillator runs
+its whole bench, because a bench limited to the end bands would need a second
+copy of its measurements. The multi-modulus divider runs only with slow
+transistors and fast capacitors, and the pump's pulse bench only at the two
+low-supply crossings, because each takes 5 to 10 minutes. No loop or model
+bench is run.
+
+Like sign-off, ``signoff sim`` takes the pump from its extracted layout once
+``build/gds/cp.gds`` exists, and every other block from its schematic with
+estimated wire loads. ``SCHEMATIC=1 make crossings`` takes every block from
+its schematic and writes to ``build/crossings/schematic/``.
+
+2 Results
+=========
+
+The table gives every crossing run. Every figure comes from schematics with
+estimated wire loads, except the pump's, whose schematic lost its wire loads
+when the pump was drawn. The pump benches (cp, ramp and pulse) were run with
+``SCHEMATIC=1``, because the pump's layout was redrawn while the runs went on
+and each extracted run saw another draw. The other runs come from ``make
+crossings``, where the pulse bench at slow and cold, which stops in the PFD
+and lock window before the pump matters, had the extracted pump. The vco runs
+used the vco bench as it stood before its measurements were moved to
+``benches/lib``. Each run's folder is under ``build/crossings/``, and limits are
+those of the specification's rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 8 15 44 12 12
+
+   * - Block
+     - Bench
+     - Crossing
+     - Figures (limit)
+     - Verdict
+     - Run
+   * - vco
+     - vco
+     - slow_cold
+     - range_low 2.883 GHz (at most 3.20), range_high 3.397 GHz (at least
+       3.36), band_overlap 79.7 % (at least 25), kvco_min 21.3 MHz/V (at
+       least 60), kvco_max 89.6 MHz/V (at most 120), cport 0.315 pF (at
+       most 0.3)
+     - kvco_min, cport missed
+     - vco_slow_cold
+   * - vco
+     - vco
+     - fast_hot_low
+     - range_low 3.158 GHz, range_high 3.707 GHz, band_overlap 110.4 %,
+       kvco_min 39.5 MHz/V, kvco_max 112.3 MHz/V, cport 0.339 pF
+     - kvco_min, cport missed
+     - vco_fast_hot_low
+   * - vco
+     - vco
+     - slow_mos_fast_rc
+     - range_low 3.165 GHz, range_high 3.717 GHz, band_overlap 102.3 %,
+       kvco_min 43.6 MHz/V, kvco_max 99.8 MHz/V, cport 0.320 pF
+     - kvco_min, cport missed
+     - vco_slow_mos_fast_rc
+   * - vco
+     - vco
+     - fast_mos_slow_rc
+     - range_low 2.875 GHz, range_high 3.391 GHz, band_overlap 97.0 %,
+       kvco_min 37.1 MHz/V, kvco_max 96.5 MHz/V, cport 0.348 pF
+     - kvco_min, cport missed
+     - vco_fast_mos_slow_rc
+   * - div23 chain
+     - mmd
+     - slow_mos_fast_rc
+     - mmd_moduli 0 (at most 0), moduli 16 to 31 at 3.6 GHz
+     - met
+     - mmd_slow_mos_fast_rc
+   * - cp
+     - pulse
+     - slow_cold
+     - no operating point, no figure (pulse_gain_low, pulse_gain_high,
+       pulse_linearity, pulse_step_settle)
+     - failed to run
+     - pulse_slow_cold
+   * - cp
+     - pulse
+     - fast_hot_low
+     - pulse_gain_low 1.742 (at least 0.95), pulse_gain_high 1.859 (at
+       most 1.05), pulse_linearity 91.9 % (at most 5), pulse_step_settle
+       5.53 ns (at most 8)
+     - pulse_gain_high, pulse_linearity missed
+     - schematic/pulse_fast_hot_low
+   * - cp
+     - cp
+     - slow_cold
+     - pump_mismatch 1.342 uA (at most 4, stretch at most 1)
+     - met, stretch missed
+     - schematic/cp_slow_cold
+   * - cp
+     - cp
+     - fast_hot_low
+     - pump_mismatch 1.313 uA
+     - met, stretch missed
+     - schematic/cp_fast_hot_low
+   * - cp
+     - cp
+     - slow_mos_fast_rc
+     - pump_mismatch 1.193 uA
+     - met, stretch missed
+     - schematic/cp_slow_mos_fast_rc
+   * - cp
+     - cp
+     - fast_mos_slow_rc
+     - pump_mismatch 0.830 uA
+     - met
+     - schematic/cp_fast_mos_slow_rc
+   * - qdiv
+     - div
+     - slow_cold
+     - quadrature 0.0079 deg (at most 1.5)
+     - met
+     - div_slow_cold
+   * - qdiv
+     - div
+     - fast_hot_low
+     - quadrature 0.0134 deg
+     - met
+     - div_fast_hot_low
+   * - qdiv
+     - div
+     - slow_mos_fast_rc
+     - quadrature 0.0091 deg
+     - met
+     - div_slow_mos_fast_rc
+   * - qdiv
+     - div
+     - fast_mos_slow_rc
+     - quadrature 0.0306 deg
+     - met
+     - div_fast_mos_slow_rc
+   * - clkbuf
+     - buf
+     - slow_cold
+     - duty 1.465 % (at most 2)
+     - met
+     - buf_slow_cold
+   * - clkbuf
+     - buf
+     - fast_hot_low
+     - duty 0.962 %
+     - met
+     - buf_fast_hot_low
+   * - clkbuf
+     - buf
+     - slow_mos_fast_rc
+     - duty 0.978 %
+     - met
+     - buf_slow_mos_fast_rc
+   * - clkbuf
+     - buf
+     - fast_mos_slow_rc
+     - duty 1.539 %
+     - met
+     - buf_fast_mos_slow_rc
+   * - lockwin, pfd
+     - lockwin
+     - slow_cold
+     - no operating point, no figure (lockwin_missed, pfd_hold,
+       lockwin_false)
+     - failed to run
+     - lockwin_slow_cold
+   * - lockwin, pfd
+     - lockwin
+     - fast_hot_low
+     - lockwin_missed 0, pfd_hold 0, lockwin_false 0 (each at most 0)
+     - met
+     - lockwin_fast_hot_low
+   * - lockwin, pfd
+     - lockwin
+     - slow_mos_fast_rc
+     - lockwin_missed 0, pfd_hold 0, lockwin_false 0
+     - met
+     - lockwin_slow_mos_fast_rc
+   * - lockwin, pfd
+     - lockwin
+     - fast_mos_slow_rc
+     - lockwin_missed 0, pfd_hold 0, lockwin_false 0
+     - met
+     - lockwin_fast_mos_slow_rc
+   * - cp, bias
+     - ramp
+     - slow_cold
+     - ramp_ratio 1.249 (0.75 to 1.30)
+     - met
+     - schematic/ramp_slow_cold
+   * - cp, bias
+     - ramp
+     - fast_hot_low
+     - ramp_ratio 0.783
+     - met
+     - schematic/ramp_fast_hot_low
+   * - cp, bias
+     - ramp
+     - slow_mos_fast_rc
+     - ramp_ratio 0.842
+     - met
+     - schematic/ramp_slow_mos_fast_rc
+   * - cp, bias
+     - ramp
+     - fast_mos_slow_rc
+     - ramp_ratio 1.170
+     - met
+     - schematic/ramp_fast_mos_slow_rc
+   * - rampcmp
+     - rampcmp
+     - slow_cold
+     - rampcmp_threshold 1.109 mV (at most 5), rampcmp_delay 21.3 ns (at
+       most 40)
+     - met
+     - rampcmp_slow_cold
+   * - rampcmp
+     - rampcmp
+     - fast_hot_low
+     - rampcmp_threshold 0.727 mV, rampcmp_delay 14.1 ns
+     - met
+     - rampcmp_fast_hot_low
+   * - rampcmp
+     - rampcmp
+     - slow_mos_fast_rc
+     - rampcmp_threshold 0.918 mV, rampcmp_delay 16.8 ns
+     - met
+     - rampcmp_slow_mos_fast_rc
+   * - rampcmp
+     - rampcmp
+     - fast_mos_slow_rc
+     - rampcmp_threshold 1.279 mV, rampcmp_delay 23.4 ns
+     - met
+     - rampcmp_fast_mos_slow_rc
+
+3 Findings
+==========
+
+The oscillator's range and band overlap hold at every crossing, with the top
+of the slow and cold range 37 MHz above 3.36 GHz. The rows kvco_min and cport
+are missed at every corner of sign-off as well, but the crossings are the
+worst case of kvco_min. At slow and cold it falls to 21.3 MHz/V against
+43.4 MHz/V at the slow corner, because the varactor taps do not follow the
+PMOS threshold (failure note "vco: varactor gain leaves the 0.45 to 0.75 V
+window at the crossings").
+
+The lockwin bench and the pump's pulse bench find no operating point at slow
+and cold, so the rows lockwin_missed, pfd_hold, lockwin_false and the four
+pulse rows have no figure there. The TSPC nodes of the PFD and the lock
+window have no DC path with the clocks low, and at ss and -40 C their
+leakage is too small to set them. Started from zero initial conditions, the
+lockwin bench at slow and cold gives 0 missed, 0 false and 0 held (failure
+note "lockwin: no operating point at slow and cold").
+
+The pump schematic stays within its 4 uA at every crossing, with 1.34 uA at
+slow and cold. The extracted runs of ``make crossings``, each on another draw
+of the layout, gave 0.85 to 2.07 uA, and must be repeated once the layout is
+settled. At fast and hot the pulse bench misses pulse_gain_high and
+pulse_linearity, which are missed at every corner of sign-off too, and meets
+pulse_gain_low and pulse_step_settle. The calibration ramp at slow and cold runs 1.249 times its nominal,
+0.051 inside the upper limit of 1.30. The quadrature divider, the buffers,
+the ramp comparator and the multi-modulus divider at 3.6 GHz with slow
+transistors and fast capacitors hold their rows with margin.
+
+``make crossings`` took 47 minutes of wall time without the pulse bench at
+fast and hot, which took 9 to 13 minutes more, on a machine shared with other
+work. The oscillator bench took 16 to 20 minutes a crossing.

@@ -14,90 +14,129 @@ The charge pump is what sets the design apart. On each side a sense device on th
 
 ## 1 Status
 
-The circuits are simulated as schematics with estimated wire loads. Nothing is drawn yet. The logic, the real-number loop model and the model bench are built. The pump's layout, the bring-up code, the logic's OpenROAD flow, the crossing runs and the datasheet are listed in `signoff/pending`, which CI prints with every row that is still missed.
+The charge pump is drawn (`layout/cp.py`) and every bench simulates its extracted netlist. The other circuits are simulated as schematics with estimated wire loads. The logic, the real-number loop model and the bring-up code are built, and so is a script that takes the logic through the stock OpenROAD flow, although that flow has not finished a run yet (section 7). What is still missed or not built is listed in `signoff/pending`, which CI prints.
 
-The loop bench closes the loop in two runs, as the specification allows for a loop whose whole transistor run would take hours. The settling run (transistor pump, PFD, lock window, filter, ramp comparator, bias and logic, with the oscillator and divider fitted at the corner) runs 3 us from a 0.2 ns phase error at the filter's nominal gain, with pump offset code 2 (8 % of Icp), which keeps the phase error on one side. Its lock figure is the worst of the last four 64-cycle windows. Ten reference cycles of the whole transistor loop, started at the settled phase, then check each division against 16 + P and the sign of each pump correction, and give the power. With the static pump compensation the limit cycle of the first loop is gone: the settling runs end within 10.8 ppm at typical and 11.2 ppm at slow, and 22.8 ppm at fast. The ten transistor cycles ran at fast only, because the start state of the whole loop has no operating point at typical and slow with the new oscillator (section 2).
+The loop bench closes the loop in two runs, as the specification allows for a loop whose whole transistor run would take hours. The settling run (transistor pump, PFD, lock window, filter, ramp comparator, bias and logic, with the oscillator and divider fitted at the corner) runs 3 us from a 0.2 ns phase error at the filter's nominal gain, with pump offset code 3 (12 % of Icp), which keeps the phase error on one side. Its lock figure is the worst of the last four 64-cycle windows. Ten reference cycles of the whole transistor loop, started at the settled phase, then check each division against 16 + P and the sign of each pump correction, and give the power. Their start state is an operating point whose Newton iteration starts from a 2 ns power-up run. With the drawn pump the loop locks within 14.3 ppm at typical and 8.7 ppm at fast, and misses at slow (31.2 ppm in one window). The tone row is missed at every corner (section 2). The block benches were also run once, outside CI, at the crossing corners of the specification (`make crossings`, doc/crossings.rst). The datasheet is doc/datasheet.rst.
 
 ## 2 Results
 
-The table below comes from `scripts/results_table.py` applied to the spec/values.csv of one whole `make check`, run by `.ci/run` in a clean clone of commit 094197f, on 8 cores in 3508 s of wall time. The commits after it changed no circuit. They shared code between the benches and the tests, let the loop bench accept a settling run that ends a few ps past its stop time, and set the logic's nominal ramp to 705 reference cycles. The logic bench and the ramp bench were rerun after that change with `signoff sim` (build/coord/logic and build/coord/ramp2_CORNER), and their rows give the rerun. Rows from the model bench are model figures fitted to the schematic blocks at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
+The table below comes from `scripts/results_table.py` applied to the spec/values.csv of one whole `make check`, run by `.ci/run` in a clean clone of commit c62bb76, on 8 cores in 4202 s of wall time. signoff/stiquad.toml ended in SIGNOFF OPEN (every failed row is on the pending list) and signoff/cp.toml in SIGNOFF PASS. The commit after it changed no circuit, bench or configuration. It added the crossing runs, the datasheet's figures and these documents, and rewrote reasons in `signoff/pending`. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
 
 | Row | Unit, netlist | typical | slow | fast |
 |---|---|---|---|---|
 | range_low | GHz, schematic | 3.009 | 2.869 | 3.167 |
 | range_high | GHz, schematic | 3.543 | 3.38 | 3.714 |
 | band_overlap | %, schematic | 102.7 | 83.15 | 95.49 |
-| pump_mismatch | uA, schematic | 0.4651 | 0.9833 | 1.034 |
-| pump_mismatch_mc | uA, schematic | 0.4358 to 1.408 (20 samples) |  |  |
-| pump_mismatch_stretch | uA, schematic | 0.4651 | 0.9833 | 1.034 |
+| pump_mismatch | uA, schematic | 0.4357 | 0.9469 | 1.057 |
+| pump_mismatch_mc | uA, schematic | 0.4596 to 1.548 (20 samples) |  |  |
+| pump_mismatch_stretch | uA, schematic | 0.4357 | 0.9469 | 1.057 |
 | quadrature | deg, schematic | 0.01094 | 0.02013 | 0.008044 |
 | quadrature_mc | deg, schematic | 0.09764 to 1.328 (20 samples) |  |  |
 | duty | %, schematic | 1.247 | 1.106 | 1.324 |
 | duty_mc | %, schematic | 1.261 to 1.383 (20 samples) |  |  |
-| phase_margin | deg, model fitted to the schematic | 57.34 | 57.37 | 56.52 |
-| jitter | ps, model fitted to the schematic | 1.694 | 1.595 | 2.038 |
-| jitter_stretch | ps, model fitted to the schematic | 1.694 | 1.595 | 2.038 |
-| fractional_spur | dBc, model fitted to the schematic | -55.35 | -56.81 | -54.91 |
-| cold_start | channels, model fitted to the schematic | 0 | 0 | 0 |
-| logic_bench | model at its typical fit | 0 (rerun, see below) |  |  |
-| logic_cases | model at its typical fit | 12 |  |  |
-| reset | logic in Icarus or Verilator | 0 |  |  |
+| phase_margin | deg, schematic | 57.49 | 57.5 | 56.7 |
+| jitter | ps, schematic | 1.644 | 1.564 | 1.681 |
+| jitter_stretch | ps, schematic | 1.644 | 1.564 | 1.681 |
+| fractional_spur | dBc, schematic | -55.96 | -56.81 | -55.01 |
+| cold_start | channels, schematic | 0 | 0 | 0 |
+| lock_typical | ppm, schematic | 14.3 |  |  |
+| lock | ppm, schematic | 14.3 | 31.24 | 8.673 |
+| lock_point | V, schematic | 0.5875 | 0.5147 | 0.5294 |
+| power | mW, schematic | 57.63 |  |  |
+| logic_bench | configured | 0 |  |  |
+| logic_cases | configured | 12 |  |  |
+| reset | configured | 0 |  |  |
+| bringup | configured | 0 |  |  |
 | kvco_min | MHz/V, schematic | 51.59 | 43.41 | 50.73 |
 | kvco_max | MHz/V, schematic | 94.55 | 93.94 | 88.64 |
 | cport | pF, schematic | 0.3343 | 0.3103 | 0.3568 |
 | mmd_moduli | schematic | 0 | 0 | 0 |
 | lockwin_missed | schematic | 0 | 0 | 0 |
 | pfd_hold | schematic | 0 | 0 | 0 |
-| ramp_ratio | schematic | 1.006 (rerun) | 1.237 (rerun) | 0.783 (rerun) |
+| ramp_ratio | schematic | 1.018 | 1.249 | 0.7942 |
 | lockwin_false | schematic | 0 | 0 | 0 |
-| pulse_gain_low | schematic | 1.621 | 1.73 | 1.523 |
-| pulse_gain_high | schematic | 1.678 | 1.819 | 1.586 |
-| pulse_linearity | %, schematic | 67.1 | 80.6 | 59.16 |
-| pulse_step_settle | ns, schematic | 6.787 | 9.57 | 5.474 |
+| loop_count | schematic | 0 | 0 | 0 |
+| loop_correction | schematic | 0 | 0 | 0 |
+| pump_node_low | V, schematic | 0.5217 | 0.4498 | 0.4476 |
+| pulse_gain_low | schematic | 0.8431 | 0.5345 | 1.255 |
+| pulse_gain_high | schematic | 1.064 | 0.9699 | 1.526 |
+| pulse_linearity | %, schematic | 62.09 | 71.02 | 104.6 |
+| pulse_step_settle | ns, schematic | 12.75 | 13.27 | 5.767 |
+| pump_node_high | V, schematic | 0.661 | 0.5811 | 0.6257 |
+| loop_tone | dBc, schematic | -39.57 | -33.18 | -38.29 |
 | rampcmp_threshold | mV, schematic | 1.127 | 0.8677 | 1.012 |
 | rampcmp_delay | ns, schematic | 20.62 | 16.76 | 17.61 |
 
-The loop bench gives no figure at typical and slow, because the operating point of the whole transistor loop, from which its ten transistor cycles start, has no solution there with the new oscillator (failure note "Loop: no start state with the new oscillator at typical and slow"). The settling runs had finished before that, and their logs give the figures below. At the fast corner the bench ran to its end.
+The loop bench's own figures at each corner are given below, from the same run. The settling run's lock figure is the worst of its last four 64-cycle windows, and the ten transistor cycles give the divisions, the corrections and the power.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| band, trim, ctrim, offset code | 19, 28, 3, 2 | 28, 29, 0, 2 | 9, 36, 7, 2 |
-| last four 64-cycle windows (ppm) | 10.64, 10.80, 10.41, -0.11 | 1.37, 7.07, 11.24, 8.17 | 12.33, 22.77, 4.17, 3.82 |
-| largest tone beyond 2 MHz (dBc) | -35.6 at 2.93 MHz | -33.9 at 2.44 MHz | -45.0 at 4.39 MHz |
-| vctrl (V) | 0.587 | 0.514 | 0.529 |
-| pump node in the last 64 cycles (V) | | | 0.446 to 0.638 |
-| vcp, vcn over the run (V) | | | 0.790 to 0.952, 0.288 to 0.346 |
-| divisions off 16 + P, wrong corrections | | | 0 of 10, 0 of 11 |
-| power (mW) | | | 59.4 |
-| run | whole run, loop/typical | build/coord/loop_slow | whole run, loop/fast |
+| band, trim, ctrim, offset code | 19, 28, 3, 3 | 28, 29, 0, 3 | 9, 36, 7, 3 |
+| last four 64-cycle windows (ppm) | -2.10, 9.50, -5.17, 14.30 | 0.76, 2.86, -31.24, 26.95 | 6.16, 8.67, -3.01, 7.36 |
+| largest tone beyond 2 MHz (dBc) | -39.6 at 2.44 MHz | -33.2 at 2.44 MHz | -38.3 at 2.93 MHz |
+| vctrl (V) | 0.5875 | 0.5147 | 0.5294 |
+| pump node in the last 64 cycles (V) | 0.522 to 0.661 | 0.450 to 0.581 | 0.448 to 0.626 |
+| divisions off 16 + P, wrong corrections | 0 of 10, 0 of 11 | 0 of 10, 0 of 11 | 0 of 10, 0 of 11 |
+| power (mW) | 57.63 | 58.10 | 59.43 |
 
-Every row that is missed or not measured stands in `signoff/pending` with its best figure. The whole run above ended in SIGNOFF FAIL for signoff/stiquad.toml, on the logic bench and its fault (both mended after it by the nominal ramp) and on loop rows that were listed only after it. The pump's configuration (signoff/cp.toml) ended in SIGNOFF OPEN, because the pump is not drawn yet.
+lock_typical is met by the all-transistor loop at typical. lock misses at slow, where one window reaches -31.2 ppm, and loop_tone misses at every corner. The content near 2.4 MHz does not decay over the run. It lies 10 to 20 dB above the modulator's own quantization noise and moved with the pump's offset code and wiring, which points at the pump's surplus charge near zero error (the pulse rows). These rows and every other miss stand in `signoff/pending` with their best figures.
 
 ![tuning curves](doc/img/tuning_curves.png) ![pump curves](doc/img/pump_curves.png) ![settling run](doc/img/lock_transient.png) ![phase noise by source](doc/img/phase_noise_sources.png)
 
-## 3 Bench time
+## 3 Drawn pump
+
+The pump is drawn by `layout/cp.py`, a klayout.db script that `make layout` runs and that writes build/gds/cp.gds. It reads the flat device list from analog/cp.sp and the kit's standard-cell netlist, so every finger carries the schematic's net names. Transistors are drawn as single fingers in rows, each row with two dummies at each end and a guard ring (p+ ring to vss around NMOS rows, n+ ring to vdd inside the well of PMOS rows). The kit's PCells give the rppd resistors, in 28 um segments in series, the MIM capacitors and their via stacks. Each pin drops on Metal2 to a Metal3 track of its net in the channel beside its row, and a Metal4 spine next to the net's last drop joins its tracks. out, vdd and vss are drawn 1 um wide, and out has its own spine beside the switches and the follower inputs. Ports are labelled on Metal3 in the top cell.
+
+Both output mirrors sit in two rows of unit fingers, in a common-centroid order whose second row is the first one reversed. The up mirror row holds the 32 fingers of xup_fix and the 8 of its diode xt_pdiode, with xup_comp and xcal_fix at the centre. The down mirror row holds the 32 fingers of xdn_fix, the 8 of xt_ncopy, the 4 of xt_ndiode and 2 of xo1_fix, with xo0_fix and xdn_comp at the centre. The cascodes and switches of both sides sit in the two rows between the mirrors, and the follower, the bias and trim DAC rows, the logic, the resistors and the capacitors are placed apart.
+
+![pump layout](doc/plots/cp_layout.png)
+
+The cell measures 149.2 by 465.0 um (69,400 um2). The kit's KLayout deck finds no violation, and LVS matches 160 devices and 23 ports. Capacitance-only extraction gives 3035 fF of wiring in all, of which out carries 115 fF, pu 130 fF, nb 115 fF, nd 48 fF and x 158 fF, where the schematic had estimated 30 fF for out and 15 fF for each of the others. The schematic's estimated wire loads left analog/cp.sp once the pump was drawn, because LVS refuses ideal capacitors, so both configurations simulate the extracted pump.
+
+The table below compares the pump's figures on the extracted netlist with the same figures on the schematic with its estimated wire loads.
+
+| Figure | Netlist | typical | slow | fast | Runs |
+|---|---|---|---|---|---|
+| pump_mismatch (uA) | extracted | 0.436 | 0.947 | 1.057 | whole run of c62bb76, cp configuration |
+| pump_mismatch (uA) | schematic | 0.465 | 0.983 | 1.034 | whole run of 094197f |
+| pump_mismatch_mc (uA, 20 samples) | extracted | 0.460 to 1.548 | | | whole run of c62bb76 |
+| pump_mismatch_mc (uA, 20 samples) | schematic | 0.436 to 1.408 | | | whole run of 094197f |
+| charge near zero error, gain to Icp | extracted | 0.84 to 1.06 | 0.53 to 0.97 | 1.25 to 1.53 | whole run of c62bb76, pulse bench |
+| charge near zero error, gain to Icp | schematic | 1.62 to 1.68 | 1.73 to 1.82 | 1.52 to 1.59 | whole run of 094197f |
+| worst lock window (ppm) | extracted | 14.3 | 31.2 | 8.7 | whole run of c62bb76, loop bench |
+| worst lock window (ppm) | schematic, offset code 3 | 17.7 | 22.5 | 17.9 | build/loop/st/CORNER_off3 |
+| largest tone beyond 2 MHz (dBc) | extracted | -39.6 | -33.2 | -38.3 | whole run of c62bb76, loop bench |
+| largest tone beyond 2 MHz (dBc) | schematic, offset code 3 | -44.3 | -32.0 | -43.2 | build/loop/st/CORNER_off3 |
+
+The DC mismatch hardly moves, because the DC sweep lets every node settle. The pulse figures do move. The 158 fF on the follower node x slows the pump's step settling to 12.7 ns at typical, a dead zone of 40 to 100 ps opens, and the detector gain near zero error falls to 0.53 of Icp at slow. A rework that wired the fast nets short (out 74 fF, x 63 fF) gave a gain of 1.87 to 2.00 at typical (pulse bench, build/layout2/pulse_r14) and is not applied, because the surplus charge near zero error comes from the pump's switching, so the switching is to be changed before the wiring (pending item pump_layout_wiring).
+
+Two faults of signoff/cp.toml are caught by LVS. cp_comp_wrong_side takes the up compensator's gate from vcn, which leaves vcn and seven other nets unmatched. cp_layout_dummy_gate ties the end dummies of each row to the gate line of the row's first finger, and LVS finds 82 NMOS and 85 PMOS in the layout against 74 and 78 in the schematic.
+
+## 4 Bench time
 
 Each bench run takes one thread. The table below gives each run's wall time in minutes in the same whole run, from the first to the last file of its run folder, with 8 runs at a time. The mismatch column adds up the 20 samples.
 
 | Bench | Typical | Slow | Fast | Mismatch, 20 samples |
 |---|---|---|---|---|
-| cp | 0.2 | 0.2 | 0.2 | 3.7 |
-| pulse | 6.7 | 6.2 | 6.9 | |
-| vco | 10.2 | 11.4 | 16.6 | |
-| div | 0.4 | 0.6 | 0.5 | 8.0 |
-| buf | 0.1 | 0.1 | 0.1 | 2.1 |
-| mmd | 8.9 | 8.0 | 9.5 | |
-| lockwin | 0.9 | 0.8 | 0.9 | |
-| ramp | 0.6 | 0.6 | 0.6 | |
+| cp (stiquad configuration) | 0.4 | 0.5 | 0.6 | 9.4 |
+| cp (cp configuration, with DRC, LVS and extraction) | 0.6 | 0.9 | 0.8 | 10.6 |
+| pulse | 11.9 | 11.4 | 13.4 | |
+| vco | 12.0 | 13.4 | 19.3 | |
+| div | 0.6 | 0.7 | 0.7 | 9.7 |
+| buf | 0.1 | 0.2 | 0.2 | 2.6 |
+| mmd | 9.7 | 10.0 | 10.3 | |
+| lockwin | 1.1 | 1.0 | 1.0 | |
+| ramp | 1.2 | 1.1 | 1.1 | |
 | rampcmp | 0.2 | 0.2 | 0.2 | |
-| model | 9.9 | 10.9 | 11.0 | |
-| loop | 52.6 (stopped in its start state) | 14.6 (stopped in its settling check) | 37.8 | |
-| logic | 6.6 | | | |
+| model | 10.5 | 11.7 | 12.2 | |
+| loop | 44.4 | 42.7 | 45.7 | |
+| logic | 7.6 | | | |
+| firmware | 0.9 | | | |
 | reset | under 0.1 | | | |
 
-The loop bench is CI's critical path and is over the 30 minutes a corner that it aims at, so the whole run took 58 minutes against the 45 that CI must stay under. This is listed in `signoff/pending`.
+The loop bench is CI's critical path. Its CPU time was 2636, 2536 and 2715 s at typical, slow and fast, of which the settling run took 1294 to 1436 s, the start state 326 to 501 s and the ten transistor cycles 638 to 724 s. The whole run took 70 minutes against the 30 that CI aims at. This is listed in `signoff/pending`.
 
-## 4 Registers
+## 5 Registers
 
 The logic is reached over APB in 32-bit words. The table below gives the register map.
 
@@ -116,7 +155,7 @@ The logic is reached over APB in 32-bit words. The table below gives the registe
 | 0x28 | RAMP_COUNT | RO | 0 | [15:0] ramp in reference cycles |
 | 0x80 to 0xFC | TRIM_TABLE | RO | 0 | [5:0] trim, [8] valid, one word a band |
 
-A valid CHANNEL word lies in 3.200 to 3.360 GHz (Nint times 8191 plus X from 209689 to 220174, X at most 8190). Any other word sets channel_error and its interrupt, and the loop stays on the last good channel. pslverr is raised for misaligned, unmapped or read-only writes, and pready stays low on a CHANNEL write until the previous word has reached the reference domain.
+The bring-up code writes CONFIG to 3 (12 % of Icp), the offset that the filter design, the loop bench and the jitter estimate take. A valid CHANNEL word lies in 3.200 to 3.360 GHz (Nint times 8191 plus X from 209689 to 220174, X at most 8190). Any other word sets channel_error and its interrupt, and the loop stays on the last good channel. pslverr is raised for misaligned, unmapped or read-only writes, and pready stays low on a CHANNEL write until the previous word has reached the reference domain.
 
 The fail cause codes are listed below.
 
@@ -132,34 +171,111 @@ The fail cause codes are listed below.
 
 Loss causes are four slips in 256 cycles (1), a 65536-cycle count off by 2 or more (2), and no lock within 65536 cycles (3).
 
-## 5 Layout of the repository
+## 6 Bring-up code
+
+The bring-up code in `firmware/` is C99 and reaches the logic only through `stiquad_bus` (`stiquad_hal.h`), a read, a write and a delay in microseconds given as function pointers with a context. The same code therefore runs on a host against the simulation and on a processor against the APB block. Every sequence checks what it reads back and returns one of the error codes below. Polls run every 20 us and are bounded by counts taken from the sequencer's windows and the TIMING setting, never by a clock. STATUS and the count registers cross from the reference domain as plain buses, so each of them is taken once two reads in a row agree.
+
+The sequences are called in the order of the table below. Any access that ends in pslverr or never completes returns STQ_ERR_BUS (2), and a null pointer or a setting out of its field returns STQ_ERR_ARGUMENT (1).
+
+| Step | Function | Registers | Check | Error code |
+|---|---|---|---|---|
+| Start state | `stiquad_power_up` | CTRL, STATUS | enable clear, state 0 | STQ_ERR_STATE (4) |
+| Settings | | TIMING, RAMP_NOMINAL, CONFIG, IRQ_ENABLE | each reads back as written | STQ_ERR_READBACK (3) |
+| Channel | | CHANNEL, STATUS | word from 3.200 to 3.360 GHz before any access, then channel_error clear and CHANNEL reading the word | STQ_ERR_CHANNEL_RANGE (11), STQ_ERR_CHANNEL_REJECTED (12), STQ_ERR_READBACK |
+| Enable | | IRQ_STATUS, CTRL | interrupts read 0 once cleared, CTRL reads back enable and auto_relock | STQ_ERR_READBACK |
+| Band search, gain and RC | | IRQ_STATUS, STATUS | cal_done or cal_fail within the calibration bound (105 polls at the default timing), cal_fail clear | STQ_ERR_CAL_TIMEOUT (5), STQ_ERR_CAL_FAIL (6) |
+| Calibration results | | STATUS, BAND_COUNT, CHORD, RAMP_COUNT, TRIM_TABLE | state 12, not busy, fail cause 0, rc_valid, band count within 1 % of 4096 N / Nint, both chords 1 to 4095, ramp 0.75 to 1.30 of nominal, table entry of the band valid and equal to the trim | STQ_ERR_CAL_RESULT (7) |
+| Lock | | STATUS, IRQ_STATUS | locked within 34 polls, lock interrupt set, no loss interrupt | STQ_ERR_LOCK_TIMEOUT (8), STQ_ERR_LOSS (10), STQ_ERR_READBACK |
+| Channel change | `stiquad_set_channel` | CTRL, IRQ_STATUS, then as Channel, calibration and lock | word in range before any access, loop enabled | STQ_ERR_CHANNEL_RANGE, STQ_ERR_STATE, then as above |
+| Lock check | `stiquad_check_lock` | IRQ_STATUS, STATUS, CHANNEL | no loss interrupt (cleared once reported, loss cause kept), channel_error clear, cal_fail clear, state 12, locked, CHANNEL holding the last good word | STQ_ERR_LOSS, STQ_ERR_CHANNEL_REJECTED, STQ_ERR_CAL_FAIL, STQ_ERR_STATE, STQ_ERR_NOT_LOCKED (9), STQ_ERR_READBACK |
+| Relock | `stiquad_relock` | CTRL, then as calibration and lock, CHANNEL | recalibrate written and read back as 0, channel unchanged | STQ_ERR_STATE, STQ_ERR_READBACK, then as above |
+| Power-down | `stiquad_power_down` | CTRL, STATUS | CTRL reads 0, state 0, not locked and not busy within 16 polls | STQ_ERR_STATE |
+
+An out-of-range channel is refused before the bus is touched, so the loop stays locked on its last good channel. A word written past the code is refused by the logic, and `stiquad_check_lock` reports it as STQ_ERR_CHANNEL_REJECTED until a good word is written.
+
+### 6.1 Bring-up run
+
+The bring-up run (`make firmware`, bench `firmware`) builds the logic and the loop model at its typical fit (`model/fit/typical.svh`, as the logic bench) with Verilator, wrapped in `firmware/sim/firmware_top.sv`. A C++ top drives the APB bus at 50 MHz cycle by cycle for each register access of the C code, samples pready, prdata and pslverr before each rising edge, and lets the model run between edges. Each step is judged twice, by the error code that the C code returns and by the model itself: after every step that ends in lock, the logic must be locked, the divider must give the reference's count within one edge over 8192 reference cycles, the oscillator must lie within 0.1 % of the channel, CHANNEL must hold the channel, and the logic must have calibrated exactly as often as the steps asked. A step gets at most 400000 APB cycles. The run prints `steps` and `failures`, the figure of the row bringup.
+
+The steps and their results are listed below, from `signoff sim signoff/stiquad.toml firmware --corner typical -j 2 --out build/firmware/signoff_firmware` (8 steps, failures 0, the same in the whole run of c62bb76, 28 s of wall time on a built model and 45 s with the Verilator build from an empty folder).
+
+| Step | What is done | Expected code | Reference cycles | Result |
+|---|---|---|---|---|
+| power_up | power-up on 3.300 GHz (Nint 26, X 3276), offset code 3 | STQ_OK | 166177 | band 19 (4160 edges), trim 34, ctrim 3, ramp 700 |
+| channel_change | 3.2475 GHz (Nint 25, X 8027) | STQ_OK | 146068 | band 16 (4265 edges), trim 35 |
+| channel_out_of_range | six words outside the range or their fields, and both edges of the range | STQ_ERR_CHANNEL_RANGE, no bus access | 8217 | still locked on 3.2475 GHz |
+| channel_rejected | four bad words written past the code | STQ_ERR_CHANNEL_REJECTED | 8278 | still locked on 3.2475 GHz |
+| channel_return | back to 3.300 GHz | STQ_OK | 158612 | band 19, trim 34 |
+| loss_of_lock | every tuning curve of the model moved 40 MHz down | STQ_ERR_LOSS | 2520 | loss cause 1 (slips) at the first 20 us poll |
+| relock | recalibration on 3.300 GHz | STQ_OK | 176128 | band 21 (4155 edges), trim 34 |
+| power_down | enable cleared | STQ_OK | 20 | en low, not locked |
+
+`tests/test_firmware.py` runs the error codes of every sequence on a scripted register block (`firmware/sim/error_cases.c`, under a second), and the power-up step alone on the model twice (36 s in all with the Verilator build, from an empty build folder): once as it stands, giving 0 failures, and once with `tests/faults/firmware-band-field.patch` applied to a copy, which reads the band one bit too high and must end in STQ_ERR_CAL_RESULT.
+
+## 7 Logic flow
+
+The logic goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 with `make flow` (flow/run.sh). The flow has not finished once yet, and it is not in CI: its rows setup_slack, hold_slack and route_violations stand in `signoff/pending`. Synthesis reads rtl/ through read_slang and maps adders to Kogge-Stone and the sequencer's multiplier to Booth. The flow's work folder is build/flow/work, and each run starts it afresh.
+
+The reference clock (refclk) is constrained at 125 MHz (8 ns), the divider output (fb) at 5 ns, which covers the top band over the lowest modulus during the band search, and the APB clock (pclk) at 20 ns. The three are asynchronous to one another. A 5 % derate (early 0.95, late 1.05) is set in flow/constraint.sdc. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with a hold margin of 50 ps. The script reads three figures from the flow's reports:
+
+| Figure | Source |
+|---|---|
+| setup_slack_ns | least setup and recovery slack of every path group, slow and fast (6_corner_slack.rpt, written after the final extraction) |
+| hold_slack_ns | the same for hold and removal |
+| route_violations | the detailed router's violations after its last iteration, which must equal the markers in 5_route_drc.rpt, plus the nets that the final antenna check flags |
+
+A missing report or a line it can't read stops the script with an error. The stock `make lvs` fails as installed, so the flow stops at the final report and does not use it.
+
+The figures so far come from one run of the script under `signoff sim` (build/flow/run2, its flow in build/flow/work), which stopped at a 45-minute limit halfway through the first iteration of detailed routing, so the script itself has printed no figure yet. The table below gives what the flow's own reports held at each step.
+
+| Step | Figure |
+|---|---|
+| synthesis | 17,777 cells, 239,311 um2, 1,600 registers |
+| floorplan | 40 % utilisation, core of 595,922 um2 |
+| after the clock tree and its repair | 286,165 um2 of cells (48 %), setup -3.96 ns at slow, hold +0.053 ns on placement parasitics |
+| global route | 289,355 um2 of cells (49 %), no overflow, 978,753 um of wire, 7 antenna violations repaired to 0, setup -5.79 ns and hold +0.016 ns, both at slow (flow/corner_slack.tcl on 5_1_grt.odb) |
+| detailed route | 1164 violations open at 50 % of the first iteration when the limit was hit |
+
+The setup row is missed on the sequencer's multiplier path, which needs a change to the RTL (failure note "Flow: multiplier path of the sequencer at the slow corner"). The image below (doc/plots/logic_layout.png, made by flow/layout_png.py from 5_1_grt.odb) shows the placed block after global routing, before detailed routing.
+
+![logic after global routing](doc/plots/logic_layout.png)
+
+## 8 Layout of the repository
 
 The tree is arranged as follows.
 
 | Path | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block, `mmd.sp` and `stiquad.sp` above them |
-| `benches/` | ngspice decks of the signoff benches, `loop/` for the loop bench's decks, `lib/` for co-simulation subcircuits |
+| `layout/` | the pump's klayout.db script and the plot of its layout |
+| `benches/` | ngspice decks of the signoff benches, `loop/` for the loop bench's decks, `lib/` for co-simulation subcircuits and the decks' measurements |
 | `rtl/` | SystemVerilog of the logic |
-| `model/` | the real-number loop model, its fit and the filter design (see `model/README.md`) |
-| `scripts/` | the loop and model benches, their measurements, the plots and `setup.sh` |
-| `tests/` | unit tests, the logic's testbenches, and `faults/` with the planted test bugs |
+| `model/` | the real-number loop model, its typical fit and the filter design (see `model/README.md`) |
+| `firmware/` | the C bring-up code and, in `sim/`, its Verilator run against the logic and the model |
+| `flow/` | the logic's run through the stock OpenROAD flow |
+| `crossings/` | the block benches at the crossing corners, outside sign-off |
+| `scripts/` | the loop and model benches, their measurements, the plots, the datasheet table and `setup.sh` |
+| `tests/` | unit tests, the logic's testbenches, `cases/` with their inputs, and `faults/` with the planted test bugs |
 | `signoff/` | the two configurations, their locked limits and the pending list |
-| `doc/` | design review, failure notes and plots |
+| `doc/` | datasheet, design review, failure notes and plots |
 
-## 6 Running
+## 9 Running
 
-The project needs ngspice 45 with XSPICE, Icarus Verilog, Verilator, Yosys, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `scripts/setup.sh`, which every make target calls first, installs the Python packages and `patch` where they are missing. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with XSPICE, Icarus Verilog, Verilator, Yosys, KLayout's Python module, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` for `make flow`, and `signoff`, the sign-off command installed on the machine. `scripts/setup.sh`, which every make target calls first, installs the Python packages and `patch` where they are missing. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the logic and runs the loop bench at the typical corner |
 | `make bench BENCH=cp CORNER=slow` | one bench at one corner |
-| `make model CORNER=typical` | the model bench at one corner, then its phase-noise plot |
+| `make layout` | draws the pump into build/gds/cp.gds |
+| `make model CORNER=typical` | the model bench at one corner, its fit copied to `model/fit/`, then its phase-noise plot |
 | `make logic` | lint, latch check, reset test and the logic bench |
+| `make firmware` | the bring-up run on the Verilator build of the logic and the model |
+| `make flow` | the logic through the stock OpenROAD flow (not in CI) |
+| `make crossings` | the block benches at the crossing corners (not in CI) |
 | `make loop-behavioural`, `loop-pfd`, `loop-pump`, `loop-frozen` | the development decks of the loop, swapped block by block, outside sign-off |
 | `make test` | unit tests |
-| `make check` | the test command: unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make check` | the test command: unit tests, the pump's layout, then `signoff run` on every configuration in `signoff/` |
 | `make plots` | the plots in `doc/img` from the last bench runs |
 
-CI runs `.ci/run`, which installs `make` where it is missing and calls `make check`.
+CI runs `.ci/run`, which installs `make` where it is missing and calls `make check`. The datasheet's table of characteristics is made by `scripts/datasheet_table.py` from a whole run.
