@@ -16,7 +16,7 @@ setup:
 	scripts/setup.sh
 
 # closed transistor loop at one corner
-loop: setup rtl
+loop: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 # Development decks of the loop, outside sign-off. Each replays the newest
@@ -29,12 +29,12 @@ $(LOOP_STAGES): setup rtl
 	$(PYTHON) scripts/loop_bench.py --develop $(@:loop-%=%)
 
 # any bench at one corner: make bench BENCH=cp CORNER=slow
-bench: setup rtl
+bench: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # block benches at the crossing corners, outside sign-off (about an hour)
 .PHONY: crossings
-crossings: setup
+crossings: setup layout
 	crossings/run.sh
 
 rtl: setup
@@ -55,7 +55,7 @@ firmware: setup
 
 # loop model: fit and figures at one corner, then its phase noise plot
 .PHONY: model
-model: setup
+model: setup layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
 	cp build/model/$(CORNER)/spec/model/$(CORNER)/fit.svh model/fit/$(CORNER).svh
 	$(PYTHON) model/noise_plot.py build/model/$(CORNER)/spec/model/$(CORNER)/phase_noise.csv \
