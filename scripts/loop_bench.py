@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (IC_LINE, MeasureError, correction_check, count_check, first_regular_edge,  # noqa: E402
-                     mean_frequency, nodesets, phase_errors, phase_tone, read_named, rising_crossings,
+from measure import (MeasureError, correction_check, count_check, first_regular_edge,  # noqa: E402
+                     mean_frequency, nodesets, phase_errors, phase_tone, read_named, read_state, rising_crossings,
                      window_errors, window_mean, worst)
 from signoff_corner import BenchError, corner  # noqa: E402
 
@@ -277,11 +277,8 @@ def start_state(setup, codes, vctrl):
     guess = nodesets((folder / "power.ic").read_text())
     folder = run_deck(setup, "start", "start.sp", dict(values, power=0), {"guess.ns": guess})
     state = (folder / "start.ic").read_text()
-    bases = {}
-    for line in state.splitlines():
-        match = IC_LINE.match(line)
-        if match and match.group(1).lower() in ("xtop.xvco.base_p", "xtop.vctrl"):
-            bases[match.group(1).lower()] = float(match.group(2))
+    voltages = {node.lower(): float(value) for node, value in read_state(state).items()}
+    bases = {node: voltages[node] for node in ("xtop.xvco.base_p", "xtop.vctrl") if node in voltages}
     if len(bases) != 2 or abs(bases["xtop.vctrl"] - vctrl) > 1e-3:
         raise BenchError("the start state lacks the tank base or the preset control voltage")
     return state, bases["xtop.xvco.base_p"] + BASE_KICK

@@ -186,9 +186,9 @@ def first_regular_edge(vco_edges, fb_edges, words, after):
 IC_LINE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", re.I)
 
 
-def nodesets(state):
-    """A state written by ngspice's wrnodev, as .nodeset lines for the next run."""
-    lines = []
+def read_state(state):
+    """Node voltages of a state written by ngspice's wrnodev, as text by node name, in file order."""
+    values = {}
     for line in state.splitlines():
         if not line.strip() or line.startswith("*"):
             continue
@@ -201,7 +201,12 @@ def nodesets(state):
             raise MeasureError(f"unreadable value in a state: {line.strip()}") from None
         if not np.isfinite(value):
             raise MeasureError(f"a state holds a value that is not finite: {line.strip()}")
-        lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
-    if not lines:
+        values[match.group(1)] = match.group(2)
+    if not values:
         raise MeasureError("the state is empty")
-    return "\n".join(lines) + "\n"
+    return values
+
+
+def nodesets(state):
+    """A state written by ngspice's wrnodev, as .nodeset lines for the next run."""
+    return "".join(f".nodeset v({node})={value}\n" for node, value in read_state(state).items())

@@ -335,3 +335,9 @@ def test_garbled_state_fails():
                   ".ic v(a) = 1.2\n.ic v(b) =\n", ".ic v(a) = 0.5\nv(b) 0.7\n", ".ic v(a) = 1.2x\n"):
         with pytest.raises(MeasureError):
             nodesets(state)
+
+
+def test_state_values_in_file_order():
+    from measure import read_state
+    state = "* title\n.ic v(xtop.vctrl) = 0.514018\n.ic v(xtop.xvco.base_p) = 1.33456\n"
+    assert list(read_state(state).items()) == [("xtop.vctrl", "0.514018"), ("xtop.xvco.base_p", "1.33456")]
