@@ -20,7 +20,7 @@ The loop bench closes the loop in two runs, as the specification allows for a lo
 
 ## 2 Results
 
-The table below comes from `scripts/results_table.py` applied to the spec/values.csv of one whole `make check`, run by `.ci/run` in a clean clone of commit c62bb76, on 8 cores in 4202 s of wall time. signoff/stiquad.toml ended in SIGNOFF OPEN (every failed row is on the pending list) and signoff/cp.toml in SIGNOFF PASS. The commits after it changed no circuit, bench or configuration. They added the crossing runs, the datasheet's figures and these documents, rewrote reasons in `signoff/pending`, and made the make targets that simulate the pump draw it first. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
+The table below comes from `scripts/results_table.py` applied to the spec/values.csv of one whole `make check`, run by `.ci/run` in a clean clone of commit c62bb76, on 8 cores in 4202 s of wall time. signoff/stiquad.toml ended in SIGNOFF OPEN (every failed row is on the pending list) and signoff/cp.toml in SIGNOFF PASS. The commits after it changed no circuit, bench or configuration. They added the crossing runs, the datasheet's figures and these documents, rewrote reasons in `signoff/pending`, made the make targets that simulate the pump draw it first, and let the loop bench check its start state with the same reader of ngspice states that makes its nodesets (which read the typical start state of that run unchanged). The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
 
 | Row | Unit, netlist | typical | slow | fast |
 |---|---|---|---|---|
