@@ -56,13 +56,32 @@ xo_pa      o pa vss vss            sg13_lv_nmos w=6u    l=0.5u m=2
 
 xi_frc     frcb frc vdd vss              sg13g2_inv_1
 
-* one gate from each PFD phase; frc parks both mirrors on the steering node.
-* Double-drive gates sharpen the switch edges, so less of each short pulse
-* is spent with the current still rising.
-xg_upb     sw_upb up frcb vdd vss        sg13g2_nand2_2
-xg_up      st_up upb frc vdd vss         sg13g2_nor2_2
-xg_dn      sw_dn dnb frc vdd vss         sg13g2_nor2_2
-xg_dnb     st_dnb dn frcb vdd vss        sg13g2_nand2_2
+* One gate from each PFD phase drives each switch, drawn here rather than
+* taken from the library. The switch gate and its wiring hold 50 to 70 fF,
+* which a library gate slews in some 300 ps, as long as the shortest pulse,
+* and a switch that is still turning on when the pulse ends gives a charge
+* that grows faster than the phase error. frc parks both mirrors on the
+* steering node, and its devices are small because it only changes with the
+* loop open.
+xg_upb_n1  sw_upb up   gu1 vss           sg13_lv_nmos w=4u    l=0.13u
+xg_upb_n2  gu1   frcb  vss vss           sg13_lv_nmos w=4u    l=0.13u
+xg_upb_p1  sw_upb up   vdd vdd           sg13_lv_pmos w=3u    l=0.13u
+xg_upb_p2  sw_upb frcb vdd vdd           sg13_lv_pmos w=0.5u  l=0.13u
+
+xg_up_p1   st_up upb   gu2 vdd           sg13_lv_pmos w=6u    l=0.13u
+xg_up_p2   gu2   frc   vdd vdd           sg13_lv_pmos w=6u    l=0.13u
+xg_up_n1   st_up upb   vss vss           sg13_lv_nmos w=2u    l=0.13u
+xg_up_n2   st_up frc   vss vss           sg13_lv_nmos w=0.5u  l=0.13u
+
+xg_dn_p1   sw_dn dnb   gd1 vdd           sg13_lv_pmos w=6u    l=0.13u
+xg_dn_p2   gd1   frc   vdd vdd           sg13_lv_pmos w=6u    l=0.13u
+xg_dn_n1   sw_dn dnb   vss vss           sg13_lv_nmos w=2u    l=0.13u
+xg_dn_n2   sw_dn frc   vss vss           sg13_lv_nmos w=0.5u  l=0.13u
+
+xg_dnb_n1  st_dnb dn   gd2 vss           sg13_lv_nmos w=4u    l=0.13u
+xg_dnb_n2  gd2   frcb  vss vss           sg13_lv_nmos w=4u    l=0.13u
+xg_dnb_p1  st_dnb dn   vdd vdd           sg13_lv_pmos w=3u    l=0.13u
+xg_dnb_p2  st_dnb frcb vdd vdd           sg13_lv_pmos w=0.5u  l=0.13u
 
 xg_off0    off0_en offset0 frcb vdd vss  sg13g2_and2_1
 xg_off1    off1_en offset1 frcb vdd vss  sg13g2_and2_1

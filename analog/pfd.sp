@@ -41,9 +41,10 @@ xmr8   rn2   ut    vss   vss sg13_lv_nmos w=0.8u l=0.13u
 
 * Part of the minimum pulse comes from rppd and cmim. Their product spreads
 * 1.5 times from the fast to the slow corner where gate delay spreads twice,
-* and the pulse must stay within 150 to 300 ps.
-xrr1   rstb  rsd   vss   rppd w=0.5u l=5.2u b=0 $ 2.8 kohm
-xcr1   rsd   vss   cap_cmim w=3.2u l=3.2u $ 16 fF
+* and the pulse must stay within 150 to 300 ps. The output buffers pass it at
+* full width, so the RC is small.
+xrr1   rstb  rsd   vss   rppd w=0.5u l=4u   b=0 $ 2.2 kohm
+xcr1   rsd   vss   cap_cmim w=1.3u l=1.3u $ 3 fF
 xmr5   rst   rsd   vdd   vdd sg13_lv_pmos w=1.2u l=0.13u
 xmr6   rst   rsd   rn3   vss sg13_lv_nmos w=1.2u l=0.13u
 xmr9   rst   holdb vdd   vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -61,36 +62,38 @@ xmh2   holdb hold  vss   vss sg13_lv_nmos w=0.3u l=0.13u
 * Output buffers
 * ----------------------------------------------------------------------------
 * up and upb each leave after three stages (a pass gate stands in for the
-* middle inverter on upb), and a weak cross-coupled pair aligns the crossings
-xmpu0  ua    uy    vdd   vdd sg13_lv_pmos w=2u   l=0.13u
-xmnu0  ua    uy    vss   vss sg13_lv_nmos w=1u   l=0.13u
-xmpu1  ub    ua    vdd   vdd sg13_lv_pmos w=5u   l=0.13u $ fanout 3 into the output stage
-xmnu1  ub    ua    vss   vss sg13_lv_nmos w=2.5u l=0.13u
-xmpu2  up    ub    vdd   vdd sg13_lv_pmos w=16u  l=0.13u $ 30 fF pump switch gate
-xmnu2  up    ub    vss   vss sg13_lv_nmos w=8u   l=0.13u
-xmtu1  ua    vdd   uc    vss sg13_lv_nmos w=2u   l=0.13u $ always on, delay of ub stage
-xmtu2  ua    vss   uc    vdd sg13_lv_pmos w=4u   l=0.13u
-xmpu3  upb   uc    vdd   vdd sg13_lv_pmos w=16u  l=0.13u
-xmnu3  upb   uc    vss   vss sg13_lv_nmos w=8u   l=0.13u
-xmpu4  upb   up    vdd   vdd sg13_lv_pmos w=0.6u l=0.13u $ weak, a twentieth of the drivers
-xmnu4  upb   up    vss   vss sg13_lv_nmos w=0.3u l=0.13u
-xmpu5  up    upb   vdd   vdd sg13_lv_pmos w=0.6u l=0.13u
-xmnu5  up    upb   vss   vss sg13_lv_nmos w=0.3u l=0.13u
+* middle inverter on upb), and a weak cross-coupled pair aligns the crossings.
+* Every stage drives a fanout near three, so each node reaches its rail
+* within the shortest pulse and a pulse leaves as wide as it came in.
+xmpu0  ua    uy    vdd   vdd sg13_lv_pmos w=3u   l=0.13u
+xmnu0  ua    uy    vss   vss sg13_lv_nmos w=1.5u l=0.13u
+xmpu1  ub    ua    vdd   vdd sg13_lv_pmos w=2u   l=0.13u
+xmnu1  ub    ua    vss   vss sg13_lv_nmos w=1u   l=0.13u
+xmpu2  up    ub    vdd   vdd sg13_lv_pmos w=5u   l=0.13u $ pump gate, lockwin and wire, about 10 fF
+xmnu2  up    ub    vss   vss sg13_lv_nmos w=2.5u l=0.13u
+xmtu1  ua    vdd   uc    vss sg13_lv_nmos w=1u   l=0.13u $ always on, delay of ub stage
+xmtu2  ua    vss   uc    vdd sg13_lv_pmos w=2u   l=0.13u
+xmpu3  upb   uc    vdd   vdd sg13_lv_pmos w=5u   l=0.13u
+xmnu3  upb   uc    vss   vss sg13_lv_nmos w=2.5u l=0.13u
+xmpu4  upb   up    vdd   vdd sg13_lv_pmos w=0.4u l=0.13u $ weak, a twelfth of the drivers
+xmnu4  upb   up    vss   vss sg13_lv_nmos w=0.2u l=0.13u
+xmpu5  up    upb   vdd   vdd sg13_lv_pmos w=0.4u l=0.13u
+xmnu5  up    upb   vss   vss sg13_lv_nmos w=0.2u l=0.13u
 
-xmpd0  da    dy    vdd   vdd sg13_lv_pmos w=2u   l=0.13u
-xmnd0  da    dy    vss   vss sg13_lv_nmos w=1u   l=0.13u
-xmpd1  db    da    vdd   vdd sg13_lv_pmos w=5u   l=0.13u
-xmnd1  db    da    vss   vss sg13_lv_nmos w=2.5u l=0.13u
-xmpd2  dn    db    vdd   vdd sg13_lv_pmos w=16u  l=0.13u
-xmnd2  dn    db    vss   vss sg13_lv_nmos w=8u   l=0.13u
-xmtd1  da    vdd   dc    vss sg13_lv_nmos w=2u   l=0.13u
-xmtd2  da    vss   dc    vdd sg13_lv_pmos w=4u   l=0.13u
-xmpd3  dnb   dc    vdd   vdd sg13_lv_pmos w=16u  l=0.13u
-xmnd3  dnb   dc    vss   vss sg13_lv_nmos w=8u   l=0.13u
-xmpd4  dnb   dn    vdd   vdd sg13_lv_pmos w=0.6u l=0.13u
-xmnd4  dnb   dn    vss   vss sg13_lv_nmos w=0.3u l=0.13u
-xmpd5  dn    dnb   vdd   vdd sg13_lv_pmos w=0.6u l=0.13u
-xmnd5  dn    dnb   vss   vss sg13_lv_nmos w=0.3u l=0.13u
+xmpd0  da    dy    vdd   vdd sg13_lv_pmos w=3u   l=0.13u
+xmnd0  da    dy    vss   vss sg13_lv_nmos w=1.5u l=0.13u
+xmpd1  db    da    vdd   vdd sg13_lv_pmos w=2u   l=0.13u
+xmnd1  db    da    vss   vss sg13_lv_nmos w=1u   l=0.13u
+xmpd2  dn    db    vdd   vdd sg13_lv_pmos w=5u   l=0.13u
+xmnd2  dn    db    vss   vss sg13_lv_nmos w=2.5u l=0.13u
+xmtd1  da    vdd   dc    vss sg13_lv_nmos w=1u   l=0.13u
+xmtd2  da    vss   dc    vdd sg13_lv_pmos w=2u   l=0.13u
+xmpd3  dnb   dc    vdd   vdd sg13_lv_pmos w=5u   l=0.13u
+xmnd3  dnb   dc    vss   vss sg13_lv_nmos w=2.5u l=0.13u
+xmpd4  dnb   dn    vdd   vdd sg13_lv_pmos w=0.4u l=0.13u
+xmnd4  dnb   dn    vss   vss sg13_lv_nmos w=0.2u l=0.13u
+xmpd5  dn    dnb   vdd   vdd sg13_lv_pmos w=0.4u l=0.13u
+xmnd5  dn    dnb   vss   vss sg13_lv_nmos w=0.2u l=0.13u
 
 * ----------------------------------------------------------------------------
 * wire loads

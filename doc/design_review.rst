@@ -452,6 +452,44 @@ gives the figures that show each, and its state.
        kvco_min falls to 21.3 MHz/V, because the varactor well taps do not
        follow the PMOS threshold.
      - high
-     - Open. Keepers on the floating nodes, and well taps set below a
-       diode-connected PMOS.
+     - Open. Weak keepers on uy, dy, ey, sx and sy let the lockwin bench
+       run at slow and cold (0 missed, 0 false, 0 held), but with keepers in
+       both blocks the pulse deck at typical found no operating point, so
+       they were taken out again. Well taps set below a diode-connected
+       PMOS are not tried yet.
      - make crossings (doc/crossings.rst), listed in signoff/pending.
+   * - C9
+     - The pulse bench gives a detector gain near zero error of 1.62 to
+       1.82 of Icp on the schematic pump. The PFD's first buffer stage drove
+       a fanout near twelve, reached neither rail within a short pulse, and
+       shortened the lagging pulse by up to 59 ps against the leading one.
+     - high
+     - Buffer stages at a fanout near three, reset RC cut from 16 to 3 fF so
+       the pulse stays within 150 to 300 ps (failure note "PFD: short pulses
+       narrowed in the output buffers").
+     - pulse bench: the charge curve has no step at zero error; the gain
+       left is set by the pump (C10).
+   * - C10
+     - On the extracted pump the switch gates, 45 to 60 fF each with their
+       wiring, were driven by library two-input gates and slewed for 250 to
+       300 ps, the length of the shortest pulse, so the gain near zero
+       stayed at 1.47 to 1.82 of Icp after C9.
+     - high
+     - The four gates are drawn as transistors in the pump, sized for the
+       switch and its wiring (failure note "Pump: switch gates slewed
+       through the whole pulse"). The gain near zero fell to 1.09 to 1.15 of
+       the Icp taken at large errors, where the follower cannot hold x and
+       the pump gives 5 to 8 % less; rows pulse_gain_high and
+       pulse_linearity stay listed.
+     - pulse bench at every corner, loop bench.
+   * - C11
+     - A circuit slip in a block that stays schematic must move a row of the
+       model: R1 drawn at 0.5 um (the lock window's resistor width) doubles
+       R1, the loop crosses over at 2.7 to 2.8 MHz near the filter's upper
+       poles, and the phase margin falls to 34.6 deg at typical (model
+       bench in a patched copy). The same slip at 2 um halves R1 and raises
+       the margin to 71 deg, so it is no fault that the model row catches.
+     - medium
+     - [[fault]] lpf_r1_width, a patch to analog/lpf.sp whose first lines
+       say it is a deliberate test bug.
+     - faults check, row phase_margin.

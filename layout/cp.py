@@ -2,6 +2,7 @@
 # cp.py  layout of the current-compensated charge pump
 # ----------------------------------------------------------------------------
 
+import itertools
 import os
 import re
 import sys
@@ -31,13 +32,22 @@ VIA_SIZE = 0.19
 PAD = 0.31          # Metal1 landing of a via
 STUB = 0.2          # Metal2 drop to a track
 FINGER_GAP = 0.45
+SPREAD_GAP = 0.8    # between fingers whose sources or drains carry a fast net
+REACH = 1.0         # contacted length of a finger between the mirrors
 DUMMIES = 2         # at each row end
 RING = 0.5          # guard ring strip
 RING_CLEAR = 1.2
 TRACK = 0.3
-WIDE = 1.0          # out and the supplies
+WIDE = 1.0          # the supplies
 TRACK_GAP = 0.35
-WIDE_NETS = {"out", "vdd", "vss"}
+FAST_GAP = 1.0      # clearance around a fast track or spine
+ROW_GAP = 2.0       # between rows side by side
+WIDE_NETS = {"vdd", "vss"}
+
+# Nets that move within a reference cycle. Their rows sit next to each other,
+# and their tracks and spines keep FAST_GAP from every other wire.
+FAST_NETS = {"out", "x", "pu", "nd", "nb", "vcp", "vcn", "ku", "kd", "pcal", "no0", "no0c", "no1", "no1c",
+             "sw_upb", "st_up", "sw_dn", "st_dnb", "gu1", "gu2", "gd1", "gd2"}
 
 PORTS = ("up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0 cal_up frc frc_sel1 frc_sel0 "
          "vfrc_lo vfrc_mid vfrc_hi ib out vdd vss").split()
@@ -138,8 +148,10 @@ def cuts(x1, y1, x2, y2):
 terminals = []  # (net, x, y at the Metal2 landing, "up" or "down", row)
 
 
-def mos_finger(x, kind, width, length, drain, gate, source, row):
-    """One gate finger with its source left of the gate and its drain right of it."""
+def mos_finger(x, kind, width, length, drain, gate, source, row, reach=None):
+    """One gate finger with its source left of the gate and its drain right of it. With reach,
+    the source and drain are contacted only over that length at the terminal end."""
+    bottom = max(0.0, width - reach) if reach else 0.0
     total = 2 * SD + length
     box(ACTIV, x, 0, x + total, width)
     box(GATPOLY, x + SD, -0.18, x + SD + length, width + 0.18)
@@ -152,8 +164,8 @@ def mos_finger(x, kind, width, length, drain, gate, source, row):
     terminals.append((gate, centre, -0.47, "down", row))
     for strip, net in ((x + 0.07, source), (x + SD + length + 0.11, drain)):
         middle = strip + CUT / 2
-        box(METAL[1], strip, 0, strip + CUT, width + 0.36)
-        cuts(strip, 0.0, strip + CUT, width)
+        box(METAL[1], strip, bottom, strip + CUT, width + 0.36)
+        cuts(strip, bottom, strip + CUT, width)
         square(METAL[1], middle, width + 0.205, PAD)
         square(VIA[1], middle, width + 0.205, VIA_SIZE)
         terminals.append((net, middle, width + 0.205, "up", row))
@@ -211,31 +223,51 @@ def plain_row(names):
 
 follower = [name for name in DEVICES if name.startswith("xab.")]
 logic = [name for name in DEVICES if name.startswith(("xi_", "xg_"))]
+drivers = [name for name in logic if name.startswith(("xg_up", "xg_dn"))]
+control = [name for name in logic if name not in drivers]
 
-ROWS = [
-    ("nmos", plain_row([n for n in logic if DEVICES[n]["kind"] == "nmos"])),
-    ("pmos", plain_row([n for n in logic if DEVICES[n]["kind"] == "pmos"])),
-    ("nmos", plain_row(["xb_diode", "xb_copy", "xref_tail", "xref_n1", "xref_n2", "xref_pass", "xc_diode", "xk_dnd"])),
-    ("pmos", plain_row(["xb_pdiode", "xref_p1", "xref_p2", "xk_upd", "xref_diode", "xc_src", "xd_fix", "xd_b5", "xd_b4",
-                        "xd_b3", "xd_b2", "xd_b1", "xd_b0", "xs_fix", "xs_b5", "xs_b4", "xs_b3", "xs_b2", "xs_b1", "xs_b0"])),
-    ("nmos", mirror_row(DOWN_MIRROR)[0::2]),
-    ("nmos", mirror_row(DOWN_MIRROR)[1::2]),
-    ("nmos", plain_row(["xt_ncas", "xt_ccas", "xo0_cas", "xo1_cas", "xdn_cas", "xdn_st", "xo0_sw", "xo1_sw", "xdn_sw",
-                        "xdn_dummy", "xf_lo_n", "xf_mid_n", "xf_hi_n", "xk_up"])),
-    ("pmos", plain_row(["xup_st", "xcal_sw", "xup_sw", "xup_dummy", "xf_lo_p", "xf_mid_p", "xf_hi_p", "xk_dn"])),
-    ("nmos", plain_row([n for n in follower if DEVICES[n]["kind"] == "nmos"])),
-    ("pmos", plain_row([n for n in follower if DEVICES[n]["kind"] == "pmos"])),
-    ("pmos", mirror_row(UP_MIRROR)[0::2]),
-    ("pmos", mirror_row(UP_MIRROR)[1::2]),
-    ("res", ["xrref_a", "xrref_b", "xk_upr", "xk_dnr"]),
-    ("cap", ["xref_cc", "xt_cp", "xt_cn", "xab_cx"]),
+# Tiers from the bottom up, each a list of (kind, items, flipped, reached).
+# The rows of a tier sit side by side and share the channels below and above
+# it. A flipped row has its sources and drains at the bottom and its gates at
+# the top. The follower, the switches and the gates that drive them sit
+# between the two mirrors, each mirror turned so its drains face the
+# switches, and the rows are ordered so out and x stay near the joins. Every
+# device keeps the schematic's finger width, because the compensator's
+# currents moved when its diodes were cut into narrower fingers. Its 8 um
+# sense and diode devices stand in rows of their own, so the switch rows stay
+# short.
+TIERS = [
+    [("nmos", plain_row([n for n in control if DEVICES[n]["kind"] == "nmos"]), False, False),
+     ("nmos", plain_row(["xb_diode", "xb_copy", "xref_tail", "xref_n1", "xref_n2", "xref_pass", "xc_diode"]), False, False)],
+    [("pmos", plain_row([n for n in control if DEVICES[n]["kind"] == "pmos"]), False, False),
+     ("pmos", plain_row(["xb_pdiode", "xref_p1", "xref_p2", "xref_diode", "xc_src", "xd_fix", "xd_b5", "xd_b4",
+                         "xd_b3", "xd_b2", "xd_b1", "xd_b0", "xs_fix", "xs_b5", "xs_b4", "xs_b3", "xs_b2", "xs_b1",
+                         "xs_b0"]), False, False)],
+    [("nmos", mirror_row(DOWN_MIRROR)[0::2], False, True)],
+    [("nmos", mirror_row(DOWN_MIRROR)[1::2], False, True)],
+    [("nmos", plain_row(["xab.xf_pcas", "xab.xf_p", "xab.xf_nd", "xab.xp_db", "xab.xp_da", "xab.xn_tail", "xab.xn_in2",
+                         "xab.xo_nq", "xab.xo_pa", "xab.xn_in1"]), True, True),
+     ("nmos", plain_row(["xdn_st", "xdn_cas", "xdn_sw", "xdn_dummy", "xk_up", "xo0_sw", "xo1_sw", "xf_lo_n", "xf_mid_n",
+                         "xf_hi_n", "xo0_cas", "xo1_cas", "xt_ncas"]), True, True),
+     ("nmos", plain_row(["xk_dnd", "xt_ccas"]), True, True),
+     ("nmos", plain_row([n for n in drivers if DEVICES[n]["kind"] == "nmos"]), True, False)],
+    [("pmos", plain_row(["xab.xf_pd", "xab.xf_ncas", "xab.xf_n", "xab.xn_db", "xab.xn_da", "xab.xp_tail", "xab.xp_in2",
+                         "xab.xo_pq", "xab.xo_na", "xab.xp_in1"]), False, True),
+     ("pmos", plain_row(["xup_st", "xup_sw", "xup_dummy", "xcal_sw", "xf_lo_p", "xf_mid_p", "xf_hi_p"]), False, True),
+     ("pmos", plain_row(["xk_dn", "xk_upd"]), False, True),
+     ("pmos", plain_row([n for n in drivers if DEVICES[n]["kind"] == "pmos"]), False, False)],
+    [("pmos", mirror_row(UP_MIRROR)[0::2], True, True)],
+    [("pmos", mirror_row(UP_MIRROR)[1::2], True, True)],
+    [("res", ["xk_upr", "xk_dnr", "xrref_a", "xrref_b"], False, False)],
+    [("cap", ["xab_cx", "xt_cp", "xt_cn", "xref_cc"], False, False)],
 ]
 
 placed = {name: 0 for name in DEVICES}
 
 
-def mos_row(kind, fingers, row):
-    """Fingers left to right with dummies at both ends, a guard ring, and the well for PMOS."""
+def mos_row(kind, fingers, row, reach=None):
+    """Fingers left to right with dummies at both ends, a guard ring, and the well for PMOS.
+    The gap beside a finger whose source or drain is a fast net is widened."""
     rail = "vss" if kind == "nmos" else "vdd"
     width = fingers[0][1]
     length = DEVICES[fingers[0][0]]["l"]
@@ -243,17 +275,19 @@ def mos_row(kind, fingers, row):
     x0 = RING + RING_CLEAR + 0.3
     line = [(None, width, length)] * DUMMIES + [(n, w, DEVICES[n]["l"]) for n, w in fingers]
     line += [(None, fingers[-1][1], DEVICES[fingers[-1][0]]["l"])] * DUMMIES
+    fast = [name is not None and (DEVICES[name]["d"] in FAST_NETS or DEVICES[name]["s"] in FAST_NETS) for name, _, _ in line]
+    spacing = [SPREAD_GAP if any(fast[index:index + 2]) else FINGER_GAP for index in range(len(line))]
     x = x0
-    for name, w, l in line:
+    for (name, w, l), gap in zip(line, spacing):
         if name is None:
-            x += mos_finger(x, kind, w, l, rail, rail, rail, row) + FINGER_GAP
+            x += mos_finger(x, kind, w, l, rail, rail, rail, row, reach) + gap
             continue
         device = DEVICES[name]
         placed[name] += 1
-        x += mos_finger(x, kind, w, l, device["d"], device["g"], device["s"], row) + FINGER_GAP
+        x += mos_finger(x, kind, w, l, device["d"], device["g"], device["s"], row, reach) + gap
     if kind == "pmos":
-        box(PSD, x0 - 0.18, -0.3, x - FINGER_GAP + 0.18, tall + 0.3)
-    right = x - FINGER_GAP + RING_CLEAR + 0.3
+        box(PSD, x0 - 0.18, -0.3, x - gap + 0.18, tall + 0.3)
+    right = x - gap + RING_CLEAR + 0.3
     low, high = -0.62 - RING_CLEAR, tall + 0.36 + RING_CLEAR
     ring(x0 - RING_CLEAR - RING - 0.3, low - RING, right + RING, high + RING, kind, row)
     if kind == "pmos":
@@ -325,56 +359,85 @@ def track_width(net):
 
 def channel_tracks(nets, y):
     """Tracks from y upwards, one a net; returns {net: y} and the top."""
-    found = {}
+    found, last = {}, None
     for net in nets:
         width = track_width(net)
+        if last is not None and (net in FAST_NETS or last in FAST_NETS):
+            y += FAST_GAP - TRACK_GAP
         found[net] = y + width / 2
         y += width + TRACK_GAP
+        last = net
     return found, y
 
 
 # Each row is drawn at its own origin into a cell of its own (the drawing
-# helpers write into whatever cell is bound to top), then stacked above the
-# tracks of the channel below it.
+# helpers write into whatever cell is bound to top). A tier places its rows
+# side by side above the tracks of the channel below.
 stacked = []
-for row, (kind, items) in enumerate(ROWS):
-    saved, top = top, layout.create_cell(f"row{row}")
-    first = len(terminals)
-    if kind in ("nmos", "pmos"):
-        span = mos_row(kind, items, row)
-    elif kind == "res":
-        span = res_row(items, row)
-    else:
-        span = cap_row(items, row)
-    stacked.append((top, span, first, len(terminals)))
-    top = saved
+for tier, rows in enumerate(TIERS):
+    drawn = []
+    for kind, items, flip, reached in rows:
+        saved, top = top, layout.create_cell(f"row{tier}_{len(drawn)}")
+        first = len(terminals)
+        if kind in ("nmos", "pmos"):
+            span = mos_row(kind, items, tier, REACH if reached else None)
+        elif kind == "res":
+            span = res_row(items, tier)
+        else:
+            span = cap_row(items, tier)
+        if flip:
+            for index in range(first, len(terminals)):
+                net, x, yy, way, row = terminals[index]
+                terminals[index] = (net, x, -yy, "down" if way == "up" else "up", row)
+            span = (span[0], -span[3], span[2], -span[1])
+        drawn.append((top, span, flip, first, len(terminals)))
+        top = saved
+    stacked.append(drawn)
 
-channels = [[] for _ in range(len(ROWS) + 1)]  # nets wanted in each channel, lower group then upper group
-for row, (body, span, first, last) in enumerate(stacked):
-    for net, x, yy, way, _ in terminals[first:last]:
-        group = channels[row + 1] if way == "up" else channels[row]
-        group.append((0 if way == "up" else 1, net))
+channels = [[] for _ in range(len(TIERS) + 1)]  # nets wanted in each channel, lower group then upper group
+for tier, drawn in enumerate(stacked):
+    for body, span, flip, first, last in drawn:
+        for net, x, yy, way, _ in terminals[first:last]:
+            group = channels[tier + 1] if way == "up" else channels[tier]
+            group.append((0 if way == "up" else 1, net))
 
+
+def tier_width(drawn):
+    return sum(span[2] - span[0] for _, span, _, _, _ in drawn) + ROW_GAP * (len(drawn) - 1)
+
+
+# every tier is centred on the widest
+widest = max(tier_width(drawn) for drawn in stacked)
 placed_terminals = []
 y = 0.0
 track_at = {}  # (channel, group, net): y
-for index in range(len(ROWS) + 1):
+for index in range(len(TIERS) + 1):
     groups = {0: [], 1: []}
     for group, net in channels[index]:
         if net not in groups[group]:
             groups[group].append(net)
     for group in (0, 1):
-        found, y = channel_tracks(sorted(groups[group]), y + 0.5)
+        # fast tracks nearest their row, to keep the drops short
+        order = sorted(groups[group], key=lambda net: ((net in FAST_NETS) == (group == 1), net))
+        found, y = channel_tracks(order, y + 0.5)
         for net, at in found.items():
             track_at[index, group, net] = at
-    if index == len(ROWS):
+    if index == len(TIERS):
         break
-    body, span, first, last = stacked[index]
-    shift = y + 1.0 - span[1]
-    top.insert(db.DCellInstArray(body.cell_index(), db.DTrans(0, shift)))
-    for net, x, yy, way, row in terminals[first:last]:
-        placed_terminals.append((net, x, yy + shift, way, row))
-    y = shift + span[3] + 1.0
+    # rows stand on the tier's floor, but an upright row shorter than the
+    # tallest hangs from its ceiling, so its sources and drains stay close to
+    # their tracks
+    bottom, left = y + 1.0, snap((widest - tier_width(stacked[index])) / 2)
+    height = max(span[3] - span[1] for _, span, _, _, _ in stacked[index])
+    for body, span, flip, first, last in stacked[index]:
+        shift = bottom - span[1] + (0 if flip else height - (span[3] - span[1]))
+        dx = left - span[0]
+        trans = db.DTrans(db.DTrans.M0, dx, shift) if flip else db.DTrans(dx, shift)
+        top.insert(db.DCellInstArray(body.cell_index(), trans))
+        for net, x, yy, way, row in terminals[first:last]:
+            placed_terminals.append((net, x + dx, yy + shift, way, row))
+        left += span[2] - span[0] + ROW_GAP
+    y = bottom + height + 1.0
 
 # ----------------------------------------------------------------------------
 # Wiring: Metal2 drops, Metal3 tracks, Metal4 spines
@@ -386,36 +449,45 @@ for net, x, yy, way, row in placed_terminals:
     ty = track_at[index, group, net]
     box(METAL[2], x - STUB / 2, min(yy, ty) - 0.145, x + STUB / 2, max(yy, ty) + 0.145)
     square(VIA[2], x, ty, VIA_SIZE)
-    spans.setdefault((index, group, net), []).append(x)
+    spans.setdefault((ty, net), []).append(x)
 
 by_net = {}
-for (index, group, net), xs in spans.items():
-    by_net.setdefault(net, []).append((track_at[index, group, net], min(xs), max(xs)))
+for (ty, net), xs in spans.items():
+    by_net.setdefault(net, []).append((ty, min(xs), max(xs)))
 
-# Each net that has more than one track gets a spine just right of its last
-# drop, moved further right while it would overlap a spine already placed.
-# The output and the switched mirror drains are placed first, so theirs are
-# the shortest.
-FIRST = ("out", "pu", "nd", "nb", "x")
+# A net with more than one track gets a Metal4 spine, where possible inside
+# the span that all its tracks share, so no track is drawn longer than its
+# drops, and otherwise where the tracks need the least extension. The spine
+# moves outwards while it comes too close to one already placed. Fast nets
+# are placed first, so theirs are the straightest.
 spine_at, taken = {}, []
-for net in sorted(by_net, key=lambda net: (net not in FIRST, net)):
+for net in sorted(by_net, key=lambda net: (net not in FAST_NETS, net)):
     pieces = by_net[net]
     if len(pieces) == 1:
         continue
     width = track_width(net)
+    clear = FAST_GAP if net in FAST_NETS else TRACK_GAP
     low, high = min(p[0] for p in pieces) - 1.0, max(p[0] for p in pieces) + 1.0
-    x = snap(max(p[2] for p in pieces) + 1.5)
-    while any(x - width / 2 - TRACK_GAP < right_edge and x + width / 2 + TRACK_GAP > left_edge and low < top_edge and high > bottom_edge
-              for left_edge, right_edge, bottom_edge, top_edge in taken):
-        x = snap(x + 0.1)
+    left, right = max(p[1] for p in pieces), min(p[2] for p in pieces)
+    if left <= right:
+        home = snap((left + right) / 2)
+    else:
+        ends = [edge for p in pieces for edge in p[1:]]
+        home = snap(min(ends, key=lambda at: sum(max(0, p[1] - at, at - p[2]) for p in pieces)))
+    for step in itertools.count():
+        x = snap(home + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
+        if not any(x - width / 2 - max(clear, other) < right_edge and x + width / 2 + max(clear, other) > left_edge
+                   and low < top_edge and high > bottom_edge
+                   for left_edge, right_edge, bottom_edge, top_edge, other in taken):
+            break
     spine_at[net] = x
-    taken.append((x - width / 2, x + width / 2, low, high))
+    taken.append((x - width / 2, x + width / 2, low, high, clear))
 
 for net, pieces in by_net.items():
     width = track_width(net)
     for ty, x1, x2 in pieces:
         end = spine_at.get(net, x2)
-        box(METAL[3], x1 - 0.3, ty - width / 2, max(x2, end) + 0.3 if net in spine_at else x2 + 0.3, ty + width / 2)
+        box(METAL[3], min(x1, end) - 0.3, ty - width / 2, max(x2, end) + 0.3, ty + width / 2)
         if net in spine_at:
             square(VIA[3], spine_at[net], ty, VIA_SIZE)
     if net in spine_at:
@@ -430,7 +502,7 @@ for net, pieces in by_net.items():
 for port in PORTS:
     ty, x1, _ = sorted(by_net[port])[0]
     width = track_width(port)
-    box(PIN3, x1 - 0.3, ty - width / 2, x1 + 0.5, ty + width / 2)
+    box(PIN3, x1 - 0.3, ty - width / 2, x1 + 0.3, ty + width / 2)
     top.shapes(layout.layer(*TEXT3)).insert(db.DText(port, db.DTrans(x1, ty)))
 
 missing = [name for name, count in placed.items() if not count]

@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # loop_bench.py  closed transistor loop at one corner
 # ----------------------------------------------------------------------------
+import json
 import os
 import re
 import resource
@@ -12,10 +13,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_bench  # noqa: E402
 from measure import (MeasureError, correction_check, count_check, first_regular_edge,  # noqa: E402
                      mean_frequency, nodesets, phase_errors, phase_tone, read_named, read_state, rising_crossings,
                      window_errors, window_mean, worst)
 from signoff_corner import BenchError, corner  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import fit as model_fit  # noqa: E402
 
 ROOT  = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches/loop"
@@ -227,7 +232,9 @@ def settle_run(setup, codes, vctrl, volts, freqs, cport):
     dry = read_named(folder / "settle.txt")
     tref = first_edge(dry["time"], dry["v(fb)"], setup["vdd"], 2e-9) - STATIC_PHASE + PHASE_ERROR
     stop = tref + RUN_TIME
+    before = cpu()
     folder = run_deck(setup, "settle", "settle.sp", dict(values, tref=tref, thold=tref - 1e-9, tstop=stop), files)
+    run_cpu = cpu() - before
     table = read_named(folder / "settle.txt")
     # ngspice may write its last point a few ps past tstop (4 ps at slow)
     if table["time"][-1] < stop - 0.1e-9:
@@ -235,6 +242,8 @@ def settle_run(setup, codes, vctrl, volts, freqs, cport):
     settled = lock_figures(table, "v(xloop.cpout)", volts, freqs, table["time"][-1], setup["vdd"])
     if not settled["inner"]:
         raise BenchError("the settling run wrote no inner pump nodes")
+    settled["response"] = transistor_response(table, setup["vdd"])
+    settled["run_cpu"] = run_cpu
     return settled
 
 
@@ -331,6 +340,373 @@ def transistor_cycles(setup, codes, vctrl, phase):
 
 
 # ----------------------------------------------------------------------------
+# Model against the settling run on the same phase step
+# ----------------------------------------------------------------------------
+
+# The step response is the mean of vctrl over each reference cycle, from the
+# first reference edge at the PFD to the next, for every cycle of the run. The
+# transistor means come from the settling run's samples, the model's from the
+# exact area of vctrl that its filter keeps. agreement_pct is the largest
+# difference of the two over the step's peak, the largest excursion of the
+# transistor means from their final value (the mean over the last lock window).
+RESPONSE_CYCLES = int(round(RUN_TIME * F_REF)) - 1
+FINAL_CYCLES  = 64
+BIAS_READY    = 1e-12                     # s, the settling run starts from the bias operating point
+ALIGN_TRIES   = 4
+ALIGN_LIMIT   = 0.1e-12                   # s, model divider edge against the settling run's
+MODEL_SOURCES = ["rtl/hk_mash.sv", "rtl/pword.sv", "model/step_tb.sv"]
+
+
+def agreement(model, transistor, final_cycles=FINAL_CYCLES):
+    """Largest difference of two step responses in percent of the transistor run's peak.
+
+    Both are mean vctrl over the same reference cycles. The peak is the largest
+    excursion of transistor from its final value, the mean of its last
+    final_cycles entries. Returns the percentage, the peak in V and the index
+    of the cycle with the largest difference.
+    """
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.ndim != 1 or model.shape != transistor.shape:
+        raise MeasureError(f"step responses of {model.size} and {transistor.size} cycles")
+    if transistor.size <= final_cycles or not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise MeasureError(f"step responses need more than {final_cycles} finite cycles")
+    final = transistor[-final_cycles:].mean()
+    peak = np.max(np.abs(transistor - final))
+    if not peak > 0:
+        raise MeasureError("the transistor run shows no step")
+    difference = np.abs(model - transistor)
+    index = int(np.argmax(difference))
+    return 100 * difference[index] / peak, peak, index
+
+
+def area_at(time, value, moments):
+    """Integral of a piecewise-linear waveform from its first sample to each moment."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    moments = np.asarray(moments, dtype=float)
+    if np.any(moments < time[0]) or np.any(moments > time[-1]):
+        raise MeasureError("a reference edge lies outside the run")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    index = np.clip(np.searchsorted(time, moments, side="right") - 1, 0, time.size - 2)
+    at = np.interp(moments, time, value)
+    return area[index] + (moments - time[index]) * (value[index] + at) / 2
+
+
+def transistor_response(table, vdd, cycles=RESPONSE_CYCLES):
+    """First reference edge, the divider edge after it, and mean vctrl over each reference cycle."""
+    time = table["time"]
+    ref_edges = rising_crossings(time, table["v(ref)"], vdd / 2)
+    fb_edges = rising_crossings(time, table["v(fb)"], vdd / 2)
+    if ref_edges.size < cycles + 1:
+        raise MeasureError(f"the settling run holds {ref_edges.size} reference edges, not {cycles + 1}")
+    after = fb_edges[fb_edges > ref_edges[0]]
+    if after.size == 0:
+        raise MeasureError("no divider edge after the first reference edge")
+    edges = ref_edges[:cycles + 1]
+    means = np.diff(area_at(time, table["v(vctrl)"], edges)) / np.diff(edges)
+    return {"ref": ref_edges[0], "fb": after[0], "means": means}
+
+
+def read_record(path, cycles=None):
+    """Reference edges with vctrl area, and divider edges, from a step_tb record (times in s)."""
+    refs, fbs = [], []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    for line in lines:
+        words = line.split()
+        try:
+            if words[0] == "ref" and len(words) == 4:
+                refs.append([float(words[1]) * 1e-9, float(words[2])])
+            elif words[0] == "fb" and len(words) == 2:
+                fbs.append(float(words[1]) * 1e-9)
+            else:
+                raise ValueError(line)
+        except (IndexError, ValueError) as error:
+            raise MeasureError(f"{path}: unreadable line {line!r}") from error
+    refs = np.array(refs).reshape(-1, 2)
+    if cycles is not None and refs.shape[0] < cycles + 1:
+        raise MeasureError(f"{path}: {refs.shape[0]} reference edges, not {cycles + 1}")
+    return refs, np.array(fbs)
+
+
+def model_response(refs, cycles=RESPONSE_CYCLES):
+    """Mean vctrl over each reference cycle from the area at each edge."""
+    edges, area = refs[:cycles + 1, 0], refs[:cycles + 1, 1]
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("the model's reference edges do not rise")
+    return np.diff(area) / np.diff(edges)
+
+
+# Leads of the feedback source after the reference, around the locked lead at
+# every corner. Each lead holds for PULSE_REPEAT cycles and the last one is
+# measured, so the pump's inner nodes have settled to it.
+PULSE_LEADS  = [0.4e-9, 0.7e-9, 1.0e-9, 1.3e-9]
+PULSE_WARM   = 2
+PULSE_REPEAT = 2
+PULSE_FIRST  = 2e-9
+PULSE_EDGE   = 40e-12                     # s, the divider output's dac_bridge edge
+
+
+def pulse_deck(setup, trim, offset, level):
+    """PFD, lock window and pump at out held to level, fed with one lead a group of cycles."""
+    vdd, period = setup["vdd"], 1 / F_REF
+    leads = [PULSE_LEADS[0]] * PULSE_WARM + [lead for lead in PULSE_LEADS for _ in range(PULSE_REPEAT)]
+    high = 2 / F_TARGET
+    points = ["0 0"]
+    for cycle, lead in enumerate(leads):
+        rise = PULSE_FIRST + cycle * period + lead
+        points += [f"{rise:.6e} 0", f"{rise + PULSE_EDGE:.6e} {vdd}", f"{rise + high:.6e} {vdd}",
+                   f"{rise + high + PULSE_EDGE:.6e} 0"]
+    stop = PULSE_FIRST + len(leads) * period
+    trims = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if (trim >> bit) & 1 else 0}" for bit in range(6))
+    body = f"""
+vdd     vdd 0 {{vdd}}
+ven     en 0 {{vdd}}
+xbias   en ib_cp ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vfrc_lo vfrc_mid vfrc_hi vdd 0 bias
+xq_vco  ib_vco ib_vco 0 0 npn13G2 Nx=1
+xq_qdiv ib_qdiv ib_qdiv 0 0 npn13G2 Nx=1
+xq_buf0 ib_buf0 ib_buf0 0 0 npn13G2 Nx=1
+xq_buf1 ib_buf1 ib_buf1 0 0 npn13G2 Nx=1
+xq_div  ib_div ib_div 0 0 npn13G2 Nx=1
+* clocks through the kit buffers of the settling run
+vref_in ref_in 0 pulse(0 {{vdd}} {PULSE_FIRST:.4e} 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})
+vfb_in  fb_in 0 pwl({" ".join(points)})
+xbref   ref ref_in vdd 0 sg13g2_buf_4
+xbfb    fb fb_in vdd 0 sg13g2_buf_2
+vhold   hold 0 0
+{trims}
+voff1   offset1 0 {vdd if offset & 2 else 0}
+voff0   offset0 0 {vdd if offset & 1 else 0}
+vcal    cal_up 0 0
+vfrc    frc 0 0
+vsel1   frc_sel1 0 0
+vsel0   frc_sel0 0 0
+xpfd    ref fb hold up upb dn dnb vdd 0 pfd
+xlock   ref up dn slip vdd 0 lockwin
+cslip   slip 0 5f
+xcp     up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0
++       cal_up frc frc_sel1 frc_sel0 vfrc_lo vfrc_mid vfrc_hi ib_cp out vdd 0 cp
+vout    out 0 {level:.6f}
+.options method=trap
+.save v(ref) v(fb) i(vout)
+""" + model_bench.CONTROL + f"""
+tran 20p {stop:.4e} 0 50p
+let charge = i(vout)
+wrdata pulse.txt v(ref) v(fb) charge
+.endc
+"""
+    return body, leads
+
+
+def pulse_charges(time, ref, fb, current, vdd, leads):
+    """Lead at the PFD inputs and net charge of the last cycle of each lead group (positive raises vctrl)."""
+    ref_edges = rising_crossings(time, ref, vdd / 2)
+    fb_edges = rising_crossings(time, fb, vdd / 2)
+    period = 1 / F_REF
+    measured = []
+    for group in range(len(PULSE_LEADS)):
+        cycle = PULSE_WARM + (group + 1) * PULSE_REPEAT - 1
+        if cycle >= ref_edges.size:
+            raise MeasureError(f"the pulse run holds {ref_edges.size} reference edges, not {cycle + 1}")
+        edge = ref_edges[cycle]
+        after = fb_edges[(fb_edges > edge - period / 2) & (fb_edges < edge + period / 2)]
+        if after.size != 1:
+            raise MeasureError(f"{after.size} divider edges in reference cycle {cycle} of the pulse run")
+        start, stop = edge - period / 2, edge + period / 2
+        charge = area_at(time, current, [start, stop])
+        measured.append((after[0] - edge, charge[1] - charge[0]))
+    return np.array(measured)
+
+
+def zero_lead(measured):
+    """Lead where the net charge crosses zero, and the charge's slope there (A), between two measured leads."""
+    leads, charges = measured[:, 0], measured[:, 1]
+    if np.any(np.diff(leads) <= 0):
+        raise MeasureError("the pulse run's leads do not rise")
+    crossing = np.nonzero((charges[:-1] < 0) & (charges[1:] >= 0))[0]
+    if crossing.size != 1:
+        raise MeasureError("the net charge does not cross zero once over the pulse run's leads")
+    k = crossing[0]
+    slope = (charges[k + 1] - charges[k]) / (leads[k + 1] - leads[k])
+    return leads[k] - charges[k] / slope, slope
+
+
+def pulse_offset(setup, trim, offset, level):
+    body, leads = pulse_deck(setup, trim, offset, level)
+    _, folder = model_bench.ngspice(setup, "pulse", body)
+    table = read_named(folder / "pulse.txt")
+    measured = pulse_charges(table["time"], table["v(ref)"], table["v(fb)"], table["charge"], setup["vdd"], leads)
+    return zero_lead(measured), measured
+
+
+def block_trims(trim):
+    return [trim, trim + 1] if trim < 63 else [trim - 1, trim]
+
+
+def pump_port(setup, trim, level):
+    """Capacitance of the idle pump's output at level, which loads the filter's input node."""
+    body = model_bench.PUMP_CIRCUIT.format(trim_sources=model_bench.trim_sources(trim, setup["vdd"]), offset0=0,
+                                           vout=f"{level:.6f}")
+    body += model_bench.CONTROL + """
+ac lin 1 1meg 1meg
+let cap_out = abs(imag(i(vout))) / (2 * pi * 1e6)
+print cap_out
+.endc
+"""
+    figures, _ = model_bench.ngspice(setup, "pump_port", body)
+    capacitance = model_bench.need(figures, ["cap_out"], "pump_port")[0]
+    if not 0 < capacitance < 2e-12:
+        raise BenchError(f"pump output capacitance of {capacitance:.3g} F")
+    return capacitance
+
+
+def measure_blocks(setup, trim, offset, level):
+    """Pump curves at the trim in use, its output capacitance and pulsed zero-charge lead, filter elements and
+    PFD reset at this corner."""
+    pump = model_bench.pump(setup, block_trims(trim))
+    elements = model_bench.filter_values(setup)
+    width, _ = model_bench.pfd_reset(setup)
+    (lead, slope), measured = pulse_offset(setup, trim, offset, level)
+    cp = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in pump["cp"].items()}
+    return {"vfrc": pump["vfrc"], "cp": cp, "r_force": pump["r_force"], "elements": elements, "pfd_reset": width,
+            "trim": trim, "pump_port": pump_port(setup, trim, level), "zero_lead": lead, "pulse_slope": slope,
+            "pulse_points": measured.tolist()}
+
+
+def start_blocks(setup, codes, level):
+    """The block runs as a process beside the settling run."""
+    folder = setup["dir"] / "model_blocks"
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, str(Path(__file__).resolve()), "--blocks", str(folder),
+               str(codes["trim"]), str(codes["offset"]), f"{level:.6f}"]
+    with open(folder / "blocks.log", "w") as log:
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
+    return process, folder
+
+
+def finish_blocks(process, folder):
+    if process.wait() != 0:
+        tail = (folder / "blocks.log").read_text().strip().splitlines()
+        raise BenchError("model block runs failed: " + (tail[-1] if tail else f"exit {process.returncode}"))
+    try:
+        return json.loads((folder / "blocks.json").read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"model block runs: {error}") from error
+
+
+def blocks_entry(folder, trim, offset, level):
+    setup = dict(corner(), dir=Path(folder))
+    blocks = measure_blocks(setup, int(trim), int(offset), float(level))
+    (Path(folder) / "blocks.json").write_text(json.dumps(blocks))
+
+
+def pulsed_pump(blocks, offset, level):
+    """Blocks with the pump's output on the filter's input node and its offset share from the pulse run.
+
+    The DC share misses the charge that the PFD and pump move at each pulse,
+    so the share is set where the model's pump, with its DC currents and the
+    PFD's reset overlap, carries no net charge at the pulse run's zero lead.
+    """
+    cp = dict(blocks["cp"])
+    row = cp["trims"].index(min(cp["trims"], key=lambda code: abs(code - blocks["trim"])))
+    source = float(np.interp(level, cp["volts"], cp["up"][row]))
+    sink = float(np.interp(level, cp["volts"], cp["dn"][row]))
+    width = blocks["pfd_reset"]
+    share = (source * (blocks["zero_lead"] + width) - sink * width) / (sink / F_REF)
+    if not 0 < share < 1:
+        raise BenchError(f"an offset share of {share:.3f} from the pulse run")
+    scale = share / cp["offset_share"][offset]
+    cp["offset_share"] = [value * scale for value in cp["offset_share"]]
+    elements = dict(blocks["elements"], C2=blocks["elements"]["C2"] + blocks["pump_port"])
+    return dict(blocks, cp=cp, elements=elements)
+
+
+def step_fit(setup, blocks, band, step, volts, freqs, cport, vco_start):
+    """Model fit of this corner, with the loop bench's own oscillator curve and divider."""
+    curve = np.asarray(freqs, dtype=float)
+    fit = {
+        "corner": setup["name"], "source": f"scripts/loop_bench.py (bench loop, corner {setup['name']})",
+        "vdd": setup["vdd"], "vfrc": blocks["vfrc"], "bias_start": BIAS_READY, "pfd_reset": blocks["pfd_reset"],
+        "lockwin_window": 2.1e-9, "cp": blocks["cp"], "elements": blocks["elements"], "cport": cport,
+        "r_force": blocks["r_force"],
+        "vco": {"volts": list(volts), "measured": {band: list(curve)},
+                "table": [curve + (code - band) * step for code in range(model_fit.VCO_BANDS)]},
+        "vco_start": vco_start, "mmd_delay": DIVIDER_DELAY,
+    }
+    return model_fit.render(fit)
+
+
+def run_step(folder, name, fit_text, settings):
+    """Build step_tb on a fit with Icarus and run it; the record and the run's CPU time."""
+    (folder / f"{name}.svh").write_text(fit_text)
+    image = folder / f"{name}.vvp"
+    sources = [str(ROOT / line) for line in (ROOT / "model/files.f").read_text().split()]
+    sources += [str(ROOT / line) for line in MODEL_SOURCES]
+    build = subprocess.run(["iverilog", "-g2012", f"-I{ROOT / 'model'}", f'-DSTIQUAD_FIT="{folder / name}.svh"',
+                            "-s", "step_tb", "-o", str(image), *sources], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError("step_tb build failed: " + (build.stderr.strip().splitlines() or ["?"])[-1])
+    record = folder / f"{name}.txt"
+    before = cpu()
+    result = subprocess.run(["vvp", "-n", str(image), f"+record={record}"]
+                            + [f"+{key}={value}" for key, value in settings.items()], capture_output=True, text=True)
+    used = cpu() - before
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"step_tb {name} failed: {(result.stdout + result.stderr).strip()[-200:]}")
+    return record, used
+
+
+def model_step(setup, blocks, band, step, volts, freqs, cport, codes, vctrl, response, name="model_step"):
+    """Model response from the settling run's preset, its first reference edge and its divider edge there.
+
+    The oscillator start of the fit is moved until the model's divider edge
+    falls on the settling run's, so that the filter has drooped for the same
+    time under the offset sink when the step begins.
+    """
+    folder = setup["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    base = {"band": band, "trim": codes["trim"], "ctrim": codes["ctrim"], "offset": codes["offset"],
+            "x": X_WORD, "nint": NINT, "lpf_preset": f"{vctrl:.6f}", "reset_until": 1.0,
+            "hold_until": f"{(response['ref'] - 1e-9) * 1e9:.6f}"}
+    target = response["fb"]
+    period = 1 / np.interp(vctrl, volts, freqs)
+    vco_start, first_p = BIAS_READY, 0
+    for attempt in range(ALIGN_TRIES):
+        fit_text = step_fit(setup, blocks, band, step, volts, freqs, cport, vco_start)
+        settings = dict(base, ref_start=-1, first_p=first_p, stop=f"{(target + 1e-9) * 1e9:.6f}")
+        record, _ = run_step(folder, f"align{attempt}", fit_text, settings)
+        _, fb_edges = read_record(record)
+        if fb_edges.size == 0:
+            raise BenchError("the model's divider gave no edge before the settling run's")
+        if attempt == 0:
+            # lengthen the shortest first division by whole cycles, then move the start
+            miss = target - fb_edges[0]
+            first_p = int(min(15, max(0, np.floor(miss / period))))
+            if not 0 <= miss - first_p * period < 2 * period:
+                raise BenchError(f"the settling run's divider edge at {target * 1e9:.3f} ns is beyond the model's")
+            miss -= first_p * period
+        else:
+            miss = target - fb_edges[np.argmin(np.abs(fb_edges - target))]
+        if abs(miss) <= ALIGN_LIMIT:
+            break
+        vco_start += miss
+    else:
+        raise BenchError(f"the model's divider edge stays {miss * 1e12:.2f} ps off the settling run's")
+    settings = dict(base, first_p=first_p, ref_start=f"{response['ref'] * 1e9:.6f}",
+                    stop=f"{(response['ref'] + RUN_TIME + 1e-9) * 1e9:.6f}")
+    record, used = run_step(folder, "step", fit_text, settings)
+    refs, fb_edges = read_record(record, RESPONSE_CYCLES)
+    starting = fb_edges[(fb_edges > response["ref"] - 1e-9) & (fb_edges <= target + ALIGN_LIMIT)]
+    if starting.size != 1 or abs(starting[0] - target) > ALIGN_LIMIT:
+        raise BenchError("the model's first divider edge of the step is not the settling run's")
+    return model_response(refs), used
+
+
+# ----------------------------------------------------------------------------
 # Development decks, outside sign-off
 # ----------------------------------------------------------------------------
 
@@ -393,6 +769,55 @@ def develop(stage):
     print(f"cpu_s = {cpu() - started:.0f}")
 
 
+def develop_agreement(run, out):
+    """Model step against the settling run of a finished loop run's corner folder, working in out."""
+    run, out = Path(run).resolve(), Path(out).resolve()
+    source = run / "settle"
+    try:
+        params = dict(PARAM.findall((source / "settle.sp").read_text()))
+        fitted = (source / "fit.sp").read_text()
+        record = (run / "command.log").read_text()
+        header = (run / "header.spice").read_text()
+    except OSError as error:
+        raise BenchError(f"{run} holds no finished settling run: {error}") from error
+    arrays = [re.search(rf"{name} = \[([^\]]*)\]", fitted) for name in ("cntl_array", "freq_array")]
+    band = re.search(r"^# band (\d+), preset vctrl", record, re.M)
+    step = re.search(r"band step ([\d.]+) MHz", record)
+    vdd = re.search(r"^\.param vdd=(\S+)", header, re.M)
+    if not (all(arrays) and band and step and vdd):
+        raise BenchError(f"{run}: no band code, band step, vdd or fitted curve")
+    volts, freqs = ([float(value) for value in array.group(1).split()] for array in arrays)
+    if len(volts) != len(freqs):
+        raise BenchError(f"{run}: the fitted curve has {len(volts)} voltages and {len(freqs)} frequencies")
+    os.environ["SPICE_USERINIT_DIR"] = str(run.parent.parent.parent / "spice")
+    setup = {"header": run / "header.spice", "netlist": run / "cells.spice", "dir": out,
+             "vdd": float(vdd.group(1)), "name": run.name}
+    codes = {name: int(params[name]) for name in ("trim", "ctrim", "offset")}
+    print(f"# replaying {source}", flush=True)
+    started = cpu()
+    blocks = measure_blocks(dict(setup, dir=out / "model_blocks"), codes["trim"], codes["offset"],
+                            float(params["vpreset"]))
+    response = transistor_response(read_named(source / "settle.txt"), setup["vdd"])
+    blocks_cpu = cpu() - started
+    vctrl = float(params["vpreset"])
+    settings = (int(band.group(1)), float(step.group(1)) * 1e6, volts, freqs, float(params["cport"]), codes, vctrl,
+                response)
+    means, model_cpu = model_step(setup, pulsed_pump(blocks, codes["offset"], vctrl), *settings)
+    percent, peak, worst_cycle = agreement(means, response["means"])
+    dc_means, _ = model_step(setup, blocks, *settings, "model_step_dc")
+    np.savetxt(out / "step_response.txt",
+               np.column_stack([np.arange(means.size) / F_REF, response["means"], means, dc_means]),
+               fmt="%.9e", header="cycle_start_s transistor_v model_v model_dc_v")
+    print(f"agreement_pct = {percent:.2f}")
+    print(f"step_peak_mv = {peak * 1e3:.2f}")
+    print(f"agreement_worst_ns = {worst_cycle / F_REF * 1e9:.0f}")
+    print(f"agreement_dc_pct = {agreement(dc_means, response['means'])[0]:.2f}")
+    print(f"pump_zero_lead_ns = {blocks['zero_lead'] * 1e9:.4f}")
+    print(f"pump_port_pf = {blocks['pump_port'] * 1e12:.4f}")
+    print(f"model_cpu_s = {model_cpu:.2f}")
+    print(f"model_blocks_cpu_s = {blocks_cpu:.0f}")
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -418,11 +843,26 @@ def main():
     log(f"band {band}, preset vctrl {vctrl:.4f} V, local Kvco {kvco / 1e6:.1f} MHz/V, band step {step / 1e6:.2f} MHz, "
         f"control port {cport * 1e12:.3f} pF, trim {codes['trim']}, ctrim {codes['ctrim']}, offset {codes['offset']}")
 
+    blocks, blocks_folder = start_blocks(setup, codes, vctrl)
     settled = settle_run(setup, codes, vctrl, FIT_VOLTS, freqs, cport)
     settle_cpu = cpu() - started - fit_cpu
     log("settling run (transistor pump, PFD, lock window, filter, bias and logic; fitted oscillator and divider): "
         "last four 64-cycle windows " + ", ".join(f"{error:.2f}" for error in settled["errors"]) + " ppm, "
         f"vctrl {settled['vctrl']:.4f} V, tone {settled['tone_dbc']:.1f} dBc at {settled['tone_hz'] / 1e6:.2f} MHz")
+
+    before = cpu()
+    blocks = finish_blocks(blocks, blocks_folder)
+    blocks_cpu = cpu() - before
+    model_means, model_cpu = model_step(setup, pulsed_pump(blocks, codes["offset"], vctrl), band, step, FIT_VOLTS,
+                                        freqs, cport, codes, vctrl, settled["response"])
+    percent, peak, worst_cycle = agreement(model_means, settled["response"]["means"])
+    dc_means, _ = model_step(setup, blocks, band, step, FIT_VOLTS, freqs, cport, codes, vctrl, settled["response"],
+                             "model_step_dc")
+    dc_percent = agreement(dc_means, settled["response"]["means"])[0]
+    step_cpu = cpu() - before - blocks_cpu
+    log(f"model from the same phase step: largest difference {percent:.1f} % of the {peak * 1e3:.1f} mV peak, "
+        f"{worst_cycle} reference cycles after the step; model {model_cpu:.2f} s against the settling run's "
+        f"{settled['run_cpu']:.0f} s of CPU for the same {RUN_TIME * 1e6:.0f} us")
 
     before = cpu()
     cycles = transistor_cycles(setup, dict(codes, band=band), settled["vctrl"], settled["phase_mean"])
@@ -449,6 +889,14 @@ def main():
     for vector, (low, high) in settled["inner"].items():
         print(f"{inner_name(vector)}_low_v = {low:.4f}")
         print(f"{inner_name(vector)}_high_v = {high:.4f}")
+    print(f"agreement_pct = {percent:.2f}")
+    print(f"step_peak_mv = {peak * 1e3:.2f}")
+    print(f"agreement_worst_ns = {worst_cycle / F_REF * 1e9:.0f}")
+    print(f"agreement_dc_pct = {dc_percent:.2f}")
+    print(f"pump_zero_lead_ns = {blocks['zero_lead'] * 1e9:.4f}")
+    print(f"pump_port_pf = {blocks['pump_port'] * 1e12:.4f}")
+    print(f"model_cpu_s = {model_cpu:.2f}")
+    print(f"settle_run_cpu_s = {settled['run_cpu']:.0f}")
     print(f"count_errors = {cycles['count_errors']}")
     print(f"counts_compared = {cycles['counts_compared']}")
     print(f"correction_errors = {cycles['correction_errors']}")
@@ -467,6 +915,8 @@ def main():
     print(f"cycles_points = {cycles['points']}")
     print(f"fit_cpu_s = {fit_cpu:.0f}")
     print(f"settle_cpu_s = {settle_cpu:.0f}")
+    print(f"model_blocks_cpu_s = {blocks_cpu:.0f}")
+    print(f"model_step_cpu_s = {step_cpu:.0f}")
     print(f"start_cpu_s = {start_cpu:.0f}")
     print(f"cycles_cpu_s = {cycles_cpu:.0f}")
     print(f"total_cpu_s = {cpu() - started:.0f}")
@@ -476,10 +926,14 @@ if __name__ == "__main__":
     try:
         if len(sys.argv) == 3 and sys.argv[1] == "--develop" and sys.argv[2] in STAGES:
             develop(sys.argv[2])
+        elif len(sys.argv) == 4 and sys.argv[1] == "--agreement":
+            develop_agreement(sys.argv[2], sys.argv[3])
+        elif len(sys.argv) == 6 and sys.argv[1] == "--blocks":
+            blocks_entry(*sys.argv[2:])
         elif len(sys.argv) == 1:
             main()
         else:
-            raise BenchError("usage: loop_bench.py [--develop " + "|".join(STAGES) + "]")
-    except (BenchError, MeasureError) as error:
+            raise BenchError("usage: loop_bench.py [--develop " + "|".join(STAGES) + " | --agreement RUN OUT]")
+    except (BenchError, MeasureError, model_fit.FitError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

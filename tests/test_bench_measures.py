@@ -209,21 +209,20 @@ def test_mmd_garbled_output_fails(tmp_path, edits):
 # Oscillator
 # ============================================================================
 
-# ngspice keeps a meas result to 7 digits, so an edge time after 100 ns is
-# rounded to 0.1 ps. A ramp point of the case deck then reads up to 0.4 MHz
-# off, and a gain about 1 % off at 300 MHz/V. The 0.30 V point reads up to
-# 0.34 MHz high, because its last edge falls just after the ramp has started.
+# ngspice keeps a meas result to 7 digits, which rounds an edge time after
+# 100 ns to 0.1 ps and a gain of the case deck by about 1 %. The deck times
+# its edges from the start of each window, so the gains are held to 0.3 %.
 
 
 def test_vco_known_curves(tmp_path):
     run = simulate(tmp_path, "vco")
     assert figure(run, "f_low_ghz") == pytest.approx(2.800, abs=1e-3)
     assert figure(run, "f_high_ghz") == pytest.approx(4.933, abs=1e-3)
-    assert figure(run, "overlap_pct") == pytest.approx(120 / 61.5 * 100, rel=0.01)
-    assert figure(run, "kvco_min_mhz_v") == pytest.approx(300, rel=0.015)
-    assert figure(run, "kvco_max_mhz_v") == pytest.approx(455, rel=0.015)
+    assert figure(run, "overlap_pct") == pytest.approx(120 / 61.5 * 100, rel=0.001)
+    assert figure(run, "kvco_min_mhz_v") == pytest.approx(300, rel=0.003)
+    assert figure(run, "kvco_max_mhz_v") == pytest.approx(455, rel=0.003)
     assert figure(run, "kvco_band") == 7
-    assert figure(run, "kvco_mhz_v") == pytest.approx(335, rel=0.015)
+    assert figure(run, "kvco_mhz_v") == pytest.approx(335, rel=0.003)
     assert figure(run, "cport_max_pf") == pytest.approx(1.8, abs=1e-6)
     assert figure(run, "cport_pf") == pytest.approx(1.5, abs=1e-6)
     assert figure(run, "swing_min_v") == pytest.approx(0.400, abs=2e-3)
@@ -239,9 +238,9 @@ def test_vco_worst_band_last(tmp_path):
     params = {"gain0": "455meg", "gainstep": "-5meg", "cap1": "1.2p", "cap3": "1.6p", "cap4": "2.1p"}
     run = simulate(tmp_path, "vco", params=params)
     assert figure(run, "f_high_ghz") == pytest.approx(4.840, abs=1e-3)
-    assert figure(run, "overlap_pct") == pytest.approx(123 / 58.5 * 100, rel=0.01)
-    assert figure(run, "kvco_min_mhz_v") == pytest.approx(300, rel=0.015)
-    assert figure(run, "kvco_max_mhz_v") == pytest.approx(455, rel=0.015)
+    assert figure(run, "overlap_pct") == pytest.approx(123 / 58.5 * 100, rel=0.001)
+    assert figure(run, "kvco_min_mhz_v") == pytest.approx(300, rel=0.003)
+    assert figure(run, "kvco_max_mhz_v") == pytest.approx(455, rel=0.003)
     assert figure(run, "cport_max_pf") == pytest.approx(2.1, abs=1e-6)
     assert figure(run, "cport_pf") == pytest.approx(1.5, abs=1e-6)
 

@@ -30,12 +30,14 @@ while slot < 8
   let tto = tstart + tdwell
   let e1 = -1
   let e4 = -1
-  meas tran e1 when vd=0 rise=1 td=$&tfrom
-  meas tran e4 when vd=0 rise=4 td=$&tfrom
-  if e1 < tfrom or e4 <= e1
+  let tedges = tto - 2n
+  meas tran e1 trig at=$&tedges targ vd val=0 rise=1 td=$&tedges
+  meas tran e4 trig at=$&tedges targ vd val=0 rise=4 td=$&tedges
+  let span = e4 - e1
+  if e1 < 0 or e4 <= e1 or e4 > tto - tedges
     let const.failed = failed + 1
   end
-  let freq[base] = 3/(e4 - e1)
+  let freq[base] = 3/span
   let rising[base] = freq[base]
   let falling[base] = freq[base]
   let high = -1e3
@@ -66,10 +68,14 @@ while slot < 8
       let e2 = -1
       let e3 = -1
       let e4 = -1
-      meas tran e1 when vd=0 rise=1 td=$&tfrom
-      meas tran e2 when vd=0 rise=2 td=$&tfrom
-      meas tran e3 when vd=0 rise=3 td=$&tfrom
-      meas tran e4 when vd=0 rise=4 td=$&tfrom
+      meas tran e1 trig at=$&tfrom targ vd val=0 rise=1 td=$&tfrom
+      let e1 = e1 + tfrom
+      meas tran e2 trig at=$&tfrom targ vd val=0 rise=2 td=$&tfrom
+      let e2 = e2 + tfrom
+      meas tran e3 trig at=$&tfrom targ vd val=0 rise=3 td=$&tfrom
+      let e3 = e3 + tfrom
+      meas tran e4 trig at=$&tfrom targ vd val=0 rise=4 td=$&tfrom
+      let e4 = e4 + tfrom
       if e1 < tfrom or e2 <= e1 or e3 <= e2 or e4 <= e3
         let const.failed = failed + 1
       end
