@@ -16,25 +16,19 @@ export VERILOG_FILES      = $(addprefix $(RTL_DIR)/, sync_bits.sv reset_sync.sv 
                               hk_mash.sv pword.sv stiquad_logic.sv)
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
-# The 32 x 20 multiplier of the sequencer gives its product in one
-# reference cycle, which needs Booth encoding at the slow corner
-export SYNTH_OPERATIONS_ARGS = -extra-map $(FLOW_HOME)/platforms/common/lcu_kogge_stone.v -booth
-
 # Corners and repair
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-# Repair after the clock tree is capped (cts_repair.tcl), and the second
-# repair after global routing is left out, because neither can close the
-# multiplier path and each would spend many minutes on it
-export TNS_END_PERCENT         = 5
-export SKIP_CTS_REPAIR_TIMING  = 1
-export POST_CTS_TCL            = $(FLOW_DIR)/cts_repair.tcl
-export SKIP_INCREMENTAL_REPAIR = 1
+# Repair after the clock tree is capped (cts_repair.tcl), so a path that
+# can't close does not hold the run for many minutes
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/cts_repair.tcl
 
-# Floorplan and placement
+# Floorplan and placement. A density of 0.60 left the detailed router
+# thousands of shorts on Metal2 in its first pass, so cells are spread.
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.50
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 
 # Clock tree: the Liberty fanout limit of 8 binds the tree too

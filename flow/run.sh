@@ -4,12 +4,15 @@
 # ----------------------------------------------------------------------------
 set -euo pipefail
 
+# Work folder from the argument or FLOW_WORK, cores from FLOW_CORES
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow/work
+work=${1:-${FLOW_WORK:-$root/build/flow/work}}
+cores=${FLOW_CORES:-3}
 
 # Every run starts from synthesis, so no stale report is read
 rm -rf "$work"
 mkdir -p "$work"
+work=$(cd "$work" && pwd)
 
 logs=$work/logs/ihp-sg13g2/stiquad_logic/base
 reports=$work/reports/ihp-sg13g2/stiquad_logic/base
@@ -18,7 +21,7 @@ reports=$work/reports/ihp-sg13g2/stiquad_logic/base
 # not streamed here.
 start=$(date +%s)
 if ! make -C "$FLOW_HOME" --no-print-directory \
-        DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
+        DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" \
         "$logs/6_report.log" > "$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log" >&2
     echo "flow failed, log in $work/flow.log" >&2

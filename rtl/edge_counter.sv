@@ -53,6 +53,13 @@ module edge_counter #(
         return value;
     endfunction
 
-    assign count = gray_to_binary(gray_ref);
+    // The decode is registered, so the count reaches its readers a cycle
+    // later and no XOR chain sits in front of their arithmetic.
+    always_ff @(posedge refclk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            count <= '0;
+        else
+            count <= gray_to_binary(gray_ref);
+    end
 
 endmodule

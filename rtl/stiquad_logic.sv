@@ -279,6 +279,7 @@ module stiquad_logic #(
     // ------------------------------------------------------------------------
 
     logic              modulator_reset;
+    logic [12:0]       modulator_frac;
     logic signed [3:0] m;
     /* verilator lint_off UNUSEDSIGNAL */
     logic              x_invalid;
@@ -292,10 +293,20 @@ module stiquad_logic #(
             modulator_reset <= !modulator_on;
     end
 
+    // The modulator runs on the falling edge and takes its own copy of frac
+    // there, so its three adders have a whole cycle and not the half cycle
+    // from the rising edge. A channel change also restarts the modulator.
+    always_ff @(negedge refclk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            modulator_frac <= 13'd3276;
+        else
+            modulator_frac <= frac;
+    end
+
     hk_mash modulator (
         .refclk    (refclk),
         .rst       (modulator_reset),
-        .x         (frac),
+        .x         (modulator_frac),
         .m         (m),
         .x_invalid (x_invalid)
     );

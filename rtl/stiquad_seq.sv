@@ -101,33 +101,85 @@ module stiquad_seq #(
     // within 5 %. The accepted range is wider by the 3 % that two counts can
     // read, so that a gain on the edge is never refused.
     localparam logic signed [31:0] GAIN_SCALE = 32'sd1649066115;
-    localparam logic [47:0]        QUOTIENT_MIN = 48'd39;
-    localparam logic [47:0]        QUOTIENT_MAX = 48'd93;
+    localparam logic [6:0]         QUOTIENT_MIN = 7'd39;
+    localparam logic [6:0]         QUOTIENT_MAX = 7'd93;
     localparam logic [15:0]        CHORD_MAX    = 16'd4095;
 
     // ------------------------------------------------------------------------
     // Channel words
     // ------------------------------------------------------------------------
 
+    // Registered, so no adder of the channel sits ahead of the comparisons.
+    // They are read thousands of cycles after a channel change.
     logic [17:0] nint_modulus;
     logic [17:0] word;
 
-    assign nint_modulus = {nint, 13'd0} - {13'd0, nint};
-    assign word         = nint_modulus + {5'd0, frac};
+    always_ff @(posedge refclk or negedge rst_n) begin
+        if (!rst_n) begin
+            nint_modulus <= '0;
+            word         <= '0;
+        end else begin
+            nint_modulus <= {nint, 13'd0} - {13'd0, nint};
+            word         <= {nint, 13'd0} - {13'd0, nint} + {5'd0, frac};
+        end
+    end
 
     // ------------------------------------------------------------------------
-    // Shared multiplier, one registered product a cycle
+    // Shared multiplier, one bit of mul_b a cycle
     // ------------------------------------------------------------------------
 
+    // A product takes 20 cycles after mul_start. The sum is shifted right
+    // into the low half, and the last bit, which is the sign of mul_b, is
+    // subtracted. The addend for the next bit is registered a cycle ahead,
+    // a subtraction as the complement with a carry in, so the adder
+    // starts from registers.
     logic signed [31:0] mul_a;
     logic signed [19:0] mul_b;
+    logic               mul_start;
+    logic               mul_busy;
+    logic signed [31:0] multiplicand;
+    logic signed [32:0] upper;
+    logic [19:0]        lower;
+    logic [4:0]         mul_bits;
+    logic [32:0]        addend;
+    logic               carry_in;
+    logic signed [32:0] partial;
     logic signed [47:0] product;
 
+    assign partial  = $signed(upper + addend + {32'd0, carry_in});
+    assign product  = $signed({upper[27:0], lower});
+    assign mul_busy = mul_bits != 5'd0;
+
     always_ff @(posedge refclk or negedge rst_n) begin
-        if (!rst_n)
-            product <= '0;
-        else
-            product <= 48'(mul_a * mul_b);
+        if (!rst_n) begin
+            multiplicand <= '0;
+            upper        <= '0;
+            lower        <= '0;
+            mul_bits     <= '0;
+            addend       <= '0;
+            carry_in     <= 1'b0;
+        end else if (mul_start) begin
+            multiplicand <= mul_a;
+            upper        <= '0;
+            lower        <= mul_b;
+            mul_bits     <= 5'd20;
+            addend       <= mul_b[0] ? {mul_a[31], mul_a} : 33'd0;
+            carry_in     <= 1'b0;
+        end else if (mul_busy) begin
+            upper    <= partial >>> 1;
+            lower    <= {partial[0], lower[19:1]};
+            mul_bits <= mul_bits - 1'b1;
+            if (!lower[1]) begin
+                addend   <= '0;
+                carry_in <= 1'b0;
+            end else if (mul_bits == 5'd2) begin
+                addend   <= ~{multiplicand[31], multiplicand};
+                carry_in <= 1'b1;
+            end else begin
+                addend   <= {multiplicand[31], multiplicand};
+                carry_in <= 1'b0;
+            end
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -137,19 +189,21 @@ module stiquad_seq #(
     logic        div_start;
     logic [47:0] div_dividend;
     logic [47:0] div_divisor;
-    logic [47:0] quotient;
+    logic [6:0]  quotient;
+    logic        quotient_over;
     logic        div_done;
     /* verilator lint_off UNUSEDSIGNAL */
     logic        div_busy;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    divider #(.WIDTH(48)) trim_divider (
+    divider #(.WIDTH(48), .QUOTIENT_WIDTH(7)) trim_divider (
         .clk      (refclk),
         .rst_n    (rst_n),
         .start    (div_start),
         .dividend (div_dividend),
         .divisor  (div_divisor),
         .quotient (quotient),
+        .overflow (quotient_over),
         .busy     (div_busy),
         .done     (div_done)
     );
@@ -164,46 +218,86 @@ module stiquad_seq #(
     logic [17:0]        count_start;
     logic [17:0]        count_seen;
     logic [13:0]        previous_count;
-    logic signed [35:0] previous_error;
+    logic signed [35:0] previous_error;       // magnitude
     logic [1:0]         tap;
     logic [15:0]        tap_count [3];
     logic signed [35:0] scaled_mid;
     logic signed [35:0] scaled_low;
     logic signed [31:0] lock_error;
     logic signed [16:0] chord;
+    logic signed [16:0] chord_lo_mid;
+    logic signed [16:0] chord_mid_hi;
     logic signed [47:0] gain_term;
     logic signed [47:0] denominator;
     logic [5:0]         trim_measured;
     logic [2:0]         ctrim_measured;
     logic [2:0]         ctrim_step;
-    logic [47:0]        rc_best;
+    logic [27:0]        rc_best;
 
     // combinational views
     logic [13:0]        window_count;
-    logic signed [35:0] band_error;
-    logic signed [35:0] band_error_abs;
-    logic signed [35:0] previous_error_abs;
     logic [15:0]        tap_window;
-    logic signed [16:0] chord_lo_mid;
-    logic signed [16:0] chord_mid_hi;
     logic signed [19:0] chord_bend;
     logic signed [35:0] target;
-    logic [47:0]        rc_error;
-    logic [31:0]        rc_target;
+    logic signed [35:0] band_word;
+    logic [27:0]        rc_target;
 
     assign window_count       = 14'(fb_count - count_start);
     assign tap_window         = 16'(fb_count - count_start);
-    assign band_error         = $signed(product[35:0]) - $signed({6'd0, word, 12'd0});
-    assign band_error_abs     = band_error[35] ? -band_error : band_error;
-    assign previous_error_abs = previous_error[35] ? -previous_error : previous_error;
-    assign chord_lo_mid       = $signed({1'b0, tap_count[1]}) - $signed({1'b0, tap_count[0]});
-    assign chord_mid_hi       = $signed({1'b0, tap_count[2]}) - $signed({1'b0, tap_count[1]});
     assign chord_bend         = 20'(chord_mid_hi) - 20'(chord_lo_mid);
     assign target             = $signed({4'd0, word, 14'd0});
-    assign rc_target          = ramp_nominal * 16'd1000;
-    assign rc_error           = (product[47:0] > {16'd0, rc_target})
-                              ? product[47:0] - {16'd0, rc_target}
-                              : {16'd0, rc_target} - product[47:0];
+    assign band_word          = $signed({6'd0, word, 12'd0});
+    assign rc_target          = 28'(ramp_nominal) * 28'd1000;
+
+    // ------------------------------------------------------------------------
+    // Registered views of the product
+    // ------------------------------------------------------------------------
+
+    // The states read the product one cycle after it is complete
+    // (product_ready), so each comparison below, the dividend and the
+    // denominator start from a register.
+    // Band products are below 2^32, so the band error can't wrap, and ramp
+    // products are below 65535 x 1220, so 28 bits hold their error. The
+    // chords follow the tap counts a cycle later, long before S_KVCO_CALC.
+    logic               product_ready;
+    logic               band_below;
+    logic signed [35:0] band_error_abs;
+    logic               above_high;
+    logic               below_low;
+    logic [27:0]        rc_error;
+
+    always_ff @(posedge refclk or negedge rst_n) begin
+        if (!rst_n) begin
+            product_ready  <= 1'b0;
+            band_below     <= 1'b0;
+            band_error_abs <= '0;
+            above_high     <= 1'b0;
+            below_low      <= 1'b0;
+            rc_error       <= '0;
+            div_dividend   <= '0;
+            chord_lo_mid   <= '0;
+            chord_mid_hi   <= '0;
+            denominator    <= '0;
+        end else begin
+            product_ready  <= !mul_busy && !mul_start;
+            band_below     <= $signed(product[35:0]) < band_word;
+            band_error_abs <= ($signed(product[35:0]) < band_word)
+                            ? band_word - $signed(product[35:0])
+                            : $signed(product[35:0]) - band_word;
+            above_high     <= (target > $signed(product[35:0]));
+            below_low      <= (target < scaled_low);
+            rc_error       <= (product[27:0] > rc_target)
+                            ? product[27:0] - rc_target
+                            : rc_target - product[27:0];
+            chord_lo_mid   <= $signed({1'b0, tap_count[1]}) - $signed({1'b0, tap_count[0]});
+            chord_mid_hi   <= $signed({1'b0, tap_count[2]}) - $signed({1'b0, tap_count[1]});
+            div_dividend   <= ($unsigned(product[47:0]) << 1) + $unsigned(denominator);
+
+            // settled when step 6 reads it
+            if (state == S_KVCO_CALC && step == 4'd6)
+                denominator <= gain_term + 48'(product);
+        end
+    end
 
     // accepted ramps are 0.75 to 1.30 of nominal, which ctrim can still centre
     logic [23:0] ramp_scaled;
@@ -224,15 +318,20 @@ module stiquad_seq #(
     // Multiplier operands by state and step
     // ------------------------------------------------------------------------
 
+    // Each step of S_KVCO_CALC and S_RC_PICK reads the product of the step
+    // before and starts its own.
     always_comb begin
-        mul_a = '0;
-        mul_b = '0;
+        mul_a     = '0;
+        mul_b     = '0;
+        mul_start = 1'b0;
         case (state)
             S_BAND_COUNT: begin
-                mul_a = $signed({14'd0, nint_modulus});
-                mul_b = $signed({6'd0, window_count});
+                mul_a     = $signed({14'd0, nint_modulus});
+                mul_b     = $signed({6'd0, window_count});
+                mul_start = timer == 17'(BAND_CYCLES - 1);
             end
             S_KVCO_CALC: begin
+                mul_start = product_ready && step < 4'd7;
                 case (step)
                     4'd0: begin mul_a = $signed({14'd0, nint_modulus}); mul_b = $signed({4'd0, tap_count[1]}); end
                     4'd1: begin mul_a = $signed({14'd0, nint_modulus}); mul_b = $signed({4'd0, tap_count[0]}); end
@@ -245,12 +344,19 @@ module stiquad_seq #(
                 endcase
             end
             S_RC_PICK: begin
-                mul_a = $signed({16'd0, ramp_count});
-                mul_b = 20'sd835 + 20'sd55 * $signed({17'd0, ctrim_step});
+                mul_a     = $signed({16'd0, ramp_count});
+                mul_b     = 20'sd835 + 20'sd55 * $signed({17'd0, ctrim_step});
+                mul_start = product_ready && step < 4'd8;
             end
             default: ;
         endcase
     end
+
+    // The trim quotient is (2 product + denominator) / (2 denominator), the
+    // ratio rounded to the nearest code. The dividend is registered with the
+    // views below.
+    assign div_start    = state == S_KVCO_CALC && step == 4'd7 && product_ready;
+    assign div_divisor  = $unsigned(denominator) << 1;
 
     // ------------------------------------------------------------------------
     // Sequencer
@@ -301,14 +407,10 @@ module stiquad_seq #(
             lock_error     <= '0;
             chord          <= '0;
             gain_term      <= '0;
-            denominator    <= '0;
             trim_measured  <= TRIM_NOMINAL;
             ctrim_measured <= CTRIM_NOMINAL;
             ctrim_step     <= '0;
             rc_best        <= '1;
-            div_start      <= 1'b0;
-            div_dividend   <= '0;
-            div_divisor    <= '0;
             en             <= 1'b0;
             band           <= 5'd16;
             trim           <= TRIM_NOMINAL;
@@ -332,7 +434,6 @@ module stiquad_seq #(
             cal_done_event <= 1'b0;
             cal_fail_event <= 1'b0;
             table_write    <= 1'b0;
-            div_start      <= 1'b0;
             timer          <= timer + 1'b1;
 
             if (!enable) begin
@@ -383,12 +484,12 @@ module stiquad_seq #(
                     // Counts must rise with band. The search stops at the
                     // first band at or above the channel, so the dividers
                     // never run in bands far above it.
-                    S_BAND_PICK: begin
+                    S_BAND_PICK: if (product_ready) begin
                         if (band != 5'd0 && band_count <= previous_count) begin
                             fail(FAIL_BAND_ORDER);
-                        end else if (!band_error[35] || band == 5'd31) begin
-                            if (band != 5'd0 && !band_error[35]
-                                    && band_error_abs >= previous_error_abs) begin
+                        end else if (!band_below || band == 5'd31) begin
+                            if (band != 5'd0 && !band_below
+                                    && band_error_abs >= previous_error) begin
                                 band       <= band - 1'b1;
                                 band_count <= previous_count;
                             end
@@ -398,7 +499,7 @@ module stiquad_seq #(
                             frc_sel <= TAP_LO;
                         end else begin
                             previous_count <= band_count;
-                            previous_error <= band_error;
+                            previous_error <= band_error_abs;
                             band           <= band + 1'b1;
                             state          <= S_BAND_SETTLE;
                             timer          <= '0;
@@ -442,7 +543,7 @@ module stiquad_seq #(
                     // three counts: g = (d1 + d2)/2 + (d2 - d1) x, with x from
                     // the half chord that holds the channel. The half chord
                     // alone reads 5 % low on band 17 of the first loop.
-                    S_KVCO_CALC: begin
+                    S_KVCO_CALC: if (product_ready) begin
                         step <= step + 1'b1;
                         case (step)
                             4'd0: ;
@@ -455,31 +556,27 @@ module stiquad_seq #(
                                         || chord_lo_mid > $signed({1'b0, CHORD_MAX})
                                         || chord_mid_hi > $signed({1'b0, CHORD_MAX}))
                                     fail(FAIL_GAIN_SIGN);
-                                else if (target < scaled_low || target > $signed(product[35:0]))
+                                else if (below_low || above_high)
                                     fail(FAIL_LOCK_RANGE);
                             end
                             4'd4: ;
                             4'd5: gain_term <= 48'(product);
                             4'd6: begin
-                                denominator <= gain_term + 48'(product);
-                                if (gain_term + 48'(product) <= 48'sd0)
+                                if (denominator <= 48'sd0)
                                     fail(FAIL_GAIN_SIGN);
                             end
-                            4'd7: begin
-                                div_dividend <= ($unsigned(product[47:0]) << 1) + $unsigned(denominator);
-                                div_divisor  <= $unsigned(denominator) << 1;
-                                div_start    <= 1'b1;
-                            end
+                            4'd7: ;
                             default: begin
                                 step <= step;
                                 if (div_done) begin
-                                    if (quotient < QUOTIENT_MIN || quotient > QUOTIENT_MAX) begin
+                                    if (quotient_over || quotient < QUOTIENT_MIN
+                                            || quotient > QUOTIENT_MAX) begin
                                         fail(FAIL_GAIN_RANGE);
                                     end else begin
-                                        trim_measured <= 6'(quotient - 48'd32);
+                                        trim_measured <= 6'(quotient - 7'd32);
                                         table_write   <= 1'b1;
                                         table_band    <= band;
-                                        table_trim    <= 6'(quotient - 48'd32);
+                                        table_trim    <= 6'(quotient - 7'd32);
                                         timer         <= '0;
                                         if (rc_valid) begin
                                             state   <= S_PRESET;
@@ -527,7 +624,7 @@ module stiquad_seq #(
                     end
 
                     // nearest of the eight capacitor codes, C = 0.835 + 0.055 k
-                    S_RC_PICK: begin
+                    S_RC_PICK: if (product_ready) begin
                         step <= step + 1'b1;
                         if (step != 4'd0) begin
                             if (rc_error < rc_best) begin
