@@ -37,11 +37,13 @@ that it reads back (section 6.1).
 
 The charge pump is drawn, and every bench that contains it simulates its
 extracted netlist (section 3.4). Every other circuit is a schematic simulated
-with junction areas and estimated wire loads. The logic has a script for the
-stock OpenROAD flow, which has not finished a run yet. Unless another run is
-named, figures come from the whole run of commit c62bb76, a ``signoff run``
-of both configurations in a clean clone. Figures of the schematic pump come
-from the whole run of commit 094197f, made before the pump was drawn.
+with junction areas and estimated wire loads. The logic goes through the
+stock OpenROAD flow with no negative slack and no routing violation
+(section 6.11). Unless another run is named, figures come from the whole run
+of commit 5e63dfb, a ``signoff run`` of both configurations in a clean clone.
+Figures of the first pump layout come from the whole run of commit c62bb76,
+and those of the schematic pump from the whole run of commit 094197f, made
+before the pump was drawn.
 Section 9 lists every row and part that is not met.
 
 2 Block diagram
@@ -173,8 +175,9 @@ nominal 100 uA of the design. Because the reference is vfrc_mid over Rref,
 Icp moves with the rppd corner, and Icp times R1 holds. The currents that
 the cp bench measured are given below, with the largest up/down mismatch over
 0.30 to 0.90 V at each trim, without device mismatch. The extracted rows
-come from the whole run of c62bb76 and the schematic rows from the whole run
-of 094197f.
+come from the whole run of 5e63dfb, where they equal those of the first
+layout to the digits shown, and the schematic rows from the whole run of
+094197f.
 
 =====  =========  ==================  ==================  ==================
 Trim   Netlist    Typical             Slow                Fast
@@ -236,7 +239,7 @@ outputs are the in-phase pair (iplus, iminus) and the quadrature pair
 (qplus, qminus).
 
 The band, gain and port capacitance that the loop bench found at the
-3.30 GHz channel are given below (loop bench logs, whole run of c62bb76).
+3.30 GHz channel are given below (loop bench logs, whole run of 5e63dfb).
 
 ======================================  =======  =======  =======
 Figure at 3.30 GHz                      Typical  Slow     Fast
@@ -251,48 +254,47 @@ Control-port capacitance (pF)           0.228    0.223    0.259
 ----------------------
 
 The pump is drawn by a klayout script from the device list of its schematic
-(layout/cp.py), in a cell of 149.2 x 465.0 um. Its devices stand in 14 rows,
-from the bottom: the switch logic in an NMOS and a PMOS row, the bias NMOS
-and the reference and trim PMOS, two rows of the down mirror, an NMOS and a
-PMOS row of cascodes, switches, force switches and compensator sense
-devices, the follower in an NMOS and a PMOS row, two rows of the up mirror,
-the rppd resistors and the cap_cmim capacitors. Each mirror is placed in
-common-centroid order over two rows that are each other's reverse, which
-cross-couples the pair. Every transistor row has two dummies at each end and
-a guard ring. Every device pin drops on Metal2 to a Metal3 track of its net
-in the channel above or below its row, and Metal4 spines join the tracks of
-a net. The output and the supplies are 1 um wide, and the ports are labelled
-on Metal3. The plot is in section 8.
+(layout/cp.py), in a cell of 156.1 x 434.7 um. Transistors are drawn as
+single fingers with the schematic's finger width, in rows with two dummies
+at each end and a guard ring. Each mirror is placed in common-centroid order
+over two rows that are each other's reverse, which cross-couples the pair.
+The two tiers between the mirrors hold the follower, the switches with the
+down cascodes, the compensator's sense and diode devices, and the four gates
+that drive the switches. The down mirror sits below them with its drains
+upwards, and the up mirror above them is turned so its drains face down.
+The bias, the trim DAC and the rest of the logic sit below the down mirror,
+and the resistors and capacitors above the up mirror. Every device pin drops
+on Metal2 to a Metal3 track of its net in the channel above or below its
+tier, and Metal4 spines join the tracks of a net. The nets that move within
+a reference cycle keep 1 um from every other wire and run nearest the row
+that they serve. The ports are labelled on Metal3. The plot is in section 8.
 
 The pump passes DRC and LVS, and both planted faults of its configuration
 fail LVS (the up compensator's gate on the wrong line in the schematic, and
-the row end dummies tied to a mirror gate line in the layout), so
-``signoff`` gave SIGNOFF PASS for configuration ``cp`` (whole run of
-c62bb76). The wiring that the extraction finds is much larger than the
-estimate that the schematic carried, because every net has a track of its
-own in each channel that it reaches. The extracted netlist of the whole run
-of c62bb76 holds 3035 fF of wiring capacitance in all, against 160 fF of
-estimated wire loads in the schematic. The capacitance of each net to every
-other node is given below against its estimate.
+the row end dummies tied to a mirror gate line in the layout). The extracted
+netlist holds 2971 fF of wiring capacitance in all. The capacitance of the
+fast nets to every other node is given below, against the first layout,
+which gave each net its own track in every channel that it reached, and
+against the estimate that the schematic carried before the pump was drawn.
 
-=======  ==============  ==============
-Net      Extracted (fF)  Estimate (fF)
-=======  ==============  ==============
-out      115.1           30
-pu       129.8           15
-nd       47.7            15
-nb       114.5           15
-x        158.3           15
-vtp      205.4           20
-vtn      353.7           20
-vcasn    41.3            20
-vcp      42.3            5
-vcn      51.4            5
-=======  ==============  ==============
+=============  ==============  ==================  ==============
+Net            Extracted (fF)  First layout (fF)   Estimate (fF)
+=============  ==============  ==================  ==============
+out            77.5            115.1               30
+x              67.7            158.3               15
+pu             55.5            129.8               15
+nb             75.1            114.5               15
+nd             49.1            47.7                15
+vcp            23.1            42.3                5
+vcn            31.8            51.4                5
+switch gates   26.1 to 33.1    44 to 61            none
+=============  ==============  ==================  ==============
 
-The load on the fast nodes x, pu and nb is 7.6 to 10.6 times the estimate.
-It slows the follower node x and opens a dead zone in the pump's pulse
-response (section 7.4).
+Most of what is left on the fast nets is the coupling of each finger's
+source and drain strips across its own gate and to the guard ring beneath.
+The switch gates are driven by gates drawn as transistors in the schematic,
+sized for the switch and its wiring, because a library gate drawn flat by
+this script slews its load in about the length of the shortest pulse.
 
 4 Pins
 ======
@@ -781,7 +783,7 @@ RAMP_NOMINAL, which centres the filter's RC product.
 
 RAMP_NOMINAL resets to 705. With the extracted pump the ramp bench takes
 718.0 cycles at typical, 880.9 at slow and 559.9 at fast, which is 1.018,
-1.249 and 0.794 of that nominal (whole run of c62bb76). The schematic pump
+1.249 and 0.794 of that nominal (whole runs of c62bb76 and 5e63dfb alike). The schematic pump
 took 709.2, 872.0 and 551.9 cycles (ramp bench, signoff sim runs
 build/coord/ramp2_CORNER after the whole run of 094197f).
 
@@ -821,7 +823,7 @@ channel_error and its interrupt and changes nothing else.
 ---------------
 
 The self-checking logic bench closes the logic around the loop model at its
-typical fit. In the whole run of c62bb76 it passed all 12 cases, listed
+typical fit. In the whole run of 5e63dfb it passed all 12 cases, listed
 below.
 
 .. list-table::
@@ -839,7 +841,7 @@ below.
    * - rc_ramp
      - ramp of 701 cycles, ctrim 3
    * - force_stuck
-     - 1 lock, 2 losses, no cal_fail
+     - 2 locks, 2 losses, no cal_fail
    * - pump_dead
      - no lock, cal_fail
    * - clamped_short
@@ -847,7 +849,7 @@ below.
    * - slow_drift
      - 1 lock, 1 loss, cal_fail
    * - dropping_divider
-     - trim 30, loop gain 1.011 with edges dropped above 3.40 and 3.37 GHz
+     - trim 29, loop gain 0.995 with edges dropped above 3.40 and 3.37 GHz
    * - channel_change
      - band 16, trim 34
    * - relock
@@ -867,7 +869,7 @@ lock the logic must be locked, the divider must give the reference's count
 within one edge over 8192 reference cycles, the oscillator must lie within
 0.1 % of the channel, CHANNEL must hold the channel, and the logic must have
 calibrated as often as the steps asked. A step gets at most 400000 APB
-cycles. The whole run of c62bb76 gave 0 failures in 8 steps (row
+cycles. The whole run of 5e63dfb gave 0 failures in 8 steps (row
 ``bringup``), listed below.
 
 .. list-table::
@@ -917,6 +919,31 @@ The planted fault ``firmware_band_field`` reads the band from STATUS one bit
 too high, so the code checks the wrong trim table entry, returns
 STQ_ERR_CAL_RESULT and misses the row.
 
+6.11 Logic flow
+---------------
+
+The logic goes through the stock OpenROAD flow for ihp-sg13g2 (flow/run.sh,
+bench ``flow``) with the reference clock at 125 MHz, the APB clock at
+50 MHz and a 5 % derate, timed at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners together. The sequencer multiplies by shift
+and add, one bit a reference cycle, and its divider takes four cycles a
+quotient bit, so no arithmetic path spans more than one step. In the whole
+run of 5e63dfb the flow took 1858 s on 3 cores and gave the figures below.
+
+=====================================  ==========================
+Figure                                 Value
+=====================================  ==========================
+cells after synthesis                  12,017 (1,772 registers)
+cells after routing, core area         12,386, 476,509 um2
+setup slack, slow and fast             0.703 ns (slow)
+hold slack, slow and fast              0.037 ns (fast)
+detailed-route and antenna violations  0
+=====================================  ==========================
+
+The synthesis and routing counts come from the flow's reports of the
+development run build/flow_h/run6, which gave the same three slack and
+violation figures in 1488 s.
+
 7 Electrical characteristics
 ============================
 
@@ -939,7 +966,7 @@ fast     ff       1.26 V  2.625 V  -40 C   bcs
 -----------------------------
 
 The tables below are generated from the run folders of the whole run of
-c62bb76. Each figure is the one that the row's bench printed at that corner,
+5e63dfb. Each figure is the one that the row's bench printed at that corner,
 in the unit of its limit. A mismatch row gives the range of its samples.
 "n/a" marks a corner that the row does not name, and "not measured" a corner
 that it names and for which the run gave no figure. The netlist column gives
@@ -962,14 +989,16 @@ The loop bench closes the loop in two runs, with the extracted pump and
 offset code 3. The settling run (pump, PFD, lock window, filter, ramp
 comparator, bias and logic, with the oscillator and divider fitted at the
 corner) runs 3 us from a 0.2 ns phase error on the 3.30 GHz channel. Its lock
-figure is the worst of the last four 64-cycle windows. The start state of
-the whole transistor loop is then solved in two runs, because Newton's method
-from a flat start does not converge with the npn13G2 oscillator core. A 2 ns
-transient ramps vcc up in 1 ns, and its end state seeds the operating point
-as nodesets. Ten reference cycles of the whole transistor loop, started at
-the settled phase, check each division against 16 + P and the sign of each
-pump correction, and give the power. The figures of the whole run of
-c62bb76 are given below.
+figure is the worst of the last four 64-cycle windows. The loop model, fitted
+to block runs made beside the settling run, runs the same phase step, and the
+mean vctrl of each reference cycle is compared between the two. The start
+state of the whole transistor loop is then solved in two runs, because
+Newton's method from a flat start does not converge with the npn13G2
+oscillator core. A 2 ns transient ramps vcc up in 1 ns, and its end state
+seeds the operating point as nodesets. Ten reference cycles of the whole
+transistor loop, started at the settled phase, check each division against
+16 + P and the sign of each pump correction, and give the power. The figures
+of the whole run of 5e63dfb are given below.
 
 .. list-table::
    :header-rows: 1
@@ -984,95 +1013,103 @@ c62bb76 are given below.
      - 28, 29, 0, 3
      - 9, 36, 7, 3
    * - last four 64-cycle windows (ppm)
-     - -2.10, 9.50, -5.17, 14.30
-     - 0.76, 2.86, -31.24, 26.95
-     - 6.16, 8.67, -3.01, 7.36
+     - 13.68, 4.48, 16.25, -0.94
+     - 14.37, 4.64, 4.87, 2.61
+     - 12.18, 25.69, -0.86, 1.56
    * - largest tone beyond 2 MHz (dBc)
-     - -39.6 at 2.44 MHz
-     - -33.2 at 2.44 MHz
-     - -38.3 at 2.93 MHz
+     - -41.6 at 3.91 MHz
+     - -36.5 at 2.93 MHz
+     - -41.7 at 3.42 MHz
    * - phase error, last four windows (ns)
-     - 0.341 to 1.446
-     - 0.235 to 1.340
-     - 0.387 to 1.484
+     - 0.606 to 1.701
+     - 0.521 to 1.625
+     - 0.646 to 1.749
    * - vctrl, last 64 cycles (V)
-     - 0.5875
-     - 0.5147
-     - 0.5294
+     - 0.5869
+     - 0.5138
+     - 0.5292
    * - pump node, last 64 cycles (V)
-     - 0.522 to 0.661
-     - 0.450 to 0.581
-     - 0.448 to 0.626
+     - 0.523 to 0.671
+     - 0.454 to 0.589
+     - 0.448 to 0.646
+   * - model against transistors (% of peak)
+     - 15.55
+     - 17.71
+     - 15.17
    * - divisions off 16 + P, wrong corrections
      - 0 of 10, 0 of 11
      - 0 of 10, 0 of 11
      - 0 of 10, 0 of 11
    * - power (mW)
-     - 57.63 (vcc 55.89, vdd 1.74)
-     - 58.10 (vcc 56.58, vdd 1.52)
-     - 59.43 (vcc 57.36, vdd 2.08)
+     - 57.59 (vcc 55.89, vdd 1.70)
+     - 58.06 (vcc 56.58, vdd 1.49)
+     - 59.39 (vcc 57.36, vdd 2.03)
 
 The phase error stays on one side of zero at every corner, as offset code 3
-intends. The lock figure misses its 20 ppm at slow, where the window error
-swings from -31.24 to 26.95 ppm, and the tone misses -40 dBc at every corner.
-In the development run of the slow corner (build/loop/ext_slow, the same
-deck), the 2.44 MHz content stays between -26 and -36 dBc in every 0.8 us
-window of the settling run instead of decaying. That is 10 to 20 dB above
-the modulator's own quantization noise, which points at the pump's excess
-charge near zero error (section 7.4).
+intends. The lock figure misses its 20 ppm at fast, in the second of its four
+windows, and the tone misses -40 dBc at slow. The model agrees with the
+transistors within 20 % of the step's peak at every corner. Its largest
+difference falls 184 ns after the step, where the transistors hold vctrl
+near its lowest for some ten cycles while the model climbs. The model runs
+the 3 us in 3 to 4 s of CPU, against 950 to 1130 s for the settling run.
 
-7.4 Extracted pump against schematic
-------------------------------------
+7.4 Pump and detector under pulses
+----------------------------------
 
-The figures that moved when the pump was drawn are compared below. The
-extracted columns come from the whole run of c62bb76. The schematic columns
-come from the whole run of 094197f, except the loop figures, which come from
-settling runs with the schematic pump at offset code 3 (development runs
-build/loop/st/typ_off3, slow_off3 and fast_off3), because the whole run of
-094197f used code 2.
+The pulse bench drives the PFD and the extracted pump through kit buffers
+and gives the net charge of each reference cycle against the phase error.
+The figures below come from the whole run of 5e63dfb, from the whole run of
+c62bb76 with the first layout and the previous PFD buffers and switch
+drivers, and from the whole run of 094197f with the schematic pump, except
+the schematic pump's lock and tone, which come from settling runs at offset
+code 3 (build/loop/st/CORNER_off3).
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 33 33
+   :widths: 34 22 22 22
 
    * - Figure (typical, slow, fast)
-     - Extracted pump
-     - Schematic pump
-   * - pump mismatch, no trim (uA)
-     - 0.436, 0.947, 1.057
-     - 0.465, 0.983, 1.034
-   * - pump mismatch, 20 samples at typical (uA)
-     - 0.460 to 1.548
-     - 0.436 to 1.408
-   * - detector gain near zero error (of Icp)
+     - whole run of 5e63dfb
+     - whole run of c62bb76
+     - whole run of 094197f (schematic pump)
+   * - gain near zero error (of Icp)
+     - 1.174 to 1.251, 1.231 to 1.276, 1.138 to 1.218
      - 0.843 to 1.064, 0.534 to 0.970, 1.255 to 1.526
      - 1.621 to 1.678, 1.730 to 1.819, 1.523 to 1.586
    * - linearity, 0.1 to 1.5 ns (%)
+     - 25.6, 27.5, 22.9
      - 62, 71, 105
      - 67, 81, 59
-   * - inner nodes settled after a step of out (ns)
-     - 12.7, 13.3, 5.8
-     - 6.8, 9.6, 5.5
    * - dead zone (ps)
+     - 0, 0, 0
      - 60, 100, 40
      - not recorded
-   * - lock, worst of the last four windows (ppm)
+   * - x settled after a step of out (ns)
+     - 7.5, 10.3, 5.9
+     - 12.7, 13.3, 5.8
+     - 6.8, 9.6, 5.5
+   * - x off out during the sweep (mV)
+     - 142, 109, 179
+     - 101 to 145
+     - not recorded
+   * - lock, worst of four windows (ppm)
+     - 16.25, 14.37, 25.69
      - 14.30, 31.24, 8.67
-     - 17.67, 22.47, 17.89
+     - 17.67, 22.47, 17.89 (offset code 3)
    * - largest tone beyond 2 MHz (dBc)
+     - -41.6, -36.5, -41.7
      - -39.6, -33.2, -38.3
-     - -44.3, -32.0, -43.2
-   * - jitter estimate (ps)
-     - 1.644, 1.564, 1.681
-     - 1.694, 1.595, 2.038
+     - -44.3, -32.0, -43.2 (offset code 3)
 
-The schematic pump gives too much charge near zero error, because the first
-PFD flop's output stays high up to 60 ps past reset and the pump adds about
-20 ps. The drawn pump's wiring slows the follower node x, which now misses
-its value by 101 to 145 mV after a step, and opens a dead zone, so the gain
-near zero falls below 0.95 of Icp at typical and slow. The mismatch rows
-hold with a wide margin. A placement that wires the fast nets short is not
-finished (section 9).
+Two faults gave too much charge near zero error. The PFD's first buffer
+stage drove a fanout near twelve and shortened the lagging pulse by up to
+59 ps against the leading one, and the pump's switch gates, 45 to 60 fF with
+their wiring, slewed through most of the shortest pulse. Both are mended
+(failure notes "PFD: short pulses narrowed in the output buffers" and "Pump:
+switch gates slewed through the whole pulse"). What is left is the follower
+node x, which moves by 110 to 180 mV while one side conducts alone for
+0.5 to 1.5 ns, so the pump gives 5 to 8 % less charge at large errors than
+near zero. The gain near zero is taken against that smaller current.
 
 7.5 Jitter estimate
 -------------------
@@ -1081,43 +1118,49 @@ ngspice has no periodic noise analysis and its devices are silent in
 transient, so the random jitter is an estimate from .noise runs, the
 modulator's shaped quantization and an impulse-sensitivity expression for the
 oscillator, integrated from 10 kHz to 62.5 MHz. The sources at the typical
-corner, on the channel with the largest sum (3.245 GHz), are given below
-(model bench, extracted pump, whole run of c62bb76).
+corner, on the channel with the largest sum, are given below (model bench,
+extracted pump, whole run of 5e63dfb).
 
 ==========  ==================
 Source      Jitter (ps rms)
 ==========  ==================
 modulator   1.303
 folding     0.739
-pump        0.659
+pump        0.653
 reference   0.117
 filter      0.094
 oscillator  0.054
-pfd         0.005
+pfd         0.004
 divider     0.004
-sum         1.644
+sum         1.642
 ==========  ==================
 
 The pump line includes the noise of the offset sink, which conducts all the
 time, beside the flicker noise of the pump. The folding line is the
 modulator's noise folded through the curvature of the pump's charge against
-phase error. The model bench gives a phase margin of 57.5, 57.5 and 56.7 deg,
-a largest fractional spur of -56.0, -56.8 and -55.0 dBc, and no cold-start
-failure at typical, slow and fast (whole run of c62bb76).
+phase error. The model bench gives a phase margin of 57.5, 57.5, 56.7 deg, a largest
+fractional spur of -56.0, -56.8, -55.0 dBc, and no cold-start failure at typical, slow and
+fast (whole run of 5e63dfb).
 
 8 Plots
 =======
 
-The layout plot below is drawn from the pump's layout as committed in
-c62bb76 (layout/plot.py). The plots after it come from the typical corner of
-the whole run of 094197f, with every block a schematic and the loop at offset
-code 2, and have not been redrawn from the whole run of c62bb76.
+The layout plots below are drawn from the pump's layout of 5e63dfb
+(layout/plot.py) and from the routed logic of the flow run in section 6.11
+(flow/layout_png.py). The plots after them come from the typical corner of
+the whole run of 5e63dfb (scripts/plots.py and model/noise_plot.py).
 
 .. figure:: plots/cp_layout.png
    :width: 40 %
 
-   The drawn charge pump, 149.2 x 465.0 um, with the cap_cmim capacitors at
-   the top and the switch logic at the bottom.
+   The drawn charge pump, 156.1 x 434.7 um, with the cap_cmim capacitors at
+   the top and the bias, trim DAC and control logic at the bottom.
+
+.. figure:: img/logic_layout.png
+   :width: 60 %
+
+   The logic after detailed routing in the stock flow, 12,386 cells on a
+   476,509 um2 core.
 
 .. figure:: img/tuning_curves.png
    :width: 80 %
@@ -1146,9 +1189,9 @@ code 2, and have not been redrawn from the whole run of c62bb76.
 9 Not met
 =========
 
-The rows below miss their limit or have no figure in the whole run of
-c62bb76. Each stands in ``signoff/pending`` with its best figure. Figures
-are given at typical, slow and fast.
+The rows below miss their limit in the whole run of 5e63dfb. Each stands in
+``signoff/pending`` with its best figure. Figures are given at typical, slow
+and fast.
 
 .. list-table::
    :header-rows: 1
@@ -1158,92 +1201,61 @@ are given at typical, slow and fast.
      - Best figure
      - Reason
    * - kvco_min
-     - 51.6, 43.4 and 50.7 MHz/V against at least 60 (vco bench,
-       schematic)
+     - 51.3, 43.8, 50.5 MHz/V against at least 60 (vco bench, schematic)
      - The gain follows the cube of frequency across the bank (1.6 from
        band 0 to 31), and more varactor breaks the port row at fast. Three
-       development attempts on band 17 at slow gave 58, 55 and 53 MHz/V. The deck's
-       edge times are rounded to 0.1 ps, which reads the gain up to about
-       5 % low.
+       development attempts on band 17 at slow gave 58, 55 and 53 MHz/V.
+       The bands that reach 3.18 to 3.38 GHz hold 56 to 94 MHz/V.
    * - cport
-     - 0.334, 0.310 and 0.357 pF in band 31 against at most 0.3 (vco
-       bench, schematic)
+     - 0.334, 0.310, 0.357 pF in band 31 against at most 0.3 (vco bench, schematic)
      - The largest port capacitance over 0.30 to 0.90 V. At 0.6 V it is
        0.20 to 0.28 pF.
-   * - pulse_gain_low
-     - 0.843, 0.534 and 1.255 of Icp against at least 0.95 (pulse bench,
-       extracted pump)
-     - Met on the schematic pump (1.62, 1.73 and 1.52). The drawn pump's
-       wiring slows the follower node x and opens a dead zone of 60, 100
-       and 40 ps.
    * - pulse_gain_high
-     - 1.064, 0.970 and 1.526 of Icp against at most 1.05 (pulse bench,
-       extracted pump)
-     - 1.68, 1.82 and 1.59 on the schematic pump, where the first PFD flop
-       stays high up to 60 ps past reset and the pump adds about 20 ps.
-       Three attempts on the schematic (double-drive switch gates, kept;
-       reset-gated flop outputs, which broke the reset pulse at fast;
-       stronger reset devices, no gain).
+     - 1.251, 1.276, 1.218 of Icp against at most 1.05 (pulse bench, extracted pump)
+     - Icp is taken from the slope at 0.5 to 1.5 ns, where the follower
+       cannot supply the idle mirror's current, x moves by 110 to 180 mV,
+       and the pump gives 5 to 8 % less than near zero. Before the PFD's
+       buffers and the pump's switch drivers were mended the gain was 1.62
+       to 1.82 (section 7.4). Two attempts on the follower in a development
+       deck (x capacitor tripled, 1.105 to 1.085; follower currents doubled,
+       1.145 with its operating point moved) were not kept.
    * - pulse_linearity
-     - 62, 71 and 105 % against at most 5 % (pulse bench, extracted pump)
-     - 67, 81 and 59 % on the schematic pump. The same excess charge at
-       small errors, with the same three attempts.
+     - 25.6, 27.5, 22.9 % against at most 5 % (pulse bench, extracted pump)
+     - The same shortfall of the large-error slope. With a reset pulse of
+       286 ps at typical it was 13 to 17 %, but that pulse reached 395 ps at
+       slow, over the PFD's budget of 300 ps.
    * - pulse_step_settle
-     - 12.7, 13.3 and 5.8 ns against at most 8 ns (pulse bench, extracted
-       pump)
-     - x is off by 101 to 145 mV. 6.8, 9.6 and 5.5 ns on the schematic
-       pump. Three attempts on the schematic (two-stage buffer, never within
-       16 ns; follower with 3x mirrors, 10.0 ns; the present follower,
-       9.6 ns at slow).
+     - 7.5, 10.3, 5.9 ns against at most 8 ns (pulse bench, extracted pump)
+     - x is off by 109 to 179 mV during the sweep. Three attempts on the
+       schematic (two-stage buffer, never within 16 ns; follower with 3x
+       mirrors, 10.0 ns; the present follower, 9.6 ns at slow).
    * - lock
-     - 31.24 ppm at slow against at most 20, and 14.30 and 8.67 ppm at
-       typical and fast (loop bench, extracted pump, offset code 3)
-     - With the schematic pump the slow corner reached 22.47 ppm at code 3
-       (build/loop/st/slow_off3) and 11.24 ppm at code 2 (settling log of
-       build/coord/loop_slow). The window error swings with the tone
-       below.
+     - 16.25, 14.37, 25.69 ppm, worst of the last four 64-cycle windows, against at most
+       20 (loop bench, extracted pump, offset code 3)
+     - Missed at fast alone, where one window reads 25.69 ppm and the others
+       within 12.2 ppm. The windows swing by some 25 ppm from one to the
+       next, about 1 mV of mean vctrl. The loop model from the same phase
+       step gives 8.6, 7.9, 4.8 and 4.4 ppm at fast, a settling tail with no
+       swing, so the swing comes from the transistor pump's gain falling
+       5 to 8 % from small to large errors, which folds the modulator's
+       noise down to the window rate.
    * - loop_tone
-     - -39.6, -33.2 and -38.3 dBc against at most -40 (loop bench,
-       extracted pump)
-     - -44.3, -32.0 and -43.2 dBc with the schematic pump at code 3
-       (build/loop/st/CORNER_off3). At
-       slow the 2.44 MHz content is carried through the run rather than
-       left from the start, which points at the pump's excess charge.
+     - -41.6, -36.5, -41.7 dBc against at most -40 (loop bench, extracted pump)
+     - Missed at slow alone. The tone follows the pump's remaining
+       nonlinearity.
    * - jitter
-     - 1.644, 1.564 and 1.681 ps against at most 1.5 (model bench estimate,
-       extracted pump)
-     - 1.694, 1.595 and 2.038 ps on the schematic pump. At typical the
-       modulator gives 1.30 ps, folding 0.74 ps and the pump 0.66 ps. Three
-       changes were made to the estimate (gated flicker scaled by the duty
-       squared, the filter sampled at every reference edge, offset code held
-       at 3), none yet to the design.
-   * - model_agreement
-     - none
-     - The comparison of the model's and the settling run's phase-step
-       response is not built, so the loop bench prints no agreement figure.
-   * - setup_slack
-     - -3.96 ns at slow after the capped repair on placement parasitics,
-       -5.79 ns on global-route parasitics (flow script, development runs
-       under build/flow)
-     - The sequencer's multiplier path (a 32 x 20 multiply with its operand
-       decode in one 8 ns cycle) takes about 12.5 ns at slow. Three
-       attempts (Booth encoding, -5.94 to -4.79 ns, kept; a tighter
-       synthesis period, the same netlist; the stock repair, 800 moves to
-       -3.77 ns, capped at 250). The path needs registered operands in the
-       RTL.
-   * - hold_slack
-     - +0.016 ns at slow on global-route parasitics (flow script,
-       build/flow/work)
-     - The flow has not finished a run, so the row has no figure in CI.
-   * - route_violations
-     - 1164 violations open halfway through the first iteration of
-       detailed routing, when build/flow/run2 stopped at 45 minutes
-     - One flow run takes an estimated 70 to 90 minutes on 2 cores, so the
-       flow is not in CI.
+     - 1.642, 1.559, 1.677 ps against at most 1.5 (model bench estimate, extracted
+       pump)
+     - At typical the modulator gives 1.30 ps, folding 0.74 ps and the pump
+       0.65 ps. The modulator's share is set by the loop bandwidth, which
+       the architecture fixes at 2.0 MHz. A copy with R1 halved (fc 1.1 MHz,
+       phase margin 71 deg) gave 1.254 ps at typical (model bench, patched
+       copy), so the row needs a narrower loop rather than a better block.
 
 The stretch rows, which gate nothing, are missed as well. The systematic pump
-mismatch reaches 1.057 uA at fast against 1 uA (cp bench, extracted pump),
-and the jitter estimate 1.681 ps at fast against 1.0 ps (model bench).
+mismatch reaches 1.057 uA at fast against 1 uA (cp bench, extracted
+pump), and the jitter estimate 1.677 ps at fast against 1.0 ps (model
+bench).
 
 The parts below are not built or not finished.
 
@@ -1253,33 +1265,25 @@ The parts below are not built or not finished.
 
    * - Part
      - State
-   * - pump wiring
-     - The drawn pump carries 3035 fF of wiring from its track-per-net
-       routing, which moves the pulse rows. A placement that wires the fast
-       nets short is not finished.
-   * - logic flow
-     - The flow has not finished once. Synthesis gives 17,777 cells and
-       1,600 registers, and synthesis, placement, clock tree and global
-       route take about 23 minutes before detailed routing.
    * - loop bench time
-     - The loop bench took 2636, 2536 and 2715 CPU seconds at typical, slow
-       and fast in the whole run of c62bb76 (settling run 1294 to 1436 s,
-       start state 326 to 501 s, ten cycles 638 to 724 s), over the 30
-       minutes a corner that it aims at, and it is CI's critical path. The
-       whole run took 4202 s of wall time.
+     - The loop bench took 2411, 2301, 2610 CPU seconds at typical, slow and fast
+       in the whole run of 5e63dfb, over the 30 minutes a corner that it aims
+       at, and it is CI's critical path. The whole run took 4628 s of wall
+       time.
    * - oscillator noise
      - The jitter estimate's oscillator line comes from the
        impulse-sensitivity expression (coil loss, measured amplitude, noise
        factor 2), not from a simulated impulse-sensitivity run.
    * - model fit
-     - The model's ramp comparator is ideal, its lock window is the 2.1 ns
-       design value, and bias and oscillator start-up times are assumed.
-   * - vco measurement
-     - The vco deck's edge times come from meas results, which ngspice
-       keeps to 7 digits, so kvco_min and the band overlap read up to about
-       5 % and 0.7 % off on a known-answer deck. Edges timed from each
-       window's start fix it on that deck and are not yet applied to the
-       bench.
-   * - model fault
-     - A circuit fault in a block that stays schematic, which moves a row of
-       the model, is not planted yet.
+     - The model bench's ramp comparator is ideal, its lock window is the
+       2.1 ns design value, and bias and oscillator start-up times are
+       assumed. The model bench fits the pump's offset share from its DC
+       curves, while the loop bench's model step fits it from a pulsed run.
+   * - crossing corners
+     - At slow and cold the PFD and lock window find no operating point,
+       because their TSPC nodes have no DC path with the clocks low. Weak
+       keepers let the lockwin bench run there, but with keepers in both
+       blocks the pulse deck at typical found no operating point, so they
+       are not in the design. The
+       crossing runs of the pump's benches were made on the schematic pump
+       before this revision.

@@ -467,8 +467,8 @@ gives the figures that show each, and its state.
      - Buffer stages at a fanout near three, reset RC cut from 16 to 3 fF so
        the pulse stays within 150 to 300 ps (failure note "PFD: short pulses
        narrowed in the output buffers").
-     - pulse bench: the charge curve has no step at zero error; the gain
-       left is set by the pump (C10).
+     - pulse bench: no dead zone at any corner (whole run of 5e63dfb); the
+       gain left is set by the pump (C10).
    * - C10
      - On the extracted pump the switch gates, 45 to 60 fF each with their
        wiring, were driven by library two-input gates and slewed for 250 to
@@ -477,10 +477,10 @@ gives the figures that show each, and its state.
      - high
      - The four gates are drawn as transistors in the pump, sized for the
        switch and its wiring (failure note "Pump: switch gates slewed
-       through the whole pulse"). The gain near zero fell to 1.09 to 1.15 of
-       the Icp taken at large errors, where the follower cannot hold x and
-       the pump gives 5 to 8 % less; rows pulse_gain_high and
-       pulse_linearity stay listed.
+       through the whole pulse"). The gain near zero fell to 1.14 to 1.28 of
+       the Icp taken at large errors (whole run of 5e63dfb), where the
+       follower cannot hold x and the pump gives 5 to 8 % less; rows
+       pulse_gain_high and pulse_linearity stay listed.
      - pulse bench at every corner, loop bench.
    * - C11
      - A circuit slip in a block that stays schematic must move a row of the

@@ -14,127 +14,149 @@ The charge pump is what sets the design apart. On each side a sense device on th
 
 ## 1 Status
 
-The charge pump is drawn (`layout/cp.py`) and every bench simulates its extracted netlist. The other circuits are simulated as schematics with estimated wire loads. The logic, the real-number loop model and the bring-up code are built, and so is a script that takes the logic through the stock OpenROAD flow, although that flow has not finished a run yet (section 7). What is still missed or not built is listed in `signoff/pending`, which CI prints.
+The charge pump is drawn (`layout/cp.py`) and every bench simulates its extracted netlist. The other circuits are simulated as schematics with estimated wire loads. The logic, the real-number loop model, the bring-up code and the logic's run through the stock OpenROAD flow are built, and the flow meets its slack and routes without violation. What is still missed or not built is listed in `signoff/pending`, which CI prints.
 
-The loop bench closes the loop in two runs, as the specification allows for a loop whose whole transistor run would take hours. The settling run (transistor pump, PFD, lock window, filter, ramp comparator, bias and logic, with the oscillator and divider fitted at the corner) runs 3 us from a 0.2 ns phase error at the filter's nominal gain, with pump offset code 3 (12 % of Icp), which keeps the phase error on one side. Its lock figure is the worst of the last four 64-cycle windows. Ten reference cycles of the whole transistor loop, started at the settled phase, then check each division against 16 + P and the sign of each pump correction, and give the power. Their start state is an operating point whose Newton iteration starts from a 2 ns power-up run. With the drawn pump the loop locks within 14.3 ppm at typical and 8.7 ppm at fast, and misses at slow (31.2 ppm in one window). The tone row is missed at every corner (section 2). The block benches were also run once, outside CI, at the crossing corners of the specification (`make crossings`, doc/crossings.rst). The datasheet is doc/datasheet.rst.
+The loop bench closes the loop in two runs, as the specification allows for a loop whose whole transistor run would take hours. The settling run (transistor pump, PFD, lock window, filter, ramp comparator, bias and logic, with the oscillator and divider fitted at the corner) runs 3 us from a 0.2 ns phase error at the filter's nominal gain, with pump offset code 3 (12 % of Icp), which keeps the phase error on one side. Its lock figure is the worst of the last four 64-cycle windows. The model, fitted to block runs made beside it, runs the same phase step, and the two responses are compared (model_agreement, 15 to 18 % of the step's peak). Ten reference cycles of the whole transistor loop, started at the settled phase, then check each division against 16 + P and the sign of each pump correction, and give the power. Their start state is an operating point whose Newton iteration starts from a 2 ns power-up run.
+
+The PFD's output buffers and the pump's switch drivers were resized in this revision (section 3), which took the detector gain near zero error from 1.5 to 1.8 of Icp down to 1.2 to 1.3 and the pump's linearity error from 62 to 105 % down to 23 to 27 %. The loop now locks within 16.3 ppm at typical and 14.4 ppm at slow, and misses at fast (25.7 ppm in one of its four windows). The tone row is met at typical and fast and missed at slow (-36.4 dBc). The block benches were also run once, outside CI, at the crossing corners of the specification (`make crossings`, doc/crossings.rst), before this revision. The datasheet is doc/datasheet.rst.
+
+The release bars were checked on the pump alone: `signoff run signoff/cp.toml --release` on the tree of 5e63dfb ended in SIGNOFF PASS (build/release/cp). The release run of signoff/stiquad.toml was not made in this revision, because it repeats the whole 77-minute run and cannot pass while the rows and parts of `signoff/pending` stand open.
 
 ## 2 Results
 
-The table below comes from `scripts/results_table.py` applied to the spec/values.csv of one whole `make check`, run by `.ci/run` in a clean clone of commit c62bb76, on 8 cores in 4202 s of wall time. signoff/stiquad.toml ended in SIGNOFF OPEN (every failed row is on the pending list) and signoff/cp.toml in SIGNOFF PASS. The commits after it changed no circuit, bench or configuration. They added the crossing runs, the datasheet's figures and these documents, rewrote reasons in `signoff/pending`, made the make targets that simulate the pump draw it first, and let the loop bench check its start state with the same reader of ngspice states that makes its nodesets (which read the typical start state of that run unchanged). The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
+The table below comes from `scripts/results_table.py` applied to the spec/values.csv of one whole `make check`, run by `.ci/run` in a clean clone of commit 5e63dfb, on 8 cores in 4628 s of wall time. signoff/stiquad.toml ended in SIGNOFF OPEN (every failed row is on the pending list) and signoff/cp.toml in SIGNOFF PASS. The commits after it changed no circuit, bench or configuration. They added these documents, the datasheet's figures and plots, and rewrote reasons in `signoff/pending`. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
 
 | Row | Unit, netlist | typical | slow | fast |
 |---|---|---|---|---|
 | range_low | GHz, schematic | 3.009 | 2.869 | 3.167 |
 | range_high | GHz, schematic | 3.543 | 3.38 | 3.714 |
-| band_overlap | %, schematic | 102.7 | 83.15 | 95.49 |
-| pump_mismatch | uA, schematic | 0.4357 | 0.9469 | 1.057 |
-| pump_mismatch_mc | uA, schematic | 0.4596 to 1.548 (20 samples) |  |  |
-| pump_mismatch_stretch | uA, schematic | 0.4357 | 0.9469 | 1.057 |
+| band_overlap | %, schematic | 100.1 | 83.15 | 96.66 |
+| pump_mismatch | uA, schematic | 0.4357 | 0.9468 | 1.057 |
+| pump_mismatch_mc | uA, schematic | 0.4359 to 1.441 (20 samples) |  |  |
+| pump_mismatch_stretch | uA, schematic | 0.4357 | 0.9468 | 1.057 |
 | quadrature | deg, schematic | 0.01094 | 0.02013 | 0.008044 |
 | quadrature_mc | deg, schematic | 0.09764 to 1.328 (20 samples) |  |  |
 | duty | %, schematic | 1.247 | 1.106 | 1.324 |
 | duty_mc | %, schematic | 1.261 to 1.383 (20 samples) |  |  |
 | phase_margin | deg, schematic | 57.49 | 57.5 | 56.7 |
-| jitter | ps, schematic | 1.644 | 1.564 | 1.681 |
-| jitter_stretch | ps, schematic | 1.644 | 1.564 | 1.681 |
+| jitter | ps, schematic | 1.642 | 1.559 | 1.677 |
+| jitter_stretch | ps, schematic | 1.642 | 1.559 | 1.677 |
 | fractional_spur | dBc, schematic | -55.96 | -56.81 | -55.01 |
 | cold_start | channels, schematic | 0 | 0 | 0 |
-| lock_typical | ppm, schematic | 14.3 |  |  |
-| lock | ppm, schematic | 14.3 | 31.24 | 8.673 |
-| lock_point | V, schematic | 0.5875 | 0.5147 | 0.5294 |
-| power | mW, schematic | 57.63 |  |  |
+| lock_typical | ppm, schematic | 16.25 |  |  |
+| lock | ppm, schematic | 16.25 | 14.37 | 25.69 |
+| lock_point | V, schematic | 0.5869 | 0.5138 | 0.5292 |
+| power | mW, schematic | 57.59 |  |  |
+| model_agreement | %, schematic | 15.55 | 17.71 | 15.17 |
 | logic_bench | configured | 0 |  |  |
 | logic_cases | configured | 12 |  |  |
 | reset | configured | 0 |  |  |
 | bringup | configured | 0 |  |  |
-| kvco_min | MHz/V, schematic | 51.59 | 43.41 | 50.73 |
-| kvco_max | MHz/V, schematic | 94.55 | 93.94 | 88.64 |
+| setup_slack | ns, configured | 0.7028 |  |  |
+| hold_slack | ns, configured | 0.037 |  |  |
+| route_violations | configured | 0 |  |  |
+| kvco_min | MHz/V, schematic | 51.27 | 43.85 | 50.5 |
+| kvco_max | MHz/V, schematic | 94.54 | 94.04 | 88.89 |
 | cport | pF, schematic | 0.3343 | 0.3103 | 0.3568 |
 | mmd_moduli | schematic | 0 | 0 | 0 |
 | lockwin_missed | schematic | 0 | 0 | 0 |
 | pfd_hold | schematic | 0 | 0 | 0 |
-| ramp_ratio | schematic | 1.018 | 1.249 | 0.7942 |
+| ramp_ratio | schematic | 1.018 | 1.249 | 0.7936 |
 | lockwin_false | schematic | 0 | 0 | 0 |
 | loop_count | schematic | 0 | 0 | 0 |
 | loop_correction | schematic | 0 | 0 | 0 |
-| pump_node_low | V, schematic | 0.5217 | 0.4498 | 0.4476 |
-| pulse_gain_low | schematic | 0.8431 | 0.5345 | 1.255 |
-| pulse_gain_high | schematic | 1.064 | 0.9699 | 1.526 |
-| pulse_linearity | %, schematic | 62.09 | 71.02 | 104.6 |
-| pulse_step_settle | ns, schematic | 12.75 | 13.27 | 5.767 |
-| pump_node_high | V, schematic | 0.661 | 0.5811 | 0.6257 |
-| loop_tone | dBc, schematic | -39.57 | -33.18 | -38.29 |
+| pump_node_low | V, schematic | 0.5226 | 0.4539 | 0.4478 |
+| pulse_gain_low | schematic | 1.174 | 1.231 | 1.138 |
+| pulse_gain_high | schematic | 1.251 | 1.276 | 1.218 |
+| pulse_linearity | %, schematic | 25.57 | 27.49 | 22.91 |
+| pulse_step_settle | ns, schematic | 7.501 | 10.3 | 5.924 |
+| pump_node_high | V, schematic | 0.6709 | 0.5892 | 0.6457 |
+| loop_tone | dBc, schematic | -41.64 | -36.45 | -41.73 |
 | rampcmp_threshold | mV, schematic | 1.127 | 0.8677 | 1.012 |
 | rampcmp_delay | ns, schematic | 20.62 | 16.76 | 17.61 |
 
-The loop bench's own figures at each corner are given below, from the same run. The settling run's lock figure is the worst of its last four 64-cycle windows, and the ten transistor cycles give the divisions, the corrections and the power.
+The loop bench's own figures at each corner are given below, from the same run. The settling run's lock figure is the worst of its last four 64-cycle windows, the model's step response is compared with the settling run's over all its reference cycles, and the ten transistor cycles give the divisions, the corrections and the power.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | band, trim, ctrim, offset code | 19, 28, 3, 3 | 28, 29, 0, 3 | 9, 36, 7, 3 |
-| last four 64-cycle windows (ppm) | -2.10, 9.50, -5.17, 14.30 | 0.76, 2.86, -31.24, 26.95 | 6.16, 8.67, -3.01, 7.36 |
-| largest tone beyond 2 MHz (dBc) | -39.6 at 2.44 MHz | -33.2 at 2.44 MHz | -38.3 at 2.93 MHz |
-| vctrl (V) | 0.5875 | 0.5147 | 0.5294 |
-| pump node in the last 64 cycles (V) | 0.522 to 0.661 | 0.450 to 0.581 | 0.448 to 0.626 |
+| last four 64-cycle windows (ppm) | 13.68, 4.48, 16.25, -0.94 | 14.37, 4.64, 4.87, 2.61 | 12.18, 25.69, -0.86, 1.56 |
+| largest tone beyond 2 MHz (dBc) | -41.6 at 3.91 MHz | -36.5 at 2.93 MHz | -41.7 at 3.42 MHz |
+| vctrl (V) | 0.5869 | 0.5138 | 0.5292 |
+| pump node in the last 64 cycles (V) | 0.523 to 0.671 | 0.454 to 0.589 | 0.448 to 0.646 |
+| model against transistors, largest difference (% of peak) | 15.55 | 17.71 | 15.17 |
+| model and settling run CPU for the same 3 us (s) | 4.0 and 1117 | 2.8 and 1087 | 3.2 and 1309 |
 | divisions off 16 + P, wrong corrections | 0 of 10, 0 of 11 | 0 of 10, 0 of 11 | 0 of 10, 0 of 11 |
-| power (mW) | 57.63 | 58.10 | 59.43 |
+| power (mW) | 57.59 | 58.06 | 59.39 |
 
-lock_typical is met by the all-transistor loop at typical. lock misses at slow, where one window reaches -31.2 ppm, and loop_tone misses at every corner. The content near 2.4 MHz does not decay over the run. It lies 10 to 20 dB above the modulator's own quantization noise and moved with the pump's offset code and wiring, which points at the pump's surplus charge near zero error (the pulse rows). These rows and every other miss stand in `signoff/pending` with their best figures.
+lock_typical is met by the all-transistor loop at typical, and lock is met at typical and slow and missed at fast, where the second of the four windows reaches 25.7 ppm. The loop model, run from the same phase step, shows a settling tail of 4 to 9 ppm at fast and no swing from window to window, so the swing of the transistor run comes from the pump, whose gain falls 5 to 8 % from small to large errors and folds the modulator's noise down to the window rate. loop_tone is met at typical and fast and missed at slow. These rows and every other miss stand in `signoff/pending` with their best figures.
 
 ![tuning curves](doc/img/tuning_curves.png) ![pump curves](doc/img/pump_curves.png) ![settling run](doc/img/lock_transient.png) ![phase noise by source](doc/img/phase_noise_sources.png)
 
 ## 3 Drawn pump
 
-The pump is drawn by `layout/cp.py`, a klayout.db script that `make layout` runs and that writes build/gds/cp.gds. It reads the flat device list from analog/cp.sp and the kit's standard-cell netlist, so every finger carries the schematic's net names. Transistors are drawn as single fingers in rows, each row with two dummies at each end and a guard ring (p+ ring to vss around NMOS rows, n+ ring to vdd inside the well of PMOS rows). The kit's PCells give the rppd resistors, in 28 um segments in series, the MIM capacitors and their via stacks. Each pin drops on Metal2 to a Metal3 track of its net in the channel beside its row, and a Metal4 spine next to the net's last drop joins its tracks. out, vdd and vss are drawn 1 um wide, and out has its own spine beside the switches and the follower inputs. Ports are labelled on Metal3 in the top cell.
+The pump is drawn by `layout/cp.py`, a klayout.db script that `make layout` runs and that writes build/gds/cp.gds. It reads the flat device list from analog/cp.sp and the kit's standard-cell netlist, so every finger carries the schematic's net names and the schematic's finger width. Transistors are drawn as single fingers in rows, each row with two dummies at each end and a guard ring (p+ ring to vss around NMOS rows, n+ ring to vdd inside the well of PMOS rows). The kit's PCells give the rppd resistors, in 28 um segments in series, the MIM capacitors and their via stacks. Rows stand side by side in tiers, and each pin drops on Metal2 to a Metal3 track of its net in the channel above or below its tier. A Metal4 spine joins the tracks of a net, placed where its tracks overlap, or else where they need the least extension. vdd and vss are drawn 1 um wide and every other track 0.3 um. Ports are labelled on Metal3 in the top cell.
 
-Both output mirrors sit in two rows of unit fingers, in a common-centroid order whose second row is the first one reversed. The up mirror row holds the 32 fingers of xup_fix and the 8 of its diode xt_pdiode, with xup_comp and xcal_fix at the centre. The down mirror row holds the 32 fingers of xdn_fix, the 8 of xt_ncopy, the 4 of xt_ndiode and 2 of xo1_fix, with xo0_fix and xdn_comp at the centre. The cascodes and switches of both sides sit in the two rows between the mirrors, and the follower, the bias and trim DAC rows, the logic, the resistors and the capacitors are placed apart.
+Both output mirrors sit in two rows of unit fingers, in a common-centroid order whose second row is the first one reversed. The up mirror row holds the 32 fingers of xup_fix and the 8 of its diode xt_pdiode, with xup_comp and xcal_fix at the centre. The down mirror row holds the 32 fingers of xdn_fix, the 8 of xt_ncopy, the 4 of xt_ndiode and 2 of xo1_fix, with xo0_fix and xdn_comp at the centre. The two tiers between the mirrors hold the follower, the switches with the down cascodes, the compensator's sense and diode devices, and the four gates that drive the switches. The down mirror sits below them with its drains upwards, and the up mirror above them is turned so its drains face down. The bias, the trim DAC and the rest of the logic sit below the down mirror, and the resistors and capacitors above the up mirror, with xab_cx nearest the follower.
+
+The nets that move within a reference cycle (out, x, pu, nd, nb, vcp, vcn, ku, kd, pcal, the offset nodes, the four switch gates and the stack nodes of their drivers) keep 1 um from every other track or spine, and their tracks lie nearest the row that they serve. Fingers whose source or drain is such a net stand 0.8 um apart instead of 0.45 um. Every finger of the two mirrors and of the rows between them is contacted only over the 1 um next to its Metal2 drop, which leaves little Metal1 beside the gates. The capacitance-only extraction does not model the resistance of the uncontacted diffusion, so no figure below includes it.
 
 ![pump layout](doc/plots/cp_layout.png)
 
-The cell measures 149.2 by 465.0 um (69,400 um2). The kit's KLayout deck finds no violation, and LVS matches 160 devices and 23 ports. Capacitance-only extraction gives 3035 fF of wiring in all, of which out carries 115 fF, pu 130 fF, nb 115 fF, nd 48 fF and x 158 fF, where the schematic had estimated 30 fF for out and 15 fF for each of the others. The schematic's estimated wire loads left analog/cp.sp once the pump was drawn, because LVS refuses ideal capacitors, so both configurations simulate the extracted pump.
+The cell measures 156.1 by 434.7 um (67,871 um2 by the lvs check). The kit's KLayout deck finds no violation, and LVS matches 160 devices and 23 ports. Capacitance-only extraction gives 2971 fF of wiring in all. The table below gives it for the nets that move within a cycle, against the first drawn version and the schematic's old estimate.
 
-The table below compares the pump's figures on the extracted netlist with the same figures on the schematic with its estimated wire loads.
+| Net | This layout (fF) | First layout (fF) | Schematic estimate (fF) |
+|---|---|---|---|
+| out | 77.5 | 115 | 30 |
+| x | 67.7 | 158 | 15 |
+| pu | 55.5 | 130 | 15 |
+| nb | 75.1 | 115 | 15 |
+| nd | 49.1 | 48 | 15 |
+| sw_upb, st_up, sw_dn, st_dnb | 30.6, 33.1, 26.1, 31.9 | 44, 61, 51, 48 | |
 
-| Figure | Netlist | typical | slow | fast | Runs |
-|---|---|---|---|---|---|
-| pump_mismatch (uA) | extracted | 0.436 | 0.947 | 1.057 | whole run of c62bb76, cp configuration |
-| pump_mismatch (uA) | schematic | 0.465 | 0.983 | 1.034 | whole run of 094197f |
-| pump_mismatch_mc (uA, 20 samples) | extracted | 0.460 to 1.548 | | | whole run of c62bb76 |
-| pump_mismatch_mc (uA, 20 samples) | schematic | 0.436 to 1.408 | | | whole run of 094197f |
-| charge near zero error, gain to Icp | extracted | 0.84 to 1.06 | 0.53 to 0.97 | 1.25 to 1.53 | whole run of c62bb76, pulse bench |
-| charge near zero error, gain to Icp | schematic | 1.62 to 1.68 | 1.73 to 1.82 | 1.52 to 1.59 | whole run of 094197f |
-| worst lock window (ppm) | extracted | 14.3 | 31.2 | 8.7 | whole run of c62bb76, loop bench |
-| worst lock window (ppm) | schematic, offset code 3 | 17.7 | 22.5 | 17.9 | build/loop/st/CORNER_off3 |
-| largest tone beyond 2 MHz (dBc) | extracted | -39.6 | -33.2 | -38.3 | whole run of c62bb76, loop bench |
-| largest tone beyond 2 MHz (dBc) | schematic, offset code 3 | -44.3 | -32.0 | -43.2 | build/loop/st/CORNER_off3 |
+Most of what is left is the coupling of each finger's source and drain strips across its own gate and to the guard ring and substrate beneath. The switch gates are driven by gates drawn as transistors in analog/cp.sp, because a library gate drawn flat in this script slews its 30 to 60 fF in about the length of the shortest pulse (failure note "Pump: switch gates slewed through the whole pulse").
 
-The DC mismatch hardly moves, because the DC sweep lets every node settle. The pulse figures do move. The 158 fF on the follower node x slows the pump's step settling to 12.7 ns at typical, a dead zone of 40 to 100 ps opens, and the detector gain near zero error falls to 0.53 of Icp at slow. A rework that wired the fast nets short (out 74 fF, x 63 fF) gave a gain of 1.87 to 2.00 at typical (pulse bench, build/layout2/pulse_r14) and is not applied, because the surplus charge near zero error comes from the pump's switching, so the switching is to be changed before the wiring (pending item pump_layout_wiring).
+The table below compares the pump's figures in this revision with those of the first layout, which also had the previous PFD buffers and library switch gates, and with the schematic pump before it was drawn. This revision's figures come from the whole run of 5e63dfb, the first layout's from the whole run of c62bb76, and the schematic's from the whole run of 094197f, except its lock and tone, which come from settling runs at offset code 3 (build/loop/st/CORNER_off3).
 
-Two faults of signoff/cp.toml are caught by LVS. cp_comp_wrong_side takes the up compensator's gate from vcn, which leaves vcn and seven other nets unmatched. cp_layout_dummy_gate ties the end dummies of each row to the gate line of the row's first finger, and LVS finds 82 NMOS and 85 PMOS in the layout against 74 and 78 in the schematic.
+| Figure (typical, slow, fast) | This revision | First layout, previous PFD buffers and switch gates | Schematic pump |
+|---|---|---|---|
+| pump_mismatch (uA) | 0.436, 0.947, 1.057 | 0.436, 0.947, 1.057 | 0.465, 0.983, 1.034 |
+| pump_mismatch_mc, 20 samples at typical (uA) | 0.436 to 1.441 | 0.460 to 1.548 | 0.436 to 1.408 |
+| gain near zero error (of Icp) | 1.17 to 1.25, 1.23 to 1.28, 1.14 to 1.22 | 0.84 to 1.06, 0.53 to 0.97, 1.25 to 1.53 | 1.62 to 1.68, 1.73 to 1.82, 1.52 to 1.59 |
+| linearity, 0.1 to 1.5 ns (%) | 25.6, 27.5, 22.9 | 62, 71, 105 | 67, 81, 59 |
+| x settled after a step of out (ns) | 7.5, 10.3, 5.9 | 12.7, 13.3, 5.8 | 6.8, 9.6, 5.5 |
+| lock, worst of four windows (ppm) | 16.25, 14.37, 25.69 | 14.30, 31.24, 8.67 | 17.67, 22.47, 17.89 |
+| largest tone beyond 2 MHz (dBc) | -41.6, -36.5, -41.7 | -39.6, -33.2, -38.3 | -44.3, -32.0, -43.2 |
+| jitter estimate (ps) | 1.642, 1.559, 1.677 | 1.644, 1.564, 1.681 | 1.694, 1.595, 2.038 |
+
+The DC mismatch hardly moves, because the DC sweep lets every node settle. The pulse figures and the loop's follow the PFD's buffers and the switch gates more than the wiring (section 1). What is left is the follower node x, which moves by 110 to 180 mV while one side conducts alone for 0.5 to 1.5 ns, so the pump gives 5 to 8 % less charge at large errors than near zero.
+
+Two faults of signoff/cp.toml are caught by LVS. cp_comp_wrong_side takes the up compensator's gate from vcn, which leaves vcn and seven other nets unmatched. cp_layout_dummy_gate ties the end dummies of each row to the gate line of the row's first finger, which adds devices on the mirror gate lines that the schematic does not have.
 
 ## 4 Bench time
 
-Each bench run takes one thread. The table below gives each run's wall time in minutes in the same whole run, from the first to the last file of its run folder, with 8 runs at a time. The mismatch column adds up the 20 samples.
+Each bench run takes one thread, except the flow, which takes three. The table below gives each run's wall time in minutes in the same whole run, from the first to the last file of its run folder, with 8 runs at a time. The mismatch column adds up the 20 samples.
 
 | Bench | Typical | Slow | Fast | Mismatch, 20 samples |
 |---|---|---|---|---|
-| cp (stiquad configuration) | 0.4 | 0.5 | 0.6 | 9.4 |
-| cp (cp configuration, with DRC, LVS and extraction) | 0.6 | 0.9 | 0.8 | 10.6 |
-| pulse | 11.9 | 11.4 | 13.4 | |
-| vco | 12.0 | 13.4 | 19.3 | |
-| div | 0.6 | 0.7 | 0.7 | 9.7 |
-| buf | 0.1 | 0.2 | 0.2 | 2.6 |
-| mmd | 9.7 | 10.0 | 10.3 | |
-| lockwin | 1.1 | 1.0 | 1.0 | |
-| ramp | 1.2 | 1.1 | 1.1 | |
+| cp (stiquad configuration) | 0.3 | 0.3 | 0.3 | 6.4 |
+| cp (cp configuration, with DRC, LVS and extraction) | 0.4 | 0.6 | 0.3 | 6.8 |
+| pulse | 12.3 | 11.2 | 12.6 | |
+| vco | 11.0 | 10.7 | 16.3 | |
+| div | 0.4 | 0.6 | 0.4 | 9.1 |
+| buf | 0.1 | 0.1 | 0.1 | 2.3 |
+| mmd | 10.7 | 10.9 | 10.9 | |
+| lockwin | 1.1 | 1.1 | 1.2 | |
+| ramp | 1.4 | 1.3 | 1.3 | |
 | rampcmp | 0.2 | 0.2 | 0.2 | |
-| model | 10.5 | 11.7 | 12.2 | |
-| loop | 44.4 | 42.7 | 45.7 | |
-| logic | 7.6 | | | |
-| firmware | 0.9 | | | |
+| model | 10.1 | 12.2 | 13.3 | |
+| loop | 43.1 | 41.2 | 46.1 | |
+| logic | 8.6 | | | |
+| firmware | 1.1 | | | |
 | reset | under 0.1 | | | |
+| flow | 31.0 | | | |
 
-The loop bench is CI's critical path. Its CPU time was 2636, 2536 and 2715 s at typical, slow and fast, of which the settling run took 1294 to 1436 s, the start state 326 to 501 s and the ten transistor cycles 638 to 724 s. The whole run took 70 minutes against the 30 that CI aims at. This is listed in `signoff/pending`.
+The loop bench is CI's critical path. Its CPU time was 2411, 2301 and 2610 s at typical, slow and fast, of which the settling run took 1097 to 1319 s, the start state 267 to 459 s and the ten transistor cycles 535 to 641 s, while the block runs for the model's step (117 to 138 s) ran beside the settling run. The faults check then reran the model bench at three corners under the filter fault and the logic and bring-up benches under theirs, which took 949 s. The whole run took 77 minutes against the 30 that CI aims at. This is listed in `signoff/pending`.
 
 ## 5 Registers
 
@@ -197,7 +219,7 @@ An out-of-range channel is refused before the bus is touched, so the loop stays 
 
 The bring-up run (`make firmware`, bench `firmware`) builds the logic and the loop model at its typical fit (`model/fit/typical.svh`, as the logic bench) with Verilator, wrapped in `firmware/sim/firmware_top.sv`. A C++ top drives the APB bus at 50 MHz cycle by cycle for each register access of the C code, samples pready, prdata and pslverr before each rising edge, and lets the model run between edges. Each step is judged twice, by the error code that the C code returns and by the model itself: after every step that ends in lock, the logic must be locked, the divider must give the reference's count within one edge over 8192 reference cycles, the oscillator must lie within 0.1 % of the channel, CHANNEL must hold the channel, and the logic must have calibrated exactly as often as the steps asked. A step gets at most 400000 APB cycles. The run prints `steps` and `failures`, the figure of the row bringup.
 
-The steps and their results are listed below, from `signoff sim signoff/stiquad.toml firmware --corner typical -j 2 --out build/firmware/signoff_firmware` (8 steps, failures 0, the same in the whole run of c62bb76, 28 s of wall time on a built model and 45 s with the Verilator build from an empty folder).
+The steps and their results are listed below, from `signoff sim signoff/stiquad.toml firmware --corner typical -j 2 --out build/firmware/signoff_firmware` (8 steps, failures 0, 28 s of wall time on a built model and 45 s with the Verilator build from an empty folder).
 
 | Step | What is done | Expected code | Reference cycles | Result |
 |---|---|---|---|---|
@@ -214,7 +236,7 @@ The steps and their results are listed below, from `signoff sim signoff/stiquad.
 
 ## 7 Logic flow
 
-The logic goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 with `make flow` (flow/run.sh). The flow has not finished once yet, and it is not in CI: its rows setup_slack, hold_slack and route_violations stand in `signoff/pending`. Synthesis reads rtl/ through read_slang and maps adders to Kogge-Stone and the sequencer's multiplier to Booth. The flow's work folder is build/flow/work, and each run starts it afresh.
+The logic goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 with `make flow` (flow/run.sh), which the flow bench of signoff/stiquad.toml runs in CI. Synthesis reads rtl/ through read_slang and maps adders to Kogge-Stone. The work folder is build/flow/work unless the first argument or FLOW_WORK names another, the flow uses FLOW_CORES cores (3 by default), and each run starts its folder afresh.
 
 The reference clock (refclk) is constrained at 125 MHz (8 ns), the divider output (fb) at 5 ns, which covers the top band over the lowest modulus during the band search, and the APB clock (pclk) at 20 ns. The three are asynchronous to one another. A 5 % derate (early 0.95, late 1.05) is set in flow/constraint.sdc. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with a hold margin of 50 ps. The script reads three figures from the flow's reports:
 
@@ -226,19 +248,20 @@ The reference clock (refclk) is constrained at 125 MHz (8 ns), the divider outpu
 
 A missing report or a line it can't read stops the script with an error. The stock `make lvs` fails as installed, so the flow stops at the final report and does not use it.
 
-The figures so far come from one run of the script under `signoff sim` (build/flow/run2, its flow in build/flow/work), which stopped at a 45-minute limit halfway through the first iteration of detailed routing, so the script itself has printed no figure yet. The table below gives what the flow's own reports held at each step.
+The sequencer multiplies by shift and add, one bit a reference cycle, and divides four cycles a quotient bit, because a 32 x 20 multiply in one 8 ns cycle missed setup by 4 to 6 ns at slow (failure notes "Flow: multiplier path of the sequencer at the slow corner" and "Flow: trim divider after global routing"). Each product takes about 22 cycles and a division 192, a few hundred cycles of a calibration of some 72,000. The table below gives the steps of one run of the script on 3 cores (`FLOW_CORES=3 flow/run.sh build/flow_h/run6`, 1488 s), whose figures the flow bench repeated under `signoff sim` (1264 s).
 
-| Step | Figure |
-|---|---|
-| synthesis | 17,777 cells, 239,311 um2, 1,600 registers |
-| floorplan | 40 % utilisation, core of 595,922 um2 |
-| after the clock tree and its repair | 286,165 um2 of cells (48 %), setup -3.96 ns at slow, hold +0.053 ns on placement parasitics |
-| global route | 289,355 um2 of cells (49 %), no overflow, 978,753 um of wire, 7 antenna violations repaired to 0, setup -5.79 ns and hold +0.016 ns, both at slow (flow/corner_slack.tcl on 5_1_grt.odb) |
-| detailed route | 1164 violations open at 50 % of the first iteration when the limit was hit |
+| Step | Figure | Time |
+|---|---|---|
+| synthesis | 12,017 cells, 192,155 um2, 1,772 registers | 40 s |
+| floorplan and placement | 40 % utilisation, density 0.50 | 2.2 min |
+| clock tree and its repair | | 35 s |
+| global route | | 3.2 min |
+| detailed route | 2,805 violations after the first pass, 0 after the fourth, 0 antenna violations | 16.6 min |
+| final report | 12,386 cells, 212,265 um2 on a 476,509 um2 core, 462,686 um of wire; setup slack 0.703 ns at slow, hold slack 0.037 ns at fast | 50 s |
 
-The setup row is missed on the sequencer's multiplier path, which needs a change to the RTL (failure note "Flow: multiplier path of the sequencer at the slow corner"). The image below (doc/plots/logic_layout.png, made by flow/layout_png.py from 5_1_grt.odb) shows the placed block after global routing, before detailed routing.
+The image below (doc/img/logic_layout.png, made by flow/layout_png.py from that run's 6_final.odb) shows the routed block.
 
-![logic after global routing](doc/plots/logic_layout.png)
+![routed logic](doc/img/logic_layout.png)
 
 ## 8 Layout of the repository
 
@@ -271,7 +294,7 @@ The project needs ngspice 45 with XSPICE, Icarus Verilog, Verilator, Yosys, KLay
 | `make model CORNER=typical` | the model bench at one corner, its fit copied to `model/fit/`, then its phase-noise plot |
 | `make logic` | lint, latch check, reset test and the logic bench |
 | `make firmware` | the bring-up run on the Verilator build of the logic and the model |
-| `make flow` | the logic through the stock OpenROAD flow (not in CI) |
+| `make flow` | the logic through the stock OpenROAD flow (also run in CI by the flow bench) |
 | `make crossings` | the block benches at the crossing corners (not in CI) |
 | `make loop-behavioural`, `loop-pfd`, `loop-pump`, `loop-frozen` | the development decks of the loop, swapped block by block, outside sign-off |
 | `make test` | unit tests |

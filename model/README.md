@@ -58,6 +58,8 @@ verilator --binary --timing -Imodel --top-module loop_tb $(cat model/files.f) rt
 
 `model/loop_tb.sv` closes the loop around the modulator from a preset band, trim and control voltage, and prints the mean frequency error over the last 64 reference cycles. With `+record=FILE` it writes the oscillator phase at each reference edge, less the channel's, which the model bench uses for spurs and for the folding check.
 
+`model/step_tb.sv` runs the same loop from the loop bench's settling-run start (preset control voltage, codes, first divider edge and reference phase) and writes vctrl's area at every reference edge. The loop bench builds it in Icarus with a fit of its own: the oscillator curve of its band, the filter, PFD reset and pump curves measured beside the settling run, the pump's output capacitance on C2, and an offset share set from a pulsed run of the PFD and pump at the lead of zero net charge. Its step response, the mean vctrl of each reference cycle, is compared with the settling run's for the row model_agreement.
+
 ## 5 Model bench
 
 The model bench is a command bench (`model`) with every analog block in its cell list. At each corner it measures the blocks through the corner's header and netlist, writes the fit, chooses the band, trims and lock voltage of every channel of the grid as the logic would, and runs the model on each channel. The measurements are listed below.
