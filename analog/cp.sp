@@ -57,12 +57,12 @@ xo_pa      o pa vss vss            sg13_lv_nmos w=6u    l=0.5u m=2
 xi_frc     frcb frc vdd vss              sg13g2_inv_1
 
 * One gate from each PFD phase drives each switch, drawn here rather than
-* taken from the library. The switch gate and its wiring hold 50 to 70 fF,
+* taken from the library. The switch gate and its wiring hold 40 to 60 fF,
 * which a library gate slews in some 300 ps, as long as the shortest pulse,
 * and a switch that is still turning on when the pulse ends gives a charge
 * that grows faster than the phase error. frc parks both mirrors on the
-* steering node, and its devices are small because it only changes with the
-* loop open.
+* steering node. Its parallel devices are small, because it only changes
+* with the loop open.
 xg_upb_n1  sw_upb up   gu1 vss           sg13_lv_nmos w=4u    l=0.13u
 xg_upb_n2  gu1   frcb  vss vss           sg13_lv_nmos w=4u    l=0.13u
 xg_upb_p1  sw_upb up   vdd vdd           sg13_lv_pmos w=3u    l=0.13u
