@@ -295,3 +295,71 @@ transistors and fast capacitors hold their rows with margin.
 ``make crossings`` took 47 minutes of wall time without the pulse bench at
 fast and hot, which took 9 to 13 minutes more, on a machine shared with other
 work. The oscillator bench took 16 to 20 minutes a crossing.
+
+4 Pump benches after the PFD and pump repairs
+=============================================
+
+The cp, ramp and pulse benches were run again with ``crossings/run.sh cp``,
+``crossings/run.sh ramp`` and ``crossings/run.sh pulse`` on the tree of
+5e63dfb, with the extracted pump of that revision (resized PFD buffers, switch
+gates drawn as transistors, short fast nets). Each run's folder is
+``build/crossings/BENCH_CROSSING``. The table gives the results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 52 20
+
+   * - Bench
+     - Crossing
+     - Figures (limit)
+     - Verdict
+   * - cp
+     - slow_cold
+     - pump_mismatch 1.307 uA (at most 4, stretch at most 1)
+     - met, stretch missed
+   * - cp
+     - fast_hot_low
+     - pump_mismatch 1.304 uA
+     - met, stretch missed
+   * - cp
+     - slow_mos_fast_rc
+     - pump_mismatch 1.155 uA
+     - met, stretch missed
+   * - cp
+     - fast_mos_slow_rc
+     - pump_mismatch 0.847 uA
+     - met
+   * - ramp
+     - slow_cold
+     - ramp_ratio 1.265 (0.75 to 1.30)
+     - met
+   * - ramp
+     - fast_hot_low
+     - ramp_ratio 0.793
+     - met
+   * - ramp
+     - slow_mos_fast_rc
+     - ramp_ratio 0.854
+     - met
+   * - ramp
+     - fast_mos_slow_rc
+     - ramp_ratio 1.184
+     - met
+   * - pulse
+     - slow_cold
+     - no operating point, no figure
+     - failed to run
+   * - pulse
+     - fast_hot_low
+     - pulse_gain_low 1.210 (at least 0.95), pulse_gain_high 1.253 (at
+       most 1.05), pulse_linearity 28.2 % (at most 5), pulse_step_settle
+       5.93 ns (at most 8)
+     - pulse_gain_high, pulse_linearity missed
+
+The extracted pump stays within 1.31 uA of mismatch at every crossing. The
+pulse bench at fast and hot now misses its gain and linearity by what the
+sign-off corners miss (1.22 to 1.28 of Icp, 23 to 27 %), against 1.86 and
+91.9 % before the repairs. At slow and cold it still finds no operating
+point, for the reason of section 3, while the ramp bench, whose PFD is held
+and whose lock window sees no pulse, runs there and gives 1.265 of its
+nominal, 0.035 inside the upper limit.

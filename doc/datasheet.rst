@@ -1285,5 +1285,5 @@ The parts below are not built or not finished.
        keepers let the lockwin bench run there, but with keepers in both
        blocks the pulse deck at typical found no operating point, so they
        are not in the design. The
-       crossing runs of the pump's benches were made on the schematic pump
-       before this revision.
+       pump's cp, ramp and pulse benches were run again at the crossings on
+       this revision's extracted pump ("stiquad crossing runs", section 4).

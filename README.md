@@ -18,7 +18,7 @@ The charge pump is drawn (`layout/cp.py`) and every bench simulates its extracte
 
 The loop bench closes the loop in two runs, as the specification allows for a loop whose whole transistor run would take hours. The settling run (transistor pump, PFD, lock window, filter, ramp comparator, bias and logic, with the oscillator and divider fitted at the corner) runs 3 us from a 0.2 ns phase error at the filter's nominal gain, with pump offset code 3 (12 % of Icp), which keeps the phase error on one side. Its lock figure is the worst of the last four 64-cycle windows. The model, fitted to block runs made beside it, runs the same phase step, and the two responses are compared (model_agreement, 15 to 18 % of the step's peak). Ten reference cycles of the whole transistor loop, started at the settled phase, then check each division against 16 + P and the sign of each pump correction, and give the power. Their start state is an operating point whose Newton iteration starts from a 2 ns power-up run.
 
-The PFD's output buffers and the pump's switch drivers were resized in this revision (section 3), which took the detector gain near zero error from 1.5 to 1.8 of Icp down to 1.2 to 1.3 and the pump's linearity error from 62 to 105 % down to 23 to 27 %. The loop now locks within 16.3 ppm at typical and 14.4 ppm at slow, and misses at fast (25.7 ppm in one of its four windows). The tone row is met at typical and fast and missed at slow (-36.4 dBc). The block benches were also run once, outside CI, at the crossing corners of the specification (`make crossings`, doc/crossings.rst), before this revision. The datasheet is doc/datasheet.rst.
+The PFD's output buffers and the pump's switch drivers were resized in this revision (section 3), which took the detector gain near zero error from 1.5 to 1.8 of Icp down to 1.2 to 1.3 and the pump's linearity error from 62 to 105 % down to 23 to 27 %. The loop now locks within 16.3 ppm at typical and 14.4 ppm at slow, and misses at fast (25.7 ppm in one of its four windows). The tone row is met at typical and fast and missed at slow (-36.4 dBc). The block benches were also run once, outside CI, at the crossing corners of the specification (`make crossings`, doc/crossings.rst), and the pump's cp, ramp and pulse benches again on this revision's extracted pump, where the pulse bench still finds no operating point at slow and cold. The datasheet is doc/datasheet.rst.
 
 The release bars were checked on the pump alone: `signoff run signoff/cp.toml --release` on the tree of 5e63dfb ended in SIGNOFF PASS (build/release/cp). The release run of signoff/stiquad.toml was not made in this revision, because it repeats the whole 77-minute run and cannot pass while the rows and parts of `signoff/pending` stand open.
 
