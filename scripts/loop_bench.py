@@ -706,6 +706,26 @@ def model_step(setup, blocks, band, step, volts, freqs, cport, codes, vctrl, res
     return model_response(refs), used
 
 
+
+def step_agreement(setup, blocks, band, step, volts, freqs, cport, codes, vctrl, response):
+    """Model steps with the pulsed and the DC offset share against the settling run's response."""
+    settings = (band, step, volts, freqs, cport, codes, vctrl, response)
+    means, model_cpu = model_step(setup, pulsed_pump(blocks, codes["offset"], vctrl), *settings)
+    percent, peak, worst_cycle = agreement(means, response["means"])
+    dc_means, _ = model_step(setup, blocks, *settings, "model_step_dc")
+    return {"means": means, "dc_means": dc_means, "percent": percent, "peak": peak, "worst_cycle": worst_cycle,
+            "dc_percent": agreement(dc_means, response["means"])[0], "model_cpu": model_cpu}
+
+
+def print_agreement(compared, blocks):
+    print(f"agreement_pct = {compared['percent']:.2f}")
+    print(f"step_peak_mv = {compared['peak'] * 1e3:.2f}")
+    print(f"agreement_worst_ns = {compared['worst_cycle'] / F_REF * 1e9:.0f}")
+    print(f"agreement_dc_pct = {compared['dc_percent']:.2f}")
+    print(f"pump_zero_lead_ns = {blocks['zero_lead'] * 1e9:.4f}")
+    print(f"pump_port_pf = {blocks['pump_port'] * 1e12:.4f}")
+    print(f"model_cpu_s = {compared['model_cpu']:.2f}")
+
 # ----------------------------------------------------------------------------
 # Development decks, outside sign-off
 # ----------------------------------------------------------------------------
@@ -799,22 +819,13 @@ def develop_agreement(run, out):
                             float(params["vpreset"]))
     response = transistor_response(read_named(source / "settle.txt"), setup["vdd"])
     blocks_cpu = cpu() - started
-    vctrl = float(params["vpreset"])
-    settings = (int(band.group(1)), float(step.group(1)) * 1e6, volts, freqs, float(params["cport"]), codes, vctrl,
-                response)
-    means, model_cpu = model_step(setup, pulsed_pump(blocks, codes["offset"], vctrl), *settings)
-    percent, peak, worst_cycle = agreement(means, response["means"])
-    dc_means, _ = model_step(setup, blocks, *settings, "model_step_dc")
+    compared = step_agreement(setup, blocks, int(band.group(1)), float(step.group(1)) * 1e6, volts, freqs,
+                              float(params["cport"]), codes, float(params["vpreset"]), response)
     np.savetxt(out / "step_response.txt",
-               np.column_stack([np.arange(means.size) / F_REF, response["means"], means, dc_means]),
+               np.column_stack([np.arange(compared["means"].size) / F_REF, response["means"], compared["means"],
+                                compared["dc_means"]]),
                fmt="%.9e", header="cycle_start_s transistor_v model_v model_dc_v")
-    print(f"agreement_pct = {percent:.2f}")
-    print(f"step_peak_mv = {peak * 1e3:.2f}")
-    print(f"agreement_worst_ns = {worst_cycle / F_REF * 1e9:.0f}")
-    print(f"agreement_dc_pct = {agreement(dc_means, response['means'])[0]:.2f}")
-    print(f"pump_zero_lead_ns = {blocks['zero_lead'] * 1e9:.4f}")
-    print(f"pump_port_pf = {blocks['pump_port'] * 1e12:.4f}")
-    print(f"model_cpu_s = {model_cpu:.2f}")
+    print_agreement(compared, blocks)
     print(f"model_blocks_cpu_s = {blocks_cpu:.0f}")
 
 
@@ -853,16 +864,12 @@ def main():
     before = cpu()
     blocks = finish_blocks(blocks, blocks_folder)
     blocks_cpu = cpu() - before
-    model_means, model_cpu = model_step(setup, pulsed_pump(blocks, codes["offset"], vctrl), band, step, FIT_VOLTS,
-                                        freqs, cport, codes, vctrl, settled["response"])
-    percent, peak, worst_cycle = agreement(model_means, settled["response"]["means"])
-    dc_means, _ = model_step(setup, blocks, band, step, FIT_VOLTS, freqs, cport, codes, vctrl, settled["response"],
-                             "model_step_dc")
-    dc_percent = agreement(dc_means, settled["response"]["means"])[0]
+    compared = step_agreement(setup, blocks, band, step, FIT_VOLTS, freqs, cport, codes, vctrl, settled["response"])
     step_cpu = cpu() - before - blocks_cpu
-    log(f"model from the same phase step: largest difference {percent:.1f} % of the {peak * 1e3:.1f} mV peak, "
-        f"{worst_cycle} reference cycles after the step; model {model_cpu:.2f} s against the settling run's "
-        f"{settled['run_cpu']:.0f} s of CPU for the same {RUN_TIME * 1e6:.0f} us")
+    log(f"model from the same phase step: largest difference {compared['percent']:.1f} % of the "
+        f"{compared['peak'] * 1e3:.1f} mV peak, {compared['worst_cycle']} reference cycles after the step; model "
+        f"{compared['model_cpu']:.2f} s against the settling run's {settled['run_cpu']:.0f} s of CPU for the same "
+        f"{RUN_TIME * 1e6:.0f} us")
 
     before = cpu()
     cycles = transistor_cycles(setup, dict(codes, band=band), settled["vctrl"], settled["phase_mean"])
@@ -889,13 +896,7 @@ def main():
     for vector, (low, high) in settled["inner"].items():
         print(f"{inner_name(vector)}_low_v = {low:.4f}")
         print(f"{inner_name(vector)}_high_v = {high:.4f}")
-    print(f"agreement_pct = {percent:.2f}")
-    print(f"step_peak_mv = {peak * 1e3:.2f}")
-    print(f"agreement_worst_ns = {worst_cycle / F_REF * 1e9:.0f}")
-    print(f"agreement_dc_pct = {dc_percent:.2f}")
-    print(f"pump_zero_lead_ns = {blocks['zero_lead'] * 1e9:.4f}")
-    print(f"pump_port_pf = {blocks['pump_port'] * 1e12:.4f}")
-    print(f"model_cpu_s = {model_cpu:.2f}")
+    print_agreement(compared, blocks)
     print(f"settle_run_cpu_s = {settled['run_cpu']:.0f}")
     print(f"count_errors = {cycles['count_errors']}")
     print(f"counts_compared = {cycles['counts_compared']}")

@@ -23,4 +23,4 @@ Loop: model and settling run apart on the phase step
    * - pulsed share and pulsed gain (1.025), pump output on C2
      - 11.2
 
-The fourth fit is the loop bench's. It gives 8.49 % and 7.08 % on the slow and fast settling runs of build/loop/ext_slow and build/loop/ext_fast. With the PFD's resized output buffers in place, the loop bench gave 9.94 %, 19.99 % and 15.8 % at typical, slow and fast, where the DC share gives 35.5 %, 26.8 % and 15.5 % (build/agree/whole_typical, whole_slow and whole_fast). At slow and fast the transistors hold vctrl near 0.30 V for some ten cycles at the bottom of the dip while the model climbs, and in these three runs the largest difference falls 184 ns after the step. The fast run takes vctrl down to 0.26 V, below the pump's measured curves, but curves measured from 0.10 to 1.10 V left the fast figure at 15.9 %. The model bench still fits the DC share, so the loop bench prints that fit's figure as agreement_dc_pct. With the pump's switch gates drawn as transistors as well, the whole run of 5e63dfb gave 15.55 %, 17.71 % and 15.17 % at typical, slow and fast, where the DC share gives 24.90 %, 22.50 % and 24.00 %.
+The fourth fit is the loop bench's. It gives 8.49 % and 7.08 % on the slow and fast settling runs of build/loop/ext_slow and build/loop/ext_fast. With the PFD's resized output buffers in place, the loop bench gave 9.94 %, 19.99 % and 15.8 % at typical, slow and fast, where the DC share gives 35.5 %, 26.8 % and 15.5 % (build/agree/whole_typical, whole_slow and whole_fast). At slow and fast the transistors hold vctrl near 0.30 V for some ten cycles at the bottom of the dip while the model climbs, and in these three runs the largest difference falls 184 ns after the step. The fast run takes vctrl down to 0.26 V, below the pump's measured curves, but curves measured from 0.10 to 1.10 V left the fast figure at 15.9 %. The model bench still fits the DC share, so the loop bench prints that fit's figure as agreement_dc_pct. With the pump's switch gates drawn as transistors as well, the whole run of 5e63dfb gave 15.55 %, 17.71 % and 15.17 % at typical, slow and fast, where the DC share gives 24.00 %, 22.50 % and 24.90 %.
