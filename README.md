@@ -24,7 +24,7 @@ The release bars were checked on the pump alone: `signoff run signoff/cp.toml --
 
 ## 2 Results
 
-The table below comes from `scripts/results_table.py` applied to the spec/values.csv of one whole `make check`, run by `.ci/run` in a clean clone of commit 5e63dfb, on 8 cores in 4628 s of wall time. signoff/stiquad.toml ended in SIGNOFF OPEN (every failed row is on the pending list) and signoff/cp.toml in SIGNOFF PASS. The commits after it changed no device, bench or configuration. They changed a comment in analog/cp.sp, added these documents, the datasheet's figures and plots and the crossing runs of the pump's benches, and rewrote reasons in `signoff/pending`. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
+The table below comes from `scripts/results_table.py` applied to the spec/values.csv of one whole `make check`, run by `.ci/run` in a clean clone of commit 5e63dfb, on 8 cores in 4628 s of wall time. signoff/stiquad.toml ended in SIGNOFF OPEN (every failed row is on the pending list) and signoff/cp.toml in SIGNOFF PASS. The commits after it changed no device, deck or configuration. They changed a comment in analog/cp.sp, moved the loop bench's two model steps and their comparison into one function shared with its development entry (a replay on this run's typical folder, `scripts/loop_bench.py --agreement`, gave the same 15.55 %), added these documents, the datasheet's figures and plots and the crossing runs of the pump's benches, and rewrote reasons in `signoff/pending`. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
 
 | Row | Unit, netlist | typical | slow | fast |
 |---|---|---|---|---|
