@@ -1,93 +1,66 @@
 * ----------------------------------------------------------------------------
-* lockwin.sp  phase window, flags up or dn held past 2 ns
+* lockwin.sp  slip flag, up and dn sampled after ref falls
 * ----------------------------------------------------------------------------
 
 .subckt lockwin ref up dn slip vdd vss
 
 * ----------------------------------------------------------------------------
-* Pulse timers
+* Sample clocks
 * ----------------------------------------------------------------------------
-* Each timer starts on its own signal's rising edge and is cleared as that
-* signal falls. The delay is an rppd and cmim product (0.80 to 1.235 of
-* nominal over corners), which keeps it within 1.5 to 3 ns.
-xmu1   upn   up    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
-xmu2   upn   up    vss   vss sg13_lv_nmos w=0.5u l=0.13u
-xmu3   ur    upn   vdd   vdd sg13_lv_pmos w=2u   l=0.13u $ on-resistance well below 40 kohm
-xru1   ur    ut    vss   rppd w=0.5u l=78u b=0 $ 40 kohm
-xcu1   ut    vss   cap_cmim w=5.5u l=5.5u $ 46 fF, threshold 2.1 ns at typical
-xmu4   ut    upn   vss   vss sg13_lv_nmos w=1u   l=0.13u $ empties the timer in 50 ps
-xmu5   ul    ut    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
-xmu6   ul    ut    vss   vss sg13_lv_nmos w=0.5u l=0.13u
-
-xmd1   dnn   dn    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
-xmd2   dnn   dn    vss   vss sg13_lv_nmos w=0.5u l=0.13u
-xmd3   dr    dnn   vdd   vdd sg13_lv_pmos w=2u   l=0.13u
-xrd1   dr    dt    vss   rppd w=0.5u l=78u b=0
-xcd1   dt    vss   cap_cmim w=5.5u l=5.5u
-xmd4   dt    dnn   vss   vss sg13_lv_nmos w=1u   l=0.13u
-xmd5   dl    dt    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
-xmd6   dl    dt    vss   vss sg13_lv_nmos w=0.5u l=0.13u
-
-* late when either timer passes threshold
-xmo1   late  ul    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
-xmo2   late  dl    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
-xmo3   late  ul    on1   vss sg13_lv_nmos w=1u   l=0.13u
-xmo4   on1   dl    vss   vss sg13_lv_nmos w=1u   l=0.13u
-
-* ----------------------------------------------------------------------------
-* Event flop, set by the rising edge of late
-* ----------------------------------------------------------------------------
-* Edge set, so a dn pulse that is still high when clr ends cannot set it again
-xme1   ea1   clr   vdd   vdd sg13_lv_pmos w=0.6u l=0.13u
-xme2   earm  late  ea1   vdd sg13_lv_pmos w=0.6u l=0.13u
-xme3   earm  clr   vss   vss sg13_lv_nmos w=0.6u l=0.13u
-xme4   ey    earm  vdd   vdd sg13_lv_pmos w=0.8u l=0.13u
-xme5   ey    late  en1   vss sg13_lv_nmos w=0.8u l=0.13u
-xme6   en1   earm  vss   vss sg13_lv_nmos w=0.8u l=0.13u
-xme7   seen  ey    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
-xme8   seen  ey    vss   vss sg13_lv_nmos w=0.5u l=0.13u
-
-* ----------------------------------------------------------------------------
-* Clear pulse after each ref falling edge
-* ----------------------------------------------------------------------------
-* Events are gathered from half a cycle before to half a cycle after the ref
-* rising edge, because a dn pulse that leads by 3 ns times out near that edge.
-xmc1   refn  ref   vdd   vdd sg13_lv_pmos w=1u   l=0.13u
+* The window is half the reference period less a few gate delays, so it
+* follows the crystal and not an RC product.
+xmc1   refn  ref   vdd   vdd sg13_lv_pmos w=1u   l=0.13u $ fanout near three into the up flop
 xmc2   refn  ref   vss   vss sg13_lv_nmos w=0.5u l=0.13u
-xmc3   rd1   refn  vdd   vdd sg13_lv_pmos w=0.6u l=0.13u
-xmc4   rd1   refn  vss   vss sg13_lv_nmos w=0.3u l=0.13u
-xmc5   rd2   rd1   vdd   vdd sg13_lv_pmos w=0.6u l=0.5u $ long, sets the clr width
-xmc6   rd2   rd1   vss   vss sg13_lv_nmos w=0.3u l=0.5u
-xmc7   rd3   rd2   vdd   vdd sg13_lv_pmos w=0.6u l=0.5u
-xmc8   rd3   rd2   vss   vss sg13_lv_nmos w=0.3u l=0.5u
-xmc9   clrb  refn  vdd   vdd sg13_lv_pmos w=0.6u l=0.13u
-xmc10  clrb  rd3   vdd   vdd sg13_lv_pmos w=0.6u l=0.13u
-xmc11  clrb  refn  cn1   vss sg13_lv_nmos w=0.8u l=0.13u
-xmc12  cn1   rd3   vss   vss sg13_lv_nmos w=0.8u l=0.13u
-xmc13  clr   clrb  vdd   vdd sg13_lv_pmos w=1u   l=0.13u
-xmc14  clr   clrb  vss   vss sg13_lv_nmos w=0.5u l=0.13u
+
+* dn rises before ref, so its sample must come later than ref's falling
+* edge by more than dn's own delay. A delay of about 0.8 ns, mostly an rppd
+* and cmim product, takes the dn window to 3.1 ns at typical. Only this
+* part of the window spreads with RC.
+xmk1   kd    ref   vdd   vdd sg13_lv_pmos w=1u   l=0.13u $ on-resistance well below 20 kohm
+xmk2   kd    ref   vss   vss sg13_lv_nmos w=0.5u l=0.13u
+xrk1   kd    kt    vss   rppd w=0.5u l=40u b=0 $ 20 kohm
+xck1   kt    vss   cap_cmim w=6u l=6u $ 55 fF, RC 1.1 ns at typical
+xmk3   kb    kt    vdd   vdd sg13_lv_pmos w=0.6u l=0.13u $ small, slow ramp on its input
+xmk4   kb    kt    vss   vss sg13_lv_nmos w=0.3u l=0.13u
+xmk5   dclk  kb    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
+xmk6   dclk  kb    vss   vss sg13_lv_nmos w=0.5u l=0.13u
 
 * ----------------------------------------------------------------------------
-* Slip flop on the ref falling edge
+* up data path
 * ----------------------------------------------------------------------------
-* slip changes only after ref falls, half a cycle from the edge that reads it
-xms1   sn1   seen  vdd   vdd sg13_lv_pmos w=1u   l=0.13u
-xms2   sx    refn  sn1   vdd sg13_lv_pmos w=1u   l=0.13u
-xms3   sx    seen  vss   vss sg13_lv_nmos w=0.5u l=0.13u
-xms4   sy    refn  vdd   vdd sg13_lv_pmos w=1u   l=0.13u
-xms5   sy    sx    sn2   vss sg13_lv_nmos w=1u   l=0.13u
-xms6   sn2   refn  vss   vss sg13_lv_nmos w=1u   l=0.13u
-xms7   sqb   sy    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
-xms8   sqb   refn  sn3   vss sg13_lv_nmos w=1u   l=0.13u
-xms9   sn3   sy    vss   vss sg13_lv_nmos w=1u   l=0.13u
-xms10  slip  sqb   vdd   vdd sg13_lv_pmos w=2u   l=0.13u $ drives the logic input and wire
-xms11  slip  sqb   vss   vss sg13_lv_nmos w=1u   l=0.13u
+* up reaches its flop about 0.3 ns late, which brings the up window from
+* 3.6 to 3.3 ns at typical, away from half the reference period.
+xmu1   ua    up    vdd   vdd sg13_lv_pmos w=0.6u l=0.5u $ long, sets the delay
+xmu2   ua    up    vss   vss sg13_lv_nmos w=0.3u l=0.5u
+xmu3   ud    ua    vdd   vdd sg13_lv_pmos w=0.6u l=0.5u
+xmu4   ud    ua    vss   vss sg13_lv_nmos w=0.3u l=0.5u
+
+* ----------------------------------------------------------------------------
+* Sample flops
+* ----------------------------------------------------------------------------
+* Static kit flops, so every node has a DC path at power-up. Reset is not
+* used, because the first falling ref edge loads both.
+xfu    qu    refn  ud    vdd   vdd vss sg13g2_dfrbpq_1
+xfd    qd    dclk  dn    vdd   vdd vss sg13g2_dfrbpq_1
+
+* ----------------------------------------------------------------------------
+* slip
+* ----------------------------------------------------------------------------
+* slip moves 0.2 to 1.5 ns after ref falls and holds until the next fall,
+* so it is stable at the rising edge that reads it.
+xmo1   on1   qu    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
+xmo2   slipb qd    on1   vdd sg13_lv_pmos w=1u   l=0.13u
+xmo3   slipb qu    vss   vss sg13_lv_nmos w=0.5u l=0.13u
+xmo4   slipb qd    vss   vss sg13_lv_nmos w=0.5u l=0.13u
+xmo5   slip  slipb vdd   vdd sg13_lv_pmos w=2u   l=0.13u $ drives the logic input and wire
+xmo6   slip  slipb vss   vss sg13_lv_nmos w=1u   l=0.13u
 
 * ----------------------------------------------------------------------------
 * wire loads
 * ----------------------------------------------------------------------------
 cw1    slip  vss   5f
-cw2    ut    vss   1f
-cw3    dt    vss   1f
+cw2    kt    vss   1f
+cw3    dclk  vss   2f
+cw4    refn  vss   2f
 
 .ends lockwin

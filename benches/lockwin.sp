@@ -1,7 +1,38 @@
 stiquad lockwin bench
 * ----------------------------------------------------------------------------
-* lockwin.sp  slip flags at both signs of phase error
+* lockwin.sp  slip window over both signs of phase error
 * ----------------------------------------------------------------------------
+
+* ============================================================================
+* Sequence
+* ============================================================================
+
+* One fb edge a reference edge, at these errors (positive is a late fb, so
+* up is the long pulse):
+*   edge 0             0
+*   edges 1 to 19      +0.9 to +4.5 ns in 0.2 ns steps
+*   edge 20            0, so the next fb leads its ref edge
+*   edges 21 to 39     -0.9 to -4.5 ns
+*   edges 40 to 43     -3.5, +3.5, -1.0, +1.0 ns with the PFD held
+.param tref   = 8n
+.param tfirst = 4n
+.param first  = 0.9n
+.param step   = 0.2n
+.param count  = 19
+.param tup    = {tfirst + tref}
+.param tmid   = {tup + count*tref}
+.param tdn    = {tmid + tref}
+.param thold  = {tdn + count*tref}
+.param tend   = {thold + 3*tref + 3n}
+.param fbw    = 1.47n
+
+.csparam tref   = {tref}
+.csparam tfirst = {tfirst}
+.csparam first  = {first}
+.csparam step   = {step}
+.csparam count  = {count}
+.csparam thold  = {thold}
+.csparam tend   = {tend}
 
 * ============================================================================
 * Supply
@@ -13,35 +44,25 @@ vdd     vdd     0       {vdd}
 * Reference and feedback through kit buffers
 * ============================================================================
 
-* fb edges sit at these errors from the reference, one a cycle:
-* 0 0 +1.0 0 -1.0 +3.5 0 -3.5 0 +0.3 -0.3 +3.5 0 -3.5 0 ns, then with the
-* phase detector held: +3.5 0 -3.5 +1.0 ns.
-* A positive error is a late fb, so up is the long pulse.
-vrefs   refs    0       pulse(0 {vdd} 4n 30p 30p 3.97n 8n)
-vfbs    fbs     0       pwl(0 0 4.00n 0 4.03n {vdd} 5.50n {vdd} 5.53n 0
-+                           12.00n 0 12.03n {vdd} 13.50n {vdd} 13.53n 0
-+                           21.00n 0 21.03n {vdd} 22.50n {vdd} 22.53n 0
-+                           28.00n 0 28.03n {vdd} 29.50n {vdd} 29.53n 0
-+                           35.00n 0 35.03n {vdd} 36.50n {vdd} 36.53n 0
-+                           47.50n 0 47.53n {vdd} 49.00n {vdd} 49.03n 0
-+                           52.00n 0 52.03n {vdd} 53.50n {vdd} 53.53n 0
-+                           56.50n 0 56.53n {vdd} 58.00n {vdd} 58.03n 0
-+                           68.00n 0 68.03n {vdd} 69.50n {vdd} 69.53n 0
-+                           76.30n 0 76.33n {vdd} 77.80n {vdd} 77.83n 0
-+                           83.70n 0 83.73n {vdd} 85.20n {vdd} 85.23n 0
-+                           95.50n 0 95.53n {vdd} 97.00n {vdd} 97.03n 0
-+                          100.00n 0 100.03n {vdd} 101.50n {vdd} 101.53n 0
-+                          104.50n 0 104.53n {vdd} 106.00n {vdd} 106.03n 0
-+                          116.00n 0 116.03n {vdd} 117.50n {vdd} 117.53n 0
-+                          127.50n 0 127.53n {vdd} 129.00n {vdd} 129.03n 0
-+                          132.00n 0 132.03n {vdd} 133.50n {vdd} 133.53n 0
-+                          136.50n 0 136.53n {vdd} 138.00n {vdd} 138.03n 0
-+                          149.00n 0 149.03n {vdd} 150.50n {vdd} 150.53n 0)
+vrefs   refs    0       pulse(0 {vdd} {tfirst} 30p 30p {tref/2-30p} {tref})
+
+* fixed edges, the two sweeps, and their sum
+vfa     fba     0       pwl(0 0
++   {tfirst}             0 {tfirst+30p}             {vdd} {tfirst+fbw}             {vdd} {tfirst+fbw+30p}             0
++   {tmid}               0 {tmid+30p}               {vdd} {tmid+fbw}               {vdd} {tmid+fbw+30p}               0
++   {thold-3.5n}         0 {thold-3.5n+30p}         {vdd} {thold-3.5n+fbw}         {vdd} {thold-3.5n+fbw+30p}         0
++   {thold+tref+3.5n}    0 {thold+tref+3.5n+30p}    {vdd} {thold+tref+3.5n+fbw}    {vdd} {thold+tref+3.5n+fbw+30p}    0
++   {thold+2*tref-1n}    0 {thold+2*tref-1n+30p}    {vdd} {thold+2*tref-1n+fbw}    {vdd} {thold+2*tref-1n+fbw+30p}    0
++   {thold+3*tref+1n}    0 {thold+3*tref+1n+30p}    {vdd} {thold+3*tref+1n+fbw}    {vdd} {thold+3*tref+1n+fbw+30p}    0)
+vfl     fbl     0       pulse(0 {vdd} {tup+first} 30p 30p {fbw} {tref+step} {count})
+vfe     fbe     0       pulse(0 {vdd} {tdn-first} 30p 30p {fbw} {tref-step} {count})
+bfb     fbs     0       v = v(fba) + v(fbl) + v(fbe)
+
 xbref   ref     refs    vdd     0       sg13g2_buf_4
 xbfb    fb      fbs     vdd     0       sg13g2_buf_4
 
-* hold from 120 ns, between the last free cycle and the first held one
-vholds  holds   0       pwl(0 0 120n 0 120.05n {vdd})
+* hold 1 ns after the last free reference edge
+vholds  holds   0       pwl(0 0 {thold-tref+1n} 0 {thold-tref+1.05n} {vdd})
 xbhold  hold    holds   vdd     0       sg13g2_buf_1
 
 * ============================================================================
@@ -63,47 +84,20 @@ xload   slipb   slip    vdd     0       sg13g2_inv_1
 .options method=trap
 
 .control
-tran 10p 156n
+* Steps of up to 400 ps between edges. The edges themselves are held to
+* reltol, and the window is read on a 200 ps grid.
+tran 10p $&tend 0 400p
 
-* slip of cycle k is read at the next reference edge, 8 ns after its own
-compose expected values 0 0 0 0 0 1 0 1 0 0 0 1 0 1 0
-let half = v(vdd)[0] / 2
-let missed = 0
-let spurious = 0
+let errors = vector(2*count + 2) * 0
 let k = 0
-while k < 15
-  let tread = 4n + k*8n + 7.5n
-  let level = -1000
-  meas tran level find v(slip) at=$&tread
-  if level lt -100
-    echo "error: slip not read in cycle $&k"
-    quit 1
-  end
-  let flagged = level gt half
-  let wanted = expected[k]
-  if flagged and (wanted eq 0)
-    let spurious = spurious + 1
-  end
-  if (flagged eq 0) and (wanted eq 1)
-    let missed = missed + 1
-  end
+while k lt count
+  let errors[1 + k] = (first + k*step) * 1e9
+  let errors[2 + count + k] = -(first + k*step) * 1e9
   let k = k + 1
 end
+let theld = thold - tref + 2n
 
-* no up or dn pulse while held
-let held = 0
-meas tran upheld max v(up) from=124.2n to=156n
-meas tran dnheld max v(dn) from=124.2n to=156n
-if upheld gt half
-  let held = held + 1
-end
-if dnheld gt half
-  let held = held + 1
-end
-
-echo "missed_flags = $&missed"
-echo "false_flags = $&spurious"
-echo "held_pulses = $&held"
+.include lib/measure_lockwin.inc
 .endc
 
 .end

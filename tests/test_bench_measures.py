@@ -251,3 +251,62 @@ def test_vco_dead_band_fails(tmp_path):
              ("sin(2*pi*v(ph))\nbwellp", "sin(2*pi*v(ph))" + dead + "bwellp")]
     run = simulate(tmp_path, "vco", edits=edits)
     assert run.failed_without("f_low_ghz", "overlap_pct", "kvco_min_mhz_v")
+
+
+# ============================================================================
+# Lock window
+# ============================================================================
+
+
+def test_lockwin_known_window(tmp_path):
+    run = simulate(tmp_path, "lockwin")
+    assert figure(run, "window_up_ns") == pytest.approx(3.0, abs=1e-6)
+    assert figure(run, "window_dn_ns") == pytest.approx(2.8, abs=1e-6)
+    assert figure(run, "window_min_ns") == pytest.approx(2.8, abs=1e-6)
+    assert figure(run, "window_max_ns") == pytest.approx(3.0, abs=1e-6)
+    assert figure(run, "missed_flags") == 0
+    assert figure(run, "false_flags") == 0
+    assert figure(run, "held_pulses") == 0
+
+
+def test_lockwin_shorter_up_window(tmp_path):
+    run = simulate(tmp_path, "lockwin", params={"read3": 1})
+    assert figure(run, "window_up_ns") == pytest.approx(2.6, abs=1e-6)
+    assert figure(run, "window_min_ns") == pytest.approx(2.6, abs=1e-6)
+    assert figure(run, "window_max_ns") == pytest.approx(2.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("read, window", [("read5", "window_up_ns"), ("read9", "window_dn_ns")], ids=["late", "early"])
+def test_lockwin_missed_flag(tmp_path, read, window):
+    run = simulate(tmp_path, "lockwin", params={read: 0})
+    assert figure(run, "missed_flags") == 1
+    assert figure(run, "false_flags") == 0
+    assert figure(run, window) == pytest.approx(3.0 if window == "window_up_ns" else 2.8, abs=1e-6)
+
+
+def test_lockwin_false_flags(tmp_path):
+    run = simulate(tmp_path, "lockwin", params={"read2": 1, "read6": 1})
+    assert figure(run, "false_flags") == 2
+    assert figure(run, "window_up_ns") == pytest.approx(1.0, abs=1e-6)
+    assert figure(run, "window_dn_ns") == pytest.approx(2.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("params, count", [({"uph": 1}, 1), ({"dnh": 1}, 1), ({"uph": 1, "dnh": 1}, 2)],
+                         ids=["up", "dn", "both"])
+def test_lockwin_held_pulses(tmp_path, params, count):
+    run = simulate(tmp_path, "lockwin", params=params)
+    assert figure(run, "held_pulses") == count
+
+
+@pytest.mark.parametrize("params, edits", [
+    ({"e7": "-2.4n"}, []),
+    ({"e3": "-3.0n"}, []),
+    ({}, [("(-2.8) (-4.5)", "(-2.8) (-4.4)"), ("e9 = -4.5n", "e9 = -4.4n")]),
+    ({"e5": "1.5n"}, [("4.5 0 (-1.0)", "4.5 1.5 (-1.0)")]),
+    ({"read8": 0, "read9": 0}, []),
+    ({}, [("33n {1.2*read3} 33.05n {1.2*read4}", "33n {1.2*read3} 33.05n 0.6")]),
+    ({}, [("vslip slip 0", "vslip spare 0"), ("rslip slip 0", "rslip spare 0")]),
+], ids=["off-edge", "swapped-sign", "no-long-case", "shared-read", "no-flag", "mid-level", "missing"])
+def test_lockwin_garbled_input_fails(tmp_path, params, edits):
+    run = simulate(tmp_path, "lockwin", params=params, edits=edits)
+    assert run.failed_without("window_min_ns", "window_max_ns")
