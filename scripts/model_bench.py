@@ -368,6 +368,50 @@ print pfd_reset up_slew
 
 
 # ----------------------------------------------------------------------------
+# Lock window
+# ----------------------------------------------------------------------------
+
+def lockwin_window(setup, first=2.1, step=0.2, count=13):
+    """Window at the corner from a shorter sweep of the lockwin bench's deck, as a threshold in s."""
+    period = 8.0
+    late = [round(first + k * step, 3) for k in range(count)]
+    # the zero and the short early edge between the signs share one read
+    errors = [0.0] + late + [0.0, -0.3] + [-e for e in late]
+    edges = [(k, 4.0 + k * period + e) for k, e in enumerate(errors)]
+    fb = " ".join(f"{t:.3f}n 0 {t + 0.03:.3f}n {{vdd}} {t + 1.47:.3f}n {{vdd}} {t + 1.5:.3f}n 0" for _, t in edges)
+    stop = 4.0 + (len(errors) - 1) * period + 1.0
+    body = f"""
+vdd vdd 0 {{vdd}}
+vrs rs 0 pulse(0 {{vdd}} 4n 30p 30p {period / 2 - 0.03:.2f}n {period:.1f}n)
+vfs fs 0 pwl(0 0 {fb})
+xbr ref rs vdd 0 sg13g2_buf_4
+xbf fb fs vdd 0 sg13g2_buf_4
+xpfd ref fb 0 up upb dn dnb vdd 0 pfd
+xwin ref up dn slip vdd 0 lockwin
+cup up 0 30f
+cupb upb 0 30f
+cdn dn 0 30f
+cdnb dnb 0 30f
+xload slipb slip vdd 0 sg13g2_inv_1
+.options method=trap
+""" + CONTROL + f"""
+tran 10p {stop:.1f}n 0 400p
+compose errors values {" ".join(f"({e})" for e in errors)}
+let tfirst = 4n
+let tref = {period:.1f}n
+let theld = 0
+.include {ROOT / "benches" / "lib" / "measure_lockwin.inc"}
+.endc
+"""
+    figures, _ = ngspice(setup, "lockwin", body)
+    window, = need(figures, ["window_min_ns"], "lockwin")
+    # The shortest error that flags is up to a step past the threshold.
+    if not first < window <= late[-1]:
+        raise BenchError(f"lockwin: window of {window} ns, outside the sweep")
+    return (window - step / 2) * 1e-9
+
+
+# ----------------------------------------------------------------------------
 # Oscillator bands
 # ----------------------------------------------------------------------------
 
@@ -891,7 +935,7 @@ def main():
 
     fit = {
         "corner": setup["name"], "source": f"scripts/model_bench.py (bench model, corner {setup['name']})",
-        "vdd": setup["vdd"], "vfrc": vfrc, "bias_start": 200e-9, "pfd_reset": width, "lockwin_window": 2.1e-9,
+        "vdd": setup["vdd"], "vfrc": vfrc, "bias_start": 200e-9, "pfd_reset": width, "lockwin_window": lockwin_window(setup),
         "cp": measured_pump["cp"], "elements": elements, "cport": cport, "r_force": measured_pump["r_force"],
         "vco": {"volts": VCO_VOLTS, "measured": bands, "table": model_fit.full_table(bands, VCO_VOLTS)},
         "vco_start": 20e-9, "mmd_delay": delay,
