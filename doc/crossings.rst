@@ -363,3 +363,50 @@ sign-off corners miss (1.22 to 1.28 of Icp, 23 to 27 %), against 1.86 and
 point, for the reason of section 3, while the ramp bench, whose PFD is held
 and whose lock window sees no pulse, runs there and gives 1.265 of its
 nominal, 0.035 inside the upper limit.
+
+5 Lock window after its repair
+===============================
+
+The lock window was redesigned to sample up and dn against the reference's
+falling edge with static kit flops (failure note "lockwin: window shorter than
+the up pulse in lock at fast"), and its bench now sweeps a late and an early fb
+from 0.9 to 4.5 ns in 0.2 ns steps. The bench was run with ``crossings/run.sh
+lockwin`` on schematics, and each run's folder is
+``build/crossings/lockwin_CROSSING``. The table gives the shortest error of
+each sign that flags, with the limits of the rows lockwin_window_min (at least
+2.45 ns) and lockwin_window_max (at most 4.0 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 54
+
+   * - Crossing
+     - Late fb (ns)
+     - Early fb (ns)
+     - Other rows
+   * - slow_cold
+     - 3.1
+     - 2.9
+     - lockwin_missed 0, pfd_hold 0, lockwin_false 0
+   * - fast_hot_low
+     - 3.3
+     - 3.3
+     - lockwin_missed 0, pfd_hold 0, lockwin_false 0
+   * - slow_mos_fast_rc
+     - 3.3
+     - 3.3
+     - lockwin_missed 0, pfd_hold 0, lockwin_false 0
+   * - fast_mos_slow_rc
+     - 3.5
+     - 3.1
+     - lockwin_missed 0, pfd_hold 0, lockwin_false 0
+
+Every row is met at every crossing, and the windows lie within 2.9 to 3.5 ns,
+against 2.9 to 3.5 ns at the three corners of sign-off. The lockwin bench now
+finds its operating point at slow and cold, because the lock window has no
+dynamic node left. The PFD's nodes uy and dy still have no DC path, so the
+start there rests on the solver. A development variant of the lock window with
+two more inverters on dn, run with the PFD at slow and cold, found no
+operating point (build/dev_lw/r_slow_cold.log), while the design as drawn
+converged in the bench and in a short development deck
+(build/dev_lw/op_slow_cold.log).
