@@ -20,7 +20,7 @@ xmk1   kd    ref   vdd   vdd sg13_lv_pmos w=1u   l=0.13u $ on-resistance well be
 xmk2   kd    ref   vss   vss sg13_lv_nmos w=0.5u l=0.13u
 xrk1   kd    kt    vss   rppd w=0.5u l=40u b=0 $ 20 kohm
 xck1   kt    vss   cap_cmim w=6u l=6u $ 55 fF, RC 1.1 ns at typical
-xmk3   kb    kt    vdd   vdd sg13_lv_pmos w=0.6u l=0.13u $ small, slow ramp on its input
+xmk3   kb    kt    vdd   vdd sg13_lv_pmos w=0.6u l=0.13u $ small, adds little to the 55 fF
 xmk4   kb    kt    vss   vss sg13_lv_nmos w=0.3u l=0.13u
 xmk5   dclk  kb    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
 xmk6   dclk  kb    vss   vss sg13_lv_nmos w=0.5u l=0.13u
@@ -28,8 +28,8 @@ xmk6   dclk  kb    vss   vss sg13_lv_nmos w=0.5u l=0.13u
 * ----------------------------------------------------------------------------
 * up data path
 * ----------------------------------------------------------------------------
-* up reaches its flop about 0.3 ns late, which brings the up window from
-* 3.6 to 3.3 ns at typical, away from half the reference period.
+* up reaches its flop about 0.3 ns late, which brings the up window to
+* 3.3 ns at typical, clear of half the reference period.
 xmu1   ua    up    vdd   vdd sg13_lv_pmos w=0.6u l=0.5u $ long, sets the delay
 xmu2   ua    up    vss   vss sg13_lv_nmos w=0.3u l=0.5u
 xmu3   ud    ua    vdd   vdd sg13_lv_pmos w=0.6u l=0.5u
@@ -46,8 +46,8 @@ xfd    qd    dclk  dn    vdd   vdd vss sg13g2_dfrbpq_1
 * ----------------------------------------------------------------------------
 * slip
 * ----------------------------------------------------------------------------
-* slip moves 0.2 to 1.5 ns after ref falls and holds until the next fall,
-* so it is stable at the rising edge that reads it.
+* slip moves up to 2.1 ns after ref falls (slow corners) and holds until
+* the next fall, so it is stable at the rising edge that reads it.
 xmo1   on1   qu    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
 xmo2   slipb qd    on1   vdd sg13_lv_pmos w=1u   l=0.13u
 xmo3   slipb qu    vss   vss sg13_lv_nmos w=0.5u l=0.13u

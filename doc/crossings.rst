@@ -402,11 +402,17 @@ each sign that flags, with the limits of the rows lockwin_window_min (at least
      - lockwin_missed 0, pfd_hold 0, lockwin_false 0
 
 Every row is met at every crossing, and the windows lie within 2.9 to 3.5 ns,
-against 2.9 to 3.5 ns at the three corners of sign-off. The lockwin bench now
-finds its operating point at slow and cold, because the lock window has no
-dynamic node left. The PFD's nodes uy and dy still have no DC path, so the
+as at the three corners of sign-off. The lockwin bench now finds its operating
+point at slow and cold, where the dynamic event and slip flops of the old lock
+window stopped it. The PFD's nodes uy and dy still have no DC path, so the
 start there rests on the solver. A development variant of the lock window with
-two more inverters on dn, run with the PFD at slow and cold, found no
-operating point (build/dev_lw/r_slow_cold.log), while the design as drawn
-converged in the bench and in a short development deck
+two more inverters on dn and no wire loads, run with the PFD at slow and cold,
+found no operating point (build/dev_lw/r_slow_cold.log), while the design as
+drawn converged in the bench and in a short development deck
 (build/dev_lw/op_slow_cold.log).
+
+The pump's pulse bench, which holds the same PFD and lock window, was run
+again at slow and cold with ``SCHEMATIC=1 crossings/run.sh pulse slow_cold``
+and still finds no operating point, with every node of the PFD unsolved
+(build/crossings/schematic/pulse_slow_cold). The static lock window alone does
+not restore that bench's start.

@@ -42,8 +42,9 @@ by two long-channel inverters, so a late fb flags once its up pulse outlasts
 half the period less the reset pulse and the data path. dn rises before the
 reference edge it belongs to, so a second flop samples it about 0.8 ns after
 the falling edge, through an rppd and cap_cmim delay. Only that 0.8 ns spreads
-with RC. slip is the OR of the two flops, moves within 1.5 ns of the falling
-edge and holds until the next one, as the lock logic expects. The static flops
+with RC. slip is the OR of the two flops. It moves 0.4 to 2.1 ns after the falling
+edge at slow and at slow and cold (build/dev_lw/sliptime) and holds until
+the next one, as the lock logic expects. The static flops
 also give every node a DC path, so the lock window no longer adds undriven
 nodes to the operating point.
 
