@@ -14,9 +14,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_bench  # noqa: E402
-from measure import (MeasureError, correction_check, count_check, first_regular_edge,  # noqa: E402
-                     mean_frequency, nodesets, phase_errors, phase_tone, read_named, read_state, rising_crossings,
-                     window_errors, window_mean, worst)
+from measure import (MeasureError, correction_check, count_check, first_regular_edge, local_gain,  # noqa: E402
+                     mean_frequency, nodesets, phase_errors, phase_tone, read_named, read_state, ripple_amplitude,
+                     rising_crossings, sideband_dbc, slips_read, window_errors, window_mean, worst)
 from signoff_corner import BenchError, corner  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
@@ -42,6 +42,8 @@ RUN_TIME    = 3.0e-6
 WINDOW      = 64 / F_REF                  # one lock window, 64 reference cycles
 WINDOWS     = 4                           # lock is judged on the worst of the last four
 TONE_FLOOR  = 2e6                         # tones are counted beyond the loop bandwidth
+SLIP_CYCLES = 256                         # the logic's slip window
+SPUR_SPAN   = 1e-6                        # vctrl record for the reference spur
 BAND_GUESS  = 16
 LOCK_CENTRE = 0.5                         # V, where the varactor's gain is highest at every corner
 FIT_VOLTS   = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
@@ -243,6 +245,7 @@ def settle_run(setup, codes, vctrl, volts, freqs, cport):
     if not settled["inner"]:
         raise BenchError("the settling run wrote no inner pump nodes")
     settled["response"] = transistor_response(table, setup["vdd"])
+    settled.update(slips_and_spur(table, volts, freqs, settled["vctrl"], setup["vdd"]))
     settled["run_cpu"] = run_cpu
     return settled
 
@@ -259,7 +262,7 @@ def lock_figures(table, pump_vector, volts, freqs, stop, vdd):
     tone, tone_frequency = phase_tone(time, frequency, begin, stop, TONE_FLOOR)
     last = time >= stop - WINDOW
     inner = {name: (values.min(), values.max()) for name, values in table.items()
-             if name not in ("time", "v(vctrl)", pump_vector, "v(fb)", "v(ref)")}
+             if name not in ("time", "v(vctrl)", pump_vector, "v(fb)", "v(ref)", "v(slip)")}
     return {
         "errors": errors,
         "vctrl": window_mean(time, vc, stop - WINDOW, stop),
@@ -273,6 +276,19 @@ def lock_figures(table, pump_vector, volts, freqs, stop, vdd):
         "inner": inner,
         "points": time.size,
     }
+
+
+def slips_and_spur(table, volts, freqs, vctrl, vdd):
+    """Slips read by the logic over the last SLIP_CYCLES and over the whole run, and the reference spur."""
+    time, ref = table["time"], table["v(ref)"]
+    if "v(slip)" not in table:
+        raise BenchError("the settling run wrote no slip flag")
+    cycles = rising_crossings(time, ref, vdd / 2).size
+    ripple = ripple_amplitude(time, table["v(vctrl)"], F_REF, SPUR_SPAN)
+    gain = local_gain(volts, freqs, vctrl)
+    return {"slips": slips_read(time, ref, table["v(slip)"], vdd / 2, SLIP_CYCLES),
+            "slips_run": slips_read(time, ref, table["v(slip)"], vdd / 2, cycles), "ref_cycles": cycles,
+            "ripple": ripple, "lock_gain": gain, "ref_spur": sideband_dbc(ripple, gain, F_REF)}
 
 
 # ----------------------------------------------------------------------------
@@ -859,7 +875,10 @@ def main():
     settle_cpu = cpu() - started - fit_cpu
     log("settling run (transistor pump, PFD, lock window, filter, bias and logic; fitted oscillator and divider): "
         "last four 64-cycle windows " + ", ".join(f"{error:.2f}" for error in settled["errors"]) + " ppm, "
-        f"vctrl {settled['vctrl']:.4f} V, tone {settled['tone_dbc']:.1f} dBc at {settled['tone_hz'] / 1e6:.2f} MHz")
+        f"vctrl {settled['vctrl']:.4f} V, tone {settled['tone_dbc']:.1f} dBc at {settled['tone_hz'] / 1e6:.2f} MHz, "
+        f"{settled['slips']} slips in the last {SLIP_CYCLES} of {settled['ref_cycles']} reference cycles "
+        f"({settled['slips_run']} in all), {settled['ripple'] * 1e3:.2f} mV at {F_REF / 1e6:.0f} MHz on vctrl, "
+        f"{settled['lock_gain'] / 1e6:.1f} MHz/V at the lock point, reference spur {settled['ref_spur']:.1f} dBc")
 
     before = cpu()
     blocks = finish_blocks(blocks, blocks_folder)
@@ -893,6 +912,12 @@ def main():
     print(f"phase_error_low_ns = {settled['phase_low'] * 1e9:.3f}")
     print(f"phase_error_high_ns = {settled['phase_high'] * 1e9:.3f}")
     print(f"phase_error_mean_ns = {settled['phase_mean'] * 1e9:.3f}")
+    print(f"slips = {settled['slips']}")
+    print(f"slips_run = {settled['slips_run']}")
+    print(f"ref_cycles = {settled['ref_cycles']}")
+    print(f"ref_ripple_mv = {settled['ripple'] * 1e3:.3f}")
+    print(f"lock_kvco_mhz_v = {settled['lock_gain'] / 1e6:.2f}")
+    print(f"ref_spur_dbc = {settled['ref_spur']:.2f}")
     for vector, (low, high) in settled["inner"].items():
         print(f"{inner_name(vector)}_low_v = {low:.4f}")
         print(f"{inner_name(vector)}_high_v = {high:.4f}")

@@ -210,3 +210,82 @@ def read_state(state):
 def nodesets(state):
     """A state written by ngspice's wrnodev, as .nodeset lines for the next run."""
     return "".join(f".nodeset v({node})={value}\n" for node, value in read_state(state).items())
+
+
+# ----------------------------------------------------------------------------
+# Slips and reference ripple
+# ----------------------------------------------------------------------------
+
+def slips_read(time, ref, slip, level, cycles):
+    """Slip flags read on the last cycles rising edges of ref, as the logic's input flop reads them.
+
+    Returns the count of edges at which slip is above level.
+    """
+    time = np.asarray(time, dtype=float)
+    slip = np.asarray(slip, dtype=float)
+    if slip.shape != time.shape or not np.all(np.isfinite(slip)):
+        raise MeasureError("slip must be a finite vector the length of time")
+    if cycles < 1:
+        raise MeasureError("slips are counted over one or more reference cycles")
+    edges = rising_crossings(time, ref, level)
+    if edges.size < cycles:
+        raise MeasureError(f"the run holds {edges.size} reference edges, not {cycles}")
+    read = np.interp(edges[-cycles:], time, slip)
+    return int(np.count_nonzero(read > level))
+
+
+def ripple_amplitude(time, value, frequency, span, points=400):
+    """Peak amplitude of value's component at frequency over the last span of the record.
+
+    The span is cut to whole periods ending at the last sample, resampled on a uniform
+    grid of points a period, cleared of its straight-line trend, and taken through a
+    single-frequency DFT. The trend is removed because a drift of the mean leaks into
+    the bin by its rise over pi times the periods.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must increase and match the value")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("values that are not finite")
+    if frequency <= 0 or span <= 0 or points < 8:
+        raise MeasureError("a ripple needs a frequency, a span and eight or more points a period")
+    periods = int(np.floor(span * frequency + 1e-6))
+    if periods < 1:
+        raise MeasureError(f"a span of {span:g} s holds no period of {frequency:g} Hz")
+    stop = time[-1]
+    start = stop - periods / frequency
+    if start < time[0]:
+        raise MeasureError(f"the record of {stop - time[0]:g} s is shorter than {periods / frequency:g} s")
+    samples = periods * points
+    grid = start + np.arange(samples) / (points * frequency)
+    record = np.interp(grid, time, value)
+    offset = grid - grid.mean()
+    record = record - record.mean() - offset * np.dot(offset, record) / np.dot(offset, offset)
+    turns = np.exp(-2j * np.pi * np.arange(samples) / points)
+    return 2 * abs(np.dot(record, turns)) / samples
+
+
+def local_gain(volts, freqs, level):
+    """Slope of a piecewise-linear tuning curve at level, in Hz/V."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.ndim != 1 or volts.shape != freqs.shape or volts.size < 2:
+        raise MeasureError("a tuning curve needs two or more points, one frequency a voltage")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs)) and np.isfinite(level)):
+        raise MeasureError("a tuning curve or level that is not finite")
+    order = np.argsort(volts)
+    volts, freqs = volts[order], freqs[order]
+    if np.any(np.diff(volts) <= 0):
+        raise MeasureError("a tuning curve with a repeated voltage")
+    if not volts[0] <= level <= volts[-1]:
+        raise MeasureError(f"{level:g} V lies outside the curve's {volts[0]:g} to {volts[-1]:g} V")
+    index = min(int(np.searchsorted(volts, level, side="right")) - 1, volts.size - 2)
+    return (freqs[index + 1] - freqs[index]) / (volts[index + 1] - volts[index])
+
+
+def sideband_dbc(amplitude, gain, frequency):
+    """Narrowband FM sideband of a ripple of amplitude (V) at frequency on a control of gain (Hz/V), in dBc."""
+    if not (np.isfinite(amplitude) and np.isfinite(gain) and amplitude > 0 and gain != 0 and frequency > 0):
+        raise MeasureError(f"no sideband from a ripple of {amplitude:g} V at a gain of {gain:g} Hz/V")
+    return 20 * np.log10(abs(gain) * amplitude / (2 * frequency))

@@ -112,6 +112,25 @@ def test_too_short_a_settling_run_fails():
         lb.transistor_response(settling_table(cycles=5), 1.2, cycles=10)
 
 
+def test_slips_and_spur_of_a_settling_table():
+    table = settling_table(cycles=300)
+    time = table["time"]
+    table["v(vctrl)"] = 0.55 + 4e-3 * np.sin(2 * np.pi * lb.F_REF * time)
+    slipped = (time > 3.3e-9 + 250.5 * PERIOD) & (time < 3.3e-9 + 251.5 * PERIOD)
+    table["v(slip)"] = np.where(slipped, 1.2, 0.0)
+    figures = lb.slips_and_spur(table, [0.3, 0.6, 0.9], [3.2e9, 3.224e9, 3.26e9], 0.55, 1.2)
+    assert (figures["slips"], figures["slips_run"], figures["ref_cycles"]) == (1, 1, 301)
+    assert figures["ripple"] == pytest.approx(4e-3, rel=2e-3)
+    assert figures["lock_gain"] == pytest.approx(80e6)
+    assert figures["ref_spur"] == pytest.approx(20 * np.log10(80e6 * 4e-3 / 250e6), abs=0.02)
+
+
+def test_settling_table_without_slip_fails():
+    table = settling_table(cycles=300)
+    with pytest.raises(lb.BenchError):
+        lb.slips_and_spur(table, [0.3, 0.6, 0.9], [3.2e9, 3.224e9, 3.26e9], 0.55, 1.2)
+
+
 # ----------------------------------------------------------------------------
 # Model record
 # ----------------------------------------------------------------------------

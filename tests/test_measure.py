@@ -341,3 +341,165 @@ def test_state_values_in_file_order():
     from measure import read_state
     state = "* title\n.ic v(xtop.vctrl) = 0.514018\n.ic v(xtop.xvco.base_p) = 1.33456\n"
     assert list(read_state(state).items()) == [("xtop.vctrl", "0.514018"), ("xtop.xvco.base_p", "1.33456")]
+
+
+# ----------------------------------------------------------------------------
+# Slips read on the reference's rising edge
+# ----------------------------------------------------------------------------
+
+from measure import local_gain, ripple_amplitude, sideband_dbc, slips_read  # noqa: E402
+
+PERIOD = 8e-9
+VDD = 1.2
+
+
+def uneven_grid(stop, step=20e-12, seed=3):
+    time = np.arange(0.0, stop, step)
+    time[1:-1] += np.random.default_rng(seed).uniform(-0.4, 0.4, time.size - 2) * step
+    return time
+
+
+def reference(time, start=5e-9, edge=30e-12):
+    phase = np.where(time >= start, (time - start) % PERIOD, -1.0)
+    high = np.clip(phase / edge, 0, 1) - np.clip((phase - PERIOD / 2) / edge, 0, 1)
+    return VDD * np.where(time >= start, high, 0.0)
+
+
+def flags(time, spans, edge=40e-12):
+    """A flag that is high over each (rise, fall) span."""
+    value = np.zeros_like(time)
+    for rise, fall in spans:
+        value += np.clip((time - rise) / edge, 0, 1) - np.clip((time - fall) / edge, 0, 1)
+    return VDD * value
+
+
+def held_slips(cycles, start=5e-9, after=0.3e-9):
+    """Spans of a slip flop that moves after ref falls, so that rising edge k reads it."""
+    return [(start + (k - 0.5) * PERIOD + after, start + (k + 0.5) * PERIOD + after) for k in cycles]
+
+
+def settling_record(cycles=375, start=5e-9):
+    time = uneven_grid(start + cycles * PERIOD - 1e-9)
+    return time, reference(time, start)
+
+
+def test_slips_in_the_last_window():
+    time, ref = settling_record()
+    slip = flags(time, held_slips([10, 200, 300, 374]))
+    assert slips_read(time, ref, slip, VDD / 2, 256) == 3
+    assert slips_read(time, ref, slip, VDD / 2, 375) == 4
+
+
+def test_slips_at_the_window_edge_both_orders():
+    # the last 256 of 375 edges are cycles 119 to 374
+    time, ref = settling_record()
+    assert slips_read(time, ref, flags(time, held_slips([118])), VDD / 2, 256) == 0
+    assert slips_read(time, ref, flags(time, held_slips([119])), VDD / 2, 256) == 1
+    assert slips_read(time, ref, flags(time, held_slips([119, 118])), VDD / 2, 256) == 1
+    assert slips_read(time, ref, flags(time, held_slips([374, 50])), VDD / 2, 256) == 1
+
+
+def test_slip_held_two_cycles_counts_twice():
+    time, ref = settling_record()
+    assert slips_read(time, ref, flags(time, held_slips([250, 251])), VDD / 2, 256) == 2
+
+
+def test_slip_high_only_between_rise_and_fall_is_not_read():
+    time, ref = settling_record()
+    start = 5e-9
+    spans = [(start + k * PERIOD + 0.5e-9, start + (k + 0.5) * PERIOD - 0.5e-9) for k in (200, 300)]
+    assert slips_read(time, ref, flags(time, spans), VDD / 2, 256) == 0
+
+
+def test_slips_need_the_cycles_and_a_clean_flag():
+    time, ref = settling_record(cycles=200)
+    slip = flags(time, held_slips([150]))
+    with pytest.raises(MeasureError):
+        slips_read(time, ref, slip, VDD / 2, 256)
+    with pytest.raises(MeasureError):
+        slips_read(time, ref, slip[:-1], VDD / 2, 100)
+    slip[500] = np.nan
+    with pytest.raises(MeasureError):
+        slips_read(time, ref, slip, VDD / 2, 100)
+    with pytest.raises(MeasureError):
+        slips_read(time, ref, np.zeros_like(time), VDD / 2, 0)
+
+
+# ----------------------------------------------------------------------------
+# Reference ripple and sideband
+# ----------------------------------------------------------------------------
+
+F_REF = 125e6
+
+
+def ripple_record(amplitude, phase, stop=1.3e-6, harmonic=15e-3, slope=20e-3 / 1e-6):
+    """vctrl with a ripple at 125 MHz, a larger 250 MHz harmonic and a slow ramp."""
+    time = uneven_grid(stop, step=37e-12)
+    value = (0.55 + slope * time + amplitude * np.sin(2 * np.pi * F_REF * time + phase)
+             + harmonic * np.sin(2 * np.pi * 2 * F_REF * time + 0.7))
+    return time, value
+
+
+@pytest.mark.parametrize("phase", [0.0, np.pi / 2, 2.2])
+def test_ripple_of_known_amplitude(phase):
+    time, value = ripple_record(7.3e-3, phase)
+    assert ripple_amplitude(time, value, F_REF, 1e-6) == pytest.approx(7.3e-3, rel=2e-3)
+
+
+def test_ripple_catches_a_factor_of_two():
+    time, value = ripple_record(14.6e-3, 1.0)
+    assert ripple_amplitude(time, value, F_REF, 1e-6) == pytest.approx(14.6e-3, rel=2e-3)
+
+
+def test_ripple_leaves_out_the_harmonic_and_the_ramp():
+    time, value = ripple_record(0.0, 0.0, slope=50e-3 / 1e-6)
+    assert ripple_amplitude(time, value, F_REF, 1e-6) < 20e-6
+
+
+def test_ripple_over_the_last_span_only():
+    time, value = ripple_record(2e-3, 0.3)
+    value = value + np.where(time < 0.25e-6, 10e-3 * np.sin(2 * np.pi * F_REF * time), 0.0)
+    assert ripple_amplitude(time, value, F_REF, 1e-6) == pytest.approx(2e-3, rel=5e-3)
+
+
+def test_ripple_needs_the_whole_span():
+    time, value = ripple_record(7.3e-3, 0.0, stop=0.99e-6)
+    with pytest.raises(MeasureError):
+        ripple_amplitude(time, value, F_REF, 1e-6)
+    time, value = ripple_record(7.3e-3, 0.0)
+    value[100] = np.nan
+    with pytest.raises(MeasureError):
+        ripple_amplitude(time, value, F_REF, 1e-6)
+    with pytest.raises(MeasureError):
+        ripple_amplitude(time[::-1], value[::-1], F_REF, 1e-6)
+    with pytest.raises(MeasureError):
+        ripple_amplitude(time, value[:-1], F_REF, 1e-6)
+
+
+CURVE_VOLTS = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+CURVE_FREQS = [3.10e9, 3.14e9, 3.19e9, 3.27e9, 3.36e9, 3.43e9, 3.48e9]
+
+
+def test_local_gain_on_its_segment():
+    assert local_gain(CURVE_VOLTS, CURVE_FREQS, 0.55) == pytest.approx(800e6)
+    assert local_gain(CURVE_VOLTS, CURVE_FREQS, 0.65) == pytest.approx(900e6)
+    assert local_gain(CURVE_VOLTS[::-1], CURVE_FREQS[::-1], 0.65) == pytest.approx(900e6)
+    assert local_gain(CURVE_VOLTS, CURVE_FREQS, 0.9) == pytest.approx(500e6)
+
+
+def test_local_gain_needs_a_curve_around_the_level():
+    with pytest.raises(MeasureError):
+        local_gain(CURVE_VOLTS, CURVE_FREQS, 0.95)
+    with pytest.raises(MeasureError):
+        local_gain(CURVE_VOLTS, CURVE_FREQS[:-1], 0.5)
+    with pytest.raises(MeasureError):
+        local_gain([0.3, 0.3, 0.5], [3.1e9, 3.2e9, 3.3e9], 0.4)
+
+
+def test_sideband_of_known_level():
+    assert sideband_dbc(7.3e-3, 84.6e6, F_REF) == pytest.approx(-52.1, abs=0.05)
+    assert sideband_dbc(14.6e-3, 84.6e6, F_REF) - sideband_dbc(7.3e-3, 84.6e6, F_REF) == pytest.approx(6.02, abs=0.01)
+    with pytest.raises(MeasureError):
+        sideband_dbc(0.0, 84.6e6, F_REF)
+    with pytest.raises(MeasureError):
+        sideband_dbc(np.nan, 84.6e6, F_REF)

@@ -114,9 +114,9 @@ cport   vctrl   0       {cport}
 .control
 set wr_vecnames
 set wr_singlescale
-save v(vctrl) v(xloop.cpout) v(fb) v(ref) v(xloop.xcp.vcp) v(xloop.xcp.vcn)
+save v(vctrl) v(xloop.cpout) v(fb) v(ref) v(slip) v(xloop.xcp.vcp) v(xloop.xcp.vcn)
 tran $&tmax $&tstop 0 $&tmax
-wrdata settle.txt v(vctrl) v(xloop.cpout) v(fb) v(ref) v(xloop.xcp.vcp) v(xloop.xcp.vcn)
+wrdata settle.txt v(vctrl) v(xloop.cpout) v(fb) v(ref) v(slip) v(xloop.xcp.vcp) v(xloop.xcp.vcn)
 rusage time
 .endc
 
