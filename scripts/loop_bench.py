@@ -295,18 +295,33 @@ def slips_and_spur(table, volts, freqs, vctrl, vdd):
 # Ten reference cycles on transistors, started in lock
 # ----------------------------------------------------------------------------
 
-def start_state(setup, codes, vctrl):
-    """Operating point of the loop without its divider, from a guess made by a power-up run."""
+def start_state(setup, codes, vctrl, near=None):
+    """Operating point of the loop without its divider at vctrl.
+
+    Newton starts from near, a state solved at a nearby control voltage, or
+    else from a guess made by a power-up run. The power-up guess costs some
+    50 s and its Newton iteration some 270 s at typical, against about 6 s
+    from a state solved 10 mV away, which gave the same state to 1 uV. If
+    Newton fails from near, the power-up guess is made after all.
+    """
     values = dict(codes, vpreset=vctrl, n_int=NINT, x_frac=X_WORD, tref=1.0)
-    folder = run_deck(setup, "power", "start.sp", dict(values, power=1), {"guess.ns": ""})
-    guess = nodesets((folder / "power.ic").read_text())
-    folder = run_deck(setup, "start", "start.sp", dict(values, power=0), {"guess.ns": guess})
+    folder = None
+    if near is not None:
+        try:
+            folder = run_deck(setup, "start", "start.sp", dict(values, power=0), {"guess.ns": nodesets(near)})
+        except BenchError:
+            folder = None
+    solved_near = folder is not None
+    if folder is None:
+        power = run_deck(setup, "power", "start.sp", dict(values, power=1), {"guess.ns": ""})
+        guess = nodesets((power / "power.ic").read_text())
+        folder = run_deck(setup, "start", "start.sp", dict(values, power=0), {"guess.ns": guess})
     state = (folder / "start.ic").read_text()
     voltages = {node.lower(): float(value) for node, value in read_state(state).items()}
     bases = {node: voltages[node] for node in ("xtop.xvco.base_p", "xtop.vctrl") if node in voltages}
     if len(bases) != 2 or abs(bases["xtop.vctrl"] - vctrl) > 1e-3:
         raise BenchError("the start state lacks the tank base or the preset control voltage")
-    return state, bases["xtop.xvco.base_p"] + BASE_KICK
+    return state, bases["xtop.xvco.base_p"] + BASE_KICK, solved_near
 
 
 def words(table, edges, half):
@@ -316,9 +331,9 @@ def words(table, edges, half):
             for edge in edges]
 
 
-def transistor_cycles(setup, codes, vctrl, phase):
+def transistor_cycles(setup, codes, vctrl, phase, near=None):
     """Ten reference cycles from the settled control voltage and the settled mean phase error."""
-    state, vbase = start_state(setup, codes, vctrl)
+    state, vbase, solved_near = start_state(setup, codes, vctrl, near)
     files = {"start.ic": state}
     values = dict(codes, vbase=vbase, n_int=NINT, x_frac=X_WORD, tmax=STEP_CYCLES)
     folder = run_deck(setup, "cycles_dry", "cycles.sp", dict(values, tref=1.0, thold=1.0, tstop=22e-9), files)
@@ -352,6 +367,7 @@ def transistor_cycles(setup, codes, vctrl, phase):
         "vctrl_end": table["v(xtop.vctrl)"][-1],
         "points": time.size,
         "start_cpu": start_cpu,
+        "start_near": solved_near,
     }
 
 
@@ -592,15 +608,26 @@ def measure_blocks(setup, trim, offset, level):
             "pulse_points": measured.tolist()}
 
 
-def start_blocks(setup, codes, level):
-    """The block runs as a process beside the settling run."""
+def start_beside(setup, codes, level):
+    """Block runs, then the start state at the preset, as one process beside the settling run."""
     folder = setup["dir"] / "model_blocks"
     folder.mkdir(parents=True, exist_ok=True)
-    command = [sys.executable, str(Path(__file__).resolve()), "--blocks", str(folder),
-               str(codes["trim"]), str(codes["offset"]), f"{level:.6f}"]
+    command = [sys.executable, str(Path(__file__).resolve()), "--beside", str(folder), str(codes["trim"]),
+               str(codes["offset"]), f"{level:.6f}", str(codes["band"]), str(codes["ctrim"])]
     with open(folder / "blocks.log", "w") as log:
         process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
     return process, folder
+
+
+def beside_entry(folder, trim, offset, level, band, ctrim):
+    started = cpu()
+    blocks_entry(folder, trim, offset, level)
+    blocks_cpu = cpu() - started
+    setup = dict(corner(), dir=Path(folder) / "preset")
+    codes = {"band": int(band), "trim": int(trim), "ctrim": int(ctrim), "offset": int(offset)}
+    state, _, _ = start_state(setup, codes, float(level))
+    (Path(folder) / "preset.ic").write_text(state)
+    (Path(folder) / "beside_cpu.json").write_text(json.dumps({"blocks": blocks_cpu, "start": cpu() - started - blocks_cpu}))
 
 
 def finish_blocks(process, folder):
@@ -870,7 +897,7 @@ def main():
     log(f"band {band}, preset vctrl {vctrl:.4f} V, local Kvco {kvco / 1e6:.1f} MHz/V, band step {step / 1e6:.2f} MHz, "
         f"control port {cport * 1e12:.3f} pF, trim {codes['trim']}, ctrim {codes['ctrim']}, offset {codes['offset']}")
 
-    blocks, blocks_folder = start_blocks(setup, codes, vctrl)
+    blocks, blocks_folder = start_beside(setup, dict(codes, band=band), vctrl)
     settled = settle_run(setup, codes, vctrl, FIT_VOLTS, freqs, cport)
     settle_cpu = cpu() - started - fit_cpu
     log("settling run (transistor pump, PFD, lock window, filter, bias and logic; fitted oscillator and divider): "
@@ -880,18 +907,22 @@ def main():
         f"({settled['slips_run']} in all), {settled['ripple'] * 1e3:.2f} mV at {F_REF / 1e6:.0f} MHz on vctrl, "
         f"{settled['lock_gain'] / 1e6:.1f} MHz/V at the lock point, reference spur {settled['ref_spur']:.1f} dBc")
 
-    before = cpu()
     blocks = finish_blocks(blocks, blocks_folder)
-    blocks_cpu = cpu() - before
+    try:
+        near = (blocks_folder / "preset.ic").read_text()
+        beside_cpu = json.loads((blocks_folder / "beside_cpu.json").read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"start state at the preset: {error}") from error
+    before = cpu()
     compared = step_agreement(setup, blocks, band, step, FIT_VOLTS, freqs, cport, codes, vctrl, settled["response"])
-    step_cpu = cpu() - before - blocks_cpu
+    step_cpu = cpu() - before
     log(f"model from the same phase step: largest difference {compared['percent']:.1f} % of the "
         f"{compared['peak'] * 1e3:.1f} mV peak, {compared['worst_cycle']} reference cycles after the step; model "
         f"{compared['model_cpu']:.2f} s against the settling run's {settled['run_cpu']:.0f} s of CPU for the same "
         f"{RUN_TIME * 1e6:.0f} us")
 
     before = cpu()
-    cycles = transistor_cycles(setup, dict(codes, band=band), settled["vctrl"], settled["phase_mean"])
+    cycles = transistor_cycles(setup, dict(codes, band=band), settled["vctrl"], settled["phase_mean"], near)
     start_cpu = cycles["start_cpu"] - before
     cycles_cpu = cpu() - cycles["start_cpu"]
     log(f"ten reference cycles on transistors from vctrl {settled['vctrl']:.4f} V and {settled['phase_mean'] * 1e9:.3f} ns: "
@@ -941,9 +972,11 @@ def main():
     print(f"cycles_points = {cycles['points']}")
     print(f"fit_cpu_s = {fit_cpu:.0f}")
     print(f"settle_cpu_s = {settle_cpu:.0f}")
-    print(f"model_blocks_cpu_s = {blocks_cpu:.0f}")
+    print(f"model_blocks_cpu_s = {beside_cpu['blocks']:.0f}")
+    print(f"preset_start_cpu_s = {beside_cpu['start']:.0f}")
     print(f"model_step_cpu_s = {step_cpu:.0f}")
     print(f"start_cpu_s = {start_cpu:.0f}")
+    print(f"start_from_preset = {int(cycles['start_near'])}")
     print(f"cycles_cpu_s = {cycles_cpu:.0f}")
     print(f"total_cpu_s = {cpu() - started:.0f}")
 
@@ -954,8 +987,8 @@ if __name__ == "__main__":
             develop(sys.argv[2])
         elif len(sys.argv) == 4 and sys.argv[1] == "--agreement":
             develop_agreement(sys.argv[2], sys.argv[3])
-        elif len(sys.argv) == 6 and sys.argv[1] == "--blocks":
-            blocks_entry(*sys.argv[2:])
+        elif len(sys.argv) == 8 and sys.argv[1] == "--beside":
+            beside_entry(*sys.argv[2:])
         elif len(sys.argv) == 1:
             main()
         else:
