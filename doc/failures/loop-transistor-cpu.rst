@@ -61,3 +61,32 @@ The start fix of the fast-corner note lengthened the dry run to 22 ns. The fast-
 xtrtol=7 was then tried on the ten transistor cycles of build/loop/run3 at typical, rerun from that run's folder with the present analog/stiquad.sp. It took 618 s and 20201 points against 1282 s and 37309 points. The divider edges moved by up to 0.31 ns and the final control voltage by 0.1 V, but the top level had changed between the two runs, so the two effects are not separated. It is not applied until a run on one deck compares them.
 
 That comparison was then run on the ten cycles of one typical deck, with its start state, solved in two runs (failure note "Loop: no start state with the new oscillator at typical and slow"), held the same (build/loop/ct/typical/cycles against build/loop/ct/typ_x7). xtrtol=7 took 484 s and 14158 points against 934 s and 22662 points. Both runs gave the same 11 divider edges and 277 oscillator edges, the same divisions, and 57.75 mW. The divider edges moved by at most 50 ps, growing steadily over the 83 ns, and the control voltage by at most 22 mV. The divisions, the signs of the corrections and the power, which are what the ten cycles are judged on, are unchanged, so the cycles deck now takes xtrtol=7.
+
+The start state was later moved off the bench's critical path. Its power-up run and the Newton iteration from that guess do not need the settling run's result, because the settled control voltage lies within 0.1 mV of the preset. They are solved at the preset in the process that also makes the model's block runs, beside the settling run, and after the settling run Newton starts from that state at the settled control voltage. The table below compares two typical runs of the same tree, one of them before and one after this change, on a machine loaded with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Start state after the settling run (build/loop_r16r23)
+     - Start state beside it (build/loop_beside)
+   * - Oscillator fits
+     - 205 s
+     - 214 s
+   * - Settling run
+     - 1261 s
+     - 1313 s
+   * - Beside the settling run: block runs, start state at the preset
+     - 158 s, none
+     - 154 s, 338 s (power-up run 54 s, Newton 328 s)
+   * - Start state and dry run after the settling run
+     - 516 s (power-up run 47 s, Newton 274 s, dry run 195 s)
+     - 199 s (Newton 1.9 s)
+   * - Ten transistor cycles
+     - 754 s
+     - 679 s
+   * - Wall time
+     - 53 min
+     - 44 min
+
+The two start states agree to 1 uV at all 736 nodes, and every figure of the two runs is the same. The bench prints start_from_preset, which is 1 when Newton converged from the preset's state. If it fails there, the power-up guess is made after the settling run as before.
