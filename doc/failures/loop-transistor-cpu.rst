@@ -62,7 +62,7 @@ xtrtol=7 was then tried on the ten transistor cycles of build/loop/run3 at typic
 
 That comparison was then run on the ten cycles of one typical deck, with its start state, solved in two runs (failure note "Loop: no start state with the new oscillator at typical and slow"), held the same (build/loop/ct/typical/cycles against build/loop/ct/typ_x7). xtrtol=7 took 484 s and 14158 points against 934 s and 22662 points. Both runs gave the same 11 divider edges and 277 oscillator edges, the same divisions, and 57.75 mW. The divider edges moved by at most 50 ps, growing steadily over the 83 ns, and the control voltage by at most 22 mV. The divisions, the signs of the corrections and the power, which are what the ten cycles are judged on, are unchanged, so the cycles deck now takes xtrtol=7.
 
-The start state was later moved off the bench's critical path. Its power-up run and the Newton iteration from that guess do not need the settling run's result, because the settled control voltage lies within 0.1 mV of the preset. They are solved at the preset in the process that also makes the model's block runs, beside the settling run, and after the settling run Newton starts from that state at the settled control voltage. The table below compares two typical runs of the same tree, one of them before and one after this change, on a machine loaded with other runs.
+The start state was later moved off the bench's critical path. Its power-up run and the Newton iteration from that guess need only a state near the settled one to start Newton from (at typical the settled control voltage lay 0.04 mV from the preset). They are solved at the preset in the process that also makes the model's block runs, beside the settling run, and after the settling run Newton starts from that state at the settled control voltage. The table below compares two typical runs of the same tree, one of them before and one after this change, on a machine loaded with other runs.
 
 .. list-table::
    :header-rows: 1
