@@ -86,7 +86,7 @@ The start state was later moved off the bench's critical path. Its power-up run 
      - 754 s
      - 679 s
    * - Wall time
-     - 53 min
-     - 44 min
+     - 50.5 min
+     - 43.2 min
 
 The two start states agree to 1 uV at all 736 nodes, and every figure of the two runs is the same. The bench prints start_from_preset, which is 1 when Newton converged from the preset's state. If it fails there, the power-up guess is made after the settling run as before.
