@@ -7,17 +7,17 @@
 * ----------------------------------------------------------------------------
 * Resistors
 * ----------------------------------------------------------------------------
-xr1    in    nz    vss   rppd w=1u l=190u b=0 $ R1 48.9 kohm, Icp R1 holds if Rref matches
-xr2    in    vctrl vss   rppd w=1u l=74u  b=0 $ R2 19.0 kohm
+xr1    in    nz    vss   rppd w=1u l=188.8u b=0 $ R1 48.6 kohm, Icp R1 holds if Rref matches
+xr2    in    vctrl vss   rppd w=1u l=177.7u b=0 $ R2 45.7 kohm, third pole 9.9 MHz with 0.35 pF
 
 * ----------------------------------------------------------------------------
 * Fixed capacitors, 0.835 of nominal
 * ----------------------------------------------------------------------------
-xc1a   nz    vss   cap_cmim w=71.54u l=71.54u $ C1 30.75 pF in four plates
-xc1b   nz    vss   cap_cmim w=71.54u l=71.54u
-xc1c   nz    vss   cap_cmim w=71.54u l=71.54u
-xc1d   nz    vss   cap_cmim w=71.54u l=71.54u
-xc2    in    vss   cap_cmim w=17.35u l=17.35u $ C2 0.454 pF
+xc1a   nz    vss   cap_cmim w=76.65u l=76.65u $ C1 35.3 pF in four plates
+xc1b   nz    vss   cap_cmim w=76.65u l=76.65u
+xc1c   nz    vss   cap_cmim w=76.65u l=76.65u
+xc1d   nz    vss   cap_cmim w=76.65u l=76.65u
+xc2    in    vss   cap_cmim w=10.01u l=10.01u $ C2 0.152 pF, the pump's output adds 0.217 pF
 xc3    vctrl vss   cap_cmim w=5.22u  l=5.22u  $ C3 41.8 fF, the oscillator port adds 0.3 pF
 
 * ----------------------------------------------------------------------------
@@ -28,24 +28,24 @@ xc3    vctrl vss   cap_cmim w=5.22u  l=5.22u  $ C3 41.8 fF, the oscillator port 
 * so the NMOS drain stays above vss and the cell needs no vdd pin. ctrim
 * must only change with the loop open, because switching dumps the segment
 * charge onto the filter.
-xc1s0  nz    b10   cap_cmim w=36.69u l=36.69u $ 2.03 pF
+xc1s0  nz    b10   cap_cmim w=39.32u l=39.32u $ 2.33 pF
 xm1n0  b10   ctrim0 vss  vss sg13_lv_nmos w=2u   l=0.13u $ Ron under 1 % of R1
 xm1p0  b10   ctrim0 nz   nz  sg13_lv_pmos w=1u   l=0.13u $ outdrives the 125 C NMOS leakage
-xc1s1  nz    b11   cap_cmim w=51.91u l=51.91u $ 4.05 pF
+xc1s1  nz    b11   cap_cmim w=55.63u l=55.63u $ 4.65 pF
 xm1n1  b11   ctrim1 vss  vss sg13_lv_nmos w=4u   l=0.13u
 xm1p1  b11   ctrim1 nz   nz  sg13_lv_pmos w=1u   l=0.13u
-xc1s2  nz    b12   cap_cmim w=73.44u l=73.44u $ 8.10 pF
+xc1s2  nz    b12   cap_cmim w=78.69u l=78.69u $ 9.30 pF
 xm1n2  b12   ctrim2 vss  vss sg13_lv_nmos w=8u   l=0.13u
 xm1p2  b12   ctrim2 nz   nz  sg13_lv_pmos w=1u   l=0.13u
 
-xc2s0  in    b20   cap_cmim w=4.41u  l=4.41u  $ 29.9 fF
-xm2n0  b20   ctrim0 vss  vss sg13_lv_nmos w=0.3u l=0.13u $ Ron C far above the third pole
+xc2s0  in    b20   cap_cmim w=2.53u  l=2.53u  $ 10.0 fF, the cmim part of C2 only
+xm2n0  b20   ctrim0 vss  vss sg13_lv_nmos w=0.15u l=0.13u $ Ron C far above the third pole
 xm2p0  b20   ctrim0 in   in  sg13_lv_pmos w=0.3u l=0.5u
-xc2s1  in    b21   cap_cmim w=6.26u  l=6.26u  $ 59.8 fF
-xm2n1  b21   ctrim1 vss  vss sg13_lv_nmos w=0.5u l=0.13u
+xc2s1  in    b21   cap_cmim w=3.60u  l=3.60u  $ 20.0 fF
+xm2n1  b21   ctrim1 vss  vss sg13_lv_nmos w=0.2u l=0.13u
 xm2p1  b21   ctrim1 in   in  sg13_lv_pmos w=0.3u l=0.5u
-xc2s2  in    b22   cap_cmim w=8.88u  l=8.88u  $ 120 fF
-xm2n2  b22   ctrim2 vss  vss sg13_lv_nmos w=1u   l=0.13u
+xc2s2  in    b22   cap_cmim w=5.11u  l=5.11u  $ 40.1 fF
+xm2n2  b22   ctrim2 vss  vss sg13_lv_nmos w=0.4u l=0.13u
 xm2p2  b22   ctrim2 in   in  sg13_lv_pmos w=0.3u l=0.5u
 
 xc3s0  vctrl b30   cap_cmim w=1.30u  l=1.30u  $ 2.8 fF

@@ -3,7 +3,8 @@
 # filter_design.py  third-order passive loop filter values
 # ----------------------------------------------------------------------------
 # The pump output `in` sees C2 to vss and R1 + C1 to vss, R2 runs from in to
-# vctrl and C3 (oscillator port included) loads vctrl.
+# vctrl and C3 loads vctrl. C2 includes the pump's output and C3 the
+# oscillator's control port, so the drawn capacitors are smaller by them.
 #
 #   Z(s) = (1 + s Tz) / (s (A0 + A1 s + A2 s^2)),  Tz = R1 C1
 #   A0 = C1 + C2 + C3
@@ -22,13 +23,15 @@ import numpy as np
 # Loop targets
 # ----------------------------------------------------------------------------
 FC         = 2.0e6      # Hz, open-loop unity gain
-PM         = 55.0       # deg
+PM         = 53.5       # deg, lowest nominal that keeps PM_MIN
 PM_MIN     = 50.5       # deg, over the gain and RC spread
 ICP        = 100e-6     # A
 KVCO       = 80e6       # Hz/V
 N          = 26.4
 FREF       = 125e6      # Hz
 C_PORT     = 0.3e-12    # F, oscillator control port, part of C3
+C_PUMP     = 0.217e-12  # F, drawn pump's output at typical, part of C2
+C2_OWN_MIN = 0.15e-12   # F, least cmim in C2
 C3_TRIM    = 0.05e-12   # F, least cmim in C3
 C1_MAX     = 50e-12     # F, area
 GAIN_SPAN  = (0.95, 1.05)
@@ -46,10 +49,11 @@ OFFSET_PULSE = 1.2e-9   # s, up pulse in lock with the offset on
 # ----------------------------------------------------------------------------
 # Pole placement
 # ----------------------------------------------------------------------------
-# Rounded from `filter_design.py --search`, the placement with the most C2
-# (smallest step at the pump node) that keeps PM_MIN and JITTER_MAX
-POLE1  = 1.75        # first pole, multiple of fc
-POLE3  = 21.0        # third pole, multiple of fc
+# Rounded from `filter_design.py --search`, the placement with the lowest
+# third pole (least reference ripple on vctrl) that keeps PM_MIN, JITTER_MAX
+# and C1_MAX. C1_MAX binds, not the margin.
+POLE1  = 1.775       # first pole, multiple of fc
+POLE3  = 11.7        # third pole, multiple of fc
 C3     = 0.35e-12    # F, port plus least cmim
 BRANCH = 0           # root with the larger C2
 
@@ -123,28 +127,43 @@ def design(fc=FC, pm=PM, icp=ICP, kvco=KVCO, n=N, pole1=POLE1, pole3=POLE3, c3=C
     return parts
 
 
-def search():
-    """Placement with the most C2 that keeps the margin and jitter limits."""
+def search(pm=PM):
+    """Placement with the least vctrl ripple at FREF that keeps the margin, jitter and area limits."""
     best = None
-    for pole1 in np.geomspace(1.6, 12, 45):
-        for pole3 in np.geomspace(1.6, 80, 45):
+    for pole1 in np.linspace(1.5, 2.5, 41):
+        for pole3 in np.geomspace(6, 40, 61):
             try:
-                coeff = coefficients(FC, PM, ICP, KVCO, N, pole1, pole3)
+                coeff = coefficients(FC, pm, ICP, KVCO, N, pole1, pole3)
             except ValueError:
                 continue
             builds = [(components(*coeff, c3, branch), c3, branch)
                       for c3 in np.linspace(C_PORT + C3_TRIM, 2e-12, 60) for branch in (0, 1)]
-            builds = [b for b in builds if b[0] is not None and b[0]["C1"] <= C1_MAX]
+            builds = [b for b in builds if b[0] is not None and b[0]["C1"] <= C1_MAX
+                      and b[0]["C2"] >= C_PUMP + C2_OWN_MIN]
             if not builds:
                 continue
+            # every build of one placement has the same Z(s); the largest C2 saws least
             parts, c3, branch = max(builds, key=lambda b: b[0]["C2"])
-            if best is not None and parts["C2"] <= best[0]["C2"]:
+            if best is not None and reference_transimpedance(parts) >= reference_transimpedance(best[0]):
                 continue
-            # every build of one placement has the same Z(s)
             if modulator_jitter(parts) > JITTER_MAX or worst_margin(parts) < PM_MIN:
                 continue
             best = parts, (pole1, pole3, c3, branch)
     return best
+
+
+def third_pole(parts):
+    return 1 / (2 * np.pi * parts["R2"] * parts["C3"])
+
+
+def reference_attenuation(parts, f=FREF):
+    """Magnitude from the pump node to vctrl at f, the R2 C3 pole alone."""
+    return 1 / abs(1 + 2j * np.pi * f * parts["R2"] * parts["C3"])
+
+
+def reference_transimpedance(parts, f=FREF):
+    """Magnitude of vctrl over the pump current at f, in ohm."""
+    return abs(impedance(parts, 2j * np.pi * f))
 
 
 # ----------------------------------------------------------------------------
@@ -269,9 +288,10 @@ def main():
     for name, unit, scale in (("R1", "kohm", 1e-3), ("C1", "pF", 1e12), ("C2", "pF", 1e12),
                               ("R2", "kohm", 1e-3), ("C3", "pF", 1e12)):
         print(f"{name:<21} = {parts[name] * scale:.3f} {unit}")
+    print(f"C2 cmim               = {(parts['C2'] - C_PUMP) * 1e12:.3f} pF")
     print(f"C3 cmim               = {(parts['C3'] - C_PORT) * 1e12:.3f} pF")
     print(f"zero                  = {1 / (2 * np.pi * parts['R1'] * parts['C1']) / 1e6:.3f} MHz")
-    print(f"third pole            = {1 / (2 * np.pi * parts['R2'] * parts['C3']) / 1e6:.3f} MHz")
+    print(f"third pole            = {third_pole(parts) / 1e6:.3f} MHz")
     print(f"fc                    = {fc / 1e6:.3f} MHz")
     print(f"pm_nominal            = {pm:.2f} deg")
     print(f"pm_worst              = {worst_margin(parts):.2f} deg")
@@ -281,6 +301,8 @@ def main():
     print(f"ripple in, offset     = {ripple_in * 1e3:.1f} mV p-p")
     print(f"ripple vctrl, offset  = {ripple_vctrl * 1e3:.1f} mV p-p")
     print(f"reset overlap assumed = {overlap * 1e9:.2f} ns")
+    print(f"in to vctrl, 125 MHz  = {20 * np.log10(reference_attenuation(parts)):.2f} dB")
+    print(f"vctrl / Icp, 125 MHz  = {reference_transimpedance(parts):.1f} ohm")
     worst = max(trim_residual(r)[1] for r in np.linspace(*RC_RAW, 200))
     print("trim scale per code   = " + " ".join(f"{trim_scale(c):.3f}" for c in range(8)))
     print(f"trim residual         = {worst * 100:.1f} % worst over RC {RC_RAW[0]} to {RC_RAW[1]}")

@@ -31,7 +31,7 @@ def unity_and_margin(parts, **loop):
     return crossing, 180 + np.degrees(np.angle(loop_gain(parts, crossing, **loop)))
 
 
-@pytest.mark.parametrize("fc, pm", [(2.0e6, 55.0), (1.0e6, 50.0), (1.5e6, 53.0)])
+@pytest.mark.parametrize("fc, pm", [(2.0e6, 53.5), (1.0e6, 50.0), (1.5e6, 52.0)])
 def test_filter_gives_back_fc_and_margin(fc, pm):
     parts = fd.design(fc=fc, pm=pm)
     crossing, margin = unity_and_margin(parts)
@@ -77,3 +77,36 @@ def test_trim_covers_raw_spread_in_both_directions():
     fast_code, fast_error = fd.trim_residual(0.80)
     assert slow_code < 3 < fast_code
     assert max(slow_error, fast_error) < 0.04
+
+
+def test_designed_c2_holds_the_pump_output():
+    parts = fd.design()
+    assert parts["C2"] >= fd.C_PUMP + fd.C2_OWN_MIN
+    # the pump's part left out moves the loop, as a separate C2 would
+    bare = dict(parts, C2=parts["C2"] - fd.C_PUMP)
+    crossing, margin = unity_and_margin(bare)
+    assert crossing > 1.02 * fd.FC or abs(margin - fd.PM) > 1.0
+
+
+def test_reference_attenuation_known_answer():
+    parts = {"R1": 50e3, "C1": 40e-12, "C2": 0.4e-12, "R2": 1 / (2 * np.pi * 10e6 * 0.5e-12), "C3": 0.5e-12}
+    assert fd.third_pole(parts) == pytest.approx(10e6, rel=1e-9)
+    assert fd.reference_attenuation(parts, 10e6) == pytest.approx(2 ** -0.5, rel=1e-9)
+    assert fd.reference_attenuation(parts, 125e6) == pytest.approx(1 / np.hypot(1, 12.5), rel=1e-9)
+
+
+def test_reference_transimpedance_matches_the_ladder():
+    parts = fd.design()
+    w = 2 * np.pi * 125e6
+    y_c1, y_c2, y_c3 = (1j * w * parts[k] for k in ("C1", "C2", "C3"))
+    g1, g2 = 1 / parts["R1"], 1 / parts["R2"]
+    matrix = np.array([[y_c2 + g1 + g2, -g1, -g2], [-g1, g1 + y_c1, 0], [-g2, 0, g2 + y_c3]])
+    v_ctrl = np.linalg.solve(matrix, [1.0, 0, 0])[2]
+    assert fd.reference_transimpedance(parts) == pytest.approx(abs(v_ctrl), rel=1e-9)
+
+
+def test_design_keeps_margin_and_modulator_line():
+    parts = fd.design()
+    assert fd.worst_margin(parts) >= fd.PM_MIN
+    assert fd.modulator_jitter(parts) <= fd.JITTER_MAX
+    assert parts["C1"] <= fd.C1_MAX
