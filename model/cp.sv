@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// cp.sv  charge pump from its measured DC curves
+// cp.sv  charge pump from its DC curves and pulsed charge
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1fs
 
@@ -103,6 +103,60 @@ module cp
     end
 
     // ------------------------------------------------------------------------
+    // Switching charge
+    // ------------------------------------------------------------------------
+
+    // The pulse run's charge per cycle less that of the DC curves, as a time
+    // of the mean mirror current against the lead of dn behind up, held at
+    // its end values beyond the measured leads. It is added over one tick
+    // after each reset, where the switch edges put it.
+    real switch_table [CP_SWITCH_POINTS];
+    real up_rise;
+    real dn_rise;
+    real last_reset;
+    real switch_current;
+
+    initial begin
+        for (int point = 0; point < CP_SWITCH_POINTS; point++) switch_table[point] = cp_switch(point);
+        up_rise        = -1.0;
+        dn_rise        = -1.0;
+        last_reset     = 0.0;
+        switch_current = 0.0;
+    end
+
+    function automatic real switch_time(real lead);
+        int  point;
+        real held;
+        real last;
+        real share;
+
+        last = CP_SWITCH_FIRST + CP_SWITCH_STEP * real'(CP_SWITCH_POINTS - 1);
+        held = lead < CP_SWITCH_FIRST ? CP_SWITCH_FIRST : (lead > last ? last : lead);
+        point = grid_index(held, CP_SWITCH_FIRST, CP_SWITCH_STEP, CP_SWITCH_POINTS);
+        share = grid_share(held, CP_SWITCH_FIRST, CP_SWITCH_STEP, point);
+        return switch_table[point] + share * (switch_table[point + 1] - switch_table[point]);
+    endfunction
+
+    always @(posedge up) up_rise = $realtime;
+    always @(posedge dn) dn_rise = $realtime;
+
+    // A reset counts only when both outputs rose after the last one, so the
+    // hold and the force add nothing.
+    always @(negedge up) begin
+        real lead;
+        real mean;
+        if (ready && !frc && up_rise > last_reset && dn_rise > last_reset) begin
+            last_reset = $realtime;
+            lead = (dn_rise - up_rise) * 1e-9;
+            mean = 0.5 * (mirror(1'b1, int'(trim), vout) + mirror(1'b0, int'(trim), vout));
+            switch_current = switch_time(lead) * mean / CP_TICK_PULSE;
+            #(CP_TICK_PULSE * 1e9);
+            switch_current = 0.0;
+        end else
+            last_reset = $realtime;
+    end
+
+    // ------------------------------------------------------------------------
     // Output current into the filter
     // ------------------------------------------------------------------------
 
@@ -116,7 +170,7 @@ module cp
         if (source_on) total = total + source_current;
         if (sink_on)   total = total - sink_current;
         if (cal_on)    total = total + CP_CAL_SHARE * source_current;
-        if (ready && !frc) total = total - offset_table[offset] * sink_current;
+        if (ready && !frc) total = total - offset_table[offset] * sink_current + switch_current;
         icp = total;
     end
 

@@ -138,6 +138,14 @@ def check_fit(fit):
             raise FitError(f"the {side} curves hold non-positive currents (sign swapped?)")
     if len(cp["offset_share"]) != 4 or cp["offset_share"][0] != 0:
         raise FitError("offset shares are four codes starting at zero")
+    switching = cp.get("switching")
+    if switching is None:
+        raise FitError("the pump fit lacks its switching charge")
+    seconds = np.asarray(switching["seconds"], dtype=float)
+    if seconds.size < 2 or not switching["step"] > 0 or not np.all(np.isfinite(seconds)):
+        raise FitError("the switching charge needs two or more finite points on a rising lead grid")
+    if np.any(np.abs(seconds) > 1e-9):
+        raise FitError("a switching charge over 1 ns of the mirror current (units?)")
     if not 0 < cp["cal_share"] < 0.1:
         raise FitError(f"cal_up share {cp['cal_share']} is outside 0 to 0.1")
     vco = fit["vco"]
@@ -202,7 +210,12 @@ def render(fit):
     scalar("CP_TICK_PULSE", TICK_PULSE)
     scalar("CP_TICK_RAMP", TICK_RAMP)
     out.append("")
+    scalar("CP_SWITCH_POINTS", len(cp["switching"]["seconds"]), "int")
+    scalar("CP_SWITCH_FIRST", cp["switching"]["first"])
+    scalar("CP_SWITCH_STEP", cp["switching"]["step"])
+    out.append("")
     out += table_function("int", "cp_trim_code", "int row", list(enumerate(cp["trims"])), "row", "0")
+    out += table_function("real", "cp_switch", "int point", list(enumerate(cp["switching"]["seconds"])), "point")
     out += table_function("real", "cp_offset_share", "int code", list(enumerate(cp["offset_share"])), "code")
     for side in ("up", "dn"):
         curves = np.asarray(cp[side])
@@ -257,12 +270,18 @@ def render(fit):
 # Filter as designed
 # ----------------------------------------------------------------------------
 
+# A fit whose pump adds nothing to the charge of its DC curves
+NO_SWITCHING = {"first": 0.0, "step": 1e-9, "seconds": [0.0, 0.0]}
+
+
 def design_elements():
-    """Element values of the filter as drawn (fixed part 0.835 of nominal), for a fit without a bench."""
+    """Element values of the filter as drawn (fixed part 0.835 of nominal) with the pump's output on C2, for a
+    fit without a bench."""
     nominal = fd.design()
     elements = {"R1": nominal["R1"], "R2": nominal["R2"]}
-    for name, port in (("C1", 0.0), ("C2", 0.0), ("C3", fd.C_PORT)):
+    for name, port in (("C1", 0.0), ("C2", fd.C_PUMP), ("C3", fd.C_PORT)):
         cap = nominal[name] - port
         elements[name] = fd.TRIM_BASE * cap
         elements[name + "_segments"] = [fd.TRIM_STEP * cap * 2 ** bit for bit in range(3)]
+    elements["C2"] += fd.C_PUMP
     return elements

@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_bench  # noqa: E402
+import pump_pulse  # noqa: E402
 from measure import (MeasureError, correction_check, count_check, first_regular_edge,  # noqa: E402
                      mean_frequency, nodesets, phase_errors, phase_tone, read_named, read_state, rising_crossings,
                      window_errors, window_mean, worst)
@@ -380,19 +381,6 @@ def agreement(model, transistor, final_cycles=FINAL_CYCLES):
     return 100 * difference[index] / peak, peak, index
 
 
-def area_at(time, value, moments):
-    """Integral of a piecewise-linear waveform from its first sample to each moment."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    moments = np.asarray(moments, dtype=float)
-    if np.any(moments < time[0]) or np.any(moments > time[-1]):
-        raise MeasureError("a reference edge lies outside the run")
-    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
-    index = np.clip(np.searchsorted(time, moments, side="right") - 1, 0, time.size - 2)
-    at = np.interp(moments, time, value)
-    return area[index] + (moments - time[index]) * (value[index] + at) / 2
-
-
 def transistor_response(table, vdd, cycles=RESPONSE_CYCLES):
     """First reference edge, the divider edge after it, and mean vctrl over each reference cycle."""
     time = table["time"]
@@ -404,7 +392,7 @@ def transistor_response(table, vdd, cycles=RESPONSE_CYCLES):
     if after.size == 0:
         raise MeasureError("no divider edge after the first reference edge")
     edges = ref_edges[:cycles + 1]
-    means = np.diff(area_at(time, table["v(vctrl)"], edges)) / np.diff(edges)
+    means = np.diff(pump_pulse.area_at(time, table["v(vctrl)"], edges)) / np.diff(edges)
     return {"ref": ref_edges[0], "fb": after[0], "means": means}
 
 
@@ -440,127 +428,8 @@ def model_response(refs, cycles=RESPONSE_CYCLES):
     return np.diff(area) / np.diff(edges)
 
 
-# Leads of the feedback source after the reference, around the locked lead at
-# every corner. Each lead holds for PULSE_REPEAT cycles and the last one is
-# measured, so the pump's inner nodes have settled to it.
-PULSE_LEADS  = [0.4e-9, 0.7e-9, 1.0e-9, 1.3e-9]
-PULSE_WARM   = 2
-PULSE_REPEAT = 2
-PULSE_FIRST  = 2e-9
-PULSE_EDGE   = 40e-12                     # s, the divider output's dac_bridge edge
-
-
-def pulse_deck(setup, trim, offset, level):
-    """PFD, lock window and pump at out held to level, fed with one lead a group of cycles."""
-    vdd, period = setup["vdd"], 1 / F_REF
-    leads = [PULSE_LEADS[0]] * PULSE_WARM + [lead for lead in PULSE_LEADS for _ in range(PULSE_REPEAT)]
-    high = 2 / F_TARGET
-    points = ["0 0"]
-    for cycle, lead in enumerate(leads):
-        rise = PULSE_FIRST + cycle * period + lead
-        points += [f"{rise:.6e} 0", f"{rise + PULSE_EDGE:.6e} {vdd}", f"{rise + high:.6e} {vdd}",
-                   f"{rise + high + PULSE_EDGE:.6e} 0"]
-    stop = PULSE_FIRST + len(leads) * period
-    trims = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if (trim >> bit) & 1 else 0}" for bit in range(6))
-    body = f"""
-vdd     vdd 0 {{vdd}}
-ven     en 0 {{vdd}}
-xbias   en ib_cp ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vfrc_lo vfrc_mid vfrc_hi vdd 0 bias
-xq_vco  ib_vco ib_vco 0 0 npn13G2 Nx=1
-xq_qdiv ib_qdiv ib_qdiv 0 0 npn13G2 Nx=1
-xq_buf0 ib_buf0 ib_buf0 0 0 npn13G2 Nx=1
-xq_buf1 ib_buf1 ib_buf1 0 0 npn13G2 Nx=1
-xq_div  ib_div ib_div 0 0 npn13G2 Nx=1
-* clocks through the kit buffers of the settling run
-vref_in ref_in 0 pulse(0 {{vdd}} {PULSE_FIRST:.4e} 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})
-vfb_in  fb_in 0 pwl({" ".join(points)})
-xbref   ref ref_in vdd 0 sg13g2_buf_4
-xbfb    fb fb_in vdd 0 sg13g2_buf_2
-vhold   hold 0 0
-{trims}
-voff1   offset1 0 {vdd if offset & 2 else 0}
-voff0   offset0 0 {vdd if offset & 1 else 0}
-vcal    cal_up 0 0
-vfrc    frc 0 0
-vsel1   frc_sel1 0 0
-vsel0   frc_sel0 0 0
-xpfd    ref fb hold up upb dn dnb vdd 0 pfd
-xlock   ref up dn slip vdd 0 lockwin
-cslip   slip 0 5f
-xcp     up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0
-+       cal_up frc frc_sel1 frc_sel0 vfrc_lo vfrc_mid vfrc_hi ib_cp out vdd 0 cp
-vout    out 0 {level:.6f}
-.options method=trap
-.save v(ref) v(fb) i(vout)
-""" + model_bench.CONTROL + f"""
-tran 20p {stop:.4e} 0 50p
-let charge = i(vout)
-wrdata pulse.txt v(ref) v(fb) charge
-.endc
-"""
-    return body, leads
-
-
-def pulse_charges(time, ref, fb, current, vdd, leads):
-    """Lead at the PFD inputs and net charge of the last cycle of each lead group (positive raises vctrl)."""
-    ref_edges = rising_crossings(time, ref, vdd / 2)
-    fb_edges = rising_crossings(time, fb, vdd / 2)
-    period = 1 / F_REF
-    measured = []
-    for group in range(len(PULSE_LEADS)):
-        cycle = PULSE_WARM + (group + 1) * PULSE_REPEAT - 1
-        if cycle >= ref_edges.size:
-            raise MeasureError(f"the pulse run holds {ref_edges.size} reference edges, not {cycle + 1}")
-        edge = ref_edges[cycle]
-        after = fb_edges[(fb_edges > edge - period / 2) & (fb_edges < edge + period / 2)]
-        if after.size != 1:
-            raise MeasureError(f"{after.size} divider edges in reference cycle {cycle} of the pulse run")
-        start, stop = edge - period / 2, edge + period / 2
-        charge = area_at(time, current, [start, stop])
-        measured.append((after[0] - edge, charge[1] - charge[0]))
-    return np.array(measured)
-
-
-def zero_lead(measured):
-    """Lead where the net charge crosses zero, and the charge's slope there (A), between two measured leads."""
-    leads, charges = measured[:, 0], measured[:, 1]
-    if np.any(np.diff(leads) <= 0):
-        raise MeasureError("the pulse run's leads do not rise")
-    crossing = np.nonzero((charges[:-1] < 0) & (charges[1:] >= 0))[0]
-    if crossing.size != 1:
-        raise MeasureError("the net charge does not cross zero once over the pulse run's leads")
-    k = crossing[0]
-    slope = (charges[k + 1] - charges[k]) / (leads[k + 1] - leads[k])
-    return leads[k] - charges[k] / slope, slope
-
-
-def pulse_offset(setup, trim, offset, level):
-    body, leads = pulse_deck(setup, trim, offset, level)
-    _, folder = model_bench.ngspice(setup, "pulse", body)
-    table = read_named(folder / "pulse.txt")
-    measured = pulse_charges(table["time"], table["v(ref)"], table["v(fb)"], table["charge"], setup["vdd"], leads)
-    return zero_lead(measured), measured
-
-
 def block_trims(trim):
     return [trim, trim + 1] if trim < 63 else [trim - 1, trim]
-
-
-def pump_port(setup, trim, level):
-    """Capacitance of the idle pump's output at level, which loads the filter's input node."""
-    body = model_bench.PUMP_CIRCUIT.format(trim_sources=model_bench.trim_sources(trim, setup["vdd"]), offset0=0,
-                                           vout=f"{level:.6f}")
-    body += model_bench.CONTROL + """
-ac lin 1 1meg 1meg
-let cap_out = abs(imag(i(vout))) / (2 * pi * 1e6)
-print cap_out
-.endc
-"""
-    figures, _ = model_bench.ngspice(setup, "pump_port", body)
-    capacitance = model_bench.need(figures, ["cap_out"], "pump_port")[0]
-    if not 0 < capacitance < 2e-12:
-        raise BenchError(f"pump output capacitance of {capacitance:.3g} F")
-    return capacitance
 
 
 def measure_blocks(setup, trim, offset, level):
@@ -569,11 +438,15 @@ def measure_blocks(setup, trim, offset, level):
     pump = model_bench.pump(setup, block_trims(trim))
     elements = model_bench.filter_values(setup)
     width, _ = model_bench.pfd_reset(setup)
-    (lead, slope), measured = pulse_offset(setup, trim, offset, level)
+    measured = model_bench.pulsed(setup, trim, offset, level, pump_pulse.LOOP_LEADS)
+    lead, slope = pump_pulse.zero_lead(measured)
     cp = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in pump["cp"].items()}
+    # The step keeps the DC curves' slope, as in the fits of the failure note
+    # on the model's agreement, and takes only the offset share from the pulses.
+    cp["switching"] = model_fit.NO_SWITCHING
     return {"vfrc": pump["vfrc"], "cp": cp, "r_force": pump["r_force"], "elements": elements, "pfd_reset": width,
-            "trim": trim, "pump_port": pump_port(setup, trim, level), "zero_lead": lead, "pulse_slope": slope,
-            "pulse_points": measured.tolist()}
+            "trim": trim, "pump_port": model_bench.pump_port(setup, trim, level), "zero_lead": lead,
+            "pulse_slope": slope, "pulse_points": measured.tolist()}
 
 
 def start_blocks(setup, codes, level):
@@ -611,13 +484,7 @@ def pulsed_pump(blocks, offset, level):
     PFD's reset overlap, carries no net charge at the pulse run's zero lead.
     """
     cp = dict(blocks["cp"])
-    row = cp["trims"].index(min(cp["trims"], key=lambda code: abs(code - blocks["trim"])))
-    source = float(np.interp(level, cp["volts"], cp["up"][row]))
-    sink = float(np.interp(level, cp["volts"], cp["dn"][row]))
-    width = blocks["pfd_reset"]
-    share = (source * (blocks["zero_lead"] + width) - sink * width) / (sink / F_REF)
-    if not 0 < share < 1:
-        raise BenchError(f"an offset share of {share:.3f} from the pulse run")
+    share = pump_pulse.offset_share(cp, blocks["trim"], level, blocks["pfd_reset"], blocks["zero_lead"])
     scale = share / cp["offset_share"][offset]
     cp["offset_share"] = [value * scale for value in cp["offset_share"]]
     elements = dict(blocks["elements"], C2=blocks["elements"]["C2"] + blocks["pump_port"])

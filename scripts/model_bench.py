@@ -20,6 +20,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import filter_design as fd  # noqa: E402
 import fit as model_fit  # noqa: E402
 import loop_figures as lf  # noqa: E402
+import pump_pulse  # noqa: E402
+from measure import MeasureError, read_named  # noqa: E402
 from signoff_corner import BenchError, corner  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -249,6 +251,41 @@ def nodeset(hints, prefix):
     if not hints:
         raise BenchError("the pump deck printed no bias nodes")
     return ".nodeset " + " ".join(f"v({prefix}.{name})={value:.4f}" for name, value in sorted(hints.items()))
+
+
+def pump_port(setup, trim, level):
+    """Capacitance of the idle pump's output at level, which loads the filter's input node."""
+    body = PUMP_CIRCUIT.format(trim_sources=trim_sources(trim, setup["vdd"]), offset0=0, vout=f"{level:.6f}")
+    body += CONTROL + """
+ac lin 1 1meg 1meg
+let cap_out = abs(imag(i(vout))) / (2 * pi * 1e6)
+print cap_out
+.endc
+"""
+    figures, _ = ngspice(setup, "pump_port", body)
+    capacitance = need(figures, ["cap_out"], "pump_port")[0]
+    if not 0 < capacitance < 2e-12:
+        raise BenchError(f"pump output capacitance of {capacitance:.3g} F")
+    return capacitance
+
+
+def pulsed(setup, trim, offset, level, leads, name="pulse"):
+    """Lead and net charge per cycle of the PFD and pump pulsed through kit buffers, out held at level."""
+    body = pump_pulse.deck(setup["vdd"], trim, offset, level, leads, CONTROL)
+    _, folder = ngspice(setup, name, body)
+    table = read_named(folder / "pulse.txt")
+    return pump_pulse.charges(table["time"], table["v(ref)"], table["v(fb)"], table["charge"], setup["vdd"], leads)
+
+
+def pulsed_pump(setup, cp, trim, level, width, name="pulse"):
+    """Pump curves with the offset share and switching charge of a pulse run at the trim in use."""
+    measured = pulsed(setup, trim, OFFSET_CODE, level, pump_pulse.MODEL_LEADS, name)
+    lead, slope = pump_pulse.zero_lead(measured)
+    share = pump_pulse.offset_share(cp, trim, level, width, lead)
+    scale = share / cp["offset_share"][OFFSET_CODE]
+    switching = pump_pulse.switching(measured, cp, trim, level, width, share)
+    pulsed_cp = dict(cp, offset_share=[value * scale for value in cp["offset_share"]], switching=switching)
+    return pulsed_cp, {"lead": lead, "slope": slope, "share": share, "measured": measured}
 
 
 # ----------------------------------------------------------------------------
@@ -573,7 +610,7 @@ def divider_stages(time_axis, clock, first, converted, out, vdd, after=12e-9):
 # Noise of the pump and the filter
 # ----------------------------------------------------------------------------
 
-def noise(setup, hints, trim, vlock, elements, cport):
+def noise(setup, hints, trim, vlock, port, cport):
     """Pump output current noise (both mirrors on, and idle with the offset) and vctrl noise of the filter."""
     vdd = setup["vdd"]
     body = PUMP_CIRCUIT.format(trim_sources=trim_sources(trim, vdd), offset0=0, vout=f"{vlock:.4f}")
@@ -583,6 +620,7 @@ hsense sense 0 vout 1
 vfin fin_src 0 dc {vlock:.4f} ac 1
 rfin fin_src fin 1e12
 xlpf fin fvc 0 0 0 0 lpf
+cpump fin 0 {port:.4e}
 cport fvc 0 {cport:.4e}
 {nodeset(hints, "xbias")}
 """ + CONTROL + f"""
@@ -825,11 +863,13 @@ def oscillator_ssb(inductance, resistance, amplitude, frequency, offset=1e6):
     return 10 * np.log10(ISF_RMS ** 2 * current / (2 * charge ** 2 * (2 * np.pi * offset) ** 2)), offset
 
 
-def budget(row, parts, noise_runs, pfd_width, sigma_pfd, sigma_divider, vco_ssb, phase_record):
-    """Phase density of each source at the oscillator for one channel, and its jitter in s."""
+def budget(row, parts, noise_runs, pulse, sigma_pfd, sigma_divider, vco_ssb, phase_record):
+    """Phase density of each source at the oscillator for one channel, and its jitter in s.
+
+    pulse is the up pulse in lock, the pulse run's zero lead plus the PFD's reset.
+    """
     f = np.geomspace(lf.F_LOW, lf.F_HIGH, 600)
     loop = fd.open_loop(parts, f, row["icp"], row["kvco"], row["n"])
-    pulse = pfd_width + OFFSET_CODE * 0.04 / lf.F_REF
     both_f, both = noise_runs["pump_both"]
     idle_f, idle = noise_runs["pump_idle"]
     filter_f, filter_v = noise_runs["filter_v"]
@@ -856,6 +896,27 @@ def budget(row, parts, noise_runs, pfd_width, sigma_pfd, sigma_divider, vco_ssb,
     return f, sources, jitters, model_jitter
 
 
+# Lines of the jitter budget in ps rms; the pump's line holds the PFD's edge noise
+BUDGET = {"modulator": 1.20, "folding": 0.30, "pump": 0.40, "filter": 0.30, "divider": 0.15, "oscillator": 0.15,
+          "reference": 0.15}
+
+
+def budget_lines(jitters):
+    """The estimate's sources gathered into the lines of the budget, in s."""
+    lines = {name: jitters[name] for name in BUDGET if name != "pump"}
+    lines["pump"] = np.hypot(jitters["pump"], jitters["pfd"])
+    if set(jitters) != set(BUDGET) | {"pfd"}:
+        raise BenchError("the jitter sources do not match the budget's lines")
+    return {name: lines[name] for name in BUDGET}
+
+
+def pulse_point(rows):
+    """Trim used by the most channels, and the median lock voltage of those channels."""
+    trims = [row["trim"] for row in rows]
+    trim = max(sorted(set(trims)), key=trims.count)
+    return trim, float(np.median([row["vlock"] for row in rows if row["trim"] == trim]))
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -876,14 +937,17 @@ def main():
     measured_pump = pump(setup, [0, 32, 63])
     hints = measured_pump["hints"]
     vfrc = measured_pump["vfrc"]
+    port = pump_port(setup, 32, vfrc[1])
     elements = filter_values(setup)
+    elements["C2"] += port
     width, pfd_slew = pfd_reset(setup)
     bands, cport, probe, amplitude = oscillator(setup, vfrc[1], channels)
     delay, divider_slew = divider_delay(setup)
     sigma_pfd, sigma_divider = edge_jitter(pfd_slew), edge_jitter(divider_slew)
     vco_ssb = oscillator_ssb(*coil(setup), amplitude, 3.3e9)
     log("bias taps " + ", ".join(f"{v:.4f}" for v in vfrc) + f" V, pfd reset {width * 1e12:.0f} ps, "
-        f"divider delay {delay * 1e12:.0f} ps, control port {cport * 1e12:.3f} pF, force {measured_pump['r_force'] / 1e3:.1f} kohm")
+        f"divider delay {delay * 1e12:.0f} ps, control port {cport * 1e12:.3f} pF, pump port {port * 1e12:.3f} pF, "
+        f"force {measured_pump['r_force'] / 1e3:.1f} kohm")
     log(f"edge jitter pfd {sigma_pfd * 1e15:.1f} fs, divider {sigma_divider * 1e15:.1f} fs; oscillator "
         f"{vco_ssb[0]:.1f} dBc/Hz at 1 MHz from amplitude {amplitude:.3f} V")
     log("bands measured " + " ".join(str(b) for b in sorted(bands)) + "; probe "
@@ -896,16 +960,28 @@ def main():
         "vco": {"volts": VCO_VOLTS, "measured": bands, "table": model_fit.full_table(bands, VCO_VOLTS)},
         "vco_start": 20e-9, "mmd_delay": delay,
     }
+    rows, parts, rc_error = plan(fit, elements, cport, channels)
+    log(f"ctrim {rows[0]['ctrim']} (RC within {rc_error * 100:.1f} % of nominal)")
+
+    # The offset share and the switching charge come from one pulse run of
+    # the PFD and pump at the trim and lock voltage of most channels.
+    pulse_trim, pulse_level = pulse_point(rows)
+    try:
+        fit["cp"], pulse = pulsed_pump(setup, measured_pump["cp"], pulse_trim, pulse_level, width)
+    except MeasureError as error:
+        raise BenchError(f"pulse run: {error}") from error
+    log(f"pulse run at trim {pulse_trim}, {pulse_level:.3f} V: zero lead {pulse['lead'] * 1e9:.4f} ns, slope "
+        f"{pulse['slope'] * 1e6:.1f} uA, offset share {pulse['share']:.4f} (DC {measured_pump['cp']['offset_share'][OFFSET_CODE]:.4f})")
+    log("switching charge " + ", ".join(f"{lead * 1e9:.2f} ns {value * 1e12:+.1f} ps" for lead, value in
+                                        zip(pulse["measured"][:, 0], fit["cp"]["switching"]["seconds"])))
     fit_text = model_fit.render(fit)
     # The fit stays in the run folder, so a run never rewrites the committed
     # typical fit that the logic bench and the bring-up run read.
     (setup["dir"] / "fit.svh").write_text(fit_text)
-    rows, parts, rc_error = plan(fit, elements, cport, channels)
-    log(f"ctrim {rows[0]['ctrim']} (RC within {rc_error * 100:.1f} % of nominal)")
     fit_cpu = cpu()
 
     noise_row = min(rows, key=lambda r: r["pm"])
-    noise_runs = noise(setup, hints, noise_row["trim"], noise_row["vlock"], elements, cport)
+    noise_runs = noise(setup, hints, noise_row["trim"], noise_row["vlock"], port, cport)
     image = build_model(setup)
     spurs, worst_budget = [], None
     for index, row in enumerate(rows):
@@ -915,7 +991,7 @@ def main():
         tones = lf.spur_frequencies(row["x"])
         level, at = lf.worst_spur(phase, lf.F_REF, tones) if tones else (-np.inf, 0.0)
         spurs.append((level, at, row))
-        result = budget(row, parts, noise_runs, width, sigma_pfd, sigma_divider, vco_ssb, phase)
+        result = budget(row, parts, noise_runs, pulse["lead"] + width, sigma_pfd, sigma_divider, vco_ssb, phase)
         total = np.sqrt(sum(value ** 2 for value in result[2].values()))
         if worst_budget is None or total > worst_budget[0]:
             worst_budget = (total, row, result)
@@ -943,14 +1019,22 @@ def main():
     worst_margin = min(rows, key=lambda r: r["pm"])
     log(f"jitter budget at {row['frequency'] / 1e9:.4f} GHz, an estimate; model phase record alone "
         f"{model_jitter * 1e12:.3f} ps")
-    for name, value in jitters.items():
+    lines = budget_lines(jitters)
+    log("jitter line     estimate (ps)  budget (ps)")
+    for name, value in lines.items():
+        log(f"{name:<15} {value * 1e12:13.3f}  {BUDGET[name]:11.2f}")
+    for name, value in lines.items():
         print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+    print(f"jitter_pfd_ps = {jitters['pfd'] * 1e12:.4f}")
     # root sum of squares of the sources above: an estimate, not a simulation of random jitter
     print(f"jitter_ps = {total * 1e12:.4f}")
     print(f"pm_deg = {worst_margin['pm']:.2f}")
     print(f"pm_channel_ghz = {worst_margin['frequency'] / 1e9:.4f}")
     print(f"fc_min_mhz = {min(r['fc'] for r in rows) / 1e6:.3f}")
     print(f"fc_max_mhz = {max(r['fc'] for r in rows) / 1e6:.3f}")
+    print(f"pump_port_pf = {port * 1e12:.4f}")
+    print(f"pump_zero_lead_ns = {pulse['lead'] * 1e9:.4f}")
+    print(f"reference_attenuation_db = {20 * np.log10(fd.reference_attenuation(parts)):.2f}")
     print(f"spur_dbc = {worst_spur[0]:.2f}")
     print(f"spur_offset_mhz = {worst_spur[1] / 1e6:.3f}")
     print(f"spur_channel_ghz = {worst_spur[2]['frequency'] / 1e9:.4f}")

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import loop_bench as lb
+import pump_pulse as pp
 from measure import MeasureError, rising_crossings
 
 PERIOD = 1 / lb.F_REF
@@ -102,9 +103,9 @@ def test_cycle_means_of_a_ramp():
 def test_area_between_samples():
     time = np.array([0.0, 1.0, 2.0])
     value = np.array([0.0, 2.0, 2.0])
-    assert lb.area_at(time, value, [0.5, 1.0, 1.5]) == pytest.approx([0.25, 1.0, 2.0])
+    assert pp.area_at(time, value, [0.5, 1.0, 1.5]) == pytest.approx([0.25, 1.0, 2.0])
     with pytest.raises(MeasureError):
-        lb.area_at(time, value, [2.5])
+        pp.area_at(time, value, [2.5])
 
 
 def test_too_short_a_settling_run_fails():
@@ -148,7 +149,7 @@ def test_missing_or_short_record_fails(tmp_path):
 def test_zero_lead_known_answer():
     leads = np.array([0.4e-9, 0.7e-9, 1.0e-9, 1.3e-9])
     measured = np.column_stack([leads, 90e-6 * (leads - 0.855e-9)])
-    lead, slope = lb.zero_lead(measured)
+    lead, slope = pp.zero_lead(measured)
     assert lead == pytest.approx(0.855e-9, abs=1e-15)
     assert slope == pytest.approx(90e-6, rel=1e-9)
 
@@ -160,7 +161,7 @@ def test_zero_lead_known_answer():
 def test_zero_lead_without_a_rising_crossing_fails(charges):
     measured = np.column_stack([[0.4e-9, 0.7e-9, 1.0e-9, 1.3e-9], charges])
     with pytest.raises(MeasureError):
-        lb.zero_lead(measured)
+        pp.zero_lead(measured)
 
 
 def pulse_waves(leads, source=90e-6, offset=12e-6, start=2e-9):
@@ -178,20 +179,18 @@ def pulse_waves(leads, source=90e-6, offset=12e-6, start=2e-9):
 
 
 def test_pulse_charges_per_lead():
-    leads = [lb.PULSE_LEADS[0]] * lb.PULSE_WARM + [lead for lead in lb.PULSE_LEADS for _ in range(lb.PULSE_REPEAT)]
-    measured = lb.pulse_charges(*pulse_waves(leads), 1.2, leads)
-    assert measured[:, 0] == pytest.approx(lb.PULSE_LEADS, abs=6e-12)
-    expected = 90e-6 * np.array(lb.PULSE_LEADS) - 12e-6 * PERIOD
+    measured = pp.charges(*pulse_waves(pp.sequence(pp.LOOP_LEADS)), 1.2, pp.LOOP_LEADS)
+    assert measured[:, 0] == pytest.approx(pp.LOOP_LEADS, abs=6e-12)
+    expected = 90e-6 * np.array(pp.LOOP_LEADS) - 12e-6 * PERIOD
     assert measured[:, 1] == pytest.approx(expected, abs=90e-6 * 6e-12)
-    lead, _ = lb.zero_lead(measured)
+    lead, _ = pp.zero_lead(measured)
     assert lead == pytest.approx(12e-6 * PERIOD / 90e-6, abs=6e-12)
 
 
 def test_pulse_run_without_divider_edges_fails():
-    leads = [lb.PULSE_LEADS[0]] * lb.PULSE_WARM + [lead for lead in lb.PULSE_LEADS for _ in range(lb.PULSE_REPEAT)]
-    time, ref, _, current = pulse_waves(leads)
+    time, ref, _, current = pulse_waves(pp.sequence(pp.LOOP_LEADS))
     with pytest.raises(MeasureError):
-        lb.pulse_charges(time, ref, np.zeros_like(time), current, 1.2, leads)
+        pp.charges(time, ref, np.zeros_like(time), current, 1.2, pp.LOOP_LEADS)
 
 
 # ----------------------------------------------------------------------------
@@ -238,7 +237,7 @@ def flat_fit(vco_start):
     blocks = {"vfrc": [0.45, 0.6, 0.75], "r_force": 35e3, "pfd_reset": 0.2e-9,
               "elements": lb.model_fit.design_elements(),
               "cp": {"volts": volts, "trims": [28, 29], "up": flat, "dn": flat, "offset_share": [0.0, 0.04, 0.08, 0.12],
-                     "cal_share": 0.016}}
+                     "cal_share": 0.016, "switching": lb.model_fit.NO_SWITCHING}}
     setup = {"name": "typical", "vdd": 1.2}
     return lb.step_fit(setup, blocks, 19, 15e6, lb.FIT_VOLTS, CURVE, 0.25e-12, vco_start)
 

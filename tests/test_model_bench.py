@@ -182,3 +182,34 @@ def test_band_without_oscillation_fails():
     table = (time, (np.full(time.size, 0.1), np.zeros(time.size)))
     with pytest.raises(mb.BenchError):
         mb.band_frequencies(table, 0, np.array([0.0, 3e-9, 6e-9]), 0.3e-9)
+
+
+# ----------------------------------------------------------------------------
+# Jitter lines and the pulse run's operating point
+# ----------------------------------------------------------------------------
+
+def sources(pump=0.3e-12, pfd=0.4e-12):
+    return {"modulator": 1.0e-12, "folding": 0.2e-12, "pump": pump, "pfd": pfd, "filter": 0.1e-12,
+            "divider": 0.05e-12, "oscillator": 0.06e-12, "reference": 0.07e-12}
+
+
+def test_pump_line_holds_the_pfd():
+    lines = mb.budget_lines(sources())
+    assert list(lines) == list(mb.BUDGET)
+    assert lines["pump"] == pytest.approx(0.5e-12)
+    assert lines["modulator"] == 1.0e-12
+    assert mb.budget_lines(sources(0.4e-12, 0.3e-12))["pump"] == pytest.approx(0.5e-12)
+
+
+def test_missing_jitter_source_fails():
+    broken = sources()
+    del broken["reference"]
+    with pytest.raises((mb.BenchError, KeyError)):
+        mb.budget_lines(broken)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pulse_point_takes_the_most_used_trim(order):
+    rows = [{"trim": 30, "vlock": 0.50}, {"trim": 41, "vlock": 0.55}, {"trim": 41, "vlock": 0.65},
+            {"trim": 41, "vlock": 0.60}, {"trim": 30, "vlock": 0.70}][::order]
+    assert mb.pulse_point(rows) == (41, pytest.approx(0.60))

@@ -1,0 +1,181 @@
+# ----------------------------------------------------------------------------
+# pump_pulse.py  PFD and pump pulsed at one lead a cycle
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from measure import MeasureError, rising_crossings
+from signoff_corner import BenchError
+
+F_REF = 125e6
+
+# Each lead holds for REPEAT cycles and the last one is measured, so the
+# pump's inner nodes have settled to it. LOOP_LEADS lie around the locked
+# lead at every corner, MODEL_LEADS also span the modulator's excursions of
+# about 0.6 ns either side of it.
+LOOP_LEADS  = [0.4e-9, 0.7e-9, 1.0e-9, 1.3e-9]
+MODEL_LEADS = [0.1e-9 + 0.2e-9 * k for k in range(9)]
+WARM        = 2
+REPEAT      = 2
+FIRST       = 2e-9
+EDGE        = 40e-12                      # s, the divider output's dac_bridge edge
+HIGH        = 2 / 3.3e9                   # s, divider output high time, two oscillator cycles
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def sequence(leads):
+    return [leads[0]] * WARM + [lead for lead in leads for _ in range(REPEAT)]
+
+
+def deck(vdd, trim, offset, level, leads, control):
+    """PFD, lock window and pump at out held to level, fed with one lead a group of cycles."""
+    period = 1 / F_REF
+    cycles = sequence(leads)
+    points = ["0 0"]
+    for cycle, lead in enumerate(cycles):
+        rise = FIRST + cycle * period + lead
+        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd}", f"{rise + HIGH:.6e} {vdd}",
+                   f"{rise + HIGH + EDGE:.6e} 0"]
+    stop = FIRST + len(cycles) * period
+    trims = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if (trim >> bit) & 1 else 0}" for bit in range(6))
+    return f"""
+vdd     vdd 0 {{vdd}}
+ven     en 0 {{vdd}}
+xbias   en ib_cp ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vfrc_lo vfrc_mid vfrc_hi vdd 0 bias
+xq_vco  ib_vco ib_vco 0 0 npn13G2 Nx=1
+xq_qdiv ib_qdiv ib_qdiv 0 0 npn13G2 Nx=1
+xq_buf0 ib_buf0 ib_buf0 0 0 npn13G2 Nx=1
+xq_buf1 ib_buf1 ib_buf1 0 0 npn13G2 Nx=1
+xq_div  ib_div ib_div 0 0 npn13G2 Nx=1
+* clocks through the kit buffers of the settling run
+vref_in ref_in 0 pulse(0 {{vdd}} {FIRST:.4e} 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})
+vfb_in  fb_in 0 pwl({" ".join(points)})
+xbref   ref ref_in vdd 0 sg13g2_buf_4
+xbfb    fb fb_in vdd 0 sg13g2_buf_2
+vhold   hold 0 0
+{trims}
+voff1   offset1 0 {vdd if offset & 2 else 0}
+voff0   offset0 0 {vdd if offset & 1 else 0}
+vcal    cal_up 0 0
+vfrc    frc 0 0
+vsel1   frc_sel1 0 0
+vsel0   frc_sel0 0 0
+xpfd    ref fb hold up upb dn dnb vdd 0 pfd
+xlock   ref up dn slip vdd 0 lockwin
+cslip   slip 0 5f
+xcp     up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0
++       cal_up frc frc_sel1 frc_sel0 vfrc_lo vfrc_mid vfrc_hi ib_cp out vdd 0 cp
+vout    out 0 {level:.6f}
+.options method=trap
+.save v(ref) v(fb) i(vout)
+""" + control + f"""
+tran 20p {stop:.4e} 0 50p
+let charge = i(vout)
+wrdata pulse.txt v(ref) v(fb) charge
+.endc
+"""
+
+
+# ----------------------------------------------------------------------------
+# Charge per cycle
+# ----------------------------------------------------------------------------
+
+def area_at(time, value, moments):
+    """Integral of a piecewise-linear waveform from its first sample to each moment."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    moments = np.asarray(moments, dtype=float)
+    if np.any(moments < time[0]) or np.any(moments > time[-1]):
+        raise MeasureError("a reference edge lies outside the run")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    index = np.clip(np.searchsorted(time, moments, side="right") - 1, 0, time.size - 2)
+    at = np.interp(moments, time, value)
+    return area[index] + (moments - time[index]) * (value[index] + at) / 2
+
+
+def charges(time, ref, fb, current, vdd, leads):
+    """Lead at the PFD inputs and net charge of the last cycle of each lead group (positive raises vctrl)."""
+    ref_edges = rising_crossings(time, ref, vdd / 2)
+    fb_edges = rising_crossings(time, fb, vdd / 2)
+    period = 1 / F_REF
+    measured = []
+    for group in range(len(leads)):
+        cycle = WARM + (group + 1) * REPEAT - 1
+        if cycle >= ref_edges.size:
+            raise MeasureError(f"the pulse run holds {ref_edges.size} reference edges, not {cycle + 1}")
+        edge = ref_edges[cycle]
+        after = fb_edges[(fb_edges > edge - period / 2) & (fb_edges < edge + period / 2)]
+        if after.size != 1:
+            raise MeasureError(f"{after.size} divider edges in reference cycle {cycle} of the pulse run")
+        start, stop = edge - period / 2, edge + period / 2
+        charge = area_at(time, current, [start, stop])
+        measured.append((after[0] - edge, charge[1] - charge[0]))
+    return np.array(measured)
+
+
+def zero_lead(measured):
+    """Lead where the net charge crosses zero, and the charge's slope there (A), between two measured leads."""
+    leads, charges = measured[:, 0], measured[:, 1]
+    if np.any(np.diff(leads) <= 0):
+        raise MeasureError("the pulse run's leads do not rise")
+    crossing = np.nonzero((charges[:-1] < 0) & (charges[1:] >= 0))[0]
+    if crossing.size != 1:
+        raise MeasureError("the net charge does not cross zero once over the pulse run's leads")
+    k = crossing[0]
+    slope = (charges[k + 1] - charges[k]) / (leads[k + 1] - leads[k])
+    return leads[k] - charges[k] / slope, slope
+
+
+# ----------------------------------------------------------------------------
+# Model pump from the pulse run
+# ----------------------------------------------------------------------------
+
+def mirrors(cp, trim, level):
+    """Source and sink DC currents at a trim and output voltage, read as the model reads its curves."""
+    trims = list(cp["trims"])
+    row = 0
+    while row < len(trims) - 2 and trim > trims[row + 1]:
+        row += 1
+    share = (trim - trims[row]) / (trims[row + 1] - trims[row])
+    result = []
+    for side in ("up", "dn"):
+        low = float(np.interp(level, cp["volts"], cp[side][row]))
+        high = float(np.interp(level, cp["volts"], cp[side][row + 1]))
+        result.append(low + share * (high - low))
+    if not (result[0] > 0 and result[1] > 0):
+        raise BenchError(f"pump currents {result[0]:.3g} and {result[1]:.3g} A at trim {trim}, {level:.3f} V")
+    return result
+
+
+def offset_share(cp, trim, level, width, lead):
+    """Offset share at which the model's pump, with its DC currents and the PFD's reset overlap, carries no
+    net charge at the pulse run's zero lead."""
+    source, sink = mirrors(cp, trim, level)
+    share = (source * (lead + width) - sink * width) / (sink / F_REF)
+    if not 0 < share < 1:
+        raise BenchError(f"an offset share of {share:.3f} from the pulse run")
+    return share
+
+
+def model_charge(cp, trim, level, width, share, lead):
+    """Net charge of one cycle of the model's pump at a lead, at a held output voltage."""
+    source, sink = mirrors(cp, trim, level)
+    up_time, down_time = width + max(lead, 0.0), width + max(-lead, 0.0)
+    return source * up_time - sink * down_time - share * sink / F_REF
+
+
+def switching(measured, cp, trim, level, width, share):
+    """Charge per cycle that the pulse run adds to the model's DC pump, in seconds of the mean mirror current.
+
+    The leads must be evenly spaced, because the model reads the table by index.
+    """
+    leads = measured[:, 0]
+    steps = np.diff(leads)
+    if leads.size < 3 or np.any(steps <= 0) or np.ptp(steps) > 0.05 * np.mean(steps):
+        raise BenchError("the pulse run's leads are not evenly spaced")
+    source, sink = mirrors(cp, trim, level)
+    extra = [charge - model_charge(cp, trim, level, width, share, lead) for lead, charge in measured]
+    return {"first": float(leads[0]), "step": float(np.mean(steps)),
+            "seconds": [float(value / ((source + sink) / 2)) for value in extra]}

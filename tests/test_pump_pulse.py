@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------------
+# test_pump_pulse.py  offset share and switching charge from a pulse run
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+import pump_pulse as pp
+from signoff_corner import BenchError
+
+PERIOD = 1 / pp.F_REF
+
+
+def flat_pump(source=100e-6, sink=100e-6, trims=(0, 32, 63)):
+    volts = np.round(np.arange(0.30, 0.905, 0.01), 6)
+    up = [np.full(volts.size, source * (32 + code) / 64) for code in trims]
+    dn = [np.full(volts.size, sink * (32 + code) / 64) for code in trims]
+    return {"volts": volts, "trims": list(trims), "up": up, "dn": dn, "offset_share": [0.0, 0.04, 0.08, 0.12]}
+
+
+def pulse_points(slope, zero, leads=pp.MODEL_LEADS):
+    leads = np.asarray(leads)
+    return np.column_stack([leads, slope * (leads - zero)])
+
+
+# ----------------------------------------------------------------------------
+# Mirror currents
+# ----------------------------------------------------------------------------
+
+def test_mirrors_between_and_at_measured_trims():
+    pump = flat_pump(source=100e-6, sink=80e-6)
+    assert pp.mirrors(pump, 32, 0.6) == pytest.approx([100e-6, 80e-6])
+    assert pp.mirrors(pump, 16, 0.6) == pytest.approx([75e-6, 60e-6])
+    assert pp.mirrors(pump, 48, 0.6) == pytest.approx([125e-6, 100e-6])
+
+
+def test_mirrors_of_the_wrong_sign_fail():
+    pump = flat_pump(sink=-100e-6)
+    with pytest.raises(BenchError):
+        pp.mirrors(pump, 32, 0.6)
+
+
+# ----------------------------------------------------------------------------
+# Offset share and switching charge
+# ----------------------------------------------------------------------------
+
+def test_offset_share_known_answer():
+    # (100 uA x 1.0 ns - 80 uA x 0.2 ns) / (80 uA x 8 ns)
+    share = pp.offset_share(flat_pump(sink=80e-6), 32, 0.6, 0.2e-9, 0.8e-9)
+    assert share == pytest.approx((100e-15 - 16e-15) / 640e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("lead", [-0.5e-9, 9e-9])
+def test_offset_share_out_of_range_fails(lead):
+    with pytest.raises(BenchError):
+        pp.offset_share(flat_pump(), 32, 0.6, 0.2e-9, lead)
+
+
+def test_model_charge_of_both_signs():
+    pump = flat_pump(source=100e-6, sink=80e-6)
+    up_first = pp.model_charge(pump, 32, 0.6, 0.2e-9, 0.1, 0.5e-9)
+    dn_first = pp.model_charge(pump, 32, 0.6, 0.2e-9, 0.1, -0.5e-9)
+    assert up_first == pytest.approx(100e-6 * 0.7e-9 - 80e-6 * 0.2e-9 - 0.1 * 80e-6 * PERIOD)
+    assert dn_first == pytest.approx(100e-6 * 0.2e-9 - 80e-6 * 0.7e-9 - 0.1 * 80e-6 * PERIOD)
+
+
+def test_switching_of_a_shallower_pump():
+    # pulsed slope 90 uA against 100 uA in DC, both zero at 0.8 ns
+    pump = flat_pump()
+    measured = pulse_points(90e-6, 0.8e-9)
+    share = pp.offset_share(pump, 32, 0.6, 0.2e-9, pp.zero_lead(measured)[0])
+    table = pp.switching(measured, pump, 32, 0.6, 0.2e-9, share)
+    assert share == pytest.approx(0.1, rel=1e-9)
+    assert table["first"] == pytest.approx(0.1e-9)
+    assert table["step"] == pytest.approx(0.2e-9)
+    assert table["seconds"] == pytest.approx(list(-0.1 * (np.array(pp.MODEL_LEADS) - 0.8e-9)), abs=1e-15)
+
+
+def test_switching_of_a_matching_pump_is_zero():
+    pump = flat_pump()
+    measured = pulse_points(100e-6, 0.8e-9)
+    table = pp.switching(measured, pump, 32, 0.6, 0.2e-9, 0.1)
+    assert table["seconds"] == pytest.approx([0.0] * len(pp.MODEL_LEADS), abs=1e-16)
+
+
+def test_switching_on_uneven_leads_fails():
+    measured = pulse_points(90e-6, 0.8e-9, [0.1e-9, 0.3e-9, 0.6e-9, 0.7e-9])
+    with pytest.raises(BenchError):
+        pp.switching(measured, flat_pump(), 32, 0.6, 0.2e-9, 0.1)
+
+
+def test_deck_holds_every_lead_group():
+    body = pp.deck(1.2, 37, 3, 0.55, pp.MODEL_LEADS, "\n.control\n")
+    assert "vtrim5 trim5 0 1.2" in body and "vtrim1 trim1 0 0" in body
+    assert "voff1   offset1 0 1.2" in body and "voff0   offset0 0 1.2" in body
+    assert "vout    out 0 0.550000" in body
+    stop = pp.FIRST + len(pp.sequence(pp.MODEL_LEADS)) * PERIOD
+    assert f"tran 20p {stop:.4e}" in body
