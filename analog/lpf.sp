@@ -7,18 +7,18 @@
 * ----------------------------------------------------------------------------
 * Resistors
 * ----------------------------------------------------------------------------
-xr1    in    nz    vss   rppd w=1u l=188.8u b=0 $ R1 48.6 kohm, Icp R1 holds if Rref matches
-xr2    in    vctrl vss   rppd w=1u l=177.7u b=0 $ R2 45.7 kohm, third pole 9.9 MHz with 0.35 pF
+xr1    in    nz    vss   rppd w=1u l=187.0u b=0 $ R1 48.1 kohm, Icp R1 holds if Rref matches
+xr2    in    vctrl vss   rppd w=1u l=242.3u b=0 $ R2 62.3 kohm, third pole 9.1 MHz with 0.28 pF
 
 * ----------------------------------------------------------------------------
 * Fixed capacitors, 0.835 of nominal
 * ----------------------------------------------------------------------------
-xc1a   nz    vss   cap_cmim w=76.65u l=76.65u $ C1 35.3 pF in four plates
-xc1b   nz    vss   cap_cmim w=76.65u l=76.65u
-xc1c   nz    vss   cap_cmim w=76.65u l=76.65u
-xc1d   nz    vss   cap_cmim w=76.65u l=76.65u
-xc2    in    vss   cap_cmim w=10.01u l=10.01u $ C2 0.152 pF, the pump's output adds 0.217 pF
-xc3    vctrl vss   cap_cmim w=5.22u  l=5.22u  $ C3 41.8 fF, the oscillator port adds 0.3 pF
+xc1a   nz    vss   cap_cmim w=80.45u l=80.45u $ C1 38.9 pF in four plates
+xc1b   nz    vss   cap_cmim w=80.45u l=80.45u
+xc1c   nz    vss   cap_cmim w=80.45u l=80.45u
+xc1d   nz    vss   cap_cmim w=80.45u l=80.45u
+xc2    in    vss   cap_cmim w=11.99u l=11.99u $ C2 0.218 pF, the pump's output adds about 0.18 pF
+xc3    vctrl vss   cap_cmim w=5.22u  l=5.22u  $ C3 41.8 fF, the oscillator port adds about 0.23 pF
 
 * ----------------------------------------------------------------------------
 * Trim segments, 0.055, 0.11 and 0.22 of nominal
@@ -28,23 +28,23 @@ xc3    vctrl vss   cap_cmim w=5.22u  l=5.22u  $ C3 41.8 fF, the oscillator port 
 * so the NMOS drain stays above vss and the cell needs no vdd pin. ctrim
 * must only change with the loop open, because switching dumps the segment
 * charge onto the filter.
-xc1s0  nz    b10   cap_cmim w=39.32u l=39.32u $ 2.33 pF
+xc1s0  nz    b10   cap_cmim w=41.27u l=41.27u $ 2.56 pF
 xm1n0  b10   ctrim0 vss  vss sg13_lv_nmos w=2u   l=0.13u $ Ron under 1 % of R1
 xm1p0  b10   ctrim0 nz   nz  sg13_lv_pmos w=1u   l=0.13u $ outdrives the 125 C NMOS leakage
-xc1s1  nz    b11   cap_cmim w=55.63u l=55.63u $ 4.65 pF
+xc1s1  nz    b11   cap_cmim w=58.38u l=58.38u $ 5.12 pF
 xm1n1  b11   ctrim1 vss  vss sg13_lv_nmos w=4u   l=0.13u
 xm1p1  b11   ctrim1 nz   nz  sg13_lv_pmos w=1u   l=0.13u
-xc1s2  nz    b12   cap_cmim w=78.69u l=78.69u $ 9.30 pF
+xc1s2  nz    b12   cap_cmim w=82.59u l=82.59u $ 10.2 pF
 xm1n2  b12   ctrim2 vss  vss sg13_lv_nmos w=8u   l=0.13u
 xm1p2  b12   ctrim2 nz   nz  sg13_lv_pmos w=1u   l=0.13u
 
-xc2s0  in    b20   cap_cmim w=2.53u  l=2.53u  $ 10.0 fF, the cmim part of C2 only
+xc2s0  in    b20   cap_cmim w=3.04u  l=3.04u  $ 14.3 fF, the cmim part of C2 only
 xm2n0  b20   ctrim0 vss  vss sg13_lv_nmos w=0.15u l=0.13u $ Ron C far above the third pole
 xm2p0  b20   ctrim0 in   in  sg13_lv_pmos w=0.3u l=0.5u
-xc2s1  in    b21   cap_cmim w=3.60u  l=3.60u  $ 20.0 fF
+xc2s1  in    b21   cap_cmim w=4.32u  l=4.32u  $ 28.7 fF
 xm2n1  b21   ctrim1 vss  vss sg13_lv_nmos w=0.2u l=0.13u
 xm2p1  b21   ctrim1 in   in  sg13_lv_pmos w=0.3u l=0.5u
-xc2s2  in    b22   cap_cmim w=5.11u  l=5.11u  $ 40.1 fF
+xc2s2  in    b22   cap_cmim w=6.13u  l=6.13u  $ 57.3 fF
 xm2n2  b22   ctrim2 vss  vss sg13_lv_nmos w=0.4u l=0.13u
 xm2p2  b22   ctrim2 in   in  sg13_lv_pmos w=0.3u l=0.5u
 

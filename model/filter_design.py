@@ -29,8 +29,8 @@ ICP        = 100e-6     # A
 KVCO       = 80e6       # Hz/V
 N          = 26.4
 FREF       = 125e6      # Hz
-C_PORT     = 0.3e-12    # F, oscillator control port, part of C3
-C_PUMP     = 0.217e-12  # F, drawn pump's output at typical, part of C2
+C_PORT     = 0.23e-12   # F, oscillator control port at 0.6 V, part of C3
+C_PUMP     = 0.18e-12   # F, drawn pump's output at 0.6 V, part of C2
 C2_OWN_MIN = 0.15e-12   # F, least cmim in C2
 C3_TRIM    = 0.05e-12   # F, least cmim in C3
 C1_MAX     = 50e-12     # F, area
@@ -52,9 +52,9 @@ OFFSET_PULSE = 1.2e-9   # s, up pulse in lock with the offset on
 # Rounded from `filter_design.py --search`, the placement with the lowest
 # third pole (least reference ripple on vctrl) that keeps PM_MIN, JITTER_MAX
 # and C1_MAX. C1_MAX binds, not the margin.
-POLE1  = 1.775       # first pole, multiple of fc
-POLE3  = 11.7        # third pole, multiple of fc
-C3     = 0.35e-12    # F, port plus least cmim
+POLE1  = 1.85        # first pole, multiple of fc
+POLE3  = 9.4         # third pole, multiple of fc
+C3     = 0.28e-12    # F, port plus least cmim
 BRANCH = 0           # root with the larger C2
 
 # ----------------------------------------------------------------------------
