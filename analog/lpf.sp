@@ -7,17 +7,17 @@
 * ----------------------------------------------------------------------------
 * Resistors
 * ----------------------------------------------------------------------------
-xr1    in    nz    vss   rppd w=1u l=187.0u b=0 $ R1 48.1 kohm, Icp R1 holds if Rref matches
-xr2    in    vctrl vss   rppd w=1u l=242.3u b=0 $ R2 62.3 kohm, third pole 9.1 MHz with 0.28 pF
+xr1    in    nz    vss   rppd w=1u l=186.9u b=0 $ R1 48.1 kohm, Icp R1 holds if Rref matches
+xr2    in    vctrl vss   rppd w=1u l=238.8u b=0 $ R2 61.4 kohm, third pole 9.3 MHz with 0.28 pF
 
 * ----------------------------------------------------------------------------
 * Fixed capacitors, 0.835 of nominal
 * ----------------------------------------------------------------------------
-xc1a   nz    vss   cap_cmim w=80.45u l=80.45u $ C1 38.9 pF in four plates
-xc1b   nz    vss   cap_cmim w=80.45u l=80.45u
-xc1c   nz    vss   cap_cmim w=80.45u l=80.45u
-xc1d   nz    vss   cap_cmim w=80.45u l=80.45u
-xc2    in    vss   cap_cmim w=11.99u l=11.99u $ C2 0.218 pF, the pump's output adds about 0.18 pF
+xc1a   nz    vss   cap_cmim w=71.52u l=71.52u $ C1 30.7 pF in four plates, total C as the calibration's ramp assumes
+xc1b   nz    vss   cap_cmim w=71.52u l=71.52u
+xc1c   nz    vss   cap_cmim w=71.52u l=71.52u
+xc1d   nz    vss   cap_cmim w=71.52u l=71.52u
+xc2    in    vss   cap_cmim w=11.75u l=11.75u $ C2 0.209 pF, the pump's output adds about 0.18 pF
 xc3    vctrl vss   cap_cmim w=5.22u  l=5.22u  $ C3 41.8 fF, the oscillator port adds about 0.23 pF
 
 * ----------------------------------------------------------------------------
@@ -28,23 +28,23 @@ xc3    vctrl vss   cap_cmim w=5.22u  l=5.22u  $ C3 41.8 fF, the oscillator port 
 * so the NMOS drain stays above vss and the cell needs no vdd pin. ctrim
 * must only change with the loop open, because switching dumps the segment
 * charge onto the filter.
-xc1s0  nz    b10   cap_cmim w=41.27u l=41.27u $ 2.56 pF
+xc1s0  nz    b10   cap_cmim w=36.68u l=36.68u $ 2.02 pF
 xm1n0  b10   ctrim0 vss  vss sg13_lv_nmos w=2u   l=0.13u $ Ron under 1 % of R1
 xm1p0  b10   ctrim0 nz   nz  sg13_lv_pmos w=1u   l=0.13u $ outdrives the 125 C NMOS leakage
-xc1s1  nz    b11   cap_cmim w=58.38u l=58.38u $ 5.12 pF
+xc1s1  nz    b11   cap_cmim w=51.90u l=51.90u $ 4.05 pF
 xm1n1  b11   ctrim1 vss  vss sg13_lv_nmos w=4u   l=0.13u
 xm1p1  b11   ctrim1 nz   nz  sg13_lv_pmos w=1u   l=0.13u
-xc1s2  nz    b12   cap_cmim w=82.59u l=82.59u $ 10.2 pF
+xc1s2  nz    b12   cap_cmim w=73.42u l=73.42u $ 8.10 pF
 xm1n2  b12   ctrim2 vss  vss sg13_lv_nmos w=8u   l=0.13u
 xm1p2  b12   ctrim2 nz   nz  sg13_lv_pmos w=1u   l=0.13u
 
-xc2s0  in    b20   cap_cmim w=3.04u  l=3.04u  $ 14.3 fF, the cmim part of C2 only
+xc2s0  in    b20   cap_cmim w=2.98u  l=2.98u  $ 13.8 fF, the cmim part of C2 only
 xm2n0  b20   ctrim0 vss  vss sg13_lv_nmos w=0.15u l=0.13u $ Ron C far above the third pole
 xm2p0  b20   ctrim0 in   in  sg13_lv_pmos w=0.3u l=0.5u
-xc2s1  in    b21   cap_cmim w=4.32u  l=4.32u  $ 28.7 fF
+xc2s1  in    b21   cap_cmim w=4.23u  l=4.23u  $ 27.5 fF
 xm2n1  b21   ctrim1 vss  vss sg13_lv_nmos w=0.2u l=0.13u
 xm2p1  b21   ctrim1 in   in  sg13_lv_pmos w=0.3u l=0.5u
-xc2s2  in    b22   cap_cmim w=6.13u  l=6.13u  $ 57.3 fF
+xc2s2  in    b22   cap_cmim w=6.01u  l=6.01u  $ 55.1 fF
 xm2n2  b22   ctrim2 vss  vss sg13_lv_nmos w=0.4u l=0.13u
 xm2p2  b22   ctrim2 in   in  sg13_lv_pmos w=0.3u l=0.5u
 

@@ -33,7 +33,7 @@ C_PORT     = 0.23e-12   # F, oscillator control port at 0.6 V, part of C3
 C_PUMP     = 0.18e-12   # F, drawn pump's output at 0.6 V, part of C2
 C2_OWN_MIN = 0.15e-12   # F, least cmim in C2
 C3_TRIM    = 0.05e-12   # F, least cmim in C3
-C1_MAX     = 50e-12     # F, area
+C_TOTAL    = 37.8e-12   # F, most C1 + C2 + C3, the total that the calibration's nominal ramp of 705 cycles holds
 GAIN_SPAN  = (0.95, 1.05)
 RC_SPAN    = (0.92, 1.08)
 JITTER_MAX = 1.20e-12   # s rms, modulator share of the jitter budget
@@ -49,11 +49,11 @@ OFFSET_PULSE = 1.2e-9   # s, up pulse in lock with the offset on
 # ----------------------------------------------------------------------------
 # Pole placement
 # ----------------------------------------------------------------------------
-# Rounded from `filter_design.py --search`, the placement with the lowest
-# third pole (least reference ripple on vctrl) that keeps PM_MIN, JITTER_MAX
-# and C1_MAX. C1_MAX binds, not the margin.
-POLE1  = 1.85        # first pole, multiple of fc
-POLE3  = 9.4         # third pole, multiple of fc
+# Rounded from `filter_design.py --search`, the placement with the least
+# reference ripple on vctrl that keeps PM_MIN, JITTER_MAX and C_TOTAL.
+# C_TOTAL binds, not the margin.
+POLE1  = 1.88        # first pole, multiple of fc
+POLE3  = 9.65        # third pole, multiple of fc
 C3     = 0.28e-12    # F, port plus least cmim
 BRANCH = 0           # root with the larger C2
 
@@ -138,7 +138,7 @@ def search(pm=PM):
                 continue
             builds = [(components(*coeff, c3, branch), c3, branch)
                       for c3 in np.linspace(C_PORT + C3_TRIM, 2e-12, 60) for branch in (0, 1)]
-            builds = [b for b in builds if b[0] is not None and b[0]["C1"] <= C1_MAX
+            builds = [b for b in builds if b[0] is not None and total(b[0]) <= C_TOTAL
                       and b[0]["C2"] >= C_PUMP + C2_OWN_MIN]
             if not builds:
                 continue
@@ -150,6 +150,10 @@ def search(pm=PM):
                 continue
             best = parts, (pole1, pole3, c3, branch)
     return best
+
+
+def total(parts):
+    return parts["C1"] + parts["C2"] + parts["C3"]
 
 
 def third_pole(parts):

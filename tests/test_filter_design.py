@@ -109,4 +109,4 @@ def test_design_keeps_margin_and_modulator_line():
     parts = fd.design()
     assert fd.worst_margin(parts) >= fd.PM_MIN
     assert fd.modulator_jitter(parts) <= fd.JITTER_MAX
-    assert parts["C1"] <= fd.C1_MAX
+    assert fd.total(parts) <= fd.C_TOTAL
