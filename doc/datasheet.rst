@@ -217,15 +217,18 @@ its charge onto the filter.
 =======  ==============================================
 Element  Value (schematic)
 =======  ==============================================
-R1       48.9 kohm
-C1       30.75 pF fixed, 2.03 to 14.18 pF in segments
-R2       19.0 kohm
-C2       0.454 pF fixed, 29.9 to 210 fF in segments
+R1       48.1 kohm
+C1       30.7 pF fixed, 2.02 to 14.17 pF in segments
+R2       61.4 kohm
+C2       0.209 pF fixed, 13.8 to 96.3 fF in segments
 C3       41.8 fF fixed, 2.8 to 19.3 fF in segments
 =======  ==============================================
 
-The oscillator's control port, 0.22 to 0.26 pF on the 3.30 GHz channel
-(section 3.3), adds to C3.
+The pump's output, about 0.18 pF, adds to C2, and the oscillator's control
+port, 0.22 to 0.26 pF on the 3.30 GHz channel (section 3.3), adds to C3. The
+filter was placed with both: fc 2.0 MHz, 53.5 deg of margin (50.7 deg at the
+worst of gain within 5 % and RC within 8 %) and the third pole at 9.3 MHz,
+which passes -22.6 dB from the pump node to vctrl at 125 MHz.
 
 3.3 Oscillator and outputs
 --------------------------
