@@ -32,7 +32,7 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 
 KVCO_NOM      = fd.KVCO                 # Hz/V, gain the filter was placed for
 OFFSET_CODE   = 3                       # 12 % of Icp, the filter design's 12 uA offset
-PUMP_VOLTS    = (0.30, 0.90, 0.01)
+PUMP_VOLTS    = (0.10, 1.10, 0.01)
 VCO_VOLTS     = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 VCO_STEP      = 6e-12                   # s, 50 steps a cycle at 3.3 GHz
 VCO_LEAD      = 6e-9                    # s, tank start and varactor bias, once a run

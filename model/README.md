@@ -4,7 +4,7 @@
 
 The loop model is a real-number SystemVerilog model of every analog block of stiquad, with the ports of the analog top level as the logic sees them. Each block is one module in its own file. Its parameters come from one generated include file a corner, which the model bench (`scripts/model_bench.py`) writes from transistor runs at that corner into its run folder (`fit.svh`) and builds the model with. `make model CORNER=typical` copies the typical fit to `model/fit/typical.svh`, the fit that the logic bench and the bring-up run read. The model builds in Icarus (`iverilog -g2012`) and in Verilator (`--binary --timing`), and the logic, its testbench and the bring-up code close their loops around it.
 
-The model is event driven. The filter's state is propagated exactly between events, in the modes of its state matrix, which the fit gives for each ctrim code with and without the force switch. The oscillator's phase grows by the fitted tuning curve, using the exact area of vctrl over each interval, and the divider finds the oscillator edge that ends a division from that phase. The pump's current is read from its measured DC curves at the trim in use and at the present pump-node voltage, and it is read again every 50 ps while a pump pulse lasts, so the charge of a pulse follows the curve as the node moves. The state is also sampled at every reference edge, so that vctrl and the phase are exact there once a cycle.
+The model is event driven. The filter's state is propagated exactly between events, in the modes of its state matrix, which the fit gives for each ctrim code with and without the force switch. The oscillator's phase grows by the fitted tuning curve, using the exact area of vctrl over each interval, and the divider finds the oscillator edge that ends a division from that phase. The pump's current is read from its measured DC curves at the trim in use and at the present pump-node voltage, and it is read again every 50 ps while a pump pulse lasts, so the charge of a pulse follows the curve as the node moves. The charge that the switches add to the DC curves is taken from a pulsed run of the PFD and pump. After each reset the model adds it over one 50 ps tick, as a function of the lead of the divider edge behind the reference edge. The state is also sampled at every reference edge, so that vctrl and the phase are exact there once a cycle.
 
 ## 2 Blocks
 
@@ -15,8 +15,8 @@ The table below lists the block models and what each takes from the fit.
 | `bias.sv` | bias | force taps after a start-up delay | vfrc_lo, vfrc_mid, vfrc_hi |
 | `pfd.sv` | pfd | D flops tied high, reset after a delay, held by pfd_hold | reset pulse width |
 | `lockwin.sv` | lockwin | slip when up or dn is still high a window after its edge, latched on the falling reference edge | window (2.1 ns, from the lockwin design) |
-| `cp.sv` | cp | up and down curves against trim and voltage, offset sink and cal_up as shares of them, gating as drawn, force to a tap | curves at trims 0, 32 and 63, shares, force resistance |
-| `lpf.sv` | lpf | C1 R1 C2 R2 C3 with ctrim, exact propagation | element values, control-port capacitance |
+| `cp.sv` | cp | up and down curves against trim and voltage, offset sink and cal_up as shares of them, switching charge after each reset, gating as drawn, force to a tap | curves at trims 0, 32 and 63, shares, switching charge against lead, force resistance |
+| `lpf.sv` | lpf | C1 R1 C2 R2 C3 with ctrim, exact propagation | element values with the pump's output on C2, control-port capacitance |
 | `vco.sv` | vco | band and vctrl to frequency, phase accumulated | tuning curves at 0.3 to 0.9 V in 0.1 V steps |
 | `qdiv.sv` | qdiv | half the oscillator's phase and frequency | none |
 | `mmd.sv` | mmd | 16 + p oscillator cycles, p read one input cycle after the output rises | divider delay |
@@ -58,7 +58,7 @@ verilator --binary --timing -Imodel --top-module loop_tb $(cat model/files.f) rt
 
 `model/loop_tb.sv` closes the loop around the modulator from a preset band, trim and control voltage, and prints the mean frequency error over the last 64 reference cycles. With `+record=FILE` it writes the oscillator phase at each reference edge, less the channel's, which the model bench uses for spurs and for the folding check.
 
-`model/step_tb.sv` runs the same loop from the loop bench's settling-run start (preset control voltage, codes, first divider edge and reference phase) and writes vctrl's area at every reference edge. The loop bench builds it in Icarus with a fit of its own: the oscillator curve of its band, the filter, PFD reset and pump curves measured beside the settling run, the pump's output capacitance on C2, and an offset share set from a pulsed run of the PFD and pump at the lead of zero net charge. Its step response, the mean vctrl of each reference cycle, is compared with the settling run's for the row model_agreement.
+`model/step_tb.sv` runs the same loop from the loop bench's settling-run start (preset control voltage, codes, first divider edge and reference phase) and writes vctrl's area at every reference edge. The loop bench builds it in Icarus with a fit of its own: the oscillator curve of its band, the filter, PFD reset and pump curves measured beside the settling run, the pump's output capacitance on C2, and an offset share set from a pulsed run of the PFD and pump at the lead of zero net charge, in the same way as the model bench (`scripts/pump_pulse.py`). The step takes no switching charge, so it keeps the DC slope of the fits that the failure note "Loop: model and settling run apart on the phase step" compares. Its step response, the mean vctrl of each reference cycle, is compared with the settling run's for the row model_agreement.
 
 ## 5 Model bench
 
@@ -66,14 +66,18 @@ The model bench is a command bench (`model`) with every analog block in its cell
 
 | Run | Measured |
 |---|---|
-| pump | bias taps; up and down DC curves from 0.30 to 0.90 V at trims 0, 32 and 63; offset and cal_up shares at 0.6 V; force resistance at vfrc_mid |
+| pump | bias taps; up and down DC curves from 0.10 to 1.10 V at trims 0, 32 and 63; offset and cal_up shares at 0.6 V; force resistance at vfrc_mid |
+| pump_port | capacitance of the idle pump's output at vfrc_mid, trim 32, added to the filter's C2 |
 | filter | every rppd and cap_cmim of the filter alone, at its corner value, each capacitor placed on its node and trim bit |
+| pulse | PFD, lock window and pump through kit buffers with out held at the lock voltage, offset code 3, at the trim that most channels use, one lead a pair of cycles from 0.1 to 1.7 ns in 0.2 ns steps; the net charge per cycle at each lead |
 | pfd | reset pulse width and edge rate with ref and fb together |
 | vco_probe, vco_bands | bands 31, 16 and 0 at vfrc_mid, then every band that the grid chooses at 0.3 to 0.9 V, each in one transient and loaded as in the vco bench, and the control-port capacitance from the charge of a 0.1 V step |
 | divider | oscillator edge to divider output at 3.3 GHz, stage by stage, and the output edge rate |
 | noise | pump output current noise with both mirrors on and idle with the offset, and vctrl noise of the filter, by .noise with the sparse solver |
 
 The band of a channel is the one whose frequency at vfrc_mid lies nearest the channel. The pump trim sets Icp times the local gain at the expected lock voltage to 100 uA times 80 MHz/V, the filter's nominal product (fc 2.0 MHz). The ctrim code is the one whose R1 times total capacitance lies nearest the nominal. The pump offset code is 3 (12 % of Icp), the 12 uA that the filter design assumes.
+
+The pulse run sets two parts of the pump's fit. The offset share is scaled so that the model's pump, with its DC currents and the PFD's reset overlap, carries no net charge at the lead where the pulse run's charge crosses zero. The switching charge is what the pulse run carries at each lead beyond that model pump, divided by the mean of the up and down currents at the run's trim and voltage, so the model scales it with its own curves at other trims. Beyond 0.1 and 1.7 ns it holds its end values.
 
 The figures are printed in the units of their rows.
 
@@ -91,12 +95,24 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | Source | How it is estimated |
 |---|---|
 | modulator | HK-MASH 1-1-1 quantization, shaped by (1 - z^-1)^2, through the closed loop |
-| pump | .noise of the pump output current; the gated part scales with the pump's duty for its white part and with the duty squared for its flicker part, and the offset sink runs continuously |
+| pump | .noise of the pump output current; the gated part scales with the pump's duty (the pulse run's zero lead plus the reset) for its white part and with the duty squared for its flicker part, and the offset sink runs continuously |
 | pfd, divider | kT/C of a 20 fF edge over the measured edge rate, white at the reference rate |
 | filter | .noise of vctrl from the filter's resistors, through the oscillator gain, high-passed by the loop |
 | oscillator | impulse-sensitivity expression with a sinusoidal tank (0.707 rms), the coil's series loss at the corner's temperature, the measured amplitude and a noise factor of 2 |
 | reference | crystal with -135 dBc/Hz at 10 kHz falling as 1/f^2 to a -150 dBc/Hz floor |
 | folding | the model's own phase record against the linear modulator estimate, as the root of the difference of squares |
+
+The sources are gathered into the lines of the architecture's jitter budget, and each line is printed as a figure (jitter_modulator_ps and so on) beside its budget in the log. The pump's line holds the PFD's edge noise.
+
+| Line | Sources | Budget (ps rms) |
+|---|---|---|
+| modulator | modulator | 1.20 |
+| folding | folding | 0.30 |
+| pump | pump, pfd | 0.40 |
+| filter | filter | 0.30 |
+| divider | divider | 0.15 |
+| oscillator | oscillator | 0.15 |
+| reference | reference | 0.15 |
 
 The folding line is only as good as the record, which is 131 us long and so starts at about 7.6 kHz. The oscillator line does not come from a simulated impulse-sensitivity function.
 
