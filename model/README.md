@@ -118,32 +118,35 @@ The folding line is only as good as the record, which is 131 us long and so star
 
 ## 7 Results
 
-The figures of the model bench at each corner are given below, with every block a schematic. Bold figures miss their limit. The slow column comes from a run made before the last changes to the oscillator and pump schematics, and the typical and fast columns from runs after them.
+The figures of the model bench at each corner are given below, with the pump extracted and every other block a schematic (build/mb_typ4, mb_slow4 and mb_fast4).
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| pm_deg (deg) | at least 50 | 57.34 | 57.37 | 56.52 |
-| spur_dbc (dBc) | at most -40 | -55.35 | -56.81 | -54.91 |
-| jitter_ps (ps, estimate) | at most 1.5 | **1.694** | **1.595** | **2.038** |
+| pm_deg (deg) | at least 50 | 53.91 | 53.28 | 53.64 |
+| fc over the grid (MHz) | | 1.89 to 1.97 | 1.81 to 1.88 | 2.01 to 2.11 |
+| spur_dbc (dBc) | at most -40 | -57.05 | -57.29 | -55.86 |
+| jitter_ps (ps, estimate) | at most 1.5 | 1.369 | 1.371 | 1.407 |
 | lock_failures (channels) | 0 | 0 | 0 | 0 |
-| CPU time (s) | | 540 | 593 | 592 |
+| pump_port_pf (pF) | | 0.180 | 0.189 | 0.173 |
+| CPU time (s) | | 850 | 917 | 1020 |
 
-The jitter estimate at the typical corner is made up as follows (3.245 GHz, the channel with the largest sum).
+The lines of the jitter estimate at the channel with the largest sum of each corner are given below in ps rms.
 
-| Source | Jitter (ps rms) |
-|---|---|
-| modulator | 1.314 |
-| folding | 0.795 |
-| pump | 0.696 |
-| reference | 0.117 |
-| filter | 0.093 |
-| oscillator | 0.054 |
-| pfd | 0.005 |
-| divider | 0.004 |
-| sum | 1.694 |
+| Line | Budget | Typical (3.320 GHz) | Slow (3.245 GHz) | Fast (3.200 GHz) |
+|---|---|---|---|---|
+| modulator | 1.20 | 0.954 | 0.878 | 1.181 |
+| folding | 0.30 | 0 | 0.164 | 0 |
+| pump | 0.40 | **0.958** | **1.003** | **0.748** |
+| filter | 0.30 | 0.170 | 0.216 | 0.101 |
+| divider | 0.15 | 0.004 | 0.007 | 0.003 |
+| oscillator | 0.15 | 0.056 | 0.124 | 0.030 |
+| reference | 0.15 | 0.118 | 0.117 | 0.124 |
+| sum | 1.36 | 1.369 | 1.371 | 1.407 |
 
-The phase noise of each source but folding, at the same channel, is plotted below. `model/noise_plot.py` draws it from the bench's `phase_noise.csv` (`make model` runs both).
+The pump's line is over its budget at every corner. Its in-band floor is set by the offset sink, which conducts all the time. A folding line of 0 means that the model's phase record held less than the linear modulator estimate.
+
+The phase noise of each source but folding, at the typical channel, is plotted below. `model/noise_plot.py` draws it from the bench's `phase_noise.csv` (`make model` runs both).
 
 ![phase noise by source](../doc/img/phase_noise_sources.png)
 
-An earlier typical run, made before the coil and oscillator changed and every band moved about 40 MHz lower, failed the cold start on 3.205 and 3.220 GHz. The failure notes "Model: jitter estimate over its limit" and "Model: cold start fails on two channels with too little oscillator gain" give the details.
+The failure notes "Loop filter placed without the pump's output capacitance", "Model: pump charge from its DC curves alone", "Model: pump curves end short of the pump node's swing" and "Model: jitter estimate over its limit" give the runs that led here.
