@@ -89,6 +89,17 @@ def pump_current(phase, charge, span=LARGE_ERROR):
     return currents[0], currents[1]
 
 
+def largest_mismatch(slopes):
+    """Largest |up - down| over (up, down) pairs of slopes, one pair a level."""
+    slopes = [tuple(pair) for pair in slopes]
+    if not slopes or any(len(pair) != 2 for pair in slopes):
+        raise PulseError("no pair of up and down slopes to compare")
+    values = np.asarray(slopes, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise PulseError("an up or down slope is not finite")
+    return float(np.max(np.abs(values[:, 0] - values[:, 1])))
+
+
 def charge_at_zero(phase, charge):
     phase = np.asarray(phase, dtype=float)
     zero = np.flatnonzero(np.abs(phase) < 1e-15)
@@ -208,7 +219,7 @@ def evaluate(folder):
 
     figures = {}
     curves = []
-    gains, linearity, zones, settles, comp_settles = [], [], [], [], []
+    gains, linearity, zones, settles, comp_settles, slopes = [], [], [], [], [], []
     extremes = {"vcp": [], "vcn": [], "x_error": []}
     for level in LEVELS:
         time, out, current, x_node, vcp, vcn = read_columns(
@@ -219,6 +230,7 @@ def evaluate(folder):
         if min(up, down) <= 0:
             raise PulseError(f"pump current at {level} V is not positive")
         icp = (up + down) / 2
+        slopes.append((up, down))
         curves += [(float(level), p * 1e9, q * 1e15) for p, q in zip(phase, charge)]
 
         gain = slope_near_zero(phase, charge) / icp
@@ -241,6 +253,7 @@ def evaluate(folder):
 
     figures["gain_ratio_min"] = min(gains)
     figures["gain_ratio_max"] = max(gains)
+    figures["mismatch_ua"] = largest_mismatch(slopes) * 1e6
     figures["linearity_pct"] = max(linearity)
     figures["dead_zone_ps"] = max(zones) * 1e12
     figures["step_settle_ns"] = max(settles) * 1e9

@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import pulse
-from pulse import (PulseError, band_of, cycle_charges, dead_zone, evaluate, follower_settle,
+from pulse import (PulseError, band_of, cycle_charges, dead_zone, evaluate, follower_settle, largest_mismatch,
                    linearity_pct, pump_current, read_columns, settle_time, slope_near_zero, step_time)
 
 ICP = 100e-6
@@ -86,6 +86,21 @@ def test_pump_current_from_large_errors_in_both_orders():
     assert pump_current(phases, charge) == pytest.approx((96e-6, 104e-6))
     with pytest.raises(PulseError):
         pump_current(phases[np.abs(phases) < 0.4e-9], charge[np.abs(phases) < 0.4e-9])
+
+
+def test_mismatch_is_the_worst_level_in_both_orders():
+    assert largest_mismatch([(100e-6, 97e-6), (95e-6, 101e-6), (99e-6, 99.5e-6)]) == pytest.approx(6e-6)
+    assert largest_mismatch([(101e-6, 95e-6), (97e-6, 100e-6), (99.5e-6, 99e-6)]) == pytest.approx(6e-6)
+    assert largest_mismatch([(100e-6, 100e-6)]) == 0.0
+
+
+def test_mismatch_needs_finite_pairs():
+    with pytest.raises(PulseError):
+        largest_mismatch([])
+    with pytest.raises(PulseError):
+        largest_mismatch([(100e-6,)])
+    with pytest.raises(PulseError):
+        largest_mismatch([(100e-6, float("nan"))])
 
 
 def test_slope_needs_both_sides():
@@ -220,6 +235,7 @@ def test_evaluate_known_bench(tmp_path):
     assert figures["gain_ratio_max"] == pytest.approx(1.0, abs=0.01)
     assert figures["linearity_pct"] < 1.0
     assert figures["dead_zone_ps"] == 0.0
+    assert figures["mismatch_ua"] == pytest.approx(0.0, abs=0.05)
     # x settles with 1 ns, vcp with 2 ns, each to 5 % of its own change
     assert figures["step_settle_ns"] == pytest.approx(np.log(20), abs=0.02)
     assert figures["comp_settle_ns"] == pytest.approx(2 * np.log(20), abs=0.04)
@@ -235,12 +251,24 @@ def test_evaluate_catches_a_gain_of_two_near_zero(tmp_path):
     assert figures["linearity_pct"] > 50
 
 
+def test_evaluate_catches_a_weak_down_side_at_one_level(tmp_path):
+    bench_folder(tmp_path)
+    wave = tmp_path / "pulse_wave_0.9"
+    names = wave.read_text().split("\n", 1)[0].split()
+    columns = list(read_columns(wave, names))
+    columns[2] = np.where(columns[2] < 0, 0.9 * columns[2], columns[2])
+    write_table(wave, names, columns)
+    figures, _ = evaluate(tmp_path)
+    assert figures["mismatch_ua"] == pytest.approx(10.0, abs=0.3)
+
+
 def test_main_writes_curves_and_figures(tmp_path, monkeypatch, capsys):
     bench_folder(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert pulse.main() == 0
     printed = capsys.readouterr().out
     assert "gain_ratio_min = " in printed
+    assert "mismatch_ua = " in printed
     table = (tmp_path / "pulse_curves.txt").read_text().splitlines()
     assert table[0] == "out_v phase_ns charge_fc"
     assert len(table) == 1 + 3 * plan().size
