@@ -220,11 +220,36 @@ xk_dnd     vcn vcn vss vss               sg13_lv_nmos w=8u    l=4u
 * Steering node buffer
 * ----------------------------------------------------------------------------
 
-* During a one-sided pulse x gives or takes the whole current of the idle
-* side, so the follower must restore it within the cycle. 0.7 pF at x keeps
-* the single pole of the follower well below its mirror poles.
+* The replicas below carry the idle side's current during a one-sided pulse,
+* so the follower only follows out and absorbs the switching kicks. 0.7 pF
+* at x keeps the single pole of the follower well below its mirror poles.
 xab        out x ib vbp vfrc_lo vfrc_mid vdd vss cp_follow
 xab_cx     x vss                         cap_cmim w=22u l=22u
+
+* ----------------------------------------------------------------------------
+* Idle-current replicas
+* ----------------------------------------------------------------------------
+
+* While one side conducts alone, the other side's idle current is still
+* steered to x, and the follower can't supply 100 uA within the pulse. A
+* replica of each side's current is switched onto x while that side
+* conducts, and into a diode otherwise, so x carries no net current in any
+* state of the switches. A replica only has to match within some 5 %, so it
+* is short and drawn apart from the mirrors. Its finger width sets its
+* current, as in the mirrors, and the widths were set by a DC sweep against
+* the idle current that each one stands in for.
+xr_up      ru vtp vdd vdd                sg13_lv_pmos w=84u   l=0.5u ng=8
+xr_upc     ru vcp vdd vdd                sg13_lv_pmos w=0.5u  l=0.5u
+xr_upsw    x sw_upb ru vdd               sg13_lv_pmos w=4u    l=0.13u ng=2
+xr_upst    rud st_up ru vdd              sg13_lv_pmos w=4u    l=0.13u ng=2
+xr_upd     rud rud vss vss               sg13_lv_nmos w=8u    l=0.5u
+
+xr_dn      rdb vtn vss vss               sg13_lv_nmos w=128u  l=2u ng=8
+xr_dnc     rdb vcn vss vss               sg13_lv_nmos w=0.5u  l=1u
+xr_dncas   rd vcasn rdb vss              sg13_lv_nmos w=32u   l=0.5u ng=8
+xr_dnsw    x sw_dn rd vss                sg13_lv_nmos w=2u    l=0.13u ng=2
+xr_dnst    rdd st_dnb rd vss             sg13_lv_nmos w=2u    l=0.13u ng=2
+xr_dnd     rdd rdd vdd vdd               sg13_lv_pmos w=30u   l=0.5u ng=4
 
 * ----------------------------------------------------------------------------
 * Offset sink and calibration source

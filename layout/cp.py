@@ -47,7 +47,7 @@ WIDE_NETS = {"vdd", "vss"}
 # Nets that move within a reference cycle. Their rows sit next to each other,
 # and their tracks and spines keep FAST_GAP from every other wire.
 FAST_NETS = {"out", "x", "pu", "nd", "nb", "vcp", "vcn", "ku", "kd", "pcal", "no0", "no0c", "no1", "no1c",
-             "sw_upb", "st_up", "sw_dn", "st_dnb", "gu1", "gu2", "gd1", "gd2"}
+             "sw_upb", "st_up", "sw_dn", "st_dnb", "gu1", "gu2", "gd1", "gd2", "ru", "rud", "rd", "rdb", "rdd"}
 
 PORTS = ("up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0 cal_up frc frc_sel1 frc_sel0 "
          "vfrc_lo vfrc_mid vfrc_hi ib out vdd vss").split()
@@ -238,7 +238,8 @@ control = [name for name in logic if name not in drivers]
 # short.
 TIERS = [
     [("nmos", plain_row([n for n in control if DEVICES[n]["kind"] == "nmos"]), False, False),
-     ("nmos", plain_row(["xb_diode", "xb_copy", "xref_tail", "xref_n1", "xref_n2", "xref_pass", "xc_diode"]), False, False)],
+     ("nmos", plain_row(["xb_diode", "xb_copy", "xref_tail", "xref_n1", "xref_n2", "xref_pass", "xc_diode"]), False, False),
+     ("nmos", plain_row(["xr_dn", "xr_dnc", "xr_upd"]), False, False)],
     [("pmos", plain_row([n for n in control if DEVICES[n]["kind"] == "pmos"]), False, False),
      ("pmos", plain_row(["xb_pdiode", "xref_p1", "xref_p2", "xref_diode", "xc_src", "xd_fix", "xd_b5", "xd_b4",
                          "xd_b3", "xd_b2", "xd_b1", "xd_b0", "xs_fix", "xs_b5", "xs_b4", "xs_b3", "xs_b2", "xs_b1",
@@ -247,14 +248,15 @@ TIERS = [
     [("nmos", mirror_row(DOWN_MIRROR)[1::2], False, True)],
     [("nmos", plain_row(["xab.xf_pcas", "xab.xf_p", "xab.xf_nd", "xab.xp_db", "xab.xp_da", "xab.xn_tail", "xab.xn_in2",
                          "xab.xo_nq", "xab.xo_pa", "xab.xn_in1"]), True, True),
-     ("nmos", plain_row(["xdn_st", "xdn_cas", "xdn_sw", "xdn_dummy", "xk_up", "xo0_sw", "xo1_sw", "xf_lo_n", "xf_mid_n",
+     ("nmos", plain_row(["xr_dnst", "xr_dnsw", "xr_dncas", "xdn_st", "xdn_cas", "xdn_sw", "xdn_dummy", "xk_up", "xo0_sw", "xo1_sw", "xf_lo_n", "xf_mid_n",
                          "xf_hi_n", "xo0_cas", "xo1_cas", "xt_ncas"]), True, True),
      ("nmos", plain_row(["xk_dnd", "xt_ccas"]), True, True),
      ("nmos", plain_row([n for n in drivers if DEVICES[n]["kind"] == "nmos"]), True, False)],
     [("pmos", plain_row(["xab.xf_pd", "xab.xf_ncas", "xab.xf_n", "xab.xn_db", "xab.xn_da", "xab.xp_tail", "xab.xp_in2",
                          "xab.xo_pq", "xab.xo_na", "xab.xp_in1"]), False, True),
-     ("pmos", plain_row(["xup_st", "xup_sw", "xup_dummy", "xcal_sw", "xf_lo_p", "xf_mid_p", "xf_hi_p"]), False, True),
-     ("pmos", plain_row(["xk_dn", "xk_upd"]), False, True),
+     ("pmos", plain_row(["xr_upst", "xr_upsw", "xup_st", "xup_sw", "xup_dummy", "xcal_sw", "xf_lo_p", "xf_mid_p", "xf_hi_p"]), False, True),
+     ("pmos", plain_row(["xr_up", "xr_upc"]), False, True),
+     ("pmos", plain_row(["xk_dn", "xk_upd", "xr_dnd"]), False, True),
      ("pmos", plain_row([n for n in drivers if DEVICES[n]["kind"] == "pmos"]), False, False)],
     [("pmos", mirror_row(UP_MIRROR)[0::2], True, True)],
     [("pmos", mirror_row(UP_MIRROR)[1::2], True, True)],
