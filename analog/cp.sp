@@ -56,32 +56,38 @@ xo_pa      o pa vss vss            sg13_lv_nmos w=6u    l=0.5u m=2
 
 xi_frc     frcb frc vdd vss              sg13g2_inv_1
 
-* One gate from each PFD phase drives each switch, drawn here rather than
-* taken from the library. The switch gate and its wiring hold 40 to 60 fF,
-* which a library gate slews in some 300 ps, as long as the shortest pulse,
-* and a switch that is still turning on when the pulse ends gives a charge
-* that grows faster than the phase error. frc parks both mirrors on the
-* steering node. Its parallel devices are small, because it only changes
-* with the loop open.
-xg_upb_n1  sw_upb up   gu1 vss           sg13_lv_nmos w=4u    l=0.13u
-xg_upb_n2  gu1   frcb  vss vss           sg13_lv_nmos w=4u    l=0.13u
+* Each switch gate is driven by gates drawn here rather than taken from the
+* library. The switch gate and its wiring hold 40 to 60 fF, which a library
+* gate slews in some 300 ps, as long as the shortest pulse, and a switch that
+* is still turning on when the pulse ends gives a charge that grows faster
+* than the phase error. frc parks both mirrors on the steering node. Its
+* parallel devices are small, because it only changes with the loop open.
+xg_upb_n1  sw_upb up   gu1 vss           sg13_lv_nmos w=16u   l=0.13u ng=4
+xg_upb_n2  gu1   frcb  vss vss           sg13_lv_nmos w=16u   l=0.13u ng=4
 xg_upb_p1  sw_upb up   vdd vdd           sg13_lv_pmos w=3u    l=0.13u
 xg_upb_p2  sw_upb frcb vdd vdd           sg13_lv_pmos w=0.5u  l=0.13u
 
-xg_up_p1   st_up upb   gu2 vdd           sg13_lv_pmos w=6u    l=0.13u
-xg_up_p2   gu2   frc   vdd vdd           sg13_lv_pmos w=6u    l=0.13u
-xg_up_n1   st_up upb   vss vss           sg13_lv_nmos w=2u    l=0.13u
-xg_up_n2   st_up frc   vss vss           sg13_lv_nmos w=0.5u  l=0.13u
-
-xg_dn_p1   sw_dn dnb   gd1 vdd           sg13_lv_pmos w=6u    l=0.13u
-xg_dn_p2   gd1   frc   vdd vdd           sg13_lv_pmos w=6u    l=0.13u
+xg_dn_p1   sw_dn dnb   gd1 vdd           sg13_lv_pmos w=24u   l=0.13u ng=4
+xg_dn_p2   gd1   frc   vdd vdd           sg13_lv_pmos w=24u   l=0.13u ng=4
 xg_dn_n1   sw_dn dnb   vss vss           sg13_lv_nmos w=2u    l=0.13u
 xg_dn_n2   sw_dn frc   vss vss           sg13_lv_nmos w=0.5u  l=0.13u
 
-xg_dnb_n1  st_dnb dn   gd2 vss           sg13_lv_nmos w=4u    l=0.13u
-xg_dnb_n2  gd2   frcb  vss vss           sg13_lv_nmos w=4u    l=0.13u
-xg_dnb_p1  st_dnb dn   vdd vdd           sg13_lv_pmos w=3u    l=0.13u
-xg_dnb_p2  st_dnb frcb vdd vdd           sg13_lv_pmos w=0.5u  l=0.13u
+* The steering switch of a side turns off only once its output switch is on.
+* Near the ends of the range each switch of a pair conducts only near one
+* rail of its gate, so with both gates driven at once there is a gap of
+* some 40 ps in which the mirror charges its own drain, and that charge
+* reaches out over the next few hundred picoseconds. Each steering gate is
+* therefore a NOR or NAND of the PFD phase and the output switch's own gate,
+* and the dummy on out turns with it.
+xg_upd_p1  st_up sw_upb ua2 vdd          sg13_lv_pmos w=8u    l=0.13u
+xg_upd_p2  ua2   upb   vdd vdd           sg13_lv_pmos w=8u    l=0.13u
+xg_upd_n1  st_up sw_upb vss vss          sg13_lv_nmos w=4u    l=0.13u
+xg_upd_n2  st_up upb   vss vss           sg13_lv_nmos w=2u    l=0.13u
+
+xg_dnd_n1  st_dnb sw_dn da2 vss          sg13_lv_nmos w=4u    l=0.13u
+xg_dnd_n2  da2   dn    vss vss           sg13_lv_nmos w=4u    l=0.13u
+xg_dnd_p1  st_dnb sw_dn vdd vdd          sg13_lv_pmos w=6u    l=0.13u
+xg_dnd_p2  st_dnb dn   vdd vdd           sg13_lv_pmos w=3u    l=0.13u
 
 xg_off0    off0_en offset0 frcb vdd vss  sg13g2_and2_1
 xg_off1    off1_en offset1 frcb vdd vss  sg13g2_and2_1

@@ -47,7 +47,7 @@ WIDE_NETS = {"vdd", "vss"}
 # Nets that move within a reference cycle. Their rows sit next to each other,
 # and their tracks and spines keep FAST_GAP from every other wire.
 FAST_NETS = {"out", "x", "pu", "nd", "nb", "vcp", "vcn", "ku", "kd", "pcal", "no0", "no0c", "no1", "no1c",
-             "sw_upb", "st_up", "sw_dn", "st_dnb", "gu1", "gu2", "gd1", "gd2", "ru", "rud", "rd", "rdb", "rdd"}
+             "sw_upb", "st_up", "sw_dn", "st_dnb", "gu1", "gu2", "gd1", "ua1", "ua2", "ua3", "da1", "da2", "da3", "ru", "rud", "rd", "rdb", "rdd"}
 
 PORTS = ("up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0 cal_up frc frc_sel1 frc_sel0 "
          "vfrc_lo vfrc_mid vfrc_hi ib out vdd vss").split()
