@@ -12,4 +12,4 @@ Pump: idle current drawn from the steering node during one-sided pulses
 - The same with the diodes replaced by ideal sources at out, to see whether the replicas' own switching disturbs x: no gain in linearity (6.3 % at 0.30 V, build/dev/K3e_tt).
 - The same with x's capacitor raised to 2.2 pF: x within 2.6 mV of out, the same gain, and the step settling slower (7.9 ns at 0.30 V, build/dev/K4_tt).
 
-On the drawn pump (build/r1, typical) the slopes differ by 1.2, 0.2 and 2.1 uA and x stays within 11 to 30 mV of out, but the gain near zero error was 1.12 to 1.29 and the linearity error 22 to 29 %. That is left by the switch drivers (failure note "Pump: steering switch turned off before the output switch turned on"). The replicas add some 200 uA to the pump's supply current at nominal trim.
+On the drawn pump (build/r1, typical) the slopes differ by 1.2, 0.2 and 2.1 uA and x stays within 11 to 30 mV of out, but the gain near zero error was 1.12 to 1.29 and the linearity error 22 to 29 %. That is left by the switch drivers (failure note "Pump: steering switch turned off before the output switch turned on"). With the new switch drivers (build/r2, drawn pump) the largest slope difference is 1.38, 2.52 and 1.95 uA at typical, slow and fast, and x stays within 35.7, 24.3 and 43.0 mV of out, of which 11 to 19 mV at 0.90 V is the follower's own offset. pulse_mismatch is met at every corner. The pump and bias draw 646 to 699 uA in the cp bench, about 190 uA more than before, which the replicas take.

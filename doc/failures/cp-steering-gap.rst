@@ -13,5 +13,8 @@ Pump: steering switch off before the output switch is on
 - Each steering gate a NOR or NAND of the PFD phase and the output switch's gate, followed by two inverters: with small devices the chain took some 300 ps and the steering switch stayed on through short pulses (gain 0.47, linearity 61 % at 0.30 V, build/dev/E6); with larger ones 1.11 and 14.1 % with the step settling over the whole record (build/dev/E7).
 - The NOR or NAND alone, driving the steering gate, with the output drivers doubled: 1.071 and 8.1 % at 0.30 V, 1.263 and 32.3 % at 0.90 V (build/dev/E8).
 - The same with the output drivers four times their first size: 1.039, 1.092 and 1.155, linearity 5.4, 13.9 and 16.9 % (build/dev/E9_03, E9_06, E9_09). This is the state of the design.
+- The frc devices in series with the output drivers made twice as wide: 1.133 and 14.8 % at 0.90 V (build/dev/E10), and with dummies on x gated by the output switches as well, 1.072 and 11.9 % at 0.60 V (build/dev/E11). Neither is applied, because neither meets the rows.
 
 The rows pulse_gain_high and pulse_linearity are still missed. What is left is the down side near the top of the range and the follower's own offset, which holds x 11 and 19 mV below out at 0.60 and 0.90 V, so the later side's drain still moves when it is switched to out. A class AB follower without the offset, or transmission-gate switches that keep their overdrive over the whole range, are the next steps.
+
+pulse_step_settle is missed as well on this state of the design, at 12.6 to 16 ns over the three corners (build/r2), where it was 7.8 ns at typical with the first drivers. x itself follows the step within about 7 ns, but each zero-error pulse after it kicks x by about 10 mV, as wide as the band: the replicas' drains swing between their diodes (0.45 and 0.64 V at typical) and x, and the stronger drivers inject more of the switches' channel charge into x. The dummies on x did not change it (12.7 ns, build/dev/E11). Replica dumps held near out, or a follower that settles the kick within a nanosecond, are still to be tried.
