@@ -243,14 +243,12 @@ xab_cx     x vss                         cap_cmim w=22u l=22u
 * state of the switches. A replica only has to match within some 5 %, so it
 * is short and drawn apart from the mirrors. Its finger width sets its
 * current, as in the mirrors, and the widths were set by a DC sweep against
-* the idle current that each one stands in for. The diodes sit at 0.6 to
-* 0.7 V, near mid-range, because a replica's drain swings between its diode
-* and x at every pulse and kicks x by its charge.
+* the idle current that each one stands in for.
 xr_up      ru vtp vdd vdd                sg13_lv_pmos w=84u   l=0.5u ng=8
 xr_upc     ru vcp vdd vdd                sg13_lv_pmos w=0.5u  l=0.5u
 xr_upsw    x sw_upb ru vdd               sg13_lv_pmos w=4u    l=0.13u ng=2
 xr_upst    rud st_up ru vdd              sg13_lv_pmos w=4u    l=0.13u ng=2
-xr_upd     rud rud vss vss               sg13_lv_nmos w=2u    l=0.5u
+xr_upd     rud rud vss vss               sg13_lv_nmos w=8u    l=0.5u
 
 xr_dn      rdb vtn vss vss               sg13_lv_nmos w=128u  l=2u ng=8
 xr_dnc     rdb vcn vss vss               sg13_lv_nmos w=0.5u  l=1u
