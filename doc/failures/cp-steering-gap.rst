@@ -17,4 +17,4 @@ Pump: steering switch off before the output switch is on
 
 The rows pulse_gain_high and pulse_linearity are still missed. What is left is the down side near the top of the range and the follower's own offset, which holds x 11 and 19 mV below out at 0.60 and 0.90 V, so the later side's drain still moves when it is switched to out. A class AB follower without the offset, or transmission-gate switches that keep their overdrive over the whole range, are the next steps.
 
-pulse_step_settle is missed as well on this state of the design, at 12.6 to 16 ns over the three corners (build/r2), where it was 7.8 ns at typical with the first drivers. x itself follows the step within about 7 ns, but each zero-error pulse after it kicks x by about 10 mV, as wide as the band: the replicas' drains swing between their diodes (0.45 and 0.64 V at typical) and x, and the stronger drivers inject more of the switches' channel charge into x. The dummies on x did not change it (12.7 ns, build/dev/E11). Replica dumps held near out, or a follower that settles the kick within a nanosecond, are still to be tried.
+pulse_step_settle is missed as well on this state of the design, at 12.6 to 16 ns over the three corners (build/r2), where it was 7.8 ns at typical with the first drivers. x itself follows the step within about 7 ns, but each zero-error pulse after it kicks x by about 10 mV, as wide as the band: the replicas' drains swing between their diodes (0.45 and 0.64 V at typical) and x, and the stronger drivers inject more of the switches' channel charge into x. The dummies on x did not change it (12.7 ns, build/dev/E11). Narrowing the up replica's diode from 8 to 2 um, which lifts its drain's idle level from 0.45 to 0.67 V, brought the settling at 0.60 V and typical to 7.8 ns (build/dev/E12), but on the whole bench it moved the worst case to 0.30 V, with 16 ns at typical and slow (build/r3), so it was taken back. Replica dumps held near out, or a follower that settles the kick within a nanosecond, are still to be tried.
