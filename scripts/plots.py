@@ -57,6 +57,25 @@ def pump_curves():
     figure.savefig(OUT / "pump_curves.png")
 
 
+def pulsed_curves():
+    table = np.loadtxt(newest("*pulse*/spec/pulse/typical/pulse_curves.txt"), skiprows=1, ndmin=2)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=110, sharex=True)
+    for level in np.unique(table[:, 0]):
+        rows = table[table[:, 0] == level]
+        phase, charge = rows[:, 1], rows[:, 2]
+        large = np.abs(phase) >= 0.5
+        slope = np.polyfit(phase[large], charge[large], 1)[0]
+        upper.plot(phase, charge, lw=0.9, label=f"out {level:.2f} V")
+        lower.plot(phase, charge - charge[np.argmin(np.abs(phase))] - slope * phase, lw=0.9)
+    upper.set_ylabel("charge per cycle (fC)")
+    upper.legend(fontsize=7)
+    lower.set_ylabel("off a straight line (fC)")
+    lower.set_xlabel("phase error (ns)")
+    upper.set_title("PFD and pump under pulses, typical corner (pulse bench, extracted pump)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "pulsed_curves.png")
+
+
 def lock_transient():
     table = read_named(newest("*loop*/spec/loop/typical/settle/settle.txt"))
     time = table["time"] * 1e6
@@ -75,6 +94,7 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     tuning_curves()
     pump_curves()
+    pulsed_curves()
     lock_transient()
 
 
