@@ -253,7 +253,7 @@ def test_pulsed_share_out_of_range_fails(zero_lead):
 def flat_fit(vco_start):
     volts = np.round(np.arange(0.30, 0.905, 0.01), 6).tolist()
     flat = [[100e-6] * len(volts)] * 2
-    blocks = {"vfrc": [0.45, 0.6, 0.75], "r_force": 35e3, "pfd_reset": 0.2e-9,
+    blocks = {"vfrc": [0.45, 0.6, 0.75], "r_force": 35e3, "pfd_reset": 0.2e-9, "lockwin_window": 3.0e-9,
               "elements": lb.model_fit.design_elements(),
               "cp": {"volts": volts, "trims": [28, 29], "up": flat, "dn": flat, "offset_share": [0.0, 0.04, 0.08, 0.12],
                      "cal_share": 0.016, "switching": lb.model_fit.NO_SWITCHING}}
