@@ -30,12 +30,13 @@ short=(cp div buf lockwin ramp rampcmp)
 # run at one or two crossings only: mmd with slow transistors and fast
 # capacitors, the divider case that the sign-off corners leave out, and
 # pulse at slow and cold and at fast and hot, the two ends of the pump's
-# headroom at low supply.
+# headroom at low supply. The loop bench, some 45 minutes, runs at slow and
+# cold only.
 runs=()
 for crossing in "${crossings[@]}"; do
     runs+=("vco $crossing")
 done
-runs+=("mmd slow_mos_fast_rc" "pulse slow_cold" "pulse fast_hot_low")
+runs+=("loop slow_cold" "mmd slow_mos_fast_rc" "pulse slow_cold" "pulse fast_hot_low")
 for crossing in "${crossings[@]}"; do
     for bench in "${short[@]}"; do
         runs+=("$bench $crossing")

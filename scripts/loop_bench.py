@@ -67,10 +67,6 @@ STEP_FIT    = 1 / (F_TARGET * 50)
 STEP_SETTLE = 200e-12
 STEP_CYCLES = 1 / (F_TARGET * 50)
 
-# Filter trim by corner, from the filter's own runs (lpf development deck); the
-# calibration logic that measures RC is not built yet.
-CTRIM = {"typical": 3, "slow": 0, "fast": 7}
-
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -759,8 +755,10 @@ def main():
     band, step = choose_band(setup, log)
     freqs, cport = vco_run(setup, f"vco_b{band}_table", band, [FIT_VOLTS[0]] + FIT_VOLTS, port=True)
     vctrl, kvco = preset(FIT_VOLTS, freqs)
-    codes = {"trim": pump_trim(kvco), "ctrim": CTRIM[setup["name"]], "offset": OFFSET}
+    ctrim, rc_error = model_bench.ctrim_code(model_bench.filter_values(setup), cport)
+    codes = {"trim": pump_trim(kvco), "ctrim": ctrim, "offset": OFFSET}
     fit_cpu = cpu() - started
+    log(f"ctrim {ctrim}, filter RC within {rc_error * 100:.1f} % of nominal")
     log(f"band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in freqs) + " GHz at 0.3 to 0.9 V")
     log(f"band {band}, preset vctrl {vctrl:.4f} V, local Kvco {kvco / 1e6:.1f} MHz/V, band step {step / 1e6:.2f} MHz, "
         f"control port {cport * 1e12:.3f} pF, trim {codes['trim']}, ctrim {codes['ctrim']}, offset {codes['offset']}")
