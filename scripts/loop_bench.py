@@ -460,17 +460,17 @@ def block_trims(trim):
     return [trim, trim + 1] if trim < 63 else [trim - 1, trim]
 
 
-def measure_blocks(setup, trim, offset, level):
+def measure_blocks(setup, trim, offset, level, ctrim, cport):
     """Pump curves at the trim in use, its output capacitance and pulsed zero-charge lead, filter elements and
     PFD reset at this corner."""
     pump = model_bench.pump(setup, block_trims(trim))
     elements = model_bench.filter_values(setup)
     width, _ = model_bench.pfd_reset(setup)
-    measured = model_bench.pulsed(setup, trim, offset, level, pump_pulse.LOOP_LEADS)
+    measured = model_bench.pulsed(setup, trim, offset, level, pump_pulse.LOOP_LEADS, ctrim, cport)
     lead, slope = pump_pulse.zero_lead(measured)
     cp = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in pump["cp"].items()}
-    # The step keeps the DC curves' slope, as in the fits of the failure note
-    # on the model's agreement, and takes only the offset share from the pulses.
+    # The DC step keeps the DC curves alone; pulsed_pump adds the pulse run's
+    # offset share and switching charge.
     cp["switching"] = model_fit.NO_SWITCHING
     return {"vfrc": pump["vfrc"], "cp": cp, "r_force": pump["r_force"], "elements": elements, "pfd_reset": width,
             "trim": trim, "pump_port": model_bench.pump_port(setup, trim, level), "zero_lead": lead,
@@ -478,20 +478,20 @@ def measure_blocks(setup, trim, offset, level):
             "lockwin_window": model_bench.lockwin_window(setup)}
 
 
-def start_beside(setup, codes, level):
+def start_beside(setup, codes, level, cport):
     """Block runs, then the start state at the preset, as one process beside the settling run."""
     folder = setup["dir"] / "model_blocks"
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, str(Path(__file__).resolve()), "--beside", str(folder), str(codes["trim"]),
-               str(codes["offset"]), f"{level:.6f}", str(codes["band"]), str(codes["ctrim"])]
+               str(codes["offset"]), f"{level:.6f}", str(codes["band"]), str(codes["ctrim"]), f"{cport:.6e}"]
     with open(folder / "blocks.log", "w") as log:
         process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
     return process, folder
 
 
-def beside_entry(folder, trim, offset, level, band, ctrim):
+def beside_entry(folder, trim, offset, level, band, ctrim, cport):
     started = cpu()
-    blocks_entry(folder, trim, offset, level)
+    blocks_entry(folder, trim, offset, level, ctrim, cport)
     blocks_cpu = cpu() - started
     setup = dict(corner(), dir=Path(folder) / "preset")
     codes = {"band": int(band), "trim": int(trim), "ctrim": int(ctrim), "offset": int(offset)}
@@ -510,14 +510,15 @@ def finish_blocks(process, folder):
         raise BenchError(f"model block runs: {error}") from error
 
 
-def blocks_entry(folder, trim, offset, level):
+def blocks_entry(folder, trim, offset, level, ctrim, cport):
     setup = dict(corner(), dir=Path(folder))
-    blocks = measure_blocks(setup, int(trim), int(offset), float(level))
+    blocks = measure_blocks(setup, int(trim), int(offset), float(level), int(ctrim), float(cport))
     (Path(folder) / "blocks.json").write_text(json.dumps(blocks))
 
 
 def pulsed_pump(blocks, offset, level):
-    """Blocks with the pump's output on the filter's input node and its offset share from the pulse run.
+    """Blocks with the pump's output on the filter's input node, and its offset share and switching charge
+    from the pulse run.
 
     The DC share misses the charge that the PFD and pump move at each pulse,
     so the share is set where the model's pump, with its DC currents and the
@@ -525,6 +526,8 @@ def pulsed_pump(blocks, offset, level):
     """
     cp = dict(blocks["cp"])
     share = pump_pulse.offset_share(cp, blocks["trim"], level, blocks["pfd_reset"], blocks["zero_lead"])
+    cp["switching"] = pump_pulse.switching(np.asarray(blocks["pulse_points"]), cp, blocks["trim"], level,
+                                           blocks["pfd_reset"], share)
     scale = share / cp["offset_share"][offset]
     cp["offset_share"] = [value * scale for value in cp["offset_share"]]
     elements = dict(blocks["elements"], C2=blocks["elements"]["C2"] + blocks["pump_port"])
@@ -723,7 +726,7 @@ def develop_agreement(run, out):
     print(f"# replaying {source}", flush=True)
     started = cpu()
     blocks = measure_blocks(dict(setup, dir=out / "model_blocks"), codes["trim"], codes["offset"],
-                            float(params["vpreset"]))
+                            float(params["vpreset"]), codes["ctrim"], float(params["cport"]))
     response = transistor_response(read_named(source / "settle.txt"), setup["vdd"])
     blocks_cpu = cpu() - started
     compared = step_agreement(setup, blocks, int(band.group(1)), float(step.group(1)) * 1e6, volts, freqs,
@@ -763,7 +766,7 @@ def main():
     log(f"band {band}, preset vctrl {vctrl:.4f} V, local Kvco {kvco / 1e6:.1f} MHz/V, band step {step / 1e6:.2f} MHz, "
         f"control port {cport * 1e12:.3f} pF, trim {codes['trim']}, ctrim {codes['ctrim']}, offset {codes['offset']}")
 
-    blocks, blocks_folder = start_beside(setup, dict(codes, band=band), vctrl)
+    blocks, blocks_folder = start_beside(setup, dict(codes, band=band), vctrl, cport)
     settled = settle_run(setup, codes, vctrl, FIT_VOLTS, freqs, cport)
     settle_cpu = cpu() - started - fit_cpu
     log("settling run (transistor pump, PFD, lock window, filter, bias and logic; fitted oscillator and divider): "
@@ -853,7 +856,7 @@ if __name__ == "__main__":
             develop(sys.argv[2])
         elif len(sys.argv) == 4 and sys.argv[1] == "--agreement":
             develop_agreement(sys.argv[2], sys.argv[3])
-        elif len(sys.argv) == 8 and sys.argv[1] == "--beside":
+        elif len(sys.argv) == 9 and sys.argv[1] == "--beside":
             beside_entry(*sys.argv[2:])
         elif len(sys.argv) == 1:
             main()

@@ -219,7 +219,9 @@ def test_pulse_run_without_divider_edges_fails():
 def blocks(zero_lead=0.8e-9):
     volts = np.round(np.arange(0.30, 0.905, 0.01), 6).tolist()
     flat = [[100e-6] * len(volts)] * 2
-    return {"trim": 28, "zero_lead": zero_lead, "pfd_reset": 0.2e-9, "pump_port": 0.2e-12,
+    # the pulse run gives 5 fC less than the model's DC pump at every lead
+    points = [[lead, 100e-6 * lead - 80e-15 - 5e-15] for lead in pp.LOOP_LEADS]
+    return {"trim": 28, "zero_lead": zero_lead, "pfd_reset": 0.2e-9, "pump_port": 0.2e-12, "pulse_points": points,
             "cp": {"volts": volts, "trims": [28, 29], "up": flat, "dn": flat, "offset_share": [0.0, 0.04, 0.08, 0.12],
                    "cal_share": 0.016},
             "elements": {"C2": 0.5e-12, "C1": 30e-12}}
@@ -231,6 +233,9 @@ def test_pulsed_share_known_answer():
     assert pump["cp"]["offset_share"] == pytest.approx([0.0, 0.1 / 3, 0.2 / 3, 0.1], rel=1e-9)
     assert pump["elements"]["C2"] == pytest.approx(0.7e-12)
     assert pump["elements"]["C1"] == 30e-12
+    switching = pump["cp"]["switching"]
+    assert switching["first"] == pytest.approx(pp.LOOP_LEADS[0])
+    assert switching["seconds"] == pytest.approx([-5e-15 / 100e-6] * len(pp.LOOP_LEADS), rel=1e-6)
 
 
 def test_pulsed_share_leaves_the_measured_blocks_alone():
@@ -238,6 +243,7 @@ def test_pulsed_share_leaves_the_measured_blocks_alone():
     lb.pulsed_pump(measured, 3, 0.6)
     assert measured["cp"]["offset_share"] == [0.0, 0.04, 0.08, 0.12]
     assert measured["elements"]["C2"] == 0.5e-12
+    assert "switching" not in measured["cp"]
 
 
 @pytest.mark.parametrize("zero_lead", [-0.5e-9, 9e-9])

@@ -89,9 +89,11 @@ def test_switching_on_uneven_leads_fails():
 
 
 def test_deck_holds_every_lead_group():
-    body = pp.deck(1.2, 37, 3, 0.55, pp.MODEL_LEADS, "\n.control\n")
+    body = pp.deck(1.2, 37, 3, 0.55, pp.MODEL_LEADS, "\n.control\n", 5, 0.23e-12)
     assert "vtrim5 trim5 0 1.2" in body and "vtrim1 trim1 0 0" in body
     assert "voff1   offset1 0 1.2" in body and "voff0   offset0 0 1.2" in body
-    assert "vout    out 0 0.550000" in body
+    assert "vctrim2 ctrim2 0 1.2" in body and "vctrim1 ctrim1 0 0" in body and "vctrim0 ctrim0 0 1.2" in body
+    assert "vout    out in 0" in body and "cport   vctrl 0 2.3000e-13" in body
+    assert ".ic v(in)=0.550000 v(vctrl)=0.550000 v(xlpf.nz)=0.550000" in body
     stop = pp.FIRST + len(pp.sequence(pp.MODEL_LEADS)) * PERIOD
     assert f"tran 20p {stop:.4e}" in body
