@@ -416,3 +416,43 @@ again at slow and cold with ``SCHEMATIC=1 crossings/run.sh pulse slow_cold``
 and still finds no operating point, with every node of the PFD unsolved
 (build/crossings/schematic/pulse_slow_cold). The static lock window alone does
 not restore that bench's start.
+
+6 Closed loop at slow and cold
+==============================
+
+The loop bench was run once at the slow-and-cold crossing, outside sign-off,
+with ``crossings/run.sh loop slow_cold`` on the tree that merged the pump's
+replicas, the re-placed filter and the repaired lock window (run folder
+build/crossings/loop_slow_cold, extracted pump, other blocks schematic). The
+filter trim is taken from the filter's measured RC at the crossing (ctrim 0,
+RC within 0.4 % of nominal). The settling run's figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - Row
+   * - band, trim, ctrim, offset code
+     - 27, 26, 0, 3
+     -
+   * - last four 64-cycle windows (ppm)
+     - 15.49, 13.18, 1.56, -1.41
+     - lock, met
+   * - largest tone beyond 2 MHz (dBc)
+     - -36.8 at 4.39 MHz
+     - loop_tone, missed
+   * - slips in the last 256 reference cycles
+     - 0 (1 in all 375)
+     - lock_slips, met
+   * - reference spur (dBc)
+     - -59.3 (3.09 mV at 125 MHz on vctrl, 87.8 MHz/V)
+     - ref_spur, missed
+
+The loop locks at the crossing, within 15.5 ppm in its worst window and with
+no slip after the phase step, but its tone of -36.8 dBc misses loop_tone, as
+at the slow corner (-38.15 dBc), and stands in signoff/pending. After the
+settling run the bench stopped in the model's block runs, because the pulse
+run of the PFD and pump found no operating point at this crossing, as the
+pulse bench does (section 5). The model step, the start state and the ten
+transistor cycles were therefore not run here.

@@ -493,3 +493,143 @@ gives the figures that show each, and its state.
      - [[fault]] lpf_r1_width, a patch to analog/lpf.sp whose first lines
        say it is a deliberate test bug.
      - faults check, row phase_margin.
+
+6 Review of the built loop
+==========================
+
+The loop of the whole run of 5e63dfb was reviewed by reading its netlists,
+benches, failure notes and datasheet, by rerunning its sign-off on a clean
+clone, and by numpy checks of the filter. The table gives each finding with
+its fix and the run that covers it. R17, R19 and R20 are taken up in the next
+work and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - R16
+     - With offset code 3 the up pulse in lock reaches some 1.95 ns at fast,
+       and the RC-timed lock window flagged from 1.6 ns there (2.0 ns at
+       typical), so lock could never assert at fast. The model fixed the
+       window at 2.1 ns at every corner.
+     - high
+     - Two static kit flops sample up on the reference's falling edge and
+       dn 0.8 ns after it, so the window follows the reference's half period
+       and only 0.8 ns of it spreads with RC (failure note "lockwin: window
+       shorter than the up pulse in lock at fast"). The model samples the
+       same way, with the window fitted from a lockwin run at each corner,
+       in the model bench and the loop bench's model step.
+     - lockwin bench swept from 0.9 to 4.5 ns of both signs: windows of 2.9
+       to 3.5 ns at the three corners and the four crossings (rows
+       lockwin_window_min and lockwin_window_max, missed case at 4.5 ns).
+       Own row lock_slips on the settling run: @SLIPS@
+   * - R17
+     - At slow and cold the oscillator's local gain falls to 21 MHz/V,
+       because the varactor well taps do not follow the PMOS threshold, so
+       calibration refuses about half the channels.
+     - high
+     - Open, taken up in the next work.
+     - Row kvco_min, listed in signoff/pending.
+   * - R18
+     - The model bench's filter left out the pump's output capacitance of
+       about 0.2 pF, so phase_margin was some 4 deg optimistic and the
+       modulator's jitter line pessimistic.
+     - high
+     - The filter is placed with the pump's output (0.18 pF) in C2 and the
+       oscillator's port (0.23 pF) in C3, its total capacitance held at the
+       calibration's nominal ramp, and the model bench measures the pump's
+       port capacitance at each corner (failure note "Filter: placed without
+       the pump's output capacitance").
+     - Row phase_margin: @PM@
+   * - R19
+     - The oscillator, quadrature-divider and buffer benches bias their
+       blocks differently from the loop, by 0.63 to 1.33 times the bias
+       block's current.
+     - medium
+     - Open, taken up in the next work.
+     - Listed in signoff/pending (bench_bias).
+   * - R20
+     - A loop calibrated hot cannot follow the oscillator's drift of 14 to
+       17 MHz as the die cools.
+     - medium
+     - Open, taken up in the next work.
+     - Listed in signoff/pending (temperature_tracking).
+   * - R21
+     - The model bench took the pump's current from its DC curves, so the
+       folding line and the spur row left out the switching.
+     - medium
+     - The model bench runs the PFD and pump under pulses at the trim and
+       lock voltage that most channels use, and the model adds the switching
+       charge per cycle by lead; the offset share comes from the same run, as
+       in the loop bench's model step (scripts/pump_pulse.py serves both).
+     - Rows jitter and fractional_spur: @MODEL@
+   * - R22
+     - While one side of the pump conducted alone, the steering node x took
+       the idle side's whole current and moved 110 to 180 mV, so the pulsed
+       up and down slopes differed by 6 to 13 uA at the range ends.
+     - high
+     - A replica of each side's current is switched onto x while that side
+       conducts, so x carries no net current in any switch state, and each
+       steering gate waits for its output switch (failure notes "Pump: idle
+       current drawn from the steering node during one-sided pulses" and
+       "Pump: steering switch off before the output switch is on").
+     - Own row pulse_mismatch: @PULSE@
+   * - R23
+     - The offset's up pulse saws the pump node at 125 MHz, a reference
+       spur of -52.1 dBc at typical, which no row covered.
+     - medium
+     - The third pole moved from about 24 to 9.3 MHz within the margin,
+       which takes 10 dB more off the saw at 125 MHz from the pump node to
+       vctrl. A sink switched on for a fixed window each cycle is recorded
+       as an attempt (failure note "Loop: reference spur above -60 dBc").
+     - Own row ref_spur on the settling run: @SPUR@
+
+7 Cases found while repairing the built loop
+============================================
+
+These cases were found while R16 to R23 were repaired. The table gives the
+figures that show each, and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - C12
+     - With the filter's smaller C2 each up pulse moves the pump output by
+       some 0.2 V, and the mirror drains that the switches hang on out take
+       part of the charge. The pulse run behind the model held out with a
+       source, so the model step disagreed with the settling run by 23.9,
+       27.8 and 21.9 % at typical, slow and fast (build/pre/loop_CORNER).
+     - high
+     - The pulse run drives the filter at the trim in use, charged to the
+       lock voltage, and the loop bench's model step takes its switching
+       charge (failure note "Model: pulse run with the pump output held").
+       Replays of the same settling runs gave 6.19, 14.79 and 8.29 %.
+     - Row model_agreement: @AGREE@
+   * - C13
+     - At slow the loop crosses over at 1.81 to 1.88 MHz, 6 to 9.5 % below
+       the 2.0 MHz of the plan, because the pump gives 81 uA at trim 32
+       against 95 uA at typical and the trim logic takes the nominal current
+       a code (model bench, build/mb_slow4 of the filter's placement).
+     - medium
+     - Open. The phase margin holds (53.3 deg at slow), so no row is missed.
+     - Row phase_margin at slow.
+   * - C14
+     - With the idle-current replicas each zero-error pulse kicks x by some
+       10 mV, as wide as the settling band, so pulse_step_settle grew from
+       7.5 to 10.3 ns to 12.7 to 16 ns (build/r2).
+     - medium
+     - Open. A narrower up replica diode moved the worst case from 0.60 to
+       0.30 V and was taken back (failure note "Pump: steering switch off
+       before the output switch is on").
+     - Row pulse_step_settle, listed in signoff/pending.

@@ -269,17 +269,23 @@ print cap_out
     return capacitance
 
 
-def pulsed(setup, trim, offset, level, leads, ctrim, cport, name="pulse"):
-    """Lead and net charge per cycle of the PFD and pump pulsed through kit buffers into the filter at level."""
+def pulsed(setup, trim, offset, level, leads, ctrim=None, cport=None, name="pulse"):
+    """Lead and net charge per cycle of the PFD and pump pulsed through kit buffers, into the filter at level
+    where ctrim is given, else with out held at level."""
     body = pump_pulse.deck(setup["vdd"], trim, offset, level, leads, CONTROL, ctrim, cport)
     _, folder = ngspice(setup, name, body)
     table = read_named(folder / "pulse.txt")
     return pump_pulse.charges(table["time"], table["v(ref)"], table["v(fb)"], table["charge"], setup["vdd"], leads)
 
 
-def pulsed_pump(setup, cp, trim, level, width, ctrim, cport, name="pulse"):
-    """Pump curves with the offset share and switching charge of a pulse run at the trim in use."""
-    measured = pulsed(setup, trim, OFFSET_CODE, level, pump_pulse.MODEL_LEADS, ctrim, cport, name)
+def pulsed_pump(setup, cp, trim, level, width, name="pulse"):
+    """Pump curves with the offset share and switching charge of a pulse run at the trim in use.
+
+    The run holds out at level, because its leads span the modulator's
+    excursions, and into the filter a lead far from the zero lead would pull
+    the pump node off level by its net current times R1.
+    """
+    measured = pulsed(setup, trim, OFFSET_CODE, level, pump_pulse.MODEL_LEADS, name=name)
     lead, slope = pump_pulse.zero_lead(measured)
     share = pump_pulse.offset_share(cp, trim, level, width, lead)
     scale = share / cp["offset_share"][OFFSET_CODE]
@@ -1011,8 +1017,7 @@ def main():
     # the PFD and pump at the trim and lock voltage of most channels.
     pulse_trim, pulse_level = pulse_point(rows)
     try:
-        fit["cp"], pulse = pulsed_pump(setup, measured_pump["cp"], pulse_trim, pulse_level, width, rows[0]["ctrim"],
-                                       cport)
+        fit["cp"], pulse = pulsed_pump(setup, measured_pump["cp"], pulse_trim, pulse_level, width)
     except MeasureError as error:
         raise BenchError(f"pulse run: {error}") from error
     log(f"pulse run at trim {pulse_trim}, {pulse_level:.3f} V: zero lead {pulse['lead'] * 1e9:.4f} ns, slope "

@@ -29,8 +29,9 @@ def sequence(leads):
     return [leads[0]] * WARM + [lead for lead in leads for _ in range(REPEAT)]
 
 
-def deck(vdd, trim, offset, level, leads, control, ctrim, cport):
-    """PFD, lock window and pump into the filter charged to level, fed with one lead a group of cycles."""
+def deck(vdd, trim, offset, level, leads, control, ctrim=None, cport=None):
+    """PFD, lock window and pump, fed with one lead a group of cycles, into the filter charged to level at
+    ctrim, or with out held at level where no ctrim is given."""
     period = 1 / F_REF
     cycles = sequence(leads)
     points = ["0 0"]
@@ -40,7 +41,19 @@ def deck(vdd, trim, offset, level, leads, control, ctrim, cport):
                    f"{rise + HIGH + EDGE:.6e} 0"]
     stop = FIRST + len(cycles) * period
     trims = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if (trim >> bit) & 1 else 0}" for bit in range(6))
-    ctrims = "\n".join(f"vctrim{bit} ctrim{bit} 0 {vdd if (ctrim >> bit) & 1 else 0}" for bit in range(3))
+    if ctrim is None:
+        load = f"vout    out 0 {level:.6f}"
+    else:
+        ctrims = "\n".join(f"vctrim{bit} ctrim{bit} 0 {vdd if (ctrim >> bit) & 1 else 0}" for bit in range(3))
+        # Each pulse moves out by some 0.2 V, and the mirror drains that the
+        # switches hang on out take part of the charge, which a held out hides.
+        # A lead far from the zero lead pulls the mean off level by its net
+        # current times R1, so only leads near the zero lead are meant here.
+        load = f"""vout    out in 0
+xlpf    in vctrl ctrim2 ctrim1 ctrim0 0 lpf
+{ctrims}
+cport   vctrl 0 {cport:.4e}
+.ic v(in)={level:.6f} v(vctrl)={level:.6f} v(xlpf.nz)={level:.6f}"""
     return f"""
 vdd     vdd 0 {{vdd}}
 ven     en 0 {{vdd}}
@@ -68,14 +81,7 @@ xlock   ref up dn slip vdd 0 lockwin
 cslip   slip 0 5f
 xcp     up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0
 +       cal_up frc frc_sel1 frc_sel0 vfrc_lo vfrc_mid vfrc_hi ib_cp out vdd 0 cp
-* The filter loads out as in the loop. Each pulse moves out by some 0.2 V,
-* and the mirror drains that the switches hang on out take part of the
-* charge, which a held out would hide. C1 keeps the mean near level.
-vout    out in 0
-xlpf    in vctrl ctrim2 ctrim1 ctrim0 0 lpf
-{ctrims}
-cport   vctrl 0 {cport:.4e}
-.ic v(in)={level:.6f} v(vctrl)={level:.6f} v(xlpf.nz)={level:.6f}
+{load}
 .options method=trap
 .save v(ref) v(fb) i(vout)
 """ + control + f"""

@@ -88,6 +88,12 @@ def test_switching_on_uneven_leads_fails():
         pp.switching(measured, flat_pump(), 32, 0.6, 0.2e-9, 0.1)
 
 
+def test_deck_holds_out_without_a_filter_trim():
+    body = pp.deck(1.2, 37, 3, 0.55, pp.MODEL_LEADS, "\n.control\n")
+    assert "vout    out 0 0.550000" in body
+    assert "xlpf" not in body and "vctrim" not in body
+
+
 def test_deck_holds_every_lead_group():
     body = pp.deck(1.2, 37, 3, 0.55, pp.MODEL_LEADS, "\n.control\n", 5, 0.23e-12)
     assert "vtrim5 trim5 0 1.2" in body and "vtrim1 trim1 0 0" in body

@@ -19,9 +19,21 @@ scaled to 0.85, its offset charge kept, gave 7.2 %; scaling the filter's
 capacitors or the whole pump instead gave 20 to 24 % (replays of the typical
 settling run).
 
-**Fix.** The pulse run loads out with the filter at the trim in use and the
-oscillator's port capacitance, its capacitors charged to the lock voltage, and
-measures the charge into the filter. The loop bench's model step takes the
-pulse run's switching charge as well as its offset share, as the model bench
-does. A replay of the typical settling run gave 6.19 % (zero lead 1.234 ns
-against 1.019 ns with the output held).
+**Fix.** The loop bench's pulse run loads out with the filter at the trim in
+use and the oscillator's port capacitance, its capacitors charged to the lock
+voltage, and measures the charge into the filter at leads of 0.4 to 1.3 ns
+around the zero lead. The model step takes that run's switching charge as well
+as its offset share. Replays of the three settling runs gave 6.19, 14.79 and
+8.29 % at typical, slow and fast (zero lead 1.234 ns at typical against 1.019
+ns with the output held).
+
+The model bench's pulse run still holds out, and this is open. Its leads span
+0.1 to 1.7 ns, and into the filter a lead far from the zero lead pulls the
+pump node off its level by the net current times R1 (some 0.5 V at 0.1 ns), so
+the pump leaves its range and the charge read there says little of the loop.
+Run that way once at typical, the model bench gave a switching charge of +334
+ps of mirror current at 0.1 ns and -80 ps at 1.7 ns, a folding line of 2.26 ps
+and 2.64 ps of jitter (build/pre2/model_typical). A run that holds the pump
+node's mean at the lock voltage while each pulse still moves it, for example
+with a compensating cycle after each measured one, is needed before the model
+bench can take the pump's in-loop curve over the modulator's excursions.
