@@ -261,47 +261,17 @@ xr_dnd     rdd rdd vdd vdd               sg13_lv_pmos w=30u   l=0.5u ng=4
 * Offset sink and calibration source
 * ----------------------------------------------------------------------------
 
-* The sink's charge is drawn only in a window opened by the up pulse's
-* rising edge, which in lock falls on the reference edge, so it sits beside
-* the up pulse that cancels it and C2 no longer saws over the whole cycle.
-* Each slice is six times the 4 % and 8 % of the down mirror for a window
-* of about 1.3 ns, which keeps the charge per cycle of every code as it was.
-xo0_fix    no0 vtn vss vss               sg13_lv_nmos w=10.24u l=4u m=6
-xo0_cas    no0c vcasn no0 vss            sg13_lv_nmos w=1.28u l=0.5u m=6
-xo0_sw     out sw_off0 no0c vss          sg13_lv_nmos w=1u    l=0.13u m=6
-xo0_st     od st_off0 no0c vss           sg13_lv_nmos w=1u    l=0.13u m=6
-xo1_fix    no1 vtn vss vss               sg13_lv_nmos w=20.48u l=4u m=6
-xo1_cas    no1c vcasn no1 vss            sg13_lv_nmos w=2.56u l=0.5u m=6
-xo1_sw     out sw_off1 no1c vss          sg13_lv_nmos w=2u    l=0.13u m=6
-xo1_st     od st_off1 no1c vss           sg13_lv_nmos w=2u    l=0.13u m=6
+* 4 % and 8 % slices of the down mirror and 1/64 of the up mirror, so both
+* scale with trim
+xo0_fix    no0 vtn vss vss               sg13_lv_nmos w=10.24u l=4u
+xo0_cas    no0c vcasn no0 vss            sg13_lv_nmos w=1.28u l=0.5u
+xo0_sw     out off0_en no0c vss          sg13_lv_nmos w=1u    l=0.13u
+xo1_fix    no1 vtn vss vss               sg13_lv_nmos w=20.48u l=4u
+xo1_cas    no1c vcasn no1 vss            sg13_lv_nmos w=2.56u l=0.5u
+xo1_sw     out off1_en no1c vss          sg13_lv_nmos w=2u    l=0.13u
 
-* Outside the window an enabled slice is steered into this diode rather
-* than switched off, because a 4 um mirror let into triode gives up some
-* 40 fC of channel charge to out each time it is turned on again. The
-* diode holds od near mid-range at the code 3 current.
-xo_d       od od vdd vdd                 sg13_lv_pmos w=24u l=0.5u
-
-* 1/64 of the up mirror, so it scales with trim
 xcal_fix   pcal vtp vdd vdd              sg13_lv_pmos w=4u    l=2u
 xcal_sw    out cal_enb pcal vdd          sg13_lv_pmos w=0.5u  l=0.13u
-
-* ----------------------------------------------------------------------------
-* Offset window
-* ----------------------------------------------------------------------------
-
-* The window ends when win_rc crosses the inverter's threshold, and about
-* half of it is the flop's and gates' own delay. The discharge device empties
-* win_rc once the window ends, so every window starts from zero.
-xw_ff      win up vdd win_rstb vdd vss   sg13g2_dfrbpq_1
-xw_r       win win_rc vss                rppd w=1u l=14u
-xw_c       win_rc vss                    cap_cmim w=11.5u l=11.5u
-xw_invq    winb win vdd vss              sg13g2_inv_1
-xw_dis     win_rc winb vss vss           sg13_lv_nmos w=1u    l=0.13u
-xw_inv     win_rstb win_rc vdd vss       sg13g2_inv_1
-xg_sw0     sw_off0 off0_en win vdd vss   sg13g2_and2_1
-xg_sw1     sw_off1 off1_en win vdd vss   sg13g2_and2_1
-xg_st0     st_off0 off0_en winb vdd vss  sg13g2_and2_1
-xg_st1     st_off1 off1_en winb vdd vss  sg13g2_and2_1
 
 * ----------------------------------------------------------------------------
 * Force switches
