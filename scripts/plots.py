@@ -71,7 +71,7 @@ def pulsed_curves():
     upper.legend(fontsize=7)
     lower.set_ylabel("off a straight line (fC)")
     lower.set_xlabel("phase error (ns)")
-    upper.set_title("PFD and pump under pulses, typical corner (pulse bench, extracted pump)", fontsize=9)
+    upper.set_title("PFD and pump under pulses, typical (pulse bench, extracted pump)", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "pulsed_curves.png")
 
