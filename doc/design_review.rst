@@ -527,7 +527,7 @@ work and stand in signoff/pending.
      - lockwin bench swept from 0.9 to 4.5 ns of both signs: windows of 2.9
        to 3.5 ns at the three corners and the four crossings (rows
        lockwin_window_min and lockwin_window_max, missed case at 4.5 ns).
-       Own row lock_slips on the settling run: @SLIPS@
+       Own row lock_slips on the settling run: 0 at typical, slow and fast, with one slip in all 375 cycles of each run, at the phase step (whole run of 686ebc8), met; 0 at the slow-and-cold crossing (build/crossings/loop_slow_cold).
    * - R17
      - At slow and cold the oscillator's local gain falls to 21 MHz/V,
        because the varactor well taps do not follow the PMOS threshold, so
@@ -545,7 +545,7 @@ work and stand in signoff/pending.
        calibration's nominal ramp, and the model bench measures the pump's
        port capacitance at each corner (failure note "Filter: placed without
        the pump's output capacitance").
-     - Row phase_margin: @PM@
+     - Row phase_margin: 53.60, 52.94 and 53.35 deg at typical, slow and fast (model bench, whole run of 686ebc8), met; jitter's modulator line 0.94, 0.86 and 1.16 ps.
    * - R19
      - The oscillator, quadrature-divider and buffer benches bias their
        blocks differently from the loop, by 0.63 to 1.33 times the bias
@@ -567,7 +567,7 @@ work and stand in signoff/pending.
        lock voltage that most channels use, and the model adds the switching
        charge per cycle by lead; the offset share comes from the same run, as
        in the loop bench's model step (scripts/pump_pulse.py serves both).
-     - Rows jitter and fractional_spur: @MODEL@
+     - Rows jitter and fractional_spur: jitter 1.351, 1.375 and 1.382 ps with folding lines of 0.19, 0.33 and 0.14 ps, fractional_spur -56.2, -50.5 and -55.3 dBc (model bench, whole run of 686ebc8), met. The model bench's pulse run still holds out (C12).
    * - R22
      - While one side of the pump conducted alone, the steering node x took
        the idle side's whole current and moved 110 to 180 mV, so the pulsed
@@ -578,7 +578,7 @@ work and stand in signoff/pending.
        steering gate waits for its output switch (failure notes "Pump: idle
        current drawn from the steering node during one-sided pulses" and
        "Pump: steering switch off before the output switch is on").
-     - Own row pulse_mismatch: @PULSE@
+     - Own row pulse_mismatch: 1.36, 2.31 and 2.04 uA at typical, slow and fast (whole run of 686ebc8), met; x within 24 to 43 mV of out. pulse_gain_high (1.16, 1.21, 1.12), pulse_linearity (14.3, 17.3, 11.2 %) and pulse_step_settle (12.7, 16.0, 12.9 ns) are still missed and listed in signoff/pending.
    * - R23
      - The offset's up pulse saws the pump node at 125 MHz, a reference
        spur of -52.1 dBc at typical, which no row covered.
@@ -587,7 +587,7 @@ work and stand in signoff/pending.
        which takes 10 dB more off the saw at 125 MHz from the pump node to
        vctrl. A sink switched on for a fixed window each cycle is recorded
        as an attempt (failure note "Loop: reference spur above -60 dBc").
-     - Own row ref_spur on the settling run: @SPUR@
+     - Own row ref_spur on the settling run: -58.4, -60.6 and -56.8 dBc at typical, slow and fast (whole run of 686ebc8), missed at typical and fast and listed in signoff/pending. The windowed sink, tried on the schematic, took 8.7 dB off the ripple at typical but its charge moved by -33 to +39 % over the corners, so it is not applied.
 
 7 Cases found while repairing the built loop
 ============================================
@@ -609,20 +609,23 @@ figures that show each, and its state.
        some 0.2 V, and the mirror drains that the switches hang on out take
        part of the charge. The pulse run behind the model held out with a
        source, so the model step disagreed with the settling run by 23.9,
-       27.8 and 21.9 % at typical, slow and fast (build/pre/loop_CORNER).
+       27.8 and 21.9 % at typical, slow and fast (build/pre/loop_CORNER, a
+       run of the merged tree before this fix).
      - high
-     - The pulse run drives the filter at the trim in use, charged to the
-       lock voltage, and the loop bench's model step takes its switching
-       charge (failure note "Model: pulse run with the pump output held").
-       Replays of the same settling runs gave 6.19, 14.79 and 8.29 %.
-     - Row model_agreement: @AGREE@
+     - The loop bench's pulse run drives the filter at the trim in use,
+       charged to the lock voltage, and its model step takes that run's
+       switching charge (failure note "Model: pulse run with the pump output
+       held"). The model bench's pulse run still holds out, because its
+       leads of 0.1 to 1.7 ns would pull the pump node out of its range in
+       the filter, and is listed in signoff/pending (model_fit_gaps).
+     - Row model_agreement: 6.19, 14.79 and 8.29 % (whole run of 686ebc8), met.
    * - C13
-     - At slow the loop crosses over at 1.81 to 1.88 MHz, 6 to 9.5 % below
+     - At slow the loop crosses over at 1.80 to 1.88 MHz, 6 to 10 % below
        the 2.0 MHz of the plan, because the pump gives 81 uA at trim 32
        against 95 uA at typical and the trim logic takes the nominal current
-       a code (model bench, build/mb_slow4 of the filter's placement).
+       a code (model bench, whole run of 686ebc8).
      - medium
-     - Open. The phase margin holds (53.3 deg at slow), so no row is missed.
+     - Open. The phase margin holds (52.9 deg at slow), so no row is missed.
      - Row phase_margin at slow.
    * - C14
      - With the idle-current replicas each zero-error pulse kicks x by some
