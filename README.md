@@ -16,38 +16,40 @@ The charge pump is what sets the design apart. On each side a sense device on th
 
 The charge pump is drawn (`layout/cp.py`) and every bench simulates its extracted netlist. The other circuits are simulated as schematics with estimated wire loads. The logic, the real-number loop model, the bring-up code and the logic's run through the stock OpenROAD flow are built, and the flow meets its slack and routes without violation. What is still missed or not built is listed in `signoff/pending`, which CI prints.
 
-The loop bench closes the loop in two runs, as the specification allows for a loop whose whole transistor run would take hours. The settling run (transistor pump, PFD, lock window, filter, ramp comparator, bias and logic, with the oscillator and divider fitted at the corner) runs 3 us from a 0.2 ns phase error at the filter's nominal gain, with pump offset code 3 (12 % of Icp), which keeps the phase error on one side. Its lock figure is the worst of the last four 64-cycle windows. The model, fitted to block runs made beside it, runs the same phase step, and the two responses are compared (model_agreement, 15 to 18 % of the step's peak). Ten reference cycles of the whole transistor loop, started at the settled phase, then check each division against 16 + P and the sign of each pump correction, and give the power. Their start state is an operating point whose Newton iteration starts from a 2 ns power-up run.
+The loop bench closes the loop in two runs, as the specification allows for a loop whose whole transistor run would take hours. The settling run (transistor pump, PFD, lock window, filter, ramp comparator, bias and logic, with the oscillator and divider fitted at the corner) runs 3 us from a 0.2 ns phase error at the filter's nominal gain, with pump offset code 3 (12 % of Icp), which keeps the phase error on one side. Its lock figure is the worst of the last four 64-cycle windows, and it also gives the slips that the lock window flags in the last 256 cycles, the largest tone beyond 2 MHz and the 125 MHz reference spur. The model, fitted to block runs made beside it, runs the same phase step, and the two responses are compared (model_agreement). Ten reference cycles of the whole transistor loop, started at the settled phase, then check each division against 16 + P and the sign of each pump correction, and give the power. Their start state is an operating point solved at the preset beside the settling run, from which Newton reaches the settled control voltage in a few seconds.
 
-The PFD's output buffers and the pump's switch drivers were resized in this revision (section 3), which took the detector gain near zero error from 1.5 to 1.8 of Icp down to 1.2 to 1.3 and the pump's linearity error from 62 to 105 % down to 23 to 27 %. The loop now locks within 16.3 ppm at typical and 14.4 ppm at slow, and misses at fast (25.7 ppm in one of its four windows). The tone row is met at typical and fast and missed at slow (-36.4 dBc). The block benches were also run once, outside CI, at the crossing corners of the specification (`make crossings`, doc/crossings.rst), and the pump's cp, ramp and pulse benches again on this revision's extracted pump, where the pulse bench still finds no operating point at slow and cold. The datasheet is doc/datasheet.rst.
+This revision repairs the faults that the review of the built loop found (doc/design_review.rst, section 6). The lock window now samples up on the reference's falling edge and dn 0.8 ns after it, with two static kit flops, so its window follows the reference's half period (2.9 to 3.5 ns at the three corners and four crossings) where the old RC window flagged from 1.6 ns at fast, inside the up pulse of lock. The pump switches a replica of each side's current onto the steering node x while that side conducts alone, so x no longer supplies the idle side's current, and each steering gate waits for its output switch. The filter is placed with the pump's output capacitance in C2 and the oscillator's port in C3, with its third pole moved from about 24 to 9.3 MHz, and the model bench measures the pump's port and runs the PFD and pump under pulses for its offset share and switching charge. The loop bench's settling run now counts the lock window's slips and measures the 125 MHz reference spur, and its model step takes its pump from a pulse run into the filter, because the mirror drains on out take part of each pulse's charge once out moves by 0.2 V a pulse (design review C12).
 
-The release bars were checked on the pump alone: `signoff run signoff/cp.toml --release` on the tree of 5e63dfb ended in SIGNOFF PASS (build/release/cp). The release run of signoff/stiquad.toml was not made in this revision, because it repeats the whole 77-minute run and cannot pass while the rows and parts of `signoff/pending` stand open.
+In the whole run of 686ebc8 the loop locks within 18.9, 7.87 and 17.4 ppm at typical, slow and fast in the worst of its last four 64-cycle windows, with no slip in its last 256 cycles, the model agrees with the settling run within 6.2, 14.8 and 8.3 % of the step's peak, and the jitter estimate is 1.351, 1.375 and 1.382 ps, so every binding row of the specification is met. The pump's pulsed up and down slopes agree within 1.4 to 2.3 uA (pulse_mismatch), but its gain near zero error (up to 1.12 to 1.21 of Icp), linearity (11 to 17 %) and settling after a step of out (12.7 to 16 ns) still miss their rows, the tone misses at slow (-38.1 dBc) and the reference spur at typical and fast (-58.4 and -56.8 dBc). These stand in `signoff/pending` with their analysis. The block benches were run once outside CI at the crossing corners (`make crossings`, doc/crossings.rst), and the loop bench once at slow and cold, where it locks within 15.5 ppm with no slip, misses the tone row at -36.8 dBc, and stops before its model step because the PFD's pulse run finds no operating point there. The datasheet is doc/datasheet.rst.
+
+The release bars were checked on the pump alone: `signoff run signoff/cp.toml --release` on the tree of 5e63dfb ended in SIGNOFF PASS (build/release/cp). The release run of signoff/stiquad.toml was not made in this revision, because it repeats the whole run and cannot pass while the rows and parts of `signoff/pending` stand open.
 
 ## 2 Results
 
-The table below comes from `scripts/results_table.py` applied to the spec/values.csv of one whole `make check`, run by `.ci/run` in a clean clone of commit 5e63dfb, on 8 cores in 4628 s of wall time. signoff/stiquad.toml ended in SIGNOFF OPEN (every failed row is on the pending list) and signoff/cp.toml in SIGNOFF PASS. The commits after it changed no device, deck or configuration. They changed a comment in analog/cp.sp, moved the loop bench's two model steps and their comparison into one function shared with its development entry (a replay on this run's typical folder, `scripts/loop_bench.py --agreement`, gave the same 15.55 %), added these documents, the datasheet's figures and plots and the crossing runs of the pump's benches, and rewrote reasons in `signoff/pending`. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
+The table below gives the figures of one whole `make check`, run by `.ci/run` in a clean clone of commit 686ebc8 on 8 cores. signoff/cp.toml ended in SIGNOFF PASS. When the table was written, signoff/stiquad.toml had ended every bench and was in its faults check, so each figure was read from its bench's run folder, in the form that `scripts/results_table.py` gives. The commits after it changed no device, deck, bench script or configuration. They added these documents, the datasheet's figures, the plots of doc/img made by `make plots` from this run, the figures of the design review's table, and the figures and reasons in `signoff/pending`. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
 
 | Row | Unit, netlist | typical | slow | fast |
 |---|---|---|---|---|
 | range_low | GHz, schematic | 3.009 | 2.869 | 3.167 |
 | range_high | GHz, schematic | 3.543 | 3.38 | 3.714 |
 | band_overlap | %, schematic | 100.1 | 83.15 | 96.66 |
-| pump_mismatch | uA, schematic | 0.4357 | 0.9468 | 1.057 |
-| pump_mismatch_mc | uA, schematic | 0.4359 to 1.441 (20 samples) |  |  |
-| pump_mismatch_stretch | uA, schematic | 0.4357 | 0.9468 | 1.057 |
+| pump_mismatch | uA, schematic | 0.4353 | 0.9473 | 1.057 |
+| pump_mismatch_mc | uA, schematic | 0.4239 to 1.626 (20 samples) |  |  |
+| pump_mismatch_stretch | uA, schematic | 0.4353 | 0.9473 | 1.057 |
 | quadrature | deg, schematic | 0.01094 | 0.02013 | 0.008044 |
 | quadrature_mc | deg, schematic | 0.09764 to 1.328 (20 samples) |  |  |
 | duty | %, schematic | 1.247 | 1.106 | 1.324 |
 | duty_mc | %, schematic | 1.261 to 1.383 (20 samples) |  |  |
-| phase_margin | deg, schematic | 57.49 | 57.5 | 56.7 |
-| jitter | ps, schematic | 1.642 | 1.559 | 1.677 |
-| jitter_stretch | ps, schematic | 1.642 | 1.559 | 1.677 |
-| fractional_spur | dBc, schematic | -55.96 | -56.81 | -55.01 |
+| phase_margin | deg, schematic | 53.6 | 52.94 | 53.35 |
+| jitter | ps, schematic | 1.351 | 1.375 | 1.382 |
+| jitter_stretch | ps, schematic | 1.351 | 1.375 | 1.382 |
+| fractional_spur | dBc, schematic | -56.17 | -50.53 | -55.3 |
 | cold_start | channels, schematic | 0 | 0 | 0 |
-| lock_typical | ppm, schematic | 16.25 |  |  |
-| lock | ppm, schematic | 16.25 | 14.37 | 25.69 |
-| lock_point | V, schematic | 0.5869 | 0.5138 | 0.5292 |
-| power | mW, schematic | 57.59 |  |  |
-| model_agreement | %, schematic | 15.55 | 17.71 | 15.17 |
+| lock_typical | ppm, schematic | 18.95 |  |  |
+| lock | ppm, schematic | 18.95 | 7.868 | 17.39 |
+| lock_point | V, schematic | 0.5872 | 0.514 | 0.5294 |
+| power | mW, schematic | 57.84 |  |  |
+| model_agreement | %, schematic | 6.19 | 14.79 | 8.29 |
 | logic_bench | configured | 0 |  |  |
 | logic_cases | configured | 12 |  |  |
 | reset | configured | 0 |  |  |
@@ -60,18 +62,23 @@ The table below comes from `scripts/results_table.py` applied to the spec/values
 | cport | pF, schematic | 0.3343 | 0.3103 | 0.3568 |
 | mmd_moduli | schematic | 0 | 0 | 0 |
 | lockwin_missed | schematic | 0 | 0 | 0 |
+| lockwin_window_min | ns, schematic | 3.1 | 2.9 | 3.3 |
+| lockwin_window_max | ns, schematic | 3.3 | 3.1 | 3.5 |
 | pfd_hold | schematic | 0 | 0 | 0 |
-| ramp_ratio | schematic | 1.018 | 1.249 | 0.7936 |
+| ramp_ratio | schematic | 1.014 | 1.244 | 0.7911 |
 | lockwin_false | schematic | 0 | 0 | 0 |
 | loop_count | schematic | 0 | 0 | 0 |
 | loop_correction | schematic | 0 | 0 | 0 |
-| pump_node_low | V, schematic | 0.5226 | 0.4539 | 0.4478 |
-| pulse_gain_low | schematic | 1.174 | 1.231 | 1.138 |
-| pulse_gain_high | schematic | 1.251 | 1.276 | 1.218 |
-| pulse_linearity | %, schematic | 25.57 | 27.49 | 22.91 |
-| pulse_step_settle | ns, schematic | 7.501 | 10.3 | 5.924 |
-| pump_node_high | V, schematic | 0.6709 | 0.5892 | 0.6457 |
-| loop_tone | dBc, schematic | -41.64 | -36.45 | -41.73 |
+| pump_node_low | V, schematic | 0.4782 | 0.417 | 0.3915 |
+| pulse_gain_low | schematic | 1.038 | 1.091 | 1.018 |
+| pulse_gain_high | schematic | 1.161 | 1.209 | 1.125 |
+| pulse_linearity | %, schematic | 14.32 | 17.29 | 11.23 |
+| pulse_mismatch | uA, schematic | 1.361 | 2.313 | 2.037 |
+| pulse_step_settle | ns, schematic | 12.66 | 16 | 12.85 |
+| pump_node_high | V, schematic | 0.714 | 0.628 | 0.7037 |
+| loop_tone | dBc, schematic | -43.09 | -38.15 | -41.84 |
+| lock_slips | schematic | 0 | 0 | 0 |
+| ref_spur | dBc, schematic | -58.43 | -60.56 | -56.77 |
 | rampcmp_threshold | mV, schematic | 1.127 | 0.8677 | 1.012 |
 | rampcmp_delay | ns, schematic | 20.62 | 16.76 | 17.61 |
 
@@ -80,18 +87,35 @@ The loop bench's own figures at each corner are given below, from the same run. 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | band, trim, ctrim, offset code | 19, 28, 3, 3 | 28, 29, 0, 3 | 9, 36, 7, 3 |
-| last four 64-cycle windows (ppm) | 13.68, 4.48, 16.25, -0.94 | 14.37, 4.64, 4.87, 2.61 | 12.18, 25.69, -0.86, 1.56 |
-| largest tone beyond 2 MHz (dBc) | -41.6 at 3.91 MHz | -36.5 at 2.93 MHz | -41.7 at 3.42 MHz |
-| vctrl (V) | 0.5869 | 0.5138 | 0.5292 |
-| pump node in the last 64 cycles (V) | 0.523 to 0.671 | 0.454 to 0.589 | 0.448 to 0.646 |
-| model against transistors, largest difference (% of peak) | 15.55 | 17.71 | 15.17 |
-| model and settling run CPU for the same 3 us (s) | 4.0 and 1117 | 2.8 and 1087 | 3.2 and 1309 |
+| last four 64-cycle windows (ppm) | 17.18, 18.95, -2.93, 7.74 | 2.23, 7.87, 4.82, 7.54 | 17.39, 6.07, -0.47, 6.33 |
+| slips in the last 256 cycles, in all 375 | 0, 1 | 0, 1 | 0, 1 |
+| largest tone beyond 2 MHz (dBc) | -43.1 at 4.39 MHz | -38.1 at 2.44 MHz | -41.8 at 4.88 MHz |
+| 125 MHz ripple on vctrl (mV), local gain (MHz/V), reference spur (dBc) | 3.54, 84.6, -58.4 | 2.80, 83.8, -60.6 | 4.80, 75.5, -56.8 |
+| vctrl (V) | 0.5872 | 0.5140 | 0.5294 |
+| pump node in the last 64 cycles (V) | 0.478 to 0.714 | 0.417 to 0.628 | 0.392 to 0.704 |
+| model against transistors, largest difference (% of peak) | 6.19 | 14.79 | 8.29 |
+| model and settling run CPU for the same 3 us (s) | 4.7 and 1572 | 5.1 and 1557 | 4.8 and 1738 |
 | divisions off 16 + P, wrong corrections | 0 of 10, 0 of 11 | 0 of 10, 0 of 11 | 0 of 10, 0 of 11 |
-| power (mW) | 57.59 | 58.06 | 59.39 |
+| power (mW) | 57.84 | 58.28 | 59.73 |
 
-lock_typical is met by the all-transistor loop at typical, and lock is met at typical and slow and missed at fast, where the second of the four windows reaches 25.7 ppm. The loop model, run from the same phase step, shows a settling tail of 4 to 9 ppm at fast and no swing from window to window, so the swing of the transistor run comes from the pump, whose gain falls 5 to 8 % from small to large errors and folds the modulator's noise down to the window rate. loop_tone is met at typical and fast and missed at slow. These rows and every other miss stand in `signoff/pending` with their best figures.
+lock_typical and lock are met by the transistor loop at every corner, and no slip is flagged in the last 256 cycles. The one slip of each run falls on the phase step at its start. loop_tone is met at typical and fast and missed at slow, and ref_spur is met at slow and missed at typical and fast. The model, which now takes its pump from a pulse run into the filter, agrees with the settling run within 6 to 15 % of the step's peak. The same model with the pump's DC curves alone is 31 to 33 % off, because the mirror drains on out take part of each pulse's charge once the smaller C2 lets out move by some 0.2 V a pulse (design review C12). These rows and every other miss stand in `signoff/pending` with their best figures.
 
-![tuning curves](doc/img/tuning_curves.png) ![pump curves](doc/img/pump_curves.png) ![settling run](doc/img/lock_transient.png) ![phase noise by source](doc/img/phase_noise_sources.png)
+The jitter estimate's lines are given below against their budget in the plan, in ps rms from 10 kHz to 62.5 MHz at the channel with the largest sum (model bench, same run).
+
+| Line | Budget | Typical | Slow | Fast |
+|---|---|---|---|---|
+| modulator, filtered | 1.20 | 0.938 | 0.860 | 1.156 |
+| folding through the pump | 0.30 | 0.186 | 0.332 | 0.138 |
+| pump and PFD | 0.40 | 0.930 | 0.982 | 0.727 |
+| filter resistors | 0.30 | 0.170 | 0.217 | 0.103 |
+| divider chain | 0.15 | 0.004 | 0.007 | 0.003 |
+| oscillator | 0.15 | 0.056 | 0.124 | 0.030 |
+| reference | 0.15 | 0.119 | 0.117 | 0.124 |
+| total | 1.36 | 1.351 | 1.375 | 1.382 |
+
+The pump's line is over its budget at every corner, and the folding line at slow. The pump's line is set by the offset sink, which conducts all the time, and by the mirrors' flicker, and the lower modulator line of the re-placed filter leaves room for it in the total. The model bench takes the pump's pulsed curve with its output held at the lock voltage, so the folding line leaves out the charge that the mirror drains take when out moves (design review C12).
+
+![tuning curves](doc/img/tuning_curves.png) ![pump curves](doc/img/pump_curves.png) ![pulsed pump curves](doc/img/pulsed_curves.png) ![settling run](doc/img/lock_transient.png) ![phase noise by source](doc/img/phase_noise_sources.png)
 
 ## 3 Drawn pump
 
@@ -103,33 +127,35 @@ The nets that move within a reference cycle (out, x, pu, nd, nb, vcp, vcn, ku, k
 
 ![pump layout](doc/plots/cp_layout.png)
 
-The cell measures 156.1 by 434.7 um (67,871 um2 by the lvs check). The kit's KLayout deck finds no violation, and LVS matches 160 devices and 23 ports. Capacitance-only extraction gives 2971 fF of wiring in all. The table below gives it for the nets that move within a cycle, against the first drawn version and the schematic's old estimate.
+The cell measures 176.0 by 458.9 um (80,767 um2 by the lvs check of the whole run of 686ebc8). The kit's KLayout deck finds no violation, and LVS matches 171 devices and 23 ports. Capacitance-only extraction gives 3397 fF of wiring in all (development run build/r2 of the same layout). The table below gives it for the nets that move within a cycle, against the layout of 5e63dfb and the schematic's old estimate.
 
-| Net | This layout (fF) | First layout (fF) | Schematic estimate (fF) |
+| Net | This layout (fF) | Layout of 5e63dfb (fF) | Schematic estimate (fF) |
 |---|---|---|---|
-| out | 77.5 | 115 | 30 |
-| x | 67.7 | 158 | 15 |
-| pu | 55.5 | 130 | 15 |
-| nb | 75.1 | 115 | 15 |
-| nd | 49.1 | 48 | 15 |
-| sw_upb, st_up, sw_dn, st_dnb | 30.6, 33.1, 26.1, 31.9 | 44, 61, 51, 48 | |
+| out | 90.6 | 77.5 | 30 |
+| x | 83.0 | 67.7 | 15 |
+| pu | 53.8 | 55.5 | 15 |
+| nb | 79.9 | 75.1 | 15 |
+| nd | 57.3 | 49.1 | 15 |
+| sw_upb, st_up, sw_dn, st_dnb | 52.0, 39.6, 50.3, 42.2 | 30.6, 33.1, 26.1, 31.9 | |
 
-Most of what is left is the coupling of each finger's source and drain strips across its own gate and to the guard ring and substrate beneath. The switch gates are driven by gates drawn as transistors in analog/cp.sp, because a library gate drawn flat in this script slews its 30 to 60 fF in about the length of the shortest pulse (failure note "Pump: switch gates slewed through the whole pulse").
+Most of the wiring is the coupling of each finger's source and drain strips across its own gate and to the guard ring and substrate beneath. The switch gates are driven by gates drawn as transistors in analog/cp.sp, because a library gate drawn flat in this script slews its 30 to 60 fF in about the length of the shortest pulse (failure note "Pump: switch gates slewed through the whole pulse"). This revision adds a replica of each side's current beside the switches, which is switched onto x while that side conducts alone, so x carries no net current in any state of the switches (failure note "Pump: idle current drawn from the steering node during one-sided pulses"). Each steering gate is a NOR or NAND of the PFD phase and the output switch's own gate, so the steering switch opens only once the output switch conducts, and the output switch drivers are four times their first size (failure note "Pump: steering switch off before the output switch is on"). The replicas draw some 190 uA more from vdd.
 
-The table below compares the pump's figures in this revision with those of the first layout, which also had the previous PFD buffers and library switch gates, and with the schematic pump before it was drawn. This revision's figures come from the whole run of 5e63dfb, the first layout's from the whole run of c62bb76, and the schematic's from the whole run of 094197f, except its lock and tone, which come from settling runs at offset code 3 (build/loop/st/CORNER_off3).
+The table below compares the pump's figures in this revision with those of the previous revision. This revision's figures come from the whole run of 686ebc8 and the previous revision's from the whole run of 5e63dfb, both on the extracted pump.
 
-| Figure (typical, slow, fast) | This revision | First layout, previous PFD buffers and switch gates | Schematic pump |
-|---|---|---|---|
-| pump_mismatch (uA) | 0.436, 0.947, 1.057 | 0.436, 0.947, 1.057 | 0.465, 0.983, 1.034 |
-| pump_mismatch_mc, 20 samples at typical (uA) | 0.436 to 1.441 | 0.460 to 1.548 | 0.436 to 1.408 |
-| gain near zero error (of Icp) | 1.17 to 1.25, 1.23 to 1.28, 1.14 to 1.22 | 0.84 to 1.06, 0.53 to 0.97, 1.25 to 1.53 | 1.62 to 1.68, 1.73 to 1.82, 1.52 to 1.59 |
-| linearity, 0.1 to 1.5 ns (%) | 25.6, 27.5, 22.9 | 62, 71, 105 | 67, 81, 59 |
-| x settled after a step of out (ns) | 7.5, 10.3, 5.9 | 12.7, 13.3, 5.8 | 6.8, 9.6, 5.5 |
-| lock, worst of four windows (ppm) | 16.25, 14.37, 25.69 | 14.30, 31.24, 8.67 | 17.67, 22.47, 17.89 |
-| largest tone beyond 2 MHz (dBc) | -41.6, -36.5, -41.7 | -39.6, -33.2, -38.3 | -44.3, -32.0, -43.2 |
-| jitter estimate (ps) | 1.642, 1.559, 1.677 | 1.644, 1.564, 1.681 | 1.694, 1.595, 2.038 |
+| Figure (typical, slow, fast) | This revision | Revision of 5e63dfb |
+|---|---|---|
+| pump_mismatch (uA) | 0.435, 0.947, 1.057 | 0.436, 0.947, 1.057 |
+| pump_mismatch_mc, 20 samples at typical, cp configuration (uA) | 0.424 to 1.626 | 0.436 to 1.441 |
+| pulse_mismatch, pulsed up and down slopes (uA) | 1.36, 2.31, 2.04 | 13.4, 11.5, 13.1 |
+| gain near zero error (of Icp) | 1.04 to 1.16, 1.09 to 1.21, 1.02 to 1.12 | 1.17 to 1.25, 1.23 to 1.28, 1.14 to 1.22 |
+| linearity, 0.1 to 1.5 ns (%) | 14.3, 17.3, 11.2 | 25.6, 27.5, 22.9 |
+| largest x error during the sweep (mV) | 35.7, 24.3, 42.9 | 110 to 180 |
+| x settled after a step of out (ns) | 12.7, 16.0, 12.9 | 7.5, 10.3, 5.9 |
+| lock, worst of four windows (ppm) | 18.9, 7.87, 17.4 | 16.25, 14.37, 25.69 |
+| largest tone beyond 2 MHz (dBc) | -43.1, -38.1, -41.8 | -41.6, -36.5, -41.7 |
+| jitter estimate (ps) | 1.351, 1.375, 1.382 | 1.642, 1.559, 1.677 |
 
-The DC mismatch hardly moves, because the DC sweep lets every node settle. The pulse figures and the loop's follow the PFD's buffers and the switch gates more than the wiring (section 1). What is left is the follower node x, which moves by 110 to 180 mV while one side conducts alone for 0.5 to 1.5 ns, so the pump gives 5 to 8 % less charge at large errors than near zero.
+The DC mismatch does not move, because the DC sweep lets every node settle. The pulsed up and down slopes now agree within the 4 uA of the DC row, and x stays within 24 to 43 mV of out, of which 11 to 19 mV at 0.90 V is the follower's own offset. What is left of the gain near zero error and of the linearity comes from the down side near the top of the range, and the settling after a step from the kicks that the replicas and the stronger drivers give x at every pulse. The jitter fell mostly with the filter's placement (section 2). The figures of 5e63dfb for pulse_mismatch are the largest slope differences of that run's pulse bench (design review R22).
 
 Two faults of signoff/cp.toml are caught by LVS. cp_comp_wrong_side takes the up compensator's gate from vcn, which leaves vcn and seven other nets unmatched. cp_layout_dummy_gate ties the end dummies of each row to the gate line of the row's first finger, which adds devices on the mirror gate lines that the schematic does not have.
 
@@ -139,24 +165,24 @@ Each bench run takes one thread, except the flow, which takes three. The table b
 
 | Bench | Typical | Slow | Fast | Mismatch, 20 samples |
 |---|---|---|---|---|
-| cp (stiquad configuration) | 0.3 | 0.3 | 0.3 | 6.4 |
-| cp (cp configuration, with DRC, LVS and extraction) | 0.4 | 0.6 | 0.3 | 6.8 |
-| pulse | 12.3 | 11.2 | 12.6 | |
-| vco | 11.0 | 10.7 | 16.3 | |
-| div | 0.4 | 0.6 | 0.4 | 9.1 |
-| buf | 0.1 | 0.1 | 0.1 | 2.3 |
-| mmd | 10.7 | 10.9 | 10.9 | |
-| lockwin | 1.1 | 1.1 | 1.2 | |
-| ramp | 1.4 | 1.3 | 1.3 | |
-| rampcmp | 0.2 | 0.2 | 0.2 | |
-| model | 10.1 | 12.2 | 13.3 | |
-| loop | 43.1 | 41.2 | 46.1 | |
-| logic | 8.6 | | | |
+| cp (stiquad configuration) | 0.4 | 0.5 | 0.4 | 8.9 |
+| cp (cp configuration, with DRC, LVS and extraction) | 0.4 | 0.6 | 0.3 | 8.0 |
+| pulse | 17.3 | 16.3 | 19.2 | |
+| vco | 13.9 | 15.4 | 23.5 | |
+| div | 0.5 | 0.6 | 0.7 | 12.2 |
+| buf | 0.2 | 0.2 | 0.2 | 2.1 |
+| mmd | 12.5 | 12.3 | 13.7 | |
+| lockwin | 1.7 | 1.5 | 1.5 | |
+| ramp | 1.9 | 1.9 | 1.8 | |
+| rampcmp | 0.3 | 0.3 | 0.3 | |
+| model | 19.4 | 20.8 | 21.9 | |
+| loop | 55.4 | 59.9 | 62.6 | |
+| logic | 10.2 | | | |
 | firmware | 1.1 | | | |
 | reset | under 0.1 | | | |
-| flow | 31.0 | | | |
+| flow | 38.7 | | | |
 
-The loop bench is CI's critical path. Its CPU time was 2411, 2301 and 2610 s at typical, slow and fast, of which the settling run took 1097 to 1319 s, the start state 267 to 459 s and the ten transistor cycles 535 to 641 s, while the block runs for the model's step (117 to 138 s) ran beside the settling run. The faults check then reran the model bench at three corners under the filter fault and the logic and bring-up benches under theirs, which took 949 s. The whole run took 77 minutes against the 30 that CI aims at. This is listed in `signoff/pending`.
+The loop bench is CI's critical path. Its settling run took 1572, 1557 and 1738 s of CPU at typical, slow and fast, the start state 215, 459 and 281 s and the ten transistor cycles 773, 753 and 921 s, while the block runs for the model's step and the start state at the preset ran beside the settling run. Every bench ran slower than in the whole run of 5e63dfb, partly because more than eight runs shared the eight cores for most of the run (a load average near 9). The settling run took some 40 % more CPU than in that run (1097 to 1319 s), which was not analysed further, and the model bench now also runs the PFD and pump under pulses and the lock window at each corner. The faults check then reran the model bench at three corners under the filter fault and the logic and bring-up benches under theirs. The benches of the whole run took 82 minutes before its faults check began, against the 30 minutes that CI aims at and the 77 of the whole run of 5e63dfb. This is listed in `signoff/pending`.
 
 ## 5 Registers
 
