@@ -26,7 +26,7 @@ The release bars were checked on the pump alone: `signoff run signoff/cp.toml --
 
 ## 2 Results
 
-The table below gives the figures of one whole `make check`, run by `.ci/run` in a clean clone of commit 686ebc8 on 8 cores. signoff/cp.toml ended in SIGNOFF PASS. When the table was written, signoff/stiquad.toml had ended every bench and was in its faults check, so each figure was read from its bench's run folder, in the form that `scripts/results_table.py` gives. The commits after it changed no device, deck, bench script or configuration. They added these documents, the datasheet's figures, the plots of doc/img made by `make plots` from this run, the figures of the design review's table, and the figures and reasons in `signoff/pending`. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
+The table below comes from `scripts/results_table.py` applied to the spec/values.csv of one whole `make check`, run by `.ci/run` in a clean clone of commit 686ebc8 on 8 cores. signoff/cp.toml ended in SIGNOFF PASS. The spec check of signoff/stiquad.toml ended OPEN, 42 of 49 items passed, with every failed row on the pending list. When this was written its faults check was still running. The commits after it changed no device, deck, bench script or configuration. They added these documents, the datasheet's figures, the plots of doc/img made by `make plots` from this run, the figures of the design review's table, and the figures and reasons in `signoff/pending`. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
 
 | Row | Unit, netlist | typical | slow | fast |
 |---|---|---|---|---|
