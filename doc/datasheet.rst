@@ -26,7 +26,9 @@ current as the down mirror does near the bottom. The compensation is static,
 with no amplifier loop, so it follows the operating point and not the
 per-cycle steps of the pump output. Up and down currents therefore stay
 within 4 uA of each other from 0.30 to 0.90 V at every trim and corner
-(section 3.2).
+(section 3.2). While one side conducts alone, a replica of the idle side's
+current is switched onto the steering node, so the pulsed up and down
+slopes agree as well (section 7.5).
 
 Calibration logic on the reference clock brings the loop up once it is
 enabled. It searches the oscillator band, measures the oscillator gain and
@@ -40,11 +42,13 @@ extracted netlist (section 3.4). Every other circuit is a schematic simulated
 with junction areas and estimated wire loads. The logic goes through the
 stock OpenROAD flow with no negative slack and no routing violation
 (section 6.11). Unless another run is named, figures come from the whole run
-of commit 5e63dfb, a ``signoff run`` of both configurations in a clean clone.
-Figures of the first pump layout come from the whole run of commit c62bb76,
-and those of the schematic pump from the whole run of commit 094197f, made
-before the pump was drawn.
-Section 9 lists every row and part that is not met.
+of commit 686ebc8, a ``signoff run`` of both configurations in a clean clone.
+Figures of the previous revision, before the lock window, the pump's
+switching and the filter were changed, come from the whole run of commit
+5e63dfb. Those of the first pump layout come from the whole run of commit
+c62bb76, and those of the schematic pump from the whole run of commit
+094197f, made before the pump was drawn. Section 9 lists every row and part
+that is not met.
 
 2 Block diagram
 ===============
@@ -86,21 +90,22 @@ The blocks are listed below with the netlist that the benches simulate.
    * - lockwin
      - vdd
      - schematic
-     - Raises slip when up or dn is still high about 2 ns after its own
-       rising edge.
+     - Two static kit flops sample up on the falling edge of ref and dn
+       about 0.8 ns after it. slip is raised when either is still high.
    * - cp
      - vdd
      - extracted
      - Compensated pump. Icp is vfrc_mid over an rppd resistor Rref matched
        to the filter's R1, so Icp times R1 holds over corners. It also holds
-       the 6-bit current trim, the offset sink, the cal_up source and the
-       switches that force the filter to a tap.
+       the idle-current replicas on the steering node, the 6-bit current
+       trim, the offset sink, the cal_up source and the switches that force
+       the filter to a tap.
    * - lpf
      - none
      - schematic
      - Third-order passive filter (C1 R1 C2 and R2 C3) in rppd and cap_cmim,
-       with a 3-bit capacitor trim. C3 includes the oscillator's control
-       port.
+       with a 3-bit capacitor trim. C2 includes the pump's output and C3 the
+       oscillator's control port.
    * - rampcmp
      - vdd
      - schematic
@@ -173,25 +178,41 @@ The PFD drives the pump through its up, upb, dn and dnb outputs. The pump
 current is (32 + trim)/64 of the reference current, so trim code 32 is the
 nominal 100 uA of the design. Because the reference is vfrc_mid over Rref,
 Icp moves with the rppd corner, and Icp times R1 holds. The currents that
-the cp bench measured are given below, with the largest up/down mismatch over
-0.30 to 0.90 V at each trim, without device mismatch. The extracted rows
-come from the whole run of 5e63dfb, where they equal those of the first
-layout to the digits shown, and the schematic rows from the whole run of
-094197f.
+the cp bench measured on the extracted pump are given below, with the
+largest up/down mismatch over 0.30 to 0.90 V at each trim, without device
+mismatch (whole run of 686ebc8). They equal those of the whole run of 5e63dfb
+to the digits shown, because the replicas and the new drivers carry no
+current into out at DC.
 
-=====  =========  ==================  ==================  ==================
-Trim   Netlist    Typical             Slow                Fast
-=====  =========  ==================  ==================  ==================
-0      extracted  48.5 uA, 1.30 uA    42.3 uA, 0.98 uA    57.7 uA, 1.84 uA
-0      schematic  48.9 uA, 1.30 uA    42.6 uA, 0.98 uA    58.3 uA, 1.85 uA
-32     extracted  95.0 uA, 0.44 uA    81.1 uA, 0.95 uA    113.6 uA, 1.06 uA
-32     schematic  95.8 uA, 0.47 uA    81.6 uA, 0.98 uA    114.7 uA, 1.03 uA
-63     extracted  141.4 uA, 1.48 uA   119.6 uA, 3.66 uA   169.8 uA, 1.71 uA
-63     schematic  142.5 uA, 1.54 uA   120.4 uA, 3.76 uA   171.4 uA, 1.63 uA
-=====  =========  ==================  ==================  ==================
+=====  ==================  ==================  ==================
+Trim   Typical             Slow                Fast
+=====  ==================  ==================  ==================
+0      48.5 uA, 1.30 uA    42.3 uA, 0.98 uA    57.7 uA, 1.84 uA
+32     95.0 uA, 0.44 uA    81.1 uA, 0.95 uA    113.6 uA, 1.06 uA
+63     141.4 uA, 1.48 uA   119.6 uA, 3.66 uA   169.8 uA, 1.71 uA
+=====  ==================  ==================  ==================
 
-The drawn pump delivers 0.6 to 1.0 % less current than the schematic, and
-its mismatch differs from the schematic's by about 0.1 uA at most.
+The drawn pump delivers 0.6 to 1.0 % less current than the schematic pump
+did before it was drawn (whole run of 094197f). The pump and bias draw
+650, 646 and 699 uA from vdd at typical, slow and fast in the cp bench,
+about 190 uA more than before the replicas, which take it.
+
+Each side of the pump has an output switch, which connects its mirror to
+out, and a steering switch, which takes the mirror's current to the
+steering node x while the side is idle. A follower holds x at the level of
+out. While one side conducts alone, the other side's idle current still
+flows through x, and the follower cannot supply it within a pulse. A
+replica of each side's current is therefore switched onto x while that side
+conducts, and into a diode otherwise, so x carries no net current in any
+state of the switches. The replicas are short devices on the mirrors' gate
+lines, so they follow the trim, and they only have to match within some
+5 %. Near the ends of the range each switch conducts only near one rail of
+its gate, so a steering switch that turns off at the start of its own edge
+leaves the mirror charging its drain for some 40 ps. Each steering gate is
+therefore a NOR or NAND of the PFD phase and the output switch's own gate,
+and turns its switch off only once the output switch conducts. The output
+switch drivers are four times their first size. Section 7.4 gives the
+pump's charge under pulses.
 
 The offset sink draws 4 % of the trimmed Icp for each code of CONFIG. It
 holds the phase error on one side of zero, so the residual mismatch folds
@@ -200,13 +221,43 @@ on. CONFIG resets to 0, and the bring-up code writes code 3 (12 % of Icp) at
 power-up, the value that the filter design assumes. The loop bench and the
 model bench run with code 3 as well. With code 2 the phase error of the
 typical settling run reached the pump's excess charge near zero error
-(section 7.4), and the run carried a -35.6 dBc tone at 2.93 MHz (loop bench,
+(section 7.5), and the run carried a -35.6 dBc tone at 2.93 MHz (loop bench,
 schematic pump, whole run of 094197f).
 
 cal_up sources Icp/64 into the filter while the force is released, and
 serves only the RC measurement. While frc is high, both mirrors are parked
 and the filter is held at the tap that frc_sel selects (0 vfrc_lo,
 1 vfrc_mid, 2 or 3 vfrc_hi).
+
+The lock window compares the PFD's pulses with the reference's half period. A
+static kit flop (sg13g2_dfrbpq_1) samples up on the falling edge of ref, with
+up delayed by two long-channel inverters. dn rises before the reference edge
+that it belongs to, so a second flop samples it about 0.8 ns after the falling
+edge, through an rppd and cap_cmim delay. slip is the OR of the two flops. It
+moves up to 2.1 ns after ref falls (slow corners) and holds until the next
+fall, so it is stable at the rising edge where the logic reads it. Only the
+0.8 ns delay spreads with RC, and the rest of the window follows the
+reference. The static flops also give every node of the block a DC path at
+power-up. The window must be longer than the longest up pulse in lock plus 0.4
+ns, at least 2.45 ns, and shorter than half the reference period, at most 4.0
+ns, so that a slip of 4.5 ns always flags. The lockwin bench sweeps a late and
+an early fb from 0.9 to 4.5 ns in 0.2 ns steps and gives the shortest error of
+each sign that flags. Its windows at the three corners (whole run of 686ebc8)
+and at the four crossing corners ("stiquad crossing runs", section 5) are
+given below, all on the schematic. The loop model samples in the same way,
+with the window fitted from a lockwin run at each corner.
+
+================  ==============  ===============  ==============================
+Corner            Late fb (ns)    Early fb (ns)    Missed, false, held pulses
+================  ==============  ===============  ==============================
+typical           3.3             3.1              0, 0, 0
+slow              3.1             2.9              0, 0, 0
+fast              3.5             3.3              0, 0, 0
+slow_cold         3.1             2.9              0, 0, 0
+fast_hot_low      3.3             3.3              0, 0, 0
+slow_mos_fast_rc  3.3             3.3              0, 0, 0
+fast_mos_slow_rc  3.5             3.1              0, 0, 0
+================  ==============  ===============  ==============================
 
 The filter's element values in the schematic are listed below. The trim
 segments add 0.055, 0.11 and 0.22 of the nominal capacitance to each of C1,
@@ -224,11 +275,19 @@ C2       0.209 pF fixed, 13.8 to 96.3 fF in segments
 C3       41.8 fF fixed, 2.8 to 19.3 fF in segments
 =======  ==============================================
 
-The pump's output, about 0.18 pF, adds to C2, and the oscillator's control
-port, 0.22 to 0.26 pF on the 3.30 GHz channel (section 3.3), adds to C3. The
-filter was placed with both: fc 2.0 MHz, 53.5 deg of margin (50.7 deg at the
-worst of gain within 5 % and RC within 8 %) and the third pole at 9.3 MHz,
-which passes -22.6 dB from the pump node to vctrl at 125 MHz.
+The pump's output adds to C2 and the oscillator's control port to C3. The
+model bench measures the pump's output capacitance at each corner and adds it
+to C2 (0.194, 0.203 and 0.186 pF at typical, slow and fast), and the loop
+bench found a control port of 0.228, 0.223 and 0.259 pF on the 3.30 GHz
+channel (section 3.3). The filter was placed by the filter design script with
+0.18 pF of pump output in C2 and 0.23 pF of port in C3, and with its total
+capacitance held at the 37.8 pF that the calibration's nominal ramp of 705
+cycles assumes. With nominal parts it crosses over at 2.0 MHz with 53.5 deg of
+margin (50.7 deg at the worst of gain within 5 % and RC within 8 %), and its
+third pole at 9.3 MHz passes -22.6 dB from the pump node to vctrl at 125 MHz,
+against -12.6 dB for the previous placement. Because C2 shrank with the third
+pole, each up pulse in lock moves the pump node by about 0.2 V (195 mV peak to
+peak with nominal parts).
 
 3.3 Oscillator and outputs
 --------------------------
@@ -242,7 +301,7 @@ outputs are the in-phase pair (iplus, iminus) and the quadrature pair
 (qplus, qminus).
 
 The band, gain and port capacitance that the loop bench found at the
-3.30 GHz channel are given below (loop bench logs, whole run of 5e63dfb).
+3.30 GHz channel are given below (loop bench logs, whole run of 686ebc8).
 
 ======================================  =======  =======  =======
 Figure at 3.30 GHz                      Typical  Slow     Fast
@@ -257,47 +316,56 @@ Control-port capacitance (pF)           0.228    0.223    0.259
 ----------------------
 
 The pump is drawn by a klayout script from the device list of its schematic
-(layout/cp.py), in a cell of 156.1 x 434.7 um. Transistors are drawn as
-single fingers with the schematic's finger width, in rows with two dummies
-at each end and a guard ring. Each mirror is placed in common-centroid order
-over two rows that are each other's reverse, which cross-couples the pair.
-The two tiers between the mirrors hold the follower, the switches with the
-down cascodes, the compensator's sense and diode devices, and the four gates
-that drive the switches. The down mirror sits below them with its drains
-upwards, and the up mirror above them is turned so its drains face down.
-The bias, the trim DAC and the rest of the logic sit below the down mirror,
-and the resistors and capacitors above the up mirror. Every device pin drops
-on Metal2 to a Metal3 track of its net in the channel above or below its
-tier, and Metal4 spines join the tracks of a net. The nets that move within
-a reference cycle keep 1 um from every other wire and run nearest the row
-that they serve. The ports are labelled on Metal3. The plot is in section 8.
+(layout/cp.py), in a cell of 176.0 x 458.9 um. Transistors are drawn as single
+fingers with the schematic's finger width, in rows with two dummies at each
+end and a guard ring. Each mirror is placed in common-centroid order over two
+rows that are each other's reverse, which cross-couples the pair. The two
+tiers between the mirrors hold the follower, the switches with the down
+cascodes, the compensator's sense and diode devices, and the gates that drive
+the switches. The switches of the idle-current replicas stand at one end of
+the switch rows, the up replica has a row of its own in the PMOS tier, and the
+down replica's diode sits with the compensator's devices. The down replica and
+the up replica's diode are placed in a row of the bias tier. The down mirror
+sits below the two tiers with its drains upwards, and the up mirror above them
+is turned so its drains face down. The bias, the trim DAC and the rest of the
+logic sit below the down mirror, and the resistors and capacitors above the up
+mirror. Every device pin drops on Metal2 to a Metal3 track of its net in the
+channel above or below its tier, and Metal4 spines join the tracks of a net.
+The nets that move within a reference cycle, the replicas' nodes and the
+drivers' stack nodes among them, keep 1 um from every other wire and run
+nearest the row that they serve. The ports are labelled on Metal3. The plot is
+in section 8.
 
-The pump passes DRC and LVS, and both planted faults of its configuration
-fail LVS (the up compensator's gate on the wrong line in the schematic, and
-the row end dummies tied to a mirror gate line in the layout). The extracted
-netlist holds 2971 fF of wiring capacitance in all. The capacitance of the
-fast nets to every other node is given below, against the first layout,
-which gave each net its own track in every channel that it reached, and
-against the estimate that the schematic carried before the pump was drawn.
+The pump passes DRC, and LVS matches 171 devices and 23 ports. Both
+planted faults of its configuration fail LVS (the up compensator's gate on
+the wrong line in the schematic, and the row end dummies tied to a mirror
+gate line in the layout). The extracted netlist of the whole run of 686ebc8
+holds 3397 fF of wiring capacitance in all. The capacitance of the fast
+nets to every other node is given below, against the previous layout (whole
+run of 5e63dfb) and the first layout (whole run of c62bb76), which gave each
+net its own track in every channel that it reached.
 
-=============  ==============  ==================  ==============
-Net            Extracted (fF)  First layout (fF)   Estimate (fF)
-=============  ==============  ==================  ==============
-out            77.5            115.1               30
-x              67.7            158.3               15
-pu             55.5            129.8               15
-nb             75.1            114.5               15
-nd             49.1            47.7                15
-vcp            23.1            42.3                5
-vcn            31.8            51.4                5
-switch gates   26.1 to 33.1    44 to 61            none
-=============  ==============  ==================  ==============
+=============  ==============  ===============  ==============
+Net            Present (fF)    Previous (fF)    First (fF)
+=============  ==============  ===============  ==============
+out            90.6            77.5             115.1
+x              83.0            67.7             158.3
+pu             53.8            55.5             129.8
+nb             79.9            75.1             114.5
+nd             57.3            49.1             47.7
+vcp            24.3            23.1             42.3
+vcn            36.9            31.8             51.4
+switch gates   39.6 to 52.0    26.1 to 33.1     44 to 61
+replica nodes  32.5 to 42.9    none             none
+=============  ==============  ===============  ==============
 
-Most of what is left on the fast nets is the coupling of each finger's
+Most of the capacitance on the fast nets is the coupling of each finger's
 source and drain strips across its own gate and to the guard ring beneath.
-The switch gates are driven by gates drawn as transistors in the schematic,
-sized for the switch and its wiring, because a library gate drawn flat by
-this script slews its load in about the length of the shortest pulse.
+The replica switches add to x, and the output switch drivers, now four
+times their first size, add to the switch gates. The switch gates are
+driven by gates drawn as transistors in the schematic, sized for the switch
+and its wiring, because a library gate drawn flat by this script slews its
+load in about the length of the shortest pulse.
 
 4 Pins
 ======
@@ -365,7 +433,7 @@ the same name.
    * - slip
      - out
      - vdd CMOS
-     - lock window flag, moves on the falling edge of ref
+     - lock window flag, moves within 2.1 ns after the falling edge of ref
    * - ramp_hi
      - out
      - vdd CMOS
@@ -784,11 +852,12 @@ and one outside 0.75 to 1.30 of RAMP_NOMINAL raises cause 7. The ctrim code k
 chosen is the one for which the count times 0.835 + 0.055 k lies nearest
 RAMP_NOMINAL, which centres the filter's RC product.
 
-RAMP_NOMINAL resets to 705. With the extracted pump the ramp bench takes
-718.0 cycles at typical, 880.9 at slow and 559.9 at fast, which is 1.018,
-1.249 and 0.794 of that nominal (whole runs of c62bb76 and 5e63dfb alike). The schematic pump
-took 709.2, 872.0 and 551.9 cycles (ramp bench, signoff sim runs
-build/coord/ramp2_CORNER after the whole run of 094197f).
+RAMP_NOMINAL resets to 705, and the filter's total capacitance is held at
+the value that this nominal assumes. With the extracted pump and the present
+filter the ramp bench takes 715.0 cycles at typical, 877.0 at slow and
+557.7 at fast, which is 1.014, 1.244 and 0.791 of that nominal (whole run
+of 686ebc8). The previous filter took 718.0, 880.9 and 559.9 cycles (whole
+run of 5e63dfb).
 
 6.6 Lock and loss
 -----------------
@@ -826,7 +895,7 @@ channel_error and its interrupt and changes nothing else.
 ---------------
 
 The self-checking logic bench closes the logic around the loop model at its
-typical fit. In the whole run of 5e63dfb it passed all 12 cases, listed
+typical fit. In the whole run of 686ebc8 it passed all 12 cases, listed
 below.
 
 .. list-table::
@@ -842,7 +911,7 @@ below.
    * - band17_curve
      - trim 18, lock at 549 mV, loop gain 1.027 on a curved gain law
    * - rc_ramp
-     - ramp of 701 cycles, ctrim 3
+     - ramp of 710 cycles, ctrim 3
    * - force_stuck
      - 2 locks, 2 losses, no cal_fail
    * - pump_dead
@@ -872,7 +941,7 @@ lock the logic must be locked, the divider must give the reference's count
 within one edge over 8192 reference cycles, the oscillator must lie within
 0.1 % of the channel, CHANNEL must hold the channel, and the logic must have
 calibrated as often as the steps asked. A step gets at most 400000 APB
-cycles. The whole run of 5e63dfb gave 0 failures in 8 steps (row
+cycles. The whole run of 686ebc8 gave 0 failures in 8 steps (row
 ``bringup``), listed below.
 
 .. list-table::
@@ -886,7 +955,7 @@ cycles. The whole run of 5e63dfb gave 0 failures in 8 steps (row
    * - power_up
      - power-up on 3.300 GHz (Nint 26, X 3276) with offset code 3, STQ_OK
      - 166177
-     - band 19 (4160 edges), trim 34, ctrim 3, ramp 700
+     - band 19 (4160 edges), trim 34, ctrim 3, ramp 708
    * - channel_change
      - 3.2475 GHz (Nint 25, X 8027), STQ_OK
      - 146068
@@ -912,7 +981,7 @@ cycles. The whole run of 5e63dfb gave 0 failures in 8 steps (row
    * - relock
      - recalibration on 3.300 GHz, STQ_OK
      - 176128
-     - band 21 (4155 edges), trim 34
+     - band 21 (4154 edges), trim 34
    * - power_down
      - enable cleared, STQ_OK
      - 20
@@ -931,7 +1000,7 @@ bench ``flow``) with the reference clock at 125 MHz, the APB clock at
 (1.32 V, -40 C) Liberty corners together. The sequencer multiplies by shift
 and add, one bit a reference cycle, and its divider takes four cycles a
 quotient bit, so no arithmetic path spans more than one step. In the whole
-run of 5e63dfb the flow took 1858 s on 3 cores and gave the figures below.
+run of 686ebc8 the flow took 2321 s on 3 cores and gave the figures below.
 
 =====================================  ==========================
 Figure                                 Value
@@ -969,7 +1038,7 @@ fast     ff       1.26 V  2.625 V  -40 C   bcs
 -----------------------------
 
 The tables below are generated from the run folders of the whole run of
-5e63dfb. Each figure is the one that the row's bench printed at that corner,
+686ebc8. Each figure is the one that the row's bench printed at that corner,
 in the unit of its limit. A mismatch row gives the range of its samples.
 "n/a" marks a corner that the row does not name, and "not measured" a corner
 that it names and for which the run gave no figure. The netlist column gives
@@ -980,28 +1049,42 @@ transistor netlist. In configuration ``stiquad`` every bench that holds the
 pump simulates its extracted netlist beside the schematic blocks, and the
 column and the status then read "schematic", because the netlist is not
 wholly extracted. The status column is the one that ``signoff`` printed for
-the run, which ended in SIGNOFF OPEN for configuration ``stiquad`` and
-SIGNOFF PASS for configuration ``cp``.
+the run. Configuration ``cp`` ended in SIGNOFF PASS. Configuration
+``stiquad`` misses the rows of section 9, so it cannot pass, and its faults
+check was still running when these tables were generated from its finished
+spec step.
 
 .. include:: datasheet_characteristics.rst
 
 7.3 Closed loop
 ---------------
 
-The loop bench closes the loop in two runs, with the extracted pump and
-offset code 3. The settling run (pump, PFD, lock window, filter, ramp
-comparator, bias and logic, with the oscillator and divider fitted at the
-corner) runs 3 us from a 0.2 ns phase error on the 3.30 GHz channel. Its lock
-figure is the worst of the last four 64-cycle windows. The loop model, fitted
-to block runs made beside the settling run, runs the same phase step, and the
-mean vctrl of each reference cycle is compared between the two. The start
-state of the whole transistor loop is then solved in two runs, because
-Newton's method from a flat start does not converge with the npn13G2
-oscillator core. A 2 ns transient ramps vcc up in 1 ns, and its end state
-seeds the operating point as nodesets. Ten reference cycles of the whole
-transistor loop, started at the settled phase, check each division against
-16 + P and the sign of each pump correction, and give the power. The figures
-of the whole run of 5e63dfb are given below.
+The loop bench closes the loop with the extracted pump and offset code 3 on
+the 3.30 GHz channel. It fits the oscillator and divider at the corner,
+chooses the band and pump trim as the logic would, and takes the filter trim
+from the filter's RC measured at the corner. The settling run (pump, PFD,
+lock window, filter, ramp comparator, bias and logic, with the oscillator
+and divider fitted) runs 3 us from a 0.2 ns phase error. Its lock figure is
+the worst of the last four 64-cycle windows, and the slips that the lock
+window flags over the last 256 reference cycles are counted for the row
+lock_slips. The tone and the reference spur (section 7.4) are taken from
+the same run.
+
+Beside the settling run, the bench makes the block runs of the loop model
+and solves the start state at the preset. The block runs include a pulse
+run of the PFD and pump into the filter at the trim in use, its capacitors
+charged to the lock voltage, at leads of 0.4 to 1.3 ns. It gives the
+model's offset share, from the lead of zero net charge, and its switching
+charge. The loop model runs the same phase step, and the mean vctrl of each
+reference cycle is compared between the two. The start state of the whole
+transistor loop is found from a 2 ns transient that ramps vcc up in 1 ns,
+because Newton's method from a flat start does not converge with the
+npn13G2 oscillator core. Its end state seeds the operating point at the
+preset, and after the settling run Newton starts from that state at the
+settled vctrl. Ten reference cycles of the whole transistor loop, started at
+the settled phase, check each division against 16 + P and the sign of each
+pump correction, and give the power. The figures of the whole run of 686ebc8
+are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1016,147 +1099,244 @@ of the whole run of 5e63dfb are given below.
      - 28, 29, 0, 3
      - 9, 36, 7, 3
    * - last four 64-cycle windows (ppm)
-     - 13.68, 4.48, 16.25, -0.94
-     - 14.37, 4.64, 4.87, 2.61
-     - 12.18, 25.69, -0.86, 1.56
+     - 17.18, 18.95, -2.93, 7.74
+     - 2.23, 7.87, 4.82, 7.54
+     - 17.39, 6.07, -0.47, 6.33
    * - largest tone beyond 2 MHz (dBc)
-     - -41.6 at 3.91 MHz
-     - -36.5 at 2.93 MHz
-     - -41.7 at 3.42 MHz
+     - -43.1 at 4.39 MHz
+     - -38.1 at 2.44 MHz
+     - -41.8 at 4.88 MHz
+   * - slips, last 256 cycles (whole run)
+     - 0 (1 in 375)
+     - 0 (1 in 375)
+     - 0 (1 in 375)
    * - phase error, last four windows (ns)
-     - 0.606 to 1.701
-     - 0.521 to 1.625
-     - 0.646 to 1.749
+     - 0.652 to 1.745
+     - 0.580 to 1.673
+     - 0.659 to 1.766
    * - vctrl, last 64 cycles (V)
-     - 0.5869
-     - 0.5138
-     - 0.5292
+     - 0.5872
+     - 0.5140
+     - 0.5294
    * - pump node, last 64 cycles (V)
-     - 0.523 to 0.671
-     - 0.454 to 0.589
-     - 0.448 to 0.646
+     - 0.478 to 0.714
+     - 0.417 to 0.628
+     - 0.392 to 0.704
+   * - reference spur (dBc)
+     - -58.4
+     - -60.6
+     - -56.8
+   * - pulse run's zero lead (ns)
+     - 1.234
+     - 1.216
+     - 1.258
    * - model against transistors (% of peak)
-     - 15.55
-     - 17.71
-     - 15.17
+     - 6.19
+     - 14.79
+     - 8.29
    * - divisions off 16 + P, wrong corrections
      - 0 of 10, 0 of 11
      - 0 of 10, 0 of 11
      - 0 of 10, 0 of 11
    * - power (mW)
-     - 57.59 (vcc 55.89, vdd 1.70)
-     - 58.06 (vcc 56.58, vdd 1.49)
-     - 59.39 (vcc 57.36, vdd 2.03)
+     - 57.84 (vcc 55.89, vdd 1.95)
+     - 58.28 (vcc 56.58, vdd 1.70)
+     - 59.73 (vcc 57.36, vdd 2.37)
 
 The phase error stays on one side of zero at every corner, as offset code 3
-intends. The lock figure misses its 20 ppm at fast, in the second of its four
-windows, and the tone misses -40 dBc at slow. The model agrees with the
-transistors within 20 % of the step's peak at every corner. Its largest
-difference falls 184 ns after the step, where the transistors hold vctrl
-near its lowest for some ten cycles while the model climbs. The model runs
-the 3 us in 3 to 4 s of CPU, against 950 to 1130 s for the settling run.
+intends. Lock is met at every corner, and no slip is flagged in the last 256
+cycles. Each run flags one slip in its first 119 cycles, after the phase step.
+The tone misses -40 dBc at slow alone. The model agrees with the transistors
+within 6.19, 14.79 and 8.29 % of the step's peak at typical, slow and fast,
+against 15.55, 17.71 and 15.17 % in the whole run of 5e63dfb, before its pulse
+run drove the filter. The model runs the 3 us in about 5 s of CPU, against
+1545 to 1724 s for the settling run.
 
-7.4 Pump and detector under pulses
+7.4 Reference spur
+------------------
+
+With offset code 3 the sink draws 12 % of Icp all the time, and in lock the
+PFD balances it with an up pulse of about 1 ns in every reference cycle.
+The pulse's charge lands on C2 at once and the sink draws it back over the
+whole cycle, so the pump node saws at 125 MHz, and R2 and C3 pass part of
+the saw to vctrl. The loop bench takes the 125 MHz amplitude of vctrl over
+the last 1 us of the settling run and turns it into the oscillator's
+sideband with the local gain at the lock point (row ref_spur, at most
+-60 dBc). The figures at the three corners (whole run of 686ebc8) and at the
+slow-and-cold crossing ("stiquad crossing runs", section 6) are given below.
+
+===========  ======================  =====================  ===============
+Corner       vctrl at 125 MHz (mV)   Local gain (MHz/V)     Sideband (dBc)
+===========  ======================  =====================  ===============
+typical      3.54                    84.6                   -58.4
+slow         2.79                    83.8                   -60.6
+fast         4.80                    75.5                   -56.8
+slow_cold    3.09                    87.8                   -59.3
+===========  ======================  =====================  ===============
+
+Before the filter was placed with the pump's output capacitance, the typical
+settling run carried 7.33 mV at 125 MHz on vctrl, a sideband of -52.1 dBc
+(loop bench, development run). The row is now met at slow alone. A sink drawn
+only in a window opened by the up pulse was tried in schematic decks, where it
+left 8.7 dB less ripple on vctrl at typical. Its charge moved by -33 to +39 %
+over the corners against the 10 % that the loop bench's start phase and the
+model's offset share allow, so it is not in the design (failure note "Loop:
+reference spur above -60 dBc").
+
+7.5 Pump and detector under pulses
 ----------------------------------
 
 The pulse bench drives the PFD and the extracted pump through kit buffers
-and gives the net charge of each reference cycle against the phase error.
-The figures below come from the whole run of 5e63dfb, from the whole run of
-c62bb76 with the first layout and the previous PFD buffers and switch
-drivers, and from the whole run of 094197f with the schematic pump, except
-the schematic pump's lock and tone, which come from settling runs at offset
-code 3 (build/loop/st/CORNER_off3).
+with the offset off and out held at 0.30, 0.60 and 0.90 V, and gives the net
+charge of each reference cycle against the phase error. The pulsed pump
+curves in section 8 show it at typical. Icp is taken as the slope of
+charge against error at 0.5 to 1.5 ns. The gain near zero error is the
+slope within 0.1 ns of zero over Icp, and the linearity error is the
+largest departure of the charge from Icp times the error over 0.1 to
+1.5 ns. pulse_mismatch is the largest difference of the up and down slopes
+at 0.5 to 1.5 ns. The pulse rows of the whole run of 686ebc8 are given below,
+each the worst over the three output levels.
+
+========================  ===============  =========  =========  =========
+Row                       Limit            Typical    Slow       Fast
+========================  ===============  =========  =========  =========
+pulse_gain_low            at least 0.95    1.038      1.091      1.018
+pulse_gain_high           at most 1.05     1.161      1.209      1.125
+pulse_linearity (%)       at most 5        14.3       17.3       11.2
+pulse_mismatch (uA)       at most 4        1.36       2.31       2.04
+pulse_step_settle (ns)    at most 8        12.7       16.0       12.9
+========================  ===============  =========  =========  =========
+
+The figures are compared below with the previous revision (whole run of
+5e63dfb), which had neither the replicas nor the steering gates that wait
+for the output switch, and with the first layout (whole run of c62bb76),
+which also had the previous PFD buffers and switch drivers.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
    * - Figure (typical, slow, fast)
+     - whole run of 686ebc8
      - whole run of 5e63dfb
      - whole run of c62bb76
-     - whole run of 094197f (schematic pump)
    * - gain near zero error (of Icp)
+     - 1.038 to 1.161, 1.091 to 1.209, 1.018 to 1.125
      - 1.174 to 1.251, 1.231 to 1.276, 1.138 to 1.218
      - 0.843 to 1.064, 0.534 to 0.970, 1.255 to 1.526
-     - 1.621 to 1.678, 1.730 to 1.819, 1.523 to 1.586
    * - linearity, 0.1 to 1.5 ns (%)
+     - 14.3, 17.3, 11.2
      - 25.6, 27.5, 22.9
      - 62, 71, 105
-     - 67, 81, 59
+   * - up and down slopes apart (uA)
+     - 1.36, 2.31, 2.04
+     - not a row
+     - not a row
    * - dead zone (ps)
      - 0, 0, 0
+     - 0, 0, 0
      - 60, 100, 40
-     - not recorded
    * - x settled after a step of out (ns)
+     - 12.7, 16.0, 12.9
      - 7.5, 10.3, 5.9
      - 12.7, 13.3, 5.8
-     - 6.8, 9.6, 5.5
    * - x off out during the sweep (mV)
+     - 36, 24, 43
      - 142, 109, 179
      - 101 to 145
-     - not recorded
    * - lock, worst of four windows (ppm)
+     - 18.95, 7.87, 17.39
      - 16.25, 14.37, 25.69
      - 14.30, 31.24, 8.67
-     - 17.67, 22.47, 17.89 (offset code 3)
    * - largest tone beyond 2 MHz (dBc)
+     - -43.1, -38.1, -41.8
      - -41.6, -36.5, -41.7
      - -39.6, -33.2, -38.3
-     - -44.3, -32.0, -43.2 (offset code 3)
+   * - reference spur (dBc)
+     - -58.4, -60.6, -56.8
+     - not a row
+     - not a row
 
-Two faults gave too much charge near zero error. The PFD's first buffer
-stage drove a fanout near twelve and shortened the lagging pulse by up to
-59 ps against the leading one, and the pump's switch gates, 45 to 60 fF with
-their wiring, slewed through most of the shortest pulse. Both are mended
-(failure notes "PFD: short pulses narrowed in the output buffers" and "Pump:
-switch gates slewed through the whole pulse"). What is left is the follower
-node x, which moves by 110 to 180 mV while one side conducts alone for
-0.5 to 1.5 ns, so the pump gives 5 to 8 % less charge at large errors than
-near zero. The gain near zero is taken against that smaller current.
+The replicas hold x within 24 to 43 mV of out during the sweep, against
+109 to 179 mV before, and the pulsed up and down slopes agree within 1.4 to
+2.3 uA, so pulse_mismatch is met at every corner. The gain near zero error
+fell from 1.22 to 1.28 to 1.13 to 1.21 at its worst, and the linearity
+error from 23 to 28 % to 11 to 17 %, but both rows are still missed. The
+worst case is at out 0.90 V, where the down side's switches keep the least
+overdrive, and the follower's own offset holds x 11 to 19 mV below out at
+0.60 and 0.90 V, so the later side's drain still moves when it is switched
+to out (failure note "Pump: steering switch off before the output switch
+is on"). pulse_step_settle is missed as well. x follows the step within
+about 7 ns, but each later zero-error pulse kicks it by some 10 mV, as wide
+as the settling band, through the replicas' drains and the stronger
+drivers. At slow it does not settle within the 16 ns record.
 
-7.5 Jitter estimate
+7.6 Jitter estimate
 -------------------
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the random jitter is an estimate from .noise runs, the
 modulator's shaped quantization and an impulse-sensitivity expression for the
-oscillator, integrated from 10 kHz to 62.5 MHz. The sources at the typical
-corner, on the channel with the largest sum, are given below (model bench,
-extracted pump, whole run of 5e63dfb).
+oscillator, integrated from 10 kHz to 62.5 MHz. The model's pump follows DC
+curves of the extracted pump measured from 0.10 to 1.10 V, where the pump
+node swings in lock, and adds the charge that the switches move beyond them,
+from a pulse run of the PFD and pump at the trim and lock voltage that most
+channels use, with out held at that voltage and leads of 0.1 to 1.7 ns. The
+offset share comes from the same run. The lines of the estimate at each
+corner, on the channel with the largest sum, are given below in ps rms
+against the budget of each line (model bench, extracted pump, whole run of
+686ebc8). The budget of the sum is the limit of the row jitter.
 
-==========  ==================
-Source      Jitter (ps rms)
-==========  ==================
-modulator   1.303
-folding     0.739
-pump        0.653
-reference   0.117
-filter      0.094
-oscillator  0.054
-pfd         0.004
-divider     0.004
-sum         1.642
-==========  ==================
+==========  ===========  ===================  ===================  ===================
+Line        Budget (ps)  Typical, 3.320 GHz   Slow, 3.2475 GHz     Fast, 3.210 GHz
+==========  ===========  ===================  ===================  ===================
+modulator   1.20         0.938                0.860                1.156
+folding     0.30         0.186                0.332                0.138
+pump        0.40         0.930                0.982                0.727
+filter      0.30         0.170                0.217                0.103
+divider     0.15         0.004                0.007                0.003
+oscillator  0.15         0.056                0.124                0.030
+reference   0.15         0.119                0.118                0.124
+sum         1.50         1.351                1.375                1.382
+==========  ===========  ===================  ===================  ===================
 
 The pump line includes the noise of the offset sink, which conducts all the
-time, beside the flicker noise of the pump. The folding line is the
-modulator's noise folded through the curvature of the pump's charge against
-phase error. The model bench gives a phase margin of 57.5, 57.5, 56.7 deg, a largest
-fractional spur of -56.0, -56.8, -55.0 dBc, and no cold-start failure at typical, slow and
-fast (whole run of 5e63dfb).
+time, beside the flicker noise of the pump, and the PFD's edge noise. The
+folding line is the modulator's noise folded through the curvature of the
+pump's charge against phase error, taken as the root of the difference of
+squares between the model's phase record and the linear modulator estimate,
+so a folding line of 0 means that the record held less than the estimate.
+The sum meets the row jitter at every corner and misses its stretch limit
+of 1.0 ps. The pump line is over its budget at every corner, because the
+offset sink sets its in-band floor, and the folding line is over its budget
+at slow. The whole run of 5e63dfb gave 1.642, 1.559 and 1.677 ps, with a
+folding line of 0.74 ps at typical, which fell mostly with the filter's new
+placement (failure note "Model: pump charge from its DC curves alone"). The
+model bench's pulse run at typical (trim 35, 0.547 V) crosses zero net
+charge at a lead of 1.018 ns, which sets the offset share at 0.1274 of the
+mirror current against 0.1310 from the DC curves. The model bench gives a
+least phase margin of 53.60, 52.94 and 53.35 deg (crossover 1.80 to
+2.10 MHz over the grid), a largest fractional spur of -56.17, -50.53 and
+-55.30 dBc, and no cold-start failure, at typical, slow and fast.
 
 8 Plots
 =======
 
-The layout plots below are drawn from the pump's layout of 5e63dfb
+The layout plots below are drawn from the pump's layout of 686ebc8
 (layout/plot.py) and from the routed logic of the flow run in section 6.11
-(flow/layout_png.py). The plots after them come from the typical corner of
-the whole run of 5e63dfb (scripts/plots.py and model/noise_plot.py).
+(flow/layout_png.py). The tuning curves and the pump curves come from the
+typical corner of the whole run of 5e63dfb, whose oscillator and DC pump
+currents are those of this revision, and the lock transient comes from the
+same run, on the previous filter and pump switching. The pulsed pump curves
+come from the typical corner of the whole run of 686ebc8, and the phase
+noise by source from a typical model bench run on the present pump, filter
+and lock window, made before that run (scripts/plots.py and
+model/noise_plot.py).
 
 .. figure:: plots/cp_layout.png
    :width: 40 %
 
-   The drawn charge pump, 156.1 x 434.7 um, with the cap_cmim capacitors at
+   The drawn charge pump, 176.0 x 458.9 um, with the cap_cmim capacitors at
    the top and the bias, trim DAC and control logic at the bottom.
 
 .. figure:: img/logic_layout.png
@@ -1177,6 +1357,13 @@ the whole run of 5e63dfb (scripts/plots.py and model/noise_plot.py).
    Up and down currents of the compensated pump at trims 0, 32 and 63, and
    their difference, over 0.30 to 0.90 V (cp bench).
 
+.. figure:: img/pulsed_curves.png
+   :width: 80 %
+
+   Pulsed pump curves. Net charge per reference cycle of the PFD and the
+   extracted pump against phase error at out 0.30, 0.60 and 0.90 V, and its
+   departure from a straight line fitted beyond 0.5 ns (pulse bench).
+
 .. figure:: img/lock_transient.png
    :width: 80 %
 
@@ -1192,7 +1379,7 @@ the whole run of 5e63dfb (scripts/plots.py and model/noise_plot.py).
 9 Not met
 =========
 
-The rows below miss their limit in the whole run of 5e63dfb. Each stands in
+The rows below miss their limit in the whole run of 686ebc8. Each stands in
 ``signoff/pending`` with its best figure. Figures are given at typical, slow
 and fast.
 
@@ -1208,57 +1395,59 @@ and fast.
      - The gain follows the cube of frequency across the bank (1.6 from
        band 0 to 31), and more varactor breaks the port row at fast. Three
        development attempts on band 17 at slow gave 58, 55 and 53 MHz/V.
-       The bands that reach 3.18 to 3.38 GHz hold 56 to 94 MHz/V.
+       The bands that reach 3.18 to 3.38 GHz hold 56 to 94 MHz/V. At the
+       slow-and-cold crossing it falls to 21.3 MHz/V, because the varactor
+       well taps are a fixed share of vdd and do not follow the PMOS
+       threshold.
    * - cport
      - 0.334, 0.310, 0.357 pF in band 31 against at most 0.3 (vco bench, schematic)
      - The largest port capacitance over 0.30 to 0.90 V. At 0.6 V it is
        0.20 to 0.28 pF.
    * - pulse_gain_high
-     - 1.251, 1.276, 1.218 of Icp against at most 1.05 (pulse bench, extracted pump)
-     - Icp is taken from the slope at 0.5 to 1.5 ns, where the follower
-       cannot supply the idle mirror's current, x moves by 110 to 180 mV,
-       and the pump gives 5 to 8 % less than near zero. Before the PFD's
-       buffers and the pump's switch drivers were mended the gain was 1.62
-       to 1.82 (section 7.4). Two attempts on the follower in a development
-       deck (x capacitor tripled, 1.105 to 1.085; follower currents doubled,
-       1.145 with its operating point moved) were not kept.
+     - 1.161, 1.209, 1.125 of Icp against at most 1.05 (pulse bench, extracted pump)
+     - Near the ends of the range a steering switch still turns off
+       before its output switch conducts, mostly on the down side near the
+       top, and the mirror charges its drain in the gap. The follower's
+       own offset holds x 11 to 19 mV below out at 0.60 and 0.90 V. Ten
+       attempts on the drivers are recorded in the failure note "Pump:
+       steering switch off before the output switch is on". A follower
+       without offset, or switches that keep their overdrive over the whole
+       range, are the next steps. The gain was 1.25, 1.28 and 1.22 before
+       the replicas and the present steering gates (whole run of 5e63dfb).
    * - pulse_linearity
-     - 25.6, 27.5, 22.9 % against at most 5 % (pulse bench, extracted pump)
-     - The same shortfall of the large-error slope. With a reset pulse of
-       286 ps at typical it was 13 to 17 %, but that pulse reached 395 ps at
-       slow, over the PFD's budget of 300 ps.
+     - 14.3, 17.3, 11.2 % against at most 5 % (pulse bench, extracted pump)
+     - The same switching gap as pulse_gain_high. It was 25.6, 27.5 and
+       22.9 % before (whole run of 5e63dfb). The pulsed up and down slopes
+       agree within 1.36, 2.31 and 2.04 uA (pulse_mismatch, met).
    * - pulse_step_settle
-     - 7.5, 10.3, 5.9 ns against at most 8 ns (pulse bench, extracted pump)
-     - x is off by 109 to 179 mV during the sweep. Three attempts on the
-       schematic (two-stage buffer, never within 16 ns; follower with 3x
-       mirrors, 10.0 ns; the present follower, 9.6 ns at slow).
-   * - lock
-     - 16.25, 14.37, 25.69 ppm, worst of the last four 64-cycle windows, against at most
-       20 (loop bench, extracted pump, offset code 3)
-     - Missed at fast alone, where one window reads 25.69 ppm and the others
-       within 12.2 ppm. The windows swing by some 25 ppm from one to the
-       next, about 1 mV of mean vctrl. The loop model from the same phase
-       step gives 8.6, 7.9, 4.8 and 4.4 ppm at fast, a settling tail with no
-       swing, so the swing comes from the transistor pump's gain falling
-       5 to 8 % from small to large errors, which folds the modulator's
-       noise down to the window rate.
+     - 12.7, 16.0 (the whole record), 12.9 ns against at most 8 ns
+       (pulse bench, extracted pump)
+     - x follows the step within about 7 ns, but each later pulse kicks it
+       by some 10 mV, as wide as the settling band, through the replicas'
+       drains and the stronger drivers. It was 7.5, 10.3 and 5.9 ns before
+       the replicas (whole run of 5e63dfb). A narrower up replica diode
+       moved the worst case to 0.30 V, with 16 ns at typical and slow, and
+       was taken back.
    * - loop_tone
-     - -41.6, -36.5, -41.7 dBc against at most -40 (loop bench, extracted pump)
-     - Missed at slow alone. The tone follows the pump's remaining
-       nonlinearity.
-   * - jitter
-     - 1.642, 1.559, 1.677 ps against at most 1.5 (model bench estimate, extracted
-       pump)
-     - At typical the modulator gives 1.30 ps, folding 0.74 ps and the pump
-       0.65 ps. The modulator's share is set by the loop bandwidth, which
-       the architecture fixes at 2.0 MHz. A copy with R1 halved (fc 1.1 MHz,
-       phase margin 71 deg) gave 1.254 ps at typical (model bench, patched
-       copy), so the row needs a narrower loop rather than a better block.
+     - -38.1 dBc at 2.44 MHz at slow against at most -40 (loop bench,
+       extracted pump), met at typical and fast (-43.1 and
+       -41.8 dBc)
+     - Missed at slow alone, and at the slow-and-cold crossing (-36.8 dBc),
+       where lock is met. The tone follows the pump's remaining
+       nonlinearity (pulse_linearity). It was -36.5 dBc at slow before
+       (whole run of 5e63dfb).
+   * - ref_spur
+     - -58.43 and -56.77 dBc at typical and fast against at most
+       -60, met at slow (-60.56 dBc) (loop bench, extracted pump)
+     - The offset sink conducts all the time, so the up pulse that
+       balances it saws the pump node each cycle (section 7.4). The
+       windowed sink that was tried is not in the design, because its
+       charge moves by -33 to +39 % over the corners.
 
-The stretch rows, which gate nothing, are missed as well. The systematic pump
-mismatch reaches 1.057 uA at fast against 1 uA (cp bench, extracted
-pump), and the jitter estimate 1.677 ps at fast against 1.0 ps (model
-bench).
+The stretch rows, which gate nothing, are missed as well. The systematic
+pump mismatch reaches 1.057 uA at fast against 1 uA (cp bench, extracted
+pump), and the jitter estimate 1.351, 1.375 and 1.382 ps at typical, slow
+and fast against 1.0 ps (model bench).
 
 The parts below are not built or not finished.
 
@@ -1269,24 +1458,43 @@ The parts below are not built or not finished.
    * - Part
      - State
    * - loop bench time
-     - The loop bench took 2411, 2301, 2610 CPU seconds at typical, slow and fast
-       in the whole run of 5e63dfb, over the 30 minutes a corner that it aims
-       at, and it is CI's critical path. The whole run took 4628 s of wall
-       time.
+     - The loop bench took 3316, 3365 and 3620 s of CPU at typical, slow
+       and fast in the whole run of 686ebc8 (settling run 1557 to 1738 s,
+       ten transistor cycles 753 to 921 s), over the 30 minutes a corner
+       that it aims at, and it is CI's critical path with the faults check
+       after it. The start state at the preset is solved beside the
+       settling run.
    * - oscillator noise
      - The jitter estimate's oscillator line comes from the
        impulse-sensitivity expression (coil loss, measured amplitude, noise
        factor 2), not from a simulated impulse-sensitivity run.
    * - model fit
-     - The model bench's ramp comparator is ideal, its lock window is the
-       2.1 ns design value, and bias and oscillator start-up times are
-       assumed. The model bench fits the pump's offset share from its DC
-       curves, while the loop bench's model step fits it from a pulsed run.
+     - The model's ramp comparator is ideal, and bias and oscillator
+       start-up times are assumed. The model bench's pulse run holds the
+       pump's output at the lock voltage, while the loop bench's model step
+       drives the filter. Run into the filter over the model bench's leads
+       of 0.1 to 1.7 ns, the pump node is pulled out of its range, and one
+       such run gave 2.64 ps of jitter at typical (model bench, development
+       run). The pump's in-loop curve over the modulator's excursions needs
+       a pulse run whose mean stays at the lock voltage.
    * - crossing corners
-     - At slow and cold the PFD and lock window find no operating point,
-       because their TSPC nodes have no DC path with the clocks low. Weak
-       keepers let the lockwin bench run there, but with keepers in both
-       blocks the pulse deck at typical found no operating point, so they
-       are not in the design. The
-       pump's cp, ramp and pulse benches were run again at the crossings on
-       this revision's extracted pump ("stiquad crossing runs", section 4).
+     - At the slow-and-cold crossing the pulse bench finds no operating
+       point, because the PFD's TSPC nodes uy and dy have no DC path with
+       the clocks low, and the loop bench stops there after its settling
+       run in the same pulse run ("stiquad crossing runs", sections 5 and
+       6). The lock window now samples with static kit flops, and its bench
+       runs there (windows of 3.1 and 2.9 ns, no missed, false or held
+       pulse).
+   * - bench bias
+     - The vco bench and the model bench's oscillator runs bias the core
+       from vcc through 100 kohm, and the div and buf benches take an ideal
+       20 uA reference, where the loop uses the bias block, which gives
+       0.63 to 1.33 times that current over the corners ("stiquad design
+       review", section 6, R19).
+   * - temperature tracking
+     - After calibration the sequencer holds band and trims until a loss,
+       so a die calibrated hot whose lock point lies below about 0.55 V
+       leaves the pump's matched range as it cools (the oscillator runs 14
+       to 17 MHz higher at -40 C). The watch on vctrl and the temperature
+       case of the logic bench are not built ("stiquad design review",
+       section 6, R20).
