@@ -1324,14 +1324,12 @@ least phase margin of 53.60, 52.94 and 53.35 deg (crossover 1.80 to
 
 The layout plots below are drawn from the pump's layout of 686ebc8
 (layout/plot.py) and from the routed logic of the flow run in section 6.11
-(flow/layout_png.py). The tuning curves and the pump curves come from the
-typical corner of the whole run of 5e63dfb, whose oscillator and DC pump
-currents are those of this revision, and the lock transient comes from the
-same run, on the previous filter and pump switching. The pulsed pump curves
-come from the typical corner of the whole run of 686ebc8, and the phase
-noise by source from a typical model bench run on the present pump, filter
-and lock window, made before that run (scripts/plots.py and
-model/noise_plot.py).
+(flow/layout_png.py). The tuning curves, the pump curves, the pulsed pump
+curves and the lock transient come from the typical corner of the whole run
+of 686ebc8 (scripts/plots.py), and the phase noise by source from a typical
+model bench run on the same pump, filter and lock window, made before that
+run, whose jitter estimate (1.351 ps) equals the whole run's
+(model/noise_plot.py).
 
 .. figure:: plots/cp_layout.png
    :width: 40 %
