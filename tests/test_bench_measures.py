@@ -310,3 +310,53 @@ def test_lockwin_held_pulses(tmp_path, params, count):
 def test_lockwin_garbled_input_fails(tmp_path, params, edits):
     run = simulate(tmp_path, "lockwin", params=params, edits=edits)
     assert run.failed_without("window_min_ns", "window_max_ns")
+
+
+# ============================================================================
+# Filter zero at each trim code
+# ============================================================================
+
+
+def test_lpf_known_zero(tmp_path):
+    run = simulate(tmp_path, "lpf")
+    assert figure(run, "rc_error_pct") == pytest.approx(1.0, abs=1e-4)
+    assert figure(run, "rc_code") == 3
+    assert figure(run, "rc_low") == pytest.approx(0.90, abs=1e-6)
+    assert figure(run, "rc_high") == pytest.approx(1.11, abs=1e-6)
+
+
+def test_lpf_doubled_resistor(tmp_path):
+    run = simulate(tmp_path, "lpf", params={"r1": "20k"})
+    assert figure(run, "rc_error_pct") == pytest.approx(80.0, abs=1e-3)
+    assert figure(run, "rc_code") == 0
+
+
+@pytest.mark.parametrize("params, code, error", [({}, 3, 1.0), ({"c3": "98p", "c4": "101p"}, 4, 1.0)],
+                         ids=["below", "above"])
+def test_lpf_nearest_code_either_side(tmp_path, params, code, error):
+    run = simulate(tmp_path, "lpf", params=params)
+    assert figure(run, "rc_code") == code
+    assert figure(run, "rc_error_pct") == pytest.approx(error, abs=1e-4)
+
+
+def test_lpf_falling_trim_fails(tmp_path):
+    run = simulate(tmp_path, "lpf", params={"c5": "101p"})
+    assert run.failed_without("rc_error_pct")
+
+
+def test_lpf_missing_code_fails(tmp_path):
+    run = simulate(tmp_path, "lpf", edits=[("xcode7 in zero r={r1} c={c7}\n", "")])
+    assert run.failed_without("rc_error_pct")
+
+
+def test_lpf_bench_plan_matches_filter_design():
+    import sys
+
+    sys.path.insert(0, str(ROOT / "model"))
+    import filter_design
+
+    parts = filter_design.design()
+    deck = (ROOT / "benches" / "lpf.sp").read_text()
+    match = re.search(r"^\.param rc_nominal = ([\d.]+)u$", deck, re.M)
+    assert match, "benches/lpf.sp sets no rc_nominal"
+    assert float(match[1]) * 1e-6 == pytest.approx(parts["R1"] * parts["C1"], rel=1e-4)
