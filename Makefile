@@ -70,12 +70,18 @@ model: setup layout
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-# The test command: unit tests, then the whole sign-off of every
-# configuration. Each runs even when one before it fails.
-check: test layout
-	@status=0; for config in $(CONFIGS); do \
+# The test command: the whole sign-off of every configuration, one after the
+# other, with the unit tests running beside them. Each runs even when another
+# fails. The unit tests write to their own log, printed once they end, because
+# their output would otherwise break into the sign-off's lines.
+check: setup rtl layout
+	@mkdir -p build; status=0; \
+	$(PYTHON) -m pytest -q tests > build/unit_tests.log 2>&1 & tests=$$!; \
+	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config --out build/signoff/$$(basename $$config .toml) || status=1; \
-	done; exit $$status
+	done; \
+	wait $$tests || status=1; \
+	echo "== unit tests"; cat build/unit_tests.log; exit $$status
 
 .PHONY: layout
 layout: setup

@@ -339,7 +339,7 @@ The project needs ngspice 45 with XSPICE, Icarus Verilog, Verilator, Yosys, KLay
 | `make crossings` | the block benches at the crossing corners (not in CI) |
 | `make loop-behavioural`, `loop-pfd`, `loop-pump`, `loop-frozen` | the development decks of the loop, swapped block by block, outside sign-off |
 | `make test` | unit tests |
-| `make check` | the test command: unit tests, the pump's layout, then `signoff run` on every configuration in `signoff/` |
+| `make check` | the test command: the pump's layout, then `signoff run` on every configuration in `signoff/`, with the unit tests beside it (their output is printed at the end) |
 | `make plots` | the plots in `doc/img` from the last bench runs |
 
 CI runs `.ci/run`, which installs `make` where it is missing and calls `make check`. The datasheet's table of characteristics is made by `scripts/datasheet_table.py` from a whole run.
