@@ -27,7 +27,7 @@ def newest(pattern):
 
 
 def tuning_curves():
-    table = np.loadtxt(newest("*vco*/spec/vco/typical/vco_curves.txt"), skiprows=1, ndmin=2)
+    table = np.loadtxt(newest("*/spec/vco/typical/vco_curves.txt"), skiprows=1, ndmin=2)
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
     for band in np.unique(table[:, 0]):
         rows = table[table[:, 0] == band]
@@ -42,7 +42,7 @@ def tuning_curves():
 
 
 def pump_curves():
-    table = np.loadtxt(newest("*cp*/spec/cp/typical/cp_curves.txt"), skiprows=1, ndmin=2)
+    table = np.loadtxt(newest("*/spec/cp/typical/cp_curves.txt"), skiprows=1, ndmin=2)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=110, sharex=True)
     for column, trim in ((2, 0), (4, 32), (6, 63)):
         upper.plot(table[:, 1], table[:, column], lw=0.9, label=f"up, trim {trim}")
@@ -52,13 +52,13 @@ def pump_curves():
     upper.legend(fontsize=6, ncol=3)
     lower.set_ylabel("up - down (uA)")
     lower.set_xlabel("pump output (V)")
-    upper.set_title("Compensated pump, typical corner (cp bench, schematic)", fontsize=9)
+    upper.set_title("Compensated pump, typical corner (cp bench, extracted pump)", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "pump_curves.png")
 
 
 def pulsed_curves():
-    table = np.loadtxt(newest("*pulse*/spec/pulse/typical/pulse_curves.txt"), skiprows=1, ndmin=2)
+    table = np.loadtxt(newest("*/spec/pulse/typical/pulse_curves.txt"), skiprows=1, ndmin=2)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=110, sharex=True)
     for level in np.unique(table[:, 0]):
         rows = table[table[:, 0] == level]
@@ -77,7 +77,7 @@ def pulsed_curves():
 
 
 def lock_transient():
-    table = read_named(newest("*loop*/spec/loop/typical/settle/settle.txt"))
+    table = read_named(newest("*/spec/loop/typical/settle/settle.txt"))
     time = table["time"] * 1e6
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=110)
     axes.plot(time, table["v(xloop.cpout)"], lw=0.5, color="tab:orange", label="pump output")
