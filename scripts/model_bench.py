@@ -1339,8 +1339,12 @@ def main():
 
         # Model on every channel, then the cold start of each. The cold start
         # needs the calibration logic; without it the figure is left out.
+        # The logic builds on a thread of its own, since the worker beside is
+        # still busy with the kick run and the cold starts would wait for it.
         logic = (ROOT / "rtl/stiquad_logic.sv").exists()
-        logic_job = beside.submit(build_logic, setup, fit_text) if logic else None
+        builder = ThreadPoolExecutor(max_workers=1)
+        logic_job = builder.submit(build_logic, setup, fit_text) if logic else None
+        builder.shutdown(wait=False)
         image = build_model(setup)
         tasks = [partial(run_channel, setup, image, row, f"channel{index:02d}") for index, row in enumerate(rows)]
         if logic:
