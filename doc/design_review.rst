@@ -690,9 +690,13 @@ figures that show each, and its state.
        differ by 4.24 uA, over the 4 uA of pulse_mismatch (107.3 against
        103.1 uA at out 0.30 V).
      - medium
-     - Open, not analysed yet.
-     - Pulse bench at fast_hot_low (build/crossings/pulse_fast_hot_low),
-       listed in signoff/pending (crossing_pulse_mismatch).
+     - Open. At each end of the range the side whose mirror has the least
+       headroom gives less charge under pulses (0.90 V: 103.4 up against
+       106.8 uA down), while the DC sweep holds both within 1.31 uA. It is
+       the switching gap of C14 and pulse_linearity, wider at 1.14 V and
+       125 C, and closes with it.
+     - Pulse bench at fast_hot_low (build/xp_fhl, pump of e0a2530), listed
+       in signoff/pending (crossing_pulse_mismatch).
    * - C17
      - The vctrl watch trips on the modulator's ripple where the rule asked
        for 256 cycles in a row past a tap, so it never acted in the
@@ -703,3 +707,25 @@ figures that show each, and its state.
        ripple").
      - Logic bench case temperature_ramp: lock lost for at most 4449
        cycles a band step, no recalibration.
+   * - C18
+     - The filter's R1 times C1 was judged only inside the loop and the
+       model, so a filter drawn outside the reach of its capacitor trim
+       showed up as a lost phase margin after a 13-minute model run, and
+       never by the block itself.
+     - low
+     - Filter bench (benches/lpf.sp): R1 C1 of every ctrim code from the
+       ratio of the inner node to the input at 90 kHz, against the plan's
+       1.7698 us. Own row lpf_rc_trim at most 8 % at the nearest code, the
+       budget's RC after trim (architecture, jitter budget). Fault
+       lpf_c1_plate (a fixed C1 plate left out) is caught there at fast.
+     - Rows lpf_rc_trim: 0.08, 3.21 and 2.05 % at typical, slow and fast,
+       codes 3, 0 and 7 (build/lpf_CORNER, commit 7cef269).
+   * - C19
+     - The mmd bench biases its divider cell from a 20 uA mirror, not the
+       bias block (R19, bench_bias).
+     - low
+     - Open. With the bias block the bench, which starts from zero because
+       the TSPC nodes have no operating point, saw the block still starting
+       after 20 ns (failure note "mmd bench: the bias block does not start
+       under uic").
+     - Listed in signoff/pending (bench_bias).
