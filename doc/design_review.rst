@@ -716,7 +716,7 @@ figures that show each, and its state.
      - Filter bench (benches/lpf.sp): R1 C1 of every ctrim code from the
        ratio of the inner node to the input at 90 kHz, against the plan's
        1.7698 us. Own row lpf_rc_trim at most 8 % at the nearest code, the
-       budget's RC after trim (architecture, jitter budget). Fault
+       loop budget's RC after trim (architecture, section 4). Fault
        lpf_c1_plate (a fixed C1 plate left out) is caught there at fast.
      - Rows lpf_rc_trim: 0.08, 3.21 and 2.05 % at typical, slow and fast,
        codes 3, 0 and 7 (build/lpf_CORNER, commit 7cef269).
