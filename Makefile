@@ -28,6 +28,14 @@ LOOP_STAGES := loop-behavioural loop-pfd loop-pump loop-frozen
 $(LOOP_STAGES): setup rtl
 	$(PYTHON) scripts/loop_bench.py --develop $(@:loop-%=%)
 
+# Pump charge against lead over the last 256 cycles of a loop run's settling
+# run, which is run again with the pump's output current saved (about 15 CPU
+# minutes), beside a pulse run with out held at the same trim and level.
+LOOP_RUN ?= build/signoff/stiquad/spec/loop/$(CORNER)
+.PHONY: pump-in-lock
+pump-in-lock: setup rtl
+	$(PYTHON) scripts/pump_in_lock.py $(LOOP_RUN) build/pump_in_lock/$(CORNER)
+
 # any bench at one corner: make bench BENCH=cp CORNER=slow
 bench: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
