@@ -282,20 +282,66 @@ def pulsed(setup, trim, offset, level, leads, ctrim=None, cport=None, name="puls
     return pump_pulse.charges(table["time"], table["v(ref)"], table["v(fb)"], table["charge"], setup["vdd"], leads)
 
 
-def pulsed_pump(setup, cp, trim, level, width, name="pulse"):
-    """Pump curves with the offset share and switching charge of a pulse run at the trim in use.
+def pulse_centre(setup, cp, width, level):
+    """Zero lead of a short run into the filter at trim 32, vfrc_mid, ctrim 3 and the planned port
+    capacitance, swung by two steps about the DC pump's zero lead, from a line through its charges.
 
-    The run holds out at level, because its leads span the modulator's
-    excursions, and into the filter a lead far from the zero lead would pull
-    the pump node off level by its net current times R1.
+    It sets the centre of the run at the trim in use, since the zero lead
+    moves little with the trim and the level.
     """
-    measured = pulsed(setup, trim, OFFSET_CODE, level, pump_pulse.MODEL_LEADS, name=name)
+    source, sink = pump_pulse.mirrors(cp, 32, level)
+    share = cp["offset_share"][OFFSET_CODE]
+    guess = (share * sink / pump_pulse.F_REF + sink * width) / source - width
+    cycles, measured_cycles = pump_pulse.swing(guess, steps=2)
+    body = pump_pulse.deck(setup["vdd"], 32, OFFSET_CODE, level, None, CONTROL, 3, fd.C_PORT, cycles)
+    _, folder = ngspice(setup, "pulse_centre", body)
+    table = read_named(folder / "pulse.txt")
+    measured = pump_pulse.charges(table["time"], table["v(ref)"], table["v(fb)"], table["charge"], setup["vdd"],
+                                  None, measured_cycles)
+    return pump_pulse.line_zero(measured)
+
+
+def swung(setup, trim, level, ctrim, cport, centre, name):
+    """Lead and net charge of each measured cycle of a run into the filter that swings about centre, and the
+    pump node's mean over each group of four cycles."""
+    cycles, measured_cycles = pump_pulse.swing(centre)
+    body = pump_pulse.deck(setup["vdd"], trim, OFFSET_CODE, level, None, CONTROL, ctrim, cport, cycles)
+    _, folder = ngspice(setup, name, body)
+    table = read_named(folder / "pulse.txt")
+    measured = pump_pulse.charges(table["time"], table["v(ref)"], table["v(fb)"], table["charge"], setup["vdd"],
+                                  None, measured_cycles)
+    groups = [range(cycle - 1, cycle + 3) for cycle in measured_cycles[len(measured_cycles) // 2 + 1:]]
+    means = [np.mean(pump_pulse.cycle_means(table["time"], table["v(ref)"], table["v(out)"], setup["vdd"], group))
+             for group in groups]
+    return measured, np.array(means)
+
+
+SWING_CENTRED = 0.1e-9                  # s, zero lead from the run's centre before it is run again
+SWING_LEVEL   = 0.1                     # V, largest group mean of the pump node from the lock voltage
+
+
+def pulsed_pump(setup, cp, trim, level, width, ctrim, cport, centre):
+    """Pump curves with the offset share and switching charge of a run into the filter at the trim in use.
+
+    The leads swing about centre, which is run once more about the run's own
+    zero lead if they lie too far apart, since the mean current then pulls
+    the pump node off level by that current times R1.
+    """
+    measured, means = swung(setup, trim, level, ctrim, cport, centre, "pulse")
     lead, slope = pump_pulse.zero_lead(measured)
+    if abs(lead - centre) > SWING_CENTRED:
+        centre = lead
+        measured, means = swung(setup, trim, level, ctrim, cport, centre, "pulse_again")
+        lead, slope = pump_pulse.zero_lead(measured)
+    drift = float(np.max(np.abs(means - level)))
+    if drift > SWING_LEVEL:
+        raise BenchError(f"pulse run: the pump node's mean moved {drift * 1e3:.0f} mV from {level:.3f} V")
     share = pump_pulse.offset_share(cp, trim, level, width, lead)
     scale = share / cp["offset_share"][OFFSET_CODE]
     switching = pump_pulse.switching(measured, cp, trim, level, width, share)
     pulsed_cp = dict(cp, offset_share=[value * scale for value in cp["offset_share"]], switching=switching)
-    return pulsed_cp, {"lead": lead, "slope": slope, "share": share, "measured": measured}
+    return pulsed_cp, {"lead": lead, "slope": slope, "share": share, "measured": measured, "centre": centre,
+                       "drift": drift}
 
 
 # ----------------------------------------------------------------------------
@@ -1269,6 +1315,7 @@ def main():
         measured_pump = pump(setup, [0, 32, 63])
         hints = measured_pump["hints"]
         vfrc = measured_pump["vfrc"]
+        centre_job = beside.submit(lambda: pulse_centre(setup, measured_pump["cp"], pfd_job.result()[0], vfrc[1]))
         port_job = beside.submit(pump_port, setup, 32, vfrc[1])
         ramp_job = beside.submit(ramp_comparator, setup, vfrc[2])
         bias_job = beside.submit(bias_start, setup)
@@ -1305,15 +1352,18 @@ def main():
                                 setup["netlist"].read_text())
 
         # The offset share and the switching charge come from one pulse run of
-        # the PFD and pump at the trim and lock voltage of most channels.
+        # the PFD and pump into the filter, at the trim and lock voltage of
+        # most channels.
         pulse_trim, pulse_level = pulse_point(rows)
         try:
-            fit["cp"], pulse = pulsed_pump(setup, measured_pump["cp"], pulse_trim, pulse_level, width)
+            fit["cp"], pulse = pulsed_pump(setup, measured_pump["cp"], pulse_trim, pulse_level, width, rows[0]["ctrim"],
+                                           cport, centre_job.result())
         except MeasureError as error:
             raise BenchError(f"pulse run: {error}") from error
-        log(f"pulse run at trim {pulse_trim}, {pulse_level:.3f} V: zero lead {pulse['lead'] * 1e9:.4f} ns, slope "
-            f"{pulse['slope'] * 1e6:.1f} uA, offset share {pulse['share']:.4f} "
-            f"(DC {measured_pump['cp']['offset_share'][OFFSET_CODE]:.4f})")
+        log(f"pulse run at trim {pulse_trim}, {pulse_level:.3f} V about {pulse['centre'] * 1e9:.4f} ns: zero lead "
+            f"{pulse['lead'] * 1e9:.4f} ns, slope {pulse['slope'] * 1e6:.1f} uA, offset share {pulse['share']:.4f} "
+            f"(DC {measured_pump['cp']['offset_share'][OFFSET_CODE]:.4f}), pump node within "
+            f"{pulse['drift'] * 1e3:.1f} mV of level")
         log("switching charge " + ", ".join(f"{lead * 1e9:.2f} ns {value * 1e12:+.1f} ps" for lead, value in
                                             zip(pulse["measured"][:, 0], fit["cp"]["switching"]["seconds"])))
 

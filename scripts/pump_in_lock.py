@@ -18,6 +18,7 @@ from signoff_corner import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 CYCLES = 256
+HELD_LEADS = [0.1e-9 + 0.2e-9 * k for k in range(9)]
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)", re.M)
 SENSE = "i(v.xloop.vsense)"
 INNER = "v(xloop.xlpf.nz)"
@@ -188,7 +189,7 @@ def measure(record, vdd, count=CYCLES):
 def held(out, trim, offset, level, vdd):
     """Lead and net charge of the model bench's pulse run with out held at level."""
     setup = {"dir": out, "header": out / "header.spice", "netlist": out / "cells.spice", "vdd": vdd}
-    return model_bench.pulsed(setup, trim, offset, level, pump_pulse.MODEL_LEADS, name="held")
+    return model_bench.pulsed(setup, trim, offset, level, HELD_LEADS, name="held")
 
 
 def held_slopes(measured, low, high):
@@ -243,7 +244,7 @@ def evaluate(out):
     figures = measure(out / "settle.txt", vdd)
     table = read_named(out / "held" / "pulse.txt")
     measured = pump_pulse.charges(table["time"], table["v(ref)"], table["v(fb)"], table["charge"], vdd,
-                                  pump_pulse.MODEL_LEADS)
+                                  HELD_LEADS)
     report(figures, measured)
 
 

@@ -10,15 +10,20 @@ F_REF = 125e6
 
 # Each lead holds for REPEAT cycles and the last one is measured, so the
 # pump's inner nodes have settled to it. LOOP_LEADS lie around the locked
-# lead at every corner, MODEL_LEADS also span the modulator's excursions of
-# about 0.6 ns either side of it.
+# lead at every corner.
 LOOP_LEADS  = [0.4e-9, 0.7e-9, 1.0e-9, 1.3e-9]
-MODEL_LEADS = [0.1e-9 + 0.2e-9 * k for k in range(9)]
 WARM        = 2
 REPEAT      = 2
 FIRST       = 2e-9
 EDGE        = 40e-12                      # s, the divider output's dac_bridge edge
 HIGH        = 2 / 3.3e9                   # s, divider output high time, two oscillator cycles
+
+# The model's leads span the modulator's excursions of about 0.6 ns either
+# side of the zero lead. Into the filter they go either side of it in turn,
+# so the mean current stays near zero and the pump node near the lock
+# voltage.
+SWING_STEP  = 0.2e-9
+SWING_STEPS = 4
 
 
 # ----------------------------------------------------------------------------
@@ -29,11 +34,29 @@ def sequence(leads):
     return [leads[0]] * WARM + [lead for lead in leads for _ in range(REPEAT)]
 
 
-def deck(vdd, trim, offset, level, leads, control, ctrim=None, cport=None):
-    """PFD, lock window and pump, fed with one lead a group of cycles, into the filter charged to level at
-    ctrim, or with out held at level where no ctrim is given."""
+def swing(centre, step=SWING_STEP, steps=SWING_STEPS):
+    """Leads of every cycle, swinging about centre by a step more each group, and the cycles measured.
+
+    Each group runs centre, centre + k step, centre, centre - k step, so every
+    measured cycle follows one at the centre, whose charge is near zero, and
+    the group's mean lead is the centre. The leads centre + j step, j = -steps
+    to steps, are measured in rising order.
+    """
+    cycles = [centre] * WARM
+    measured = {0: WARM}
+    for k in range(1, steps + 1):
+        cycles += [centre, centre + k * step, centre, centre - k * step]
+        measured[k] = len(cycles) - 3
+        measured[-k] = len(cycles) - 1
+    return cycles, [measured[j] for j in range(-steps, steps + 1)]
+
+
+def deck(vdd, trim, offset, level, leads, control, ctrim=None, cport=None, cycles=None):
+    """PFD, lock window and pump, fed with one lead a group of cycles, or with the lead of each cycle where
+    cycles is given, into the filter charged to level at ctrim, or with out held at level where no ctrim is
+    given."""
     period = 1 / F_REF
-    cycles = sequence(leads)
+    cycles = sequence(leads) if cycles is None else cycles
     points = ["0 0"]
     for cycle, lead in enumerate(cycles):
         rise = FIRST + cycle * period + lead
@@ -85,11 +108,11 @@ xcp     up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0
 +       cal_up frc frc_sel1 frc_sel0 vfrc_lo vfrc_mid vfrc_hi ib_cp out vdd 0 cp
 {load}
 .options method=trap
-.save v(ref) v(fb) i(vout)
+.save v(ref) v(fb) i(vout) v(out)
 """ + control + f"""
 tran 20p {stop:.4e} 0 50p
 let charge = i(vout)
-wrdata pulse.txt v(ref) v(fb) charge
+wrdata pulse.txt v(ref) v(fb) charge v(out)
 .endc
 """
 
@@ -111,14 +134,16 @@ def area_at(time, value, moments):
     return area[index] + (moments - time[index]) * (value[index] + at) / 2
 
 
-def charges(time, ref, fb, current, vdd, leads):
-    """Lead at the PFD inputs and net charge of the last cycle of each lead group (positive raises vctrl)."""
+def charges(time, ref, fb, current, vdd, leads, cycles=None):
+    """Lead at the PFD inputs and net charge of the last cycle of each lead group, or of the cycles given
+    (positive raises vctrl)."""
     ref_edges = rising_crossings(time, ref, vdd / 2)
     fb_edges = rising_crossings(time, fb, vdd / 2)
     period = 1 / F_REF
+    if cycles is None:
+        cycles = [WARM + (group + 1) * REPEAT - 1 for group in range(len(leads))]
     measured = []
-    for group in range(len(leads)):
-        cycle = WARM + (group + 1) * REPEAT - 1
+    for cycle in cycles:
         if cycle >= ref_edges.size:
             raise MeasureError(f"the pulse run holds {ref_edges.size} reference edges, not {cycle + 1}")
         edge = ref_edges[cycle]
@@ -129,6 +154,29 @@ def charges(time, ref, fb, current, vdd, leads):
         charge = area_at(time, current, [start, stop])
         measured.append((after[0] - edge, charge[1] - charge[0]))
     return np.array(measured)
+
+
+def cycle_means(time, ref, value, vdd, cycles):
+    """Mean of value over each of the given reference cycles, from half a period before its edge to half after."""
+    ref_edges = rising_crossings(time, ref, vdd / 2)
+    period = 1 / F_REF
+    if max(cycles) >= ref_edges.size:
+        raise MeasureError(f"the pulse run holds {ref_edges.size} reference edges, not {max(cycles) + 1}")
+    edges = ref_edges[list(cycles)]
+    before = area_at(time, value, edges - period / 2)
+    after = area_at(time, value, edges + period / 2)
+    return (after - before) / period
+
+
+def line_zero(measured):
+    """Lead where a straight line through every measured charge crosses zero, inside the leads or not."""
+    leads, charges = measured[:, 0], measured[:, 1]
+    if leads.size < 2 or np.ptp(leads) <= 0:
+        raise MeasureError("a line through the pulse run needs two distinct leads")
+    slope, intercept = np.polyfit(leads, charges, 1)
+    if not slope > 0:
+        raise MeasureError("the net charge does not rise with the lead")
+    return -intercept / slope
 
 
 def zero_lead(measured):

@@ -182,7 +182,7 @@ def test_sensed_deck_of_another_deck_fails():
 # ----------------------------------------------------------------------------
 
 def held_points(slope, zero):
-    leads = np.array(pl.pump_pulse.MODEL_LEADS)
+    leads = np.array(pl.HELD_LEADS)
     return np.column_stack([leads, slope * (leads - zero) + 20e-6 * np.maximum(leads - 1.2e-9, 0)])
 
 

@@ -5,9 +5,11 @@ import numpy as np
 import pytest
 
 import pump_pulse as pp
+from measure import MeasureError
 from signoff_corner import BenchError
 
 PERIOD = 1 / pp.F_REF
+LEADS  = [0.1e-9 + 0.2e-9 * k for k in range(9)]
 
 
 def flat_pump(source=100e-6, sink=100e-6, trims=(0, 32, 63)):
@@ -17,7 +19,7 @@ def flat_pump(source=100e-6, sink=100e-6, trims=(0, 32, 63)):
     return {"volts": volts, "trims": list(trims), "up": up, "dn": dn, "offset_share": [0.0, 0.04, 0.08, 0.12]}
 
 
-def pulse_points(slope, zero, leads=pp.MODEL_LEADS):
+def pulse_points(slope, zero, leads=LEADS):
     leads = np.asarray(leads)
     return np.column_stack([leads, slope * (leads - zero)])
 
@@ -72,14 +74,14 @@ def test_switching_of_a_shallower_pump():
     assert share == pytest.approx(0.1, rel=1e-9)
     assert table["first"] == pytest.approx(0.1e-9)
     assert table["step"] == pytest.approx(0.2e-9)
-    assert table["seconds"] == pytest.approx(list(-0.1 * (np.array(pp.MODEL_LEADS) - 0.8e-9)), abs=1e-15)
+    assert table["seconds"] == pytest.approx(list(-0.1 * (np.array(LEADS) - 0.8e-9)), abs=1e-15)
 
 
 def test_switching_of_a_matching_pump_is_zero():
     pump = flat_pump()
     measured = pulse_points(100e-6, 0.8e-9)
     table = pp.switching(measured, pump, 32, 0.6, 0.2e-9, 0.1)
-    assert table["seconds"] == pytest.approx([0.0] * len(pp.MODEL_LEADS), abs=1e-16)
+    assert table["seconds"] == pytest.approx([0.0] * len(LEADS), abs=1e-16)
 
 
 def test_switching_on_uneven_leads_fails():
@@ -89,17 +91,82 @@ def test_switching_on_uneven_leads_fails():
 
 
 def test_deck_holds_out_without_a_filter_trim():
-    body = pp.deck(1.2, 37, 3, 0.55, pp.MODEL_LEADS, "\n.control\n")
+    body = pp.deck(1.2, 37, 3, 0.55, LEADS, "\n.control\n")
     assert "vout    out 0 0.550000" in body
     assert "xlpf" not in body and "vctrim" not in body
 
 
 def test_deck_holds_every_lead_group():
-    body = pp.deck(1.2, 37, 3, 0.55, pp.MODEL_LEADS, "\n.control\n", 5, 0.23e-12)
+    body = pp.deck(1.2, 37, 3, 0.55, LEADS, "\n.control\n", 5, 0.23e-12)
     assert "vtrim5 trim5 0 1.2" in body and "vtrim1 trim1 0 0" in body
     assert "voff1   offset1 0 1.2" in body and "voff0   offset0 0 1.2" in body
     assert "vctrim2 ctrim2 0 1.2" in body and "vctrim1 ctrim1 0 0" in body and "vctrim0 ctrim0 0 1.2" in body
     assert "vout    out in 0" in body and "cport   vctrl 0 2.3000e-13" in body
     assert ".ic v(in)=0.550000 v(vctrl)=0.550000 v(xlpf.nz)=0.550000" in body
-    stop = pp.FIRST + len(pp.sequence(pp.MODEL_LEADS)) * PERIOD
+    stop = pp.FIRST + len(pp.sequence(LEADS)) * PERIOD
     assert f"tran 20p {stop:.4e}" in body
+
+
+# ----------------------------------------------------------------------------
+# Leads that swing about the zero lead
+# ----------------------------------------------------------------------------
+
+def test_swing_measures_every_lead_in_rising_order():
+    cycles, measured = pp.swing(1.2e-9)
+    leads = np.array([cycles[k] for k in measured])
+    assert leads == pytest.approx(1.2e-9 + 0.2e-9 * np.arange(-4, 5), abs=1e-18)
+    assert cycles[:pp.WARM] == [1.2e-9] * pp.WARM
+    assert len(cycles) == pp.WARM + 4 * pp.SWING_STEPS
+    # every measured cycle follows one at the centre
+    assert all(cycles[k - 1] == 1.2e-9 for k in measured)
+    assert measured[0] == len(cycles) - 1 and measured[-1] == len(cycles) - 3
+
+
+def test_swing_mean_lead_is_the_centre():
+    cycles, _ = pp.swing(0.9e-9, 0.1e-9, 3)
+    assert np.mean(cycles) == pytest.approx(0.9e-9)
+    assert min(cycles) == pytest.approx(0.6e-9) and max(cycles) == pytest.approx(1.2e-9)
+
+
+def test_deck_takes_the_lead_of_every_cycle():
+    cycles, _ = pp.swing(1.2e-9)
+    body = pp.deck(1.2, 37, 3, 0.55, None, "\n.control\n", 5, 0.23e-12, cycles)
+    stop = pp.FIRST + len(cycles) * PERIOD
+    assert f"tran 20p {stop:.4e}" in body
+    # the sixth cycle leads by 1.0 ns, the eighth by 1.6 ns
+    for cycle in (5, 7):
+        rise = pp.FIRST + cycle * PERIOD + cycles[cycle]
+        assert f"{rise:.6e} 0 {rise + pp.EDGE:.6e} 1.2" in body
+    assert "wrdata pulse.txt v(ref) v(fb) charge v(out)" in body
+
+
+def square(time, period=PERIOD, first=pp.FIRST):
+    return np.where(((time - first) % period) < period / 2, 1.2, 0.0) * (time >= first)
+
+
+def test_cycle_means_of_a_known_node():
+    time = np.arange(0, pp.FIRST + 6 * PERIOD, 5e-12)
+    ref = square(time)
+    # out steps from 0.5 to 0.7 V at the third reference edge; a cycle spans half a period either side
+    out = np.where(time < pp.FIRST + 2 * PERIOD, 0.5, 0.7)
+    means = pp.cycle_means(time, ref, out, 1.2, [1, 2, 4])
+    assert means == pytest.approx([0.5, 0.6, 0.7], abs=2e-3)
+
+
+def test_cycle_means_past_the_run_fail():
+    time = np.arange(0, pp.FIRST + 3 * PERIOD, 5e-12)
+    with pytest.raises(MeasureError):
+        pp.cycle_means(time, square(time), np.zeros_like(time), 1.2, [5])
+
+
+def test_line_zero_beyond_the_measured_leads():
+    measured = pulse_points(95e-6, 1.5e-9, pp.LOOP_LEADS)
+    assert pp.line_zero(measured) == pytest.approx(1.5e-9, rel=1e-9)
+    assert pp.line_zero(measured[::-1]) == pytest.approx(1.5e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("measured", [pulse_points(-95e-6, 1.0e-9, pp.LOOP_LEADS),
+                                      pulse_points(95e-6, 1.0e-9, [1e-9, 1e-9])])
+def test_line_zero_of_a_falling_or_single_lead_fails(measured):
+    with pytest.raises(MeasureError):
+        pp.line_zero(measured)
