@@ -183,42 +183,55 @@ def measure(record, vdd, count=CYCLES):
 
 
 # ----------------------------------------------------------------------------
-# Pulse run with out held, at the run's trim and lock voltage
+# Pulse runs of the model bench at the run's trim and lock voltage
 # ----------------------------------------------------------------------------
 
+def bench_setup(out, vdd):
+    return {"dir": out, "header": out / "header.spice", "netlist": out / "cells.spice", "vdd": vdd}
+
+
 def held(out, trim, offset, level, vdd):
-    """Lead and net charge of the model bench's pulse run with out held at level."""
-    setup = {"dir": out, "header": out / "header.spice", "netlist": out / "cells.spice", "vdd": vdd}
-    return model_bench.pulsed(setup, trim, offset, level, HELD_LEADS, name="held")
+    """Lead and net charge of the pulse run with out held at level."""
+    return model_bench.pulsed(bench_setup(out, vdd), trim, offset, level, HELD_LEADS, name="held")
 
 
-def held_slopes(measured, low, high):
+def swung(out, trim, level, ctrim, cport, centre, vdd):
+    """Lead and net charge of the pulse run into the filter swung about centre, and the pump node's drift."""
+    measured, means = model_bench.swung(bench_setup(out, vdd), trim, level, ctrim, cport, centre, "swung")
+    return measured, float(np.max(np.abs(means - level)))
+
+
+def slopes(measured, low, high):
     """Slope at the zero lead, as the model bench takes it, and of a line through the leads from low to high."""
     _, slope = pump_pulse.zero_lead(measured)
     inside = (measured[:, 0] >= low) & (measured[:, 0] <= high)
     if np.count_nonzero(inside) < 2:
-        raise MeasureError("fewer than two held leads within the leads of the lock")
+        raise MeasureError("fewer than two pulsed leads within the leads of the lock")
     line = np.polyfit(measured[inside, 0], measured[inside, 1], 1)[0]
     return slope, line
 
 
 def settings(folder):
+    """Pump trim, offset, filter trim and port capacitance of a settling run."""
     params = dict(PARAM.findall((folder / "settle.sp").read_text()))
     try:
-        return int(params["trim"]), int(params["offset"])
+        return int(params["trim"]), int(params["offset"]), int(params["ctrim"]), float(params["cport"])
     except (KeyError, ValueError) as error:
-        raise MeasureError(f"{folder / 'settle.sp'} sets no trim or offset") from error
+        raise MeasureError(f"{folder / 'settle.sp'} sets no trim, offset, ctrim or cport") from error
 
 
 def header_vdd(path):
-    match = re.search(r"^\.param vdd=(\S+)", Path(path).read_text(), re.M)
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"no header: {error}") from error
+    match = re.search(r"^\.param vdd=(\S+)", text, re.M)
     if not match:
         raise MeasureError(f"{path} sets no vdd")
     return float(match.group(1))
 
 
-def report(figures, measured):
-    slope, line = held_slopes(measured, figures["lead_low"], figures["lead_high"])
+def report(figures, pulsed):
     print(f"cycles = {figures['cycles']}")
     print(f"vctrl_v = {figures['vctrl']:.4f}")
     print(f"lead_mean_ns = {figures['lead_mean'] * 1e9:.4f}")
@@ -234,34 +247,60 @@ def report(figures, measured):
     print(f"charge_mean_fc = {figures['charge_mean'] * 1e15:.3f}")
     print(f"zero_lead_ns = {figures['zero_lead'] * 1e9:.4f}")
     print(f"residual_fc = {figures['residual'] * 1e15:.3f}")
-    print(f"held_zero_lead_ns = {pump_pulse.zero_lead(measured)[0] * 1e9:.4f}")
-    print(f"held_slope_ua = {slope * 1e6:.2f}")
-    print(f"held_line_ua = {line * 1e6:.2f}")
+    for name, measured in pulsed.items():
+        slope, line = slopes(measured, figures["lead_low"], figures["lead_high"])
+        print(f"{name}_zero_lead_ns = {pump_pulse.zero_lead(measured)[0] * 1e9:.4f}")
+        print(f"{name}_slope_ua = {slope * 1e6:.2f}")
+        print(f"{name}_line_ua = {line * 1e6:.2f}")
+
+
+def pulse_record(folder, vdd, leads=None, cycles=None):
+    table = read_named(folder / "pulse.txt")
+    return pump_pulse.charges(table["time"], table["v(ref)"], table["v(fb)"], table["charge"], vdd, leads, cycles)
 
 
 def evaluate(out):
+    """Figures of the sensed settling run and of both pulse runs in out."""
     vdd = header_vdd(out / "header.spice")
     figures = measure(out / "settle.txt", vdd)
-    table = read_named(out / "held" / "pulse.txt")
-    measured = pump_pulse.charges(table["time"], table["v(ref)"], table["v(fb)"], table["charge"], vdd,
-                                  HELD_LEADS)
-    report(figures, measured)
+    try:
+        centre = float((out / "swung" / "centre.txt").read_text())
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{out} holds no swung run's centre: {error}") from error
+    pulsed = {"held": pulse_record(out / "held", vdd, HELD_LEADS),
+              "swung": pulse_record(out / "swung", vdd, None, pump_pulse.swing(centre)[1])}
+    report(figures, pulsed)
+
+
+def pulse_runs(out):
+    """Held and swung pulse runs at the sensed run's trim and lock voltage, swung about its zero lead."""
+    vdd = header_vdd(out / "header.spice")
+    figures = measure(out / "settle.txt", vdd)
+    trim, offset, ctrim, cport = settings(out)
+    level, centre = figures["vctrl"], figures["zero_lead"]
+    print(f"# pulse runs at trim {trim}, {level:.4f} V, swung about {centre * 1e9:.4f} ns", flush=True)
+    held(out, trim, offset, level, vdd)
+    _, drift = swung(out, trim, level, ctrim, cport, centre, vdd)
+    (out / "swung" / "centre.txt").write_text(f"{centre:.6e}\n")
+    print(f"# swung run: pump node's group means within {drift * 1e3:.1f} mV of {level:.4f} V", flush=True)
 
 
 def main(arguments):
     if len(arguments) == 2 and arguments[0] == "--measure":
         evaluate(Path(arguments[1]))
         return
+    if len(arguments) == 2 and arguments[0] == "--pulse":
+        if "SPICE_USERINIT_DIR" not in os.environ:
+            raise MeasureError("SPICE_USERINIT_DIR names no folder with the kit's .spiceinit")
+        pulse_runs(Path(arguments[1]).resolve())
+        evaluate(Path(arguments[1]).resolve())
+        return
     if len(arguments) != 2:
-        raise MeasureError("usage: pump_in_lock.py RUN OUT | --measure OUT")
+        raise MeasureError("usage: pump_in_lock.py RUN OUT | --pulse OUT | --measure OUT")
     run, out = Path(arguments[0]).resolve(), Path(arguments[1]).resolve()
     print(f"# rerunning {run / 'settle'} in {out}", flush=True)
-    record = rerun(run, out)
-    vdd = header_vdd(out / "header.spice")
-    trim, offset = settings(out)
-    level = measure(record, vdd)["vctrl"]
-    print(f"# pulse run with out held at trim {trim}, {level:.4f} V", flush=True)
-    held(out, trim, offset, level, vdd)
+    rerun(run, out)
+    pulse_runs(out)
     evaluate(out)
 
 

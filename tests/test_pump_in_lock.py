@@ -187,21 +187,22 @@ def held_points(slope, zero):
 
 
 def test_held_slopes_at_the_zero_lead_and_over_the_lock():
-    slope, line = pl.held_slopes(held_points(90e-6, 0.8e-9), 0.55e-9, 1.05e-9)
+    slope, line = pl.slopes(held_points(90e-6, 0.8e-9), 0.55e-9, 1.05e-9)
     assert slope == pytest.approx(90e-6, rel=1e-6)
     assert line == pytest.approx(90e-6, rel=1e-6)
-    slope, line = pl.held_slopes(held_points(90e-6, 0.8e-9), 1.25e-9, 1.75e-9)
+    slope, line = pl.slopes(held_points(90e-6, 0.8e-9), 1.25e-9, 1.75e-9)
     assert line == pytest.approx(110e-6, rel=1e-6)
 
 
 def test_held_slopes_of_a_narrow_lock_fail():
     with pytest.raises(MeasureError):
-        pl.held_slopes(held_points(90e-6, 0.8e-9), 0.95e-9, 1.05e-9)
+        pl.slopes(held_points(90e-6, 0.8e-9), 0.95e-9, 1.05e-9)
 
 
 def test_settings_of_a_deck(tmp_path):
-    (tmp_path / "settle.sp").write_text(".param trim    = 28\n.param offset  = 3\n")
-    assert pl.settings(tmp_path) == (28, 3)
+    (tmp_path / "settle.sp").write_text(".param trim    = 28\n.param ctrim   = 3\n.param offset  = 3\n"
+                                        ".param cport   = 2.28e-13\n")
+    assert pl.settings(tmp_path) == (28, 3, 3, 2.28e-13)
     (tmp_path / "settle.sp").write_text(".param trim    = 28\n")
     with pytest.raises(MeasureError):
         pl.settings(tmp_path)
