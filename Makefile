@@ -30,7 +30,8 @@ $(LOOP_STAGES): setup rtl
 
 # Pump charge against lead over the last 256 cycles of a loop run's settling
 # run, which is run again with the pump's output current saved (about 15 CPU
-# minutes), beside a pulse run with out held at the same trim and level.
+# minutes), and the model bench's pulse runs, held and swung into the filter,
+# at the same trim and lock voltage.
 LOOP_RUN ?= build/signoff/stiquad/spec/loop/$(CORNER)
 .PHONY: pump-in-lock
 pump-in-lock: setup rtl

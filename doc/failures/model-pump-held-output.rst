@@ -42,6 +42,8 @@ so the mean current stayed near zero and every measured cycle followed one at
 the centre. At typical the pump node's four-cycle means stayed within 9.9 mV
 of the lock voltage, and the zero lead was 1.156 ns with a slope of 53.2 uA,
 against 1.018 ns and 100.2 uA with out held (build/m_model_typical,
-build/m_base_typical). The failure note "Model: pump gain halved under the
-modulator's excursions" follows what this did to the jitter estimate and why
-the run was taken back. The model bench's pulse run holds out.
+build/m_base_typical). It was taken back for a while, because the loop
+bench's step agreement seemed to deny the halved slope, and restored once
+the locked settling run, run again with the pump's current saved, gave the
+same slope (failure note "Model: pump gain halved under the modulator's
+excursions"). The model bench's pulse run drives the filter.
