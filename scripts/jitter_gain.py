@@ -20,7 +20,7 @@ CHANNEL = re.compile(r"^# jitter budget at ([\d.]+) GHz, an estimate; model phas
 
 def row_of(log, ghz):
     """Oscillator gain (Hz/V) and crossover (Hz) of one channel's line in a model bench log."""
-    match = re.search(rf"^# {ghz:.4f} GHz band \d+ vlock \S+ V Kvco +([\d.]+) MHz/V trim \d+ fc ([\d.]+) MHz", log,
+    match = re.search(rf"^# {ghz:.4f} GHz band +\d+ vlock +\S+ V Kvco +([\d.]+) MHz/V trim +\d+ fc +([\d.]+) MHz", log,
                       re.M)
     if not match:
         raise MeasureError(f"the log holds no row for {ghz:.4f} GHz")

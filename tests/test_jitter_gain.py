@@ -9,6 +9,7 @@ from measure import MeasureError
 
 LOG = """# 3.2850 GHz band 18 vlock 0.607 V Kvco  92.4 MHz/V trim 23 fc 1.92 MHz pm 54.4 deg lock +1.12 ppm
 # 3.2900 GHz band 18 vlock 0.661 V Kvco  80.0 MHz/V trim 23 fc 1.91 MHz pm 54.5 deg lock +2.80 ppm
+# 3.2100 GHz band  2 vlock 0.654 V Kvco  83.7 MHz/V trim 29 fc 2.07 MHz pm 53.2 deg lock +1.58 ppm
 # jitter budget at 3.2850 GHz, an estimate; model phase record alone 0.584 ps
 """
 
@@ -67,6 +68,7 @@ def test_fitted_loop_crosses_at_the_row():
 def test_row_of_the_named_channel():
     assert jg.row_of(LOG, 3.285) == pytest.approx((92.4e6, 1.92e6))
     assert jg.row_of(LOG, 3.29) == pytest.approx((80.0e6, 1.91e6))
+    assert jg.row_of(LOG, 3.21) == pytest.approx((83.7e6, 2.07e6))
     with pytest.raises(MeasureError):
         jg.row_of(LOG, 3.3)
 
