@@ -1619,12 +1619,13 @@ The parts below are not built or not finished. Each stands in
        some 13 minutes in, and the faults check 648 s, most of it the
        model bench rerun at three corners under the filter fault.
    * - model_fit_gaps
-     - The model bench's pulse run holds the pump's output at the lock
-       voltage. A run into the filter with leads taken in turn either side
-       of the zero lead found about half the held slope and 1.721 ps of
-       jitter at typical, which the loop bench's agreement does not bear
-       out, so a transistor run that settles which pulse run describes the
-       pump under the modulator's excursions is still to be made.
+     - In lock the pump's charge rises by about half the slope that a pulse
+       run with its output held shows, as the model bench's pulse run into
+       the filter finds. The phase margin and the linear lines of the jitter
+       estimate still take the loop gain from the pump's DC current. At the
+       gain in lock the jitter estimate of the worst channel rises to about
+       1.47, 1.58 and 1.38 ps at typical, slow and fast, against at most
+       1.5.
    * - crossing_pulse_mismatch
      - At the fast-and-hot low-supply crossing the pulsed up and down
        slopes of the pump differ by 4.24 uA against at most 4 ("stiquad

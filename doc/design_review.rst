@@ -599,7 +599,7 @@ its fix and the run that covers it.
        lock voltage that most channels use, and the model adds the switching
        charge per cycle by lead; the offset share comes from the same run, as
        in the loop bench's model step (scripts/pump_pulse.py serves both).
-     - Rows jitter and fractional_spur: jitter 1.351, 1.375 and 1.382 ps with folding lines of 0.19, 0.33 and 0.14 ps, fractional_spur -56.2, -50.5 and -55.3 dBc (model bench, whole run of 686ebc8), met with out held. A pulse run into the filter swung about the zero lead (C12) gave 1.721, 1.363 and 1.444 ps and -50.1, -47.6 and -54.3 dBc (build/m_model_CORNER) and was taken back, listed in signoff/pending under model_fit_gaps.
+     - Rows jitter and fractional_spur: jitter 1.351, 1.375 and 1.382 ps with folding lines of 0.19, 0.33 and 0.14 ps, fractional_spur -56.2, -50.5 and -55.3 dBc (model bench, whole run of 686ebc8), met with out held. With the pulse run swung into the filter about the zero lead (C12), restored once the locked settling run confirmed its slope, jitter 1.393, 1.370 and 1.466 ps with folding lines of 0 and fractional_spur -55.71, -51.88 and -51.58 dBc (build/pf_model_CORNER), met; the linear jitter lines still take the pump's DC gain (signoff/pending, model_fit_gaps).
    * - R22
      - While one side of the pump conducted alone, the steering node x took
        the idle side's whole current and moved 110 to 180 mV, so the pulsed
@@ -647,14 +647,14 @@ figures that show each, and its state.
      - The loop bench's pulse run drives the filter at the trim in use,
        charged to the lock voltage, and its model step takes that run's
        switching charge (failure note "Model: pulse run with the pump output
-       held"). A model bench pulse run into the filter, with its leads taken
-       in turn either side of the zero lead so that the pump node's mean
-       stays at the lock voltage, found the pump's slope at about half the
-       DC slope, which the loop bench's agreement does not bear out. It was
-       taken back, and the model bench's pulse run holds out (failure note
-       "Model: pump gain halved under the modulator's excursions";
-       signoff/pending, model_fit_gaps).
-     - Row model_agreement: 6.19, 14.79 and 8.29 % (whole run of 686ebc8), met. The swung run gave jitter 1.721, 1.363 and 1.444 ps at typical, slow and fast (build/m_model_CORNER).
+       held"). The model bench's pulse run drives the filter too, with its
+       leads taken in turn either side of the zero lead so that the pump
+       node's mean stays at the lock voltage. The locked settling run, run
+       again with the pump's output current saved, confirms its slope of
+       about half the held one (failure note "Model: pump gain halved under
+       the modulator's excursions"). The phase margin and the linear jitter
+       lines still take the pump's DC gain (signoff/pending, model_fit_gaps).
+     - Row model_agreement: 6.19, 14.79 and 8.29 % (whole run of 686ebc8), met. Slope of charge against lead over the last 256 cycles of the settling run 46.9, 40.8 and 68.4 uA, swung pulse run 46.2, 39.5 and 66.8 uA, held pulse run 89.4, 77.9 and 121.3 uA at typical, slow and fast (build/pumpfit/CORNER).
    * - C13
      - At slow the loop crosses over at 1.80 to 1.88 MHz, 6 to 10 % below
        the 2.0 MHz of the plan, because the pump gives 81 uA at trim 32

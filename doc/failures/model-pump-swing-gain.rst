@@ -20,19 +20,116 @@ centre carries 8.2 fC after an excursion of +0.2 ns and 14.4 fC after one of
 +0.8 ns, against 6.4 fC after another cycle at the centre, while the
 excursions themselves fell 10 to 40 fC short of 100 uA times their lead. The
 model's pump is a table of charge against lead with no memory, so its loop
-gain for every change of lead falls to about half. Its loop then crosses
-over lower, nearer the filter's zero, with less margin, and its phase record
-keeps more of the modulator's noise. The phase margin row is computed from
-the pump's DC current and does not see this.
+gain for every change of lead falls to about half, and its loop crosses
+over lower. The phase margin row is computed from the pump's DC current and
+does not see this.
 
-**Fix.** Taken back, and open. The loop bench's step takes its model pump
-from one-sided leads of 0.4 to 1.3 ns into the filter and agrees with the
-transistor settling run within 6.2, 14.8 and 8.3 % (model_agreement, whole
-run of 686ebc8), which a pump at half its gain in the loop would not allow.
-Until a transistor run shows which of the two pulse runs describes the pump
-under the modulator's excursions, the model bench keeps its pulse run with out
-held, as the pulse bench holds it, and the jitter row stays on that run. The
-charge that out's steps cost the pump is the same switching gap that keeps
-pulse_gain_high and pulse_linearity open (failure note "Pump: steering switch
-off before the output switch is on"). The swung run's figures stand in
-signoff/pending under model_fit_gaps.
+**Transistor run.** The loop bench's settling run of the whole run of e0a2530
+was run again at each corner with a 0 V source between the pump's output and
+the filter. Over its last 256 reference cycles the net charge of each cycle
+was fitted against the cycle's lead and the previous cycle's lead, both
+taken about their mean. The model bench's two pulse runs were made at the
+same trim and lock voltage, the swung one about the zero lead found in lock
+(``make pump-in-lock``, build/pumpfit/CORNER, commit 7147b59). The figures
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Trim, lock voltage
+     - 28, 0.586 V
+     - 29, 0.513 V
+     - 36, 0.528 V
+   * - Lead in lock, mean and rms (ns)
+     - 1.188, 0.230
+     - 1.122, 0.228
+     - 1.209, 0.229
+   * - Slope in lock (uA), on the previous lead (uA)
+     - 46.9, +5.8
+     - 40.8, +6.3
+     - 68.4, +8.0
+   * - Zero lead in lock (ns)
+     - 1.168
+     - 1.099
+     - 1.184
+   * - Swung run: zero lead (ns), slope (uA)
+     - 1.168, 46.2
+     - 1.080, 39.5
+     - 1.184, 66.8
+   * - Held run: zero lead (ns), slope (uA)
+     - 1.019, 89.4
+     - 0.989, 77.9
+     - 1.038, 121.3
+
+The swung run describes the pump in lock. Its slope lies within 1.6 uA of
+the fitted one and its zero lead within 20 ps, while the held run gives
+about twice the slope and a zero lead 0.11 to 0.15 ns shorter. The standard error of
+each fitted slope is under 0.3 uA, and the fit leaves 0.5 to 0.7 fC a
+cycle. The charge kept in the filter's capacitors, with the element values
+of the loop bench's block runs, gave 42.0 uA at typical, so the sensed
+current is not at fault.
+
+The loop bench's step agreement did not show the halved gain because its
+largest differences come in the first cycles after the step. There the leads
+start at 0.44 ns and stay mostly below the zero lead, and the same fit over
+cycles 0 to 20 of the typical run gives 58.2 uA with +14.1 uA on the
+previous lead.
+
+**Fix.** The model bench's pulse run drives the filter again, swung about its
+zero lead (section 5 of the model's README). With it the model bench gave
+the figures below (build/pf_model_CORNER, commit ffbf254).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Pulse run: trim, level
+     - 32, 0.594 V
+     - 32, 0.572 V
+     - 30, 0.648 V
+   * - Pulse run: zero lead (ns), slope (uA)
+     - 1.154, 48.3
+     - 1.097, 39.5
+     - 1.219, 57.0
+   * - pm_deg (deg)
+     - 53.76
+     - 53.06
+     - 52.99
+   * - spur_dbc (dBc)
+     - -55.71
+     - -51.88
+     - -51.58
+   * - jitter_ps (ps), folding line (ps)
+     - 1.393, 0
+     - 1.370, 0
+     - 1.466, 0
+   * - Model phase record alone (ps)
+     - 0.584
+     - 0.625
+     - 0.629
+
+The folding line is 0 because the model's own phase record now holds less
+than the linear modulator line (0.958, 0.815 and 1.123 ps). That line, the
+pump's, the other linear lines, the crossover and the phase margin are
+still figured with the pump's DC current, while in lock the pump gives 0.59,
+0.61 and 0.63 of the held slope at typical, slow and fast (0.52, 0.52 and
+0.56 without the previous lead's share). Rescaled to those gains, the
+crossover of the channel with the largest sum falls from 1.92, 1.81 and
+2.07 MHz to 1.21, 1.17 and 1.40 MHz, the modulator line to 0.545, 0.478 and
+0.684 ps, near the model's own record, and the pump's line rises to 1.324,
+1.420 and 1.185 ps. The sum is then 1.470, 1.582 and 1.383 ps, and 1.555,
+1.698 and 1.424 ps at the lower gains (scripts/jitter_gain.py on
+build/pf_model_CORNER). The jitter row is therefore at risk at slow. This
+stands in signoff/pending under model_fit_gaps.
+
+The charge that out's steps cost the pump is the same switching gap that
+keeps pulse_gain_high and pulse_linearity open (failure note "Pump: steering
+switch off before the output switch is on"), so a pump that keeps its charge
+when out moves is the fix in the design.

@@ -117,7 +117,7 @@ The jitter estimate's lines are given below against their budget in the plan, in
 | reference | 0.15 | 0.119 | 0.116 | 0.124 |
 | total | 1.36 | 1.371 | 1.346 | 1.461 |
 
-The pump's line is over its budget at every corner. It is set by the offset sink, which conducts all the time, and by the mirrors' flicker, and the lower modulator line of the re-placed filter leaves room for it in the total. The oscillator's line now comes from its kick run (-118.8, -115.7 and -122.2 dBc/Hz at 1 MHz at typical, slow and fast, against -123.1, -119.6 and -126.0 dBc/Hz from the expression used before). The model bench takes the pump's pulsed curve with its output held at the lock voltage. A pulse run into the filter with leads taken in turn either side of the zero lead found the pump's slope at about half the DC slope and gave 1.721 ps at typical, but the loop bench's step, whose pump comes from one-sided leads into the filter, agrees with the settling run within 6 to 15 %, so that run was taken back and stands in `signoff/pending` (model_fit_gaps).
+The pump's line is over its budget at every corner. It is set by the offset sink, which conducts all the time, and by the mirrors' flicker, and the lower modulator line of the re-placed filter leaves room for it in the total. The oscillator's line now comes from its kick run (-118.8, -115.7 and -122.2 dBc/Hz at 1 MHz at typical, slow and fast, against -123.1, -119.6 and -126.0 dBc/Hz from the expression used before). These figures take the pump's pulsed curve with its output held at the lock voltage. The locked settling run, run again with the pump's output current saved, shows the pump's charge rising by about half the held slope, as a pulse run into the filter swung about the zero lead does, so the model bench's pulse run drives the filter again. With it the jitter estimate is 1.393, 1.370 and 1.466 ps, but its linear lines still take the loop gain from the pump's DC current, and at the gain in lock they sum to about 1.47, 1.58 and 1.38 ps (`signoff/pending`, model_fit_gaps).
 
 ![tuning curves](doc/img/tuning_curves.png) ![pump curves](doc/img/pump_curves.png) ![pulsed pump curves](doc/img/pulsed_curves.png) ![settling run](doc/img/lock_transient.png) ![phase noise by source](doc/img/phase_noise_sources.png)
 

@@ -74,7 +74,8 @@ The model bench is a command bench (`model`) with every analog block in its cell
 | pump | bias taps; up and down DC curves from 0.10 to 1.10 V at trims 0, 32 and 63; offset and cal_up shares at 0.6 V; force resistance at vfrc_mid |
 | pump_port | capacitance of the idle pump's output at vfrc_mid, trim 32, added to the filter's C2 |
 | filter | every rppd and cap_cmim of the filter alone, at its corner value, each capacitor placed on its node and trim bit |
-| pulse | PFD, lock window and pump through kit buffers with out held at the lock voltage, offset code 3, at the trim that most channels use, one lead a pair of cycles from 0.1 to 1.7 ns in 0.2 ns steps; the net charge per cycle at each lead |
+| pulse_centre | PFD, lock window and pump into the filter at trim 32, vfrc_mid, ctrim 3 and the planned port capacitance, leads within 0.4 ns of the DC pump's zero lead as in the pulse run; the lead where a line through the charges crosses zero |
+| pulse | PFD, lock window and pump through kit buffers into the filter charged to the lock voltage, offset code 3, at the trim that most channels use and the chosen ctrim; leads within 0.8 ns of the centre in 0.2 ns steps, each after a cycle at the centre; the net charge per cycle at each lead and the mean of the pump node |
 | pfd | reset pulse width and edge rate with ref and fb together |
 | rampcmp | the rampcmp bench's circuit ramped through vfrc_hi at 55 and 27.5 mV/us; the comparator's trip after each crossing |
 | bias_start | bias block enabled with the pump, the HBT receivers and the comparator on its outputs; the time until the pump's reference, an HBT reference and the force taps stay within 1 % |
@@ -87,7 +88,9 @@ The band of a channel is the one whose frequency at vfrc_mid lies nearest the ch
 
 The pulse run sets two parts of the pump's fit, in the same way as the loop bench's model step. The offset share is scaled so that the model's pump, with its DC currents and the PFD's reset overlap, carries no net charge at the lead where the pulse run's charge crosses zero. The switching charge is what the pulse run carries at each lead beyond that model pump, divided by the mean of the up and down currents at the run's trim and voltage, so the model scales it with its own curves at other trims. Beyond the measured leads it holds its end values.
 
-The pulse run holds out at the lock voltage, as the pulse bench does. A run into the filter, with its leads taken in turn either side of the zero lead so that the pump node's mean stays at the lock voltage, was tried at typical, slow and fast. It found the charge rising by 53, 35 and 73 uA per ns of lead, about half the held slope, and the jitter estimate rose to 1.721 ps at typical (build/m_model_typical). The loop bench's step, whose model takes its pump from one-sided leads into the filter, agrees with the transistor settling run within 6 to 15 %, which a pump at half its gain would not. The swung run was therefore taken back, and the question stands in signoff/pending under model_fit_gaps (failure note "Model: pump gain halved under the modulator's excursions").
+The pulse run drives the filter, because each pulse moves the pump output by some 0.2 V and the mirror drains take part of the charge, which a held output hides. Its leads go to either side of the centre in turn, so the mean current stays near zero and the pump node near the lock voltage. The centre is the zero lead of pulse_centre. Where the run's own zero lead lies more than 0.1 ns from it, the run is repeated about its own zero lead, and a run whose four-cycle means of the pump node leave the lock voltage by more than 0.1 V fails.
+
+This run describes the pump in lock, and a run with out held does not. The loop bench's settling run, run again with the pump's output current saved, gives a charge that rises by 46.9, 40.8 and 68.4 uA per ns of lead over its last 256 cycles at typical, slow and fast, and by a further 5.8 to 8.0 uA per ns of the previous cycle's lead. At the same trim and lock voltage the swung run gives 46.2, 39.5 and 66.8 uA with zero leads within 20 ps of the loop's, and the held run 89.4, 77.9 and 121.3 uA (`make pump-in-lock`, `scripts/pump_in_lock.py`, build/pumpfit/CORNER, failure note "Model: pump gain halved under the modulator's excursions"). The model's pump has no memory of the previous lead, which the fit puts at an eighth to a sixth of the slope.
 
 The ramp comparator trips a fixed delay after vctrl passes vfrc_hi plus an offset. The two ramps give both, since the trip comes (delay + offset / slope) after the crossing, and the first ramp reproduces the rampcmp bench's threshold error and delay. The model uses the one delay for both edges of ramp_hi, and the logic reads only the rising one. The bias start and the oscillator start are the delays of `bias.sv` and `vco.sv`, so the oscillator runs BIAS_START + VCO_START after en.
 
@@ -132,7 +135,7 @@ The folding line is only as good as the record, which is 131 us long and so star
 
 ## 7 Results
 
-The figures of the model bench are given below, with the pump extracted and every other block a schematic, from the whole run of e0a2530 (build/signoff/stiquad/spec/model/CORNER of that run). The pulse run holds out at the lock voltage.
+The figures of the model bench are given below, with the pump extracted and every other block a schematic, from the whole run of e0a2530 (build/signoff/stiquad/spec/model/CORNER of that run), where the pulse run still held out at the lock voltage. The figures with the pulse run swung into the filter follow the jitter lines.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -162,7 +165,22 @@ The lines of the jitter estimate at the channel with the largest sum of each cor
 | reference | 0.15 | 0.119 | 0.116 | 0.124 |
 | total | 1.36 | 1.371 | 1.346 | 1.461 |
 
-The pump's line is over its budget at every corner. Its in-band floor is set by the offset sink, which conducts all the time. The oscillator's line comes from the kick run. A pulse run into the filter, swung about the zero lead, found the pump's charge rising by 53.2 uA per ns of lead at typical and gave 1.721 ps there, with a folding line of 1.071 ps (build/m_model_typical); it was taken back (section 5 and failure note "Model: pump gain halved under the modulator's excursions"). A folding line of 0 means that the model's phase record held less than the linear modulator estimate.
+With the pulse run swung into the filter, the model bench gave the figures below at each corner (build/pf_model_CORNER, commit ffbf254, pump extracted).
+
+| Figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| pm_deg (deg) | at least 50 | 53.76 | 53.06 | 52.99 |
+| fc over the grid (MHz) | | 1.88 to 1.97 | 1.80 to 1.87 | 1.99 to 2.09 |
+| spur_dbc (dBc) | at most -40 | -55.71 | -51.88 | -51.58 |
+| jitter_ps (ps, estimate) | at most 1.5 | 1.393 | 1.370 | 1.466 |
+| lock_failures (channels) | 0 | 0 | 0 | 0 |
+| pulse run trim, level | | 32, 0.594 V | 32, 0.572 V | 30, 0.648 V |
+| pulse run zero lead (ns), slope (uA per ns) | | 1.154, 48.3 | 1.097, 39.5 | 1.219, 57.0 |
+| lines: modulator, folding, pump (ps) | | 0.958, 0, 0.986 | 0.815, 0, 1.068 | 1.123, 0, 0.923 |
+| model phase record alone (ps) | | 0.584 | 0.625 | 0.629 |
+| wall time, CPU time (s) | | 351, 595 | 405, 640 | 436, 757 |
+
+The pump's line is over its budget at every corner. Its in-band floor is set by the offset sink, which conducts all the time. The oscillator's line comes from the kick run. A folding line of 0 means that the model's phase record held less than the linear modulator estimate. The lines other than folding take the loop's gain from the pump's DC current, while in lock the pump gives 0.52 to 0.63 of it (section 5), so they stand for a loop that crosses over higher than the one the model runs. Rescaled to the gain in lock (`scripts/jitter_gain.py` on build/pf_model_CORNER), the channel with the largest sum crosses over at 1.21, 1.17 and 1.40 MHz and sums to 1.470, 1.582 and 1.383 ps at typical, slow and fast, with the pump's line at 1.324, 1.420 and 1.185 ps (signoff/pending, model_fit_gaps).
 
 The phase noise of each source but folding, at the typical channel, is plotted below. `model/noise_plot.py` draws it from the bench's `phase_noise.csv` (`make model` runs both).
 
