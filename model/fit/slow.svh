@@ -33,8 +33,8 @@
     localparam real CP_TICK_RAMP    = 1.0000000000e-09;
 
     localparam int  CP_SWITCH_POINTS = 9;
-    localparam real CP_SWITCH_FIRST = 8.6470877604e-11;
-    localparam real CP_SWITCH_STEP  = 1.9994403203e-10;
+    localparam real CP_SWITCH_FIRST = 2.9860684259e-10;
+    localparam real CP_SWITCH_STEP  = 2.0011571873e-10;
 
     function automatic int cp_trim_code(int row);
         case (row)
@@ -47,15 +47,15 @@
 
     function automatic real cp_switch(int point);
         case (point)
-            0     : return -8.2145759712e-12;
-            1     : return -3.5848200299e-12;
-            2     : return -2.2425685838e-12;
-            3     : return -1.3612617305e-12;
-            4     : return -3.7210703985e-13;
-            5     : return 3.8788679012e-13;
-            6     : return 4.6127889529e-13;
-            7     : return 3.7415964426e-13;
-            8     : return 8.1922972240e-13;
+            0     : return 4.0834347834e-10;
+            1     : return 3.0753118084e-10;
+            2     : return 2.0647256655e-10;
+            3     : return 1.0131673357e-10;
+            4     : return -9.5494627935e-13;
+            5     : return -1.0154515218e-10;
+            6     : return -2.0965006513e-10;
+            7     : return -3.1989747813e-10;
+            8     : return -4.2744947401e-10;
             default: return 0.0;
         endcase
     endfunction
@@ -63,9 +63,9 @@
     function automatic real cp_offset_share(int code);
         case (code)
             0     : return 0.0000000000e+00;
-            1     : return 4.0801350533e-02;
-            2     : return 8.1973152194e-02;
-            3     : return 1.2278695471e-01;
+            1     : return 4.5566907637e-02;
+            2     : return 9.1547534724e-02;
+            3     : return 1.3712834872e-01;
             default: return 0.0;
         endcase
     endfunction

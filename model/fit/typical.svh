@@ -33,8 +33,8 @@
     localparam real CP_TICK_RAMP    = 1.0000000000e-09;
 
     localparam int  CP_SWITCH_POINTS = 9;
-    localparam real CP_SWITCH_FIRST = 9.2442891677e-11;
-    localparam real CP_SWITCH_STEP  = 1.9985070580e-10;
+    localparam real CP_SWITCH_FIRST = 4.0796765698e-10;
+    localparam real CP_SWITCH_STEP  = 1.9988558567e-10;
 
     function automatic int cp_trim_code(int row);
         case (row)
@@ -47,15 +47,15 @@
 
     function automatic real cp_switch(int point);
         case (point)
-            0     : return -4.1603058715e-12;
-            1     : return -1.2862925453e-12;
-            2     : return -8.9939557556e-14;
-            3     : return -9.9927772826e-14;
-            4     : return -2.2649208768e-13;
-            5     : return 1.3102890671e-13;
-            6     : return 1.1179219256e-13;
-            7     : return -1.2263047426e-12;
-            8     : return -1.7445682346e-13;
+            0     : return 3.6703198391e-10;
+            1     : return 2.7013079501e-10;
+            2     : return 1.7141866798e-10;
+            3     : return 7.2409965922e-11;
+            4     : return -2.6576571616e-11;
+            5     : return -1.2474721379e-10;
+            6     : return -2.2792450342e-10;
+            7     : return -3.3251645878e-10;
+            8     : return -4.3671659750e-10;
             default: return 0.0;
         endcase
     endfunction
@@ -63,9 +63,9 @@
     function automatic real cp_offset_share(int code);
         case (code)
             0     : return 0.0000000000e+00;
-            1     : return 4.2435014196e-02;
-            2     : return 8.5213929966e-02;
-            3     : return 1.2764868158e-01;
+            1     : return 4.8097437939e-02;
+            2     : return 9.6584666832e-02;
+            3     : return 1.4468180715e-01;
             default: return 0.0;
         endcase
     endfunction
