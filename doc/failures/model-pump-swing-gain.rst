@@ -30,8 +30,10 @@ the filter. Over its last 256 reference cycles the net charge of each cycle
 was fitted against the cycle's lead and the previous cycle's lead, both
 taken about their mean. The model bench's two pulse runs were made at the
 same trim and lock voltage, the swung one about the zero lead found in lock
-(``make pump-in-lock``, build/pumpfit/CORNER, commit 7147b59). The figures
-are listed below.
+(``make pump-in-lock``, build/pumpfit/CORNER, commit 7147b59). The three
+settling runs there were started from the deck that the script writes, and
+the make target repeated the typical one to the last digit
+(build/pump_in_lock/typical). The figures are listed below.
 
 .. list-table::
    :header-rows: 1
