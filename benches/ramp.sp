@@ -39,7 +39,7 @@ xbhold  hold    vdd     vdd     0       sg13g2_buf_1
 * Loop core at the nominal trim (32) and ctrim 3
 * ============================================================================
 
-xloop   ref vdd vdd 0 0 0 0 0 0 0 cal_up frc 0 0 0 vdd vdd hold fb slip ramp_hi vctrl
+xloop   ref vdd vdd 0 0 0 0 0 0 0 cal_up frc 0 0 0 vdd vdd hold fb slip ramp_hi vctrl_low vctrl_high vctrl
 +       ibvco ibqdiv ibbuf0 ibbuf1 ibdiv vdd 0 stiquad_loop
 
 * oscillator control port (about 0.3 pF, in C3) and the HBT bias receivers
@@ -50,6 +50,8 @@ xqbuf0  ibbuf0  ibbuf0  0       0       npn13G2 Nx=1
 xqbuf1  ibbuf1  ibbuf1  0       0       npn13G2 Nx=1
 xqdiv   ibdiv   ibdiv   0       0       npn13G2 Nx=1
 cramp   ramp_hi 0       5f
+clow    vctrl_low  0    5f
+chigh   vctrl_high 0    5f
 
 .ic v(xloop.cpout)={0.375*vdd} v(xloop.xlpf.nz)={0.375*vdd} v(vctrl)={0.375*vdd}
 

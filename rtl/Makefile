@@ -43,6 +43,7 @@ clean:
 	rm -f $(BUILD)/loop_logic.vvp $(BUILD)/stiquad_reset.vvp
 
 # Loop logic with the behavioural divider, for the settling run
-$(BUILD)/settle_logic.vvp: $(SOURCES) $(ROOT)/benches/lib/mmd_behav.sv $(ROOT)/benches/lib/settle_logic.sv
+$(BUILD)/settle_logic.vvp: $(SOURCES) sync_bits.sv $(ROOT)/benches/lib/mmd_behav.sv \
+                           $(ROOT)/benches/lib/settle_logic.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -s settle_logic -o $@ $^

@@ -305,6 +305,10 @@ def settle_run(setup, codes, vctrl, volts, freqs, cport):
     return settled
 
 
+# vctrl_low and vctrl_high after the logic's synchronizer
+WATCH_VECTORS = ("v(watch_low)", "v(watch_high)")
+
+
 def lock_figures(table, pump_vector, volts, freqs, stop, vdd):
     """Window errors, tone, phase error and pump extremes of a settling run."""
     time, vc, pump = table["time"], table["v(vctrl)"], table[pump_vector]
@@ -317,7 +321,7 @@ def lock_figures(table, pump_vector, volts, freqs, stop, vdd):
     tone, tone_frequency = phase_tone(time, frequency, begin, stop, TONE_FLOOR)
     last = time >= stop - WINDOW
     inner = {name: (values.min(), values.max()) for name, values in table.items()
-             if name not in ("time", "v(vctrl)", pump_vector, "v(fb)", "v(ref)", "v(slip)")}
+             if name not in ("time", "v(vctrl)", pump_vector, "v(fb)", "v(ref)", "v(slip)", *WATCH_VECTORS)}
     return {
         "errors": errors,
         "vctrl": window_mean(time, vc, stop - WINDOW, stop),
@@ -334,15 +338,19 @@ def lock_figures(table, pump_vector, volts, freqs, stop, vdd):
 
 
 def slips_and_spur(table, volts, freqs, vctrl, vdd):
-    """Slips read by the logic over the last SLIP_CYCLES and over the whole run, and the reference spur."""
+    """Slips read by the logic over the last SLIP_CYCLES and over the whole run, watch inputs read by the logic
+    over the whole run, and the reference spur."""
     time, ref = table["time"], table["v(ref)"]
-    if "v(slip)" not in table:
-        raise BenchError("the settling run wrote no slip flag")
+    missing = [name for name in ("v(slip)", *WATCH_VECTORS) if name not in table]
+    if missing:
+        raise BenchError("the settling run wrote no " + ", ".join(missing))
     cycles = rising_crossings(time, ref, vdd / 2).size
     ripple = ripple_amplitude(time, table["v(vctrl)"], F_REF, SPUR_SPAN)
     gain = local_gain(volts, freqs, vctrl)
+    watch = [slips_read(time, ref, table[name], vdd / 2, cycles) for name in WATCH_VECTORS]
     return {"slips": slips_read(time, ref, table["v(slip)"], vdd / 2, SLIP_CYCLES),
             "slips_run": slips_read(time, ref, table["v(slip)"], vdd / 2, cycles), "ref_cycles": cycles,
+            "watch_low": watch[0], "watch_high": watch[1],
             "ripple": ripple, "lock_gain": gain, "ref_spur": sideband_dbc(ripple, gain, F_REF)}
 
 
@@ -850,11 +858,13 @@ def main():
     beside, beside_folder = start_beside(setup, dict(codes, band=band), vctrl, cport)
     settled = settle_run(setup, codes, vctrl, FIT_VOLTS, freqs, cport)
     settle_cpu = cpu() - started - fit_cpu
-    log("settling run (transistor pump, PFD, lock window, filter, bias and logic; fitted oscillator and divider): "
+    log("settling run (transistor pump, PFD, lock window, filter, comparators, bias and logic; fitted oscillator "
+        "and divider): "
         "last four 64-cycle windows " + ", ".join(f"{error:.2f}" for error in settled["errors"]) + " ppm, "
         f"vctrl {settled['vctrl']:.4f} V, tone {settled['tone_dbc']:.1f} dBc at {settled['tone_hz'] / 1e6:.2f} MHz, "
         f"{settled['slips']} slips in the last {SLIP_CYCLES} of {settled['ref_cycles']} reference cycles "
-        f"({settled['slips_run']} in all), {settled['ripple'] * 1e3:.2f} mV at {F_REF / 1e6:.0f} MHz on vctrl, "
+        f"({settled['slips_run']} in all), watch inputs high in {settled['watch_low']} and {settled['watch_high']} "
+        f"cycles, {settled['ripple'] * 1e3:.2f} mV at {F_REF / 1e6:.0f} MHz on vctrl, "
         f"{settled['lock_gain'] / 1e6:.1f} MHz/V at the lock point, reference spur {settled['ref_spur']:.1f} dBc")
 
     blocks = finish_blocks(beside, beside_folder)
@@ -889,6 +899,8 @@ def main():
     print(f"slips = {settled['slips']}")
     print(f"slips_run = {settled['slips_run']}")
     print(f"ref_cycles = {settled['ref_cycles']}")
+    print(f"watch_low_cycles = {settled['watch_low']}")
+    print(f"watch_high_cycles = {settled['watch_high']}")
     print(f"ref_ripple_mv = {settled['ripple'] * 1e3:.3f}")
     print(f"lock_kvco_mhz_v = {settled['lock_gain'] / 1e6:.2f}")
     print(f"ref_spur_dbc = {settled['ref_spur']:.2f}")

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_loop_agreement.py  model against settling run, on known answers
 # ----------------------------------------------------------------------------
+import re
+
 import numpy as np
 import pytest
 
@@ -113,22 +115,61 @@ def test_too_short_a_settling_run_fails():
         lb.transistor_response(settling_table(cycles=5), 1.2, cycles=10)
 
 
+def flagged(time, first, count):
+    """A flag high from the middle of reference cycle first for count cycles."""
+    start = 3.3e-9 + (first + 0.5) * PERIOD
+    return np.where((time > start) & (time < start + count * PERIOD), 1.2, 0.0)
+
+
 def test_slips_and_spur_of_a_settling_table():
     table = settling_table(cycles=300)
     time = table["time"]
     table["v(vctrl)"] = 0.55 + 4e-3 * np.sin(2 * np.pi * lb.F_REF * time)
-    slipped = (time > 3.3e-9 + 250.5 * PERIOD) & (time < 3.3e-9 + 251.5 * PERIOD)
-    table["v(slip)"] = np.where(slipped, 1.2, 0.0)
+    table["v(slip)"] = flagged(time, 250, 1)
+    table["v(watch_low)"] = flagged(time, 10, 3)
+    table["v(watch_high)"] = flagged(time, 200, 7)
     figures = lb.slips_and_spur(table, [0.3, 0.6, 0.9], [3.2e9, 3.224e9, 3.26e9], 0.55, 1.2)
     assert (figures["slips"], figures["slips_run"], figures["ref_cycles"]) == (1, 1, 301)
+    assert (figures["watch_low"], figures["watch_high"]) == (3, 7)
     assert figures["ripple"] == pytest.approx(4e-3, rel=2e-3)
     assert figures["lock_gain"] == pytest.approx(80e6)
     assert figures["ref_spur"] == pytest.approx(20 * np.log10(80e6 * 4e-3 / 250e6), abs=0.02)
 
+    table["v(watch_low)"], table["v(watch_high)"] = table["v(watch_high)"], table["v(watch_low)"]
+    figures = lb.slips_and_spur(table, [0.3, 0.6, 0.9], [3.2e9, 3.224e9, 3.26e9], 0.55, 1.2)
+    assert (figures["watch_low"], figures["watch_high"]) == (7, 3)
 
-def test_settling_table_without_slip_fails():
+
+def test_quiet_watch_reads_zero():
     table = settling_table(cycles=300)
-    with pytest.raises(lb.BenchError):
+    time = table["time"]
+    table["v(vctrl)"] = np.full(time.shape, 0.55)
+    for name in ("v(slip)", "v(watch_low)", "v(watch_high)"):
+        table[name] = np.zeros(time.shape)
+    figures = lb.slips_and_spur(table, [0.3, 0.6, 0.9], [3.2e9, 3.224e9, 3.26e9], 0.55, 1.2)
+    assert (figures["watch_low"], figures["watch_high"]) == (0, 0)
+
+
+@pytest.mark.parametrize("missing", ["v(slip)", "v(watch_low)", "v(watch_high)"])
+def test_settling_table_without_a_flag_fails(missing):
+    table = settling_table(cycles=300)
+    time = table["time"]
+    table["v(vctrl)"] = np.full(time.shape, 0.55)
+    for name in ("v(slip)", "v(watch_low)", "v(watch_high)"):
+        table[name] = np.zeros(time.shape)
+    del table[missing]
+    with pytest.raises(lb.BenchError, match=re.escape(missing)):
+        lb.slips_and_spur(table, [0.3, 0.6, 0.9], [3.2e9, 3.224e9, 3.26e9], 0.55, 1.2)
+
+
+def test_garbled_watch_flag_fails():
+    table = settling_table(cycles=300)
+    time = table["time"]
+    table["v(vctrl)"] = np.full(time.shape, 0.55)
+    table["v(slip)"] = np.zeros(time.shape)
+    table["v(watch_low)"] = np.zeros(time.shape)
+    table["v(watch_high)"] = np.full(time.shape, np.nan)
+    with pytest.raises(MeasureError):
         lb.slips_and_spur(table, [0.3, 0.6, 0.9], [3.2e9, 3.224e9, 3.26e9], 0.55, 1.2)
 
 

@@ -84,7 +84,7 @@ vctrim0 ctrim0  0       {vdd * bit(ctrim, 0)}
 
 xtop    ref vdd band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
 +       offset1 offset0 0 0 0 0 ctrim2 ctrim1 ctrim0 hold
-+       p3 p2 p1 p0 fb slip ramp_hi iplus qplus iminus qminus vcc vdd 0 stiquad
++       p3 p2 p1 p0 fb slip ramp_hi vctrl_low vctrl_high iplus qplus iminus qminus vcc vdd 0 stiquad
 
 * ADC clock loads and the logic inputs
 cli     iplus   0       150f
@@ -93,6 +93,8 @@ clib    iminus  0       150f
 clqb    qminus  0       150f
 cslip   slip    0       5f
 cramp   ramp_hi 0       5f
+clow    vctrl_low  0    5f
+chigh   vctrl_high 0    5f
 
 * ============================================================================
 * Start and run

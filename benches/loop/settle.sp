@@ -55,7 +55,8 @@ xrefbuf ref     refsrc  vddb    0       sg13g2_buf_4
 * ============================================================================
 
 vrst    rst     0       pulse({vdd} 0 1n 50p 50p 1 2)
-xlogic  ref fb rst vcoclk fb vdd 0 settle_logic x_frac={x_frac} n_int={n_int} delay={tdiv}
+xlogic  ref fb rst vctrl_low vctrl_high vcoclk fb watch_low watch_high vdd 0 settle_logic
++       x_frac={x_frac} n_int={n_int} delay={tdiv}
 
 * The PFD is held in reset until 1 ns before the first reference edge, so
 * divider edges ahead of the reference start no pump pulse.
@@ -79,7 +80,7 @@ vctrim1 ctrim1  0       {vdd * bit(ctrim, 1)}
 vctrim0 ctrim0  0       {vdd * bit(ctrim, 0)}
 
 xloop   ref vdd trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0 0
-+       0 0 0 ctrim2 ctrim1 ctrim0 hold fb slip ramp_hi vctrl
++       0 0 0 ctrim2 ctrim1 ctrim0 hold fb slip ramp_hi vctrl_low vctrl_high vctrl
 +       ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vdd 0 stiquad_loop
 
 * bias outputs into the HBT diodes of the blocks they feed
@@ -114,9 +115,10 @@ cport   vctrl   0       {cport}
 .control
 set wr_vecnames
 set wr_singlescale
-save v(vctrl) v(xloop.cpout) v(fb) v(ref) v(slip) v(xloop.xcp.vcp) v(xloop.xcp.vcn)
+save v(vctrl) v(xloop.cpout) v(fb) v(ref) v(slip) v(watch_low) v(watch_high) v(xloop.xcp.vcp) v(xloop.xcp.vcn)
 tran $&tmax $&tstop 0 $&tmax
-wrdata settle.txt v(vctrl) v(xloop.cpout) v(fb) v(ref) v(slip) v(xloop.xcp.vcp) v(xloop.xcp.vcn)
+wrdata settle.txt v(vctrl) v(xloop.cpout) v(fb) v(ref) v(slip) v(watch_low) v(watch_high)
++ v(xloop.xcp.vcp) v(xloop.xcp.vcn)
 rusage time
 .endc
 

@@ -78,7 +78,7 @@ vctrim0 ctrim0  0       {vdd * bit(ctrim, 0)}
 
 xtop    ref vdd band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
 +       offset1 offset0 0 0 0 0 ctrim2 ctrim1 ctrim0 hold
-+       p3 p2 p1 p0 fb slip ramp_hi iplus qplus iminus qminus vcc vdd 0 stiquad_open
++       p3 p2 p1 p0 fb slip ramp_hi vctrl_low vctrl_high iplus qplus iminus qminus vcc vdd 0 stiquad_open
 
 * ADC clock loads and the logic inputs
 cli     iplus   0       150f
@@ -87,6 +87,8 @@ clib    iminus  0       150f
 clqb    qminus  0       150f
 cslip   slip    0       5f
 cramp   ramp_hi 0       5f
+clow    vctrl_low  0    5f
+chigh   vctrl_high 0    5f
 
 * ============================================================================
 * The IP without its divider
@@ -99,10 +101,11 @@ cramp   ramp_hi 0       5f
 * cycles.sp.
 .subckt stiquad_open ref en band4 band3 band2 band1 band0
 + trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0 cal_up frc frc_sel1 frc_sel0
-+ ctrim2 ctrim1 ctrim0 pfd_hold p3 p2 p1 p0 fb slip ramp_hi iplus qplus iminus qminus vcc vdd vss
++ ctrim2 ctrim1 ctrim0 pfd_hold p3 p2 p1 p0 fb slip ramp_hi vctrl_low vctrl_high
++ iplus qplus iminus qminus vcc vdd vss
 xloop    ref en trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0 cal_up
-+        frc frc_sel1 frc_sel0 ctrim2 ctrim1 ctrim0 pfd_hold fb slip ramp_hi vctrl
-+        ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vdd vss stiquad_loop_held
++        frc frc_sel1 frc_sel0 ctrim2 ctrim1 ctrim0 pfd_hold fb slip ramp_hi
++        vctrl_low vctrl_high vctrl ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vdd vss stiquad_loop_held
 xvco     vctrl band4 band3 band2 band1 band0 en ib_vco vp vn vcc vdd vss vco
 xqdiv    vp vn ib_qdiv ip in qp qn vcc vss qdiv
 xbufi    ip in ib_buf0 iplus iminus vcc vss clkbuf
@@ -118,8 +121,8 @@ vmod1    mod1 vss 0
 .ends mmd_open
 
 .subckt stiquad_loop_held ref en trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0
-+ cal_up frc frc_sel1 frc_sel0 ctrim2 ctrim1 ctrim0 pfd_hold fb slip ramp_hi vctrl
-+ ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vdd vss
++ cal_up frc frc_sel1 frc_sel0 ctrim2 ctrim1 ctrim0 pfd_hold fb slip ramp_hi
++ vctrl_low vctrl_high vctrl ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vdd vss
 
 xbias    en ib_cp ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vfrc_lo vfrc_mid vfrc_hi vdd vss bias
 xpfd     ref fb pfd_hold up upb dn dnb vdd vss pfd
@@ -128,6 +131,7 @@ xcp      up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0 cal_u
 +        frc frc_sel1 frc_sel0 vfrc_lo vfrc_mid vfrc_hi ib_cp cpout vdd vss cp
 xlpf     cpout vctrl ctrim2 ctrim1 ctrim0 vss lpf
 xramp    en vctrl vfrc_hi ramp_hi vdd vss rampcmp
+xwatch   en vctrl vctrl_low vctrl_high vdd vss vwatch
 vholdcp  cpout vss {vpreset}
 vholdvc  vctrl vss {vpreset}
 

@@ -8,7 +8,7 @@ stiquad loop with blocks swapped in one at a time
 * ============================================================================
 
 * use_pfd and use_pump swap in that block's transistors. With both set the
-* deck is the settling run less the ramp comparator.
+* deck is the settling run less the ramp and window comparators.
 .param use_pfd  = 0
 .param use_pump = 0
 .param trim     = 10
@@ -61,7 +61,8 @@ vref    refsrc  0       pulse(0 {vdd} {tref} 30p 30p {4n - 30p} 8n)
 xrefbuf ref     refsrc  vddb    0       sg13g2_buf_4
 
 vrst    rst     0       pulse({vdd} 0 1n 50p 50p 1 2)
-xlogic  ref fb rst vcoclk fb vdd 0 settle_logic x_frac={x_frac} n_int={n_int} delay={tdiv}
+xlogic  ref fb rst 0 0 vcoclk fb watch_low watch_high vdd 0 settle_logic
++       x_frac={x_frac} n_int={n_int} delay={tdiv}
 
 vhold   holdsrc 0       pwl(0 {vdd} {thold} {vdd} {thold + 50p} 0)
 xhold   hold    holdsrc vddb    0       sg13g2_buf_2
