@@ -68,7 +68,7 @@ APB.
                     │     │      └─► LOCKWIN   └─► RAMPCMP ╚══► DIV23 CML ─► CML2CMOS ─► DIV23 TSPC x3 ─► RETIME ─┐
                     └─────┼───────────────────────────────────────────────────────────────────────────────────────┘
      logic: APB registers, sequencer, band search, gain and RC measurement, trims, lock and loss, HK-MASH
-            ──► en, band, trim, offset, cal_up, frc, frc_sel, ctrim, pfd_hold, p[3:0]   ◄── fb, slip, ramp_hi
+            ──► en, band, trim, offset, cal_up, frc, frc_sel, ctrim, pfd_hold, p[3:0]   ◄── fb, slip, ramp_hi, vctrl_low, vctrl_high
 
 The blocks are listed below with the netlist that the benches simulate.
 
@@ -119,7 +119,7 @@ The blocks are listed below with the netlist that the benches simulate.
      - schematic
      - Window comparator on vctrl against taps of its own ladder at 5/16
        and 11/16 of vdd. Raises vctrl_low and vctrl_high for the logic's
-       watch (section 6.7). It is not yet placed in the top level.
+       watch (section 6.7).
    * - vco
      - vcc, vdd
      - schematic
@@ -399,7 +399,7 @@ the same name.
    * - en
      - in
      - vdd CMOS
-     - bias, oscillator, dividers and ramp comparator on
+     - bias, oscillator, dividers and both comparators on
    * - band4 to band0
      - in
      - vdd CMOS
@@ -448,6 +448,14 @@ the same name.
      - out
      - vdd CMOS
      - vctrl above vfrc_hi
+   * - vctrl_low
+     - out
+     - vdd CMOS
+     - vctrl below 5/16 of vdd, from vwatch
+   * - vctrl_high
+     - out
+     - vdd CMOS
+     - vctrl above 11/16 of vdd, from vwatch
    * - iplus, iminus
      - out
      - vcc CML
@@ -471,8 +479,8 @@ the same name.
 
 The logic adds the ports below. Its analog-side ports (en, band[4:0],
 trim[5:0], offset[1:0], cal_up, frc, frc_sel[1:0], ctrim[2:0], pfd_hold,
-p[3:0], fb, slip and ramp_hi) connect to the pins above, and vctrl_low and
-vctrl_high to the outputs of vwatch.
+p[3:0], fb, slip, ramp_hi, vctrl_low and vctrl_high) connect to the pins
+above.
 
 .. list-table::
    :header-rows: 1

@@ -16,7 +16,7 @@ The charge pump is what sets the design apart. On each side a sense device on th
 
 The charge pump is drawn (`layout/cp.py`) and every bench simulates its extracted netlist. The other circuits are simulated as schematics with estimated wire loads. The logic, the real-number loop model, the bring-up code and the logic's run through the stock OpenROAD flow are built, and the flow meets its slack and routes without violation. What is still missed or not built is listed in `signoff/pending`, which CI prints.
 
-The loop bench closes the loop in two runs, as the specification allows for a loop whose whole transistor run would take hours. The settling run (transistor pump, PFD, lock window, filter, ramp comparator, bias and logic, with the oscillator and divider fitted at the corner) runs 3 us from a 0.2 ns phase error at the filter's nominal gain, with pump offset code 3 (12 % of Icp), which keeps the phase error on one side. Its lock figure is the worst of the last four 64-cycle windows, and it also gives the slips that the lock window flags in the last 256 cycles, the largest tone beyond 2 MHz and the 125 MHz reference spur. The model, fitted to block runs made beside it, runs the same phase step, and the two responses are compared (model_agreement). Ten reference cycles of the whole transistor loop check each division against 16 + P and the sign of each pump correction, and give the power. They run beside the settling run, started in the lock that the fit predicts: the operating point at the preset, where the fitted curve gives the channel, and the static phase of the offset code (0.96 ns).
+The loop bench closes the loop in two runs, as the specification allows for a loop whose whole transistor run would take hours. The settling run (transistor pump, PFD, lock window, filter, ramp and window comparators, bias and logic, with the oscillator and divider fitted at the corner) runs 3 us from a 0.2 ns phase error at the filter's nominal gain, with pump offset code 3 (12 % of Icp), which keeps the phase error on one side. Its lock figure is the worst of the last four 64-cycle windows, and it also gives the slips that the lock window flags in the last 256 cycles, the largest tone beyond 2 MHz and the 125 MHz reference spur. The model, fitted to block runs made beside it, runs the same phase step, and the two responses are compared (model_agreement). Ten reference cycles of the whole transistor loop check each division against 16 + P and the sign of each pump correction, and give the power. They run beside the settling run, started in the lock that the fit predicts: the operating point at the preset, where the fitted curve gives the channel, and the static phase of the offset code (0.96 ns).
 
 This revision takes up the oscillator, calibration and bench faults of the review (doc/design_review.rst, section 6, R17, R19 and R20) and CI's time. The vco, div and buf benches and the model bench's oscillator runs take their references from the bias block, as the loop does, and the div bench hangs the first divider cell on the tank nodes as the top level does. On the bias block's 24.5 uA at slow the clock buffer's input pair conducts below the HBT model's Vce range, and shorter collector loads, which cured it, stopped the loop's oscillator deck at slow, so they were taken back and the case stands in `signoff/pending`. A watch on vctrl (vwatch, a transistor window comparator at 5/16 and 11/16 of vdd) lets the sequencer step the band and raise an interrupt when the oscillator drifts with temperature after calibration, and the logic bench runs the model across a ramp from 125 to -40 C and back. The jitter estimate's oscillator line now comes from an impulse-sensitivity run of the oscillator (32 charge kicks in one transient, .noise at eight bias points over the cycle). The model fits its ramp comparator and the bias and oscillator start-up times from transistor runs. Every bench holds the PFD from power-up until the first reference edge, as the sequencer does, so the pulse and lockwin benches run at every crossing. The loop bench runs its ten transistor cycles beside the settling run, from the operating point at the preset and the offset's static phase, and the model bench runs two simulations at a time. Well taps that follow the PMOS threshold raised the oscillator's least gain at slow and cold from 21 to 58 MHz/V, but the loop and model benches found no operating point for that oscillator at slow, and it was taken back.
 
