@@ -347,10 +347,11 @@ def slips_and_spur(table, volts, freqs, vctrl, vdd):
     cycles = rising_crossings(time, ref, vdd / 2).size
     ripple = ripple_amplitude(time, table["v(vctrl)"], F_REF, SPUR_SPAN)
     gain = local_gain(volts, freqs, vctrl)
-    watch = [slips_read(time, ref, table[name], vdd / 2, cycles) for name in WATCH_VECTORS]
+    flags = [table[name] for name in WATCH_VECTORS]
+    watch = [slips_read(time, ref, flag, vdd / 2, cycles) for flag in flags + [np.maximum(*flags)]]
     return {"slips": slips_read(time, ref, table["v(slip)"], vdd / 2, SLIP_CYCLES),
             "slips_run": slips_read(time, ref, table["v(slip)"], vdd / 2, cycles), "ref_cycles": cycles,
-            "watch_low": watch[0], "watch_high": watch[1],
+            "watch_low": watch[0], "watch_high": watch[1], "watch": watch[2],
             "ripple": ripple, "lock_gain": gain, "ref_spur": sideband_dbc(ripple, gain, F_REF)}
 
 
@@ -899,6 +900,7 @@ def main():
     print(f"slips = {settled['slips']}")
     print(f"slips_run = {settled['slips_run']}")
     print(f"ref_cycles = {settled['ref_cycles']}")
+    print(f"watch_cycles = {settled['watch']}")
     print(f"watch_low_cycles = {settled['watch_low']}")
     print(f"watch_high_cycles = {settled['watch_high']}")
     print(f"ref_ripple_mv = {settled['ripple'] * 1e3:.3f}")
