@@ -338,8 +338,12 @@ def lock_figures(table, pump_vector, volts, freqs, stop, vdd):
 
 
 def slips_and_spur(table, volts, freqs, vctrl, vdd):
-    """Slips read by the logic over the last SLIP_CYCLES and over the whole run, watch inputs read by the logic
-    over the whole run, and the reference spur."""
+    """Slips and watch inputs read by the logic over the last SLIP_CYCLES and over the whole run, and the reference
+    spur.
+
+    The phase step at the start can take vctrl past a watch tap for a few cycles while the loop acquires. The
+    sequencer counts the watch only once lock is declared, so the last SLIP_CYCLES are the ones that must be quiet.
+    """
     time, ref = table["time"], table["v(ref)"]
     missing = [name for name in ("v(slip)", *WATCH_VECTORS) if name not in table]
     if missing:
@@ -348,10 +352,11 @@ def slips_and_spur(table, volts, freqs, vctrl, vdd):
     ripple = ripple_amplitude(time, table["v(vctrl)"], F_REF, SPUR_SPAN)
     gain = local_gain(volts, freqs, vctrl)
     flags = [table[name] for name in WATCH_VECTORS]
-    watch = [slips_read(time, ref, flag, vdd / 2, cycles) for flag in flags + [np.maximum(*flags)]]
+    watch = [slips_read(time, ref, flag, vdd / 2, cycles) for flag in flags]
     return {"slips": slips_read(time, ref, table["v(slip)"], vdd / 2, SLIP_CYCLES),
             "slips_run": slips_read(time, ref, table["v(slip)"], vdd / 2, cycles), "ref_cycles": cycles,
-            "watch_low": watch[0], "watch_high": watch[1], "watch": watch[2],
+            "watch": slips_read(time, ref, np.maximum(*flags), vdd / 2, SLIP_CYCLES),
+            "watch_low_run": watch[0], "watch_high_run": watch[1],
             "ripple": ripple, "lock_gain": gain, "ref_spur": sideband_dbc(ripple, gain, F_REF)}
 
 
@@ -864,8 +869,9 @@ def main():
         "last four 64-cycle windows " + ", ".join(f"{error:.2f}" for error in settled["errors"]) + " ppm, "
         f"vctrl {settled['vctrl']:.4f} V, tone {settled['tone_dbc']:.1f} dBc at {settled['tone_hz'] / 1e6:.2f} MHz, "
         f"{settled['slips']} slips in the last {SLIP_CYCLES} of {settled['ref_cycles']} reference cycles "
-        f"({settled['slips_run']} in all), watch inputs high in {settled['watch_low']} and {settled['watch_high']} "
-        f"cycles, {settled['ripple'] * 1e3:.2f} mV at {F_REF / 1e6:.0f} MHz on vctrl, "
+        f"({settled['slips_run']} in all), watch inputs high in {settled['watch']} of the last {SLIP_CYCLES} "
+        f"(low in {settled['watch_low_run']} and high in {settled['watch_high_run']} in all), "
+        f"{settled['ripple'] * 1e3:.2f} mV at {F_REF / 1e6:.0f} MHz on vctrl, "
         f"{settled['lock_gain'] / 1e6:.1f} MHz/V at the lock point, reference spur {settled['ref_spur']:.1f} dBc")
 
     blocks = finish_blocks(beside, beside_folder)
@@ -901,8 +907,8 @@ def main():
     print(f"slips_run = {settled['slips_run']}")
     print(f"ref_cycles = {settled['ref_cycles']}")
     print(f"watch_cycles = {settled['watch']}")
-    print(f"watch_low_cycles = {settled['watch_low']}")
-    print(f"watch_high_cycles = {settled['watch_high']}")
+    print(f"watch_low_run = {settled['watch_low_run']}")
+    print(f"watch_high_run = {settled['watch_high_run']}")
     print(f"ref_ripple_mv = {settled['ripple'] * 1e3:.3f}")
     print(f"lock_kvco_mhz_v = {settled['lock_gain'] / 1e6:.2f}")
     print(f"ref_spur_dbc = {settled['ref_spur']:.2f}")

@@ -130,18 +130,30 @@ def test_slips_and_spur_of_a_settling_table():
     table["v(watch_high)"] = flagged(time, 200, 7)
     figures = lb.slips_and_spur(table, [0.3, 0.6, 0.9], [3.2e9, 3.224e9, 3.26e9], 0.55, 1.2)
     assert (figures["slips"], figures["slips_run"], figures["ref_cycles"]) == (1, 1, 301)
-    assert (figures["watch_low"], figures["watch_high"], figures["watch"]) == (3, 7, 10)
+    assert (figures["watch"], figures["watch_low_run"], figures["watch_high_run"]) == (7, 3, 7)
     assert figures["ripple"] == pytest.approx(4e-3, rel=2e-3)
     assert figures["lock_gain"] == pytest.approx(80e6)
     assert figures["ref_spur"] == pytest.approx(20 * np.log10(80e6 * 4e-3 / 250e6), abs=0.02)
 
     table["v(watch_low)"], table["v(watch_high)"] = table["v(watch_high)"], table["v(watch_low)"]
     figures = lb.slips_and_spur(table, [0.3, 0.6, 0.9], [3.2e9, 3.224e9, 3.26e9], 0.55, 1.2)
-    assert (figures["watch_low"], figures["watch_high"], figures["watch"]) == (7, 3, 10)
+    assert (figures["watch"], figures["watch_low_run"], figures["watch_high_run"]) == (7, 7, 3)
 
-    table["v(watch_low)"] = flagged(time, 8, 4)
+
+def test_watch_counts_either_input_once_in_lock():
+    table = settling_table(cycles=300)
+    time = table["time"]
+    table["v(vctrl)"] = np.full(time.shape, 0.55)
+    table["v(slip)"] = np.zeros(time.shape)
+    table["v(watch_low)"] = flagged(time, 100, 4)
+    table["v(watch_high)"] = flagged(time, 102, 4)
     figures = lb.slips_and_spur(table, [0.3, 0.6, 0.9], [3.2e9, 3.224e9, 3.26e9], 0.55, 1.2)
-    assert (figures["watch_low"], figures["watch_high"], figures["watch"]) == (4, 3, 5)
+    assert (figures["watch"], figures["watch_low_run"], figures["watch_high_run"]) == (6, 4, 4)
+
+    table["v(watch_low)"] = flagged(time, 20, 5)
+    table["v(watch_high)"] = flagged(time, 30, 5)
+    figures = lb.slips_and_spur(table, [0.3, 0.6, 0.9], [3.2e9, 3.224e9, 3.26e9], 0.55, 1.2)
+    assert (figures["watch"], figures["watch_low_run"], figures["watch_high_run"]) == (0, 5, 5)
 
 
 def test_quiet_watch_reads_zero():
@@ -151,7 +163,7 @@ def test_quiet_watch_reads_zero():
     for name in ("v(slip)", "v(watch_low)", "v(watch_high)"):
         table[name] = np.zeros(time.shape)
     figures = lb.slips_and_spur(table, [0.3, 0.6, 0.9], [3.2e9, 3.224e9, 3.26e9], 0.55, 1.2)
-    assert (figures["watch_low"], figures["watch_high"], figures["watch"]) == (0, 0, 0)
+    assert (figures["watch"], figures["watch_low_run"], figures["watch_high_run"]) == (0, 0, 0)
 
 
 @pytest.mark.parametrize("missing", ["v(slip)", "v(watch_low)", "v(watch_high)"])
