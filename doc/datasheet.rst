@@ -1137,12 +1137,16 @@ The loop bench closes the loop with the extracted pump and offset code 3 on
 the 3.30 GHz channel. It fits the oscillator and divider at the corner,
 chooses the band and pump trim as the logic would, and takes the filter trim
 from the filter's RC measured at the corner. The settling run (pump, PFD,
-lock window, filter, ramp comparator, bias and logic, with the oscillator
-and divider fitted) runs 3 us from a 0.2 ns phase error. Its lock figure is
-the worst of the last four 64-cycle windows, and the slips that the lock
-window flags over the last 256 reference cycles are counted for the row
-lock_slips. The tone and the reference spur (section 7.4) are taken from
-the same run.
+lock window, filter, ramp and window comparators, bias and logic, with the
+oscillator and divider fitted) runs 3 us from a 0.2 ns phase error. Its lock
+figure is the worst of the last four 64-cycle windows, and the slips that
+the lock window flags over the last 256 reference cycles are counted for the
+row lock_slips. vwatch drives the logic's watch synchronizer through the
+same input bridge as the clocks, and the cycles in which either synchronized
+input is high over the same 256 cycles are counted for the row lock_watch.
+The phase step takes vctrl below the low tap for a few cycles while the loop
+acquires, which the sequencer ignores because lock is not yet declared. The
+tone and the reference spur (section 7.4) are taken from the same run.
 
 Beside the settling run, the bench makes the block runs of the loop model
 and runs the ten transistor cycles. The block runs include a pulse
