@@ -1644,12 +1644,11 @@ The parts below are not built or not finished. Each stands in
    * - bench_bias
      - The mmd bench biases its divider cell from a 20 uA mirror, where the
        bias block gives 19.9, 24.5 and 17.9 uA at typical, slow and fast.
-   * - vwatch_top_level
-     - vwatch is built and has its own bench and rows, but it is not yet
-       placed in the analog top level, so the loop bench's transistor runs
-       carry no load of it on vctrl. The model's window comparator is ideal
-       at the ladder's ratios, and its oscillator's cold shift is taken from
-       the vco bench's range ends at the slow-and-cold crossing.
+   * - model_cold_shift
+     - The model's oscillator cold shift is taken from the vco bench's range
+       ends at the slow corner and the slow-and-cold crossing, not fitted at
+       the corner. Its window comparator is ideal at the ladder's ratios,
+       which the vwatch bench bears out within 3 mV.
    * - crossing_model
      - ``make crossing-model`` runs the model bench at the slow-and-cold
        and fast-hot-low crossings, and has not been run.

@@ -589,8 +589,11 @@ its fix and the run that covers it.
      - Temperature case of the logic bench on the slow fit, 125 to -40 C
        and back: a step each way, lock lost for at most 4449 cycles against
        5000 (commit d071e6b). Rows vwatch_low and vwatch_high met at every
-       corner on the schematic. vwatch is not yet in the top level
-       (signoff/pending, vwatch_top_level).
+       corner on the schematic. vwatch is placed in the top level, and the
+       loop bench's settling run drives the logic's watch synchronizer from
+       it: row lock_watch, 0 cycles in the last 256 at typical and slow
+       (build/vw_loop_typical and build/vw_loop_slow, commits 5d872fd and
+       7a39632, which run the same decks).
    * - R21
      - The model bench took the pump's current from its DC curves, so the
        folding line and the spur row left out the switching.
