@@ -1597,18 +1597,14 @@ and fast.
        bench, extracted pump)
      - Each pulse kicks x by some 10 mV, as wide as the settling band,
        through the replicas' drains and the stronger drivers.
-   * - loop_tone
-     - -38.2 dBc at 2.44 MHz at slow against at most -40 (loop bench,
-       extracted pump), met at typical and fast (-43.1 and -41.8 dBc)
-     - The tone follows the pump's remaining nonlinearity
-       (pulse_linearity).
    * - ref_spur
-     - -58.4 and -56.8 dBc at typical and fast against at most -60, met at
-       slow (-60.6 dBc) (loop bench, extracted pump)
+     - -58.5 dBc at fast against at most -60, met at typical and slow
+       (-60.3 and -62.5 dBc) (loop bench, extracted pump)
      - The offset sink conducts all the time, so the up pulse that
        balances it saws the pump node each cycle (section 7.4). A windowed
        sink was tried and left out, because its charge moved by -33 to
-       +39 % over the corners.
+       +39 % over the corners. The input capacitance of vwatch on vctrl
+       lowered the ripple by about a fifth.
 
 The stretch rows, which gate nothing, are missed as well. The systematic
 pump mismatch reaches 1.057 uA at fast against 1 uA (cp bench, extracted
@@ -1644,6 +1640,10 @@ The parts below are not built or not finished. Each stands in
    * - bench_bias
      - The mmd bench biases its divider cell from a 20 uA mirror, where the
        bias block gives 19.9, 24.5 and 17.9 uA at typical, slow and fast.
+   * - vctrl_load
+     - vwatch loads vctrl with 40 to 85 fF and rampcmp with 15 to 26 fF.
+       The loop bench's transistor runs carry both, but the filter design,
+       the model's fit and the model bench leave them out.
    * - model_cold_shift
      - The model's oscillator cold shift is taken from the vco bench's range
        ends at the slow corner and the slow-and-cold crossing, not fitted at
