@@ -68,7 +68,7 @@ APB.
                     │     │      └─► LOCKWIN   └─► RAMPCMP ╚══► DIV23 CML ─► CML2CMOS ─► DIV23 TSPC x3 ─► RETIME ─┐
                     └─────┼───────────────────────────────────────────────────────────────────────────────────────┘
      logic: APB registers, sequencer, band search, gain and RC measurement, trims, lock and loss, HK-MASH
-            ──► en, band, trim, offset, cal_up, frc, frc_sel, ctrim, pfd_hold, p[3:0]   ◄── fb, slip, ramp_hi
+            ──► en, band, trim, offset, cal_up, frc, frc_sel, ctrim, pfd_hold, p[3:0]   ◄── fb, slip, ramp_hi, vctrl_low, vctrl_high
 
 The blocks are listed below with the netlist that the benches simulate.
 
@@ -119,7 +119,7 @@ The blocks are listed below with the netlist that the benches simulate.
      - schematic
      - Window comparator on vctrl against taps of its own ladder at 5/16
        and 11/16 of vdd. Raises vctrl_low and vctrl_high for the logic's
-       watch (section 6.7). It is not yet placed in the top level.
+       watch (section 6.7).
    * - vco
      - vcc, vdd
      - schematic
@@ -399,7 +399,7 @@ the same name.
    * - en
      - in
      - vdd CMOS
-     - bias, oscillator, dividers and ramp comparator on
+     - bias, oscillator, dividers and both comparators on
    * - band4 to band0
      - in
      - vdd CMOS
@@ -448,6 +448,14 @@ the same name.
      - out
      - vdd CMOS
      - vctrl above vfrc_hi
+   * - vctrl_low
+     - out
+     - vdd CMOS
+     - vctrl below 5/16 of vdd, from vwatch
+   * - vctrl_high
+     - out
+     - vdd CMOS
+     - vctrl above 11/16 of vdd, from vwatch
    * - iplus, iminus
      - out
      - vcc CML
@@ -471,8 +479,8 @@ the same name.
 
 The logic adds the ports below. Its analog-side ports (en, band[4:0],
 trim[5:0], offset[1:0], cal_up, frc, frc_sel[1:0], ctrim[2:0], pfd_hold,
-p[3:0], fb, slip and ramp_hi) connect to the pins above, and vctrl_low and
-vctrl_high to the outputs of vwatch.
+p[3:0], fb, slip, ramp_hi, vctrl_low and vctrl_high) connect to the pins
+above.
 
 .. list-table::
    :header-rows: 1
@@ -1129,12 +1137,16 @@ The loop bench closes the loop with the extracted pump and offset code 3 on
 the 3.30 GHz channel. It fits the oscillator and divider at the corner,
 chooses the band and pump trim as the logic would, and takes the filter trim
 from the filter's RC measured at the corner. The settling run (pump, PFD,
-lock window, filter, ramp comparator, bias and logic, with the oscillator
-and divider fitted) runs 3 us from a 0.2 ns phase error. Its lock figure is
-the worst of the last four 64-cycle windows, and the slips that the lock
-window flags over the last 256 reference cycles are counted for the row
-lock_slips. The tone and the reference spur (section 7.4) are taken from
-the same run.
+lock window, filter, ramp and window comparators, bias and logic, with the
+oscillator and divider fitted) runs 3 us from a 0.2 ns phase error. Its lock
+figure is the worst of the last four 64-cycle windows, and the slips that
+the lock window flags over the last 256 reference cycles are counted for the
+row lock_slips. vwatch drives the logic's watch synchronizer through the
+same input bridge as the clocks, and the cycles in which either synchronized
+input is high over the same 256 cycles are counted for the row lock_watch.
+The phase step takes vctrl below the low tap for a few cycles while the loop
+acquires, which the sequencer ignores because lock is not yet declared. The
+tone and the reference spur (section 7.4) are taken from the same run.
 
 Beside the settling run, the bench makes the block runs of the loop model
 and runs the ten transistor cycles. The block runs include a pulse
@@ -1585,18 +1597,14 @@ and fast.
        bench, extracted pump)
      - Each pulse kicks x by some 10 mV, as wide as the settling band,
        through the replicas' drains and the stronger drivers.
-   * - loop_tone
-     - -38.2 dBc at 2.44 MHz at slow against at most -40 (loop bench,
-       extracted pump), met at typical and fast (-43.1 and -41.8 dBc)
-     - The tone follows the pump's remaining nonlinearity
-       (pulse_linearity).
    * - ref_spur
-     - -58.4 and -56.8 dBc at typical and fast against at most -60, met at
-       slow (-60.6 dBc) (loop bench, extracted pump)
+     - -58.5 dBc at fast against at most -60, met at typical and slow
+       (-60.3 and -62.5 dBc) (loop bench, extracted pump)
      - The offset sink conducts all the time, so the up pulse that
        balances it saws the pump node each cycle (section 7.4). A windowed
        sink was tried and left out, because its charge moved by -33 to
-       +39 % over the corners.
+       +39 % over the corners. The input capacitance of vwatch on vctrl
+       lowered the ripple by about a fifth.
 
 The stretch rows, which gate nothing, are missed as well. The systematic
 pump mismatch reaches 1.057 uA at fast against 1 uA (cp bench, extracted
@@ -1633,12 +1641,15 @@ The parts below are not built or not finished. Each stands in
    * - bench_bias
      - The mmd bench biases its divider cell from a 20 uA mirror, where the
        bias block gives 19.9, 24.5 and 17.9 uA at typical, slow and fast.
-   * - vwatch_top_level
-     - vwatch is built and has its own bench and rows, but it is not yet
-       placed in the analog top level, so the loop bench's transistor runs
-       carry no load of it on vctrl. The model's window comparator is ideal
-       at the ladder's ratios, and its oscillator's cold shift is taken from
-       the vco bench's range ends at the slow-and-cold crossing.
+   * - vctrl_load
+     - vwatch loads vctrl with 40 to 85 fF and rampcmp with 15 to 26 fF.
+       The loop bench's transistor runs carry both, but the filter design,
+       the model's fit and the model bench leave them out.
+   * - model_cold_shift
+     - The model's oscillator cold shift is taken from the vco bench's range
+       ends at the slow corner and the slow-and-cold crossing, not fitted at
+       the corner. Its window comparator is ideal at the ladder's ratios,
+       which the vwatch bench bears out within 3 mV.
    * - crossing_model
      - ``make crossing-model`` runs the model bench at the slow-and-cold
        and fast-hot-low crossings, and has not been run.
