@@ -102,9 +102,9 @@ def kick_deck(band, vctrl, vdd, frequency, nodeset, control):
     step = period / STEPS_PER_CYCLE
     stop = tail_at + 14 * period
     body = circuit(band, vctrl, vdd, nodeset) + "\n".join(sources) + f"""
-* The bases start 0.1 V either side of vbb, as in the loop's oscillator deck.
-.ic v(xvco.base_p)={{0.565 * vcc + 0.1}} v(xvco.base_n)={{0.565 * vcc - 0.1}}
-.options method=trap
+* start kick and solver options as in the loop's oscillator deck
+istart  xvco.tank_n xvco.tank_p pulse(0 2m 20p 10p 10p 70p 1)
+.options method=trap noopiter
 """ + control + f"""
 save v(xvco.tank_p) v(xvco.tank_n) v(xvco.base_p) v(xvco.base_n)
 tran {step:.4e} {stop:.4e} 0 {step:.4e}

@@ -66,11 +66,12 @@ vcp     ibcp    0       0.6
 * The beta multiplier also has a state with no current, so the solver is
 * pointed at the running one.
 .nodeset v(xbias.pg)=0.76 v(xbias.ng)=0.36 v(xbias.ns)=0.12
-* The bases start 0.1 V either side of vbb (0.565 of vcc). At the slow
-* corner a start at 1.60 and 1.50 V, 0.27 V off vbb, failed the operating
-* point in band 28, and so did 30 mV either side.
-.ic v(xvco.base_p)={0.565 * vcc + 0.1} v(xvco.base_n)={0.565 * vcc - 0.1}
-.options method=trap
+* The tank starts from its balanced operating point and gets one differential
+* kick of 0.16 pC. With the bases set apart by .ic the operating point failed
+* at the slow corner in up to half of the bands. The balanced point failed in
+* every band at fast until noopiter sent the solver straight to gmin stepping.
+istart  xvco.tank_n xvco.tank_p pulse(0 2m 20p 10p 10p 70p 1)
+.options method=trap noopiter
 
 .control
 set wr_vecnames
