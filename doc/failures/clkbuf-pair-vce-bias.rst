@@ -30,3 +30,15 @@ The loads are back at 2/1.6 um, so the pair runs at 0.369 V of Vce at slow on
 the bias block again, outside the npn13G2 model's range. This stands in
 signoff/pending until a start of the loop's oscillator deck that holds in
 every band is found with the shorter loads.
+
+**Start of the oscillator decks.** The loop's oscillator deck now starts
+from the balanced operating point with noopiter and a current kick (failure
+note "Oscillator decks: no operating point at slow with the tank kicked by
+.ic"). With the 2/1.3 um loads that start still failed at fast in bands 4, 5,
+12, 13, 20, 21, 28 and 29, while the balanced point without noopiter, which
+fails every band at fast with the 2/1.6 um loads, found every band at every
+corner (all 32 bands at 0.5 V, development runs under build/o2/sweep). With
+rshunt=1e9 added, the kicked start found every band at every corner with the
+2/1.3 um loads and failed every band at typical and fast with the 2/1.6 um
+loads. No start was found that holds with both loads, so the loads stay at
+2/1.6 um.

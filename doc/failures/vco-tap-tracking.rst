@@ -30,15 +30,18 @@ typical 57.1, 69.6, 65.7 and 51.6 MHz/V, build/dev/b_t7_typical), so the
 72 mV steps were kept. The well swing spreads each cell's step over some
 0.3 V of vctrl, so the window keeps its hump whatever the spacing.
 
-**Taken back.** The whole run of 4ef35d1 (clean clone, build/signoff/stiquad
-there) put the oscillator into the loop and model benches for the first time.
-At slow the loop bench's oscillator deck found no operating point in band 17
-(vco_b17, "timestep too small"), and the model bench's kick run found none
-either, so neither bench gave a figure at slow. At fast the kick run read a
-tail pushing of -5644 MHz/mA and an oscillator line of 274 ps. The same
-fault then read -1174 MHz/mA at typical on the oscillator of 368e660, and was
-found in the kick run's pushing fit (failure note "Kick run: pushing read
-from a split count"), so it says nothing of the taps. The
-loop at fast locked within 19.99 ppm against 20. The oscillator of 368e660,
-with its taps at fixed shares of vdd, is back until a ladder is found with
-which every oscillator deck starts at slow.
+**Taken back and restored.** The whole run of 4ef35d1 (clean clone,
+build/signoff/stiquad there) put the oscillator into the loop and model
+benches for the first time. At slow the loop bench's oscillator deck found no
+operating point in band 17 (vco_b17, "timestep too small"), and the model
+bench's kick run found none either, so the taps were taken back in 30d8c48.
+That run also carried the buffer's 2/1.3 um collector loads. The fault lay in
+the decks' start and not in the taps (failure note "Oscillator decks: no
+operating point at slow with the tank kicked by .ic"). With the .ic start the
+oscillator with fixed taps also failed at slow, in bands 3, 11 and 14, and
+the bands that fail move with any change of the circuit, such as the buffer's
+loads. The taps are back, and the
+loop's oscillator deck and the kick run start from the balanced point with a
+current kick. The kick run's pushing of -5644 MHz/mA at fast in that run came
+from the crossing count (failure note "Kick run: pushing read from a split
+count") and says nothing of the taps.

@@ -1,0 +1,63 @@
+Oscillator decks: no operating point at slow with the tank kicked by .ic
+=======================================================================
+
+**Failing case.** With the threshold-following well taps, the loop bench's
+oscillator deck found no operating point at slow in band 19 ("Transient op
+failed, timestep too small" in xvco.xq1a), and the model bench's kick run of
+the whole run of e0a2530 (band 28, 0.512 V) failed the same way on the new
+oscillator at slow. Both decks held the tank bases 0.1 V either side of vbb
+by an .ic. In the whole run of 4ef35d1 the same decks had failed at slow on
+that oscillator.
+
+**Cause.** The operating point with the bases held apart is a matter of
+luck at the slow corner, and the oscillator is not what decides it. The loop's
+oscillator deck was run in all 32 bands at 0.5 V for 0.3 ns, on the cells of
+the whole run of e0a2530 with only the oscillator swapped, and then with the
+buffer's collector loads of 2/1.3 um as well (development runs,
+build/o2/sweep). The table gives the bands whose operating point failed.
+
+=======================================  ==========================  ========  ========
+Start, oscillator, buffer loads          Slow                        Typical   Fast
+=======================================  ==========================  ========  ========
+.ic 0.1 V, fixed taps, 2/1.6 um          3, 11, 14
+.ic 0.1 V, tracking taps, 2/1.6 um       3, 7, 11, 15, 19, 23,       none      none
+                                         27, 31
+.ic 0.05 V, tracking taps, 2/1.6 um      17 of 32
+.ic 0.1 V and rshunt=1e9                 18, 22, 26, 30              none      none
+no .ic, tracking taps, 2/1.6 um          none                        none      all 32
+no .ic, tracking taps, 2/1.3 um          none                        none      none
+no .ic and noopiter, 2/1.6 um            none                        none      none
+no .ic and noopiter, 2/1.3 um            none                        none      4, 5, 12, 13, 20,
+                                                                               21, 28, 29
+no .ic, noopiter, rshunt=1e9, 2/1.6 um   none                        all 32    all 32
+no .ic, noopiter, rshunt=1e9, 2/1.3 um   none                        none      none
+=======================================  ==========================  ========  ========
+
+The fixed taps were run at slow only. Each failure starts with Newton's
+first pass from a flat guess, after which dynamic gmin stepping, true gmin
+stepping and source stepping all fail in the core pair or a receiver's HBT.
+Nodesets of the core's nodes taken as shares of vcc, holding the oscillator
+off with its enable until 0.1 ns, or ramping vcc from 0 V in 1 ns each left
+failures at slow or typical. A transient operating point (ngspice optran)
+failed at its first time point.
+
+**Fix.** The loop's oscillator deck and the kick run start from the balanced
+operating point with noopiter, and a differential current pulse of 2 mA for
+80 ps (0.16 pC) between the tank nodes starts the oscillator. On the tracking
+taps with 2/1.6 um loads this found the point in every band at every corner,
+with the first level at 0.3 V (the band table's) and at 0.5 V. The tank
+reaches 0.53 V of its 0.60 V swing within 1 ns, and the band frequencies at
+slow agree with the .ic start within 0.1 MHz (bands 16, 17, 28 and 29).
+
+**Open.** Which start converges turns on small changes of the circuit, as
+the buffer's loads show in the table, so the present start holds for the
+present circuit only and must be checked in every band after any change of
+the oscillator or its loads. A start that does not rest on luck would solve
+the point from a state written by a supply ramp, as the loop's start state
+does (failure note "Loop: no start state with the new oscillator at typical
+and slow"). That state, solved for band 28 at slow with the tracking taps
+(build/o2/start_slow), converged. The new start fails at fast in eight bands
+with the 2/1.3 um buffer loads, so it does not cure the buffer's Vce (failure
+note "clkbuf: pair Vce below the model range on the bias block"). The vco bench, the model
+bench's band runs and the div bench keep their .ic start, which solves once
+at the first band of each run and converged at every sign-off corner.
