@@ -460,7 +460,7 @@ gives the figures that show each, and its state.
        pulse_gain_low 1.026). Weak keepers were tried first and taken out,
        because with keepers in both blocks the pulse deck at typical found
        no operating point. Well taps on a PMOS Vgs multiplier raised kvco_min
-       at slow and cold to 57.8 MHz/V but were taken back (R17).
+       at slow and cold to 57.8 MHz/V (R17).
      - make crossings (doc/crossings.rst), listed in signoff/pending.
    * - C9
      - The pulse bench gives a detector gain near zero error of 1.62 to
@@ -543,11 +543,15 @@ its fix and the run that covers it.
        50.1 and 63.9 MHz/V at typical, slow and fast, but the port
        capacitance by about 10 % (0.366 to 0.388 pF). In the whole run of
        4ef35d1 the loop and model benches found no operating point for it at
-       slow, so it was taken back (failure note "vco: well taps that follow
-       the threshold too little"). What remains beyond the threshold is the
-       gain's cube law across the bank (about 1.6 from band 0 to 31), for
-       which varactor cells switched in with the upper band bits are the
-       next step.
+       slow, and it was taken back. The fault lay in the decks' .ic start,
+       which failed at slow in some bands with the fixed taps as well, and
+       the taps are back with a balanced start and a current kick in the
+       loop's oscillator deck and the kick run (failure notes "vco: well
+       taps that follow the threshold too little" and "Oscillator decks: no
+       operating point at slow with the tank kicked by .ic"). What remains
+       beyond the threshold is the gain's cube law across the bank (about
+       1.6 from band 0 to 31), for which varactor cells switched in with the
+       upper band bits are the next step.
      - Rows kvco_min and cport, listed in signoff/pending; crossings in
        "stiquad crossing runs", section 7.
    * - R18
@@ -681,7 +685,8 @@ figures that show each, and its state.
        at 0.438 V at slow, but the loop bench's oscillator deck then found
        no operating point in band 17 at slow, so they were taken back
        (failure note "clkbuf: pair Vce below the model range on the bias
-       block").
+       block"). No start of the oscillator decks was found that holds in
+       every band with both loads.
      - Buf bench's device limits at slow, listed in signoff/pending
        (clkbuf_vce).
    * - C16

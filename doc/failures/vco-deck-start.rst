@@ -49,15 +49,32 @@ with the first level at 0.3 V (the band table's) and at 0.5 V. The tank
 reaches 0.53 V of its 0.60 V swing within 1 ns, and the band frequencies at
 slow agree with the .ic start within 0.1 MHz (bands 16, 17, 28 and 29).
 
+**Runs.** The new start was run with the tracking taps and the 2/1.6 um
+loads on copies of the decks of the whole run of e0a2530, with the
+oscillator swapped (development runs under build/o2). Every run below started.
+
+- The loop's oscillator fit at slow (bands 16, 17, 28, 29 and the band 28
+  table), typical (16, 17, 19 and the band 19 table) and fast (16, 17, 9 and
+  the band 9 table), and bands 18 and 19 at each corner.
+- The kick run at typical, slow and fast, at that run's band and vctrl, and
+  its noise runs at slow and typical with the points of the new kick run. With
+  the former oscillator's points the noise run at slow failed in three of its
+  eight points, as held points from another oscillator must.
+- The model bench's cold start, probe and band runs at typical, slow and
+  fast, which keep their .ic start.
+- The loop's start state (supply ramp, then operating point) in band 28 at
+  slow.
+
 **Open.** Which start converges turns on small changes of the circuit, as
 the buffer's loads show in the table, so the present start holds for the
 present circuit only and must be checked in every band after any change of
 the oscillator or its loads. A start that does not rest on luck would solve
 the point from a state written by a supply ramp, as the loop's start state
 does (failure note "Loop: no start state with the new oscillator at typical
-and slow"). That state, solved for band 28 at slow with the tracking taps
-(build/o2/start_slow), converged. The new start fails at fast in eight bands
-with the 2/1.3 um buffer loads, so it does not cure the buffer's Vce (failure
-note "clkbuf: pair Vce below the model range on the bias block"). The vco bench, the model
-bench's band runs and the div bench keep their .ic start, which solves once
-at the first band of each run and converged at every sign-off corner.
+and slow"). The new start fails at fast in eight bands with the 2/1.3 um
+buffer loads, so it does not cure the buffer's Vce (failure note "clkbuf:
+pair Vce below the model range on the bias block"). The vco bench, the
+model bench's band runs and the div bench keep their .ic start, which solves
+once at the first band of each run. With the tracking taps it converged in
+the vco bench at typical, slow, fast and the slow-and-cold crossing, and in
+the div bench at slow.
