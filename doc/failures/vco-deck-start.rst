@@ -57,7 +57,7 @@ oscillator swapped (development runs under build/o2). Every run below started.
   table), typical (16, 17, 19 and the band 19 table) and fast (16, 17, 9 and
   the band 9 table), and bands 18 and 19 at each corner.
 - The kick run at typical, slow and fast, at that run's band and vctrl, and
-  its noise runs at slow and typical with the points of the new kick run. With
+  its noise runs at the three corners with the points of the new kick run. With
   the former oscillator's points the noise run at slow failed in three of its
   eight points, as held points from another oscillator must.
 - The model bench's cold start, probe and band runs at typical, slow and
@@ -77,4 +77,5 @@ pair Vce below the model range on the bias block"). The vco bench, the
 model bench's band runs and the div bench keep their .ic start, which solves
 once at the first band of each run. With the tracking taps it converged in
 the vco bench at typical, slow, fast and the slow-and-cold crossing, and in
-the div bench at slow.
+the div bench at slow and typical (build/o2_div_CORNER; quadrature 0.031 and
+0.029 deg, quadrature_mc at typical 0.103 to 1.121 deg over 20 samples).
