@@ -68,10 +68,16 @@ oscillator swapped (development runs under build/o2). Every run below started.
 **Open.** Which start converges turns on small changes of the circuit, as
 the buffer's loads show in the table, so the present start holds for the
 present circuit only and must be checked in every band after any change of
-the oscillator or its loads. A start that does not rest on luck would solve
-the point from a state written by a supply ramp, as the loop's start state
-does (failure note "Loop: no start state with the new oscillator at typical
-and slow"). The new start fails at fast in eight bands with the 2/1.3 um
+the oscillator or its loads. Solving the point from nodesets written by a
+supply ramp, as the loop's start state does (failure note "Loop: no start
+state with the new oscillator at typical and slow"), cut the failures but
+did not end them. A 2 ns run with vcc ramped over 1 ns gave the nodesets,
+and the deck's operating point then failed in band 4 at slow with the
+2/1.3 um loads and in band 21 at typical with the 2/1.6 um loads, and with
+noopiter in bands 2 and 6 at typical with the 2/1.6 um loads and in none with
+the 2/1.3 um loads (all 32 bands at each corner, build/o2/sweep2). The well
+taps and vbb settle over tens of nanoseconds, so a 2 ns state leaves them far
+from their point. The new start fails at fast in eight bands with the 2/1.3 um
 buffer loads, so it does not cure the buffer's Vce (failure note "clkbuf:
 pair Vce below the model range on the bias block"). The vco bench, the
 model bench's band runs and the div bench keep their .ic start, which solves
