@@ -76,8 +76,8 @@ and the deck's operating point then failed in band 4 at slow with the
 2/1.3 um loads and in band 21 at typical with the 2/1.6 um loads, and with
 noopiter in bands 2 and 6 at typical with the 2/1.6 um loads and in none with
 the 2/1.3 um loads (all 32 bands at each corner, build/o2/sweep2). The well
-taps and vbb settle over tens of nanoseconds, so a 2 ns state leaves them far
-from their point. The new start fails at fast in eight bands with the 2/1.3 um
+taps hang from vcc through 34 kohm onto 0.94 pF per tap, so a 2 ns state
+leaves them short of their point. The new start fails at fast in eight bands with the 2/1.3 um
 buffer loads, so it does not cure the buffer's Vce (failure note "clkbuf:
 pair Vce below the model range on the bias block"). The vco bench, the
 model bench's band runs and the div bench keep their .ic start, which solves
