@@ -1044,6 +1044,30 @@ def plan(fit, elements, cport, channels):
     return rows, parts, rc_error
 
 
+def in_lock(rows, parts, cp, width):
+    """Each channel with the pump's gain in lock, and the crossover and margin of the loop at that gain.
+
+    The gain is the slope of the model's own charge table at the channel's
+    trim and lock voltage, since in lock each pulse moves the pump output and
+    the pump gives about half of its DC current per unit of lead.
+    """
+    share = cp["offset_share"][OFFSET_CODE]
+    result = []
+    for row in rows:
+        level = min(max(row["vlock"], VCO_VOLTS[0]), VCO_VOLTS[-1])
+        try:
+            _, gain = pump_pulse.table_gain(cp, row["trim"], level, width, share)
+        except MeasureError as error:
+            raise BenchError(f"channel {row['frequency'] / 1e9:.4f} GHz: {error}") from error
+        fc, margin = lf.crossover(lambda f: fd.open_loop(parts, f, gain, row["kvco"], row["n"]))
+        result.append(dict(row, gain=gain, fc=fc, pm=margin, fc_dc=row["fc"], pm_dc=row["pm"]))
+    return result
+
+
+def worst_margin(rows):
+    return min(rows, key=lambda row: row["pm"])
+
+
 # ----------------------------------------------------------------------------
 # Model runs
 # ----------------------------------------------------------------------------
@@ -1206,9 +1230,10 @@ def budget(row, parts, noise_runs, pulse, sigma_pfd, sigma_divider, vco_ssb, pha
     """Phase density of each source at the oscillator for one channel, and its jitter in s.
 
     pulse is the up pulse in lock, the pulse run's zero lead plus the PFD's reset.
+    The loop and the pump's noise take the pump's gain in lock (row gain).
     """
     f = np.geomspace(lf.F_LOW, lf.F_HIGH, 600)
-    loop = fd.open_loop(parts, f, row["icp"], row["kvco"], row["n"])
+    loop = fd.open_loop(parts, f, row["gain"], row["kvco"], row["n"])
     both_f, both = noise_runs["pump_both"]
     idle_f, idle = noise_runs["pump_idle"]
     filter_f, filter_v = noise_runs["filter_v"]
@@ -1220,7 +1245,7 @@ def budget(row, parts, noise_runs, pulse, sigma_pfd, sigma_divider, vco_ssb, pha
     current = gated + np.interp(f, idle_f, idle)
     sources = {
         "modulator": lf.modulator_density(f, loop),
-        "pump": lf.pump_density(f, current, row["icp"], row["n"], loop),
+        "pump": lf.pump_density(f, current, row["gain"], row["n"], loop),
         "pfd": lf.edge_density(f, sigma_pfd, row["n"], loop),
         "filter": lf.control_density(f, np.interp(f, filter_f, filter_v), row["kvco"], loop),
         "divider": lf.edge_density(f, sigma_divider, row["n"], loop),
@@ -1342,7 +1367,9 @@ def main():
         }
         rows, parts, rc_error = plan(fit, elements, cport, channels)
         log(f"ctrim {rows[0]['ctrim']} (RC within {rc_error * 100:.1f} % of nominal)")
-        noise_row = min(rows, key=lambda r: r["pm"])
+        # The pump noise is run before the pulse run gives the gain in lock, so
+        # its bias point is the channel of least margin at the DC current.
+        noise_row = worst_margin(rows)
         noise_job = beside.submit(noise, setup, hints, noise_row["trim"], noise_row["vlock"], port, cport)
 
         # Kick and noise runs of the oscillator, beside the pulse run
@@ -1366,6 +1393,14 @@ def main():
             f"{pulse['drift'] * 1e3:.1f} mV of level")
         log("switching charge " + ", ".join(f"{lead * 1e9:.2f} ns {value * 1e12:+.1f} ps" for lead, value in
                                             zip(pulse["measured"][:, 0], fit["cp"]["switching"]["seconds"])))
+
+        # Loop gain in lock
+        rows = in_lock(rows, parts, fit["cp"], width)
+        ratios = [row["gain"] / row["icp"] for row in rows]
+        log(f"pump gain in lock {min(r['gain'] for r in rows) * 1e6:.1f} to {max(r['gain'] for r in rows) * 1e6:.1f} uA, "
+            f"{min(ratios):.3f} to {max(ratios):.3f} of the DC current; at the DC current fc "
+            f"{min(r['fc_dc'] for r in rows) / 1e6:.2f} to {max(r['fc_dc'] for r in rows) / 1e6:.2f} MHz, "
+            f"pm {worst_margin(rows)['pm_dc']:.2f} deg at the least")
 
         # Fit
         delay, divider_slew = divider_job.result()
@@ -1427,7 +1462,9 @@ def main():
             worst_budget = (total, row, result)
         log(f"{row['frequency'] / 1e9:.4f} GHz band {row['band']:2d} vlock {row['vlock']:.3f} V Kvco "
             f"{row['kvco'] / 1e6:5.1f} MHz/V trim {row['trim']:2d} fc {row['fc'] / 1e6:.2f} MHz pm {row['pm']:.1f} deg "
-            f"lock {figures['freq_error_ppm']:+.2f} ppm spur {level:.1f} dBc at {at / 1e6:.2f} MHz")
+            f"lock {figures['freq_error_ppm']:+.2f} ppm spur {level:.1f} dBc at {at / 1e6:.2f} MHz; pump "
+            f"{row['gain'] * 1e6:.1f} uA in lock, {row['icp'] * 1e6:.1f} uA DC (fc {row['fc_dc'] / 1e6:.2f} MHz, "
+            f"pm {row['pm_dc']:.1f} deg)")
 
     cold = None
     if logic:
@@ -1445,7 +1482,7 @@ def main():
         for k in range(f.size):
             writer.writerow([f"{f[k]:.6e}"] + [f"{sources[name][k]:.6e}" for name in sources])
     worst_spur = max(spurs, key=lambda item: item[0])
-    worst_margin = min(rows, key=lambda r: r["pm"])
+    least = worst_margin(rows)
     log(f"jitter budget at {row['frequency'] / 1e9:.4f} GHz, an estimate; model phase record alone "
         f"{model_jitter * 1e12:.3f} ps")
     lines = budget_lines(jitters)
@@ -1462,12 +1499,18 @@ def main():
     print(f"isf_gamma_dc = {gamma['p'][0]:.4f}")
     # root sum of squares of the sources above: an estimate, not a simulation of random jitter
     print(f"jitter_ps = {total * 1e12:.4f}")
-    print(f"pm_deg = {worst_margin['pm']:.2f}")
-    print(f"pm_channel_ghz = {worst_margin['frequency'] / 1e9:.4f}")
+    print(f"pm_deg = {least['pm']:.2f}")
+    print(f"pm_channel_ghz = {least['frequency'] / 1e9:.4f}")
     print(f"fc_min_mhz = {min(r['fc'] for r in rows) / 1e6:.3f}")
     print(f"fc_max_mhz = {max(r['fc'] for r in rows) / 1e6:.3f}")
+    print(f"pm_dc_deg = {min(r['pm_dc'] for r in rows):.2f}")
+    print(f"fc_dc_min_mhz = {min(r['fc_dc'] for r in rows) / 1e6:.3f}")
+    print(f"fc_dc_max_mhz = {max(r['fc_dc'] for r in rows) / 1e6:.3f}")
+    print(f"pump_gain_min_ua = {min(r['gain'] for r in rows) * 1e6:.2f}")
+    print(f"pump_gain_max_ua = {max(r['gain'] for r in rows) * 1e6:.2f}")
     print(f"pump_port_pf = {port * 1e12:.4f}")
     print(f"pump_zero_lead_ns = {pulse['lead'] * 1e9:.4f}")
+    print(f"pump_slope_ua = {pulse['slope'] * 1e6:.2f}")
     print(f"reference_attenuation_db = {20 * np.log10(fd.reference_attenuation(parts)):.2f}")
     print(f"spur_dbc = {worst_spur[0]:.2f}")
     print(f"spur_offset_mhz = {worst_spur[1] / 1e6:.3f}")

@@ -243,3 +243,19 @@ def switching(measured, cp, trim, level, width, share):
     extra = [charge - model_charge(cp, trim, level, width, share, lead) for lead, charge in measured]
     return {"first": float(leads[0]), "step": float(np.mean(steps)),
             "seconds": [float(value / ((source + sink) / 2)) for value in extra]}
+
+
+def table_gain(cp, trim, level, width, share):
+    """Zero lead and slope (A) of the model's pump at a trim and output voltage, its DC curves with the
+    switching charge as the model reads its table, between the two table leads either side of zero."""
+    table = cp.get("switching")
+    if table is None:
+        raise BenchError("the pump fit holds no switching charge")
+    seconds = np.asarray(table["seconds"], dtype=float)
+    if seconds.size < 2 or not table["step"] > 0 or not np.all(np.isfinite(seconds)):
+        raise BenchError("the switching charge needs two or more finite points on a rising lead grid")
+    leads = table["first"] + table["step"] * np.arange(seconds.size)
+    source, sink = mirrors(cp, trim, level)
+    charges = [model_charge(cp, trim, level, width, share, lead) + value * (source + sink) / 2
+               for lead, value in zip(leads, seconds)]
+    return zero_lead(np.column_stack([leads, charges]))
