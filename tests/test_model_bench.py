@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import filter_design as fd
 import model_bench as mb
+import pump_pulse as pp
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -72,6 +74,69 @@ def test_pump_current_between_trims():
           "dn": np.array([[52e-6] * 3, [102e-6] * 3, [152e-6] * 3])}
     assert mb.pump_current(cp, 16, 0.45) == pytest.approx(76e-6)
     assert mb.pump_current(cp, 63, 0.6) == pytest.approx(151e-6)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain in lock
+# ----------------------------------------------------------------------------
+
+def halved_pump():
+    """Flat pump of 100 uA at trim 32 whose charge table rises by 50 uA per ns about 1.0 ns."""
+    volts = np.round(np.arange(0.10, 1.105, 0.01), 6)
+    cp = {"volts": volts, "trims": [0, 32, 63],
+          "up": [np.full(volts.size, 100e-6 * (32 + code) / 64) for code in (0, 32, 63)],
+          "dn": [np.full(volts.size, 100e-6 * (32 + code) / 64) for code in (0, 32, 63)]}
+    leads = 0.2e-9 + 0.2e-9 * np.arange(9)
+    share = pp.offset_share(cp, 32, 0.6, 0.2e-9, 1.0e-9)
+    cp["offset_share"] = [0.0, 0.04, 0.08, share]
+    cp["switching"] = pp.switching(np.column_stack([leads, 50e-6 * (leads - 1.0e-9)]), cp, 32, 0.6, 0.2e-9, share)
+    return cp
+
+
+def channel(trim, icp, kvco=80e6, n=26.4):
+    fc, margin = fd.crossover(fd.design(), icp, kvco, n)
+    return {"frequency": n * 125e6, "trim": trim, "vlock": 0.6, "kvco": kvco, "n": n, "icp": icp, "fc": fc,
+            "pm": margin}
+
+
+def test_in_lock_crosses_over_at_the_pulsed_gain():
+    parts = fd.design()
+    row = mb.in_lock([channel(32, 100e-6)], parts, halved_pump(), 0.2e-9)[0]
+    assert row["gain"] == pytest.approx(50e-6, rel=1e-6)
+    assert row["fc_dc"] == pytest.approx(2.0e6, rel=1e-3) and row["pm_dc"] == pytest.approx(53.5, abs=0.05)
+    fc, margin = fd.crossover(parts, 50e-6, 80e6, 26.4)
+    assert row["fc"] == pytest.approx(fc, rel=1e-6) and row["pm"] == pytest.approx(margin, abs=1e-6)
+    assert 1.0e6 < row["fc"] < 1.2e6
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_margin_in_lock_is_the_highest_gain(order):
+    rows = mb.in_lock([channel(32, 100e-6), channel(63, 148.4e-6)][::order], fd.design(), halved_pump(), 0.2e-9)
+    least = mb.worst_margin(rows)
+    assert least["trim"] == 63 and least["gain"] == pytest.approx(50e-6 * 95 / 64, rel=1e-6)
+    assert least["pm"] < min(row["pm"] for row in rows if row["trim"] == 32)
+
+
+def test_in_lock_without_a_switching_charge_fails():
+    cp = halved_pump()
+    del cp["switching"]
+    with pytest.raises(mb.BenchError):
+        mb.in_lock([channel(32, 100e-6)], fd.design(), cp, 0.2e-9)
+
+
+def test_budget_refers_the_pump_noise_through_the_gain_in_lock():
+    parts = fd.design()
+    row = dict(channel(32, 100e-6), gain=50e-6)
+    del row["icp"]
+    grid = np.geomspace(1e3, 1e9, 61)
+    runs = {"pump_both": (grid, np.full(grid.size, 1e-24)), "pump_idle": (grid, np.zeros(grid.size)),
+            "filter_v": (grid, np.zeros(grid.size))}
+    f, sources, _, _ = mb.budget(row, parts, runs, 1.2e-9, 0.0, 0.0, (grid, np.full(grid.size, -200.0)),
+                                 np.zeros(1024))
+    # deep in band the pump's current is referred to phase through 2 pi over the gain, times N
+    expected = 0.15 * 1e-24 * (2 * np.pi / 50e-6) ** 2 * 26.4 ** 2
+    assert f[0] == pytest.approx(1e4)
+    assert sources["pump"][0] == pytest.approx(expected, rel=0.01)
 
 
 # ----------------------------------------------------------------------------

@@ -170,3 +170,45 @@ def test_line_zero_beyond_the_measured_leads():
 def test_line_zero_of_a_falling_or_single_lead_fails(measured):
     with pytest.raises(MeasureError):
         pp.line_zero(measured)
+
+
+# ----------------------------------------------------------------------------
+# Gain of the model's charge table
+# ----------------------------------------------------------------------------
+
+def halved_pump(zero=1.0e-9):
+    """Flat pump whose pulse run rises by 50 uA per ns about zero, half its 100 uA in DC."""
+    pump = flat_pump()
+    measured = pulse_points(50e-6, zero)
+    share = pp.offset_share(pump, 32, 0.6, 0.2e-9, zero)
+    pump["offset_share"] = [0.0, 0.0, 0.0, share]
+    pump["switching"] = pp.switching(measured, pump, 32, 0.6, 0.2e-9, share)
+    return pump, share
+
+
+def test_table_gain_at_the_run_trim_is_the_pulsed_slope():
+    pump, share = halved_pump()
+    lead, gain = pp.table_gain(pump, 32, 0.6, 0.2e-9, share)
+    assert lead == pytest.approx(1.0e-9, rel=1e-6)
+    assert gain == pytest.approx(50e-6, rel=1e-6)
+
+
+def test_table_gain_follows_the_trim():
+    # trim 63 carries 95/64 of the current; source plus mean times the table's slope of -0.5
+    pump, share = halved_pump()
+    _, gain = pp.table_gain(pump, 63, 0.6, 0.2e-9, share)
+    assert gain == pytest.approx(0.5 * 100e-6 * 95 / 64, rel=1e-6)
+    _, lower = pp.table_gain(pump, 0, 0.6, 0.2e-9, share)
+    assert lower == pytest.approx(0.5 * 100e-6 * 32 / 64, rel=1e-6)
+
+
+def test_table_gain_without_a_switching_charge_fails():
+    with pytest.raises(BenchError):
+        pp.table_gain(flat_pump(), 32, 0.6, 0.2e-9, 0.1)
+
+
+def test_table_gain_without_a_zero_fails():
+    pump, _ = halved_pump()
+    # an offset share this large keeps the net charge below zero at every lead
+    with pytest.raises(MeasureError):
+        pp.table_gain(pump, 32, 0.6, 0.2e-9, 0.9)
