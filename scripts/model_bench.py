@@ -1400,7 +1400,7 @@ def main():
         log(f"pump gain in lock {min(r['gain'] for r in rows) * 1e6:.1f} to {max(r['gain'] for r in rows) * 1e6:.1f} uA, "
             f"{min(ratios):.3f} to {max(ratios):.3f} of the DC current; at the DC current fc "
             f"{min(r['fc_dc'] for r in rows) / 1e6:.2f} to {max(r['fc_dc'] for r in rows) / 1e6:.2f} MHz, "
-            f"pm {worst_margin(rows)['pm_dc']:.2f} deg at the least")
+            f"pm {min(r['pm_dc'] for r in rows):.2f} deg at the least")
 
         # Fit
         delay, divider_slew = divider_job.result()

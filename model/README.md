@@ -92,6 +92,10 @@ The pulse run drives the filter, because each pulse moves the pump output by som
 
 This run describes the pump in lock, and a run with out held does not. The loop bench's settling run, run again with the pump's output current saved, gives a charge that rises by 46.9, 40.8 and 68.4 uA per ns of lead over its last 256 cycles at typical, slow and fast, and by a further 5.8 to 8.0 uA per ns of the previous cycle's lead. At the same trim and lock voltage the swung run gives 46.2, 39.5 and 66.8 uA with zero leads within 20 ps of the loop's, and the held run 89.4, 77.9 and 121.3 uA (`make pump-in-lock`, `scripts/pump_in_lock.py`, build/pumpfit/CORNER, failure note "Model: pump gain halved under the modulator's excursions"). The model's pump has no memory of the previous lead, which the fit puts at an eighth to a sixth of the slope.
 
+The linear loop takes the pump's gain from the same charge table. At the trim and lock voltage of each channel the model's charge per cycle, its DC curves with the switching charge, is read at the table's leads, and its slope between the two leads either side of zero is the gain in lock. The phase margin, the crossover and every line of the jitter estimate but folding are figured with it. The gain is about half of the DC current at every trim (0.49 to 0.52 of it), since the switching charge scales with the mirror current.
+
+The calibration still trims Icp from the measured Kvco as though the pump gave its DC current, so the product that it sets to 100 uA times 80 MHz/V is about half that in lock. Every channel then crosses over at about 1 MHz (0.96 to 1.18 MHz over the corners) instead of near 2.0 MHz, and the phase margin rises to about 65 deg, because the crossover moves away from the filter's upper poles and towards the middle of its phase bump. The figures at the DC current are printed beside them (fc_dc_min_mhz, fc_dc_max_mhz, pm_dc_deg).
+
 The ramp comparator trips a fixed delay after vctrl passes vfrc_hi plus an offset. The two ramps give both, since the trip comes (delay + offset / slope) after the crossing, and the first ramp reproduces the rampcmp bench's threshold error and delay. The model uses the one delay for both edges of ramp_hi, and the logic reads only the rising one. The bias start and the oscillator start are the delays of `bias.sv` and `vco.sv`, so the oscillator runs BIAS_START + VCO_START after en.
 
 The block runs are made two at a time. The pump, the oscillator and the pulse run follow one another on the bench's own thread, and the other runs go on a second thread beside them. The model on every channel and the cold start of every channel are then shared between the two threads. The cold start's testbench is built at -O2, which takes about a quarter off each run.
@@ -100,7 +104,7 @@ The figures are printed in the units of their rows.
 
 | Figure | Unit | Meaning |
 |---|---|---|
-| pm_deg | deg | least phase margin of the open loop over the grid, with the measured filter, pump current at lock and local gain |
+| pm_deg | deg | least phase margin of the open loop over the grid, with the measured filter, the pump's gain in lock and the local oscillator gain |
 | spur_dbc | dBc | highest fractional spur beyond 2 MHz over the grid, from the model's phase at 16384 reference edges (flat-top window, each sideband half the peak) |
 | jitter_ps | ps | root sum of squares of the sources below, at the channel with the largest sum (an estimate) |
 | lock_failures | channels | channels that do not calibrate and lock from power-up in the logic's own testbench around this corner's fit |
@@ -112,14 +116,14 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | Source | How it is estimated |
 |---|---|
 | modulator | HK-MASH 1-1-1 quantization, shaped by (1 - z^-1)^2, through the closed loop |
-| pump | .noise of the pump output current; the gated part scales with the pump's duty (the pulse run's zero lead plus the reset) for its white part and with the duty squared for its flicker part, and the offset sink runs continuously |
+| pump | .noise of the pump output current, referred to phase through the pump's gain in lock; the gated part scales with the pump's duty (the pulse run's zero lead plus the reset) for its white part and with the duty squared for its flicker part, and the offset sink runs continuously |
 | pfd, divider | kT/C of a 20 fF edge over the measured edge rate, white at the reference rate |
 | filter | .noise of vctrl from the filter's resistors, through the oscillator gain, high-passed by the loop |
 | oscillator | a kick run at the band and lock voltage of the 3.30 GHz channel gives the phase sensitivity of each tank node, and .noise at eight bias points of one cycle gives each device's current into the tank (scripts/isf.py). White noise at the carrier enters through the mean square of the weighted current and flicker through its mean. The tail's flicker goes through the measured frequency pushing, and the varactor wells' noise through each pair's share of the gain |
 | reference | crystal with -135 dBc/Hz at 10 kHz falling as 1/f^2 to a -150 dBc/Hz floor |
 | folding | the model's own phase record against the linear modulator estimate, as the root of the difference of squares |
 
-The sources are gathered into the lines of the architecture's jitter budget, and each line is printed as a figure (jitter_modulator_ps and so on) beside its budget in the log. The pump's line holds the PFD's edge noise.
+Every source but folding goes through the open loop at the pump's gain in lock (section 5). The sources are gathered into the lines of the architecture's jitter budget, and each line is printed as a figure (jitter_modulator_ps and so on) beside its budget in the log. The pump's line holds the PFD's edge noise.
 
 | Line | Sources | Budget (ps rms) |
 |---|---|---|
@@ -135,7 +139,7 @@ The folding line is only as good as the record, which is 131 us long and so star
 
 ## 7 Results
 
-The figures of the model bench are given below, with the pump extracted and every other block a schematic, from the whole run of e0a2530 (build/signoff/stiquad/spec/model/CORNER of that run), where the pulse run still held out at the lock voltage. The figures with the pulse run swung into the filter follow the jitter lines.
+The figures of the model bench are given below, with the pump extracted and every other block a schematic, from the whole run of e0a2530 (build/signoff/stiquad/spec/model/CORNER of that run), where the pulse run still held out at the lock voltage. The figures with the pulse run swung into the filter and the loop at the pump's gain in lock follow the jitter lines.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -165,25 +169,39 @@ The lines of the jitter estimate at the channel with the largest sum of each cor
 | reference | 0.15 | 0.119 | 0.116 | 0.124 |
 | total | 1.36 | 1.371 | 1.346 | 1.461 |
 
-With the pulse run swung into the filter, the model bench gave the figures below at each corner (build/pf_model_CORNER, commit ffbf254, pump extracted).
+With the pulse run swung into the filter and the linear loop at the pump's gain in lock (section 5), the model bench gave the figures below at each corner (`signoff sim signoff/stiquad.toml model --corner CORNER`, build/lg_model_CORNER, commit b98e934, pump extracted). The pulse run, the fit, the spur and the cold start came out as in the runs with the pulse run swung alone (build/pf_model_CORNER, commit ffbf254), and the fits at typical and slow match the committed fit files.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| pm_deg (deg) | at least 50 | 53.76 | 53.06 | 52.99 |
-| fc over the grid (MHz) | | 1.88 to 1.97 | 1.80 to 1.87 | 1.99 to 2.09 |
+| pm_deg (deg) | at least 50 | 65.84 | 65.54 | 65.14 |
+| fc over the grid (MHz) | | 1.04 to 1.08 | 0.96 to 1.02 | 1.12 to 1.18 |
+| pm and fc at the DC current (deg, MHz) | | 53.76, 1.88 to 1.97 | 53.06, 1.80 to 1.87 | 52.99, 1.99 to 2.09 |
 | spur_dbc (dBc) | at most -40 | -55.71 | -51.88 | -51.58 |
-| jitter_ps (ps, estimate) | at most 1.5 | 1.393 | 1.370 | 1.466 |
+| jitter_ps (ps, estimate) | at most 1.5 | 1.580 | 1.758 | 1.481 |
 | lock_failures (channels) | 0 | 0 | 0 | 0 |
 | pulse run trim, level | | 32, 0.594 V | 32, 0.572 V | 30, 0.648 V |
 | pulse run zero lead (ns), slope (uA per ns) | | 1.154, 48.3 | 1.097, 39.5 | 1.219, 57.0 |
-| lines: modulator, folding, pump (ps) | | 0.958, 0, 0.986 | 0.815, 0, 1.068 | 1.123, 0, 0.923 |
-| model phase record alone (ps) | | 0.584 | 0.625 | 0.629 |
-| wall time, CPU time (s) | | 351, 595 | 405, 640 | 436, 757 |
+| pump gain in lock over the grid (uA) | | 41.6 to 63.8 | 36.1 to 48.9 | 55.9 to 71.6 |
+| the same over the DC current | | 0.505 to 0.508 | 0.489 to 0.497 | 0.515 to 0.516 |
+| wall time, CPU time (s) | | 290, 580 | 326, 614 | 384, 754 |
 
-The pump's line is over its budget at every corner. Its in-band floor is set by the offset sink, which conducts all the time. The oscillator's line comes from the kick run. A folding line of 0 means that the model's phase record held less than the linear modulator estimate. The lines other than folding take the loop's gain from the pump's DC current, while in lock the pump gives 0.52 to 0.63 of it (section 5), so they stand for a loop that crosses over higher than the one the model runs. Rescaled to the gain in lock (`scripts/jitter_gain.py` on build/pf_model_CORNER), the channel with the largest sum crosses over at 1.21, 1.17 and 1.40 MHz and sums to 1.470, 1.582 and 1.383 ps at typical, slow and fast, with the pump's line at 1.324, 1.420 and 1.185 ps (signoff/pending, model_fit_gaps).
+The lines of the jitter estimate at the channel with the largest sum (3.2850, 3.3400 and 3.2100 GHz) are given below in ps rms.
+
+| Line | Budget | Typical | Slow | Fast |
+|---|---|---|---|---|
+| modulator | 1.20 | 0.467 | 0.382 | 0.556 |
+| folding | 0.30 | 0.351 | 0.495 | 0.293 |
+| pump | 0.40 | 1.442 | 1.608 | 1.325 |
+| filter | 0.30 | 0.238 | 0.284 | 0.175 |
+| divider | 0.15 | 0.003 | 0.005 | 0.002 |
+| oscillator | 0.15 | 0.110 | 0.161 | 0.074 |
+| reference | 0.15 | 0.087 | 0.084 | 0.091 |
+| total | 1.36 | 1.580 | 1.758 | 1.481 |
+
+The jitter row is missed at typical and slow (signoff/pending). The pump's line is over its budget at every corner. Its in-band floor is set by the offset sink, which conducts all the time, and it is referred to phase through a gain of about half the DC current, so it rose from 0.986, 1.068 and 0.923 ps at the DC current. The loop that crosses over at about 1 MHz passes less of the modulator's noise, and the modulator's line fell from 0.958, 0.815 and 1.123 ps. The model's own phase record (0.584, 0.625 and 0.629 ps) now holds more than the linear modulator line, so the folding line is no longer 0. The oscillator's line comes from the kick run, and at slow it is over its budget because the narrower loop suppresses less of it.
 
 The phase noise of each source but folding, at the typical channel, is plotted below. `model/noise_plot.py` draws it from the bench's `phase_noise.csv` (`make model` runs both).
 
 ![phase noise by source](../doc/img/phase_noise_sources.png)
 
-The failure notes "Loop filter placed without the pump's output capacitance", "Model: pump charge from its DC curves alone", "Model: pump curves end short of the pump node's swing" and "Model: jitter estimate over its limit" give the runs that led here.
+The failure notes "Loop filter placed without the pump's output capacitance", "Model: pump charge from its DC curves alone", "Model: pump curves end short of the pump node's swing" and "Model: jitter estimate over its limit" and "Model: pump gain halved under the modulator's excursions" give the runs that led here.
