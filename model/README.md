@@ -204,4 +204,4 @@ The phase noise of each source but folding, at the typical channel, is plotted b
 
 ![phase noise by source](../doc/img/phase_noise_sources.png)
 
-The failure notes "Loop filter placed without the pump's output capacitance", "Model: pump charge from its DC curves alone", "Model: pump curves end short of the pump node's swing" and "Model: jitter estimate over its limit" and "Model: pump gain halved under the modulator's excursions" give the runs that led here.
+The failure notes "Loop filter placed without the pump's output capacitance", "Model: pump charge from its DC curves alone", "Model: pump curves end short of the pump node's swing", "Model: jitter estimate over its limit" and "Model: pump gain halved under the modulator's excursions" give the runs that led here.
