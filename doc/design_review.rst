@@ -599,7 +599,7 @@ its fix and the run that covers it.
        lock voltage that most channels use, and the model adds the switching
        charge per cycle by lead; the offset share comes from the same run, as
        in the loop bench's model step (scripts/pump_pulse.py serves both).
-     - Rows jitter and fractional_spur: jitter 1.351, 1.375 and 1.382 ps with folding lines of 0.19, 0.33 and 0.14 ps, fractional_spur -56.2, -50.5 and -55.3 dBc (model bench, whole run of 686ebc8), met with out held. With the pulse run swung into the filter about the zero lead (C12), restored once the locked settling run confirmed its slope, jitter 1.393, 1.370 and 1.466 ps with folding lines of 0 and fractional_spur -55.71, -51.88 and -51.58 dBc (build/pf_model_CORNER), met; the linear jitter lines still take the pump's DC gain (signoff/pending, model_fit_gaps).
+     - Rows jitter and fractional_spur: jitter 1.351, 1.375 and 1.382 ps with folding lines of 0.19, 0.33 and 0.14 ps, fractional_spur -56.2, -50.5 and -55.3 dBc (model bench, whole run of 686ebc8), met with out held. With the pulse run swung into the filter about the zero lead (C12), restored once the locked settling run confirmed its slope, jitter 1.393, 1.370 and 1.466 ps with folding lines of 0 and fractional_spur -55.71, -51.88 and -51.58 dBc (build/pf_model_CORNER), met. With the linear loop at the pump's gain in lock as well, jitter 1.580, 1.758 and 1.481 ps with folding lines of 0.351, 0.495 and 0.293 ps, missed at typical and slow (build/lg_model_CORNER, signoff/pending, stiquad:spec:jitter).
    * - R22
      - While one side of the pump conducted alone, the steering node x took
        the idle side's whole current and moved 110 to 180 mV, so the pulsed

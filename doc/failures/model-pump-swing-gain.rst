@@ -131,6 +131,55 @@ crossover of the channel with the largest sum falls from 1.92, 1.81 and
 build/pf_model_CORNER). The jitter row is therefore at risk at slow. This
 stands in signoff/pending under model_fit_gaps.
 
+**Loop gain in lock.** The model bench's phase margin, crossover and
+linear jitter lines now take the pump's gain from the charge table that the
+model runs, read at each channel's trim and lock voltage (section 5 of the
+model's README). That gain is 0.49 to 0.52 of the DC current at every
+corner, so the loop that the calibration trims for 2.0 MHz crosses over at
+about 1 MHz. The figures are listed below (``signoff sim
+signoff/stiquad.toml model --corner CORNER``, build/lg_model_CORNER, commit
+b98e934).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Pump gain in lock over the grid (uA)
+     - 41.6 to 63.8
+     - 36.1 to 48.9
+     - 55.9 to 71.6
+   * - fc over the grid (MHz)
+     - 1.04 to 1.08
+     - 0.96 to 1.02
+     - 1.12 to 1.18
+   * - pm_deg (deg)
+     - 65.84
+     - 65.54
+     - 65.14
+   * - jitter_ps (ps)
+     - 1.580
+     - 1.758
+     - 1.481
+   * - Lines: modulator, folding, pump (ps)
+     - 0.467, 0.351, 1.442
+     - 0.382, 0.495, 1.608
+     - 0.556, 0.293, 1.325
+
+The gain sits below the rescaled estimate above (0.59 to 0.63), because the
+model's table is the swung run's slope alone and holds no share of the
+previous lead. The jitter row is missed at typical and slow, with the pump's
+line over the whole row at slow, and stands in signoff/pending under
+stiquad:spec:jitter.
+
+The phase margin rises with the lower gain, so the planted fault of R1 at
+0.5 um was run again on a copy of the tree at commit e671d1e with the patch
+applied. It still fails the phase margin row, with 46.83 deg at typical
+(29.57 deg at the DC current, gain 0.465 to 0.469 of it, fc 1.60 to
+1.65 MHz), against at least 50 (build/lg_fault_typical in that copy).
+
 The charge that out's steps cost the pump is the same switching gap that
 keeps pulse_gain_high and pulse_linearity open (failure note "Pump: steering
 switch off before the output switch is on"), so a pump that keeps its charge
