@@ -1049,7 +1049,7 @@ def in_lock(rows, parts, cp, width):
 
     The gain is the slope of the model's own charge table at the channel's
     trim and lock voltage, since in lock each pulse moves the pump output and
-    the pump gives about half of its DC current per unit of lead.
+    the pump then gives less charge per unit of lead than its DC current.
     """
     share = cp["offset_share"][OFFSET_CODE]
     result = []

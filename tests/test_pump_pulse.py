@@ -207,6 +207,13 @@ def test_table_gain_without_a_switching_charge_fails():
         pp.table_gain(flat_pump(), 32, 0.6, 0.2e-9, 0.1)
 
 
+def test_table_gain_of_a_garbled_table_fails():
+    pump, share = halved_pump()
+    pump["switching"]["seconds"][3] = float("nan")
+    with pytest.raises(BenchError):
+        pp.table_gain(pump, 32, 0.6, 0.2e-9, share)
+
+
 def test_table_gain_without_a_zero_fails():
     pump, _ = halved_pump()
     # an offset share this large keeps the net charge below zero at every lead
