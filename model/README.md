@@ -94,7 +94,7 @@ This run describes the pump in lock, and a run with out held does not. The loop 
 
 The linear loop takes the pump's gain from the same charge table. At the trim and lock voltage of each channel the model's charge per cycle, its DC curves with the switching charge, is read at the table's leads, and its slope between the two leads either side of zero is the gain in lock. The phase margin, the crossover and every line of the jitter estimate but folding are figured with it. The gain is about half of the DC current at every trim (0.49 to 0.52 of it), since the switching charge scales with the mirror current.
 
-The calibration still trims Icp from the measured Kvco as though the pump gave its DC current, so the product that it sets to 100 uA times 80 MHz/V is about half that in lock. Every channel then crosses over at about 1 MHz (0.96 to 1.18 MHz over the corners) instead of near 2.0 MHz, and the phase margin rises to about 65 deg, because the crossover moves away from the filter's upper poles and towards the middle of its phase bump. The figures at the DC current are printed beside them (fc_dc_min_mhz, fc_dc_max_mhz, pm_dc_deg).
+The calibration still trims Icp from the measured Kvco as though the pump gave its DC current, so in lock the loop runs at about half the product of 100 uA and 80 MHz/V that it aims at. Every channel then crosses over at about 1 MHz (0.96 to 1.18 MHz over the corners) instead of near 2.0 MHz, and the phase margin rises to about 65 deg, because the crossover moves away from the filter's upper poles and towards the middle of its phase bump. The loop budget's crossover of 2.0 MHz within 5 % after trim (architecture, section 4) is therefore not held in lock. The figures at the DC current are printed beside them (fc_dc_min_mhz, fc_dc_max_mhz, pm_dc_deg).
 
 The ramp comparator trips a fixed delay after vctrl passes vfrc_hi plus an offset. The two ramps give both, since the trip comes (delay + offset / slope) after the crossing, and the first ramp reproduces the rampcmp bench's threshold error and delay. The model uses the one delay for both edges of ramp_hi, and the logic reads only the rising one. The bias start and the oscillator start are the delays of `bias.sv` and `vco.sv`, so the oscillator runs BIAS_START + VCO_START after en.
 
