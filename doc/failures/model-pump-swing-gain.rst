@@ -176,13 +176,13 @@ stiquad:spec:jitter.
 
 The phase margin rises with the lower gain, so the planted fault of R1 at
 0.5 um was run again on a copy of the tree at commit e671d1e with the patch
-applied. It still fails the phase margin row, with 46.83 deg at typical
-and 48.30 deg at fast against at least 50 (29.57 and 30.30 deg at the DC
-current). The gain in lock there is 0.465 to 0.469 and 0.448 to 0.450 of
-the DC current, and the loop crosses over at 1.60 to 1.65 and 1.66 to
-1.73 MHz (build/lg_fault_typical and build/lg_fault_fast in that copy).
-Slow was not run. The fault's margin below the row is now 1.7 to 3.2 deg,
-against some 20 deg at the DC current.
+applied. It still fails the phase margin row, with 46.83, 44.18 and
+48.30 deg at typical, slow and fast against at least 50 (29.57, 27.54 and
+30.30 deg at the DC current). The gain in lock there is 0.465 to 0.469,
+0.469 to 0.484 and 0.448 to 0.450 of the DC current, and the loop crosses over
+at 1.60 to 1.65, 1.50 to 1.57 and 1.66 to 1.73 MHz (build/lg_fault_CORNER in that
+copy). The fault now misses the row by 1.7 to 5.8 deg, against some 20 deg
+at the DC current.
 
 The charge that out's steps cost the pump is the same switching gap that
 keeps pulse_gain_high and pulse_linearity open (failure note "Pump: steering
