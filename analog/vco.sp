@@ -9,7 +9,7 @@
 * ============================================================================
 
 xcoil   tank_p  tank_n  vcc     vss     coil
-xcfix   tank_p  tank_n  cap_cmim w=29.85u l=29.85u                         $ 1.34 pF, sets the bank centre near 3.3 GHz
+xcfix   tank_p  tank_n  cap_cmim w=30u    l=30u                            $ 1.35 pF, sets the bank centre near 3.3 GHz
 
 * ============================================================================
 * Cross-coupled core
@@ -37,22 +37,15 @@ xrl3    vcas    vss     vss     rppd    w=1u     l=68.9u  b=0
 xdbb    vbb     vss     cap_cmim w=20u    l=20u
 xdcas   vcas    vss     cap_cmim w=20u    l=20u
 
-* Varactor well taps stand on a PMOS Vgs multiplier of the varactor's length,
-* so they rise and fall with the PMOS threshold and the steep part of every
-* curve stays near 0.6 V. A tap at a fixed share of vdd falls with the supply
-* while the threshold rises at slow and cold, and the gain then collapsed
-* above 0.65 V. The multiplier (1.78) tracks more than one threshold because
-* the cold crossings shift the varactor curves further than a plain diode.
-* The ladder hangs from vcc through 34 kohm, so the supply moves only the
-* tap spacing.
-xrt0    vcc     vg5     vss     rppd    w=0.5u   l=65.4u  b=0              $ 40 uA ladder
-xrt2    vg5     vg4     vss     rppd    w=1u     l=7.2u   b=0              $ 72 mV a step
-xrt3    vg4     vg3     vss     rppd    w=1u     l=7.2u   b=0
-xrt4    vg3     vg2     vss     rppd    w=1u     l=7.2u   b=0
-xrt5    vg2     vg1     vss     rppd    w=1u     l=7.2u   b=0
-xmtap   vss     vtap    vg1     vg1     sg13_lv_pmos w=16u    l=0.5u   ng=2 $ 21 uA, near threshold
-xrm1    vg1     vtap    vss     rppd    w=1u     l=100u   b=0
-xrm2    vtap    vss     vss     rppd    w=1u     l=78u    b=0              $ 1.78 times the diode's Vsg
+* Varactor wells from vdd on a ladder of their own. Loaded by the core's base
+* current, the vcc ladder moved a 1.15 V tap to 1.01 V at slow and 1.25 V at
+* fast (operating point of the vco bench's circuit).
+xrt1    vdd     vg5     vss     rppd    w=1u     l=4.77u  b=0              $ 50 uA ladder
+xrt2    vg5     vg4     vss     rppd    w=1u     l=5.08u  b=0
+xrt3    vg4     vg3     vss     rppd    w=1u     l=5.15u  b=0
+xrt4    vg3     vg2     vss     rppd    w=1u     l=5.38u  b=0
+xrt5    vg2     vg1     vss     rppd    w=1u     l=5.77u  b=0
+xrt6    vg1     vss     vss     rppd    w=1u     l=66.15u b=0
 xdg1    vg1     vss     cap_cmim w=25u    l=25u                            $ varactor bias noise moves f directly
 xdg2    vg2     vss     cap_cmim w=25u    l=25u
 xdg3    vg3     vss     cap_cmim w=25u    l=25u
@@ -64,43 +57,41 @@ xdg5    vg5     vss     cap_cmim w=25u    l=25u
 * ============================================================================
 
 * Five PMOS varactors a side, gates on vctrl and wells AC-coupled to the tank,
-* so frequency rises with vctrl. Each well sits on its own tap, 72 mV apart,
-* which spreads the gain over the control range. The end cells are the
-* largest, since only one tap serves each end of the 0.45 to 0.75 V window.
-* At the fast corner the top well peaks 1.23 V above vctrl at 0.30 V, under
-* the 1.32 V limit.
+* so frequency rises with vctrl. Each well sits on its own tap, about 70 mV
+* apart, which spreads the gain over the control range. The top tap is held
+* where the fast corner's well swing leaves 1.32 V gate to well at 0.30 V.
 
-xcv1p   tank_p  well1p  cap_cmim w=20u    l=20u                            $ 600 fF, passes about 0.9 of the swing
-xcv2p   tank_p  well2p  cap_cmim w=20u    l=20u
-xcv3p   tank_p  well3p  cap_cmim w=20u    l=20u
-xcv4p   tank_p  well4p  cap_cmim w=20u    l=20u
-xcv5p   tank_p  well5p  cap_cmim w=20u    l=20u
-xrv1p   well1p  vg1     vss     rppd    w=1u     l=19.2u  b=0              $ 5 kohm, 3 ns with the coupling capacitor
+xcv1p   tank_p  well1p  cap_cmim w=14u    l=14u                            $ 294 fF
+xcv2p   tank_p  well2p  cap_cmim w=14u    l=14u
+xcv3p   tank_p  well3p  cap_cmim w=14u    l=14u
+xcv4p   tank_p  well4p  cap_cmim w=14u    l=14u
+xcv5p   tank_p  well5p  cap_cmim w=14u    l=14u
+xrv1p   well1p  vg1     vss     rppd    w=1u     l=19.2u  b=0              $ 5 kohm, 1.7 ns with the coupling capacitor
 xrv2p   well2p  vg2     vss     rppd    w=1u     l=19.2u  b=0
 xrv3p   well3p  vg3     vss     rppd    w=1u     l=19.2u  b=0
 xrv4p   well4p  vg4     vss     rppd    w=1u     l=19.2u  b=0
 xrv5p   well5p  vg5     vss     rppd    w=1u     l=19.2u  b=0
-xmv1p   well1p  vctrl   well1p  well1p  sg13_lv_pmos w=8.2u   l=0.5u   ng=6
-xmv2p   well2p  vctrl   well2p  well2p  sg13_lv_pmos w=5.0u   l=0.5u   ng=6
-xmv3p   well3p  vctrl   well3p  well3p  sg13_lv_pmos w=3.4u   l=0.5u   ng=6
-xmv4p   well4p  vctrl   well4p  well4p  sg13_lv_pmos w=5.2u   l=0.5u   ng=6
-xmv5p   well5p  vctrl   well5p  well5p  sg13_lv_pmos w=9.0u   l=0.5u   ng=6
+xmv1p   well1p  vctrl   well1p  well1p  sg13_lv_pmos w=6.2u   l=0.5u   ng=6
+xmv2p   well2p  vctrl   well2p  well2p  sg13_lv_pmos w=5.4u   l=0.5u   ng=6
+xmv3p   well3p  vctrl   well3p  well3p  sg13_lv_pmos w=4.6u   l=0.5u   ng=6
+xmv4p   well4p  vctrl   well4p  well4p  sg13_lv_pmos w=5.4u   l=0.5u   ng=6
+xmv5p   well5p  vctrl   well5p  well5p  sg13_lv_pmos w=6.4u   l=0.5u   ng=6
 
-xcv1n   tank_n  well1n  cap_cmim w=20u    l=20u
-xcv2n   tank_n  well2n  cap_cmim w=20u    l=20u
-xcv3n   tank_n  well3n  cap_cmim w=20u    l=20u
-xcv4n   tank_n  well4n  cap_cmim w=20u    l=20u
-xcv5n   tank_n  well5n  cap_cmim w=20u    l=20u
+xcv1n   tank_n  well1n  cap_cmim w=14u    l=14u
+xcv2n   tank_n  well2n  cap_cmim w=14u    l=14u
+xcv3n   tank_n  well3n  cap_cmim w=14u    l=14u
+xcv4n   tank_n  well4n  cap_cmim w=14u    l=14u
+xcv5n   tank_n  well5n  cap_cmim w=14u    l=14u
 xrv1n   well1n  vg1     vss     rppd    w=1u     l=19.2u  b=0
 xrv2n   well2n  vg2     vss     rppd    w=1u     l=19.2u  b=0
 xrv3n   well3n  vg3     vss     rppd    w=1u     l=19.2u  b=0
 xrv4n   well4n  vg4     vss     rppd    w=1u     l=19.2u  b=0
 xrv5n   well5n  vg5     vss     rppd    w=1u     l=19.2u  b=0
-xmv1n   well1n  vctrl   well1n  well1n  sg13_lv_pmos w=8.2u   l=0.5u   ng=6
-xmv2n   well2n  vctrl   well2n  well2n  sg13_lv_pmos w=5.0u   l=0.5u   ng=6
-xmv3n   well3n  vctrl   well3n  well3n  sg13_lv_pmos w=3.4u   l=0.5u   ng=6
-xmv4n   well4n  vctrl   well4n  well4n  sg13_lv_pmos w=5.2u   l=0.5u   ng=6
-xmv5n   well5n  vctrl   well5n  well5n  sg13_lv_pmos w=9.0u   l=0.5u   ng=6
+xmv1n   well1n  vctrl   well1n  well1n  sg13_lv_pmos w=6.2u   l=0.5u   ng=6
+xmv2n   well2n  vctrl   well2n  well2n  sg13_lv_pmos w=5.4u   l=0.5u   ng=6
+xmv3n   well3n  vctrl   well3n  well3n  sg13_lv_pmos w=4.6u   l=0.5u   ng=6
+xmv4n   well4n  vctrl   well4n  well4n  sg13_lv_pmos w=5.4u   l=0.5u   ng=6
+xmv5n   well5n  vctrl   well5n  well5n  sg13_lv_pmos w=6.4u   l=0.5u   ng=6
 
 * ============================================================================
 * Band bank

@@ -29,7 +29,7 @@ GROUPS = [
     ("pair",          r"^xvco\.(xq1a|xq1b|xq2a|xq2b|xrb1|xrb2|xrl\d)$"),
     ("coil",          r"^xvco\.xcoil$"),
     ("varactors",     r"^xvco\.xmv\d[pn]$"),
-    ("varactor bias", r"^xvco\.(xrv\d[pn]|xrt\d|xmtap|xrm\d)$"),
+    ("varactor bias", r"^xvco\.(xrv\d[pn]|xrt\d)$"),
 ]
 SOURCES = [name for name, _ in GROUPS] + ["other"]
 

@@ -186,7 +186,6 @@ def test_device_totals_are_not_counted_twice():
     assert devices["xvco.xq1a"] == pytest.approx([17e-24, 4e-24])
     assert isf.group("xvco.xq1a") == "pair" and isf.group("xvco.xcoil") == "coil"
     assert isf.group("xvco.xmv3n") == "varactors" and isf.group("xvco.xrv3n") == "varactor bias"
-    assert isf.group("xvco.xmtap") == "varactor bias" and isf.group("xvco.xrm2") == "varactor bias"
     assert isf.group("xbias.xpa") == "tail" and isf.group("xqdiv.xq1") == "other"
 
 
@@ -222,6 +221,6 @@ def test_loop_density_outside_the_loop_is_twice_the_ssb():
 def test_varactor_shares_of_the_oscillator():
     shares = isf.varactor_shares((ROOT / "analog/vco.sp").read_text())
     assert sum(shares) == pytest.approx(1.0)
-    assert shares[2] == pytest.approx(3.4 / 30.8, rel=1e-6)
+    assert shares[2] == pytest.approx(4.6 / 28.0, rel=1e-6)
     with pytest.raises(isf.BenchError):
         isf.varactor_shares("xmv1p well1p vctrl well1p well1p sg13_lv_pmos w=6.2u l=0.5u\n")
