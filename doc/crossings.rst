@@ -272,8 +272,7 @@ are missed at every corner of sign-off as well, but the crossings are the
 worst case of kvco_min. At slow and cold it falls to 21.3 MHz/V against
 43.4 MHz/V at the slow corner, because the varactor taps do not follow the
 PMOS threshold (failure note "vco: varactor gain leaves the 0.45 to 0.75 V
-window at the crossings"). These runs describe the oscillator with fixed taps, and
-section 7 gives the oscillator of the present tree.
+window at the crossings").
 
 In these runs the lockwin bench and the pump's pulse bench found no
 operating point at slow and cold, so the rows lockwin_missed, pfd_hold,
@@ -589,18 +588,15 @@ cycles at slow and cold have still not been run.
 7 Oscillator with threshold-following well taps
 ================================================
 
-The varactor well taps stand on a PMOS Vgs multiplier hung from vcc
+The varactor well taps were put on a PMOS Vgs multiplier hung from vcc
 (failure note "vco: well taps that follow the threshold too little"), with the
 vco bench taking its bias from the bias block. The taps were taken back after
 the whole run of 4ef35d1, where the loop and model benches found no operating
-point for that oscillator at slow, and are back in the tree since that fault
-was found in the decks' start (failure note "Oscillator decks: no operating
-point at slow with the tank kicked by .ic"). The vco bench was run with
+point for that oscillator at slow, so the figures below describe an attempt
+and not the oscillator of the present tree. The vco bench was run with
 ``crossings/run.sh vco CROSSING`` on the oscillator of 9bdf2f6 (schematics,
-``build/crossings/vco_CROSSING``), whose oscillator netlist differs from the
-present one in comments only. The slow_cold run was repeated on commit
-838da29 with the same figures to the last digit given. The table gives the
-figures of each crossing that was run, with the limits of section 2.
+``build/crossings/vco_CROSSING``). The table gives the figures of each
+crossing that was run, with the limits of section 2.
 
 .. list-table::
    :header-rows: 1

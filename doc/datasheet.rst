@@ -304,16 +304,14 @@ peak with nominal parts).
 
 The oscillator tunes in 32 bands, band 31 at the top of the range, and by
 vctrl within a band. Frequency rises with vctrl. Five PMOS varactors a side,
-each with its well on its own tap of a ladder that stands on a PMOS Vgs
-multiplier, spread the gain over the control range, and the taps follow the
-PMOS threshold across temperature and corner. The isolation followers drive the quadrature divider and the
+each with its well on its own tap of a vdd ladder, spread the gain over the
+control range. The isolation followers drive the quadrature divider and the
 first divider cell. The quadrature divider drives two clock buffers, whose
 outputs are the in-phase pair (iplus, iminus) and the quadrature pair
 (qplus, qminus).
 
 The band, gain and port capacitance that the loop bench found at the
-3.30 GHz channel are given below (loop bench logs, whole run of 686ebc8, with
-the former fixed taps).
+3.30 GHz channel are given below (loop bench logs, whole run of 686ebc8).
 
 ======================================  =======  =======  =======
 Figure at 3.30 GHz                      Typical  Slow     Fast
@@ -1569,18 +1567,22 @@ and fast.
      - Best figure
      - Reason
    * - kvco_min
-     - 58.3, 50.1, 63.9 MHz/V against at least 60 (vco bench on the bias
+     - 50.5, 40.2, 47.3 MHz/V against at least 60 (vco bench on the bias
        block, schematic)
      - The gain follows the cube of frequency across the bank (1.6 from
-       band 0 to 31), and more varactor breaks the port row. With the well
-       taps following the PMOS threshold, slow and cold gives 57.8 MHz/V,
-       where the fixed taps gave 21.3.
+       band 0 to 31), and more varactor breaks the port row. Well taps
+       that follow the PMOS threshold gave 58.3, 50.1 and 63.9 MHz/V and
+       57.8 MHz/V at slow and cold, where the fixed taps give 21.3, but the
+       loop and model benches found no operating point for that oscillator
+       at slow, so it was taken back. With a start that holds in every band
+       they were tried again, and in the closed loop the multiplier's noise
+       on the varactor wells raised the oscillator's line by 5.5 dB at
+       1 MHz, so they were taken back again.
    * - cport
-     - 0.366, 0.340, 0.388 pF in band 31 against at most 0.3 (vco bench,
+     - 0.334, 0.310, 0.357 pF in band 31 against at most 0.3 (vco bench,
        schematic)
-     - The largest port capacitance over 0.30 to 0.90 V. From 0.5 to 0.6 V
-       in the loop's band it is 0.24 to 0.27 pF. Meeting this row and
-       kvco_min together needs about
+     - The largest port capacitance over 0.30 to 0.90 V. At 0.6 V it is
+       0.20 to 0.28 pF. Meeting this row and kvco_min together needs about
        1.3 times the gain per unit of port capacitance.
    * - pulse_gain_high
      - 1.161, 1.206, 1.125 of Icp against at most 1.05 (pulse bench,

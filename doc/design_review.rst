@@ -460,7 +460,7 @@ gives the figures that show each, and its state.
        pulse_gain_low 1.026). Weak keepers were tried first and taken out,
        because with keepers in both blocks the pulse deck at typical found
        no operating point. Well taps on a PMOS Vgs multiplier raised kvco_min
-       at slow and cold to 57.8 MHz/V (R17).
+       at slow and cold to 57.8 MHz/V but were taken back (R17).
      - make crossings (doc/crossings.rst), listed in signoff/pending.
    * - C9
      - The pulse bench gives a detector gain near zero error of 1.62 to
@@ -543,15 +543,18 @@ its fix and the run that covers it.
        50.1 and 63.9 MHz/V at typical, slow and fast, but the port
        capacitance by about 10 % (0.366 to 0.388 pF). In the whole run of
        4ef35d1 the loop and model benches found no operating point for it at
-       slow, and it was taken back. The fault lay in the decks' .ic start,
-       which failed at slow in some bands with the fixed taps as well, and
-       the taps are back with a balanced start and a current kick in the
-       loop's oscillator deck and the kick run (failure notes "vco: well
-       taps that follow the threshold too little" and "Oscillator decks: no
-       operating point at slow with the tank kicked by .ic"). What remains
-       beyond the threshold is the gain's cube law across the bank (about
-       1.6 from band 0 to 31), for which varactor cells switched in with the
-       upper band bits are the next step.
+       slow, so it was taken back (failure note "vco: well taps that follow
+       the threshold too little"). That fault lay in the decks' .ic start,
+       which now holds in every band (failure note "Oscillator decks: no
+       operating point at slow with the tank kicked by .ic"). Tried again
+       in the merged loop, the multiplier's noise on the varactor wells
+       raised the oscillator's line from -118.8 to -113.3 dBc/Hz at 1 MHz
+       at typical, and the taps' curve moved the slow lock point from
+       0.514 to 0.454 V, where loop_tone and model_agreement missed, so the
+       taps were taken back again until they carry a noise filter. What remains beyond the threshold is the
+       gain's cube law across the bank (about 1.6 from band 0 to 31), for
+       which varactor cells switched in with the upper band bits are the
+       next step.
      - Rows kvco_min and cport, listed in signoff/pending; crossings in
        "stiquad crossing runs", section 7.
    * - R18

@@ -45,3 +45,18 @@ loop's oscillator deck and the kick run start from the balanced point with a
 current kick. The kick run's pushing of -5644 MHz/mA at fast in that run came
 from the crossing count (failure note "Kick run: pushing read from a split
 count") and says nothing of the taps.
+
+**Taken back again.** In the closed loop the taps cost more than their gain.
+The model bench at typical, with the taps and the new start, read the
+oscillator at -113.3 dBc/Hz at 1 MHz from the kick run, against -118.8 with
+the fixed taps, with the varactor bias at -116.4 against -127.5 dBc/Hz and a
+flicker corner of 6.1 MHz (build/model/typical at 5c41c38, against
+build/lg_model_typical). The multiplier's and the ladder's noise sits on the
+varactor wells unfiltered and modulates the tank through the varactors'
+gain. The jitter estimate at typical rose to 1.692 ps. The taps' curve also
+put 3.30 GHz in band 28 at slow at 0.454 V in place of 0.514 V, and the loop
+bench there missed loop_tone (-36.51 dBc) and model_agreement (20.16 %)
+(build/v_loop_slow at 5c41c38). The fixed taps are back in 80a5752. The
+threshold-following ladder can only return with a filter on each tap that
+holds its noise below the varactors' own from 10 kHz up, which the benches'
+operating-point starts already allow.
