@@ -41,12 +41,13 @@ The charge pump is drawn, and every bench that contains it simulates its
 extracted netlist (section 3.4). Every other circuit is a schematic simulated
 with junction areas and estimated wire loads. The logic goes through the
 stock OpenROAD flow with no negative slack and no routing violation
-(section 6.12). The characteristics by corner (section 7.2) and the list of
-what is not met (section 9) come from the whole run of commit e0a2530, a
-``signoff run`` of both configurations in a clean clone. Unless another run is
-named, the other figures come from the whole run of commit 686ebc8, which
-differs from e0a2530 in the benches' bias, the vctrl watch, the oscillator's
-kick run and the model's fits, not in the loop's circuits.
+(section 6.12). The characteristics by corner (section 7.2), the jitter
+estimate (section 7.6) and the list of what is not met (section 9) come from
+the whole run of commit cde122d, a ``signoff run`` of both configurations in a
+clean clone. Unless another run is named, the other figures come from the
+whole run of commit 686ebc8, which differs from cde122d in the benches' bias,
+the vctrl watch and its comparator, the oscillator's kick run, the model's
+pump and fits and the filter bench, not in the loop's other circuits.
 Figures of the previous revision, before the lock window, the pump's
 switching and the filter were changed, come from the whole run of commit
 5e63dfb. Those of the first pump layout come from the whole run of commit
@@ -1112,7 +1113,7 @@ fast     ff       1.26 V  2.625 V  -40 C   bcs
 -----------------------------
 
 The tables below are generated from the run folders of the whole run of
-e0a2530. Each figure is the one that the row's bench printed at that corner,
+cde122d. Each figure is the one that the row's bench printed at that corner,
 in the unit of its limit. A mismatch row gives the range of its samples.
 "n/a" marks a corner that the row does not name, and "not measured" a corner
 that it names and for which the run gave no figure. The netlist column gives
@@ -1359,46 +1360,58 @@ modulator's shaped quantization and an impulse-sensitivity run of the
 oscillator (section 7.7), integrated from 10 kHz to 62.5 MHz. The model's pump
 follows DC curves of the extracted pump measured from 0.10 to 1.10 V, where
 the pump node swings in lock, and adds the charge that the switches move
-beyond them, from a pulse run of the PFD and pump at the trim and lock voltage
-that most channels use, with out held at that voltage and leads of 0.1 to 1.7
-ns. The offset share comes from the same run. The lines of the estimate at
-each corner, on the channel with the largest sum, are given below in ps rms
-against the budget of each line (model bench, extracted pump, whole run of
-686ebc8). The budget of the sum is the limit of the row jitter. In that run
-the oscillator line still came from an impulse-sensitivity expression, and
-section 7.7 gives the line and the sum with the oscillator's own run.
+beyond them, from a pulse run of the PFD and pump into the filter at the trim
+and lock voltage that most channels use, with the leads taken in turn either
+side of the zero lead so that the pump node's mean stays at the lock voltage.
+In the locked settling run, run again with the pump's output current saved
+(``make pump-in-lock``), the charge per cycle rises by 46.9, 40.8 and
+68.4 uA per ns of lead at typical, slow and fast, against 46.2, 39.5 and
+66.8 uA from that pulse run and 89.4, 77.9 and 121.3 uA with the pump's
+output held (build/pumpfit/CORNER, commit 7147b59). The pump thus moves
+about half the charge of its DC current for each unit of phase error, because
+each pulse moves its output by some 0.2 V and the mirror drains take part of
+the charge (design review C12).
 
-==========  ===========  ===================  ===================  ===================
-Line        Budget (ps)  Typical, 3.320 GHz   Slow, 3.2475 GHz     Fast, 3.210 GHz
-==========  ===========  ===================  ===================  ===================
-modulator   1.20         0.938                0.860                1.156
-folding     0.30         0.186                0.332                0.138
-pump        0.40         0.930                0.982                0.727
-filter      0.30         0.170                0.217                0.103
-divider     0.15         0.004                0.007                0.003
-oscillator  0.15         0.056                0.124                0.030
-reference   0.15         0.119                0.118                0.124
-sum         1.50         1.351                1.375                1.382
-==========  ===========  ===================  ===================  ===================
+The linear loop of the estimate (phase margin, crossover and every line but
+folding) takes the pump's gain from the same charge table at each channel's
+trim and lock voltage. The calibration trims Icp from the measured Kvco on
+the pump's DC current, so the loop crosses over at 1.04 to 1.08 MHz at
+typical, 0.96 to 1.02 MHz at slow and 1.12 to 1.18 MHz at fast over the
+channel grid, instead of the plan's 2.0 MHz, with a least phase margin of
+65.84, 65.54 and 65.14 deg (53.76, 53.06 and 52.99 deg at the DC current).
+The lines of the estimate at each corner, on the channel with the largest
+sum, are given below in ps rms against the budget of each line (model bench,
+extracted pump, whole run of cde122d). The budget of the sum is the limit of
+the row jitter.
+
+==========  ===========  =======  =======  =======
+Line        Budget (ps)  Typical  Slow     Fast
+==========  ===========  =======  =======  =======
+modulator   1.20         0.467    0.382    0.556
+folding     0.30         0.351    0.495    0.293
+pump        0.40         1.442    1.608    1.325
+filter      0.30         0.238    0.284    0.175
+divider     0.15         0.003    0.005    0.002
+oscillator  0.15         0.117    0.161    0.075
+reference   0.15         0.087    0.084    0.091
+sum         1.50         1.580    1.758    1.481
+==========  ===========  =======  =======  =======
 
 The pump line includes the noise of the offset sink, which conducts all the
-time, beside the flicker noise of the pump, and the PFD's edge noise. The
-folding line is the modulator's noise folded through the curvature of the
-pump's charge against phase error, taken as the root of the difference of
-squares between the model's phase record and the linear modulator estimate,
-so a folding line of 0 means that the record held less than the estimate.
-The sum meets the row jitter at every corner and misses its stretch limit
-of 1.0 ps. The pump line is over its budget at every corner, because the
-offset sink sets its in-band floor, and the folding line is over its budget
-at slow. The whole run of 5e63dfb gave 1.642, 1.559 and 1.677 ps, with a
-folding line of 0.74 ps at typical, which fell mostly with the filter's new
-placement (failure note "Model: pump charge from its DC curves alone"). The
-model bench's pulse run at typical (trim 35, 0.547 V) crosses zero net
-charge at a lead of 1.018 ns, which sets the offset share at 0.1274 of the
-mirror current against 0.1310 from the DC curves. The model bench gives a
-least phase margin of 53.60, 52.94 and 53.35 deg (crossover 1.80 to
-2.10 MHz over the grid), a largest fractional spur of -56.17, -50.53 and
--55.30 dBc, and no cold-start failure, at typical, slow and fast.
+time, beside the flicker noise of the pump, and the PFD's edge noise. It is
+referred to phase through the pump's gain in lock, so at half the gain it
+doubles. The folding line is the modulator's noise folded through the
+curvature of the pump's charge against phase error, taken as the root of the
+difference of squares between the model's phase record and the linear
+modulator estimate. The sum misses the row jitter at typical and slow and
+meets it at fast, and misses its stretch limit of 1.0 ps at every corner.
+The pump line is over its budget at every corner and alone over the row at
+slow, the folding line is over its budget at typical and slow, and the
+oscillator's at slow. The lines other than the pump's sum to 0.646, 0.710 and
+0.663 ps. With the pump's DC current as the loop's gain the same runs gave
+1.393, 1.370 and 1.466 ps. The model bench gives a largest fractional spur of
+-55.71, -51.88 and -51.58 dBc and no cold-start failure at typical, slow and
+fast.
 
 7.7 Oscillator phase noise
 --------------------------
@@ -1497,6 +1510,12 @@ the model's build, and the bench took 875 s of wall time at typical against
 gave the same figures to the digits shown on a less loaded machine, with 731 s
 of CPU and 622 s of wall time.
 
+In the whole run of cde122d the kick run starts from the balanced operating
+point with a current kick (failure note "Oscillator decks: no operating point
+at slow with the tank kicked by .ic") and gives -118.3, -115.7 and
+-122.0 dBc/Hz at 1 MHz at typical, slow and fast, and the oscillator lines of
+section 7.6.
+
 8 Plots
 =======
 
@@ -1504,10 +1523,9 @@ The layout plots below are drawn from the pump's layout of 686ebc8
 (layout/plot.py) and from the routed logic of the flow run in section 6.12
 (flow/layout_png.py). The tuning curves, the pump curves, the pulsed pump
 curves and the lock transient come from the typical corner of the whole run
-of 686ebc8 (scripts/plots.py), and the phase noise by source from the
-typical model bench run with the oscillator's kick run of section 7.7
-(build/isf_model_typical, commit 8a9f6d8, jitter estimate 1.353 ps,
-model/noise_plot.py).
+of cde122d (scripts/plots.py), and the phase noise by source from the typical
+model bench run of the same whole run (model/noise_plot.py), at the pump's
+gain in lock.
 
 .. figure:: plots/cp_layout.png
    :width: 40 %
@@ -1555,7 +1573,7 @@ model/noise_plot.py).
 9 Not met
 =========
 
-The rows below miss their limit in the whole run of e0a2530. Each stands in
+The rows below miss their limit in the whole run of cde122d. Each stands in
 ``signoff/pending`` with its best figure. Figures are given at typical, slow
 and fast.
 
@@ -1601,17 +1619,27 @@ and fast.
      - Each pulse kicks x by some 10 mV, as wide as the settling band,
        through the replicas' drains and the stronger drivers.
    * - ref_spur
-     - -58.5 dBc at fast against at most -60, met at typical and slow
-       (-60.3 and -62.5 dBc) (loop bench, extracted pump)
+     - -58.4 dBc at fast against at most -60, met at typical and slow
+       (-60.5 and -62.1 dBc) (loop bench, extracted pump)
      - The offset sink conducts all the time, so the up pulse that
        balances it saws the pump node each cycle (section 7.4). A windowed
        sink was tried and left out, because its charge moved by -33 to
        +39 % over the corners. The input capacitance of vwatch on vctrl
        lowered the ripple by about a fifth.
+   * - jitter
+     - 1.580, 1.758 ps at typical and slow against at most 1.5, met at fast
+       (1.481 ps) (model bench, estimate)
+     - In lock the pump moves about half the charge of its DC current for
+       each unit of phase error, so its noise line, referred through that
+       gain, is 1.44, 1.61 and 1.33 ps against its budget of 0.40 ps, and
+       the loop crosses over near 1 MHz (section 7.6). A pump that keeps its
+       charge when its output moves, or a trim that targets the gain in
+       lock, which needs about twice the current the trim gives, would close
+       it.
 
 The stretch rows, which gate nothing, are missed as well. The systematic
 pump mismatch reaches 1.057 uA at fast against 1 uA (cp bench, extracted
-pump), and the jitter estimate 1.371, 1.346 and 1.461 ps at typical, slow
+pump), and the jitter estimate 1.580, 1.758 and 1.481 ps at typical, slow
 and fast against 1.0 ps (model bench).
 
 The parts below are not built or not finished. Each stands in
@@ -1630,20 +1658,23 @@ The parts below are not built or not finished. Each stands in
        some 13 minutes in, and the faults check 648 s, most of it the
        model bench rerun at three corners under the filter fault.
    * - model_fit_gaps
-     - In lock the pump's charge rises by about half the slope that a pulse
-       run with its output held shows, as the model bench's pulse run into
-       the filter finds. The phase margin and the linear lines of the jitter
-       estimate still take the loop gain from the pump's DC current. At the
-       gain in lock the jitter estimate of the worst channel rises to about
-       1.47, 1.58 and 1.38 ps at typical, slow and fast, against at most
-       1.5.
+     - The model's pump and its linear loop take the pump's gain in lock
+       from a pulse run into the filter, which lies within 1.6 uA per ns of
+       the locked settling run. The run's charge table has no memory of the
+       previous cycle's lead, which adds a further 5.8 to 8.0 uA per ns in
+       lock, so the model's gain runs an eighth to a sixth low.
    * - crossing_pulse_mismatch
      - At the fast-and-hot low-supply crossing the pulsed up and down
        slopes of the pump differ by 4.24 uA against at most 4 ("stiquad
-       crossing runs", section 5).
+       crossing runs", section 5). At each end of the range the side whose
+       mirror has the least headroom gives less charge under pulses, the
+       switching gap of pulse_gain_high and pulse_linearity.
    * - bench_bias
      - The mmd bench biases its divider cell from a 20 uA mirror, where the
        bias block gives 19.9, 24.5 and 17.9 uA at typical, slow and fast.
+       With the bias block the bench, which starts from zero because the
+       TSPC nodes have no operating point, found the block still starting
+       after 20 ns.
    * - vctrl_load
      - vwatch loads vctrl with 40 to 85 fF and rampcmp with 15 to 26 fF.
        The loop bench's transistor runs carry both, but the filter design,

@@ -18,17 +18,19 @@ The charge pump is drawn (`layout/cp.py`) and every bench simulates its extracte
 
 The loop bench closes the loop in two runs, as the specification allows for a loop whose whole transistor run would take hours. The settling run (transistor pump, PFD, lock window, filter, ramp and window comparators, bias and logic, with the oscillator and divider fitted at the corner) runs 3 us from a 0.2 ns phase error at the filter's nominal gain, with pump offset code 3 (12 % of Icp), which keeps the phase error on one side. Its lock figure is the worst of the last four 64-cycle windows, and it also gives the slips that the lock window flags in the last 256 cycles, the largest tone beyond 2 MHz and the 125 MHz reference spur. The model, fitted to block runs made beside it, runs the same phase step, and the two responses are compared (model_agreement). Ten reference cycles of the whole transistor loop check each division against 16 + P and the sign of each pump correction, and give the power. They run beside the settling run, started in the lock that the fit predicts: the operating point at the preset, where the fitted curve gives the channel, and the static phase of the offset code (0.96 ns).
 
-This revision takes up the oscillator, calibration and bench faults of the review (doc/design_review.rst, section 6, R17, R19 and R20) and CI's time. The vco, div and buf benches and the model bench's oscillator runs take their references from the bias block, as the loop does, and the div bench hangs the first divider cell on the tank nodes as the top level does. On the bias block's 24.5 uA at slow the clock buffer's input pair conducts below the HBT model's Vce range, and shorter collector loads, which cured it, stopped the loop's oscillator deck at slow, so they were taken back and the case stands in `signoff/pending`. A watch on vctrl (vwatch, a transistor window comparator at 5/16 and 11/16 of vdd) lets the sequencer step the band and raise an interrupt when the oscillator drifts with temperature after calibration, and the logic bench runs the model across a ramp from 125 to -40 C and back. The jitter estimate's oscillator line now comes from an impulse-sensitivity run of the oscillator (32 charge kicks in one transient, .noise at eight bias points over the cycle). The model fits its ramp comparator and the bias and oscillator start-up times from transistor runs. Every bench holds the PFD from power-up until the first reference edge, as the sequencer does, so the pulse and lockwin benches run at every crossing. The loop bench runs its ten transistor cycles beside the settling run, from the operating point at the preset and the offset's static phase, and the model bench runs two simulations at a time. Well taps that follow the PMOS threshold raised the oscillator's least gain at slow and cold from 21 to 58 MHz/V, but the loop and model benches found no operating point for that oscillator at slow, and it was taken back.
+This revision settles how the pump behaves in lock and places the last block in the top level. The locked settling run, run again with the pump's output current saved (`make pump-in-lock`), shows the charge per cycle rising by about half the slope that a pulse run with the pump's output held gives, as a pulse run into the filter swung about its zero lead does (46.9 against 89.4 uA per ns of lead at typical). The model bench now takes its pump from that swung run, both in its time-domain loop and in its linear loop (phase margin, crossover and every jitter line), so the estimate describes the loop that the transistors run. At that gain the loop crosses over near 1 MHz instead of the plan's 2.0 MHz, because the calibration trims Icp from the measured Kvco on the pump's DC current, the phase margin rises to about 65 deg, and the jitter estimate misses its row at typical and slow, with the pump's noise line far over its budget (`signoff/pending`, jitter). The window comparator on vctrl (vwatch) is placed in the top level, its outputs drive the logic's watch synchronizer in the settling run, and an own row (lock_watch) checks that it stays quiet in lock. Its input capacitance on vctrl lowered the 125 MHz ripple by about a fifth. A filter bench checks R1 C1 at every trim code against the plan (own row lpf_rc_trim), with a planted fault of its own. The loop's oscillator deck and the kick run now start from the balanced operating point with a current kick, which holds in every band at every corner where the former .ic start failed in some bands at slow. With that start the threshold-following well taps were tried a second time. In the closed loop their multiplier's noise on the varactor wells raised the oscillator's line by 5.5 dB at 1 MHz, and their curve moved the lock point at slow to 0.454 V, where loop_tone and model_agreement missed, so they were taken back again. The unit tests now run beside the sign-off, and the model bench builds its logic on a thread of its own.
 
-The revision before it repaired the faults of the review's R16, R18 and R21 to R23: the lock window samples up on the reference's falling edge and dn 0.8 ns after it with two static kit flops, the pump switches a replica of each side's current onto the steering node x, the filter counts the pump's output capacitance in C2 and the oscillator's port in C3, and the loop bench's model step takes its pump from a pulse run into the filter.
+The revision before it took up the oscillator, calibration and bench faults of the review (R17, R19 and R20): every oscillator, divider and buffer bench takes its reference from the bias block, the vctrl watch steps the band and raises an interrupt when the oscillator drifts with temperature after calibration, the jitter estimate's oscillator line comes from an impulse-sensitivity run of the oscillator, and every bench holds the PFD from power-up.
 
-In the whole run of e0a2530 the loop locks within 18.9, 7.87 and 17.4 ppm at typical, slow and fast in the worst of its last four 64-cycle windows, with no slip in its last 256 cycles, the model agrees with the settling run within 6.2, 14.9 and 8.3 % of the step's peak, and the jitter estimate is 1.371, 1.346 and 1.461 ps, with the oscillator's line from its kick run, so every binding row of the specification is met. kvco_min (50.5, 40.2 and 47.3 MHz/V on the bias block) and cport (0.31 to 0.36 pF) are missed at every corner, and the pump's gain near zero error, linearity and settling, the tone at slow (-38.2 dBc) and the reference spur at typical and fast (-58.4 and -56.8 dBc) miss as before. These stand in `signoff/pending` with their analysis. The pulse and lockwin benches run at every crossing (doc/crossings.rst); the loop bench has not been rerun at slow and cold since the PFD is held from power-up. The datasheet is doc/datasheet.rst.
+The revision before that repaired the faults of the review's R16, R18 and R21 to R23: the lock window samples up on the reference's falling edge and dn 0.8 ns after it with two static kit flops, the pump switches a replica of each side's current onto the steering node x, the filter counts the pump's output capacitance in C2 and the oscillator's port in C3, and the loop bench's model step takes its pump from a pulse run into the filter.
 
-The release bars were checked on the pump alone: `signoff run signoff/cp.toml --release` on the tree of 5e63dfb ended in SIGNOFF PASS (build/release/cp). The release run of signoff/stiquad.toml was not made in this revision, because the time of the change went to the whole runs of 4ef35d1, f709d7f and e0a2530, and it cannot pass while the rows and parts of `signoff/pending` stand open.
+In the whole run of cde122d the loop locks within 19.6, 8.55 and 17.1 ppm at typical, slow and fast in the worst of its last four 64-cycle windows, with no slip and no watch event in its last 256 cycles, the model agrees with the settling run within 11.6, 12.5 and 14.9 % of the step's peak, and the tone beyond 2 MHz is met at every corner (-45.9, -40.1 and -43.4 dBc). The lock figure at typical and the tone at slow pass by 0.4 ppm and 0.07 dB. The jitter estimate at the pump's gain in lock is 1.580, 1.758 and 1.481 ps, missed at typical and slow. kvco_min (50.5, 40.2 and 47.3 MHz/V) and cport (0.31 to 0.36 pF) are missed at every corner, the pump's gain near zero error, linearity and settling miss as before, and the reference spur is met at typical and slow and missed at fast (-58.4 dBc). These stand in `signoff/pending` with their analysis. The datasheet is doc/datasheet.rst.
+
+The release bars were checked on both configurations on a clean clone of cde122d (`signoff run CONFIG --release`). signoff/cp.toml ended in SIGNOFF PASS. signoff/stiquad.toml ended in SIGNOFF FAIL, as it must while rows stand open: its spec check passed 46 of 53 items, and the seven that failed are the rows of `signoff/pending` (jitter, kvco_min, cport, pulse_gain_high, pulse_linearity, pulse_step_settle and ref_spur), which a release does not accept. Its faults check caught all four planted faults.
 
 ## 2 Results
 
-The table below comes from `scripts/results_table.py` applied to the spec/values.csv of one whole `make check`, run by `.ci/run` in a clean clone of commit e0a2530 on 8 cores. signoff/cp.toml ended in SIGNOFF PASS. The spec check of signoff/stiquad.toml ended OPEN, 44 of 51 items passed, with every failed row on the pending list. The commits after it changed no device, deck, bench script or configuration. They added these documents, the datasheet's figures, the figures of the design review's table, and the figures and reasons in `signoff/pending`. The plots of doc/img were not redrawn from this run: the tuning curves, pump curves, pulsed curves and lock transient are those of the whole run of 686ebc8, and the phase noise by source comes from a typical model bench run with the kick run (build/isf_model_typical, commit 8a9f6d8). The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
+The table below comes from `scripts/results_table.py` applied to the spec/values.csv of the whole run of commit cde122d. The release run on a clean clone (`signoff run signoff/stiquad.toml --release`) and `.ci/run` on another clean clone ran the same tree. signoff/cp.toml ended in SIGNOFF PASS. The spec check of signoff/stiquad.toml passed 46 of 53 items, with every failed row on the pending list. The commits after cde122d change documents, the plots, which were redrawn from the release run's folders (`scripts/plots.py`, and `model/noise_plot.py` on the typical model run), and the figures and reasons in `signoff/pending`. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
 
 | Row | Unit, netlist | typical | slow | fast |
 |---|---|---|---|---|
@@ -42,16 +44,16 @@ The table below comes from `scripts/results_table.py` applied to the spec/values
 | quadrature_mc | deg, schematic | 0.126 to 1.169 (20 samples) |  |  |
 | duty | %, schematic | 1.25 | 1.199 | 1.289 |
 | duty_mc | %, schematic | 1.26 to 1.392 (20 samples) |  |  |
-| phase_margin | deg, schematic | 53.76 | 53.06 | 52.99 |
-| jitter | ps, schematic | 1.371 | 1.346 | 1.461 |
-| jitter_stretch | ps, schematic | 1.371 | 1.346 | 1.461 |
-| fractional_spur | dBc, schematic | -56.12 | -57.16 | -55.26 |
+| phase_margin | deg, schematic | 65.84 | 65.54 | 65.14 |
+| jitter | ps, schematic | 1.58 | 1.758 | 1.481 |
+| jitter_stretch | ps, schematic | 1.58 | 1.758 | 1.481 |
+| fractional_spur | dBc, schematic | -55.71 | -51.88 | -51.58 |
 | cold_start | channels, schematic | 0 | 0 | 0 |
-| lock_typical | ppm, schematic | 18.95 |  |  |
-| lock | ppm, schematic | 18.95 | 7.868 | 17.39 |
-| lock_point | V, schematic | 0.5872 | 0.514 | 0.5294 |
-| power | mW, schematic | 57.82 |  |  |
-| model_agreement | %, schematic | 6.19 | 14.85 | 8.31 |
+| lock_typical | ppm, schematic | 19.63 |  |  |
+| lock | ppm, schematic | 19.63 | 8.55 | 17.14 |
+| lock_point | V, schematic | 0.5881 | 0.5128 | 0.5302 |
+| power | mW, schematic | 57.99 |  |  |
+| model_agreement | %, schematic | 11.57 | 12.48 | 14.86 |
 | logic_bench | configured | 0 |  |  |
 | logic_cases | configured | 13 |  |  |
 | reset | configured | 0 |  |  |
@@ -67,20 +69,22 @@ The table below comes from `scripts/results_table.py` applied to the spec/values
 | lockwin_window_min | ns, schematic | 3.1 | 2.9 | 3.3 |
 | lockwin_window_max | ns, schematic | 3.3 | 3.1 | 3.5 |
 | pfd_hold | schematic | 0 | 0 | 0 |
-| ramp_ratio | schematic | 1.014 | 1.244 | 0.7911 |
+| ramp_ratio | schematic | 1.017 | 1.248 | 0.7938 |
 | lockwin_false | schematic | 0 | 0 | 0 |
 | loop_count | schematic | 0 | 0 | 0 |
 | loop_correction | schematic | 0 | 0 | 0 |
-| pump_node_low | V, schematic | 0.4782 | 0.417 | 0.3915 |
+| pump_node_low | V, schematic | 0.4779 | 0.4156 | 0.3941 |
 | pulse_gain_low | schematic | 1.038 | 1.09 | 1.018 |
 | pulse_gain_high | schematic | 1.161 | 1.206 | 1.125 |
 | pulse_linearity | %, schematic | 14.33 | 17.34 | 11.26 |
 | pulse_mismatch | uA, schematic | 1.377 | 2.182 | 2.017 |
 | pulse_step_settle | ns, schematic | 12.65 | 16 | 12.85 |
-| pump_node_high | V, schematic | 0.714 | 0.628 | 0.7037 |
-| loop_tone | dBc, schematic | -43.09 | -38.15 | -41.84 |
+| pump_node_high | V, schematic | 0.7175 | 0.6288 | 0.703 |
+| loop_tone | dBc, schematic | -45.93 | -40.07 | -43.44 |
+| lpf_rc_trim | %, schematic | 0.0802 | 3.213 | 2.053 |
 | lock_slips | schematic | 0 | 0 | 0 |
-| ref_spur | dBc, schematic | -58.43 | -60.56 | -56.77 |
+| lock_watch | schematic | 0 | 0 | 0 |
+| ref_spur | dBc, schematic | -60.45 | -62.14 | -58.37 |
 | rampcmp_threshold | mV, schematic | 1.127 | 0.8677 | 1.012 |
 | rampcmp_delay | ns, schematic | 20.62 | 16.76 | 17.61 |
 | vwatch_low | V, schematic | 0.3732 | 0.3537 | 0.3927 |
@@ -90,34 +94,35 @@ The loop bench's own figures at each corner are given below, from the same run. 
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| band, trim, ctrim, offset code | 19, 28, 3, 3 | 28, 29, 0, 3 | 9, 36, 7, 3 |
-| last four 64-cycle windows (ppm) | 17.18, 18.95, -2.93, 7.74 | 2.23, 7.87, 4.82, 7.54 | 17.39, 6.07, -0.47, 6.33 |
+| band, trim, ctrim, offset code | 19, 29, 3, 3 | 28, 30, 0, 3 | 9, 35, 7, 3 |
+| last four 64-cycle windows (ppm) | 17.24, 19.63, 2.13, 1.97 | 4.34, 8.55, 3.57, 7.15 | 17.14, 5.52, -0.60, 6.30 |
 | slips in the last 256 cycles, in all | 0, 1 in 375 | 0, 1 in 375 | 0, 1 in 375 |
-| largest tone beyond 2 MHz (dBc) | -43.1 at 4.39 MHz | -38.1 at 2.44 MHz | -41.8 at 4.88 MHz |
-| 125 MHz ripple on vctrl (mV), local gain (MHz/V), reference spur (dBc) | 3.54, 84.6, -58.4 | 2.79, 83.8, -60.6 | 4.80, 75.5, -56.8 |
-| vctrl (V) | 0.5872 | 0.5140 | 0.5294 |
-| pump node in the last 64 cycles (V) | 0.478 to 0.714 | 0.417 to 0.628 | 0.392 to 0.704 |
-| model against transistors, largest difference (% of peak) | 6.19 | 14.85 | 8.31 |
+| watch inputs high in the last 256 cycles, vctrl_low high in all | 0, 7 | 0, 21 | 0, 26 |
+| largest tone beyond 2 MHz (dBc) | -45.9 at 4.88 MHz | -40.1 at 2.44 MHz | -43.4 at 4.88 MHz |
+| 125 MHz ripple on vctrl (mV), local gain (MHz/V), reference spur (dBc) | 2.81, 84.5, -60.5 | 2.35, 83.1, -62.1 | 3.97, 75.9, -58.4 |
+| vctrl (V) | 0.5881 | 0.5128 | 0.5302 |
+| pump node in the last 64 cycles (V) | 0.478 to 0.718 | 0.416 to 0.629 | 0.394 to 0.703 |
+| model against transistors, largest difference (% of peak) | 11.57 | 12.48 | 14.86 |
 | divisions off 16 + P, wrong corrections | 0 of 10, 0 of 11 | 0 of 10, 0 of 11 | 0 of 10, 0 of 11 |
-| power (mW) | 57.82 | 58.26 | 59.70 |
-| CPU: fit, settling run, model step, start state, cycles, total (s) | 90, 838, 3, 350, 419, 1812 | 168, 841, 3, 218, 430, 1799 | 154, 776, 3, 213, 447, 1727 |
+| power (mW) | 57.99 | 58.38 | 59.96 |
+| CPU: fit, settling run, model step, start state, cycles, total (s) | 68, 663, 4, 249, 343, 1408 | 134, 668, 3, 168, 357, 1413 | 96, 730, 3, 164, 446, 1535 |
 
-lock_typical and lock are met by the transistor loop at every corner, and no slip is flagged in the last 256 cycles. The one slip of each run falls on the phase step at its start. loop_tone is met at typical and fast and missed at slow, and ref_spur is met at slow and missed at typical and fast. The ten transistor cycles now run beside the settling run, from the operating point at the preset (0.5869, 0.5137 and 0.5289 V) and the offset's static phase (0.960 ns), which the settling run confirms within 0.3 mV (vctrl 0.5872, 0.5140 and 0.5294 V). The model agrees with the settling run within 6 to 15 % of the step's peak. These rows and every other miss stand in `signoff/pending` with their best figures.
+lock_typical and lock are met by the transistor loop at every corner, and no slip is flagged in the last 256 cycles. The one slip of each run falls on the phase step at its start, and so do the cycles in which vctrl_low is seen high: the step takes vctrl below the lower tap for a few cycles while the loop acquires, before the sequencer would act on it. loop_tone is met at every corner, and ref_spur at typical and slow.
 
-The jitter estimate's lines are given below against their budget in the plan, in ps rms from 10 kHz to 62.5 MHz at the channel with the largest sum (model bench, same run).
+The jitter estimate's lines are given below against their budget in the plan, in ps rms from 10 kHz to 62.5 MHz at the channel with the largest sum (model bench, same run). The linear loop takes the pump's gain in lock from the pulse run into the filter, 41.6 to 63.8 uA at typical over the channels, and crosses over at 1.04 to 1.08 MHz at typical, 0.96 to 1.02 at slow and 1.12 to 1.18 at fast. At the pump's DC current the same runs give 53.8, 53.1 and 53.0 deg of margin, against 65.8, 65.5 and 65.1 deg in lock.
 
 | Line | Budget | Typical | Slow | Fast |
 |---|---|---|---|---|
-| modulator | 1.20 | 0.958 | 0.815 | 1.123 |
-| folding | 0.30 | 0.122 | 0.121 | 0.255 |
-| pump | 0.40 | 0.946 | 1.031 | 0.878 |
-| filter | 0.30 | 0.176 | 0.206 | 0.131 |
-| divider | 0.15 | 0.004 | 0.007 | 0.003 |
-| oscillator | 0.15 | 0.085 | 0.118 | 0.060 |
-| reference | 0.15 | 0.119 | 0.116 | 0.124 |
-| total | 1.36 | 1.371 | 1.346 | 1.461 |
+| modulator | 1.20 | 0.467 | 0.382 | 0.556 |
+| folding | 0.30 | 0.351 | 0.495 | 0.293 |
+| pump | 0.40 | 1.442 | 1.608 | 1.325 |
+| filter | 0.30 | 0.238 | 0.284 | 0.175 |
+| divider | 0.15 | 0.003 | 0.005 | 0.002 |
+| oscillator | 0.15 | 0.117 | 0.161 | 0.075 |
+| reference | 0.15 | 0.087 | 0.084 | 0.091 |
+| total | 1.36 | 1.580 | 1.758 | 1.481 |
 
-The pump's line is over its budget at every corner. It is set by the offset sink, which conducts all the time, and by the mirrors' flicker, and the lower modulator line of the re-placed filter leaves room for it in the total. The oscillator's line now comes from its kick run (-118.8, -115.7 and -122.2 dBc/Hz at 1 MHz at typical, slow and fast, against -123.1, -119.6 and -126.0 dBc/Hz from the expression used before). These figures take the pump's pulsed curve with its output held at the lock voltage. The locked settling run, run again with the pump's output current saved, shows the pump's charge rising by about half the held slope, as a pulse run into the filter swung about the zero lead does, so the model bench's pulse run drives the filter again. With it the jitter estimate is 1.393, 1.370 and 1.466 ps, but its linear lines still take the loop gain from the pump's DC current, and at the gain in lock they sum to about 1.47, 1.58 and 1.38 ps (`signoff/pending`, model_fit_gaps).
+The pump's line sets the miss. In lock the pump moves about half its DC current's charge per unit of phase error, so its noise current, most of it from the offset sink that conducts all the time and from the mirrors' flicker, is referred to phase through half the gain. The folding line is over its budget at typical and slow, and the oscillator's at slow. The other lines sum to 0.646, 0.710 and 0.663 ps. The two levers are a pump that keeps its charge when its output moves (design review C12, R22), and a trim that targets the gain in lock, which needs about twice the current the trim can give. The oscillator's line comes from its kick run (-118.3, -115.7 and -122.0 dBc/Hz at 1 MHz at typical, slow and fast).
 
 ![tuning curves](doc/img/tuning_curves.png) ![pump curves](doc/img/pump_curves.png) ![pulsed pump curves](doc/img/pulsed_curves.png) ![settling run](doc/img/lock_transient.png) ![phase noise by source](doc/img/phase_noise_sources.png)
 
