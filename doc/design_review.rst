@@ -629,7 +629,7 @@ its fix and the run that covers it.
        which takes 10 dB more off the saw at 125 MHz from the pump node to
        vctrl. A sink switched on for a fixed window each cycle is recorded
        as an attempt (failure note "Loop: reference spur above -60 dBc").
-     - Own row ref_spur on the settling run: -58.4, -60.6 and -56.8 dBc at typical, slow and fast (whole run of 686ebc8), missed at typical and fast and listed in signoff/pending. The windowed sink, tried on the schematic, took 8.7 dB off the ripple at typical but its charge moved by -33 to +39 % over the corners, so it is not applied.
+     - Own row ref_spur on the settling run: -58.4, -60.6 and -56.8 dBc at typical, slow and fast (whole run of 686ebc8), missed at typical and fast; -60.5, -62.1 and -58.4 dBc with vwatch's input capacitance on vctrl (whole run of cde122d), missed at fast and listed in signoff/pending. The windowed sink, tried on the schematic, took 8.7 dB off the ripple at typical but its charge moved by -33 to +39 % over the corners, so it is not applied.
 
 7 Cases found while repairing the built loop
 ============================================
