@@ -1651,12 +1651,6 @@ The parts below are not built or not finished. Each stands in
 
    * - Part
      - State
-   * - ci_time
-     - The whole CI run of e0a2530 took 2832 s (47.2 minutes) on 8 cores,
-       against at most 45: the spec check 1958 s, with the loop bench's
-       21 to 24 minutes a corner its longest run and the flow starting
-       some 13 minutes in, and the faults check 648 s, most of it the
-       model bench rerun at three corners under the filter fault.
    * - model_fit_gaps
      - The model's pump and its linear loop take the pump's gain in lock
        from a pulse run into the filter, which lies within 1.6 uA per ns of

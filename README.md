@@ -170,30 +170,31 @@ Two faults of signoff/cp.toml are caught by LVS. cp_comp_wrong_side takes the up
 
 ## 4 Bench time
 
-Each bench run takes one thread, except the flow, which takes three, and the loop and model benches, which keep two runs going. The table below gives each run's wall time in minutes in the whole run of e0a2530, from the first to the last file of its run folder, with 8 runs at a time on 8 cores, and the CPU time that the loop and model benches print. The mismatch column gives the span of the 20 samples' runs.
+Each bench run takes one thread, except the flow, which takes three, and the loop and model benches, which keep two runs going. The table below gives each run's wall time in minutes in `.ci/run` on a clean clone of cde122d, from the first to the last file of its run folder, with 8 runs at a time on 8 cores, and the CPU time that the loop and model benches print. The mismatch column gives the span of the 20 samples' runs.
 
 | Bench | Typical | Slow | Fast | Mismatch, 20 samples |
 |---|---|---|---|---|
-| cp (stiquad configuration) | 0.3 | 0.3 | 0.3 | 1.5 |
-| pulse | 8.6 | 8.2 | 8.7 | |
-| vco | 10.5 | 12.2 | 15.8 | |
-| div | 0.4 | 0.5 | 0.6 | 2.3 |
-| buf | 0.1 | 0.1 | 0.1 | 0.6 |
-| mmd | 2.5 | 2.4 | 2.3 | |
-| lockwin | 0.9 | 1.0 | 0.9 | |
-| ramp | 1.2 | 1.0 | 1.1 | |
-| rampcmp | 0.2 | 0.2 | 0.1 | |
-| vwatch | 0.2 | 0.3 | 0.4 | |
-| model | 10.9 (759 s of CPU) | 12.9 (855 s) | 13.7 (916 s) | |
-| loop | 23.8 (1812 s of CPU) | 24.2 (1799 s) | 21.2 (1727 s) | |
-| logic | 7.7 | | | |
-| firmware | 0.7 | | | |
+| cp (stiquad configuration) | 0.3 | 0.2 | 0.3 | 1.1 |
+| pulse | 10.0 | 9.1 | 10.1 | |
+| vco | 8.2 | 9.5 | 12.9 | |
+| div | 0.3 | 0.4 | 0.4 | 1.4 |
+| buf | 0.1 | 0.1 | 0.1 | 0.4 |
+| mmd | 1.8 | 1.7 | 2.1 | |
+| lockwin | 0.7 | 0.7 | 0.8 | |
+| ramp | 1.1 | 1.1 | 1.1 | |
+| rampcmp | 0.1 | 0.1 | 0.1 | |
+| vwatch | 0.3 | 0.3 | 0.2 | |
+| lpf | under 0.1 | under 0.1 | under 0.1 | |
+| model | 9.8 (691 s of CPU) | 10.6 (740 s) | 10.8 (801 s) | |
+| loop | 23.1 (1708 s of CPU) | 23.2 (1700 s) | 21.2 (1756 s) | |
+| logic | 6.9 | | | |
+| firmware | 0.6 | | | |
 | reset | under 0.1 | | | |
 | flow | 17.0 | | | |
 
-The spec check of signoff/stiquad.toml took 1958 s. The loop bench is its longest run. Its ten transistor cycles now run beside the settling run, from the preset's lock, and its oscillator fit runs two bands at a time, so its critical path is the fit, the settling run (838, 841 and 776 s of CPU) and the model step (failure note "Loop: transistor loop too slow for a 3 us run"). The model bench runs its block runs two at a time and shares the channel runs between two threads. The mmd bench steps at 50 points an input cycle in place of 200, because its moduli are whole counts of input cycles (124 against 308 s of CPU at typical, the same moduli). The flow skips the pin access before global routing and the placer's timing mode (failure note "Flow: the flow bench is CI's longest single run"). Signoff starts the corner benches with mismatch samples first and the commands without corners last, so the flow began some 13 minutes into the spec check.
+The spec check of signoff/stiquad.toml took 1798 s. Signoff starts the benches in the order of their rows, so the vco bench holds three of the eight slots at the start, the loop bench's fast corner starts when the first of them ends, and the flow starts some 13 minutes in. With every slot busy most of the time, the check's length follows the CPU that its runs need, a third of it in the loop bench. Its ten transistor cycles run beside the settling run, from the preset's lock, and its oscillator fit runs two bands at a time (failure note "Loop: transistor loop too slow for a 3 us run"). The model bench runs its block runs two at a time, shares the channel runs between two threads, and builds the logic for its cold starts on a third thread while the kick run ends. The mmd bench steps at 50 points an input cycle, because its moduli are whole counts of input cycles. The flow skips the pin access before global routing and the placer's timing mode (failure note "Flow: the flow bench is CI's longest single run").
 
-The whole `.ci/run` took 2832 s (47.2 minutes) on a clean clone of e0a2530: the spec check of signoff/stiquad.toml 1958 s, its faults check 648 s (the filter fault reruns the model bench at three corners, beside the logic and bring-up faults), and 226 s for set-up, the unit tests and signoff/cp.toml. That is 2 minutes over the 45 that CI must stay under, against 115 minutes in the whole run of 686ebc8, and it stands in `signoff/pending` (ci_time). The settling run's own time goes to the PFD, pump and lock-window edges of every reference cycle (89 time points a cycle), which no cut of the bench's structure reaches.
+The whole `.ci/run` took 2511 s (41.9 minutes) on a clean clone of cde122d, under the 45 that CI must stay under: the spec check of signoff/stiquad.toml 1798 s, its faults check 660 s (the filter's R1 fault reruns the model bench at three corners, beside the logic, bring-up and C1-plate faults), and the set-up and signoff/cp.toml about 50 s. The unit tests (583 in 129 s) run beside the sign-off and print their log at the end. The whole run of e0a2530 took 2832 s, with the unit tests before the sign-off and the settling run without the window comparator.
 
 ## 5 Registers
 
