@@ -287,8 +287,9 @@ each finding with its fix and the run that covers it.
        cycles they need, and make installs what it uses through
        scripts/setup.sh.
      - .ci/run's printed wall time and the bench times in the README. The
-       loop bench still takes about 45 minutes a corner, listed in
-       signoff/pending.
+       loop bench runs its ten transistor cycles beside the settling run
+       (21 to 23 minutes a corner), the unit tests run beside the sign-off,
+       and the whole .ci/run of cde122d took 2511 s (41.9 minutes), met.
    * - R8
      - The loop's decks existed only inside a Python script.
      - low
