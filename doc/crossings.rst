@@ -648,9 +648,20 @@ time on a shared machine.
 
 ``make crossing-model`` runs the model bench, its plan and cold start
 included, at slow_cold and fast_hot_low through ``crossings/run.sh model``.
-Each run's folder is ``build/crossings/model_CROSSING``. It has not been run
-yet, so the cold start at the crossings has no figure.
-Note that the model bench measures the PFD and the pump as well as the
-oscillator, and the pump's pulse run found no operating point at slow and
-cold in the pulse and loop benches (section 6), so it may stop there before
-the plan.
+Each run's folder is ``build/crossings/model_CROSSING``. It was run on the
+tree of cde122d and stopped at both crossings before the plan, so the cold
+start at the crossings still has no figure.
+
+At slow_cold the block runs, the oscillator's band runs and the filter ran
+(bias taps 0.4267, 0.5690 and 0.7112 V, control port 0.192 pF, bands 21 to 30
+measured, ctrim 0 with the RC within 0.1 % of nominal), and then the centring
+run of the pump's pulse run into the filter found no operating point
+("Transient op failed, timestep too small"). At fast_hot_low the oscillator
+probe stopped 9.1 ns into its transient on the tank pair ("timestep too
+small" on xvco.xq1a). The model bench's oscillator runs still kick the tank by
+an .ic on its bases, the start that the loop's oscillator deck and the kick
+run left because it fails in some bands (failure note "Oscillator decks: no
+operating point at slow with the tank kicked by .ic"), and its pulse run into
+the filter does not hold the PFD from power-up as the pulse bench does. Both
+are the next step, and the case stands in ``signoff/pending``
+(crossing_model).

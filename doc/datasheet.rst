@@ -1679,8 +1679,10 @@ The parts below are not built or not finished. Each stands in
        the corner. Its window comparator is ideal at the ladder's ratios,
        which the vwatch bench bears out within 3 mV.
    * - crossing_model
-     - ``make crossing-model`` runs the model bench at the slow-and-cold
-       and fast-hot-low crossings, and has not been run.
+     - ``make crossing-model`` stopped before the plan at both crossings:
+       at slow and cold in the model bench's pulse run into the filter, and
+       at fast, hot and low supply in its oscillator probe ("stiquad
+       crossing runs", section 8).
    * - clkbuf_vce
      - On the bias block's 24.5 uA at slow the clock buffer's input pair
        conducts at 0.369 V of Vce, under the 0.4 V of the npn13G2 model's
