@@ -661,7 +661,8 @@ probe stopped 9.1 ns into its transient on the tank pair ("timestep too
 small" on xvco.xq1a). The model bench's oscillator runs still kick the tank by
 an .ic on its bases, the start that the loop's oscillator deck and the kick
 run left because it fails in some bands (failure note "Oscillator decks: no
-operating point at slow with the tank kicked by .ic"), and its pulse run into
-the filter does not hold the PFD from power-up as the pulse bench does. Both
-are the next step, and the case stands in ``signoff/pending``
-(crossing_model).
+operating point at slow with the tank kicked by .ic"). That start is the next
+step for the probe. The pulse run holds the PFD from power-up as the pulse
+bench does, and why its operating point fails at slow and cold, where the
+pulse bench's succeeds, has not been found yet. The case stands in
+``signoff/pending`` (crossing_model).
