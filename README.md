@@ -194,7 +194,7 @@ Each bench run takes one thread, except the flow, which takes three, and the loo
 
 The spec check of signoff/stiquad.toml took 1798 s. Signoff starts the benches in the order of their rows, so the vco bench holds three of the eight slots at the start, the loop bench's fast corner starts when the first of them ends, and the flow starts some 13 minutes in. With every slot busy most of the time, the check's length follows the CPU that its runs need, a third of it in the loop bench. Its ten transistor cycles run beside the settling run, from the preset's lock, and its oscillator fit runs two bands at a time (failure note "Loop: transistor loop too slow for a 3 us run"). The model bench runs its block runs two at a time, shares the channel runs between two threads, and builds the logic for its cold starts on a third thread while the kick run ends. The mmd bench steps at 50 points an input cycle, because its moduli are whole counts of input cycles. The flow skips the pin access before global routing and the placer's timing mode (failure note "Flow: the flow bench is CI's longest single run").
 
-The whole `.ci/run` took 2511 s (41.9 minutes) on a clean clone of cde122d, under the 45 that CI must stay under: the spec check of signoff/stiquad.toml 1798 s, its faults check 660 s (the filter's R1 fault reruns the model bench at three corners, beside the logic, bring-up and C1-plate faults), and the set-up and signoff/cp.toml about 50 s. The unit tests (583 in 129 s) run beside the sign-off and print their log at the end. The whole run of e0a2530 took 2832 s, with the unit tests before the sign-off and the settling run without the window comparator.
+The whole `.ci/run` took 2511 s (41.9 minutes) on a clean clone of cde122d, and 2693 s (44.9 minutes) on a clean clone of c2840de, which differs from it in documents and the pending list's text alone, both under the 45 minutes that CI must stay under, the second with little to spare. In the first run the spec check of signoff/stiquad.toml took 1798 s, its faults check 660 s (the filter's R1 fault reruns the model bench at three corners, beside the logic, bring-up and C1-plate faults), and the set-up and signoff/cp.toml about 50 s. In the second the spec check took 1867 s and the faults check 778 s, with the same figures to the last digit. The unit tests (583 in 129 s) run beside the sign-off and print their log at the end. The whole run of e0a2530 took 2832 s, with the unit tests before the sign-off and the settling run without the window comparator.
 
 ## 5 Registers
 
