@@ -289,7 +289,8 @@ each finding with its fix and the run that covers it.
      - .ci/run's printed wall time and the bench times in the README. The
        loop bench runs its ten transistor cycles beside the settling run
        (21 to 23 minutes a corner), the unit tests run beside the sign-off,
-       and the whole .ci/run of cde122d took 2511 s (41.9 minutes), met.
+       and the whole .ci/run took 2511 s (41.9 minutes) on cde122d and
+       2693 s (44.9 minutes) on c2840de, met with little to spare.
    * - R8
      - The loop's decks existed only inside a Python script.
      - low
