@@ -24,36 +24,41 @@ SENSE = "i(v.xloop.vsense)"
 INNER = "v(xloop.xlpf.nz)"
 LOOP_LINE = "ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vdd 0 stiquad_loop\n"
 
-# The loop core again, with a 0 V source between the pump's output and the
-# filter. Only the run's copy carries it, so the pump's current can be read.
-SENSED_LOOP = """
-* loop core with the pump's output current sensed into the filter
-.subckt stiquad_loop_sensed ref en trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0
-+ cal_up frc frc_sel1 frc_sel0 ctrim2 ctrim1 ctrim0 pfd_hold fb slip ramp_hi vctrl
-+ ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vdd vss
-xbias    en ib_cp ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vfrc_lo vfrc_mid vfrc_hi vdd vss bias
-xpfd     ref fb pfd_hold up upb dn dnb vdd vss pfd
-xlockwin ref up dn slip vdd vss lockwin
-xcp      up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0 cal_up
-+        frc frc_sel1 frc_sel0 vfrc_lo vfrc_mid vfrc_hi ib_cp cpout vdd vss cp
-vsense   cpout in 0
-xlpf     in vctrl ctrim2 ctrim1 ctrim0 vss lpf
-xramp    en vctrl vfrc_hi ramp_hi vdd vss rampcmp
-.ends stiquad_loop_sensed
-"""
+TOP_LEVEL = ROOT / "analog/stiquad.sp"
+FILTER_LINE = "xlpf     cpout "
+
+
+def sensed_loop(netlist):
+    """The loop core of the top level again, with a 0 V source between the pump's output and the filter.
+
+    It is made from the top level's own stiquad_loop, which the settling run
+    includes, so the two never differ in anything but the source.
+    """
+    start = netlist.find(".subckt stiquad_loop ")
+    end = netlist.find(".ends stiquad_loop\n", start)
+    if start < 0 or end < 0:
+        raise MeasureError("the top level holds no stiquad_loop")
+    core = netlist[start:end + len(".ends stiquad_loop\n")]
+    if core.count(FILTER_LINE) != 1:
+        raise MeasureError("stiquad_loop does not feed the filter from cpout")
+    core = core.replace(".subckt stiquad_loop ", ".subckt stiquad_loop_sensed ", 1)
+    core = core.replace(".ends stiquad_loop\n", ".ends stiquad_loop_sensed\n", 1)
+    return "\n* loop core with the pump's output current sensed into the filter\n" + core.replace(
+        FILTER_LINE, "vsense   cpout in 0\nxlpf     in ", 1)
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-def sensed_deck(text):
+def sensed_deck(text, netlist=None):
     """The settling run's deck with the pump's output current and the filter's inner node written out."""
+    loop = sensed_loop(TOP_LEVEL.read_text() if netlist is None else netlist)
     saved = re.findall(r"^(save|wrdata settle\.txt) (.*)$", text, re.M)
     if (text.count(".include fit.sp\n") != 1 or text.count(LOOP_LINE) != 1 or len(saved) != 2
             or "v(xloop.cpout)={vpreset}" not in text):
         raise MeasureError("the deck is not a settling run of the loop bench")
-    text = text.replace(".include fit.sp\n", ".include fit.sp\n" + SENSED_LOOP, 1)
+    text = text.replace(".include fit.sp\n", ".include fit.sp\n" + loop, 1)
     text = text.replace(LOOP_LINE, LOOP_LINE.replace("stiquad_loop", "stiquad_loop_sensed"))
     text = text.replace("v(xloop.cpout)={vpreset}", "v(xloop.cpout)={vpreset} v(xloop.in)={vpreset}")
     for command, vectors in saved:

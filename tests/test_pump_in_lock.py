@@ -172,6 +172,28 @@ def test_sensed_deck_of_the_settling_run():
     assert "v(xloop.in)={vpreset}" in text
 
 
+def test_sensed_loop_keeps_the_top_level_ports():
+    top = (ROOT / "analog/stiquad.sp").read_text()
+    loop = pl.sensed_loop(top)
+
+    def ports(text, name):
+        lines = text[text.index(f".subckt {name} "):].splitlines()
+        header = [lines[0]]
+        for line in lines[1:]:
+            if not line.startswith("+"):
+                break
+            header.append(line[1:])
+        return " ".join(header).split()[2:]
+
+    assert ports(loop, "stiquad_loop_sensed") == ports(top, "stiquad_loop")
+    assert "xwatch" in loop and loop.count("vsense   cpout in 0\nxlpf     in ") == 1
+
+
+def test_sensed_loop_without_the_core_fails():
+    with pytest.raises(MeasureError):
+        pl.sensed_loop("* no loop core here\n")
+
+
 def test_sensed_deck_of_another_deck_fails():
     with pytest.raises(MeasureError):
         pl.sensed_deck((ROOT / "benches/loop/swap.sp").read_text())
