@@ -292,19 +292,14 @@ def pulse_centre(setup, cp, width, level):
     source, sink = pump_pulse.mirrors(cp, 32, level)
     share = cp["offset_share"][OFFSET_CODE]
     guess = (share * sink / pump_pulse.F_REF + sink * width) / source - width
-    cycles, measured_cycles = pump_pulse.swing(guess, steps=2)
-    body = pump_pulse.deck(setup["vdd"], 32, OFFSET_CODE, level, None, CONTROL, 3, fd.C_PORT, cycles)
-    _, folder = ngspice(setup, "pulse_centre", body)
-    table = read_named(folder / "pulse.txt")
-    measured = pump_pulse.charges(table["time"], table["v(ref)"], table["v(fb)"], table["charge"], setup["vdd"],
-                                  None, measured_cycles)
+    measured, _ = swung(setup, 32, level, 3, fd.C_PORT, guess, "pulse_centre", steps=2)
     return pump_pulse.line_zero(measured)
 
 
-def swung(setup, trim, level, ctrim, cport, centre, name):
+def swung(setup, trim, level, ctrim, cport, centre, name, steps=pump_pulse.SWING_STEPS):
     """Lead and net charge of each measured cycle of a run into the filter that swings about centre, and the
     pump node's mean over each group of four cycles."""
-    cycles, measured_cycles = pump_pulse.swing(centre)
+    cycles, measured_cycles = pump_pulse.swing(centre, steps=steps)
     body = pump_pulse.deck(setup["vdd"], trim, OFFSET_CODE, level, None, CONTROL, ctrim, cport, cycles)
     _, folder = ngspice(setup, name, body)
     table = read_named(folder / "pulse.txt")
