@@ -30,7 +30,7 @@ The release bars were checked on both configurations on a clean clone of cde122d
 
 ## 2 Results
 
-The table below comes from `scripts/results_table.py` applied to the spec/values.csv of the whole run of commit cde122d. The release run on a clean clone (`signoff run signoff/stiquad.toml --release`) and `.ci/run` on another clean clone ran the same tree. signoff/cp.toml ended in SIGNOFF PASS. The spec check of signoff/stiquad.toml passed 46 of 53 items, with every failed row on the pending list. The commits after cde122d change documents, the plots, which were redrawn from the release run's folders (`scripts/plots.py`, and `model/noise_plot.py` on the typical model run), and the figures and reasons in `signoff/pending`. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
+The table below comes from `scripts/results_table.py` applied to the spec/values.csv of the whole run of commit cde122d. The release run on a clean clone (`signoff run signoff/stiquad.toml --release`) and `.ci/run` on another clean clone ran the same tree. signoff/cp.toml ended in SIGNOFF PASS. The spec check of signoff/stiquad.toml passed 46 of 53 items, with every failed row on the pending list. The commits after cde122d change documents, the plots, which were redrawn from the release run's folders (`scripts/plots.py`, and `model/noise_plot.py` on the typical model run), and the figures and reasons in `signoff/pending`. Two later commits change scripts without changing a figure: the model bench's centring run calls its swung pulse run in place of a copy of the same deck, run and read (model bench at typical, slow and fast after it, build/rv_model_CORNER, the same figures as the whole run), and `make pump-in-lock`, outside CI, builds its sensed loop core from the top level's own. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
 
 | Row | Unit, netlist | typical | slow | fast |
 |---|---|---|---|---|
