@@ -52,6 +52,14 @@ crossings: setup layout
 crossing-model: setup rtl layout
 	crossings/run.sh model
 
+# Calibration over the channel grid at every crossing of process corner,
+# both supplies at each end of their range and both ends of temperature
+# (24 runs, about 4 CPU hours, four at a time)
+.PHONY: cal-crossings
+cal-crossings: setup
+	$(SIGNOFF) sim $(CONFIG) cal --corner typical,slow,fast --at temp=-40,125 \
+		--at vdd=1.14,1.26 --at vcc=2.375,2.625 -j 4 --out build/cal_crossings
+
 rtl: setup
 	$(MAKE) -C rtl
 

@@ -604,7 +604,8 @@ below.
      - BAND_COUNT
      - RO
      - 0
-     - [13:0] divider edges in 4096 reference cycles in the chosen band
+     - [13:0] divider edges in 4096 reference cycles in the band that the
+       search ended on
    * - 0x24
      - CHORD
      - RO
@@ -740,7 +741,7 @@ whose check fails returns its error code at once.
      - IRQ_STATUS 0x1F to clear it, then CTRL.enable (auto_relock clear).
      - IRQ_STATUS reads 0, CTRL reads back
    * - Calibration
-     - Poll IRQ_STATUS for cal_done or cal_fail, at most 105 polls at the
+     - Poll IRQ_STATUS for cal_done or cal_fail, at most 136 polls at the
        default timing.
      - cal_fail clear
    * - Results
@@ -827,7 +828,9 @@ off and the divider runs at Nint.
        count starts on a divider edge.
      - settle cycles (4096) + the wait for an edge + 16384, three times
    * - KVCO_CALC
-     - Gain at the expected lock voltage, pump trim, trim table entry.
+     - Gain at the expected lock voltage, pump trim, trim table entry. A
+       channel that the band cannot take goes once to the other band that
+       brackets it, and the three taps are counted again (6.4).
      - about 60
    * - RC_SETTLE, RC_RAMP, RC_PICK
      - RC ramp from vfrc_lo with cal_up and ctrim 3, then the nearest
@@ -850,7 +853,8 @@ x 4096, which is the oscillator frequency against the channel at vfrc_mid.
 The search stops at the first band at or above the channel, and takes the
 band below instead when that one lies nearer. Band 31 is taken when no band
 reaches the channel. A count that does not rise with band raises cal_fail
-(cause 1). The chosen band's count is kept in BAND_COUNT.
+(cause 1). The count of the band that the search ends on is kept in
+BAND_COUNT.
 
 6.4 Gain measurement and pump trim
 ----------------------------------
@@ -866,10 +870,25 @@ The gain is taken at the channel's expected lock voltage, from the parabola
 through the three counts, so a curved tuning law does not bias the trim. The
 trim is set so that Icp times the local gain is 100 uA times 80 MHz/V, the
 filter's nominal product. Because the taps and the pump reference both
-follow vdd, the result is ratiometric. A gain that asks for 32 + trim outside
-39 to 93 raises cause 5. These quotients cover 60 to 120 MHz/V with vdd
-anywhere within 5 %, plus the 3 % that two counts can read. The trim is
-written to the band's TRIM_TABLE entry.
+follow vdd, the result is ratiometric. The trim reaches quotients 32 + trim
+of 32 to 95. A quotient up to 5 % past either end (31, or 96 to 99) takes
+the end code, which keeps the loop gain within the 5 % that the filter is
+placed for, and one further out raises cause 5. These quotients cover 60 to
+120 MHz/V with vdd anywhere within 5 %, plus the 3 % that two counts can
+read. The trim is written to the band's TRIM_TABLE entry.
+
+A channel outside the lo and hi tap frequencies, or a gain outside the
+accepted quotients, does not end the calibration at once. The logic moves to
+the other band that brackets the channel, the band below when the channel
+lies under the band's vfrc_mid frequency and the band above otherwise, and
+measures its three taps again. The channel's lock point then lies on the
+other side of vfrc_mid, up to a whole band step from it. The tuning curves
+bend with process and temperature. With fast devices and heat the lower half
+of each band is too flat for the largest trim while the upper half is not,
+and with slow devices and cold the upper half is. Cause 4 or 5 is raised
+only when the second band fails as well, and STATUS then shows the second
+band and its cause. From band 0 or band 31 there is no band beyond, and the
+first cause is raised.
 
 6.5 RC ramp and filter trim
 ---------------------------
@@ -910,9 +929,12 @@ After calibration the die may move anywhere within -40 to 125 C. At a fixed
 band and vctrl the oscillator then runs 14 to 17 MHz faster cold than hot, so
 vctrl falls as the die cools and rises as it warms. The band search picks
 the band nearest the channel at vfrc_mid, so the lock point lies within half
-a band step (6 to 9 MHz) of vfrc_mid and leaves room for drift both ways.
-That room is smaller than the whole drift where the lock point lies off
-centre or the gain is high, and the watch on vctrl covers the rest.
+a band step (6 to 9 MHz) of vfrc_mid and leaves room for drift both ways,
+except on a channel calibrated on the other band (6.4). That second band is
+needed at the temperature ends, hot with fast devices and cold with slow
+ones, and there the drift that can follow moves the lock point back towards
+vfrc_mid. The room is smaller than the whole drift where the lock point lies
+off centre or the gain is high, and the watch on vctrl covers the rest.
 
 The window comparator vwatch compares vctrl with 5/16 and 11/16 of vdd
 (0.375 and 0.825 V at 1.2 V), which keeps it at least 25 mV inside the pump's

@@ -124,13 +124,14 @@ static int write_channel(stiquad_dev *dev, uint32_t word)
  * ------------------------------------------------------------------------- */
 
 /* Worst case of one calibration in polls: start, every band, three force
- * taps, the RC ramp at twice its nominal and the preset, a quarter more for
- * the synchronizers and the trim divider. */
+ * taps on the band found and three more on the other band that brackets
+ * the channel, the RC ramp at twice its nominal and the preset, a quarter
+ * more for the synchronizers and the trim divider. */
 static uint32_t calibration_polls(const stiquad_config *config)
 {
     uint32_t cycles = config->start_cycles
                     + STQ_BANDS * (STQ_BAND_SETTLE + STQ_BAND_CYCLES + 8u)
-                    + 3u * (config->settle_cycles + STQ_EDGE_TIMEOUT + STQ_KVCO_CYCLES + 8u)
+                    + 6u * (config->settle_cycles + STQ_EDGE_TIMEOUT + STQ_KVCO_CYCLES + 8u)
                     + config->settle_cycles + 2u * config->ramp_nominal + 16u
                     + config->settle_cycles + 64u;
 

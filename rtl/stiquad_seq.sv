@@ -104,11 +104,12 @@ module stiquad_seq #(
     // 32 + trim = 100663.3 / (Nint g) to set Icp Kvco to 100 uA x 80 MHz/V
     // at 1.2 V, and GAIN_SCALE is 2 x 8191 x 100663.3 for the scaled words
     // below. Quotients 41 to 89 are Kvco 60 to 120 MHz/V with vdd anywhere
-    // within 5 %. The accepted range is wider by the 3 % that two counts can
-    // read, so that a gain on the edge is never refused.
+    // within 5 %. The trim reaches 32 to 95, and a quotient up to 5 % past
+    // either end takes the end code, which leaves the loop gain within the
+    // 5 % that the filter is placed for.
     localparam logic signed [31:0] GAIN_SCALE = 32'sd1649066115;
-    localparam logic [6:0]         QUOTIENT_MIN = 7'd39;
-    localparam logic [6:0]         QUOTIENT_MAX = 7'd93;
+    localparam logic [6:0]         QUOTIENT_MIN = 7'd31;
+    localparam logic [6:0]         QUOTIENT_MAX = 7'd99;
     localparam logic [15:0]        CHORD_MAX    = 16'd4095;
 
     // ------------------------------------------------------------------------
@@ -226,6 +227,7 @@ module stiquad_seq #(
     logic [13:0]        previous_count;
     logic signed [35:0] previous_error;       // magnitude
     logic [1:0]         tap;
+    logic               retried;
     logic [15:0]        tap_count [3];
     logic signed [35:0] scaled_mid;
     logic signed [35:0] scaled_low;
@@ -364,6 +366,12 @@ module stiquad_seq #(
     assign div_start    = state == S_KVCO_CALC && step == 4'd7 && product_ready;
     assign div_divisor  = $unsigned(denominator) << 1;
 
+    // quotients past the trim's reach take its end codes
+    logic [5:0] trim_code;
+    assign trim_code = quotient < 7'd32 ? 6'd0
+                     : quotient > 7'd95 ? 6'd63
+                     : 6'(quotient - 7'd32);
+
     // ------------------------------------------------------------------------
     // Watch on vctrl
     // ------------------------------------------------------------------------
@@ -411,10 +419,29 @@ module stiquad_seq #(
         trim           <= TRIM_NOMINAL;
     endtask
 
+    // A lock point outside the force taps, or a gain outside the trim's
+    // range, sends the calibration once to the other band that brackets the
+    // channel, whose lock point lies on the other side of vfrc_mid. The gain
+    // curves bend with temperature and process, so one side of the range
+    // can be too flat for the trim while the other side is not.
+    task automatic other_band(input logic [3:0] cause, input logic down);
+        if (retried || (down ? band == 5'd0 : band == 5'd31)) begin
+            fail(cause);
+        end else begin
+            retried <= 1'b1;
+            band    <= down ? band - 1'b1 : band + 1'b1;
+            state   <= S_TAP_SETTLE;
+            timer   <= '0;
+            tap     <= TAP_LO;
+            frc_sel <= TAP_LO;
+        end
+    endtask
+
     task automatic search(input logic full);
         state        <= S_BAND_SETTLE;
         timer        <= '0;
         band         <= '0;
+        retried      <= 1'b0;
         cal_fail     <= 1'b0;
         fail_cause   <= FAIL_NONE;
         cal_up       <= 1'b0;
@@ -437,6 +464,7 @@ module stiquad_seq #(
             previous_count <= '0;
             previous_error <= '0;
             tap            <= TAP_LO;
+            retried        <= 1'b0;
             for (int k = 0; k < 3; k++)
                 tap_count[k] <= '0;
             scaled_mid     <= '0;
@@ -596,7 +624,7 @@ module stiquad_seq #(
                                         || chord_mid_hi > $signed({1'b0, CHORD_MAX}))
                                     fail(FAIL_GAIN_SIGN);
                                 else if (below_low || above_high)
-                                    fail(FAIL_LOCK_RANGE);
+                                    other_band(FAIL_LOCK_RANGE, below_low);
                             end
                             4'd4: ;
                             4'd5: gain_term <= 48'(product);
@@ -610,12 +638,12 @@ module stiquad_seq #(
                                 if (div_done) begin
                                     if (quotient_over || quotient < QUOTIENT_MIN
                                             || quotient > QUOTIENT_MAX) begin
-                                        fail(FAIL_GAIN_RANGE);
+                                        other_band(FAIL_GAIN_RANGE, lock_error < 32'sd0);
                                     end else begin
-                                        trim_measured <= 6'(quotient - 7'd32);
+                                        trim_measured <= trim_code;
                                         table_write   <= 1'b1;
                                         table_band    <= band;
-                                        table_trim    <= 6'(quotient - 7'd32);
+                                        table_trim    <= trim_code;
                                         timer         <= '0;
                                         if (rc_valid) begin
                                             state   <= S_PRESET;

@@ -36,6 +36,16 @@ IRQ_STEP     = 32
 # from 0.3 to 0.9 V
 R12_GAINS = [97e6, 122e6, 105e6, 69e6, 37e6, 12e6]
 
+# Law 3: f - f(0.6 V) = SKEW_BEND (v - 0.6)^2 + SKEW_SLOPE (v - 0.6), too flat
+# for the trim below vfrc_mid and steep above it
+SKEW_BEND  = 150e6
+SKEW_SLOPE = 60e6
+
+
+def skew_gain(v):
+    return SKEW_SLOPE + 2 * SKEW_BEND * (v - 0.6)
+
+
 # The loop gain is held to 5 % of Icp Kvco = 100 uA x 80 MHz/V
 GAIN_TOLERANCE = 0.05
 NOMINAL_PRODUCT = 80e6
@@ -113,12 +123,18 @@ def variant_text(base):
     endfunction
 
     // Laws: 0 the fit, 1 the fit at 0.6 V with a constant gain, 2 band 17's
-    // curve of the first loop on every band, 15 MHz apart
+    // curve of the first loop on every band, 15 MHz apart, 3 a parabola
+    // whose gain rises from 15 to 105 MHz/V across the force taps, bands
+    // 15 MHz apart with 3.3 GHz at 0.6 V in band 17
     function automatic real vco_table(int band, int point);
         real law;
         real f;
+        real u;
         law = bench_setting("bench_law", 0.0);
-        if (law == 1.0) begin
+        if (law == 3.0) begin
+            u = 0.1 * point - 0.3;
+            f = 3.3e9 + 15e6 * (band - 17) + {SKEW_BEND:.6e} * u * u + {SKEW_SLOPE:.6e} * u;
+        end else if (law == 1.0) begin
             f = vco_table_fit(band, 3) + bench_setting("bench_kvco", 80e6) * (0.1 * point - 0.3);
         end else if (law == 2.0) begin
             case (point)
@@ -298,6 +314,29 @@ def curve_case(image):
     return case, f"trim {figures['trim']}, lock at {figures['vctrl_mv']} mV, loop gain {gain:.3f}"
 
 
+def other_band_case(image):
+    # 3 MHz under band 17's mid point the gain asks for more than the trim
+    # has, and 6 MHz under it the channel lies below vfrc_lo; each lies 12
+    # or 9 MHz over band 16's mid point, where the curve is steep
+    case = Case("other_band")
+    details = []
+    for offset in (3e6, 6e6):
+        ratio = (3.3e9 - offset) / 125e6
+        word = channel_word(int(ratio), round((ratio - int(ratio)) * 8191))
+        figures = run(image, cycles=260000, channel=word, bench_law=3)
+        case.runs += 1
+        gain = loop_gain(figures, skew_gain)
+        where = f"{offset / 1e6:.0f} MHz under band 17"
+        case.check(figures["cal_fail"] == 0, f"{where}: cal_fail, cause {figures['fail_cause']}")
+        case.check(figures["band"] == 16, f"{where}: band {figures['band']}")
+        case.check(settled_in_lock(figures), f"{where}: not in lock at the end")
+        case.check(abs(gain - 1) <= GAIN_TOLERANCE,
+                   f"{where}: loop gain {gain:.3f} at {figures['vctrl_mv']} mV (trim {figures['trim']})")
+        details.append(f"{where}: band {figures['band']}, trim {figures['trim']}, lock at "
+                       f"{figures['vctrl_mv']} mV, loop gain {gain:.3f}")
+    return case, "; ".join(details)
+
+
 def ramp_case(image, nominal):
     case = Case("rc_ramp")
     figures = run(image, cycles=240000)
@@ -425,6 +464,7 @@ def main():
         cal_fail_case(image),
         window_phase_case(image, phases),
         curve_case(image),
+        other_band_case(image),
         ramp_case(image, nominal),
         dr4_case(image, "force_stuck", cycles=400000, stuck_force=1),
         dr4_case(image, "pump_dead", cycles=260000, bench_pump=0.0),

@@ -21,8 +21,8 @@ NOT_LOCKED, LOSS, CHANNEL_RANGE, CHANNEL_REJECTED = range(9, 13)
 
 CHANNEL_3247 = (25 << 13) | 8027
 
-# At the default timing the calibration bound is 206766 reference cycles and
-# a quarter, 105 delays of 20 us, and the lock bound is 81920 cycles, 34
+# At the default timing the calibration bound is 268418 reference cycles and
+# a quarter, 136 delays of 20 us, and the lock bound is 81920 cycles, 34
 # delays, after the three that a calibration takes here.
 ERROR_CASES = {
     "power_up":              OK,
@@ -44,7 +44,7 @@ ERROR_CASES = {
     "cal_fail":              CAL_FAIL,
     "fail_cause":            5,
     "cal_timeout":           CAL_TIMEOUT,
-    "cal_timeout_us":        2100,
+    "cal_timeout_us":        2720,
     "lock_timeout":          LOCK_TIMEOUT,
     "lock_timeout_us":       740,
     "band_off":              CAL_RESULT,

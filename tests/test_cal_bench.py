@@ -1,0 +1,170 @@
+# ----------------------------------------------------------------------------
+# test_cal_bench.py  calibration bench helpers and testbench on known answers
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+import cal_bench as cb
+from measure import MeasureError
+from signoff_corner import BenchError
+
+TAPS = (0.45, 0.60, 0.75)
+
+
+# ----------------------------------------------------------------------------
+# Frequency of each point
+# ----------------------------------------------------------------------------
+
+def stepped_sine(frequencies, step=6e-12):
+    """A sine whose frequency changes at each point's start, phase continuous."""
+    span = cb.SETTLE + cb.WINDOW
+    starts = cb.LEAD + span * np.arange(len(frequencies))
+    time_axis = np.arange(0.0, starts[-1] + span, step)
+    rate = np.full(time_axis.shape, frequencies[0])
+    for start, frequency in zip(starts, frequencies):
+        rate[time_axis >= start] = frequency
+    phase = 2 * np.pi * np.cumsum(rate) * step
+    return time_axis, np.sin(phase), starts
+
+
+@pytest.mark.parametrize("frequencies", [(3.30e9, 3.31e9), (3.31e9, 3.30e9)])
+def test_point_frequencies_in_either_order(frequencies):
+    time_axis, value, starts = stepped_sine(frequencies)
+    measured = cb.point_frequencies(time_axis, value, starts)
+    assert measured == pytest.approx(frequencies, rel=2e-5)
+
+
+def test_point_frequencies_without_oscillation_fail():
+    time_axis, _, starts = stepped_sine((3.3e9,))
+    with pytest.raises(MeasureError):
+        cb.point_frequencies(time_axis, np.zeros_like(time_axis), starts)
+
+
+# ----------------------------------------------------------------------------
+# Bands, lock point and summary
+# ----------------------------------------------------------------------------
+
+def test_candidate_bands_are_the_nearest_and_their_neighbours():
+    at_mid = 3.0e9 + 15e6 * np.arange(32)
+    assert cb.candidate_bands(at_mid, [3.2e9, 3.26e9]) == [12, 13, 14, 16, 17, 18]
+    assert cb.candidate_bands(at_mid, [2.9e9]) == [0, 1]
+
+
+@pytest.mark.parametrize("x", [0.4, -0.6])
+def test_lock_point_on_a_parabola(x):
+    # f = mid + b x + a x^2 through the taps at x = -1, 0 and 1
+    mid, b, a = 3.3e9, 9e6, 3e6
+    table = np.zeros((32, 3))
+    table[5] = [mid - b + a, mid, mid + b + a]
+    vlock = cb.lock_point(table, 5, TAPS, mid + b * x + a * x * x)
+    assert vlock == pytest.approx(0.60 + 0.15 * x, abs=1e-9)
+
+
+def test_lock_point_of_an_unmeasured_band_is_nan():
+    table = np.zeros((32, 3))
+    table[5, 1] = 3.3e9
+    assert np.isnan(cb.lock_point(table, 5, TAPS, 3.3e9))
+
+
+def calibration(trim=32, cause=0, state=cb.STATE_TRIMMED, valid=1):
+    return {"state": state, "cal_fail": int(cause != 0), "fail_cause": cause, "band": 9, "trim": trim,
+            "trim_valid": valid, "band_count": 850, "chord_low": 60, "chord_high": 61, "cycles": 150000}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_counts_refusals_and_spreads(order):
+    results = [(calibration(trim=20), 0.50), (calibration(cause=5, state=13, valid=0), 0.47),
+               (calibration(trim=41), 0.71)][::order]
+    figures = cb.summary(results)
+    assert figures == {"refused_channels": 1, "trim_min": 20, "trim_max": 41,
+                       "lock_point_min_v": 0.50, "lock_point_max_v": 0.71}
+
+
+def test_a_calibration_left_running_is_refused():
+    assert cb.refused(calibration(state=6))
+    assert cb.refused(calibration(valid=0))
+    assert not cb.refused(calibration())
+
+
+# ----------------------------------------------------------------------------
+# Testbench output
+# ----------------------------------------------------------------------------
+
+GOOD = "\n".join(f"{name} = 1" for name in cb.CAL_FIELDS) + "\n- cal_tb.sv:190: Verilog $finish\n"
+
+
+def test_parse_calibration():
+    assert cb.parse_calibration(GOOD)["trim"] == 1
+
+
+@pytest.mark.parametrize("text", [GOOD.replace("trim = 1\n", ""), GOOD.replace("band = 1", "band = x"),
+                                  GOOD + "stray line\n"])
+def test_garbled_testbench_output_fails(text):
+    with pytest.raises(MeasureError):
+        cb.parse_calibration(text)
+
+
+# ----------------------------------------------------------------------------
+# The logic on made-up bands
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    return cb.build_logic(tmp_path_factory.mktemp("cal_logic"))
+
+
+def write_table(path, chords):
+    """Bands 15 MHz apart, 3.3 GHz at band 20, with the given lo-to-mid and mid-to-hi chords."""
+    low_chord, high_chord = chords
+    with open(path, "w") as out:
+        for band in range(32):
+            mid = 3.3e9 + 15e6 * (band - 20)
+            out.write(f"{band} {mid - low_chord:.6e} {mid:.6e} {mid + high_chord:.6e}\n")
+    return path
+
+
+WORD_3300 = (26 << 13) | 3276
+WORD_3295 = (26 << 13) | 2949
+
+
+def test_nominal_gain_gives_trim_32(image, tmp_path):
+    # 12 MHz a tap step of vdd/8 is 80 MHz/V at 1.2 V
+    table = write_table(tmp_path / "bands.txt", (12e6, 12e6))
+    figures = cb.calibrate(image, table, WORD_3300)
+    assert not cb.refused(figures)
+    assert (figures["band"], figures["trim"]) == (20, 32)
+
+
+@pytest.mark.parametrize("chord, trim", [(7.9e6, 63), (24.8e6, 0)])
+def test_gain_just_past_the_trim_takes_the_end_code(image, tmp_path, chord, trim):
+    # quotients of 97 and 31, within 5 % of the trim's 95 and 32
+    table = write_table(tmp_path / "bands.txt", (chord, chord))
+    figures = cb.calibrate(image, table, WORD_3300)
+    assert not cb.refused(figures)
+    assert (figures["band"], figures["trim"]) == (20, trim)
+
+
+def test_half_gain_is_refused_on_both_bands(image, tmp_path):
+    # 40 MHz/V asks for 64 + 64, beyond the largest trim, on band 20; band
+    # 19 spans 12 MHz and holds 3.295 GHz 10 MHz over its mid point, beyond
+    # vfrc_hi, so the second try ends with the lock point outside the taps
+    table = write_table(tmp_path / "bands.txt", (6e6, 6e6))
+    figures = cb.calibrate(image, table, WORD_3295)
+    assert cb.refused(figures)
+    assert (figures["band"], figures["fail_cause"]) == (19, 4)
+
+
+@pytest.mark.parametrize("chords", [(6e6, 14e6), (4e6, 14e6)])
+def test_flat_lower_half_goes_to_the_band_below(image, tmp_path, chords):
+    # 3.295 GHz lies 5 MHz under band 20's mid point, where the curve is too
+    # flat for the trim (6 MHz) or does not reach it above vfrc_lo (4 MHz);
+    # band 19 holds it 10 MHz over its mid point
+    table = write_table(tmp_path / "bands.txt", chords)
+    figures = cb.calibrate(image, table, WORD_3295)
+    assert not cb.refused(figures)
+    assert figures["band"] == 19
+
+
+def test_missing_table_fails(image, tmp_path):
+    with pytest.raises(BenchError):
+        cb.calibrate(image, tmp_path / "none.txt", WORD_3300)

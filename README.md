@@ -210,7 +210,7 @@ The logic is reached over APB in 32-bit words. The table below gives the registe
 | 0x14 | STATUS | RO | | [3:0] state, [4] locked, [5] busy, [6] cal_fail, [10:7] fail cause, [15:11] band, [21:16] trim, [24:22] ctrim, [25] rc_valid, [27:26] loss cause, [28] channel_error |
 | 0x18 | IRQ_STATUS | W1C | 0 | [0] lock, [1] loss, [2] cal_done, [3] cal_fail, [4] channel_error |
 | 0x1C | IRQ_ENABLE | RW | 0 | same bits; irq is the OR of the enabled status bits |
-| 0x20 | BAND_COUNT | RO | 0 | [13:0] divider edges in 4096 cycles, chosen band |
+| 0x20 | BAND_COUNT | RO | 0 | [13:0] divider edges in 4096 cycles, band the search ended on |
 | 0x24 | CHORD | RO | 0 | [15:0] lo to mid, [31:16] mid to hi, edges in 16384 cycles |
 | 0x28 | RAMP_COUNT | RO | 0 | [15:0] ramp in reference cycles |
 | 0x80 to 0xFC | TRIM_TABLE | RO | 0 | [5:0] trim, [8] valid, one word a band |
