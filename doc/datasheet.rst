@@ -862,33 +862,35 @@ BAND_COUNT.
 The filter is forced to each of the three taps in turn (3/8, 1/2 and 5/8 of
 vdd). After the settle time the logic waits for a divider edge (cause 2 if
 none comes within 64 cycles) and counts edges over 16384 cycles, so that one
-count is under 2 % of a chord. The two chords are kept in CHORD. A chord that
-is zero, negative or above 4095 raises cause 3, and a channel outside the
-lo and hi tap frequencies raises cause 4.
+count is under 2 % of a chord. The two chords, d1 from vfrc_lo to vfrc_mid
+and d2 from vfrc_mid to vfrc_hi, are kept in CHORD. A chord that is zero,
+negative or above 4095 raises cause 3.
 
-The gain is taken at the channel's expected lock voltage, from the parabola
-through the three counts, so a curved tuning law does not bias the trim. The
-trim is set so that Icp times the local gain is 100 uA times 80 MHz/V, the
-filter's nominal product. Because the taps and the pump reference both
-follow vdd, the result is ratiometric. The trim reaches quotients 32 + trim
-of 32 to 95. A quotient up to 5 % past either end (31, or 96 to 99) takes
-the end code, which keeps the loop gain within the 5 % that the filter is
-placed for, and one further out raises cause 5. These quotients cover 60 to
-120 MHz/V with vdd anywhere within 5 %, plus the 3 % that two counts can
-read. The trim is written to the band's TRIM_TABLE entry.
+The gain is taken at the channel's expected lock voltage x, in tap steps from
+vfrc_mid, from the parabola through the three counts: (d1 + d2)/2 +
+(d2 - d1) x. The trim aims at Icp times the local gain of 100 uA times
+80 MHz/V, the filter's nominal product. Because the taps and the pump
+reference both follow vdd, the aim is ratiometric. The bend term multiplies
+a one-edge error in a count, so the product can miss that aim by several
+times the 3 % that two counts read on a chord, and a curve that is not a
+parabola between the taps adds its own error. The trim reaches quotients
+32 + trim of 32 to 95. A quotient up to 5 % past either end (31, or 96 to
+99) takes the end code, and one further out is refused, so a gain near
+either end of the trim's reach can be refused or trimmed up to 5 % short.
+The trim is written to the band's TRIM_TABLE entry.
 
-A channel outside the lo and hi tap frequencies, or a gain outside the
-accepted quotients, does not end the calibration at once. The logic moves to
-the other band that brackets the channel, the band below when the channel
-lies under the band's vfrc_mid frequency and the band above otherwise, and
-measures its three taps again. The channel's lock point then lies on the
-other side of vfrc_mid, up to a whole band step from it. The tuning curves
-bend with process and temperature. With fast devices and heat the lower half
-of each band is too flat for the largest trim while the upper half is not,
-and with slow devices and cold the upper half is. Cause 4 or 5 is raised
-only when the second band fails as well, and STATUS then shows the second
-band and its cause. From band 0 or band 31 there is no band beyond, and the
-first cause is raised.
+A channel outside the lo and hi tap frequencies, or a refused gain, does not
+end the calibration at once. The logic moves to the other band that brackets
+the channel, the band below when the channel lies under the band's vfrc_mid
+frequency and the band above otherwise, and measures its three taps again.
+The channel's lock point then lies on the other side of vfrc_mid, up to a
+whole band step from it. The tuning curves bend with process and
+temperature. With fast devices and heat the lower half of each band is too
+flat for the largest trim while the upper half is not, and with slow devices
+and cold the upper half is. Only when the second band fails as well does the
+logic raise cause 4 (channel outside the taps) or cause 5 (gain refused), and
+STATUS then shows the second band and its cause. From band 0 or band 31
+there is no band beyond, and the first cause is raised.
 
 6.5 RC ramp and filter trim
 ---------------------------

@@ -105,8 +105,8 @@ module stiquad_seq #(
     // at 1.2 V, and GAIN_SCALE is 2 x 8191 x 100663.3 for the scaled words
     // below. Quotients 41 to 89 are Kvco 60 to 120 MHz/V with vdd anywhere
     // within 5 %. The trim reaches 32 to 95, and a quotient up to 5 % past
-    // either end takes the end code, which leaves the loop gain within the
-    // 5 % that the filter is placed for.
+    // either end takes the end code, which trims the loop gain up to 5 %
+    // short on top of the reading's own error.
     localparam logic signed [31:0] GAIN_SCALE = 32'sd1649066115;
     localparam logic [6:0]         QUOTIENT_MIN = 7'd31;
     localparam logic [6:0]         QUOTIENT_MAX = 7'd99;
