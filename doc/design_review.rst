@@ -742,3 +742,93 @@ figures that show each, and its state.
        after 20 ns (failure note "mmd bench: the bias block does not start
        under uic").
      - Listed in signoff/pending (bench_bias).
+
+8 Review of the loop in lock
+============================
+
+The tree of 18d6685 was reviewed by reading its netlists, benches, logic and
+failure notes, by rerunning the whole sign-off on a clean clone, and by runs
+of the model bench's own decks at typical. The table gives each finding and
+its state in the current tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - R24
+     - In lock the pump gives about half its held charge per unit lead
+       (46.0 against 89.6 uA per ns at typical), so the loop crosses over
+       near 1 MHz and the pump's jitter line is referred through half the
+       gain.
+     - high
+     - Open. A pump whose charge into the filter stays within 15 % of its
+       held value.
+     - Rows pulse_lock_gain, loop_fc_low and loop_fc_high not built
+       (signoff/pending, review_rows); jitter listed.
+   * - R25
+     - The pump's noise in lock is mostly its bias chain's, and the estimate
+       gated the both-on spectrum where the up side conducts alone.
+     - high
+     - Open. Keep the bias chain's noise out of the mirrors in the loop band.
+     - Rows pump_noise_up and pump_noise_idle not built (signoff/pending,
+       review_rows); jitter listed.
+   * - R26
+     - loop_tone at the slow-and-cold crossing (-36.8 dBc) was not on the
+       pending list.
+     - medium
+     - Open. List it until a rerun meets it.
+     - Loop bench at slow_cold, not rerun on the present pump.
+   * - R27
+     - The benches set the trim from the fitted curve's local slope, while
+       the logic sets it from three tap counts, so the loop rows are taken
+       at trims that the chip does not set.
+     - high
+     - Partly. The model bench's cold start and the cal bench run the
+       logic's own calibration; the loop bench and the model's plan keep
+       their own trim rule.
+     - Row trim_gain_error not built (signoff/pending, review_rows).
+   * - R28
+     - The vctrl watch and the accepted lock window are set on vctrl while
+       the pump node saws about it.
+     - medium
+     - Open.
+     - pump_node_low and pump_node_high at the 3.30 GHz lock point only.
+   * - R29
+     - A band step keeps the trim while the gain at the new lock point
+       differs (1.26 times at typical).
+     - medium
+     - Open. The sequencer keeps trim and ctrim on a band step.
+     - Logic bench case temperature checks lock and vctrl, not the gain
+       after a step.
+
+9 Cases found after the review of the loop in lock
+==================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - C20
+     - Fast devices at 125 C and vdd 1.26 V: calibration refused 9 of 35
+       channels (cause 5), the lower half of each band too flat for the
+       trim.
+     - high
+     - Second try on the other bracketing band; quotients up to 5 % past
+       the trim's reach take its end code.
+     - Rows cal_refused_hot and cal_refused_cold; make cal-crossings.
+   * - C21
+     - The datasheet claimed the trim product within the 3 % of two counts;
+       the bend term multiplies a one-edge error.
+     - low
+     - Section 6.4 and the sequencer's comment narrowed.
+     - Read.
