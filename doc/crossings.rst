@@ -666,3 +666,234 @@ step for the probe. The pulse run holds the PFD from power-up as the pulse
 bench does, and why its operating point fails at slow and cold, where the
 pulse bench's succeeds, has not been found yet. The case stands in
 ``signoff/pending`` (crossing_model).
+
+9 Calibration over the channel grid
+===================================
+
+``make cal-crossings`` runs the calibration bench (scripts/cal_bench.py) at
+every crossing of the three process corners (each with its own passives and
+HBT), vdd 1.14 and 1.26 V, vcc 2.375 and 2.625 V and -40 and 125 C, 24 runs
+four at a time. Each run measures the frequency of every band that the search
+visits at vfrc_mid, and of the bands that can hold a grid channel at all three
+force taps, on transistors with the oscillator loaded as in the top level
+(bias block, qdiv, both clock buffers with 150 fF on each output, the first
+divider cell and its converter). The logic's calibration then runs in
+Verilator over APB in the bring-up code's order for each of the 35 grid
+channels, until the trim is written or cal_fail is raised. The RC ramp and the
+closed loop are not run here.
+
+The table gives the run of commit 6847450 (build/cal_crossings, 41.6 minutes
+of wall time and 201 CPU minutes on a loaded machine). The column for the
+logic of 18d6685 runs that logic on the same band frequencies. The trims and
+lock points are those of the accepted channels, each lock point from the
+parabola through its band's three taps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 8 8 12 10 14 18
+
+   * - Corner
+     - Temp (C)
+     - vdd (V)
+     - vcc (V)
+     - Refused, logic of 18d6685
+     - Refused
+     - Trims
+     - Lock points (V)
+   * - typical
+     - -40
+     - 1.14
+     - 2.375
+     - 0
+     - 0
+     - 22 to 41
+     - 0.470 to 0.673
+   * - typical
+     - -40
+     - 1.26
+     - 2.375
+     - 0
+     - 0
+     - 23 to 32
+     - 0.537 to 0.732
+   * - typical
+     - -40
+     - 1.14
+     - 2.625
+     - 0
+     - 0
+     - 24 to 44
+     - 0.473 to 0.679
+   * - typical
+     - -40
+     - 1.26
+     - 2.625
+     - 0
+     - 0
+     - 24 to 35
+     - 0.538 to 0.737
+   * - typical
+     - 125
+     - 1.14
+     - 2.375
+     - 0
+     - 0
+     - 34 to 52
+     - 0.455 to 0.681
+   * - typical
+     - 125
+     - 1.26
+     - 2.375
+     - 0
+     - 0
+     - 30 to 59
+     - 0.516 to 0.742
+   * - typical
+     - 125
+     - 1.14
+     - 2.625
+     - 0
+     - 0
+     - 37 to 57
+     - 0.440 to 0.684
+   * - typical
+     - 125
+     - 1.26
+     - 2.625
+     - 0
+     - 0
+     - 32 to 57
+     - 0.501 to 0.738
+   * - slow
+     - -40
+     - 1.14
+     - 2.375
+     - 5
+     - 0
+     - 20 to 63
+     - 0.458 to 0.691
+   * - slow
+     - -40
+     - 1.26
+     - 2.375
+     - 0
+     - 0
+     - 18 to 40
+     - 0.527 to 0.723
+   * - slow
+     - -40
+     - 1.14
+     - 2.625
+     - 6
+     - 0
+     - 22 to 63
+     - 0.451 to 0.686
+   * - slow
+     - -40
+     - 1.26
+     - 2.625
+     - 0
+     - 0
+     - 21 to 43
+     - 0.529 to 0.731
+   * - slow
+     - 125
+     - 1.14
+     - 2.375
+     - 0
+     - 0
+     - 33 to 43
+     - 0.460 to 0.687
+   * - slow
+     - 125
+     - 1.26
+     - 2.375
+     - 0
+     - 0
+     - 31 to 43
+     - 0.510 to 0.743
+   * - slow
+     - 125
+     - 1.14
+     - 2.625
+     - 0
+     - 0
+     - 36 to 43
+     - 0.451 to 0.692
+   * - slow
+     - 125
+     - 1.26
+     - 2.625
+     - 0
+     - 0
+     - 30 to 45
+     - 0.503 to 0.746
+   * - fast
+     - -40
+     - 1.14
+     - 2.375
+     - 0
+     - 0
+     - 26 to 34
+     - 0.484 to 0.656
+   * - fast
+     - -40
+     - 1.26
+     - 2.375
+     - 0
+     - 0
+     - 24 to 35
+     - 0.550 to 0.720
+   * - fast
+     - -40
+     - 1.14
+     - 2.625
+     - 0
+     - 0
+     - 29 to 37
+     - 0.486 to 0.662
+   * - fast
+     - -40
+     - 1.26
+     - 2.625
+     - 0
+     - 0
+     - 25 to 37
+     - 0.552 to 0.724
+   * - fast
+     - 125
+     - 1.14
+     - 2.375
+     - 4
+     - 0
+     - 37 to 63
+     - 0.469 to 0.657
+   * - fast
+     - 125
+     - 1.26
+     - 2.375
+     - 9
+     - 0
+     - 28 to 63
+     - 0.517 to 0.758
+   * - fast
+     - 125
+     - 1.14
+     - 2.625
+     - 3
+     - 0
+     - 38 to 63
+     - 0.474 to 0.664
+   * - fast
+     - 125
+     - 1.26
+     - 2.625
+     - 9
+     - 0
+     - 32 to 63
+     - 0.507 to 0.766
+
+With the logic of 18d6685, fast devices at 125 C lost 3 to 9 channels and
+slow devices at -40 C and vdd 1.14 V lost 5 or 6, each with cause 5. The
+present logic calibrates every channel at every crossing. The largest trim,
+63, is set at fast and 125 C and at slow, -40 C and vdd 1.14 V.

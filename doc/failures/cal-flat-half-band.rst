@@ -2,13 +2,14 @@ Calibration: channels refused where half of the band is too flat for the trim
 =============================================================================
 
 **Failing case.** With fast transistors and fast passives and HBT, 125 C,
-vdd 1.26 V and vcc 2.625 V, the logic ended in cal_fail on 15 of the 35 grid
-channels, each with cause 5 (gain outside the trim's range). With slow
-devices, -40 C, vdd 1.14 V and vcc 2.375 V it refused 5 channels the same
-way. The loop is left open in FAIL, so those channels get no clock. The
-cold start of the model bench did not show it, because it runs at the three
-sign-off corners only, and there the fast corner is cold and the slow
-corner hot.
+vdd 1.26 V and vcc 2.625 V, the logic ended in cal_fail on 9 of the 35 grid
+channels, each with cause 5 (gain outside the trim's range), and on 3 to 9
+at the other fast and hot crossings. With slow devices, -40 C and vdd 1.14 V
+it refused 5 or 6 channels the same way (crossings record, section 9, the
+logic of 18d6685 on the band frequencies of build/cal_crossings). The loop is
+left open in FAIL, so those channels get no clock. The cold start of the
+model bench did not show it, because it runs at the three sign-off corners
+only, and there the fast corner is cold and the slow corner hot.
 
 **Cause.** The varactor wells sit on fixed taps of a ladder from vdd, so each
 band's gain curve moves along vctrl with the PMOS threshold and with vdd.
@@ -27,8 +28,14 @@ side of vfrc_mid, on the steep side of the curve. The three tap counts and
 the trim arithmetic are repeated, and the failure is raised only if the
 second band fails as well. At the two temperature ends where the second
 band is taken, the drift that can follow (cooling from 125 C, warming from
--40 C) moves the lock point back towards vfrc_mid. A wider trim would have
-needed a pump for 2.5 times its current, and the oscillator's own gain
+-40 C) moves the lock point back towards vfrc_mid.
+
+That left 3.22 GHz at fast, 125 C and vdd 1.14 V, whose first band asked for
+a quotient of 96, one code past the largest trim, while the second band held
+it just above vfrc_hi. The accepted quotients now run to 5 % past the trim's
+reach at either end (31 and 96 to 99), which take the end codes and leave the
+loop gain within the 5 % that the filter is placed for. A wider trim would
+have needed a pump for 2.5 times its current, and the oscillator's own gain
 spread is the open kvco_min row.
 
 **Test.** Bench ``cal`` (scripts/cal_bench.py) measures the band
