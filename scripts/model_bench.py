@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 import collections
 import csv
+import json
 import os
 import re
 import resource
@@ -337,6 +338,64 @@ def pulsed_pump(setup, cp, trim, level, width, ctrim, cport, centre):
     pulsed_cp = dict(cp, offset_share=[value * scale for value in cp["offset_share"]], switching=switching)
     return pulsed_cp, {"lead": lead, "slope": slope, "share": share, "measured": measured, "centre": centre,
                        "drift": drift}
+
+
+def tone_run(setup, trim, level, ctrim, cport, centre):
+    """Charge per unit lead at fref/64 (complex, A) of the PFD and pump into the filter, the lead swept by a
+    sine about centre, and the pump node's mean over the measured cycles less level."""
+    cycles, measured_cycles = pump_pulse.tone(centre)
+    body = pump_pulse.deck(setup["vdd"], trim, OFFSET_CODE, level, None, CONTROL, ctrim, cport, cycles)
+    _, folder = ngspice(setup, "tone", body)
+    table = read_named(folder / "pulse.txt")
+    measured = pump_pulse.charges(table["time"], table["v(ref)"], table["v(fb)"], table["charge"], setup["vdd"],
+                                  None, measured_cycles)
+    means = pump_pulse.cycle_means(table["time"], table["v(ref)"], table["v(out)"], setup["vdd"], measured_cycles)
+    return pump_pulse.tone_gain(measured), float(np.mean(means) - level)
+
+
+HELD_LEADS = 0.1e-9 * np.arange(-2, 3)   # s, about the zero lead
+
+
+def held_slope(setup, trim, level, centre):
+    """Slope (A) of charge per cycle against lead with out held at level, through leads about centre."""
+    measured = pulsed(setup, trim, OFFSET_CODE, level, list(centre + HELD_LEADS), name="held")
+    slope = np.polyfit(measured[:, 0], measured[:, 1], 1)[0]
+    if not slope > 0:
+        raise BenchError("held run: the net charge does not rise with the lead")
+    return slope
+
+
+def vctrl_load(setup, hints, level):
+    """Input capacitance of the ramp and window comparators on vctrl at level (ac at 1 MHz)."""
+    body = f"""
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+xbias en ib_cp ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vfrc_lo vfrc_mid vfrc_hi vdd 0 bias
+xd_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=10u l=2u ng=2
+xq_vco ib_vco ib_vco 0 0 npn13G2 Nx=1
+xq_qdiv ib_qdiv ib_qdiv 0 0 npn13G2 Nx=1
+xq_buf0 ib_buf0 ib_buf0 0 0 npn13G2 Nx=1
+xq_buf1 ib_buf1 ib_buf1 0 0 npn13G2 Nx=1
+xq_div ib_div ib_div 0 0 npn13G2 Nx=1
+vctl vctrl 0 dc {level:.4f} ac 1
+xramp en vctrl vfrc_hi ramp_hi vdd 0 rampcmp
+xwatch en vctrl vctrl_low vctrl_high vdd 0 vwatch
+* synchronizer inputs of the logic
+cramp ramp_hi 0 5f
+clow vctrl_low 0 5f
+chigh vctrl_high 0 5f
+{nodeset(hints, "xbias")}
+""" + CONTROL + """
+ac lin 1 1meg 1meg
+let cap_in = abs(imag(i(vctl))) / (2 * pi * 1e6)
+print cap_in
+.endc
+"""
+    figures, _ = ngspice(setup, "vctrl_load", body)
+    capacitance = need(figures, ["cap_in"], "vctrl_load")[0]
+    if not 0 < capacitance < 1e-12:
+        raise BenchError(f"comparator load on vctrl of {capacitance:.3g} F")
+    return capacitance
 
 
 # ----------------------------------------------------------------------------
@@ -996,6 +1055,28 @@ def lock_point(curve, volts, frequency):
     return volts[index] + (frequency - curve[index]) / slope, slope
 
 
+SAMPLE_DELAY = 0.5 / lf.F_REF           # s, the PFD samples the phase once a reference cycle
+
+
+def locked_loop(parts, f, gain, kvco, n):
+    """Open loop with the pump's complex gain and the PFD's sample delay of half a reference period."""
+    return fd.open_loop(parts, f, gain, kvco, n) * np.exp(-2j * np.pi * np.asarray(f) * SAMPLE_DELAY)
+
+
+def local_gain(curve, volts, vlock):
+    """Slope at vlock of the parabola through the three measured points nearest it.
+
+    The model interpolates its table in straight lines, whose slope jumps at
+    each point, while the oscillator's curve is smooth; a chord of 0.1 V reads
+    up to a tenth off the local gain where the curve bends.
+    """
+    volts = np.asarray(volts, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    centre = int(np.clip(np.argmin(np.abs(volts - vlock)), 1, len(volts) - 2))
+    shape = np.polyfit(volts[centre - 1:centre + 2], curve[centre - 1:centre + 2], 2)
+    return float(np.polyval(np.polyder(shape), vlock))
+
+
 def pump_trim(kvco):
     return int(min(63, max(0, round(64 * KVCO_NOM / kvco - 32))))
 
@@ -1039,12 +1120,12 @@ def plan(fit, elements, cport, channels):
     return rows, parts, rc_error
 
 
-def in_lock(rows, parts, cp, width):
+def in_lock(rows, parts, cp, width, lag):
     """Each channel with the pump's gain in lock, and the crossover and margin of the loop at that gain.
 
     The gain is the slope of the model's own charge table at the channel's
-    trim and lock voltage, since in lock each pulse moves the pump output and
-    the pump then gives less charge per unit of lead than its DC current.
+    trim and lock voltage, which the tone run has scaled to the pump's gain at
+    the loop's crossover, and lag is that gain's angle there.
     """
     share = cp["offset_share"][OFFSET_CODE]
     result = []
@@ -1054,8 +1135,39 @@ def in_lock(rows, parts, cp, width):
             _, gain = pump_pulse.table_gain(cp, row["trim"], level, width, share)
         except MeasureError as error:
             raise BenchError(f"channel {row['frequency'] / 1e9:.4f} GHz: {error}") from error
-        fc, margin = lf.crossover(lambda f: fd.open_loop(parts, f, gain, row["kvco"], row["n"]))
-        result.append(dict(row, gain=gain, fc=fc, pm=margin, fc_dc=row["fc"], pm_dc=row["pm"]))
+        fc, margin = lf.crossover(lambda f: locked_loop(parts, f, gain * np.exp(1j * lag), row["kvco"], row["n"]))
+        result.append(dict(row, gain=gain, lag=lag, fc=fc, pm=margin, fc_dc=row["fc"], pm_dc=row["pm"]))
+    return result
+
+
+def logic_margins(rows, cold_results, fit, parts, cp, width, lag):
+    """Crossover and margin of every channel that the logic calibrated and locked, at its own band, trim and
+    lock voltage, with the pump's gain at crossover and the PFD's sample delay."""
+    table = np.asarray(fit["vco"]["table"])
+    volts = fit["vco"]["volts"]
+    share = cp["offset_share"][OFFSET_CODE]
+    result = []
+    for row, (figures, failed) in zip(rows, cold_results):
+        if failed:
+            continue
+        # the middle of vctrl's span while locked, since the run stops soon after lock
+        band, trim = int(figures["band"]), int(figures["trim"])
+        vlock = (figures["vctrl_min_mv"] + figures["vctrl_max_mv"]) * 0.5e-3
+        if not 0 < figures["vctrl_min_mv"] <= figures["vctrl_max_mv"] < 1e3 * fit["vdd"]:
+            raise BenchError(f"the logic's run at {row['frequency'] / 1e9:.4f} GHz gives vctrl "
+                             f"{figures['vctrl_min_mv']} to {figures['vctrl_max_mv']} mV in lock")
+        if band not in fit["vco"]["measured"]:
+            raise BenchError(f"the logic locked {row['frequency'] / 1e9:.4f} GHz in band {band}, which was not "
+                             "measured")
+        kvco = local_gain(table[band], volts, vlock)
+        level = min(max(vlock, VCO_VOLTS[0]), VCO_VOLTS[-1])
+        try:
+            _, gain = pump_pulse.table_gain(cp, trim, level, width, share)
+        except MeasureError as error:
+            raise BenchError(f"channel {row['frequency'] / 1e9:.4f} GHz: {error}") from error
+        fc, margin = lf.crossover(lambda f: locked_loop(parts, f, gain * np.exp(1j * lag), kvco, row["n"]))
+        result.append({"frequency": row["frequency"], "band": band, "trim": trim, "vlock": vlock, "kvco": kvco,
+                       "gain": gain, "fc": fc, "pm": margin})
     return result
 
 
@@ -1228,7 +1340,7 @@ def budget(row, parts, noise_runs, pulse, sigma_pfd, sigma_divider, vco_ssb, pha
     The loop and the pump's noise take the pump's gain in lock (row gain).
     """
     f = np.geomspace(lf.F_LOW, lf.F_HIGH, 600)
-    loop = fd.open_loop(parts, f, row["gain"], row["kvco"], row["n"])
+    loop = locked_loop(parts, f, row["gain"] * np.exp(1j * row["lag"]), row["kvco"], row["n"])
     both_f, both = noise_runs["pump_both"]
     idle_f, idle = noise_runs["pump_idle"]
     filter_f, filter_v = noise_runs["filter_v"]
@@ -1342,13 +1454,19 @@ def main():
         vco_job = beside.submit(vco_start, setup)
         divider_job = beside.submit(divider_delay, setup)
         lockwin_job = beside.submit(lockwin_window, setup)
+        load_job = beside.submit(vctrl_load, setup, hints, vfrc[1])
         bands, cport, probe, amplitude = oscillator(setup, vfrc[1], channels)
+        # The window and ramp comparators load vctrl beside the oscillator's
+        # port, so the filter's C3 carries both from here on.
+        load = load_job.result()
+        cport_osc, cport = cport, cport + load
         port = port_job.result()
         elements = filter_job.result()
         elements["C2"] += port
         width, pfd_slew = pfd_job.result()
         log("bias taps " + ", ".join(f"{v:.4f}" for v in vfrc) + f" V, pfd reset {width * 1e12:.0f} ps, "
-            f"control port {cport * 1e12:.3f} pF, pump port {port * 1e12:.3f} pF, "
+            f"control port {cport_osc * 1e12:.3f} pF and comparators {load * 1e12:.3f} pF, pump port "
+            f"{port * 1e12:.3f} pF, "
             f"force {measured_pump['r_force'] / 1e3:.1f} kohm")
         log("bands measured " + " ".join(str(b) for b in sorted(bands)) + "; probe "
             + ", ".join(f"band {b} {f / 1e9:.4f} GHz" for b, f in probe.items()))
@@ -1362,6 +1480,14 @@ def main():
         }
         rows, parts, rc_error = plan(fit, elements, cport, channels)
         log(f"ctrim {rows[0]['ctrim']} (RC within {rc_error * 100:.1f} % of nominal)")
+        pulse_trim, pulse_level = pulse_point(rows)
+        # The tone run is the longest of the pump's runs, so it takes a thread
+        # of its own beside the two.
+        toner = ThreadPoolExecutor(max_workers=1)
+        tone_job = toner.submit(lambda ctrim=rows[0]["ctrim"]: tone_run(setup, pulse_trim, pulse_level, ctrim, cport,
+                                                                       centre_job.result()))
+        toner.shutdown(wait=False)
+        held_job = beside.submit(lambda: held_slope(setup, pulse_trim, pulse_level, centre_job.result()))
         # The pump noise is run before the pulse run gives the gain in lock, so
         # its bias point is the channel of least margin at the DC current.
         noise_row = worst_margin(rows)
@@ -1376,7 +1502,6 @@ def main():
         # The offset share and the switching charge come from one pulse run of
         # the PFD and pump into the filter, at the trim and lock voltage of
         # most channels.
-        pulse_trim, pulse_level = pulse_point(rows)
         try:
             fit["cp"], pulse = pulsed_pump(setup, measured_pump["cp"], pulse_trim, pulse_level, width, rows[0]["ctrim"],
                                            cport, centre_job.result())
@@ -1389,8 +1514,28 @@ def main():
         log("switching charge " + ", ".join(f"{lead * 1e9:.2f} ns {value * 1e12:+.1f} ps" for lead, value in
                                             zip(pulse["measured"][:, 0], fit["cp"]["switching"]["seconds"])))
 
+        # The swung run gives each cycle's charge against its own lead, but a
+        # lead also adds charge to the next few cycles, which the loop sees
+        # at its crossover. The tone run's gain there scales the table.
+        try:
+            tone, tone_offset = tone_job.result()
+        except MeasureError as error:
+            raise BenchError(f"tone run: {error}") from error
+        offset_part = fit["cp"]["offset_share"][OFFSET_CODE]
+        _, table_slope = pump_pulse.table_gain(fit["cp"], pulse_trim, pulse_level, width, offset_part)
+        factor = abs(tone) / table_slope
+        fit["cp"]["switching"] = pump_pulse.scaled_switching(fit["cp"], pulse_trim, pulse_level, width, offset_part,
+                                                             factor)
+        lag = float(np.angle(tone))
+        icp_pulse = pump_current(measured_pump["cp"], pulse_trim, pulse_level)
+        held = held_job.result()
+        log(f"tone run at trim {pulse_trim}, {pulse_level:.3f} V: {abs(tone) * 1e6:.1f} uA at {np.degrees(lag):+.1f} deg, "
+            f"{abs(tone) / icp_pulse:.3f} of the DC current, {abs(tone) / held:.3f} of the slope with out held "
+            f"({held * 1e6:.1f} uA), {factor:.3f} times the swung run's slope; pump node "
+            f"{tone_offset * 1e3:+.1f} mV from level")
+
         # Loop gain in lock
-        rows = in_lock(rows, parts, fit["cp"], width)
+        rows = in_lock(rows, parts, fit["cp"], width, lag)
         ratios = [row["gain"] / row["icp"] for row in rows]
         log(f"pump gain in lock {min(r['gain'] for r in rows) * 1e6:.1f} to {max(r['gain'] for r in rows) * 1e6:.1f} uA, "
             f"{min(ratios):.3f} to {max(ratios):.3f} of the DC current; at the DC current fc "
@@ -1462,8 +1607,18 @@ def main():
             f"pm {row['pm_dc']:.1f} deg)")
 
     cold = None
+    margins = rows
     if logic:
         cold = [(row["frequency"], figures) for row, (figures, failed) in zip(rows, results[len(rows):]) if failed]
+        margins = logic_margins(rows, results[len(rows):], fit, parts, fit["cp"], width, lag)
+        if not margins:
+            raise BenchError("the logic locked no channel, so no margin can be taken at its settings")
+        (setup["dir"] / "margins.json").write_text(json.dumps(
+            {"parts": parts, "lag": lag, "margins": margins}, indent=1))
+        for item in margins:
+            log(f"logic at {item['frequency'] / 1e9:.4f} GHz: band {item['band']:2d} trim {item['trim']:2d} vlock "
+                f"{item['vlock']:.3f} V Kvco {item['kvco'] / 1e6:5.1f} MHz/V pump {item['gain'] * 1e6:.1f} uA fc "
+                f"{item['fc'] / 1e6:.2f} MHz pm {item['pm']:.1f} deg")
         for frequency, figures in cold:
             log(f"cold start failed at {frequency / 1e9:.4f} GHz: state {figures['state']}, locked "
                 f"{figures['locked']}, cal_fail {figures['cal_fail']} (cause {figures['fail_cause']}), band {figures['band']}")
@@ -1477,7 +1632,7 @@ def main():
         for k in range(f.size):
             writer.writerow([f"{f[k]:.6e}"] + [f"{sources[name][k]:.6e}" for name in sources])
     worst_spur = max(spurs, key=lambda item: item[0])
-    least = worst_margin(rows)
+    least = worst_margin(margins)
     log(f"jitter budget at {row['frequency'] / 1e9:.4f} GHz, an estimate; model phase record alone "
         f"{model_jitter * 1e12:.3f} ps")
     lines = budget_lines(jitters)
@@ -1496,8 +1651,13 @@ def main():
     print(f"jitter_ps = {total * 1e12:.4f}")
     print(f"pm_deg = {least['pm']:.2f}")
     print(f"pm_channel_ghz = {least['frequency'] / 1e9:.4f}")
-    print(f"fc_min_mhz = {min(r['fc'] for r in rows) / 1e6:.3f}")
-    print(f"fc_max_mhz = {max(r['fc'] for r in rows) / 1e6:.3f}")
+    print(f"fc_min_mhz = {min(r['fc'] for r in margins) / 1e6:.3f}")
+    print(f"fc_max_mhz = {max(r['fc'] for r in margins) / 1e6:.3f}")
+    print(f"pump_tone_ratio = {abs(tone) / icp_pulse:.4f}")
+    print(f"pump_lock_gain = {abs(tone) / held:.4f}")
+    print(f"pump_tone_lag_deg = {-np.degrees(lag):.3f}")
+    print(f"pump_tone_factor = {factor:.4f}")
+    print(f"vctrl_load_pf = {load * 1e12:.4f}")
     print(f"pm_dc_deg = {min(r['pm_dc'] for r in rows):.2f}")
     print(f"fc_dc_min_mhz = {min(r['fc_dc'] for r in rows) / 1e6:.3f}")
     print(f"fc_dc_max_mhz = {max(r['fc_dc'] for r in rows) / 1e6:.3f}")

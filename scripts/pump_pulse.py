@@ -25,6 +25,14 @@ HIGH        = 2 / 3.3e9                   # s, divider output high time, two osc
 SWING_STEP  = 0.2e-9
 SWING_STEPS = 4
 
+# The loop crosses over near 2 MHz, 60 to 70 reference cycles a period, so
+# the pump's gain there is taken from a lead swept sinusoidally at fref/64,
+# which also catches the charge that one cycle's lead leaves for the next.
+TONE_CYCLES    = 64
+TONE_AMPLITUDE = 0.2e-9
+TONE_WARM      = 4
+TONE_PERIODS   = 1
+
 
 # ----------------------------------------------------------------------------
 # Deck
@@ -49,6 +57,33 @@ def swing(centre, step=SWING_STEP, steps=SWING_STEPS):
         measured[k] = len(cycles) - 3
         measured[-k] = len(cycles) - 1
     return cycles, [measured[j] for j in range(-steps, steps + 1)]
+
+
+def tone(centre, amplitude=TONE_AMPLITUDE, period=TONE_CYCLES, warm=TONE_WARM, periods=TONE_PERIODS):
+    """Leads of every cycle, centre plus a sine of amplitude and period cycles, and the cycles measured,
+    whole periods after warm cycles."""
+    count = warm + period * periods
+    cycles = [centre + amplitude * np.sin(2 * np.pi * k / period) for k in range(count)]
+    return cycles, list(range(warm, count))
+
+
+def tone_gain(measured, period=TONE_CYCLES):
+    """Net charge per unit lead at the sine's frequency, complex (A), from (lead, charge) of consecutive
+    cycles that span whole periods. A negative angle is a charge that lags the lead."""
+    measured = np.asarray(measured, dtype=float)
+    if measured.ndim != 2 or measured.shape[1] != 2 or measured.shape[0] < period:
+        raise MeasureError(f"a tone run needs one or more whole periods of {period} cycles")
+    if measured.shape[0] % period:
+        raise MeasureError(f"{measured.shape[0]} cycles are not whole periods of {period}")
+    k = np.arange(measured.shape[0])
+    basis = np.column_stack([np.ones(k.size), k / k.size, np.sin(2 * np.pi * k / period),
+                             np.cos(2 * np.pi * k / period)])
+    lead, *_ = np.linalg.lstsq(basis, measured[:, 0], rcond=None)
+    charge, *_ = np.linalg.lstsq(basis, measured[:, 1], rcond=None)
+    lead_phasor = lead[2] + 1j * lead[3]
+    if abs(lead_phasor) < 1e-12:
+        raise MeasureError("the leads of the tone run carry no sine")
+    return (charge[2] + 1j * charge[3]) / lead_phasor
 
 
 def deck(vdd, trim, offset, level, leads, control, ctrim=None, cport=None, cycles=None):
@@ -243,6 +278,24 @@ def switching(measured, cp, trim, level, width, share):
     extra = [charge - model_charge(cp, trim, level, width, share, lead) for lead, charge in measured]
     return {"first": float(leads[0]), "step": float(np.mean(steps)),
             "seconds": [float(value / ((source + sink) / 2)) for value in extra]}
+
+
+def scaled_switching(cp, trim, level, width, share, factor):
+    """Switching charge whose slope at a trim and output voltage is factor times the table's, about the same
+    zero lead. Only a straight line through the zero lead is added, because the charge that a lead leaves
+    for later cycles grows with the lead, so the table's own bend stays as measured."""
+    table = cp.get("switching")
+    if table is None:
+        raise BenchError("the pump fit holds no switching charge")
+    if not factor > 0:
+        raise BenchError(f"a gain factor of {factor:.3g}")
+    zero, slope = table_gain(cp, trim, level, width, share)
+    seconds = np.asarray(table["seconds"], dtype=float)
+    leads = table["first"] + table["step"] * np.arange(seconds.size)
+    source, sink = mirrors(cp, trim, level)
+    mean = (source + sink) / 2
+    extra = (factor - 1) * slope * (leads - zero) / mean
+    return dict(table, seconds=[float(value) for value in seconds + extra])
 
 
 def table_gain(cp, trim, level, width, share):

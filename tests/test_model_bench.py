@@ -101,17 +101,37 @@ def channel(trim, icp, kvco=80e6, n=26.4):
 
 def test_in_lock_crosses_over_at_the_pulsed_gain():
     parts = fd.design()
-    row = mb.in_lock([channel(32, 100e-6)], parts, halved_pump(), 0.2e-9)[0]
+    row = mb.in_lock([channel(32, 100e-6)], parts, halved_pump(), 0.2e-9, 0.0)[0]
     assert row["gain"] == pytest.approx(50e-6, rel=1e-6)
     assert row["fc_dc"] == pytest.approx(2.0e6, rel=1e-3) and row["pm_dc"] == pytest.approx(53.5, abs=0.05)
     fc, margin = fd.crossover(parts, 50e-6, 80e6, 26.4)
-    assert row["fc"] == pytest.approx(fc, rel=1e-6) and row["pm"] == pytest.approx(margin, abs=1e-6)
+    # same crossover, less the PFD's half period of delay there
+    assert row["fc"] == pytest.approx(fc, rel=1e-6)
+    assert row["pm"] == pytest.approx(margin - 360 * fc * 4e-9, abs=1e-3)
     assert 1.0e6 < row["fc"] < 1.2e6
+
+
+def test_sample_delay_of_half_a_reference_period():
+    parts = fd.design()
+    plain = fd.open_loop(parts, 2e6, 100e-6, 80e6, 26.4)
+    delayed = mb.locked_loop(parts, 2e6, 100e-6, 80e6, 26.4)
+    assert abs(delayed) == pytest.approx(abs(plain))
+    assert np.degrees(np.angle(delayed / plain)) == pytest.approx(-2.88, abs=0.01)
+
+
+@pytest.mark.parametrize("lag", [-0.1, 0.05])
+def test_in_lock_margin_moves_by_the_pumps_angle(lag):
+    parts = fd.design()
+    base = mb.in_lock([channel(32, 100e-6)], parts, halved_pump(), 0.2e-9, 0.0)[0]
+    moved = mb.in_lock([channel(32, 100e-6)], parts, halved_pump(), 0.2e-9, lag)[0]
+    assert moved["fc"] == pytest.approx(base["fc"], rel=1e-9)
+    assert moved["pm"] - base["pm"] == pytest.approx(np.degrees(lag), abs=1e-6)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_margin_in_lock_is_the_highest_gain(order):
-    rows = mb.in_lock([channel(32, 100e-6), channel(63, 148.4e-6)][::order], fd.design(), halved_pump(), 0.2e-9)
+    rows = mb.in_lock([channel(32, 100e-6), channel(63, 148.4e-6)][::order], fd.design(), halved_pump(), 0.2e-9,
+                      0.0)
     least = mb.worst_margin(rows)
     assert least["trim"] == 63 and least["gain"] == pytest.approx(50e-6 * 95 / 64, rel=1e-6)
     assert least["pm"] < min(row["pm"] for row in rows if row["trim"] == 32)
@@ -121,12 +141,64 @@ def test_in_lock_without_a_switching_charge_fails():
     cp = halved_pump()
     del cp["switching"]
     with pytest.raises(mb.BenchError):
-        mb.in_lock([channel(32, 100e-6)], fd.design(), cp, 0.2e-9)
+        mb.in_lock([channel(32, 100e-6)], fd.design(), cp, 0.2e-9, 0.0)
+
+
+def flat_fit(step=15e6, kvco=80e6):
+    """Bands step apart, 3.3 GHz at 0.6 V in band 20, each with a constant gain over the model's grid."""
+    volts = mb.VCO_VOLTS
+    table = [[3.3e9 + step * (band - 20) + kvco * (v - 0.6) for v in volts] for band in range(32)]
+    return {"vdd": 1.2, "vco": {"volts": volts, "table": table, "measured": list(range(32))}}
+
+
+def cold(band, trim, vctrl_mv):
+    return {"band": band, "trim": trim, "vctrl_min_mv": vctrl_mv - 5, "vctrl_max_mv": vctrl_mv + 5}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_logic_margins_take_the_logics_settings(order):
+    parts = fd.design()
+    rows = [channel(32, 100e-6), dict(channel(32, 100e-6), frequency=3.31e9)]
+    results = [(cold(20, 32, 600), False), (cold(21, 63, 550), False)]
+    margins = mb.logic_margins(rows[::order], results[::order], flat_fit(), parts, halved_pump(), 0.2e-9, 0.0)
+    by_band = {item["band"]: item for item in margins}
+    assert by_band[20]["trim"] == 32 and by_band[20]["gain"] == pytest.approx(50e-6, rel=1e-6)
+    assert by_band[21]["trim"] == 63 and by_band[21]["gain"] == pytest.approx(50e-6 * 95 / 64, rel=1e-6)
+    assert by_band[21]["vlock"] == pytest.approx(0.55) and by_band[21]["kvco"] == pytest.approx(80e6, rel=1e-9)
+    assert mb.worst_margin(margins)["band"] == 21
+
+
+def test_logic_margins_leave_out_failed_channels():
+    results = [(cold(20, 32, 600), True)]
+    assert mb.logic_margins([channel(32, 100e-6)], results, flat_fit(), fd.design(), halved_pump(), 0.2e-9,
+                            0.0) == []
+
+
+def test_logic_margins_in_an_unmeasured_band_fail():
+    fit = flat_fit()
+    fit["vco"]["measured"] = [19]
+    with pytest.raises(mb.BenchError):
+        mb.logic_margins([channel(32, 100e-6)], [(cold(20, 32, 600), False)], fit, fd.design(), halved_pump(),
+                         0.2e-9, 0.0)
+
+
+def test_logic_margins_without_a_locked_span_fail():
+    results = [({"band": 20, "trim": 32, "vctrl_min_mv": 0, "vctrl_max_mv": 0}, False)]
+    with pytest.raises(mb.BenchError):
+        mb.logic_margins([channel(32, 100e-6)], results, flat_fit(), fd.design(), halved_pump(), 0.2e-9, 0.0)
+
+
+@pytest.mark.parametrize("vlock", [0.33, 0.47, 0.58, 0.86])
+def test_local_gain_of_a_parabola(vlock):
+    # f = 3.3 GHz + 80 MHz/V (v - 0.6) - 100 MHz/V^2 (v - 0.6)^2, read at the model's points
+    volts = np.array(mb.VCO_VOLTS)
+    curve = 3.3e9 + 80e6 * (volts - 0.6) - 100e6 * (volts - 0.6) ** 2
+    assert mb.local_gain(curve, volts, vlock) == pytest.approx(80e6 - 200e6 * (vlock - 0.6), rel=1e-9)
 
 
 def test_budget_refers_the_pump_noise_through_the_gain_in_lock():
     parts = fd.design()
-    row = dict(channel(32, 100e-6), gain=50e-6)
+    row = dict(channel(32, 100e-6), gain=50e-6, lag=0.0)
     del row["icp"]
     grid = np.geomspace(1e3, 1e9, 61)
     runs = {"pump_both": (grid, np.full(grid.size, 1e-24)), "pump_idle": (grid, np.zeros(grid.size)),

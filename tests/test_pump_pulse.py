@@ -219,3 +219,71 @@ def test_table_gain_without_a_zero_fails():
     # an offset share this large keeps the net charge below zero at every lead
     with pytest.raises(MeasureError):
         pp.table_gain(pump, 32, 0.6, 0.2e-9, 0.9)
+
+
+# ----------------------------------------------------------------------------
+# Gain at the loop's crossover
+# ----------------------------------------------------------------------------
+
+def test_tone_sweeps_whole_periods_about_the_centre():
+    cycles, measured = pp.tone(0.9e-9, 0.2e-9, period=64, warm=16, periods=1)
+    assert len(cycles) == 80 and measured == list(range(16, 80))
+    leads = np.array(cycles)[measured]
+    assert np.mean(leads) == pytest.approx(0.9e-9, abs=1e-18)
+    assert np.max(leads) == pytest.approx(1.1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("now, before", [(80e-6, 10e-6), (60e-6, -20e-6)])
+def test_tone_gain_holds_the_charge_left_for_the_next_cycle(now, before):
+    # each cycle's charge answers its own lead and the lead before it
+    cycles, measured = pp.tone(0.9e-9)
+    leads = np.array(cycles) - 0.9e-9
+    charge = now * leads + before * np.concatenate([[0.0], leads[:-1]])
+    gain = pp.tone_gain(np.column_stack([np.array(cycles)[measured], charge[measured]]))
+    expected = now + before * np.exp(-2j * np.pi / pp.TONE_CYCLES)
+    assert gain == pytest.approx(expected, rel=1e-9)
+
+
+def test_tone_gain_ignores_a_drift_and_an_offset():
+    cycles, measured = pp.tone(0.9e-9)
+    leads = np.array(cycles)[measured]
+    charge = 70e-6 * (leads - 0.9e-9) + 3e-15 + 1e-17 * np.arange(leads.size)
+    assert pp.tone_gain(np.column_stack([leads, charge])) == pytest.approx(70e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("count", [40, 100])
+def test_tone_gain_of_broken_periods_fails(count):
+    leads = 0.9e-9 + 0.2e-9 * np.sin(2 * np.pi * np.arange(count) / 64)
+    with pytest.raises(MeasureError):
+        pp.tone_gain(np.column_stack([leads, 70e-6 * leads]))
+
+
+def test_tone_gain_without_a_sine_fails():
+    with pytest.raises(MeasureError):
+        pp.tone_gain(np.column_stack([np.full(64, 0.9e-9), np.zeros(64)]))
+
+
+@pytest.mark.parametrize("factor", [1.6, 0.8])
+def test_scaled_switching_scales_the_slope_about_the_same_zero(factor):
+    cp, share = halved_pump()
+    lead, slope = pp.table_gain(cp, 32, 0.6, 0.2e-9, share)
+    scaled = dict(cp, switching=pp.scaled_switching(cp, 32, 0.6, 0.2e-9, share, factor))
+    new_lead, new_slope = pp.table_gain(scaled, 32, 0.6, 0.2e-9, share)
+    assert new_lead == pytest.approx(lead, abs=1e-15)
+    assert new_slope == pytest.approx(factor * slope, rel=1e-9)
+
+
+def test_scaled_switching_keeps_the_tables_bend():
+    cp, share = halved_pump()
+    seconds = np.array(cp["switching"]["seconds"])
+    seconds += 1e-12 * ((np.arange(seconds.size) - 4) / 4) ** 2
+    cp["switching"]["seconds"] = list(seconds)
+    scaled = pp.scaled_switching(cp, 32, 0.6, 0.2e-9, share, 1.5)
+    bend = np.diff(seconds, 2)
+    assert np.diff(np.array(scaled["seconds"]), 2) == pytest.approx(bend, abs=1e-21)
+
+
+def test_scaled_switching_of_no_gain_fails():
+    cp, share = halved_pump()
+    with pytest.raises(BenchError):
+        pp.scaled_switching(cp, 32, 0.6, 0.2e-9, share, 0.0)
