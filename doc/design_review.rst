@@ -498,7 +498,8 @@ gives the figures that show each, and its state.
      - medium
      - [[fault]] lpf_r1_width, a patch to analog/lpf.sp whose first lines
        say it is a deliberate test bug.
-     - faults check, row phase_margin.
+     - faults check, row loop_fc_high (row phase_margin until it was missed
+       at slow without the fault).
 
 6 Review of the built loop
 ==========================
@@ -767,9 +768,10 @@ its state in the current tree.
        gain.
      - high
      - Open. A pump whose charge into the filter stays within 15 % of its
-       held value.
-     - Rows pulse_lock_gain, loop_fc_low and loop_fc_high not built
-       (signoff/pending, review_rows); jitter listed.
+       held value. The model bench now takes the pump's gain at crossover
+       from a lead swept at fref/64, 0.70 to 0.76 of the held slope.
+     - Rows pump_lock_gain, loop_fc_low and loop_fc_high on the model bench;
+       pump_lock_gain and loop_fc_low listed in signoff/pending.
    * - R25
      - The pump's noise in lock is mostly its bias chain's, and the estimate
        gated the both-on spectrum where the up side conducts alone.
@@ -832,3 +834,11 @@ its state in the current tree.
      - low
      - Section 6.4 and the sequencer's comment narrowed.
      - Read.
+   * - C22
+     - With the pump's gain at crossover (0.70 to 0.76 of DC, 2 to 5 deg
+       lag), the logic's trims, the comparators on vctrl and the PFD's
+       delay, the margin is 44.9 deg at slow.
+     - high
+     - Open. A filter re-placed at the same reference spur gains 0.6 deg;
+       50 deg needs 4.6 dB more spur.
+     - Row phase_margin, listed in signoff/pending.
