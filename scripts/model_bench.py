@@ -119,16 +119,18 @@ set noaskquit
 # Bias levels, pump curves and force switch
 # ----------------------------------------------------------------------------
 
-PUMP_CIRCUIT = """
-vdd     vdd 0 {{vdd}}
-ven     en 0 {{vdd}}
+BIAS_CIRCUIT = """
+vdd     vdd 0 {vdd}
+ven     en 0 {vdd}
 xbias   en ib_cp ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vfrc_lo vfrc_mid vfrc_hi vdd 0 bias
 xq_vco  ib_vco ib_vco 0 0 npn13G2 Nx=1
 xq_qdiv ib_qdiv ib_qdiv 0 0 npn13G2 Nx=1
 xq_buf0 ib_buf0 ib_buf0 0 0 npn13G2 Nx=1
 xq_buf1 ib_buf1 ib_buf1 0 0 npn13G2 Nx=1
 xq_div  ib_div ib_div 0 0 npn13G2 Nx=1
-vup_in  up_in 0 0
+"""
+
+PUMP_CIRCUIT = BIAS_CIRCUIT.replace("{", "{{").replace("}", "}}") + """vup_in  up_in 0 0
 vdn_in  dn_in 0 0
 xi_upb  upb up_in vdd 0 sg13g2_inv_1
 xi_up   up upb vdd 0 sg13g2_inv_1
@@ -367,16 +369,8 @@ def held_slope(setup, trim, level, centre):
 
 def vctrl_load(setup, hints, level):
     """Input capacitance of the ramp and window comparators on vctrl at level (ac at 1 MHz)."""
-    body = f"""
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-xbias en ib_cp ib_vco ib_qdiv ib_buf0 ib_buf1 ib_div vfrc_lo vfrc_mid vfrc_hi vdd 0 bias
+    body = BIAS_CIRCUIT + f"""
 xd_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=10u l=2u ng=2
-xq_vco ib_vco ib_vco 0 0 npn13G2 Nx=1
-xq_qdiv ib_qdiv ib_qdiv 0 0 npn13G2 Nx=1
-xq_buf0 ib_buf0 ib_buf0 0 0 npn13G2 Nx=1
-xq_buf1 ib_buf1 ib_buf1 0 0 npn13G2 Nx=1
-xq_div ib_div ib_div 0 0 npn13G2 Nx=1
 vctl vctrl 0 dc {level:.4f} ac 1
 xramp en vctrl vfrc_hi ramp_hi vdd 0 rampcmp
 xwatch en vctrl vctrl_low vctrl_high vdd 0 vwatch
