@@ -498,8 +498,9 @@ gives the figures that show each, and its state.
      - medium
      - [[fault]] lpf_r1_width, a patch to analog/lpf.sp whose first lines
        say it is a deliberate test bug.
-     - faults check, row loop_fc_high (row phase_margin until it was missed
-       at slow without the fault).
+     - faults check, row cold_start, where the model's cold start locks no
+       channel at typical and fast (row phase_margin until it was missed at
+       slow without the fault).
 
 6 Review of the built loop
 ==========================

@@ -355,7 +355,7 @@ def tone_run(setup, trim, level, ctrim, cport, centre):
     return pump_pulse.tone_gain(measured), float(np.mean(means) - level)
 
 
-HELD_LEADS = 0.1e-9 * np.arange(-2, 3)   # s, about the zero lead
+HELD_LEADS = 0.1e-9 * np.arange(-1, 2)   # s, about the zero lead
 
 
 def held_slope(setup, trim, level, centre):
@@ -1135,24 +1135,25 @@ def in_lock(rows, parts, cp, width, lag):
 
 
 def logic_margins(rows, cold_results, fit, parts, cp, width, lag):
-    """Crossover and margin of every channel that the logic calibrated and locked, at its own band, trim and
-    lock voltage, with the pump's gain at crossover and the PFD's sample delay."""
+    """Crossover and margin of every channel at the band, trim and lock point that the logic's cold start
+    sets, with the pump's gain at crossover and the PFD's sample delay. A channel whose cold start failed
+    takes the plan's own settings, and says so."""
     table = np.asarray(fit["vco"]["table"])
     volts = fit["vco"]["volts"]
     share = cp["offset_share"][OFFSET_CODE]
     result = []
     for row, (figures, failed) in zip(rows, cold_results):
         if failed:
-            continue
-        # the middle of vctrl's span while locked, since the run stops soon after lock
-        band, trim = int(figures["band"]), int(figures["trim"])
-        vlock = (figures["vctrl_min_mv"] + figures["vctrl_max_mv"]) * 0.5e-3
-        if not 0 < figures["vctrl_min_mv"] <= figures["vctrl_max_mv"] < 1e3 * fit["vdd"]:
-            raise BenchError(f"the logic's run at {row['frequency'] / 1e9:.4f} GHz gives vctrl "
-                             f"{figures['vctrl_min_mv']} to {figures['vctrl_max_mv']} mV in lock")
+            band, trim, vlock, source = row["band"], row["trim"], row["vlock"], "plan"
+        else:
+            # the middle of vctrl's span while locked, since the run stops soon after lock
+            band, trim, source = int(figures["band"]), int(figures["trim"]), "logic"
+            vlock = (figures["vctrl_min_mv"] + figures["vctrl_max_mv"]) * 0.5e-3
+            if not 0 < figures["vctrl_min_mv"] <= figures["vctrl_max_mv"] < 1e3 * fit["vdd"]:
+                raise BenchError(f"the logic's run at {row['frequency'] / 1e9:.4f} GHz gives vctrl "
+                                 f"{figures['vctrl_min_mv']} to {figures['vctrl_max_mv']} mV in lock")
         if band not in fit["vco"]["measured"]:
-            raise BenchError(f"the logic locked {row['frequency'] / 1e9:.4f} GHz in band {band}, which was not "
-                             "measured")
+            raise BenchError(f"{row['frequency'] / 1e9:.4f} GHz is set in band {band}, which was not measured")
         kvco = local_gain(table[band], volts, vlock)
         level = min(max(vlock, VCO_VOLTS[0]), VCO_VOLTS[-1])
         try:
@@ -1161,7 +1162,7 @@ def logic_margins(rows, cold_results, fit, parts, cp, width, lag):
             raise BenchError(f"channel {row['frequency'] / 1e9:.4f} GHz: {error}") from error
         fc, margin = lf.crossover(lambda f: locked_loop(parts, f, gain * np.exp(1j * lag), kvco, row["n"]))
         result.append({"frequency": row["frequency"], "band": band, "trim": trim, "vlock": vlock, "kvco": kvco,
-                       "gain": gain, "fc": fc, "pm": margin})
+                       "gain": gain, "fc": fc, "pm": margin, "settings": source})
     return result
 
 
@@ -1605,12 +1606,10 @@ def main():
     if logic:
         cold = [(row["frequency"], figures) for row, (figures, failed) in zip(rows, results[len(rows):]) if failed]
         margins = logic_margins(rows, results[len(rows):], fit, parts, fit["cp"], width, lag)
-        if not margins:
-            raise BenchError("the logic locked no channel, so no margin can be taken at its settings")
         (setup["dir"] / "margins.json").write_text(json.dumps(
             {"parts": parts, "lag": lag, "margins": margins}, indent=1))
         for item in margins:
-            log(f"logic at {item['frequency'] / 1e9:.4f} GHz: band {item['band']:2d} trim {item['trim']:2d} vlock "
+            log(f"{item['settings']} at {item['frequency'] / 1e9:.4f} GHz: band {item['band']:2d} trim {item['trim']:2d} vlock "
                 f"{item['vlock']:.3f} V Kvco {item['kvco'] / 1e6:5.1f} MHz/V pump {item['gain'] * 1e6:.1f} uA fc "
                 f"{item['fc'] / 1e6:.2f} MHz pm {item['pm']:.1f} deg")
         for frequency, figures in cold:

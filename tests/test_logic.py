@@ -41,8 +41,10 @@ LOSS_TIMEOUT   = 3
 
 IRQ_LOCK, IRQ_LOSS, IRQ_DONE, IRQ_FAIL, IRQ_CHANNEL = (1 << k for k in range(5))
 
-# One full calibration near band 4 takes about 72k reference cycles
+# One full calibration near band 4 takes about 72k reference cycles, and a
+# second try on the other band adds three tap counts, some 62k more
 CALIBRATED = 80000
+SECOND_TRY = 62000
 
 
 # ----------------------------------------------------------------------------
@@ -134,7 +136,7 @@ def test_counts_must_rise_with_band(image):
 # Gain measurement and trim
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("kvco", [60.0, 80.0, 120.0])
+@pytest.mark.parametrize("kvco", [60.0, 80.0, 120.0, 140.0])
 def test_trim_from_linear_gain(image, kvco):
     step = kvco * 0.15
     figures = run(image, cycles=CALIBRATED, f_band0=3250.0, f_down=step, f_up=step)
@@ -147,10 +149,14 @@ def test_trim_from_linear_gain(image, kvco):
     assert figures["table_entry"] == 256 + figures["trim"]
 
 
-@pytest.mark.parametrize("kvco", [50.0, 140.0])
+# 140 MHz/V asks for trim 5, inside the trim's reach; 45 and 180 MHz/V ask
+# for quotients of 114 and 28, past the 5 % beyond either end, on both bands
+# that bracket the channel, which lie 10 MHz apart so that each holds it
+# between its taps
+@pytest.mark.parametrize("kvco", [45.0, 180.0])
 def test_gain_out_of_range_fails(image, kvco):
     step = kvco * 0.15
-    figures = run(image, cycles=CALIBRATED, f_band0=3250.0, f_down=step, f_up=step)
+    figures = run(image, cycles=CALIBRATED + SECOND_TRY, f_band0=3246.0, f_step=10.0, f_down=step, f_up=step)
     assert figures["state"] == STATE_FAIL
     assert figures["fail_cause"] == FAIL_GAIN_RANGE
     assert figures["output_frc"] == 1

@@ -158,7 +158,7 @@ def cold(band, trim, vctrl_mv):
 @pytest.mark.parametrize("order", [1, -1])
 def test_logic_margins_take_the_logics_settings(order):
     parts = fd.design()
-    rows = [channel(32, 100e-6), dict(channel(32, 100e-6), frequency=3.31e9)]
+    rows = [dict(channel(32, 100e-6), band=20), dict(channel(32, 100e-6), frequency=3.31e9, band=21)]
     results = [(cold(20, 32, 600), False), (cold(21, 63, 550), False)]
     margins = mb.logic_margins(rows[::order], results[::order], flat_fit(), parts, halved_pump(), 0.2e-9, 0.0)
     by_band = {item["band"]: item for item in margins}
@@ -168,17 +168,20 @@ def test_logic_margins_take_the_logics_settings(order):
     assert mb.worst_margin(margins)["band"] == 21
 
 
-def test_logic_margins_leave_out_failed_channels():
-    results = [(cold(20, 32, 600), True)]
-    assert mb.logic_margins([channel(32, 100e-6)], results, flat_fit(), fd.design(), halved_pump(), 0.2e-9,
-                            0.0) == []
+def test_logic_margins_take_the_plan_where_the_cold_start_failed():
+    results = [(cold(21, 63, 550), True)]
+    plan_row = dict(channel(32, 100e-6), band=20)
+    margins = mb.logic_margins([plan_row], results, flat_fit(), fd.design(), halved_pump(), 0.2e-9, 0.0)
+    assert margins[0]["settings"] == "plan"
+    assert (margins[0]["band"], margins[0]["trim"], margins[0]["vlock"]) == (20, 32, 0.6)
 
 
 def test_logic_margins_in_an_unmeasured_band_fail():
     fit = flat_fit()
     fit["vco"]["measured"] = [19]
     with pytest.raises(mb.BenchError):
-        mb.logic_margins([channel(32, 100e-6)], [(cold(20, 32, 600), False)], fit, fd.design(), halved_pump(),
+        mb.logic_margins([dict(channel(32, 100e-6), band=20)], [(cold(20, 32, 600), False)], fit, fd.design(),
+                         halved_pump(),
                          0.2e-9, 0.0)
 
 
