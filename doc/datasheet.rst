@@ -1391,51 +1391,68 @@ In the locked settling run, run again with the pump's output current saved
 (``make pump-in-lock``), the charge per cycle rises by 46.9, 40.8 and
 68.4 uA per ns of lead at typical, slow and fast, against 46.2, 39.5 and
 66.8 uA from that pulse run and 89.4, 77.9 and 121.3 uA with the pump's
-output held (build/pumpfit/CORNER, commit 7147b59). The pump thus moves
-about half the charge of its DC current for each unit of phase error, because
+output held (build/pumpfit/CORNER, commit 7147b59). Within the cycle of its
+lead the pump thus moves about half the charge of its DC current for each
+unit of phase error, because
 each pulse moves its output by some 0.2 V and the mirror drains take part of
 the charge (design review C12).
 
-The linear loop of the estimate (phase margin, crossover and every line but
-folding) takes the pump's gain from the same charge table at each channel's
-trim and lock voltage. The calibration trims Icp from the measured Kvco on
-the pump's DC current, so the loop crosses over at 1.04 to 1.08 MHz at
-typical, 0.96 to 1.02 MHz at slow and 1.12 to 1.18 MHz at fast over the
-channel grid, instead of the plan's 2.0 MHz, with a least phase margin of
-65.84, 65.54 and 65.14 deg (53.76, 53.06 and 52.99 deg at the DC current).
-The lines of the estimate at each corner, on the channel with the largest
-sum, are given below in ps rms against the budget of each line (model bench,
-extracted pump, whole run of cde122d). The budget of the sum is the limit of
-the row jitter.
+A lead also leaves charge for the next few cycles, which the per-cycle
+reading misses and the loop sees near its crossover. The model bench
+therefore runs the PFD and pump into the filter once more with the lead swept
+by 0.2 ns at fref/64 (1.95 MHz) about the zero lead, and takes the charge per
+unit lead at that frequency. It is 0.71, 0.76 and 0.71 of the pump's DC
+current at typical, slow and fast, lagging the lead by 2.5, 4.7 and 2.4 deg,
+and 0.71, 0.76 and 0.70 of the slope with the output held. The model's charge
+table gets a straight line through the zero lead that brings its slope to
+that gain, so its time-domain runs and the linear loop both take it.
+
+The linear loop (phase margin, crossover and every line of the estimate but
+folding) runs each channel at the band, trim and lock point that the logic's
+cold start sets, with the gain read from the parabola through the three
+nearest points of the tuning curve, the tone run's gain and lag, the window
+and ramp comparators' 0.088 pF on vctrl in C3, and half a reference period
+of delay for the PFD's sampling. The calibration trims Icp for the DC
+current, so the loop crosses over at 1.34 to 1.56 MHz at typical, 1.34 to
+1.61 MHz at slow and 1.39 to 1.64 MHz at fast, instead of the plan's
+2.0 MHz, with a least phase margin of 50.23, 44.91 and 50.05 deg. The lines
+of the estimate at each corner, on the channel with the largest sum, are
+given below in ps rms against the budget of each line (model bench,
+extracted pump, development run build/dev/mB of commit 6c8b732). The budget
+of the sum is the limit of the row jitter.
 
 ==========  ===========  =======  =======  =======
 Line        Budget (ps)  Typical  Slow     Fast
 ==========  ===========  =======  =======  =======
-modulator   1.20         0.467    0.382    0.556
-folding     0.30         0.351    0.495    0.293
-pump        0.40         1.442    1.608    1.325
-filter      0.30         0.238    0.284    0.175
-divider     0.15         0.003    0.005    0.002
-oscillator  0.15         0.117    0.161    0.075
-reference   0.15         0.087    0.084    0.091
-sum         1.50         1.580    1.758    1.481
+modulator   1.20         0.548    0.498    0.635
+folding     0.30         0.320    0.450    0.959
+pump        0.40         1.258    1.353    1.110
+filter      0.30         0.215    0.252    0.150
+divider     0.15         0.004    0.007    0.002
+oscillator  0.15         0.110    0.146    0.073
+reference   0.15         0.106    0.110    0.110
+sum         1.50         1.434    1.542    1.611
 ==========  ===========  =======  =======  =======
 
 The pump line includes the noise of the offset sink, which conducts all the
 time, beside the flicker noise of the pump, and the PFD's edge noise. It is
-referred to phase through the pump's gain in lock, so at half the gain it
-doubles. The folding line is the modulator's noise folded through the
-curvature of the pump's charge against phase error, taken as the root of the
-difference of squares between the model's phase record and the linear
-modulator estimate. The sum misses the row jitter at typical and slow and
-meets it at fast, and misses its stretch limit of 1.0 ps at every corner.
-The pump line is over its budget at every corner and alone over the row at
-slow, the folding line is over its budget at typical and slow, and the
-oscillator's at slow. The lines other than the pump's sum to 0.646, 0.710 and
-0.663 ps. With the pump's DC current as the loop's gain the same runs gave
-1.393, 1.370 and 1.466 ps. The model bench gives a largest fractional spur of
--55.71, -51.88 and -51.58 dBc and no cold-start failure at typical, slow and
-fast.
+referred to phase through the pump's gain at crossover. The folding line is
+the modulator's noise folded through the curvature of the pump's charge
+against phase error, taken as the root of the difference of squares between
+the model's phase record and the linear modulator estimate. The sum meets
+the row jitter at typical and misses it at slow and fast, and misses its
+stretch limit of 1.0 ps at every corner. The pump line is over its budget at
+every corner, and the folding line at every corner, most at fast. The model
+bench gives a largest fractional spur of -49.90, -49.82 and -52.38 dBc, on
+3.2525 GHz at 2.50 MHz, and no cold-start failure at typical, slow and fast.
+
+The phase margin at slow misses its row. There R1 and R2 are 12 % up while
+most of C2 and C3 is the pump's output, the oscillator's port and the
+comparators, which ctrim does not trim, and the pump lags most. A filter
+re-placed over C2, R2 and C3 without more transimpedance from the pump node
+to vctrl at 125 MHz at any corner gives at most 45.5 deg, and 50 deg needs
+4.6 dB more, which the reference spur does not leave (failure note "Model:
+phase margin taken at the pump's in-cycle gain").
 
 7.7 Oscillator phase noise
 --------------------------

@@ -1443,13 +1443,14 @@ def main():
         hints = measured_pump["hints"]
         vfrc = measured_pump["vfrc"]
         centre_job = beside.submit(lambda: pulse_centre(setup, measured_pump["cp"], pfd_job.result()[0], vfrc[1]))
+        # The comparators' load joins C3 before the plan, which the tone run waits for
+        load_job = beside.submit(vctrl_load, setup, hints, vfrc[1])
         port_job = beside.submit(pump_port, setup, 32, vfrc[1])
         ramp_job = beside.submit(ramp_comparator, setup, vfrc[2])
         bias_job = beside.submit(bias_start, setup)
         vco_job = beside.submit(vco_start, setup)
         divider_job = beside.submit(divider_delay, setup)
         lockwin_job = beside.submit(lockwin_window, setup)
-        load_job = beside.submit(vctrl_load, setup, hints, vfrc[1])
         bands, cport, probe, amplitude = oscillator(setup, vfrc[1], channels)
         # The window and ramp comparators load vctrl beside the oscillator's
         # port, so the filter's C3 carries both from here on.
