@@ -263,16 +263,21 @@ def nodeset(hints, prefix):
 def pump_port(setup, trim, level):
     """Capacitance of the idle pump's output at level, which loads the filter's input node."""
     body = PUMP_CIRCUIT.format(trim_sources=trim_sources(trim, setup["vdd"]), offset0=0, vout=f"{level:.6f}")
-    body += CONTROL + """
+    return ac_capacitance(setup, "pump_port", body, "vout", 2e-12)
+
+
+def ac_capacitance(setup, name, body, source, largest):
+    """Capacitance (F) that the voltage source named source drives in body, from its current at 1 MHz."""
+    body += CONTROL + f"""
 ac lin 1 1meg 1meg
-let cap_out = abs(imag(i(vout))) / (2 * pi * 1e6)
-print cap_out
+let cap = abs(imag(i({source}))) / (2 * pi * 1e6)
+print cap
 .endc
 """
-    figures, _ = ngspice(setup, "pump_port", body)
-    capacitance = need(figures, ["cap_out"], "pump_port")[0]
-    if not 0 < capacitance < 2e-12:
-        raise BenchError(f"pump output capacitance of {capacitance:.3g} F")
+    figures, _ = ngspice(setup, name, body)
+    capacitance = need(figures, ["cap"], name)[0]
+    if not 0 < capacitance < largest:
+        raise BenchError(f"{name}: capacitance of {capacitance:.3g} F")
     return capacitance
 
 
@@ -379,17 +384,8 @@ cramp ramp_hi 0 5f
 clow vctrl_low 0 5f
 chigh vctrl_high 0 5f
 {nodeset(hints, "xbias")}
-""" + CONTROL + """
-ac lin 1 1meg 1meg
-let cap_in = abs(imag(i(vctl))) / (2 * pi * 1e6)
-print cap_in
-.endc
 """
-    figures, _ = ngspice(setup, "vctrl_load", body)
-    capacitance = need(figures, ["cap_in"], "vctrl_load")[0]
-    if not 0 < capacitance < 1e-12:
-        raise BenchError(f"comparator load on vctrl of {capacitance:.3g} F")
-    return capacitance
+    return ac_capacitance(setup, "vctrl_load", body, "vctl", 1e-12)
 
 
 # ----------------------------------------------------------------------------
