@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import loop_figures as lf  # noqa: E402
 from measure import MeasureError, rising_crossings  # noqa: E402
-from signoff_corner import BenchError, corner  # noqa: E402
+from signoff_corner import BenchError, corner, run_ngspice  # noqa: E402
 
 LOGIC = ["sync_bits.sv", "reset_sync.sv", "edge_counter.sv", "divider.sv", "lock_detect.sv",
          "stiquad_seq.sv", "stiquad_regs.sv", "hk_mash.sv", "pword.sv", "stiquad_logic.sv"]
@@ -49,14 +49,7 @@ def ngspice(setup, name, body):
     deck = folder / f"{name}.sp"
     deck.write_text(f"stiquad calibration bench {name}\n.include {setup['header']}\n"
                     f".include {setup['netlist']}\n{body}\n.end\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    errors = [line for line in output.splitlines()
-              if re.search(r"\berror\b|simulation interrupted|timestep too small|aborted", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice failed: {(errors or ['exit %d' % result.returncode])[0]}")
-    return output, folder
+    return run_ngspice(folder, deck.name, name), folder
 
 
 BIAS = """

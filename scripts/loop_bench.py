@@ -20,7 +20,7 @@ import pump_pulse  # noqa: E402
 from measure import (MeasureError, correction_check, count_check, first_regular_edge, local_gain,  # noqa: E402
                      mean_frequency, nodesets, phase_errors, phase_tone, read_named, read_state, ripple_amplitude,
                      rising_crossings, sideband_dbc, slips_read, window_errors, window_mean, worst)
-from signoff_corner import BenchError, corner  # noqa: E402
+from signoff_corner import BenchError, corner, run_ngspice  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import fit as model_fit  # noqa: E402
@@ -120,13 +120,7 @@ def run_deck(setup, name, deck, values, files=None):
         (folder / file).write_text(text)
     text = fill((DECKS / deck).read_text(), {key: number(value) for key, value in values.items()})
     (folder / deck).write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    errors = [line for line in output.splitlines()
-              if re.search(r"\berror\b|simulation interrupted|timestep too small|aborted", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice failed: {(errors or ['exit %d' % result.returncode])[0]}")
+    run_ngspice(folder, deck, name)
     return folder
 
 

@@ -2,6 +2,8 @@
 # signoff_corner.py  corner settings of a command bench
 # ----------------------------------------------------------------------------
 import os
+import re
+import subprocess
 from pathlib import Path
 
 
@@ -22,3 +24,18 @@ def corner():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "vcc": float(os.environ["SIGNOFF_VCC"]),
     }
+
+
+# A line of ngspice's output that voids its run
+NGSPICE_FAILURE = re.compile(r"\berror\b|simulation interrupted|timestep too small|aborted", re.I)
+
+
+def run_ngspice(folder, deck, name):
+    """Run deck in folder in batch mode, keep its output in NAME.log and return it; any error voids the run."""
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(output)
+    errors = [line for line in output.splitlines() if NGSPICE_FAILURE.search(line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed: {(errors or ['exit %d' % result.returncode])[0]}")
+    return output
