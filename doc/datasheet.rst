@@ -41,13 +41,15 @@ The charge pump is drawn, and every bench that contains it simulates its
 extracted netlist (section 3.4). Every other circuit is a schematic simulated
 with junction areas and estimated wire loads. The logic goes through the
 stock OpenROAD flow with no negative slack and no routing violation
-(section 6.12). The characteristics by corner (section 7.2), the jitter
-estimate (section 7.6) and the list of what is not met (section 9) come from
-the whole run of commit cde122d, a ``signoff run`` of both configurations in a
-clean clone. Unless another run is named, the other figures come from the
-whole run of commit 686ebc8, which differs from cde122d in the benches' bias,
-the vctrl watch and its comparator, the oscillator's kick run, the model's
-pump and fits and the filter bench, not in the loop's other circuits.
+(section 6.12). The characteristics by corner (section 7.2), the loop and
+jitter figures (sections 7.3 and 7.6) and the list of what is not met
+(section 9) come from the whole run of commit 5d2ca00, ``.ci/run`` on a clean
+clone, which signs off both configurations. Its loop bench, pump, pulse and
+oscillator figures equal those of the whole run of cde122d to the digits
+shown. Unless another run is named, the other figures come from the whole run
+of commit 686ebc8, which differs from cde122d in the benches' bias, the vctrl
+watch and its comparator, the oscillator's kick run, the model's pump and fits
+and the filter bench, not in the loop's other circuits.
 Figures of the previous revision, before the lock window, the pump's
 switching and the filter were changed, come from the whole run of commit
 5e63dfb. Those of the first pump layout come from the whole run of commit
@@ -982,10 +984,8 @@ channel_error and its interrupt and changes nothing else.
 ----------------
 
 The self-checking logic bench closes the logic around the loop model at its
-typical fit. In the whole run of 686ebc8 it passed all 12 cases it then
-had. The temperature case was added after that run. The table gives the 13
-cases of one run of ``python3 tests/logic_bench.py`` on commit d071e6b, which
-passed them all.
+typical fit. The table gives the 14 cases of the logic bench in the whole
+run of 5d2ca00, which passed them all.
 
 .. list-table::
    :header-rows: 1
@@ -999,20 +999,25 @@ passed them all.
      - worst loop gain error 1.6 % over 36 window start phases
    * - band17_curve
      - trim 18, lock at 549 mV, loop gain 1.027 on a curved gain law
+   * - other_band
+     - 3 MHz under band 17's mid point the gain asks for more than the trim
+       has, and 6 MHz under it the channel lies below vfrc_lo; both
+       calibrate on band 16 at the second try: trims 16 and 22, lock at
+       742 and 714 mV, loop gain 0.962 and 0.994
    * - rc_ramp
-     - ramp of 710 cycles, ctrim 3
+     - ramp of 712 cycles, ctrim 3
    * - force_stuck
      - 2 locks, 2 losses, no cal_fail
    * - pump_dead
      - no lock, cal_fail
    * - clamped_short
-     - no lock, 1 loss, cal_fail
+     - 1 lock, 1 loss, cal_fail
    * - slow_drift
      - 3 locks (two after band steps), 1 loss, cal_fail
    * - dropping_divider
-     - trim 29, loop gain 0.995 with edges dropped above 3.40 and 3.37 GHz
+     - trim 33, loop gain 1.022 with edges dropped above 3.40 and 3.37 GHz
    * - channel_change
-     - band 16, trim 34
+     - band 16, trim 36
    * - relock
      - 1 loss, 2 calibrations
    * - bad_channel
@@ -1021,8 +1026,8 @@ passed them all.
      - On the slow fit, three channels (3.3000, 3.2653 and 3.2318 GHz)
        ramped from 125 to -40 C in 150000 cycles, held 20000 cycles and
        ramped back. Each stepped down once and up once, with band_step
-       raised, no loss and no recalibration. Lock was lost for at most 4449
-       cycles against 5000, and vctrl stayed within 336 to 801 mV in lock.
+       raised, no loss and no recalibration. Lock was lost for at most 4390
+       cycles against 5000, and vctrl stayed within 339 to 800 mV in lock.
 
 6.11 Bring-up run
 -----------------
@@ -1137,7 +1142,7 @@ fast     ff       1.26 V  2.625 V  -40 C   bcs
 -----------------------------
 
 The tables below are generated from the run folders of the whole run of
-cde122d. Each figure is the one that the row's bench printed at that corner,
+5d2ca00. Each figure is the one that the row's bench printed at that corner,
 in the unit of its limit. A mismatch row gives the range of its samples.
 "n/a" marks a corner that the row does not name, and "not measured" a corner
 that it names and for which the run gave no figure. The netlist column gives
@@ -1187,8 +1192,7 @@ preset, where the fitted curve gives the channel. Ten reference cycles of
 the whole transistor loop, started from that point at the static phase of
 the offset code (0.96 ns), check each division against 16 + P and the sign
 of each pump correction, and give the power. The figures of the whole run
-of 686ebc8 are given below. In that run the cycles still started after the
-settling run, from its vctrl and mean phase.
+of 5d2ca00 are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1199,62 +1203,61 @@ settling run, from its vctrl and mean phase.
      - Slow
      - Fast
    * - band, trim, ctrim, offset code
-     - 19, 28, 3, 3
-     - 28, 29, 0, 3
-     - 9, 36, 7, 3
+     - 19, 29, 3, 3
+     - 28, 30, 0, 3
+     - 9, 35, 7, 3
    * - last four 64-cycle windows (ppm)
-     - 17.18, 18.95, -2.93, 7.74
-     - 2.23, 7.87, 4.82, 7.54
-     - 17.39, 6.07, -0.47, 6.33
+     - 17.24, 19.63, 2.13, 1.97
+     - 4.34, 8.55, 3.57, 7.15
+     - 17.14, 5.52, -0.60, 6.30
    * - largest tone beyond 2 MHz (dBc)
-     - -43.1 at 4.39 MHz
-     - -38.1 at 2.44 MHz
-     - -41.8 at 4.88 MHz
+     - -45.9 at 4.88 MHz
+     - -40.1 at 2.44 MHz
+     - -43.4 at 4.88 MHz
    * - slips, last 256 cycles (whole run)
      - 0 (1 in 375)
      - 0 (1 in 375)
      - 0 (1 in 375)
    * - phase error, last four windows (ns)
-     - 0.652 to 1.745
-     - 0.580 to 1.673
+     - 0.650 to 1.742
+     - 0.579 to 1.670
      - 0.659 to 1.766
    * - vctrl, last 64 cycles (V)
-     - 0.5872
-     - 0.5140
-     - 0.5294
+     - 0.5881
+     - 0.5128
+     - 0.5302
    * - pump node, last 64 cycles (V)
-     - 0.478 to 0.714
-     - 0.417 to 0.628
-     - 0.392 to 0.704
+     - 0.478 to 0.718
+     - 0.416 to 0.629
+     - 0.394 to 0.703
    * - reference spur (dBc)
+     - -60.5
+     - -62.1
      - -58.4
-     - -60.6
-     - -56.8
    * - pulse run's zero lead (ns)
-     - 1.234
-     - 1.216
+     - 1.233
+     - 1.219
      - 1.258
    * - model against transistors (% of peak)
-     - 6.19
-     - 14.79
-     - 8.29
+     - 11.57
+     - 12.48
+     - 14.86
    * - divisions off 16 + P, wrong corrections
      - 0 of 10, 0 of 11
      - 0 of 10, 0 of 11
      - 0 of 10, 0 of 11
    * - power (mW)
-     - 57.84 (vcc 55.89, vdd 1.95)
-     - 58.28 (vcc 56.58, vdd 1.70)
-     - 59.73 (vcc 57.36, vdd 2.37)
+     - 57.99 (vcc 55.89, vdd 2.11)
+     - 58.38 (vcc 56.58, vdd 1.80)
+     - 59.96 (vcc 57.37, vdd 2.59)
 
 The phase error stays on one side of zero at every corner, as offset code 3
 intends. Lock is met at every corner, and no slip is flagged in the last 256
 cycles. Each run flags one slip in its first 119 cycles, after the phase step.
-The tone misses -40 dBc at slow alone. The model agrees with the transistors
-within 6.19, 14.79 and 8.29 % of the step's peak at typical, slow and fast,
-against 15.55, 17.71 and 15.17 % in the whole run of 5e63dfb, before its pulse
-run drove the filter. The model runs the 3 us in about 5 s of CPU, against
-1545 to 1724 s for the settling run.
+The tone meets -40 dBc at every corner, at slow by 0.07 dB. The model agrees
+with the transistors within 11.57, 12.48 and 14.86 % of the step's peak at
+typical, slow and fast. The model runs the 3 us in about 3 s of CPU, against
+1239 to 1410 s for the settling run beside the rest of the sign-off.
 
 7.4 Reference spur
 ------------------
@@ -1418,7 +1421,7 @@ current, so the loop crosses over at 1.34 to 1.56 MHz at typical, 1.34 to
 2.0 MHz, with a least phase margin of 50.23, 44.91 and 50.05 deg. The lines
 of the estimate at each corner, on the channel with the largest sum, are
 given below in ps rms against the budget of each line (model bench,
-extracted pump, development run build/dev/mB of commit 6c8b732). The budget
+extracted pump, whole run of 5d2ca00). The budget
 of the sum is the limit of the row jitter.
 
 ==========  ===========  =======  =======  =======
@@ -1551,7 +1554,7 @@ the model's build, and the bench took 875 s of wall time at typical against
 gave the same figures to the digits shown on a less loaded machine, with 731 s
 of CPU and 622 s of wall time.
 
-In the whole run of cde122d the kick run starts from the balanced operating
+In the whole runs of cde122d and 5d2ca00 the kick run starts from the balanced operating
 point with a current kick (failure note "Oscillator decks: no operating point
 at slow with the tank kicked by .ic") and gives -118.3, -115.7 and
 -122.0 dBc/Hz at 1 MHz at typical, slow and fast, and the oscillator lines of
@@ -1564,9 +1567,9 @@ The layout plots below are drawn from the pump's layout of 686ebc8
 (layout/plot.py) and from the routed logic of the flow run in section 6.12
 (flow/layout_png.py). The tuning curves, the pump curves, the pulsed pump
 curves and the lock transient come from the typical corner of the whole run
-of cde122d (scripts/plots.py), and the phase noise by source from the typical
+of 5d2ca00 (scripts/plots.py), and the phase noise by source from the typical
 model bench run of the same whole run (model/noise_plot.py), at the pump's
-gain in lock.
+gain at crossover.
 
 .. figure:: plots/cp_layout.png
    :width: 40 %
@@ -1614,7 +1617,7 @@ gain in lock.
 9 Not met
 =========
 
-The rows below miss their limit in the whole run of cde122d. Each stands in
+The rows below miss their limit in the whole run of 5d2ca00. Each stands in
 ``signoff/pending`` with its best figure. Figures are given at typical, slow
 and fast.
 
@@ -1665,22 +1668,42 @@ and fast.
      - The offset sink conducts all the time, so the up pulse that
        balances it saws the pump node each cycle (section 7.4). A windowed
        sink was tried and left out, because its charge moved by -33 to
-       +39 % over the corners. The input capacitance of vwatch on vctrl
-       lowered the ripple by about a fifth.
+       +39 % over the corners.
    * - jitter
-     - 1.580, 1.758 ps at typical and slow against at most 1.5, met at fast
-       (1.481 ps) (model bench, estimate)
-     - In lock the pump moves about half the charge of its DC current for
-       each unit of phase error, so its noise line, referred through that
-       gain, is 1.44, 1.61 and 1.33 ps against its budget of 0.40 ps, and
-       the loop crosses over near 1 MHz (section 7.6). A pump that keeps its
-       charge when its output moves, or a trim that targets the gain in
-       lock, which needs about twice the current the trim gives, would close
-       it.
+     - 1.542, 1.611 ps at slow and fast against at most 1.5, met at typical
+       (1.434 ps) (model bench, estimate)
+     - The pump's noise line, referred through its gain at crossover, is
+       1.26, 1.35 and 1.11 ps against its budget of 0.40 ps, and the folding
+       line 0.32, 0.45 and 0.96 ps against 0.30 ps (section 7.6). A pump
+       that keeps its charge when its output moves would close both.
+   * - phase_margin
+     - 44.91 deg at slow (3.2475 GHz) against at least 50, met at typical
+       and fast by 0.2 deg (50.23 and 50.05 deg) (model bench, linear loop
+       at the logic's trims)
+     - The pump gives 0.71 to 0.76 of its DC current at crossover and lags
+       2.4 to 4.7 deg, most at slow, where R1 and R2 are 12 % up while most
+       of C2 and C3 is the pump's output, the oscillator's port and the
+       comparators, which ctrim does not trim. A filter placed again over
+       C2, R2 and C3 at no more reference transimpedance gives at most
+       45.5 deg; 50 deg needs 4.6 dB more, which ref_spur does not leave.
+   * - loop_fc_low
+     - 1.344, 1.340, 1.389 MHz against at least 1.8 (model bench, same
+       loop)
+     - The logic trims the pump's DC current for 100 uA times 80 MHz/V,
+       and at crossover the pump gives 0.71 to 0.76 of it. A trim aimed at
+       the gain in lock needs about 1.35 times the current, past the
+       largest trim on the flattest channels.
+   * - pump_lock_gain
+     - 0.708, 0.756, 0.698 of the slope with the output held, against at
+       least 0.85 (model bench, tone run)
+     - Each up pulse moves the pump output some 0.2 V on C2, and the
+       capacitance inside the up side that rides out during the pulse takes
+       charge that reaches the filter only over later cycles (design review
+       R24).
 
 The stretch rows, which gate nothing, are missed as well. The systematic
 pump mismatch reaches 1.057 uA at fast against 1 uA (cp bench, extracted
-pump), and the jitter estimate 1.580, 1.758 and 1.481 ps at typical, slow
+pump), and the jitter estimate 1.434, 1.542 and 1.611 ps at typical, slow
 and fast against 1.0 ps (model bench).
 
 The parts below are not built or not finished. Each stands in
@@ -1693,11 +1716,12 @@ The parts below are not built or not finished. Each stands in
    * - Part
      - State
    * - model_fit_gaps
-     - The model's pump and its linear loop take the pump's gain in lock
-       from a pulse run into the filter, which lies within 1.6 uA per ns of
-       the locked settling run. The run's charge table has no memory of the
-       previous cycle's lead, which adds a further 5.8 to 8.0 uA per ns in
-       lock, so the model's gain runs an eighth to a sixth low.
+     - The model's pump has no memory of earlier leads. Its charge table is
+       the swung pulse run's in-cycle charge plus a straight line through the
+       zero lead that brings its slope to the tone run's gain at fref/64,
+       scaled at one trim and lock voltage; the tone's lag enters the linear
+       loop but not the time-domain runs, and the loop bench's model step
+       still takes the swung run's table alone.
    * - crossing_pulse_mismatch
      - At the fast-and-hot low-supply crossing the pulsed up and down
        slopes of the pump differ by 4.24 uA against at most 4 ("stiquad
@@ -1710,23 +1734,38 @@ The parts below are not built or not finished. Each stands in
        With the bias block the bench, which starts from zero because the
        TSPC nodes have no operating point, found the block still starting
        after 20 ns.
-   * - vctrl_load
-     - vwatch loads vctrl with 40 to 85 fF and rampcmp with 15 to 26 fF.
-       The loop bench's transistor runs carry both, but the filter design,
-       the model's fit and the model bench leave them out.
    * - model_cold_shift
      - The model's oscillator cold shift is taken from the vco bench's range
        ends at the slow corner and the slow-and-cold crossing, not fitted at
        the corner. Its window comparator is ideal at the ladder's ratios,
        which the vwatch bench bears out within 3 mV.
+   * - vctrl_load
+     - vwatch and rampcmp load vctrl with 0.088 pF. The model bench adds it
+       to C3 in its fit, pulse runs and linear loop, but the filter design
+       and the loop bench's model step leave it out.
    * - crossing_model
      - ``make crossing-model`` stopped before the plan at both crossings:
        at slow and cold in the model bench's pulse run into the filter, and
        at fast, hot and low supply in its oscillator probe ("stiquad
-       crossing runs", section 8).
+       crossing runs", section 8). The cal bench runs the logic's
+       calibration at all 24 crossings, but no loop or model runs there.
    * - clkbuf_vce
      - On the bias block's 24.5 uA at slow the clock buffer's input pair
        conducts at 0.369 V of Vce, under the 0.4 V of the npn13G2 model's
        range. Shorter collector loads cured it, but no start of the
        oscillator decks was found that holds in every band with both the
        shorter and the present loads, so the present loads stay.
+   * - crossing_loop_tone
+     - At the slow-and-cold crossing the settling run's largest tone beyond
+       2 MHz was -36.8 dBc against at most -40 and its reference spur
+       -59.3 dBc against at most -60 ("stiquad crossing runs", section 6);
+       the loop bench was not rerun there after the PFD was held from
+       power-up.
+   * - review_rows
+     - Rows that the review of the loop in lock asks for are not built:
+       pulse_lock_gain on the pulse bench, pump_noise_up and pump_noise_idle,
+       and trim_gain_error (design review R24, R25 and R27).
+   * - ci_time
+     - ``.ci/run`` took 5407 s (90.1 minutes) on 8 cores in the whole run of
+       5d2ca00, against the 30 minutes that CI
+       aims at (README, section 4).

@@ -38,8 +38,9 @@ it, with its state in the current tree.
      - high
      - Icp is vfrc_mid over an rppd Rref, so Icp times R1 holds. The filter
        carries a 3-bit capacitor trim (ctrim) that centres RC within 8 %.
-     - Row phase_margin, 57.4 degrees at slow (model bench, whole run of
-       094197f). Met.
+     - Row phase_margin: 50.23, 44.91 and 50.05 deg at typical, slow and
+       fast at the logic's trims and the pump's gain at crossover (model
+       bench, whole run of 5d2ca00), missed at slow (C22, signoff/pending).
    * - DR3
      - A 4 uA mismatch folds modulator noise, the fast corner moves the
        poles, and the filter resistors and control-port capacitance were
@@ -47,9 +48,9 @@ it, with its state in the current tree.
      - high
      - RC trim, a pump offset current, control port of at most 0.3 pF and a
        filter placed on the realizable ladder.
-     - Row jitter (model bench) misses at 1.694, 1.595 and 2.038 ps, and
-       row cport at 0.31 to 0.36 pF at its worst bias. Both stand in
-       signoff/pending.
+     - Row jitter (model bench): 1.434, 1.542 and 1.611 ps at typical,
+       slow and fast (whole run of 5d2ca00), missed at slow and fast; row cport
+       0.31 to 0.36 pF at its worst bias. Both stand in signoff/pending.
    * - DR4
      - A 256-cycle count cannot tell an open loop from lock.
      - high
@@ -571,7 +572,9 @@ its fix and the run that covers it.
        calibration's nominal ramp, and the model bench measures the pump's
        port capacitance at each corner (failure note "Filter: placed without
        the pump's output capacitance").
-     - Row phase_margin: 53.60, 52.94 and 53.35 deg at typical, slow and fast (model bench, whole run of 686ebc8), met; jitter's modulator line 0.94, 0.86 and 1.16 ps.
+     - The model bench measures the pump's port (0.19 to 0.20 pF) and the
+       comparators' load (0.088 pF) at each corner. Row phase_margin: 50.23,
+       44.91 and 50.05 deg (whole run of 5d2ca00), missed at slow (C22).
    * - R19
      - The oscillator, quadrature-divider and buffer benches bias their
        blocks differently from the loop, by 0.63 to 1.33 times the bias
@@ -613,7 +616,12 @@ its fix and the run that covers it.
        lock voltage that most channels use, and the model adds the switching
        charge per cycle by lead; the offset share comes from the same run, as
        in the loop bench's model step (scripts/pump_pulse.py serves both).
-     - Rows jitter and fractional_spur: jitter 1.351, 1.375 and 1.382 ps with folding lines of 0.19, 0.33 and 0.14 ps, fractional_spur -56.2, -50.5 and -55.3 dBc (model bench, whole run of 686ebc8), met with out held. With the pulse run swung into the filter about the zero lead (C12), restored once the locked settling run confirmed its slope, jitter 1.393, 1.370 and 1.466 ps with folding lines of 0 and fractional_spur -55.71, -51.88 and -51.58 dBc (build/pf_model_CORNER), met. With the linear loop at the pump's gain in lock as well, jitter 1.580, 1.758 and 1.481 ps with folding lines of 0.351, 0.495 and 0.293 ps, missed at typical and slow (build/lg_model_CORNER, signoff/pending, stiquad:spec:jitter).
+     - Rows jitter and fractional_spur, with the switching table of the
+       pulse run swung into the filter and scaled to the tone run's gain at
+       crossover (C12, C22): jitter 1.434, 1.542 and 1.611 ps, folding lines
+       0.320, 0.450 and 0.959 ps, fractional_spur -49.90, -49.82 and
+       -52.38 dBc (model bench, whole run of 5d2ca00); jitter missed at slow and fast
+       (signoff/pending).
    * - R22
      - While one side of the pump conducted alone, the steering node x took
        the idle side's whole current and moved 110 to 180 mV, so the pulsed
@@ -675,8 +683,9 @@ figures that show each, and its state.
        against 95 uA at typical and the trim logic takes the nominal current
        a code (model bench, whole run of 686ebc8).
      - medium
-     - Open. The phase margin holds (52.9 deg at slow), so no row is missed.
-     - Row phase_margin at slow.
+     - Open. With the pump's gain at crossover the loop crosses at 1.34 to
+       1.64 MHz at every corner (R24).
+     - Rows loop_fc_low and phase_margin, listed in signoff/pending.
    * - C14
      - With the idle-current replicas each zero-error pulse kicks x by some
        10 mV, as wide as the settling band, so pulse_step_settle grew from
@@ -843,3 +852,13 @@ its state in the current tree.
      - Open. A filter re-placed at the same reference spur gains 0.6 deg;
        50 deg needs 4.6 dB more spur.
      - Row phase_margin, listed in signoff/pending.
+   * - C23
+     - The model bench's corners take 30.1 to 33.4 minutes beside the rest
+       of the sign-off, past its former 30-minute time-out; in the whole run
+       of 9be394a the faults check found cold_start failing without the R1
+       fault.
+     - high
+     - The tone run starts as the oscillator's bands end; the model and vco
+       benches' time-outs are 60 minutes.
+     - Whole run of 5d2ca00: model corners 30.1 to 33.4 minutes, cold_start
+       0 at every corner, faults 4 of 4; ci_time listed in signoff/pending.

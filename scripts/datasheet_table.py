@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATIONS = ("signoff/stiquad.toml", "signoff/cp.toml")
 FIELDS = ["row", "where", "value", "unit", "netlist"]
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
+# a row held at other conditions than its corner's own, as "fast temp=125"
+CONDITIONS = re.compile(r"^(\w+)((?: \w+=[-+.\w]+)+)$")
 CELL_BREAK = re.compile(r"(?<!\\)\|")
 NOT_MEASURED = "not measured"
 NOT_NAMED = "n/a"
@@ -85,7 +87,7 @@ def read_values(path):
                 value = float(record["value"])
             except ValueError:
                 raise TableError(f"{path}:{line}: value {record['value']!r} is not a number") from None
-            sample = SAMPLE.match(record["where"])
+            sample = SAMPLE.match(record["where"]) or CONDITIONS.match(record["where"])
             if (sample.group(1) if sample else record["where"]) not in CORNERS:
                 raise TableError(f"{path}:{line}: {record['where']!r} is no corner")
             found = values.setdefault(record["row"], {"where": {}, "unit": set(), "netlist": set()})
@@ -131,7 +133,11 @@ def corner_cell(row, found, corner):
         return NOT_NAMED
     where = found["where"] if found else {}
     if not samples:
-        return number(where[corner]) if corner in where else NOT_MEASURED
+        if corner in where:
+            return number(where[corner])
+        held = [(match.group(2).strip(), value) for key, value in where.items()
+                if (match := CONDITIONS.match(key)) and match.group(1) == corner]
+        return " and ".join(f"{number(value)} ({conditions})" for conditions, value in held) or NOT_MEASURED
     drawn = [value for key, value in where.items() if key.startswith(f"{corner} sample ")]
     if not drawn:
         return NOT_MEASURED

@@ -27,7 +27,10 @@ def table(path):
             if " sample " in where:
                 samples[row].append(float(record["value"]))
             else:
-                figures[row][where] = number(record["value"])
+                # a row held at other conditions than the corner's own, as "fast temp=125"
+                corner, _, conditions = where.partition(" ")
+                value = number(record["value"])
+                figures[row][corner] = f"{value} ({conditions})" if conditions else value
     lines = ["| Row | Unit, netlist | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for row in order:
         if samples[row]:

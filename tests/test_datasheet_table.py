@@ -67,6 +67,11 @@ def test_rendered_table_keeps_the_corner_order():
 # Corners without a figure
 # ----------------------------------------------------------------------------
 
+def test_row_at_other_conditions_keeps_them_beside_its_corner(copy):
+    edit(copy, f"{SPEC}/values.csv", "ramp_ratio,fast,0.783", "ramp_ratio,fast temp=125,0.783")
+    assert rows(copy)["ramp_ratio"]["corners"][2] == "0.783 (temp=125)"
+
+
 def test_missing_corner_is_not_measured():
     found = rows()
     assert found["phase_margin"]["corners"] == ["57.34", dt.NOT_MEASURED, "56.52"]
@@ -108,6 +113,8 @@ def test_missing_sample_is_counted(copy):
     ("ramp_ratio,typical", "ramp,typical"),
     ("range_low,slow,", "range_low,slow sample 1,"),
     ("mismatch_mc,typical sample 2,", "mismatch_mc,slow,"),
+    ("range_low,slow,", "range_low,slow temp=,"),
+    ("range_low,slow,", "range_low,hot temp=125,"),
 ])
 def test_garbled_values_fail(copy, old, new):
     edit(copy, f"{SPEC}/values.csv", old, new)

@@ -16,21 +16,17 @@ The charge pump is what sets the design apart. On each side a sense device on th
 
 The charge pump is drawn (`layout/cp.py`) and every bench simulates its extracted netlist. The other circuits are simulated as schematics with estimated wire loads. The logic, the real-number loop model, the bring-up code and the logic's run through the stock OpenROAD flow are built, and the flow meets its slack and routes without violation. What is still missed or not built is listed in `signoff/pending`, which CI prints.
 
-The loop bench closes the loop in two runs, as the specification allows for a loop whose whole transistor run would take hours. The settling run (transistor pump, PFD, lock window, filter, ramp and window comparators, bias and logic, with the oscillator and divider fitted at the corner) runs 3 us from a 0.2 ns phase error at the filter's nominal gain, with pump offset code 3 (12 % of Icp), which keeps the phase error on one side. Its lock figure is the worst of the last four 64-cycle windows, and it also gives the slips that the lock window flags in the last 256 cycles, the largest tone beyond 2 MHz and the 125 MHz reference spur. The model, fitted to block runs made beside it, runs the same phase step, and the two responses are compared (model_agreement). Ten reference cycles of the whole transistor loop check each division against 16 + P and the sign of each pump correction, and give the power. They run beside the settling run, started in the lock that the fit predicts: the operating point at the preset, where the fitted curve gives the channel, and the static phase of the offset code (0.96 ns).
+The loop bench closes the loop in two runs, as the specification allows for a loop whose whole transistor run would take hours. The settling run (transistor pump, PFD, lock window, filter, ramp and window comparators, bias and logic, with the oscillator and divider fitted at the corner) runs 3 us from a 0.2 ns phase error at the filter's nominal gain, with pump offset code 3 (12 % of Icp), which keeps the phase error on one side. Its lock figure is the worst of the last four 64-cycle windows, and it also gives the slips that the lock window flags in the last 256 cycles, the largest tone beyond 2 MHz and the 125 MHz reference spur. The model, fitted to block runs made beside it, runs the same phase step, and the two responses are compared (model_agreement). Ten reference cycles of the whole transistor loop check each division against 16 + P and the sign of each pump correction, and give the power. They run beside the settling run, started in the lock that the fit predicts.
 
-This revision settles how the pump behaves in lock and places the last block in the top level. The locked settling run, run again with the pump's output current saved (`make pump-in-lock`), shows the charge per cycle rising by about half the slope that a pulse run with the pump's output held gives, as a pulse run into the filter swung about its zero lead does (46.9 against 89.4 uA per ns of lead at typical). The model bench now takes its pump from that swung run, both in its time-domain loop and in its linear loop (phase margin, crossover and every jitter line), so the estimate describes the loop that the transistors run. At that gain the loop crosses over near 1 MHz instead of the plan's 2.0 MHz, because the calibration trims Icp from the measured Kvco on the pump's DC current, the phase margin rises to about 65 deg, and the jitter estimate misses its row at typical and slow, with the pump's noise line far over its budget (`signoff/pending`, jitter). The window comparator on vctrl (vwatch) is placed in the top level, its outputs drive the logic's watch synchronizer in the settling run, and an own row (lock_watch) checks that it stays quiet in lock. Its input capacitance on vctrl lowered the 125 MHz ripple by about a fifth. A filter bench checks R1 C1 at every trim code against the plan (own row lpf_rc_trim), with a planted fault of its own. The loop's oscillator deck and the kick run now start from the balanced operating point with a current kick, which holds in every band at every corner where the former .ic start failed in some bands at slow. With that start the threshold-following well taps were tried a second time. In the closed loop their multiplier's noise on the varactor wells raised the oscillator's line by 5.5 dB at 1 MHz, and their curve moved the lock point at slow to 0.454 V, where loop_tone and model_agreement missed, so they were taken back again. The unit tests now run beside the sign-off, and the model bench builds its logic on a thread of its own.
+The calibration takes the band nearest the channel at the middle force tap, reads the gain at the expected lock point from the three taps' counts, and trims the pump for 100 uA times 80 MHz/V. Where the lock point falls outside the taps or the gain outside the trim's quotients (31 to 99 sixty-fourths of the nominal current), it tries the other band that brackets the channel once before it fails. The cal bench runs that calibration in the logic itself (Verilator) on band frequencies from transistor runs of the oscillator at the three force taps, loaded as in the top level. `make cal-crossings` runs it at all 24 crossings of process, supply (1.14 to 1.26 V, 2.375 to 2.625 V) and temperature (-40 and 125 C), and no grid channel is refused at any of them ("stiquad crossing runs", section 9). Two rows hold the crossings where the tuning curves move furthest (cal_refused_hot, cal_refused_cold).
 
-The revision before it took up the oscillator, calibration and bench faults of the review (R17, R19 and R20): every oscillator, divider and buffer bench takes its reference from the bias block, the vctrl watch steps the band and raises an interrupt when the oscillator drifts with temperature after calibration, the jitter estimate's oscillator line comes from an impulse-sensitivity run of the oscillator, and every bench holds the PFD from power-up.
+The model bench takes the pump's gain at the loop's crossover from a run of the PFD and pump into the filter whose lead is swept at fref/64: 0.71, 0.76 and 0.71 of the DC current at typical, slow and fast, lagging 2.5 to 4.7 deg. A lead leaves charge for the next few cycles, which the swung pulse run's in-cycle reading misses. The linear loop runs each channel at the band, trim and lock point of the logic's cold start, with the comparators' 0.088 pF on vctrl and half a reference period of PFD delay. On that loop the phase margin is 50.23, 44.91 and 50.05 deg, missed at slow, the loop crosses over at 1.34 to 1.64 MHz, under the plan's 2.0 MHz (row loop_fc_low), and the jitter estimate is 1.434, 1.542 and 1.611 ps, missed at slow and fast. A filter placed again at the same reference spur reaches 45.5 deg at best, so the levers are in the pump (`signoff/pending`, phase_margin, and design review R24).
 
-The revision before that repaired the faults of the review's R16, R18 and R21 to R23: the lock window samples up on the reference's falling edge and dn 0.8 ns after it with two static kit flops, the pump switches a replica of each side's current onto the steering node x, the filter counts the pump's output capacitance in C2 and the oscillator's port in C3, and the loop bench's model step takes its pump from a pulse run into the filter.
-
-In the whole run of cde122d the loop locks within 19.6, 8.55 and 17.1 ppm at typical, slow and fast in the worst of its last four 64-cycle windows, with no slip and no watch event in its last 256 cycles, the model agrees with the settling run within 11.6, 12.5 and 14.9 % of the step's peak, and the tone beyond 2 MHz is met at every corner (-45.9, -40.1 and -43.4 dBc). The lock figure at typical and the tone at slow pass by 0.4 ppm and 0.07 dB. The jitter estimate at the pump's gain in lock is 1.580, 1.758 and 1.481 ps, missed at typical and slow. kvco_min (50.5, 40.2 and 47.3 MHz/V) and cport (0.31 to 0.36 pF) are missed at every corner, the pump's gain near zero error, linearity and settling miss as before, and the reference spur is met at typical and slow and missed at fast (-58.4 dBc). These stand in `signoff/pending` with their analysis. The datasheet is doc/datasheet.rst.
-
-The release bars were checked on both configurations on a clean clone of cde122d (`signoff run CONFIG --release`). signoff/cp.toml ended in SIGNOFF PASS. signoff/stiquad.toml ended in SIGNOFF FAIL, as it must while rows stand open: its spec check passed 46 of 53 items, and the seven that failed are the rows of `signoff/pending` (jitter, kvco_min, cport, pulse_gain_high, pulse_linearity, pulse_step_settle and ref_spur), which a release does not accept. Its faults check caught all four planted faults.
+In the whole run of 5d2ca00 the loop locks within 19.6, 8.55 and 17.1 ppm at typical, slow and fast in the worst of its last four 64-cycle windows, with no slip and no watch event in its last 256 cycles, the model agrees with the settling run within 11.6, 12.5 and 14.9 % of the step's peak, and the tone beyond 2 MHz is met at every corner (-45.9, -40.1 and -43.4 dBc). The lock figure at typical and the tone at slow pass by 0.4 ppm and 0.07 dB. The model's cold start calibrates and locks every grid channel at every corner, and the cal bench refuses none at the two crossings of its rows. The rows missed are phase_margin (at slow), loop_fc_low and pump_lock_gain (at every corner), jitter (at slow and fast), kvco_min and cport (the oscillator, at every corner), pulse_gain_high, pulse_linearity and pulse_step_settle (the pump under pulses), and ref_spur (at fast, -58.4 dBc). Each stands in `signoff/pending` with its analysis. No release run was made on this tree. The datasheet is doc/datasheet.rst.
 
 ## 2 Results
 
-The table below comes from `scripts/results_table.py` applied to the spec/values.csv of the whole run of commit cde122d. The release run on a clean clone (`signoff run signoff/stiquad.toml --release`) and `.ci/run` on another clean clone ran the same tree. signoff/cp.toml ended in SIGNOFF PASS. The spec check of signoff/stiquad.toml passed 46 of 53 items, with every failed row on the pending list. The commits after cde122d change documents, the plots, which were redrawn from the release run's folders (`scripts/plots.py`, and `model/noise_plot.py` on the typical model run), and the figures and reasons in `signoff/pending`. Two later commits change scripts without changing a figure: the model bench's centring run calls its swung pulse run in place of a copy of the same deck, run and read (model bench at typical, slow and fast after it, build/rv_model_CORNER, the same figures as the whole run), and `make pump-in-lock`, outside CI, builds its sensed loop core from the top level's own. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical.
+The table below comes from `scripts/results_table.py` applied to the spec/values.csv of the whole run of commit 5d2ca00 (`.ci/run` on a clean clone). signoff/cp.toml ended in SIGNOFF PASS. The spec check of signoff/stiquad.toml passed 48 of 58 items, with every failed row on the pending list, and its faults check caught all four planted faults. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical. The two cal rows are held at the temperature given beside their corner.
 
 | Row | Unit, netlist | typical | slow | fast |
 |---|---|---|---|---|
@@ -44,10 +40,10 @@ The table below comes from `scripts/results_table.py` applied to the spec/values
 | quadrature_mc | deg, schematic | 0.126 to 1.169 (20 samples) |  |  |
 | duty | %, schematic | 1.25 | 1.199 | 1.289 |
 | duty_mc | %, schematic | 1.26 to 1.392 (20 samples) |  |  |
-| phase_margin | deg, schematic | 65.84 | 65.54 | 65.14 |
-| jitter | ps, schematic | 1.58 | 1.758 | 1.481 |
-| jitter_stretch | ps, schematic | 1.58 | 1.758 | 1.481 |
-| fractional_spur | dBc, schematic | -55.71 | -51.88 | -51.58 |
+| phase_margin | deg, schematic | 50.23 | 44.91 | 50.05 |
+| jitter | ps, schematic | 1.434 | 1.542 | 1.611 |
+| jitter_stretch | ps, schematic | 1.434 | 1.542 | 1.611 |
+| fractional_spur | dBc, schematic | -49.9 | -49.82 | -52.38 |
 | cold_start | channels, schematic | 0 | 0 | 0 |
 | lock_typical | ppm, schematic | 19.63 |  |  |
 | lock | ppm, schematic | 19.63 | 8.55 | 17.14 |
@@ -55,11 +51,11 @@ The table below comes from `scripts/results_table.py` applied to the spec/values
 | power | mW, schematic | 57.99 |  |  |
 | model_agreement | %, schematic | 11.57 | 12.48 | 14.86 |
 | logic_bench | configured | 0 |  |  |
-| logic_cases | configured | 13 |  |  |
+| logic_cases | configured | 14 |  |  |
 | reset | configured | 0 |  |  |
 | bringup | configured | 0 |  |  |
-| setup_slack | ns, configured | 0.5751 |  |  |
-| hold_slack | ns, configured | 0.0436 |  |  |
+| setup_slack | ns, configured | 0.5467 |  |  |
+| hold_slack | ns, configured | 0.0545 |  |  |
 | route_violations | configured | 0 |  |  |
 | kvco_min | MHz/V, schematic | 50.51 | 40.15 | 47.26 |
 | kvco_max | MHz/V, schematic | 90.98 | 84.91 | 99.55 |
@@ -89,6 +85,11 @@ The table below comes from `scripts/results_table.py` applied to the spec/values
 | rampcmp_delay | ns, schematic | 20.62 | 16.76 | 17.61 |
 | vwatch_low | V, schematic | 0.3732 | 0.3537 | 0.3927 |
 | vwatch_high | V, schematic | 0.8265 | 0.7846 | 0.8678 |
+| pump_lock_gain | schematic | 0.7068 | 0.7562 | 0.6982 |
+| loop_fc_low | MHz, schematic | 1.344 | 1.34 | 1.389 |
+| loop_fc_high | MHz, schematic | 1.558 | 1.612 | 1.643 |
+| cal_refused_hot | schematic |  |  | 0 (temp=125) |
+| cal_refused_cold | schematic |  | 0 (temp=-40) |  |
 
 The loop bench's own figures at each corner are given below, from the same run. The settling run's lock figure is the worst of its last four 64-cycle windows, the model's step response is compared with the settling run's over all its reference cycles, and the ten transistor cycles give the divisions, the corrections and the power.
 
@@ -105,24 +106,24 @@ The loop bench's own figures at each corner are given below, from the same run. 
 | model against transistors, largest difference (% of peak) | 11.57 | 12.48 | 14.86 |
 | divisions off 16 + P, wrong corrections | 0 of 10, 0 of 11 | 0 of 10, 0 of 11 | 0 of 10, 0 of 11 |
 | power (mW) | 57.99 | 58.38 | 59.96 |
-| CPU: fit, settling run, model step, start state, cycles, total (s) | 68, 663, 4, 249, 343, 1408 | 134, 668, 3, 168, 357, 1413 | 96, 730, 3, 164, 446, 1535 |
+| CPU: fit, settling run, model step, start state, cycles, total (s), beside the rest of the sign-off | 198, 1422, 7, 568, 611, 3001 | 384, 1353, 6, 392, 631, 2973 | 281, 1251, 5, 296, 739, 2775 |
 
 lock_typical and lock are met by the transistor loop at every corner, and no slip is flagged in the last 256 cycles. The one slip of each run falls on the phase step at its start, and so do the cycles in which vctrl_low is seen high: the step takes vctrl below the lower tap for a few cycles while the loop acquires, before the sequencer would act on it. loop_tone is met at every corner, and ref_spur at typical and slow.
 
-The jitter estimate's lines are given below against their budget in the plan, in ps rms from 10 kHz to 62.5 MHz at the channel with the largest sum (model bench, same run). The linear loop takes the pump's gain in lock from the pulse run into the filter, 41.6 to 63.8 uA at typical over the channels, and crosses over at 1.04 to 1.08 MHz at typical, 0.96 to 1.02 at slow and 1.12 to 1.18 at fast. At the pump's DC current the same runs give 53.8, 53.1 and 53.0 deg of margin, against 65.8, 65.5 and 65.1 deg in lock.
+The jitter estimate's lines are given below against their budget in the plan, in ps rms from 10 kHz to 62.5 MHz at the channel with the largest sum (model bench, same run). The linear loop takes the pump's gain at crossover from the tone run, 0.71, 0.76 and 0.71 of the DC current lagging 2.5, 4.7 and 2.4 deg, at the band, trim and lock point of the logic's cold start, with the comparators on vctrl and the PFD's delay. It crosses over at 1.34 to 1.56 MHz at typical, 1.34 to 1.61 at slow and 1.39 to 1.64 at fast, with a least phase margin of 50.23, 44.91 and 50.05 deg.
 
 | Line | Budget | Typical | Slow | Fast |
 |---|---|---|---|---|
-| modulator | 1.20 | 0.467 | 0.382 | 0.556 |
-| folding | 0.30 | 0.351 | 0.495 | 0.293 |
-| pump | 0.40 | 1.442 | 1.608 | 1.325 |
-| filter | 0.30 | 0.238 | 0.284 | 0.175 |
-| divider | 0.15 | 0.003 | 0.005 | 0.002 |
-| oscillator | 0.15 | 0.117 | 0.161 | 0.075 |
-| reference | 0.15 | 0.087 | 0.084 | 0.091 |
-| total | 1.36 | 1.580 | 1.758 | 1.481 |
+| modulator | 1.20 | 0.548 | 0.498 | 0.635 |
+| folding | 0.30 | 0.320 | 0.450 | 0.959 |
+| pump | 0.40 | 1.258 | 1.353 | 1.110 |
+| filter | 0.30 | 0.215 | 0.252 | 0.150 |
+| divider | 0.15 | 0.004 | 0.007 | 0.002 |
+| oscillator | 0.15 | 0.110 | 0.146 | 0.073 |
+| reference | 0.15 | 0.106 | 0.110 | 0.110 |
+| total | 1.36 (row jitter 1.50) | 1.434 | 1.542 | 1.611 |
 
-The pump's line sets the miss. In lock the pump moves about half its DC current's charge per unit of phase error, so its noise current, most of it from the offset sink that conducts all the time and from the mirrors' flicker, is referred to phase through half the gain. The folding line is over its budget at typical and slow, and the oscillator's at slow. The other lines sum to 0.646, 0.710 and 0.663 ps. The two levers are a pump that keeps its charge when its output moves (design review C12, R22), and a trim that targets the gain in lock, which needs about twice the current the trim can give. The oscillator's line comes from its kick run (-118.3, -115.7 and -122.0 dBc/Hz at 1 MHz at typical, slow and fast).
+The pump's line sets the miss at slow and the folding line the miss at fast. The pump's noise current, most of it from the offset sink that conducts all the time and from the mirrors' flicker, is referred to phase through the pump's gain at crossover. The folding line is the modulator's noise folded through the curvature of the pump's charge against phase error; with the model's charge table scaled up to the gain at crossover it folds more than it did at the in-cycle gain. A pump that keeps its charge when its output moves (design review R24, R25) is the lever for both. The oscillator's line comes from its kick run (-118.3, -115.7 and -122.0 dBc/Hz at 1 MHz at typical, slow and fast).
 
 ![tuning curves](doc/img/tuning_curves.png) ![pump curves](doc/img/pump_curves.png) ![pulsed pump curves](doc/img/pulsed_curves.png) ![settling run](doc/img/lock_transient.png) ![phase noise by source](doc/img/phase_noise_sources.png)
 
@@ -170,31 +171,32 @@ Two faults of signoff/cp.toml are caught by LVS. cp_comp_wrong_side takes the up
 
 ## 4 Bench time
 
-Each bench run takes one thread, except the flow, which takes three, and the loop and model benches, which keep two runs going. The table below gives each run's wall time in minutes in `.ci/run` on a clean clone of cde122d, from the first to the last file of its run folder, with 8 runs at a time on 8 cores, and the CPU time that the loop and model benches print. The mismatch column gives the span of the 20 samples' runs.
+Each bench run takes one slot of signoff's eight. The flow runs three threads, the loop bench two, and the model bench up to four (its oscillator and block runs, the tone run, the logic's build and the channel runs), so the machine carries a load of 13 to 15 on its 8 cores through most of the spec check. The table below gives each run's wall time in minutes in `.ci/run` on a clean clone of 5d2ca00, from the first to the last file of its run folder, and the loop bench's CPU time as it prints it. The mismatch column gives the span of the 20 samples' runs.
 
 | Bench | Typical | Slow | Fast | Mismatch, 20 samples |
 |---|---|---|---|---|
-| cp (stiquad configuration) | 0.3 | 0.2 | 0.3 | 1.1 |
-| pulse | 10.0 | 9.1 | 10.1 | |
-| vco | 8.2 | 9.5 | 12.9 | |
-| div | 0.3 | 0.4 | 0.4 | 1.4 |
-| buf | 0.1 | 0.1 | 0.1 | 0.4 |
-| mmd | 1.8 | 1.7 | 2.1 | |
-| lockwin | 0.7 | 0.7 | 0.8 | |
-| ramp | 1.1 | 1.1 | 1.1 | |
-| rampcmp | 0.1 | 0.1 | 0.1 | |
-| vwatch | 0.3 | 0.3 | 0.2 | |
-| lpf | under 0.1 | under 0.1 | under 0.1 | |
-| model | 9.8 (691 s of CPU) | 10.6 (740 s) | 10.8 (801 s) | |
-| loop | 23.1 (1708 s of CPU) | 23.2 (1700 s) | 21.2 (1756 s) | |
-| logic | 6.9 | | | |
-| firmware | 0.6 | | | |
+| cp (stiquad configuration) | 0.5 | 0.6 | 0.5 | 2.7 |
+| vco | 22.1 | 24.1 | 32.5 | |
+| div | 0.7 | 1.0 | 1.0 | 3.6 |
+| buf | 0.2 | 0.2 | 0.2 | 0.9 |
+| model | 30.1 | 30.6 | 33.4 | |
+| loop | 45.1 (3001 s of CPU) | 44.9 (2973 s) | 37.6 (2775 s) | |
+| logic | 18.0 | | | |
+| firmware | 1.7 | | | |
 | reset | under 0.1 | | | |
-| flow | 17.0 | | | |
+| flow | 27.5 | | | |
+| mmd | 3.8 | 3.4 | 4.5 | |
+| lockwin | 1.4 | 1.2 | 1.6 | |
+| ramp | 2.1 | 1.8 | 2.1 | |
+| pulse | 13.9 | 14.0 | 13.8 | |
+| lpf | under 0.1 | under 0.1 | under 0.1 | |
+| rampcmp | 0.2 | 0.3 | 0.2 | |
+| vwatch | 0.4 | 0.4 | 0.4 | |
+| cal | | 4.7 (at -40 C) | 6.3 (at 125 C) | |
 
-The spec check of signoff/stiquad.toml took 1798 s. Signoff starts the benches in the order of their rows, so the vco bench holds three of the eight slots at the start, the loop bench's fast corner starts when the first of them ends, and the flow starts some 13 minutes in. With every slot busy most of the time, the check's length follows the CPU that its runs need, a third of it in the loop bench. Its ten transistor cycles run beside the settling run, from the preset's lock, and its oscillator fit runs two bands at a time (failure note "Loop: transistor loop too slow for a 3 us run"). The model bench runs its block runs two at a time, shares the channel runs between two threads, and builds the logic for its cold starts on a third thread while the kick run ends. The mmd bench steps at 50 points an input cycle, because its moduli are whole counts of input cycles. The flow skips the pin access before global routing and the placer's timing mode (failure note "Flow: the flow bench is CI's longest single run").
+Signoff starts the benches in the order of their rows, the specification's first. The vco bench holds three slots for its first 22 to 33 minutes, the loop bench's fast corner starts when the first of them ends, the flow 34 minutes in, and the pump's pulse bench, whose rows are the project's own, 44 minutes in. The flow then runs alone for the last 8 minutes. The model bench's longest run is its tone run of the PFD and pump into the filter, 68 reference cycles on the extracted pump, 9 minutes alone; its corners run near 30 minutes beside the rest, against the 60 minutes of its time-out. In the faults check the filter's R1 fault runs the model bench again at all three corners, two of them at a time, while the logic, bring-up and C1-plate faults run beside it.
 
-The whole `.ci/run` took 2511 s (41.9 minutes) on a clean clone of cde122d, and 2693 s (44.9 minutes) on a clean clone of c2840de, which differs from it in documents and the pending list's text alone, both under the 45 minutes that CI must stay under, the second with little to spare. In the first run the spec check of signoff/stiquad.toml took 1798 s, its faults check 660 s (the filter's R1 fault reruns the model bench at three corners, beside the logic, bring-up and C1-plate faults), and the set-up and signoff/cp.toml about 50 s. In the second the spec check took 1867 s and the faults check 778 s, with the same figures to the last digit. The unit tests (583 in 129 s) run beside the sign-off and print their log at the end. The whole run of e0a2530 took 2832 s, with the unit tests before the sign-off and the settling run without the window comparator.
+The whole `.ci/run` took 5407 s (90.1 minutes) on a clean clone of 5d2ca00, three times the 30 minutes that CI aims at (`signoff/pending`, ci_time): set-up and signoff/cp.toml about 110 s, the spec check of signoff/stiquad.toml 3699 s and its faults check 1595 s, with the unit tests (630 in 324 s) beside them. Through most of the spec check every core is busy, so its length follows the CPU that its runs need, some 30 % of it in the model bench, a fifth in the loop bench and a tenth in the vco bench; in the faults check the cores are mostly idle while the model bench's runs follow one another. In the whole run of 9be394a the faults check found cold_start failing without the fault; in this run the model bench's corners took 30.1 to 33.4 minutes beside the rest of the sign-off, past its former 30-minute time-out, and locked every channel at every corner, so its time-out is now 60 minutes, and the vco bench's, whose fast corner took 32.5 minutes against 40, 60 as well.
 
 ## 5 Registers
 
