@@ -1686,6 +1686,8 @@ and fast.
        comparators, which ctrim does not trim. A filter placed again over
        C2, R2 and C3 at no more reference transimpedance gives at most
        45.5 deg; 50 deg needs 4.6 dB more, which ref_spur does not leave.
+       Without the pump's lag the margin at slow would be 49.6 deg, and a
+       higher gain at crossover lowers it (38.0 deg at the held slope).
    * - loop_fc_low
      - 1.344, 1.340, 1.389 MHz against at least 1.8 (model bench, same
        loop)
