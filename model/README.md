@@ -92,19 +92,21 @@ The pulse run drives the filter, because each pulse moves the pump output by som
 
 This run describes the pump in lock, and a run with out held does not. The loop bench's settling run, run again with the pump's output current saved, gives a charge that rises by 46.9, 40.8 and 68.4 uA per ns of lead over its last 256 cycles at typical, slow and fast, and by a further 5.8 to 8.0 uA per ns of the previous cycle's lead. At the same trim and lock voltage the swung run gives 46.2, 39.5 and 66.8 uA with zero leads within 20 ps of the loop's, and the held run 89.4, 77.9 and 121.3 uA (`make pump-in-lock`, `scripts/pump_in_lock.py`, build/pumpfit/CORNER, failure note "Model: pump gain halved under the modulator's excursions"). The model's pump has no memory of the previous lead, which the fit puts at an eighth to a sixth of the slope.
 
-The linear loop takes the pump's gain from the same charge table. At the trim and lock voltage of each channel the model's charge per cycle, its DC curves with the switching charge, is read at the table's leads, and its slope between the two leads either side of zero is the gain in lock. The phase margin, the crossover and every line of the jitter estimate but folding are figured with it. The gain is about half of the DC current at every trim (0.49 to 0.52 of it), since the switching charge scales with the mirror current.
+The pulse run reads each cycle's charge against that cycle's own lead, but a lead also leaves charge for the next few cycles, which the loop sees near its crossover. The tone run therefore drives the PFD and pump into the filter once more, at the same trim and level, with the lead swept by 0.2 ns at fref/64 (1.95 MHz) about the zero lead, four cycles to start and one whole period, and takes the charge per unit lead at that frequency as a complex gain (`pump_pulse.tone_gain`). A held run with out at the level gives the slope of charge against lead, and pump_lock_gain is the tone's gain over it. The switching charge then gets a straight line through the zero lead that brings the table's slope to the tone's gain (`pump_pulse.scaled_switching`), so the model's time-domain runs take that gain, and the linear loop takes the gain and its lag.
 
-The calibration still trims Icp from the measured Kvco as though the pump gave its DC current, so in lock the loop runs at about half the product of 100 uA and 80 MHz/V that it aims at. Every channel then crosses over at about 1 MHz (0.96 to 1.18 MHz over the corners) instead of near 2.0 MHz, and the phase margin rises to about 65 deg, because the crossover moves away from the filter's upper poles and towards the middle of its phase bump. The loop budget's crossover of 2.0 MHz within 5 % after trim (architecture, section 4) is therefore not held in lock. The figures at the DC current are printed beside them (fc_dc_min_mhz, fc_dc_max_mhz, pm_dc_deg).
+The linear loop runs each channel at the band, trim and lock point that the logic's cold start sets (the middle of vctrl's span in lock; a channel whose cold start failed takes the plan's own and says so), with the local oscillator gain from the parabola through the three nearest points of the tuning curve, the pump's gain from the scaled table at that trim and voltage with the tone's lag, the window and ramp comparators' input capacitance on vctrl in C3 (an ac run of the two comparators, 0.088 pF), and half a reference period of delay for the PFD's sampling. The phase margin, the crossover and every line of the jitter estimate but folding are figured with it. The calibration trims Icp for the DC current, so with 0.71 to 0.76 of it at crossover the loop crosses over at 1.34 to 1.64 MHz instead of 2.0 MHz. The figures at the DC current and the plan's trims are printed beside them (fc_dc_min_mhz, fc_dc_max_mhz, pm_dc_deg).
 
 The ramp comparator trips a fixed delay after vctrl passes vfrc_hi plus an offset. The two ramps give both, since the trip comes (delay + offset / slope) after the crossing, and the first ramp reproduces the rampcmp bench's threshold error and delay. The model uses the one delay for both edges of ramp_hi, and the logic reads only the rising one. The bias start and the oscillator start are the delays of `bias.sv` and `vco.sv`, so the oscillator runs BIAS_START + VCO_START after en.
 
-The block runs are made two at a time. The pump, the oscillator and the pulse run follow one another on the bench's own thread, and the other runs go on a second thread beside them. The model on every channel and the cold start of every channel are then shared between the two threads. The cold start's testbench is built at -O2, which takes about a quarter off each run.
+The block runs are made two at a time. The pump, the oscillator and the pulse run follow one another on the bench's own thread, and the other runs go on a second thread beside them; the comparators' load runs early there, because the plan waits for it. The tone run, the longest of the bench (some 9 minutes alone), starts on a thread of its own as soon as the plan gives its trim and level. The model on every channel and the cold start of every channel are then shared between the two threads. The cold start's testbench is built at -O2, which takes about a quarter off each run.
 
 The figures are printed in the units of their rows.
 
 | Figure | Unit | Meaning |
 |---|---|---|
-| pm_deg | deg | least phase margin of the open loop over the grid, with the measured filter, the pump's gain in lock and the local oscillator gain |
+| pm_deg | deg | least phase margin of the open loop over the grid, at the logic's bands, trims and lock points, with the measured filter and the comparators' load, the pump's gain and lag at crossover, the PFD's delay and the local oscillator gain |
+| fc_min_mhz, fc_max_mhz | MHz | least and largest crossover of the same loop over the grid |
+| pump_lock_gain | | the tone run's gain at fref/64 over the slope with out held |
 | spur_dbc | dBc | highest fractional spur beyond 2 MHz over the grid, from the model's phase at 16384 reference edges (flat-top window, each sideband half the peak) |
 | jitter_ps | ps | root sum of squares of the sources below, at the channel with the largest sum (an estimate) |
 | lock_failures | channels | channels that do not calibrate and lock from power-up in the logic's own testbench around this corner's fit |
@@ -139,69 +141,34 @@ The folding line is only as good as the record, which is 131 us long and so star
 
 ## 7 Results
 
-The figures of the model bench are given below, with the pump extracted and every other block a schematic, from the whole run of e0a2530 (build/signoff/stiquad/spec/model/CORNER of that run), where the pulse run still held out at the lock voltage. The figures with the pulse run swung into the filter and the loop at the pump's gain in lock follow the jitter lines.
+The figures of the model bench are given below, with the pump extracted and every other block a schematic, from the whole run of 5d2ca00 (build/signoff/stiquad/spec/model/CORNER of that run).
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| pm_deg (deg) | at least 50 | 53.76 | 53.06 | 52.99 |
-| fc over the grid (MHz) | | 1.88 to 1.97 | 1.80 to 1.87 | 1.99 to 2.09 |
-| spur_dbc (dBc) | at most -40 | -56.12 | -57.16 | -55.26 |
-| jitter_ps (ps, estimate) | at most 1.5 | 1.371 | 1.346 | 1.461 |
+| pm_deg (deg) | at least 50 | 50.23 | 44.91 | 50.05 |
+| fc over the grid (MHz) | 1.8 to 2.2 | 1.344 to 1.558 | 1.340 to 1.612 | 1.389 to 1.643 |
+| pm and fc at the DC current and the plan's trims (deg, MHz) | | 49.75, 1.82 to 1.89 | 48.87, 1.73 to 1.80 | 49.30, 1.93 to 2.01 |
+| spur_dbc (dBc) | at most -40 | -49.90 | -49.82 | -52.38 |
+| jitter_ps (ps, estimate) | at most 1.5 | 1.434 | 1.542 | 1.611 |
 | lock_failures (channels) | 0 | 0 | 0 | 0 |
 | pulse run trim, level | | 32, 0.594 V | 32, 0.572 V | 30, 0.648 V |
-| pulse run zero lead (ns), slope (uA per ns) | | 1.018, 95.3 | 0.983, 81.4 | 1.041, 111.1 |
-| bias start (ns) | | 430 | 522 | 344 |
-| oscillator start (ns) | | 33.7 | 43.8 | 28.2 |
+| pulse run zero lead (ns), slope (uA per ns) | | 1.154, 48.1 | 1.097, 39.3 | 1.246, 58.2 |
+| tone run: gain (uA per ns), lag (deg), share of the DC current | | 67.4, 2.5, 0.709 | 61.7, 4.7, 0.760 | 77.6, 2.4, 0.705 |
+| held slope (uA per ns), pump_lock_gain | at least 0.85 | 95.3, 0.707 | 81.5, 0.756 | 111.2, 0.698 |
+| pump gain in lock over the grid (uA) | | 58.2 to 89.5 | 56.1 to 75.3 | 76.4 to 97.9 |
+| bias start (ns), oscillator start (ns) | | 430, 33.7 | 522, 43.8 | 344, 28.2 |
 | ramp comparator offset (mV) and delay (ns) | | -0.511 and 30.04 | -0.970 and 35.45 | -0.419 and 25.02 |
-| the same on the rampcmp bench's ramp (mV, ns) | | 1.140, 20.69 | 0.974, 17.71 | 0.957, 17.35 |
-| wall time, CPU time (s) | | 652, 759 | 773, 855 | 822, 916 |
+| wall time beside the rest of the sign-off (min) | | 30.1 | 30.6 | 33.4 |
 
 The lines of the jitter estimate at the channel with the largest sum of each corner are given below in ps rms.
 
 | Line | Budget | Typical | Slow | Fast |
 |---|---|---|---|---|
-| modulator | 1.20 | 0.958 | 0.815 | 1.123 |
-| folding | 0.30 | 0.122 | 0.121 | 0.255 |
-| pump | 0.40 | 0.946 | 1.031 | 0.878 |
-| filter | 0.30 | 0.176 | 0.206 | 0.131 |
-| divider | 0.15 | 0.004 | 0.007 | 0.003 |
-| oscillator | 0.15 | 0.085 | 0.118 | 0.060 |
-| reference | 0.15 | 0.119 | 0.116 | 0.124 |
-| total | 1.36 | 1.371 | 1.346 | 1.461 |
-
-With the pulse run swung into the filter and the linear loop at the pump's gain in lock (section 5), the model bench gave the figures below at each corner (`signoff sim signoff/stiquad.toml model --corner CORNER`, build/lg_model_CORNER, commit b98e934, pump extracted). The pulse run, the fit, the spur and the cold start came out as in the runs with the pulse run swung alone (build/pf_model_CORNER, commit ffbf254), and the fits at typical and slow match the committed fit files.
-
-| Figure | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|
-| pm_deg (deg) | at least 50 | 65.84 | 65.54 | 65.14 |
-| fc over the grid (MHz) | | 1.04 to 1.08 | 0.96 to 1.02 | 1.12 to 1.18 |
-| pm and fc at the DC current (deg, MHz) | | 53.76, 1.88 to 1.97 | 53.06, 1.80 to 1.87 | 52.99, 1.99 to 2.09 |
-| spur_dbc (dBc) | at most -40 | -55.71 | -51.88 | -51.58 |
-| jitter_ps (ps, estimate) | at most 1.5 | 1.580 | 1.758 | 1.481 |
-| lock_failures (channels) | 0 | 0 | 0 | 0 |
-| pulse run trim, level | | 32, 0.594 V | 32, 0.572 V | 30, 0.648 V |
-| pulse run zero lead (ns), slope (uA per ns) | | 1.154, 48.3 | 1.097, 39.5 | 1.219, 57.0 |
-| pump gain in lock over the grid (uA) | | 41.6 to 63.8 | 36.1 to 48.9 | 55.9 to 71.6 |
-| the same over the DC current | | 0.505 to 0.508 | 0.489 to 0.497 | 0.515 to 0.516 |
-| wall time, CPU time (s) | | 290, 580 | 326, 614 | 384, 754 |
-
-The lines of the jitter estimate at the channel with the largest sum (3.2850, 3.3400 and 3.2100 GHz) are given below in ps rms.
-
-| Line | Budget | Typical | Slow | Fast |
-|---|---|---|---|---|
-| modulator | 1.20 | 0.467 | 0.382 | 0.556 |
-| folding | 0.30 | 0.351 | 0.495 | 0.293 |
-| pump | 0.40 | 1.442 | 1.608 | 1.325 |
-| filter | 0.30 | 0.238 | 0.284 | 0.175 |
-| divider | 0.15 | 0.003 | 0.005 | 0.002 |
-| oscillator | 0.15 | 0.110 | 0.161 | 0.074 |
-| reference | 0.15 | 0.087 | 0.084 | 0.091 |
-| total | 1.36 | 1.580 | 1.758 | 1.481 |
-
-The jitter row is missed at typical and slow (signoff/pending). The pump's line is over its budget at every corner. Its in-band floor is set by the offset sink, which conducts all the time, and it is referred to phase through a gain of about half the DC current, so it rose from 0.986, 1.068 and 0.923 ps at the DC current. The loop that crosses over at about 1 MHz passes less of the modulator's noise, and the modulator's line fell from 0.958, 0.815 and 1.123 ps. The model's own phase record (0.584, 0.625 and 0.629 ps) now holds more than the linear modulator line, so the folding line is no longer 0. The oscillator's line comes from the kick run, and at slow it is over its budget because the narrower loop suppresses less of it.
-
-The phase noise of each source but folding, at the typical channel, is plotted below. `model/noise_plot.py` draws it from the bench's `phase_noise.csv` (`make model` runs both).
-
-![phase noise by source](../doc/img/phase_noise_sources.png)
-
-The failure notes "Loop filter placed without the pump's output capacitance", "Model: pump charge from its DC curves alone", "Model: pump curves end short of the pump node's swing", "Model: jitter estimate over its limit" and "Model: pump gain halved under the modulator's excursions" give the runs that led here.
+| modulator | 1.20 | 0.548 | 0.498 | 0.635 |
+| folding | 0.30 | 0.320 | 0.450 | 0.959 |
+| pump | 0.40 | 1.258 | 1.353 | 1.110 |
+| filter | 0.30 | 0.215 | 0.252 | 0.150 |
+| divider | 0.15 | 0.004 | 0.007 | 0.002 |
+| oscillator | 0.15 | 0.110 | 0.146 | 0.073 |
+| reference | 0.15 | 0.106 | 0.110 | 0.110 |
+| total | 1.36 | 1.434 | 1.542 | 1.611 |
