@@ -20,7 +20,7 @@ The loop bench closes the loop in two runs, as the specification allows for a lo
 
 The calibration takes the band nearest the channel at the middle force tap, reads the gain at the expected lock point from the three taps' counts, and trims the pump for 100 uA times 80 MHz/V. Where the lock point falls outside the taps or the gain outside the trim's quotients (31 to 99 sixty-fourths of the nominal current), it tries the other band that brackets the channel once before it fails. The cal bench runs that calibration in the logic itself (Verilator) on band frequencies from transistor runs of the oscillator at the three force taps, loaded as in the top level. `make cal-crossings` runs it at all 24 crossings of process, supply (1.14 to 1.26 V, 2.375 to 2.625 V) and temperature (-40 and 125 C), and no grid channel is refused at any of them ("stiquad crossing runs", section 9). Two rows hold the crossings where the tuning curves move furthest (cal_refused_hot, cal_refused_cold).
 
-The model bench takes the pump's gain at the loop's crossover from a run of the PFD and pump into the filter whose lead is swept at fref/64: 0.71, 0.76 and 0.71 of the DC current at typical, slow and fast, lagging 2.5 to 4.7 deg. A lead leaves charge for the next few cycles, which the swung pulse run's in-cycle reading misses. The linear loop runs each channel at the band, trim and lock point of the logic's cold start, with the comparators' 0.088 pF on vctrl and half a reference period of PFD delay. On that loop the phase margin is 50.23, 44.91 and 50.05 deg, missed at slow, the loop crosses over at 1.34 to 1.64 MHz, under the plan's 2.0 MHz (row loop_fc_low), and the jitter estimate is 1.434, 1.542 and 1.611 ps, missed at slow and fast. A filter placed again at the same reference spur reaches 45.5 deg at best, so the levers are in the pump (`signoff/pending`, phase_margin, and design review R24).
+The model bench takes the pump's gain at the loop's crossover from a run of the PFD and pump into the filter whose lead is swept at fref/64: 0.71, 0.76 and 0.71 of the DC current at typical, slow and fast, lagging 2.5 to 4.7 deg. A lead leaves charge for the next few cycles, which the swung pulse run's in-cycle reading misses. The linear loop runs each channel at the band, trim and lock point of the logic's cold start, with the comparators' 0.088 pF on vctrl and half a reference period of PFD delay. On that loop the phase margin is 50.23, 44.91 and 50.05 deg, missed at slow, the loop crosses over at 1.34 to 1.64 MHz, under the plan's 2.0 MHz (row loop_fc_low), and the jitter estimate is 1.434, 1.542 and 1.611 ps, missed at slow and fast. A filter placed again at the same reference spur reaches 45.5 deg at best. On the same parts the margin falls as the loop gain rises, and without the pump's lag it would be 49.6 deg at slow, so the levers are the pump's lag at crossover and a filter placed for the real C2 and C3 at the plan's 2 MHz (`signoff/pending`, phase_margin, and design review R24).
 
 In the whole run of 5d2ca00 the loop locks within 19.6, 8.55 and 17.1 ppm at typical, slow and fast in the worst of its last four 64-cycle windows, with no slip and no watch event in its last 256 cycles, the model agrees with the settling run within 11.6, 12.5 and 14.9 % of the step's peak, and the tone beyond 2 MHz is met at every corner (-45.9, -40.1 and -43.4 dBc). The lock figure at typical and the tone at slow pass by 0.4 ppm and 0.07 dB. The model's cold start calibrates and locks every grid channel at every corner, and the cal bench refuses none at the two crossings of its rows. The rows missed are phase_margin (at slow), loop_fc_low and pump_lock_gain (at every corner), jitter (at slow and fast), kvco_min and cport (the oscillator, at every corner), pulse_gain_high, pulse_linearity and pulse_step_settle (the pump under pulses), and ref_spur (at fast, -58.4 dBc). Each stands in `signoff/pending` with its analysis. No release run was made on this tree. The datasheet is doc/datasheet.rst.
 
