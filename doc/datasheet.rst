@@ -43,7 +43,7 @@ with junction areas and estimated wire loads. The logic goes through the
 stock OpenROAD flow with no negative slack and no routing violation
 (section 6.12). The characteristics by corner (section 7.2), the loop and
 jitter figures (sections 7.3 and 7.6) and the list of what is not met
-(section 9) come from the whole run of commit 5d2ca00, ``.ci/run`` on a clean
+(section 9) come from the whole run of commit 5752b0f, ``.ci/run`` on a clean
 clone, which signs off both configurations. Its loop bench, pump, pulse and
 oscillator figures equal those of the whole run of cde122d to the digits
 shown. Unless another run is named, the other figures come from the whole run
@@ -985,7 +985,7 @@ channel_error and its interrupt and changes nothing else.
 
 The self-checking logic bench closes the logic around the loop model at its
 typical fit. The table gives the 14 cases of the logic bench in the whole
-run of 5d2ca00, which passed them all.
+run of 5752b0f, which passed them all.
 
 .. list-table::
    :header-rows: 1
@@ -1142,7 +1142,7 @@ fast     ff       1.26 V  2.625 V  -40 C   bcs
 -----------------------------
 
 The tables below are generated from the run folders of the whole run of
-5d2ca00. Each figure is the one that the row's bench printed at that corner,
+1811028, whose figures equal those of the whole run of 5752b0f. Each figure is the one that the row's bench printed at that corner,
 in the unit of its limit. A mismatch row gives the range of its samples.
 "n/a" marks a corner that the row does not name, and "not measured" a corner
 that it names and for which the run gave no figure. The netlist column gives
@@ -1192,7 +1192,7 @@ preset, where the fitted curve gives the channel. Ten reference cycles of
 the whole transistor loop, started from that point at the static phase of
 the offset code (0.96 ns), check each division against 16 + P and the sign
 of each pump correction, and give the power. The figures of the whole run
-of 5d2ca00 are given below.
+of 5752b0f are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1421,7 +1421,7 @@ current, so the loop crosses over at 1.34 to 1.56 MHz at typical, 1.34 to
 2.0 MHz, with a least phase margin of 50.23, 44.91 and 50.05 deg. The lines
 of the estimate at each corner, on the channel with the largest sum, are
 given below in ps rms against the budget of each line (model bench,
-extracted pump, whole run of 5d2ca00). The budget
+extracted pump, whole run of 5752b0f). The budget
 of the sum is the limit of the row jitter.
 
 ==========  ===========  =======  =======  =======
@@ -1554,7 +1554,7 @@ the model's build, and the bench took 875 s of wall time at typical against
 gave the same figures to the digits shown on a less loaded machine, with 731 s
 of CPU and 622 s of wall time.
 
-In the whole runs of cde122d and 5d2ca00 the kick run starts from the balanced operating
+In the whole runs of cde122d and 5752b0f the kick run starts from the balanced operating
 point with a current kick (failure note "Oscillator decks: no operating point
 at slow with the tank kicked by .ic") and gives -118.3, -115.7 and
 -122.0 dBc/Hz at 1 MHz at typical, slow and fast, and the oscillator lines of
@@ -1567,7 +1567,7 @@ The layout plots below are drawn from the pump's layout of 686ebc8
 (layout/plot.py) and from the routed logic of the flow run in section 6.12
 (flow/layout_png.py). The tuning curves, the pump curves, the pulsed pump
 curves and the lock transient come from the typical corner of the whole run
-of 5d2ca00 (scripts/plots.py), and the phase noise by source from the typical
+of 5752b0f (scripts/plots.py), and the phase noise by source from the typical
 model bench run of the same whole run (model/noise_plot.py), at the pump's
 gain at crossover.
 
@@ -1617,7 +1617,7 @@ gain at crossover.
 9 Not met
 =========
 
-The rows below miss their limit in the whole run of 5d2ca00. Each stands in
+The rows below miss their limit in the whole run of 5752b0f. Each stands in
 ``signoff/pending`` with its best figure. Figures are given at typical, slow
 and fast.
 
@@ -1769,5 +1769,5 @@ The parts below are not built or not finished. Each stands in
        and trim_gain_error (design review R24, R25 and R27).
    * - ci_time
      - ``.ci/run`` took 5407 s (90.1 minutes) on 8 cores in the whole run of
-       5d2ca00, against the 30 minutes that CI
+       5752b0f, against the 30 minutes that CI
        aims at (README, section 4).

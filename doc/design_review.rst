@@ -40,7 +40,7 @@ it, with its state in the current tree.
        carries a 3-bit capacitor trim (ctrim) that centres RC within 8 %.
      - Row phase_margin: 50.23, 44.91 and 50.05 deg at typical, slow and
        fast at the logic's trims and the pump's gain at crossover (model
-       bench, whole run of 5d2ca00), missed at slow (C22, signoff/pending).
+       bench, whole run of 5752b0f), missed at slow (C22, signoff/pending).
    * - DR3
      - A 4 uA mismatch folds modulator noise, the fast corner moves the
        poles, and the filter resistors and control-port capacitance were
@@ -49,7 +49,7 @@ it, with its state in the current tree.
      - RC trim, a pump offset current, control port of at most 0.3 pF and a
        filter placed on the realizable ladder.
      - Row jitter (model bench): 1.434, 1.542 and 1.611 ps at typical,
-       slow and fast (whole run of 5d2ca00), missed at slow and fast; row cport
+       slow and fast (whole run of 5752b0f), missed at slow and fast; row cport
        0.31 to 0.36 pF at its worst bias. Both stand in signoff/pending.
    * - DR4
      - A 256-cycle count cannot tell an open loop from lock.
@@ -574,7 +574,7 @@ its fix and the run that covers it.
        the pump's output capacitance").
      - The model bench measures the pump's port (0.19 to 0.20 pF) and the
        comparators' load (0.088 pF) at each corner. Row phase_margin: 50.23,
-       44.91 and 50.05 deg (whole run of 5d2ca00), missed at slow (C22).
+       44.91 and 50.05 deg (whole run of 5752b0f), missed at slow (C22).
    * - R19
      - The oscillator, quadrature-divider and buffer benches bias their
        blocks differently from the loop, by 0.63 to 1.33 times the bias
@@ -620,7 +620,7 @@ its fix and the run that covers it.
        pulse run swung into the filter and scaled to the tone run's gain at
        crossover (C12, C22): jitter 1.434, 1.542 and 1.611 ps, folding lines
        0.320, 0.450 and 0.959 ps, fractional_spur -49.90, -49.82 and
-       -52.38 dBc (model bench, whole run of 5d2ca00); jitter missed at slow and fast
+       -52.38 dBc (model bench, whole run of 5752b0f); jitter missed at slow and fast
        (signoff/pending).
    * - R22
      - While one side of the pump conducted alone, the steering node x took
@@ -860,5 +860,5 @@ its state in the current tree.
      - high
      - The tone run starts as the oscillator's bands end; the model and vco
        benches' time-outs are 60 minutes.
-     - Whole run of 5d2ca00: model corners 30.1 to 33.4 minutes, cold_start
+     - Whole run of 5752b0f: model corners 30.1 to 33.4 minutes, cold_start
        0 at every corner, faults 4 of 4; ci_time listed in signoff/pending.

@@ -141,7 +141,7 @@ The folding line is only as good as the record, which is 131 us long and so star
 
 ## 7 Results
 
-The figures of the model bench are given below, with the pump extracted and every other block a schematic, from the whole run of 5d2ca00 (build/signoff/stiquad/spec/model/CORNER of that run).
+The figures of the model bench are given below, with the pump extracted and every other block a schematic, from the whole run of 5752b0f (build/signoff/stiquad/spec/model/CORNER of that run).
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
