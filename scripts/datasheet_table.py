@@ -10,14 +10,12 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results_table import CORNERS, number  # noqa: E402
+from results_table import CONDITIONS, CORNERS, number  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATIONS = ("signoff/stiquad.toml", "signoff/cp.toml")
 FIELDS = ["row", "where", "value", "unit", "netlist"]
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
-# a row held at other conditions than its corner's own, as "fast temp=125"
-CONDITIONS = re.compile(r"^(\w+)((?: \w+=[-+.\w]+)+)$")
 CELL_BREAK = re.compile(r"(?<!\\)\|")
 NOT_MEASURED = "not measured"
 NOT_NAMED = "n/a"

@@ -3,11 +3,14 @@
 # results_table.py  figures of a signoff run by corner
 # ----------------------------------------------------------------------------
 import csv
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ("typical", "slow", "fast")
+# a row held at other conditions than its corner's own, as "fast temp=125"
+CONDITIONS = re.compile(r"^(\w+)((?: \w+=[-+.\w]+)+)$")
 
 
 def number(value):
@@ -27,10 +30,12 @@ def table(path):
             if " sample " in where:
                 samples[row].append(float(record["value"]))
             else:
-                # a row held at other conditions than the corner's own, as "fast temp=125"
-                corner, _, conditions = where.partition(" ")
+                held = CONDITIONS.match(where)
                 value = number(record["value"])
-                figures[row][corner] = f"{value} ({conditions})" if conditions else value
+                if held:
+                    figures[row][held.group(1)] = f"{value} ({held.group(2).strip()})"
+                else:
+                    figures[row][where] = value
     lines = ["| Row | Unit, netlist | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for row in order:
         if samples[row]:
