@@ -779,7 +779,9 @@ its state in the current tree.
      - high
      - Open. A pump whose charge into the filter stays within 15 % of its
        held value. The model bench now takes the pump's gain at crossover
-       from a lead swept at fref/64, 0.70 to 0.76 of the held slope.
+       from a lead swept at fref/64, 0.70 to 0.76 of the held slope. A
+       PFD down window raised it to 0.89 but folded the modulator (failure
+       note "PFD down window").
      - Rows pump_lock_gain, loop_fc_low and loop_fc_high on the model bench;
        pump_lock_gain and loop_fc_low listed in signoff/pending.
    * - R25
