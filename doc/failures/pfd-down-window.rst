@@ -2,13 +2,16 @@ PFD down window: the modulator folds where the up pulse ends with the window
 ============================================================================
 
 **Failing case.** The PFD held dn on for a window from each reference edge
-(rppd and cmim, 1.12 ns at typical, 0.90 ns at fast and 1.36 ns at slow in
-the PFD run, 1.49 ns at slow and cold), passed the flop's own dn only while
+(rppd and cmim; 1.12 and 1.36 ns at typical and slow in the model bench's
+PFD run, 0.90 ns at fast and 1.49 ns at slow and cold in the same deck run
+by hand, build/dev/pfdx; schematic), passed the flop's own dn only while
 up was low, and the pump's offset sink was off, so in lock the down mirror
 took back the up pulse's charge while it flowed. The filter was placed again
 for the higher margin that the smaller saw allows (R1 45.0 kohm, C2 0.102 pF
-fixed, R2 28.2 kohm). Runs of this tree (branch pfd-window, 3f33652): model
-bench at typical and slow, loop bench at typical.
+fixed, R2 28.2 kohm). Runs of this tree (branch pfd-window of this
+repository, 3f33652), each with the extracted pump and the other blocks as
+schematics: model bench at typical and slow (model figures), loop bench at
+typical (transistor settling run).
 
 .. list-table:: Window against the whole run of 5752b0f
    :header-rows: 1
@@ -38,11 +41,14 @@ bench at typical and slow, loop bench at typical.
      - -45.93 dBc, 19.63 ppm
      - -27.28 dBc, 34.3 ppm
 
-Transistor runs of the PFD and extracted pump into the filter at constant
-leads (the model bench's tone deck with the lead held, development run
-build/dev/win) had given the reference ripple on vctrl 3.28, 2.54 and 3.96
-mV with the sink against 0.3 to 0.5 mV with the window at typical, slow and
-fast, and a charge per unit lead near the held slope.
+Transistor runs of the schematic PFD and extracted pump into the schematic
+filter at constant leads (the model bench's tone deck of the development run
+build/dev/mB with the lead held, run by hand in build/dev/win) had given the
+reference ripple on vctrl 3.28, 2.54 and 3.96 mV with the sink against 0.33,
+0.19 to 0.55 and 0.41 to 0.71 mV with the window at typical, slow and fast,
+and a charge per unit lead of 94, 69 and 106 uA between the leads either side
+of the zero lead, against 95.3, 81.5 and 111.2 uA held (whole run of
+5752b0f).
 
 **Cause.** With equal mirrors the up pulse ends with the window at the lock
 point, and the charge of a cycle bends where the two ends cross: the swung
