@@ -106,7 +106,9 @@ module stiquad_seq #(
     // below. Quotients 41 to 89 are Kvco 60 to 120 MHz/V with vdd anywhere
     // within 5 %. The trim reaches 32 to 95, and a quotient up to 5 % past
     // either end takes the end code, which trims the loop gain up to 5 %
-    // short on top of the reading's own error.
+    // short on top of the reading's own error. A quotient of 100 to 127
+    // is a band too flat for the trim, which is taken at the end code only
+    // when the other band cannot hold the channel.
     localparam logic signed [31:0] GAIN_SCALE = 32'sd1649066115;
     localparam logic [6:0]         QUOTIENT_MIN = 7'd31;
     localparam logic [6:0]         QUOTIENT_MAX = 7'd99;
@@ -228,6 +230,8 @@ module stiquad_seq #(
     logic signed [35:0] previous_error;       // magnitude
     logic [1:0]         tap;
     logic               retried;
+    logic               flat_seen;
+    logic [4:0]         flat_band;
     logic [15:0]        tap_count [3];
     logic signed [35:0] scaled_mid;
     logic signed [35:0] scaled_low;
@@ -437,11 +441,30 @@ module stiquad_seq #(
         end
     endtask
 
+    // band and trim taken
+    task automatic take(input logic [4:0] to_band, input logic [5:0] to_trim);
+        band          <= to_band;
+        trim_measured <= to_trim;
+        table_write   <= 1'b1;
+        table_band    <= to_band;
+        table_trim    <= to_trim;
+        timer         <= '0;
+        if (rc_valid) begin
+            state   <= S_PRESET;
+            frc_sel <= TAP_MID;
+        end else begin
+            state   <= S_RC_SETTLE;
+            frc_sel <= TAP_LO;
+            ctrim   <= CTRIM_NOMINAL;
+        end
+    endtask
+
     task automatic search(input logic full);
         state        <= S_BAND_SETTLE;
         timer        <= '0;
         band         <= '0;
         retried      <= 1'b0;
+        flat_seen    <= 1'b0;
         cal_fail     <= 1'b0;
         fail_cause   <= FAIL_NONE;
         cal_up       <= 1'b0;
@@ -465,6 +488,8 @@ module stiquad_seq #(
             previous_error <= '0;
             tap            <= TAP_LO;
             retried        <= 1'b0;
+            flat_seen      <= 1'b0;
+            flat_band      <= '0;
             for (int k = 0; k < 3; k++)
                 tap_count[k] <= '0;
             scaled_mid     <= '0;
@@ -623,6 +648,12 @@ module stiquad_seq #(
                                         || chord_lo_mid > $signed({1'b0, CHORD_MAX})
                                         || chord_mid_hi > $signed({1'b0, CHORD_MAX}))
                                     fail(FAIL_GAIN_SIGN);
+                                // Hot with fast devices the lower half of a band can be
+                                // too flat for the trim while the band below reaches the
+                                // channel only past vfrc_hi. The flat band is then taken at
+                                // the end code, with its loop gain up to a quarter short.
+                                else if ((below_low || above_high) && retried && flat_seen)
+                                    take(flat_band, 6'd63);
                                 else if (below_low || above_high)
                                     other_band(FAIL_LOCK_RANGE, below_low);
                             end
@@ -636,23 +667,18 @@ module stiquad_seq #(
                             default: begin
                                 step <= step;
                                 if (div_done) begin
-                                    if (quotient_over || quotient < QUOTIENT_MIN
-                                            || quotient > QUOTIENT_MAX) begin
-                                        other_band(FAIL_GAIN_RANGE, lock_error < 32'sd0);
+                                    if (!quotient_over && quotient >= QUOTIENT_MIN
+                                            && quotient <= QUOTIENT_MAX) begin
+                                        take(band, trim_code);
+                                    end else if (!quotient_over && quotient > QUOTIENT_MAX
+                                            && retried) begin
+                                        take(band, 6'd63);
+                                    end else if (retried && flat_seen) begin
+                                        take(flat_band, 6'd63);
                                     end else begin
-                                        trim_measured <= trim_code;
-                                        table_write   <= 1'b1;
-                                        table_band    <= band;
-                                        table_trim    <= trim_code;
-                                        timer         <= '0;
-                                        if (rc_valid) begin
-                                            state   <= S_PRESET;
-                                            frc_sel <= TAP_MID;
-                                        end else begin
-                                            state   <= S_RC_SETTLE;
-                                            frc_sel <= TAP_LO;
-                                            ctrim   <= CTRIM_NOMINAL;
-                                        end
+                                        flat_seen <= !quotient_over && quotient > QUOTIENT_MAX;
+                                        flat_band <= band;
+                                        other_band(FAIL_GAIN_RANGE, lock_error < 32'sd0);
                                     end
                                 end
                             end

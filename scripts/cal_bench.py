@@ -37,6 +37,9 @@ RESET_BAND    = 16          # the oscillator runs here from enable until the sea
 TAP_NAMES     = ("vfrc_lo", "vfrc_mid", "vfrc_hi")
 STATE_TRIMMED = 8           # the sequencer waits for the RC ramp with the trim written
 CAL_CYCLES    = 400000      # reference cycles, the cap of one calibration
+FINE_STEP     = 0.1e6       # Hz, channel step of the sweep between the grid's channels
+RANGE         = (3.20e9, 3.36e9)
+LOGIC_JOBS    = 2           # calibrations run at a time
 
 
 # ----------------------------------------------------------------------------
@@ -241,7 +244,7 @@ def band_table(setup, taps, channels, pool):
 def build_logic(folder):
     folder.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", "1",
-               "--top-module", "cal_tb", "--Mdir", str(folder / "verilator"), "-o", "cal_tb",
+               "-O3", "-CFLAGS", "-O2", "--top-module", "cal_tb", "--Mdir", str(folder / "verilator"), "-o", "cal_tb",
                *[str(ROOT / "rtl" / name) for name in LOGIC], str(ROOT / "benches/lib/cal_tb.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / "build.log").write_text(result.stdout + result.stderr)
@@ -301,6 +304,28 @@ def summary(results):
     return figures
 
 
+def fine_channels():
+    """Channels through the whole range in FINE_STEP, ends included."""
+    count = int(round((RANGE[1] - RANGE[0]) / FINE_STEP))
+    return [RANGE[0] + FINE_STEP * k for k in range(count + 1)]
+
+
+def span_summary(gains, fine_results):
+    """Span of the range that calibration refuses, and the spread of the loop gain.
+
+    gains holds the loop gain of every accepted channel, grid and sweep
+    alike; fine_results holds the sweep's calibrations.
+    """
+    if not fine_results:
+        raise MeasureError("no channels in the sweep")
+    if any(np.isnan(gain) for gain in gains):
+        raise MeasureError("a loop gain of an accepted channel is not a number")
+    figures = {"refused_span_mhz": sum(map(refused, fine_results)) * FINE_STEP / 1e6}
+    if gains:
+        figures.update({"loop_gain_min": min(gains), "loop_gain_max": max(gains)})
+    return figures
+
+
 def lock_point(table, band, taps, frequency):
     """Control voltage where the parabola through the band's three taps meets the channel.
 
@@ -324,6 +349,18 @@ def lock_point(table, band, taps, frequency):
     return taps[1] + x * step
 
 
+def loop_gain(table, band, taps, vlock, trim, vdd):
+    """Icp Kvco over 100 uA x 80 MHz/V, with Kvco the slope of the band's parabola at vlock."""
+    low, mid, high = table[band]
+    if min(low, mid, high) <= 0 or np.isnan(vlock):
+        return float("nan")
+    step = (taps[2] - taps[0]) / 2
+    d1, d2 = mid - low, high - mid
+    x = (vlock - taps[1]) / step
+    kvco = ((d1 + d2) / 2 + (d2 - d1) * x) / step
+    return (32 + trim) / 64 * vdd / 1.2 * kvco / 80e6
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -332,12 +369,13 @@ def main():
     setup = corner()
     started = time.monotonic()
     channels = lf.channel_grid()
+    fine = fine_channels()
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         image_job = pool.submit(build_logic, setup["dir"] / "logic")
         taps = force_taps(setup)
         print("# force taps " + ", ".join(f"{v:.4f}" for v in taps) + " V", flush=True)
-        table, bands = band_table(setup, taps, channels, pool)
+        table, bands = band_table(setup, taps, channels + fine, pool)
         image = image_job.result()
 
     table_path = setup["dir"] / "bands.txt"
@@ -349,22 +387,41 @@ def main():
         print(f"# band {band}: {low / 1e9:.5f} {mid / 1e9:.5f} {high / 1e9:.5f} GHz, chords "
               f"{(mid - low) / 1e6:.2f} and {(high - mid) / 1e6:.2f} MHz", flush=True)
 
-    rows = []
-    for frequency in channels:
+    def channel(frequency):
         nint, x, actual = lf.channel_word(frequency)
         figures = calibrate(image, table_path, (nint << 13) | x)
         vlock = lock_point(table, figures["band"], taps, actual)
-        rows.append((actual, figures, vlock))
-        verdict = f"refused, cause {figures['fail_cause']}" if refused(figures) else f"trim {figures['trim']}"
+        gain = float("nan") if refused(figures) else \
+            loop_gain(table, figures["band"], taps, vlock, figures["trim"], setup["vdd"])
+        return actual, figures, vlock, gain
+
+    with ThreadPoolExecutor(max_workers=LOGIC_JOBS) as pool:
+        rows = list(pool.map(channel, channels))
+        fine_rows = list(pool.map(channel, fine))
+
+    for actual, figures, vlock, gain in rows:
+        verdict = (f"refused, cause {figures['fail_cause']}" if refused(figures)
+                   else f"trim {figures['trim']}, loop gain {gain:.3f}")
         print(f"# {actual / 1e6:9.3f} MHz: band {figures['band']}, lock point {vlock:.3f} V, {verdict}", flush=True)
+    for actual, figures, _, _ in fine_rows:
+        if refused(figures):
+            print(f"# sweep {actual / 1e6:9.3f} MHz: refused on band {figures['band']}, "
+                  f"cause {figures['fail_cause']}", flush=True)
 
-    with open(setup["dir"] / "channels.csv", "w") as out:
-        out.write("frequency_hz,band,lock_point_v,trim,fail_cause,chord_low,chord_high\n")
-        for actual, figures, vlock in rows:
-            out.write(f"{actual:.1f},{figures['band']},{vlock:.4f},{figures['trim']},{figures['fail_cause']},"
-                      f"{figures['chord_low']},{figures['chord_high']}\n")
+    for name, sweep in (("channels.csv", rows), ("sweep.csv", fine_rows)):
+        with open(setup["dir"] / name, "w") as out:
+            out.write("frequency_hz,band,lock_point_v,trim,loop_gain,fail_cause,chord_low,chord_high\n")
+            for actual, figures, vlock, gain in sweep:
+                out.write(f"{actual:.1f},{figures['band']},{vlock:.4f},{figures['trim']},{gain:.4f},"
+                          f"{figures['fail_cause']},{figures['chord_low']},{figures['chord_high']}\n")
 
-    for name, value in summary([(figures, vlock) for _, figures, vlock in rows]).items():
+    figures = summary([(figures, vlock) for _, figures, vlock, _ in rows])
+    gains = [gain for _, result, _, gain in rows + fine_rows if not refused(result)]
+    try:
+        figures.update(span_summary(gains, [result for _, result, _, _ in fine_rows]))
+    except MeasureError as error:
+        raise BenchError(str(error)) from error
+    for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# CPU {usage.ru_utime + usage.ru_stime:.0f} s, wall {time.monotonic() - started:.0f} s")

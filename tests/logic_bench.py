@@ -46,9 +46,24 @@ def skew_gain(v):
     return SKEW_SLOPE + 2 * SKEW_BEND * (v - 0.6)
 
 
+# Law 4: f - f(0.6 V) = FLAT_CHORD x + FLAT_BEND x^2 with x the distance from
+# 0.6 V in tap steps of 0.15 V, rising over the whole table, 33 MHz/V at
+# vfrc_lo and 87 MHz/V at vfrc_hi, as the bands run hot with fast devices
+FLAT_CHORD = 9e6
+FLAT_BEND  = 2e6
+
+
+def flat_gain(v):
+    return (FLAT_CHORD + 2 * FLAT_BEND * (v - 0.6) / 0.15) / 0.15
+
+
 # The loop gain is held to 5 % of Icp Kvco = 100 uA x 80 MHz/V
 GAIN_TOLERANCE = 0.05
 NOMINAL_PRODUCT = 80e6
+
+# A band too flat for the trim runs at the end code, 95 over a quotient of
+# at most 127
+FLAT_GAIN_LEAST = 95 / 127
 
 
 def channel_word(nint, frac):
@@ -124,8 +139,9 @@ def variant_text(base):
 
     // Laws: 0 the fit, 1 the fit at 0.6 V with a constant gain, 2 band 17's
     // curve of the first loop on every band, 15 MHz apart, 3 a parabola
-    // whose gain rises from 15 to 105 MHz/V across the force taps, bands
-    // 15 MHz apart with 3.3 GHz at 0.6 V in band 17
+    // whose gain rises from 15 to 105 MHz/V across the force taps, 4 one
+    // from 33 to 87 MHz/V, each with bands 15 MHz apart and 3.3 GHz at
+    // 0.6 V in band 17
     function automatic real vco_table(int band, int point);
         real law;
         real f;
@@ -134,6 +150,9 @@ def variant_text(base):
         if (law == 3.0) begin
             u = 0.1 * point - 0.3;
             f = 3.3e9 + 15e6 * (band - 17) + {SKEW_BEND:.6e} * u * u + {SKEW_SLOPE:.6e} * u;
+        end else if (law == 4.0) begin
+            u = (0.1 * point - 0.3) / 0.15;
+            f = 3.3e9 + 15e6 * (band - 17) + {FLAT_BEND:.6e} * u * u + {FLAT_CHORD:.6e} * u;
         end else if (law == 1.0) begin
             f = vco_table_fit(band, 3) + bench_setting("bench_kvco", 80e6) * (0.1 * point - 0.3);
         end else if (law == 2.0) begin
@@ -337,6 +356,25 @@ def other_band_case(image):
     return case, "; ".join(details)
 
 
+def flat_band_case(image):
+    # 3.3 MHz under band 17's mid point the gain (49 MHz/V) asks for more
+    # than the trim has, and band 16 would need its lock point 0.7 MHz past
+    # vfrc_hi, so band 17 is taken at the largest trim
+    case = Case("flat_band")
+    ratio = (3.3e9 - 3.3e6) / 125e6
+    word = channel_word(int(ratio), round((ratio - int(ratio)) * 8191))
+    figures = run(image, cycles=260000, channel=word, bench_law=4)
+    case.runs += 1
+    gain = loop_gain(figures, flat_gain)
+    case.check(figures["cal_fail"] == 0, f"cal_fail, cause {figures['fail_cause']}")
+    case.check((figures["band"], figures["trim"]) == (17, 63),
+               f"band {figures['band']}, trim {figures['trim']}")
+    case.check(settled_in_lock(figures), "not in lock at the end")
+    case.check(FLAT_GAIN_LEAST <= gain <= 1, f"loop gain {gain:.3f} at {figures['vctrl_mv']} mV")
+    return case, (f"band {figures['band']}, trim {figures['trim']}, lock at {figures['vctrl_mv']} mV, "
+                  f"loop gain {gain:.3f}")
+
+
 def ramp_case(image, nominal):
     case = Case("rc_ramp")
     figures = run(image, cycles=240000)
@@ -465,6 +503,7 @@ def main():
         window_phase_case(image, phases),
         curve_case(image),
         other_band_case(image),
+        flat_band_case(image),
         ramp_case(image, nominal),
         dr4_case(image, "force_stuck", cycles=400000, stuck_force=1),
         dr4_case(image, "pump_dead", cycles=260000, bench_pump=0.0),

@@ -80,6 +80,45 @@ def test_summary_counts_refusals_and_spreads(order):
                        "lock_point_min_v": 0.50, "lock_point_max_v": 0.71}
 
 
+@pytest.mark.parametrize("x, kvco", [(0.4, 76e6), (-0.6, 36e6)])
+@pytest.mark.parametrize("trim, vdd", [(32, 1.2), (63, 1.26)])
+def test_loop_gain_from_the_parabola_slope(x, kvco, trim, vdd):
+    # f = mid + b x + a x^2 with b = 9 MHz and a = 3 MHz a tap step of 0.15 V
+    mid, b, a = 3.3e9, 9e6, 3e6
+    table = np.zeros((32, 3))
+    table[5] = [mid - b + a, mid, mid + b + a]
+    gain = cb.loop_gain(table, 5, TAPS, 0.60 + 0.15 * x, trim, vdd)
+    assert gain == pytest.approx((32 + trim) / 64 * vdd / 1.2 * kvco / 80e6, rel=1e-9)
+
+
+def test_loop_gain_of_an_unmeasured_band_is_nan():
+    table = np.zeros((32, 3))
+    table[5, 1] = 3.3e9
+    assert np.isnan(cb.loop_gain(table, 5, TAPS, 0.6, 32, 1.2))
+
+
+def test_fine_channels_cover_the_range_in_steps():
+    channels = cb.fine_channels()
+    assert len(channels) == 1601
+    assert (channels[0], channels[-1]) == pytest.approx(cb.RANGE)
+    assert np.diff(channels) == pytest.approx(np.full(1600, cb.FINE_STEP))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_span_summary_counts_refused_steps_and_gain_spread(order):
+    sweep = [calibration(), calibration(cause=4, state=13, valid=0), calibration(),
+             calibration(cause=5, state=13, valid=0), calibration(state=6)][::order]
+    figures = cb.span_summary([0.93, 0.76, 1.02][::order], sweep)
+    assert figures == pytest.approx({"refused_span_mhz": 3 * cb.FINE_STEP / 1e6,
+                                     "loop_gain_min": 0.76, "loop_gain_max": 1.02})
+
+
+@pytest.mark.parametrize("gains, sweep", [([0.9], []), ([0.9, float("nan")], [calibration()])])
+def test_span_summary_of_an_empty_sweep_or_a_lost_gain_fails(gains, sweep):
+    with pytest.raises(MeasureError):
+        cb.span_summary(gains, sweep)
+
+
 def test_a_calibration_left_running_is_refused():
     assert cb.refused(calibration(state=6))
     assert cb.refused(calibration(valid=0))
@@ -163,6 +202,16 @@ def test_flat_lower_half_goes_to_the_band_below(image, tmp_path, chords):
     figures = cb.calibrate(image, table, WORD_3295)
     assert not cb.refused(figures)
     assert figures["band"] == 19
+
+
+def test_flat_band_is_taken_at_the_end_code_when_the_band_below_falls_short(image, tmp_path):
+    # 7 MHz chords (47 MHz/V) ask for a quotient of 110 on band 20, and
+    # band 19 would need its lock point 10 MHz over its mid point, past
+    # vfrc_hi, so band 20 is taken at the largest trim
+    table = write_table(tmp_path / "bands.txt", (7e6, 7e6))
+    figures = cb.calibrate(image, table, WORD_3295)
+    assert not cb.refused(figures)
+    assert (figures["band"], figures["trim"]) == (20, 63)
 
 
 def test_missing_table_fails(image, tmp_path):
