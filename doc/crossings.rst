@@ -667,233 +667,289 @@ bench does, and why its operating point fails at slow and cold, where the
 pulse bench's succeeds, has not been found yet. The case stands in
 ``signoff/pending`` (crossing_model).
 
-9 Calibration over the channel grid
-===================================
+9 Calibration over the channel range
+====================================
 
 ``make cal-crossings`` runs the calibration bench (scripts/cal_bench.py) at
 every crossing of the three process corners (each with its own passives and
 HBT), vdd 1.14 and 1.26 V, vcc 2.375 and 2.625 V and -40 and 125 C, 24 runs
 four at a time. Each run measures the frequency of every band that the search
-visits at vfrc_mid, and of the bands that can hold a grid channel at all three
-force taps, on transistors with the oscillator loaded as in the top level
-(bias block, qdiv, both clock buffers with 150 fF on each output, the first
-divider cell and its converter). The logic's calibration then runs in
+visits at vfrc_mid, and of the bands that can hold a channel of the range at
+all three force taps, on transistors with the oscillator loaded as in the top
+level (bias block, qdiv, both clock buffers with 150 fF on each output, the
+first divider cell and its converter). The logic's calibration then runs in
 Verilator over APB in the bring-up code's order for each of the 35 grid
-channels, until the trim is written or cal_fail is raised. The RC ramp and the
-closed loop are not run here.
+channels and for every channel word from 3.20 to 3.36 GHz in 0.1 MHz steps
+(1601 words), until the trim is written or cal_fail is raised. The RC ramp
+and the closed loop are not run here.
 
-The table gives the run of commit 6847450 (build/cal_crossings, 41.6 minutes
-of wall time and 201 CPU minutes on a loaded machine). The column for the
-logic of 18d6685 runs that logic on the same band frequencies. The trims and
-lock points are those of the accepted channels, each lock point from the
-parabola through its band's three taps.
+The table gives the run of commit 24a65a3 (build/cal_crossings, 40 minutes
+of wall time and 245 CPU minutes). The refused span is the number of refused
+words in the sweep times 0.1 MHz. The column for the logic of 660448d runs
+that logic's sweep on the same band frequencies, at the four crossings of
+fast devices and 125 C only. The trims and lock points are those of the
+accepted grid channels, each lock point from the parabola through its band's
+three taps. The loop gain is Icp times the parabola's slope at the lock
+point over 100 uA times 80 MHz/V, over every accepted word of the grid and
+the sweep.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 8 8 8 12 10 14 18
+   :widths: 9 6 6 6 7 8 9 10 13 13
 
    * - Corner
      - Temp (C)
      - vdd (V)
      - vcc (V)
-     - Refused, logic of 18d6685
-     - Refused
+     - Grid refused
+     - Span refused (MHz)
+     - Span refused, logic of 660448d (MHz)
      - Trims
      - Lock points (V)
+     - Loop gain
    * - typical
      - -40
      - 1.14
      - 2.375
      - 0
      - 0
+     - not run
      - 22 to 41
      - 0.470 to 0.673
-   * - typical
-     - -40
-     - 1.26
-     - 2.375
-     - 0
-     - 0
-     - 23 to 32
-     - 0.537 to 0.732
+     - 0.981 to 1.033
    * - typical
      - -40
      - 1.14
      - 2.625
      - 0
      - 0
+     - not run
      - 24 to 44
      - 0.473 to 0.679
+     - 0.965 to 1.030
+   * - typical
+     - -40
+     - 1.26
+     - 2.375
+     - 0
+     - 0
+     - not run
+     - 23 to 32
+     - 0.537 to 0.732
+     - 0.981 to 1.030
    * - typical
      - -40
      - 1.26
      - 2.625
      - 0
      - 0
+     - not run
      - 24 to 35
      - 0.538 to 0.737
+     - 0.976 to 1.030
    * - typical
      - 125
      - 1.14
      - 2.375
      - 0
      - 0
+     - not run
      - 34 to 52
      - 0.455 to 0.681
-   * - typical
-     - 125
-     - 1.26
-     - 2.375
-     - 0
-     - 0
-     - 30 to 59
-     - 0.516 to 0.742
+     - 0.963 to 1.040
    * - typical
      - 125
      - 1.14
      - 2.625
      - 0
      - 0
+     - not run
      - 37 to 57
      - 0.440 to 0.684
+     - 0.987 to 1.053
+   * - typical
+     - 125
+     - 1.26
+     - 2.375
+     - 0
+     - 0
+     - not run
+     - 30 to 59
+     - 0.516 to 0.742
+     - 0.970 to 1.043
    * - typical
      - 125
      - 1.26
      - 2.625
      - 0
      - 0
+     - not run
      - 32 to 57
      - 0.501 to 0.738
+     - 0.979 to 1.040
    * - slow
      - -40
      - 1.14
      - 2.375
-     - 5
      - 0
+     - 0
+     - not run
      - 20 to 63
      - 0.458 to 0.691
-   * - slow
-     - -40
-     - 1.26
-     - 2.375
-     - 0
-     - 0
-     - 18 to 40
-     - 0.527 to 0.723
+     - 0.921 to 1.077
    * - slow
      - -40
      - 1.14
      - 2.625
-     - 6
      - 0
+     - 0
+     - not run
      - 22 to 63
      - 0.451 to 0.686
+     - 0.911 to 1.077
+   * - slow
+     - -40
+     - 1.26
+     - 2.375
+     - 0
+     - 0
+     - not run
+     - 18 to 40
+     - 0.527 to 0.723
+     - 0.983 to 1.028
    * - slow
      - -40
      - 1.26
      - 2.625
      - 0
      - 0
+     - not run
      - 21 to 43
      - 0.529 to 0.731
+     - 0.979 to 1.027
    * - slow
      - 125
      - 1.14
      - 2.375
      - 0
      - 0
+     - not run
      - 33 to 43
      - 0.460 to 0.687
-   * - slow
-     - 125
-     - 1.26
-     - 2.375
-     - 0
-     - 0
-     - 31 to 43
-     - 0.510 to 0.743
+     - 0.976 to 1.032
    * - slow
      - 125
      - 1.14
      - 2.625
      - 0
      - 0
+     - not run
      - 36 to 43
      - 0.451 to 0.692
+     - 0.965 to 1.027
+   * - slow
+     - 125
+     - 1.26
+     - 2.375
+     - 0
+     - 0
+     - not run
+     - 31 to 43
+     - 0.510 to 0.743
+     - 0.972 to 1.041
    * - slow
      - 125
      - 1.26
      - 2.625
      - 0
      - 0
+     - not run
      - 30 to 45
      - 0.503 to 0.746
+     - 0.972 to 1.037
    * - fast
      - -40
      - 1.14
      - 2.375
      - 0
      - 0
+     - not run
      - 26 to 34
      - 0.484 to 0.656
-   * - fast
-     - -40
-     - 1.26
-     - 2.375
-     - 0
-     - 0
-     - 24 to 35
-     - 0.550 to 0.720
+     - 0.981 to 1.022
    * - fast
      - -40
      - 1.14
      - 2.625
      - 0
      - 0
+     - not run
      - 29 to 37
      - 0.486 to 0.662
+     - 0.970 to 1.037
+   * - fast
+     - -40
+     - 1.26
+     - 2.375
+     - 0
+     - 0
+     - not run
+     - 24 to 35
+     - 0.550 to 0.720
+     - 0.975 to 1.028
    * - fast
      - -40
      - 1.26
      - 2.625
      - 0
      - 0
+     - not run
      - 25 to 37
      - 0.552 to 0.724
+     - 0.978 to 1.027
    * - fast
      - 125
      - 1.14
      - 2.375
-     - 4
      - 0
+     - 0
+     - 0.0
      - 37 to 63
      - 0.469 to 0.657
-   * - fast
-     - 125
-     - 1.26
-     - 2.375
-     - 9
-     - 0
-     - 28 to 63
-     - 0.517 to 0.758
+     - 0.951 to 1.040
    * - fast
      - 125
      - 1.14
      - 2.625
-     - 3
      - 0
+     - 0
+     - 0.0
      - 38 to 63
      - 0.474 to 0.664
+     - 0.953 to 1.040
+   * - fast
+     - 125
+     - 1.26
+     - 2.375
+     - 0
+     - 0
+     - 0.0
+     - 28 to 63
+     - 0.517 to 0.758
+     - 0.950 to 1.047
    * - fast
      - 125
      - 1.26
      - 2.625
-     - 9
      - 0
+     - 0
+     - 0.2
      - 32 to 63
      - 0.507 to 0.766
+     - 0.958 to 1.035
 
-With the logic of 18d6685, fast devices at 125 C lost 3 to 9 channels and
-slow devices at -40 C and vdd 1.14 V lost 5 or 6, each with cause 5. The
-present logic calibrates every channel at every crossing. The largest trim,
-63, is set at fast and 125 C and at slow, -40 C and vdd 1.14 V.
+Every channel word calibrates at every crossing. The logic of 660448d lost
+0.2 MHz (3217.4 and 3217.5 MHz) at fast, 125 C, vdd 1.26 V and vcc
+2.625 V, in a hole just above band 3's vfrc_hi frequency, which the grid
+misses. The largest trim, 63, is set at fast and 125 C and at slow, -40 C
+and vdd 1.14 V, where the least loop gain is 0.950 and 0.911.

@@ -877,8 +877,9 @@ a one-edge error in a count, so the product can miss that aim by several
 times the 3 % that two counts read on a chord, and a curve that is not a
 parabola between the taps adds its own error. The trim reaches quotients
 32 + trim of 32 to 95. A quotient up to 5 % past either end (31, or 96 to
-99) takes the end code, and one further out is refused, so a gain near
-either end of the trim's reach can be refused or trimmed up to 5 % short.
+99) takes the end code, so a gain near either end of the trim's reach is
+trimmed up to 5 % short. One further out is refused on that band, and the
+flat fallback below is the only case in which it is still taken.
 The trim is written to the band's TRIM_TABLE entry.
 
 A channel outside the lo and hi tap frequencies, or a refused gain, does not
@@ -889,10 +890,28 @@ The channel's lock point then lies on the other side of vfrc_mid, up to a
 whole band step from it. The tuning curves bend with process and
 temperature. With fast devices and heat the lower half of each band is too
 flat for the largest trim while the upper half is not, and with slow devices
-and cold the upper half is. Only when the second band fails as well does the
-logic raise cause 4 (channel outside the taps) or cause 5 (gain refused), and
-STATUS then shows the second band and its cause. From band 0 or band 31
-there is no band beyond, and the first cause is raised.
+and cold the upper half is.
+
+Hot with fast devices, adjacent bands overlap by only a few megahertz at
+vfrc_hi, so a channel just above the lower band's vfrc_hi frequency lies on
+the flat half of the upper band. A band whose quotient is 100 to 127 is
+therefore kept as a fallback. When the other band cannot hold the channel
+either, the flat band is taken at the end code 63, and the loop gain on that
+channel is 95/127 (0.75) to 1 of nominal. The lock point then lies within
+the force taps, on the flat half of the band. Only when neither band can be
+taken does the logic raise cause 4 (channel outside the taps) or cause 5
+(gain refused), and STATUS then shows the second band and its cause. From
+band 0 or band 31 there is no band beyond, and the first cause is raised.
+
+With these rules every channel word from 3.20 to 3.36 GHz calibrates at
+every crossing of process, supply and temperature that the cal bench ran,
+each swept in 0.1 MHz steps through the logic (stiquad crossing runs,
+section 9). At fast devices and 125 C the least loop gain over the sweep is
+0.958 at vdd 1.26 V and 0.951 at 1.14 V (cal bench runs of 24a65a3,
+build/c31b). On the same band tables with each band's chords scaled to 0.88
+about vfrc_mid, the sweep still refuses none, at a least gain of 0.762 and
+0.816, and at 0.80 of the chords it refuses 10.5 and 1.3 MHz (sweeps of the
+logic of 24a65a3 on the band tables of build/c31).
 
 6.5 RC ramp and filter trim
 ---------------------------
@@ -937,8 +956,12 @@ a band step (6 to 9 MHz) of vfrc_mid and leaves room for drift both ways,
 except on a channel calibrated on the other band (6.4). That second band is
 needed at the temperature ends, hot with fast devices and cold with slow
 ones, and there the drift that can follow moves the lock point back towards
-vfrc_mid. The room is smaller than the whole drift where the lock point lies
-off centre or the gain is high, and the watch on vctrl covers the rest.
+vfrc_mid. A channel taken on a flat band at the end code (6.4) is the
+exception. It lies below vfrc_mid hot, and cooling moves it further down, so
+the watch steps it to the band below, whose upper half is steeper, with trim
+63 kept and the loop gain above nominal until the next calibration. The room
+is smaller than the whole drift where the lock point lies off centre or the
+gain is high, and the watch on vctrl covers the rest.
 
 The window comparator vwatch compares vctrl with 5/16 and 11/16 of vdd
 (0.375 and 0.825 V at 1.2 V), which keeps it at least 25 mV inside the pump's
@@ -984,8 +1007,9 @@ channel_error and its interrupt and changes nothing else.
 ----------------
 
 The self-checking logic bench closes the logic around the loop model at its
-typical fit. The table gives the 14 cases of the logic bench in the whole
-run of 5752b0f, which passed them all.
+typical fit. The table gives 14 of its 15 cases in the whole run of
+5752b0f, which passed them all, and the flat_band case as run alone on the
+logic of this revision, which passed.
 
 .. list-table::
    :header-rows: 1
@@ -1004,6 +1028,11 @@ run of 5752b0f, which passed them all.
        has, and 6 MHz under it the channel lies below vfrc_lo; both
        calibrate on band 16 at the second try: trims 16 and 22, lock at
        742 and 714 mV, loop gain 0.962 and 0.994
+   * - flat_band
+     - 3.3 MHz under band 17's mid point on a law flat in its lower half the
+       gain asks for more than the trim has, and band 16 would need its
+       lock point past vfrc_hi; band 17 is taken at trim 63, lock at
+       535 mV, loop gain 0.899
    * - rc_ramp
      - ramp of 712 cycles, ctrim 3
    * - force_stuck

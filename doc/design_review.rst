@@ -816,7 +816,9 @@ its state in the current tree.
      - A band step keeps the trim while the gain at the new lock point
        differs (1.26 times at typical).
      - medium
-     - Open. The sequencer keeps trim and ctrim on a band step.
+     - Open. The sequencer keeps trim and ctrim on a band step. A channel
+       taken on a flat band at the end code (C24) is stepped down as it
+       cools and keeps trim 63 there.
      - Logic bench case temperature checks lock and vctrl, not the gain
        after a step.
 
@@ -864,3 +866,12 @@ its state in the current tree.
        benches' time-outs are 60 minutes.
      - Whole run of 5752b0f: model corners 30.1 to 33.4 minutes, cold_start
        0 at every corner, faults 4 of 4; ci_time listed in signoff/pending.
+   * - C24
+     - Fast devices at 125 C: a 0.1 MHz channel sweep finds holes above each
+       band's vfrc_hi frequency that the grid misses (28.7 MHz refused with
+       chords 0.88 of the bench's).
+     - high
+     - A band too flat for the trim is taken at the end code when the other
+       band cannot hold the channel.
+     - Rows cal_span_hot, cal_span_hot_low, cal_span_cold; logic bench
+       flat_band; make cal-crossings.
