@@ -683,8 +683,8 @@ channels and for every channel word from 3.20 to 3.36 GHz in 0.1 MHz steps
 (1601 words), until the trim is written or cal_fail is raised. The RC ramp
 and the closed loop are not run here.
 
-The table gives the run of commit 24a65a3 (build/cal_crossings, 40 minutes
-of wall time and 245 CPU minutes). The refused span is the number of refused
+The table gives the run of commit 24a65a3 (build/cal_crossings, 38 minutes
+of wall time and 249 CPU minutes). The refused span is the number of refused
 words in the sweep times 0.1 MHz. The column for the logic of 660448d runs
 that logic's sweep on the same band frequencies, at the four crossings of
 fast devices and 125 C only. The trims and lock points are those of the

@@ -41,12 +41,14 @@ The charge pump is drawn, and every bench that contains it simulates its
 extracted netlist (section 3.4). Every other circuit is a schematic simulated
 with junction areas and estimated wire loads. The logic goes through the
 stock OpenROAD flow with no negative slack and no routing violation
-(section 6.12). The characteristics by corner (section 7.2), the loop and
-jitter figures (sections 7.3 and 7.6) and the list of what is not met
-(section 9) come from the whole run of commit 5752b0f, ``.ci/run`` on a clean
-clone, which signs off both configurations. Its loop bench, pump, pulse and
-oscillator figures equal those of the whole run of cde122d to the digits
-shown. Unless another run is named, the other figures come from the whole run
+(section 6.12). The characteristics by corner (section 7.2) come from the
+whole run of commit faea60d, and the loop and jitter figures (sections 7.3
+and 7.6) and the list of what is not met (section 9) from the whole run of
+commit 5752b0f. Each is ``.ci/run`` on a clean clone, which signs off both
+configurations, and faea60d repeats every figure of 5752b0f apart from the
+logic's rows and the cal rows that it adds. The loop bench, pump, pulse and
+oscillator figures of 5752b0f equal those of the whole run of cde122d to the
+digits shown. Unless another run is named, the other figures come from the whole run
 of commit 686ebc8, which differs from cde122d in the benches' bias, the vctrl
 watch and its comparator, the oscillator's kick run, the model's pump and fits
 and the filter bench, not in the loop's other circuits.
@@ -1007,9 +1009,9 @@ channel_error and its interrupt and changes nothing else.
 ----------------
 
 The self-checking logic bench closes the logic around the loop model at its
-typical fit. The table gives 14 of its 15 cases in the whole run of
-5752b0f, which passed them all, and the flat_band case as run alone on the
-logic of this revision, which passed.
+typical fit. The table gives its 15 cases in the whole run of faea60d,
+which passed them all. The 14 cases that the whole run of 5752b0f had gave
+the same outcomes there.
 
 .. list-table::
    :header-rows: 1
@@ -1147,7 +1149,9 @@ violation figures in 1488 s.
 
 A flow run on commit d071e6b, which added the watch on vctrl and the STEP
 state, gave a setup slack of 0.844 ns, a hold slack of 0.028 ns and no
-violations in 2797 s (``flow/run.sh``, build/flow/work).
+violations in 2797 s (``flow/run.sh``, build/flow/work). The whole run of
+faea60d, whose sequencer keeps a flat band as a fallback (6.4), gave a setup
+slack of 0.502 ns and a hold slack of 0.038 ns, with no violation.
 
 7 Electrical characteristics
 ============================
@@ -1171,7 +1175,8 @@ fast     ff       1.26 V  2.625 V  -40 C   bcs
 -----------------------------
 
 The tables below are generated from the run folders of the whole run of
-1811028, whose figures equal those of the whole run of 5752b0f. Each figure is the one that the row's bench printed at that corner,
+faea60d, whose figures equal those of the whole runs of 1811028 and 5752b0f
+apart from the logic's rows and the cal rows that it adds. Each figure is the one that the row's bench printed at that corner,
 in the unit of its limit. A mismatch row gives the range of its samples.
 "n/a" marks a corner that the row does not name, and "not measured" a corner
 that it names and for which the run gave no figure. The netlist column gives
@@ -1484,7 +1489,11 @@ comparators, which ctrim does not trim, and the pump lags most. A filter
 re-placed over C2, R2 and C3 without more transimpedance from the pump node
 to vctrl at 125 MHz at any corner gives at most 45.5 deg, and 50 deg needs
 4.6 dB more, which the reference spur does not leave (failure note "Model:
-phase margin taken at the pump's in-cycle gain").
+phase margin taken at the pump's in-cycle gain"). Trims that set every
+channel's loop gain exactly to nominal would give 52.47, 46.88 and
+53.25 deg at typical, slow and fast (the model bench's margins in the whole
+run of faea60d), so the trim's reading error alone does not account for the
+miss.
 
 7.7 Oscillator phase noise
 --------------------------
@@ -1717,6 +1726,7 @@ and fast.
        45.5 deg; 50 deg needs 4.6 dB more, which ref_spur does not leave.
        Without the pump's lag the margin at slow would be 49.6 deg, and a
        higher gain at crossover lowers it (38.0 deg at the held slope).
+       Exact trims would give 46.88 deg at slow.
    * - loop_fc_low
      - 1.344, 1.340, 1.389 MHz against at least 1.8 (model bench, same
        loop)
@@ -1731,6 +1741,13 @@ and fast.
        capacitance inside the up side that rides out during the pulse takes
        charge that reaches the filter only over later cycles (design review
        R24).
+   * - trim_gain_error
+     - 11.52, 10.81, 16.23 % against at most 5 (model bench, the logic's
+       cold-start settings of the whole run of faea60d)
+     - The logic reads the gain from the parabola through three tap counts
+       0.15 V apart, so a curve that is not a parabola between the taps
+       and a one-edge count error times the bend term leave the trim off
+       (design review R27).
 
 The stretch rows, which gate nothing, are missed as well. The systematic
 pump mismatch reaches 1.057 uA at fast against 1 uA (cp bench, extracted
@@ -1794,9 +1811,9 @@ The parts below are not built or not finished. Each stands in
        power-up.
    * - review_rows
      - Rows that the review of the loop in lock asks for are not built:
-       pulse_lock_gain on the pulse bench, pump_noise_up and pump_noise_idle,
-       and trim_gain_error (design review R24, R25 and R27).
+       pulse_lock_gain on the pulse bench, and pump_noise_up and
+       pump_noise_idle (design review R24 and R25).
    * - ci_time
-     - ``.ci/run`` took 5407 s (90.1 minutes) on 8 cores in the whole run of
-       5752b0f, against the 30 minutes that CI
-       aims at (README, section 4).
+     - ``.ci/run`` took 3778 s (63.0 minutes) on 8 cores in the whole run of
+       faea60d and 5407 s (90.1 minutes) in that of 5752b0f, against the
+       30 minutes that CI aims at (README, section 4).

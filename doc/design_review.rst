@@ -805,7 +805,8 @@ its state in the current tree.
      - Partly. The model bench's cold start and the cal bench run the
        logic's own calibration; the loop bench and the model's plan keep
        their own trim rule.
-     - Row trim_gain_error not built (signoff/pending, review_rows).
+     - Row trim_gain_error on the model bench, 11.5, 10.8 and 16.2 % against
+       5, listed in signoff/pending.
    * - R28
      - The vctrl watch and the accepted lock window are set on vctrl while
        the pump node saws about it.
@@ -854,7 +855,7 @@ its state in the current tree.
        delay, the margin is 44.9 deg at slow.
      - high
      - Open. A filter re-placed at the same reference spur gains 0.6 deg;
-       50 deg needs 4.6 dB more spur.
+       50 deg needs 4.6 dB more spur. Exact trims give 46.9 deg at slow.
      - Row phase_margin, listed in signoff/pending.
    * - C23
      - The model bench's corners take 30.1 to 33.4 minutes beside the rest

@@ -1046,6 +1046,7 @@ def lock_point(curve, volts, frequency):
 
 
 SAMPLE_DELAY = 0.5 / lf.F_REF           # s, the PFD samples the phase once a reference cycle
+NOMINAL_PRODUCT = 100e-6 * 80e6         # A Hz/V, the Icp Kvco that the trim aims at at 1.2 V
 
 
 def locked_loop(parts, f, gain, kvco, n):
@@ -1158,7 +1159,21 @@ def logic_margins(rows, cold_results, fit, parts, cp, width, lag):
             raise BenchError(f"channel {row['frequency'] / 1e9:.4f} GHz: {error}") from error
         fc, margin = lf.crossover(lambda f: locked_loop(parts, f, gain * np.exp(1j * lag), kvco, row["n"]))
         result.append({"frequency": row["frequency"], "band": band, "trim": trim, "vlock": vlock, "kvco": kvco,
-                       "gain": gain, "fc": fc, "pm": margin, "settings": source})
+                       "n": row["n"], "gain": gain, "fc": fc, "pm": margin, "settings": source})
+    return result
+
+
+def exact_trims(margins, parts, lag, vdd):
+    """Each channel's DC loop gain at its trim over the nominal product, and its margin with that gain exactly
+    nominal, the pump's gain at crossover scaled by the same factor."""
+    result = []
+    for row in margins:
+        error = (32 + row["trim"]) / 64 * 100e-6 * vdd / 1.2 * row["kvco"] / NOMINAL_PRODUCT
+        if not error > 0:
+            raise BenchError(f"channel {row['frequency'] / 1e9:.4f} GHz: loop gain {error} of nominal")
+        gain = row["gain"] / error * np.exp(1j * lag)
+        _, margin = lf.crossover(lambda f: locked_loop(parts, f, gain, row["kvco"], row["n"]))
+        result.append(dict(row, trim_error=error, pm_exact=margin))
     return result
 
 
@@ -1640,6 +1655,9 @@ def main():
     # root sum of squares of the sources above: an estimate, not a simulation of random jitter
     print(f"jitter_ps = {total * 1e12:.4f}")
     print(f"pm_deg = {least['pm']:.2f}")
+    exact = exact_trims(margins, parts, lag, fit["vdd"])
+    print(f"trim_gain_error_pct = {100 * max(abs(row['trim_error'] - 1) for row in exact):.2f}")
+    print(f"pm_exact_trim_deg = {min(row['pm_exact'] for row in exact):.2f}")
     print(f"pm_channel_ghz = {least['frequency'] / 1e9:.4f}")
     print(f"fc_min_mhz = {min(r['fc'] for r in margins) / 1e6:.3f}")
     print(f"fc_max_mhz = {max(r['fc'] for r in margins) / 1e6:.3f}")

@@ -155,17 +155,45 @@ def cold(band, trim, vctrl_mv):
     return {"band": band, "trim": trim, "vctrl_min_mv": vctrl_mv - 5, "vctrl_max_mv": vctrl_mv + 5}
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_logic_margins_take_the_logics_settings(order):
-    parts = fd.design()
+def two_channel_margins(order):
+    """Band 20 at trim 32 and 0.60 V, band 21 at trim 63 and 0.55 V, as the logic set them."""
     rows = [dict(channel(32, 100e-6), band=20), dict(channel(32, 100e-6), frequency=3.31e9, band=21)]
     results = [(cold(20, 32, 600), False), (cold(21, 63, 550), False)]
-    margins = mb.logic_margins(rows[::order], results[::order], flat_fit(), parts, halved_pump(), 0.2e-9, 0.0)
+    return mb.logic_margins(rows[::order], results[::order], flat_fit(), fd.design(), halved_pump(), 0.2e-9, 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_logic_margins_take_the_logics_settings(order):
+    margins = two_channel_margins(order)
     by_band = {item["band"]: item for item in margins}
     assert by_band[20]["trim"] == 32 and by_band[20]["gain"] == pytest.approx(50e-6, rel=1e-6)
     assert by_band[21]["trim"] == 63 and by_band[21]["gain"] == pytest.approx(50e-6 * 95 / 64, rel=1e-6)
     assert by_band[21]["vlock"] == pytest.approx(0.55) and by_band[21]["kvco"] == pytest.approx(80e6, rel=1e-9)
     assert mb.worst_margin(margins)["band"] == 21
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_exact_trims_undo_each_channels_gain_error(order):
+    exact = {item["band"]: item for item in mb.exact_trims(two_channel_margins(order), fd.design(), 0.0, 1.2)}
+    assert exact[20]["trim_error"] == pytest.approx(1.0, rel=1e-9)
+    assert exact[21]["trim_error"] == pytest.approx(95 / 64, rel=1e-9)
+    # at exactly nominal both channels have the trim-32 channel's margin
+    assert exact[20]["pm_exact"] == pytest.approx(exact[20]["pm"], abs=1e-9)
+    assert exact[21]["pm_exact"] == pytest.approx(exact[20]["pm"], abs=1e-3)
+    assert exact[21]["pm"] < exact[21]["pm_exact"] - 1
+
+
+def test_exact_trims_follow_the_supply():
+    parts = fd.design()
+    row = dict(mb.in_lock([channel(32, 100e-6)], parts, halved_pump(), 0.2e-9, 0.0)[0], trim=32)
+    assert mb.exact_trims([row], parts, 0.0, 1.14)[0]["trim_error"] == pytest.approx(0.95, rel=1e-9)
+
+
+def test_exact_trims_of_a_falling_curve_fail():
+    parts = fd.design()
+    row = dict(mb.in_lock([channel(32, 100e-6)], parts, halved_pump(), 0.2e-9, 0.0)[0], kvco=-80e6)
+    with pytest.raises(mb.BenchError):
+        mb.exact_trims([row], parts, 0.0, 1.2)
 
 
 def test_logic_margins_take_the_plan_where_the_cold_start_failed():

@@ -20,13 +20,13 @@ The loop bench closes the loop in two runs, as the specification allows for a lo
 
 The calibration takes the band nearest the channel at the middle force tap, reads the gain at the expected lock point from the three taps' counts, and trims the pump for 100 uA times 80 MHz/V. Where the lock point falls outside the taps or the gain outside the trim's quotients (31 to 99 sixty-fourths of the nominal current), it tries the other band that brackets the channel once. A band too flat for the trim (quotient 100 to 127) is taken at the largest trim when the other band cannot hold the channel, with its loop gain 0.75 to 1 of nominal, and only when neither band can be taken does the calibration fail. The cal bench runs that calibration in the logic itself (Verilator) on band frequencies from transistor runs of the oscillator at the three force taps, loaded as in the top level, for the 35 grid channels and for channel words through 3.20 to 3.36 GHz in 0.1 MHz steps. `make cal-crossings` runs it at all 24 crossings of process, supply (1.14 to 1.26 V, 2.375 to 2.625 V) and temperature (-40 and 125 C), and every word of the grid and of the sweep calibrates at all of them, with loop gains of 0.911 to 1.077 of nominal (run of 24a65a3, "stiquad crossing runs", section 9). Rows hold the grid and the sweep at the crossings where the tuning curves move furthest (cal_refused_hot, cal_refused_hot_low, cal_refused_cold, cal_span_hot, cal_span_hot_low, cal_span_cold).
 
-The model bench takes the pump's gain at the loop's crossover from a run of the PFD and pump into the filter whose lead is swept at fref/64: 0.71, 0.76 and 0.71 of the DC current at typical, slow and fast, lagging 2.5 to 4.7 deg. A lead leaves charge for the next few cycles, which the swung pulse run's in-cycle reading misses. The linear loop runs each channel at the band, trim and lock point of the logic's cold start, with the comparators' 0.088 pF on vctrl and half a reference period of PFD delay. On that loop the phase margin is 50.23, 44.91 and 50.05 deg, missed at slow, the loop crosses over at 1.34 to 1.64 MHz, under the plan's 2.0 MHz (row loop_fc_low), and the jitter estimate is 1.434, 1.542 and 1.611 ps, missed at slow and fast. A filter placed again at the same reference spur reaches 45.5 deg at best. On the same parts the margin falls as the loop gain rises, and without the pump's lag it would be 49.6 deg at slow, so the levers are the pump's lag at crossover and a filter placed for the real C2 and C3 at the plan's 2 MHz (`signoff/pending`, phase_margin, and design review R24).
+The model bench takes the pump's gain at the loop's crossover from a run of the PFD and pump into the filter whose lead is swept at fref/64: 0.71, 0.76 and 0.71 of the DC current at typical, slow and fast, lagging 2.5 to 4.7 deg. A lead leaves charge for the next few cycles, which the swung pulse run's in-cycle reading misses. The linear loop runs each channel at the band, trim and lock point of the logic's cold start, with the comparators' 0.088 pF on vctrl and half a reference period of PFD delay. On that loop the phase margin is 50.23, 44.91 and 50.05 deg, missed at slow, the loop crosses over at 1.34 to 1.64 MHz, under the plan's 2.0 MHz (row loop_fc_low), and the jitter estimate is 1.434, 1.542 and 1.611 ps, missed at slow and fast. A filter placed again at the same reference spur reaches 45.5 deg at best, and trims that set every channel's gain exactly would give 46.9 deg (whole run of faea60d). On the same parts the margin falls as the loop gain rises, and without the pump's lag it would be 49.6 deg at slow, so the levers are the pump's lag at crossover and a filter placed for the real C2 and C3 at the plan's 2 MHz (`signoff/pending`, phase_margin, and design review R24).
 
-In the whole run of 5752b0f the loop locks within 19.6, 8.55 and 17.1 ppm at typical, slow and fast in the worst of its last four 64-cycle windows, with no slip and no watch event in its last 256 cycles, the model agrees with the settling run within 11.6, 12.5 and 14.9 % of the step's peak, and the tone beyond 2 MHz is met at every corner (-45.9, -40.1 and -43.4 dBc). The lock figure at typical and the tone at slow pass by 0.4 ppm and 0.07 dB. The model's cold start calibrates and locks every grid channel at every corner, and the cal bench refuses none at the two crossings of its rows. The rows missed are phase_margin (at slow), loop_fc_low and pump_lock_gain (at every corner), jitter (at slow and fast), kvco_min and cport (the oscillator, at every corner), pulse_gain_high, pulse_linearity and pulse_step_settle (the pump under pulses), and ref_spur (at fast, -58.4 dBc). Each stands in `signoff/pending` with its analysis. No release run was made on this tree. The datasheet is doc/datasheet.rst.
+In the whole runs of 5752b0f and faea60d the loop locks within 19.6, 8.55 and 17.1 ppm at typical, slow and fast in the worst of its last four 64-cycle windows, with no slip and no watch event in its last 256 cycles, the model agrees with the settling run within 11.6, 12.5 and 14.9 % of the step's peak, and the tone beyond 2 MHz is met at every corner (-45.9, -40.1 and -43.4 dBc). The lock figure at typical and the tone at slow pass by 0.4 ppm and 0.07 dB. The model's cold start calibrates and locks every grid channel at every corner, and in the run of faea60d the cal bench refuses no channel of the grid or the sweep at the three crossings of its rows. The rows missed are phase_margin (at slow), loop_fc_low and pump_lock_gain (at every corner), jitter (at slow and fast), kvco_min and cport (the oscillator, at every corner), pulse_gain_high, pulse_linearity and pulse_step_settle (the pump under pulses), and ref_spur (at fast, -58.4 dBc). Row trim_gain_error, added after those runs, reads 11.52, 10.81 and 16.23 % against at most 5 on the model bench's margins of the run of faea60d, so the logic's trims leave the loop gain up to 16 % off nominal. Each stands in `signoff/pending` with its analysis. No release run was made on this tree. The datasheet is doc/datasheet.rst.
 
 ## 2 Results
 
-The table below comes from `scripts/results_table.py` applied to the spec/values.csv of the whole run of commit 5752b0f (`.ci/run` on a clean clone). signoff/cp.toml ended in SIGNOFF PASS. The spec check of signoff/stiquad.toml passed 48 of 58 items, with every failed row on the pending list, and its faults check caught all four planted faults. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical. The two cal rows are held at the temperature given beside their corner.
+The table below comes from `scripts/results_table.py` applied to the spec/values.csv of the whole run of commit faea60d (`.ci/run` on a clean clone). Apart from the logic's rows and the four cal rows added in that commit, its figures equal those of the whole run of 5752b0f. signoff/cp.toml ended in SIGNOFF PASS. The spec check of signoff/stiquad.toml passed 52 of 62 items, with every failed row on the pending list, and its faults check caught all four planted faults. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical. The cal rows are held at the temperature and supplies given beside their corner.
 
 | Row | Unit, netlist | typical | slow | fast |
 |---|---|---|---|---|
@@ -51,11 +51,11 @@ The table below comes from `scripts/results_table.py` applied to the spec/values
 | power | mW, schematic | 57.99 |  |  |
 | model_agreement | %, schematic | 11.57 | 12.48 | 14.86 |
 | logic_bench | configured | 0 |  |  |
-| logic_cases | configured | 14 |  |  |
+| logic_cases | configured | 15 |  |  |
 | reset | configured | 0 |  |  |
 | bringup | configured | 0 |  |  |
-| setup_slack | ns, configured | 0.5467 |  |  |
-| hold_slack | ns, configured | 0.0545 |  |  |
+| setup_slack | ns, configured | 0.5018 |  |  |
+| hold_slack | ns, configured | 0.0382 |  |  |
 | route_violations | configured | 0 |  |  |
 | kvco_min | MHz/V, schematic | 50.51 | 40.15 | 47.26 |
 | kvco_max | MHz/V, schematic | 90.98 | 84.91 | 99.55 |
@@ -89,6 +89,10 @@ The table below comes from `scripts/results_table.py` applied to the spec/values
 | loop_fc_low | MHz, schematic | 1.344 | 1.34 | 1.389 |
 | loop_fc_high | MHz, schematic | 1.558 | 1.612 | 1.643 |
 | cal_refused_hot | schematic |  |  | 0 (temp=125) |
+| cal_refused_hot_low | schematic |  |  | 0 (temp=125 vcc=2.375 vdd=1.14) |
+| cal_span_hot | MHz, schematic |  |  | 0 (temp=125) |
+| cal_span_hot_low | MHz, schematic |  |  | 0 (temp=125 vcc=2.375 vdd=1.14) |
+| cal_span_cold | MHz, schematic |  | 0 (temp=-40) |  |
 | cal_refused_cold | schematic |  | 0 (temp=-40) |  |
 
 The loop bench's own figures at each corner are given below, from the same run. The settling run's lock figure is the worst of its last four 64-cycle windows, the model's step response is compared with the settling run's over all its reference cycles, and the ten transistor cycles give the divisions, the corrections and the power.
@@ -196,7 +200,7 @@ Each bench run takes one slot of signoff's eight. The flow runs three threads, t
 
 Signoff starts the benches in the order of their rows, the specification's first. The vco bench holds three slots for its first 22 to 33 minutes, the loop bench's fast corner starts when the first of them ends, the flow 34 minutes in, and the pump's pulse bench, whose rows are the project's own, 44 minutes in. The flow then runs alone for the last 8 minutes. The model bench's longest run is its tone run of the PFD and pump into the filter, 68 reference cycles on the extracted pump, 9 minutes alone; its corners run near 30 minutes beside the rest, against the 60 minutes of its time-out. In the faults check the filter's R1 fault runs the model bench again at all three corners, two of them at a time, while the logic, bring-up and C1-plate faults run beside it.
 
-The whole `.ci/run` took 5407 s (90.1 minutes) on a clean clone of 5752b0f, three times the 30 minutes that CI aims at (`signoff/pending`, ci_time): set-up and signoff/cp.toml about 110 s, the spec check of signoff/stiquad.toml 3699 s and its faults check 1595 s, with the unit tests (630 in 324 s) beside them. `.ci/run` on a clean clone of 1811028, which adds the bench and table changes of this revision, took 5291 s (spec check 3639 s, faults check 1554 s) and gave the same figures to the last digit. Through most of the spec check every core is busy, so its length follows the CPU that its runs need, some 30 % of it in the model bench, a fifth in the loop bench and a tenth in the vco bench; in the faults check the cores are mostly idle while the model bench's runs follow one another. In the whole run of 9be394a the faults check found cold_start failing without the fault; in this run the model bench's corners took 30.1 to 33.4 minutes beside the rest of the sign-off, past its former 30-minute time-out, and locked every channel at every corner, so its time-out is now 60 minutes, and the vco bench's, whose fast corner took 32.5 minutes against 40, 60 as well.
+The whole `.ci/run` took 3778 s (63.0 minutes: spec check 2485 s, faults check 1221 s, 652 unit tests in 197 s) on a clean clone of faea60d, twice the 30 minutes that CI aims at (`signoff/pending`, ci_time). On a clean clone of 5752b0f it took 5407 s (90.1 minutes): set-up and signoff/cp.toml about 110 s, the spec check of signoff/stiquad.toml 3699 s and its faults check 1595 s, with the unit tests (630 in 324 s) beside them. `.ci/run` on a clean clone of 1811028, which adds the bench and table changes of this revision, took 5291 s (spec check 3639 s, faults check 1554 s) and gave the same figures to the last digit. Through most of the spec check every core is busy, so its length follows the CPU that its runs need, some 30 % of it in the model bench, a fifth in the loop bench and a tenth in the vco bench; in the faults check the cores are mostly idle while the model bench's runs follow one another. In the whole run of 9be394a the faults check found cold_start failing without the fault; in this run the model bench's corners took 30.1 to 33.4 minutes beside the rest of the sign-off, past its former 30-minute time-out, and locked every channel at every corner, so its time-out is now 60 minutes, and the vco bench's, whose fast corner took 32.5 minutes against 40, 60 as well.
 
 ## 5 Registers
 
