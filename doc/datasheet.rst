@@ -960,8 +960,10 @@ needed at the temperature ends, hot with fast devices and cold with slow
 ones, and there the drift that can follow moves the lock point back towards
 vfrc_mid. A channel taken on a flat band at the end code (6.4) is the
 exception. It lies below vfrc_mid hot, and cooling moves it further down, so
-the watch steps it to the band below, whose upper half is steeper, with trim
-63 kept and the loop gain above nominal until the next calibration. The room
+enough cooling makes the watch step it to the band below, whose upper half
+is steeper, with trim
+63 kept, which can set the loop gain above nominal there until the next
+calibration (not simulated). The room
 is smaller than the whole drift where the lock point lies off centre or the
 gain is high, and the watch on vctrl covers the rest.
 
