@@ -40,6 +40,11 @@ def channel_word(frequency):
     return nint, x, F_REF * (nint + x / MODULUS)
 
 
+def trim_loop_gain(trim, vdd, kvco):
+    """Icp Kvco at a pump trim over 100 uA x 80 MHz/V, Icp following vdd."""
+    return (32 + trim) / 64 * vdd / 1.2 * kvco / 80e6
+
+
 # ----------------------------------------------------------------------------
 # Phase margin
 # ----------------------------------------------------------------------------

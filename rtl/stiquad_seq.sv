@@ -372,9 +372,11 @@ module stiquad_seq #(
 
     // quotients past the trim's reach take its end codes
     logic [5:0] trim_code;
+    logic       quotient_flat;
     assign trim_code = quotient < 7'd32 ? 6'd0
                      : quotient > 7'd95 ? 6'd63
                      : 6'(quotient - 7'd32);
+    assign quotient_flat = !quotient_over && quotient > QUOTIENT_MAX;
 
     // ------------------------------------------------------------------------
     // Watch on vctrl
@@ -670,13 +672,12 @@ module stiquad_seq #(
                                     if (!quotient_over && quotient >= QUOTIENT_MIN
                                             && quotient <= QUOTIENT_MAX) begin
                                         take(band, trim_code);
-                                    end else if (!quotient_over && quotient > QUOTIENT_MAX
-                                            && retried) begin
+                                    end else if (quotient_flat && retried) begin
                                         take(band, 6'd63);
                                     end else if (retried && flat_seen) begin
                                         take(flat_band, 6'd63);
                                     end else begin
-                                        flat_seen <= !quotient_over && quotient > QUOTIENT_MAX;
+                                        flat_seen <= quotient_flat;
                                         flat_band <= band;
                                         other_band(FAIL_GAIN_RANGE, lock_error < 32'sd0);
                                     end

@@ -358,7 +358,7 @@ def loop_gain(table, band, taps, vlock, trim, vdd):
     d1, d2 = mid - low, high - mid
     x = (vlock - taps[1]) / step
     kvco = ((d1 + d2) / 2 + (d2 - d1) * x) / step
-    return (32 + trim) / 64 * vdd / 1.2 * kvco / 80e6
+    return lf.trim_loop_gain(trim, vdd, kvco)
 
 
 # ----------------------------------------------------------------------------

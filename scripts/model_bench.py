@@ -1046,7 +1046,6 @@ def lock_point(curve, volts, frequency):
 
 
 SAMPLE_DELAY = 0.5 / lf.F_REF           # s, the PFD samples the phase once a reference cycle
-NOMINAL_PRODUCT = 100e-6 * 80e6         # A Hz/V, the Icp Kvco that the trim aims at at 1.2 V
 
 
 def locked_loop(parts, f, gain, kvco, n):
@@ -1168,7 +1167,7 @@ def exact_trims(margins, parts, lag, vdd):
     nominal, the pump's gain at crossover scaled by the same factor."""
     result = []
     for row in margins:
-        error = (32 + row["trim"]) / 64 * 100e-6 * vdd / 1.2 * row["kvco"] / NOMINAL_PRODUCT
+        error = lf.trim_loop_gain(row["trim"], vdd, row["kvco"])
         if not error > 0:
             raise BenchError(f"channel {row['frequency'] / 1e9:.4f} GHz: loop gain {error} of nominal")
         gain = row["gain"] / error * np.exp(1j * lag)

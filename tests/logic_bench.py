@@ -15,6 +15,9 @@ BUILD = ROOT / "build" / "logic" / "bench"
 FIT   = MODEL / "fit" / "typical.svh"
 SLOW  = MODEL / "fit" / "slow.svh"
 
+sys.path.insert(0, str(MODEL))
+import loop_figures as lf  # noqa: E402
+
 LOGIC = ["sync_bits.sv", "reset_sync.sv", "edge_counter.sv", "divider.sv",
          "lock_detect.sv", "stiquad_seq.sv", "stiquad_regs.sv", "hk_mash.sv",
          "pword.sv", "stiquad_logic.sv"]
@@ -59,7 +62,6 @@ def flat_gain(v):
 
 # The loop gain is held to 5 % of Icp Kvco = 100 uA x 80 MHz/V
 GAIN_TOLERANCE = 0.05
-NOMINAL_PRODUCT = 80e6
 
 # A band too flat for the trim runs at the end code, 95 over a quotient of
 # at most 127
@@ -229,8 +231,7 @@ def run(image, **settings):
 # ----------------------------------------------------------------------------
 
 def loop_gain(figures, kvco_at, vdd=1.2):
-    icp_share = (32 + figures["trim"]) / 64 * vdd / 1.2
-    return icp_share * kvco_at(figures["vctrl_mv"] * 1e-3) / NOMINAL_PRODUCT
+    return lf.trim_loop_gain(figures["trim"], vdd, kvco_at(figures["vctrl_mv"] * 1e-3))
 
 
 def settled_in_lock(figures):
