@@ -910,7 +910,7 @@ every crossing of process, supply and temperature that the cal bench ran,
 each swept in 0.1 MHz steps through the logic (stiquad crossing runs,
 section 9). At fast devices and 125 C the least loop gain over the sweep is
 0.958 at vdd 1.26 V and 0.951 at 1.14 V (cal bench runs of 24a65a3,
-build/c31b). On the same band tables with each band's chords scaled to 0.88
+build/c31b, band frequencies from the schematic oscillator). On the same band tables with each band's chords scaled to 0.88
 about vfrc_mid, the sweep still refuses none, at a least gain of 0.762 and
 0.816, and at 0.80 of the chords it refuses 10.5 and 1.3 MHz (sweeps of the
 logic of 24a65a3 on the band tables of build/c31).
