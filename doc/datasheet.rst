@@ -654,7 +654,7 @@ Bits      Field           Meaning
 [3:0]     state           sequencer state, table below
 [4]       locked          lock detected
 [5]       busy            calibration or band step in progress
-                          (states 1 to 11 and 14)
+                          (states 1 to 11)
 [6]       cal_fail        calibration failed, loop left open
 [10:7]    fail_cause      cause of the last cal_fail, table below
 [15:11]   band            oscillator band in use
@@ -678,7 +678,7 @@ Code  State        Code  State
 3     BAND_COUNT   11    PRESET
 4     BAND_PICK    12    CLOSED
 5     TAP_SETTLE   13    FAIL
-6     TAP_COUNT    14    STEP
+6     TAP_COUNT
 7     KVCO_CALC
 ====  ===========  ====  ===========
 
@@ -960,10 +960,8 @@ needed at the temperature ends, hot with fast devices and cold with slow
 ones, and there the drift that can follow moves the lock point back towards
 vfrc_mid. A channel taken on a flat band at the end code (6.4) is the
 exception. It lies below vfrc_mid hot, and cooling moves it further down, so
-enough cooling makes the watch step it to the band below, whose upper half
-is steeper, with trim
-63 kept, which can set the loop gain above nominal there until the next
-calibration (not simulated). The room
+enough cooling makes the watch step it to the band below, whose gain is
+measured again there (not simulated for a flat-band channel). The room
 is smaller than the whole drift where the lock point lies off centre or the
 gain is high, and the watch on vctrl covers the rest.
 
@@ -977,17 +975,28 @@ when the counter reaches 255, so the modulator's ripple on vctrl neither
 holds it off nor trips it. It runs whether or not auto_relock is set.
 
 On a trip the logic raises band_step (IRQ_STATUS[5]) and steps the band by
-one, down when vctrl is low and up when it is high. In state STEP the
-filter is forced to vfrc_mid, the PFD is held and the modulator is off for
-the settle cycles of TIMING. Trim and ctrim are kept, no calibration is made,
-and cal_done is not raised. The loop then closes as after calibration, and
-the lock interrupt follows once lock is declared again. Lock is lost for at
-most 5000 reference cycles (40 us) a step with TIMING at its reset value. At
+one, down when vctrl is low and up when it is high. The lock point moves by
+most of a band on the new band, and with it the oscillator's gain, so the
+logic measures the gain again. With the PFD held and the modulator off it
+counts at the three force taps and sets the trim from the counts, as the
+calibration does (6.4), from TAP_SETTLE through PRESET. The RC result and
+ctrim are kept, and cal_done is not raised. A lock point outside the force
+taps or a gain outside the trim's range is handled as in the calibration,
+so the step may end on the other neighbour, on a flat band at trim 63, or in
+cal_fail. The loop then closes as after calibration, and the lock interrupt
+follows once lock is declared again. Lock is lost for at most 66440
+reference cycles (0.53 ms) a step with TIMING at its reset value. At
 band 0 with vctrl low, or band 31 with vctrl high, there is no band to step
 to, and the logic raises band_step and starts a relock instead (band search
 and gain measurement with the RC result kept, about 1.2 ms with the loop
 open). The end bands lie about 100 MHz outside the channels, so this is not
 expected in use.
+
+In the logic bench's temperature ramps the loop gain after a step lies 5.8
+to 8.6 % above nominal (row step_gain_error, 6.10). That is the error of the
+gain reading from three tap counts, the cause of trim_gain_error as well.
+The same ramps on the logic of 01e847a, which kept the trim, gave up to
+13.3 %.
 
 6.8 Channel change and recalibration
 ------------------------------------
@@ -1011,9 +1020,11 @@ channel_error and its interrupt and changes nothing else.
 ----------------
 
 The self-checking logic bench closes the logic around the loop model at its
-typical fit. The table gives its 15 cases in the whole run of faea60d,
-which passed them all. The 14 cases that the whole run of 5752b0f had gave
-the same outcomes there.
+typical fit, and at its slow fit for one temperature case. The table gives
+its 16 cases in a run of the bench on the logic that measures the gain again
+after a band step (python3 tests/logic_bench.py, build/logic/bench), which
+passed them all. The 14 cases before the temperature case on the typical
+fit gave the outcomes of the whole run of faea60d, apart from slow_drift.
 
 .. list-table::
    :header-rows: 1
@@ -1046,7 +1057,8 @@ the same outcomes there.
    * - clamped_short
      - 1 lock, 1 loss, cal_fail
    * - slow_drift
-     - 3 locks (two after band steps), 1 loss, cal_fail
+     - 1 lock, ended by a band step whose gain measurement the drift
+       spoils, then cal_fail
    * - dropping_divider
      - trim 33, loop gain 1.022 with edges dropped above 3.40 and 3.37 GHz
    * - channel_change
@@ -1055,12 +1067,19 @@ the same outcomes there.
      - 1 loss, 2 calibrations
    * - bad_channel
      - channel_error raised
-   * - temperature
+   * - temperature_slow
      - On the slow fit, three channels (3.3000, 3.2653 and 3.2318 GHz)
-       ramped from 125 to -40 C in 150000 cycles, held 20000 cycles and
-       ramped back. Each stepped down once and up once, with band_step
-       raised, no loss and no recalibration. Lock was lost for at most 4390
-       cycles against 5000, and vctrl stayed within 339 to 800 mV in lock.
+       ramped from 125 to -40 C over 150000 cycles in lock, held 20000
+       cycles and ramped back. The ramp stands still while the PFD is held,
+       so the tap counts of a step see one temperature. Each channel stepped
+       down once and up once, with band_step raised, no loss and no
+       recalibration. Lock was lost for at most 66240 cycles against 66440,
+       vctrl stayed within 332 to 802 mV in lock, and the loop gain after
+       the steps was 1.058 to 1.086.
+   * - temperature_typical
+     - The same ramp and channels on the typical fit. Each stepped down
+       once, lock was lost for at most 66199 cycles, vctrl stayed within 353
+       to 823 mV, and the loop gain after the step was 1.072 to 1.077.
 
 6.11 Bring-up run
 -----------------

@@ -729,8 +729,9 @@ figures that show each, and its state.
      - An up-down counter of cycles past a tap, acting at 255 (failure note
        "Logic: the watch on vctrl never tripped under the modulator's
        ripple").
-     - Logic bench case temperature_ramp: lock lost for at most 4449
-       cycles a band step, no recalibration.
+     - Logic bench cases temperature_slow and temperature_typical: lock
+       lost for at most 66240 cycles a band step, which now measures the
+       gain again (R29), no recalibration.
    * - C18
      - The filter's R1 times C1 was judged only inside the loop and the
        model, so a filter drawn outside the reach of its capacitor trim
@@ -812,16 +813,18 @@ its state in the current tree.
        the pump node saws about it.
      - medium
      - Open.
-     - pump_node_low and pump_node_high at the 3.30 GHz lock point only.
+     - pump_node_low and pump_node_high at the 3.30 GHz lock point only,
+       listed in signoff/pending (watch_taps).
    * - R29
      - A band step keeps the trim while the gain at the new lock point
        differs (1.26 times at typical).
      - medium
-     - Open. The sequencer keeps trim and ctrim on a band step. A channel
-       taken on a flat band at the end code (C24) is stepped down as it
-       cools and keeps trim 63 there.
-     - Logic bench case temperature checks lock and vctrl, not the gain
-       after a step.
+     - A band step measures the gain at the three taps of the new band and
+       sets the trim again, keeping ctrim, so lock is lost for 0.53 ms a
+       step instead of 40 us.
+     - Row step_gain_error on the logic bench's temperature ramps (typical
+       and slow fits): 8.59 % against 5, 13.3 % with the trim kept; the rest
+       is the tap reading's own error (R27), listed in signoff/pending.
 
 9 Cases found after the review of the loop in lock
 ==================================================

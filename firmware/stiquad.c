@@ -230,8 +230,7 @@ static int wait_lock(stiquad_dev *dev)
         take_status(dev, status);
         if (STQ_STATUS_LOCKED(status))
             break;
-        if (STQ_STATUS_STATE(status) != STQ_STATE_CLOSED
-                && STQ_STATUS_STATE(status) != STQ_STATE_STEP)
+        if (STQ_STATUS_STATE(status) != STQ_STATE_CLOSED && !STQ_STATUS_BUSY(status))
             return STQ_ERR_STATE;
         delay(dev, POLL_US);
     }
@@ -350,8 +349,8 @@ int stiquad_check_lock(stiquad_dev *dev)
     if (STQ_STATUS_CAL_FAIL(status))
         return STQ_ERR_CAL_FAIL;
 
-    /* a band step reopens the loop for some 40 us and keeps the calibration */
-    if (STQ_STATUS_STATE(status) == STQ_STATE_STEP)
+    /* a band step measures the gain again with the loop open for about 0.5 ms */
+    if (STQ_STATUS_BUSY(status) && (irq & STQ_IRQ_BAND_STEP))
         return STQ_ERR_NOT_LOCKED;
     if (STQ_STATUS_STATE(status) != STQ_STATE_CLOSED)
         return STQ_ERR_STATE;

@@ -70,7 +70,6 @@
 #define STQ_STATE_OFF          0u
 #define STQ_STATE_CLOSED       12u
 #define STQ_STATE_FAIL         13u
-#define STQ_STATE_STEP         14u
 
 #define STQ_BANDS              32u
 #define STQ_BAND_SETTLE        64u

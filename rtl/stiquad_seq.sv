@@ -80,8 +80,7 @@ module stiquad_seq #(
         S_RC_PICK     = 4'd10,
         S_PRESET      = 4'd11,
         S_CLOSED      = 4'd12,
-        S_FAIL        = 4'd13,
-        S_STEP        = 4'd14
+        S_FAIL        = 4'd13
     } state_t;
 
     localparam logic [3:0] FAIL_NONE        = 4'd0;
@@ -232,6 +231,7 @@ module stiquad_seq #(
     logic               retried;
     logic               flat_seen;
     logic [4:0]         flat_band;
+    logic               stepping;
     logic [15:0]        tap_count [3];
     logic signed [35:0] scaled_mid;
     logic signed [35:0] scaled_low;
@@ -423,6 +423,7 @@ module stiquad_seq #(
         frc_sel        <= TAP_MID;
         pfd_hold       <= 1'b1;
         trim           <= TRIM_NOMINAL;
+        stepping       <= 1'b0;
     endtask
 
     // A lock point outside the force taps, or a gain outside the trim's
@@ -467,6 +468,7 @@ module stiquad_seq #(
         band         <= '0;
         retried      <= 1'b0;
         flat_seen    <= 1'b0;
+        stepping     <= 1'b0;
         cal_fail     <= 1'b0;
         fail_cause   <= FAIL_NONE;
         cal_up       <= 1'b0;
@@ -492,6 +494,7 @@ module stiquad_seq #(
             retried        <= 1'b0;
             flat_seen      <= 1'b0;
             flat_band      <= '0;
+            stepping       <= 1'b0;
             for (int k = 0; k < 3; k++)
                 tap_count[k] <= '0;
             scaled_mid     <= '0;
@@ -541,6 +544,7 @@ module stiquad_seq #(
                 rc_valid     <= 1'b0;
                 cal_fail     <= 1'b0;
                 fail_cause   <= FAIL_NONE;
+                stepping     <= 1'b0;
             end else if (state == S_OFF) begin
                 state <= S_START;
                 en    <= 1'b1;
@@ -746,38 +750,36 @@ module stiquad_seq #(
                             frc            <= 1'b0;
                             pfd_hold       <= 1'b0;
                             modulator_on   <= 1'b1;
-                            cal_done_event <= 1'b1;
+                            cal_done_event <= !stepping;
+                            stepping       <= 1'b0;
                         end
                     end
 
-                    // A band step opens the loop at vfrc_mid on the next
-                    // band and keeps trim and ctrim. The end bands have no
-                    // neighbour, so there the watch starts a relock.
+                    // A band step measures the gain again on the next band,
+                    // because the lock point moves by most of a band and the
+                    // gain with it. ctrim is kept and cal_done is not raised.
+                    // The end bands have no neighbour, so there the watch
+                    // starts a relock.
                     S_CLOSED: begin
                         if (loss && auto_relock) begin
                             search(1'b0);
                         end else if (watch_trip) begin
                             track_event <= 1'b1;
                             if (watch_high ? band != 5'd31 : band != 5'd0) begin
-                                state        <= S_STEP;
+                                state        <= S_TAP_SETTLE;
                                 timer        <= '0;
                                 band         <= watch_high ? band + 1'b1 : band - 1'b1;
+                                tap          <= TAP_LO;
+                                retried      <= 1'b0;
+                                flat_seen    <= 1'b0;
+                                stepping     <= 1'b1;
                                 frc          <= 1'b1;
-                                frc_sel      <= TAP_MID;
+                                frc_sel      <= TAP_LO;
                                 pfd_hold     <= 1'b1;
                                 modulator_on <= 1'b0;
                             end else begin
                                 search(1'b0);
                             end
-                        end
-                    end
-
-                    S_STEP: begin
-                        if (timer >= {1'b0, settle_cycles}) begin
-                            state        <= S_CLOSED;
-                            frc          <= 1'b0;
-                            pfd_hold     <= 1'b0;
-                            modulator_on <= 1'b1;
                         end
                     end
 

@@ -29,6 +29,8 @@ FIELDS = ["state", "locked", "cal_fail", "fail_cause", "band", "trim", "ctrim",
           "last_done", "closed_at", "cycles", "vctrl_mv", "fb_edges_tail", "tail_cycles",
           "longest_lock", "railed", "step_events", "longest_gap", "vctrl_min_mv",
           "vctrl_max_mv"]
+STEP_SLOTS = 4
+FIELDS += [f"step{k}_{name}" for k in range(STEP_SLOTS) for name in ("band", "trim", "vctrl_mv")]
 
 STATE_CLOSED = 12
 STATE_FAIL   = 13
@@ -243,9 +245,10 @@ def settled_in_lock(figures):
 # A lock held this long has outlived a whole frequency window with the fault
 LOCK_HELD = 70000
 
-# Lock lost for a band step, in reference cycles: the settling time at its
-# reset value (4096), acquisition and the 256 clean cycles of lock
-STEP_GAP = 5000
+# Lock lost for a band step, in reference cycles: three tap counts of 16384
+# each after the settling time at its reset value (4096), then the preset's
+# settling, acquisition and the 256 clean cycles of lock within 5000
+STEP_GAP = 3 * (4096 + 16384) + 5000
 
 # Pump's matched range, mV
 VCTRL_LOW  = 300
@@ -253,10 +256,12 @@ VCTRL_HIGH = 900
 
 
 def lock_never_wrong(figures):
-    """No lock, or every lock lost within a frequency window."""
+    """No lock, or every lock ended within a frequency window, by a loss or
+    by a band step whose gain measurement the fault then spoils."""
     if figures["lock_events"] == 0:
         return True
-    return figures["loss_events"] >= 1 and figures["longest_lock"] < LOCK_HELD
+    ended = figures["loss_events"] + figures["step_events"] >= 1
+    return ended and figures["longest_lock"] < LOCK_HELD
 
 
 def temperature_failures(figures):
@@ -280,11 +285,33 @@ def temperature_failures(figures):
     return failures
 
 
+def step_gains(figures, kvco_at):
+    """Loop gains in the locks that follow band steps, with kvco_at(band, v)
+    the local gain of the fit, and the steps that have no lock to judge.
+    The gains are judged by their own row, not by the case."""
+    failures = []
+    gains = []
+    expected = min(figures["step_events"], STEP_SLOTS)
+    for k in range(STEP_SLOTS):
+        band = figures[f"step{k}_band"]
+        if k >= expected:
+            if band >= 0:
+                failures.append(f"step {k} sampled with only {figures['step_events']} steps")
+            continue
+        if band < 0:
+            failures.append(f"no lock sampled after step {k}")
+            continue
+        step = dict(trim=figures[f"step{k}_trim"], vctrl_mv=figures[f"step{k}_vctrl_mv"])
+        gains.append(loop_gain(step, lambda v: kvco_at(band, v)))
+    return gains, failures
+
+
 class Case:
     def __init__(self, name):
         self.name = name
         self.failures = []
         self.runs = 0
+        self.step_gains = []
 
     def check(self, condition, what):
         if not condition:
@@ -396,9 +423,9 @@ def dr4_case(image, name, **settings):
         case.check(figures["railed"] == 1, "the clamp left the top of the band free")
     case.check(lock_never_wrong(figures),
                f"lock held {figures['longest_lock']} cycles ({figures['lock_events']} locks, "
-               f"{figures['loss_events']} losses)")
+               f"{figures['loss_events']} losses, {figures['step_events']} band steps)")
     return case, (f"{figures['lock_events']} locks, {figures['loss_events']} losses, "
-                  f"cal_fail {figures['cal_fail']}")
+                  f"{figures['step_events']} band steps, cal_fail {figures['cal_fail']}")
 
 
 def divider_case(image, fit_text):
@@ -450,24 +477,28 @@ def bad_channel_case(image):
     return case, "channel error flagged"
 
 
-# channels on the slow fit that step down as they cool and up as they warm
+# channels that step down as they cool, and on the slow fit up again as they
+# warm
 CHANNELS_TEMPERATURE = [CHANNEL_3300, channel_word(26, 1000), channel_word(25, 7000)]
 
 
-def temperature_case(image, channels):
-    # slow and hot to slow and cold in 1.2 ms, held, and back
-    case = Case("temperature")
+def temperature_case(image, fit_text, channels, name):
+    # hot to cold in 1.2 ms, held, and back
+    case = Case(name)
     details = []
     steps = 0
     for word in channels:
-        figures = run(image, cycles=560000, channel=word, cool_after=20000,
+        figures = run(image, cycles=700000, channel=word, cool_after=20000,
                       cool_cycles=150000, cold_cycles=20000)
         case.runs += 1
         steps += figures["step_events"]
         where = f"{125e6 * ((word >> 13) + (word & 8191) / 8191) / 1e9:.4f} GHz"
-        for failure in temperature_failures(figures):
+        gains, failures = step_gains(figures, lambda band, v: kvco_of_fit(fit_text, band, v))
+        for failure in temperature_failures(figures) + failures:
             case.check(False, f"{where}: {failure}")
+        case.step_gains += gains
         details.append(f"{where} band {figures['band']}, {figures['step_events']} steps, "
+                       f"gain after them {', '.join(f'{gain:.3f}' for gain in gains) or 'none'}, "
                        f"gap {figures['longest_gap']} cycles, vctrl {figures['vctrl_min_mv']} to "
                        f"{figures['vctrl_max_mv']} mV")
     case.check(steps > 0, "no channel needed a band step, so the watch was not exercised")
@@ -475,7 +506,7 @@ def temperature_case(image, channels):
 
 
 def kvco_of_fit(text, band, v):
-    """Local gain of the typical fit's band at v, from its table."""
+    """Local gain of a fit's band at v, from its table."""
     values = []
     for point in range(7):
         match = re.search(rf"^\s*{band * 100 + point}\s*:\s*return\s*([-+0-9.eE]+);", text, re.M)
@@ -484,6 +515,15 @@ def kvco_of_fit(text, band, v):
         values.append(float(match.group(1)))
     gains = [(values[k + 1] - values[k]) / 0.1 for k in range(6)]
     return smooth_gain(gains, v)
+
+
+def step_gain_error_pct(results):
+    """Largest departure from nominal of the loop gain after a band step,
+    over every case that stepped."""
+    gains = [gain for case, _ in results for gain in case.step_gains]
+    if not gains:
+        raise ValueError("no band step was sampled, so the gain after a step has no figure")
+    return 100 * max(abs(gain - 1) for gain in gains)
 
 
 # ----------------------------------------------------------------------------
@@ -495,8 +535,9 @@ def main():
     logic_top = (RTL / "stiquad_logic.sv").read_text()
     nominal = int(re.search(r"RAMP_NOMINAL_RESET = 16'd(\d+)", logic_top).group(1))
     fit_text = base[base.index("function automatic real vco_table("):]
+    slow_text = SLOW.read_text()
     image = build(variant_text(base))
-    slow_image = build(variant_text(SLOW.read_text()), "slow")
+    slow_image = build(variant_text(slow_text), "slow")
 
     phases = [float(x) for x in os.environ.get("LOGIC_PHASES", "0 2 4 6").split()]
     results = [
@@ -514,7 +555,8 @@ def main():
         channel_change_case(image),
         relock_case(image),
         bad_channel_case(image),
-        temperature_case(slow_image, CHANNELS_TEMPERATURE),
+        temperature_case(slow_image, slow_text, CHANNELS_TEMPERATURE, "temperature_slow"),
+        temperature_case(image, base, CHANNELS_TEMPERATURE, "temperature_typical"),
     ]
 
     failures = 0
@@ -526,6 +568,7 @@ def main():
         failures += len(case.failures)
     print(f"cases = {len(results)}")
     print(f"failures = {failures}")
+    print(f"step_gain_error_pct = {step_gain_error_pct(results):.2f}")
 
 
 if __name__ == "__main__":

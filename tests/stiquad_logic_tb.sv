@@ -168,12 +168,19 @@ module stiquad_logic_tb;
     end
 
     // Temperature ramp from the fit to the cold end and back, one step in
-    // 64 cycles
+    // 64 cycles. The ramp stands still while the PFD is held, so the three
+    // tap counts of a band step see one temperature. It crosses the whole
+    // range in about a millisecond, and would otherwise move the curve by
+    // some 6 MHz during the counts.
+    int ramp_cycles = 0;
+
     always @(posedge refclk) begin
         int elapsed;
         real share;
         if (cool_after >= 0 && closed_at >= 0 && cool_cycles > 0 && cycle % 64 == 0) begin
-            elapsed = cycle - closed_at - cool_after;
+            if (!pfd_hold)
+                ramp_cycles = ramp_cycles + 64;
+            elapsed = ramp_cycles - cool_after;
             if (elapsed <= 0)
                 share = 0.0;
             else if (elapsed < cool_cycles)
@@ -223,6 +230,24 @@ module stiquad_logic_tb;
 
     localparam int TAIL = 8192;
 
+    // band, trim and vctrl a while into each lock that follows a band step
+    localparam int STEP_SLOTS  = 4;
+    localparam int STEP_SAMPLE = 2048;
+
+    int   step_band     [STEP_SLOTS];
+    int   step_trim     [STEP_SLOTS];
+    int   step_vctrl_mv [STEP_SLOTS];
+    int   step_sampled  = 0;
+    int   step_pending  = 0;
+    int   sample_at     = -1;
+
+    initial
+        for (int k = 0; k < STEP_SLOTS; k++) begin
+            step_band[k]     = -1;
+            step_trim[k]     = -1;
+            step_vctrl_mv[k] = -1;
+        end
+
     always @(posedge refclk) begin
         locked_before <= logic_top.locked;
         if (logic_top.locked && !locked_before) begin
@@ -240,8 +265,21 @@ module stiquad_logic_tb;
         end
         if (logic_top.cal_fail_event)
             fail_events = fail_events + 1;
-        if (logic_top.track_event)
-            step_events = step_events + 1;
+        if (logic_top.track_event) begin
+            step_events  = step_events + 1;
+            step_pending = 1;
+            sample_at    = -1;
+        end
+        if (step_pending && logic_top.locked && !locked_before) begin
+            step_pending = 0;
+            sample_at    = cycle + STEP_SAMPLE;
+        end
+        if (cycle == sample_at && logic_top.locked && step_sampled < STEP_SLOTS) begin
+            step_band[step_sampled]     = band;
+            step_trim[step_sampled]     = trim;
+            step_vctrl_mv[step_sampled] = $rtoi(1e3 * vctrl);
+            step_sampled = step_sampled + 1;
+        end
 
         // lock gaps and the vctrl span in lock, once first locked
         if (lock_events > 0 && !logic_top.locked) begin
@@ -364,6 +402,11 @@ module stiquad_logic_tb;
         $display("longest_gap = %0d",   longest_gap);
         $display("vctrl_min_mv = %0d",  $rtoi(1e3 * vctrl_low_seen));
         $display("vctrl_max_mv = %0d",  $rtoi(1e3 * vctrl_high_seen));
+        for (int k = 0; k < STEP_SLOTS; k++) begin
+            $display("step%0d_band = %0d",     k, step_band[k]);
+            $display("step%0d_trim = %0d",     k, step_trim[k]);
+            $display("step%0d_vctrl_mv = %0d", k, step_vctrl_mv[k]);
+        end
         $finish;
     end
 

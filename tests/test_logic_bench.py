@@ -101,6 +101,11 @@ def test_lock_without_loss_is_wrong():
     assert not bench.lock_never_wrong(figures(lock_events=1, loss_events=0, longest_lock=300))
 
 
+def test_lock_ended_by_band_step_is_not_wrong():
+    assert bench.lock_never_wrong(figures(lock_events=1, loss_events=0, step_events=1,
+                                          longest_lock=6731))
+
+
 @pytest.mark.parametrize("edges, right", [(8192, True), (8193, True), (8194, False), (8190, False)])
 def test_settled_in_lock_counts_edges(edges, right):
     result = bench.settled_in_lock(figures(state=bench.STATE_CLOSED, locked=1,
@@ -154,9 +159,86 @@ def test_temperature_lock_held_passes():
                                            longest_gap=0)) == []
 
 
-@pytest.mark.parametrize("gap, right", [(5000, True), (5001, False), (10000, False)])
+@pytest.mark.parametrize("gap, right", [(bench.STEP_GAP, True), (bench.STEP_GAP + 1, False),
+                                        (2 * bench.STEP_GAP, False)])
 def test_temperature_gap_limit(gap, right):
     assert (bench.temperature_failures(ramp(longest_gap=gap)) == []) == right
+
+
+def test_step_gap_covers_three_tap_counts():
+    assert 3 * 16384 < bench.STEP_GAP < 80000
+
+
+# ----------------------------------------------------------------------------
+# Loop gain after a band step
+# ----------------------------------------------------------------------------
+
+def stepped(samples, step_events=None):
+    """Figures with (band, trim, vctrl_mv) sampled after each step."""
+    values = {f"step{k}_{name}": -1 for k in range(bench.STEP_SLOTS)
+              for name in ("band", "trim", "vctrl_mv")}
+    for k, (band, trim, millivolts) in enumerate(samples):
+        values.update({f"step{k}_band": band, f"step{k}_trim": trim, f"step{k}_vctrl_mv": millivolts})
+    return figures(step_events=len(samples) if step_events is None else step_events, **values)
+
+
+def band_gain(gains):
+    """Constant local gain of each band, whatever the voltage."""
+    return lambda band, v: gains[band]
+
+
+def test_step_gain_known_answer():
+    # trim 32 at 1.2 V is 100 uA, so 80 and 88 MHz/V give gains 1.0 and 1.1
+    gains, failures = bench.step_gains(stepped([(16, 32, 600), (17, 32, 450)]),
+                                       band_gain({16: 80e6, 17: 88e6}))
+    assert gains == pytest.approx([1.0, 1.1]) and failures == []
+
+
+def test_step_gain_reads_its_own_band_and_trim():
+    # trim 48 is 1.25 times the current, so 64 MHz/V is nominal
+    gains, failures = bench.step_gains(stepped([(5, 48, 500)]), band_gain({5: 64e6, 6: 80e6}))
+    assert gains == pytest.approx([1.0]) and failures == []
+
+
+def test_step_gain_reads_the_voltage():
+    gains, _ = bench.step_gains(stepped([(3, 32, 450)]), lambda band, v: 80e6 * v / 0.6)
+    assert gains == pytest.approx([0.75])
+
+
+def test_step_without_a_lock_fails():
+    _, failures = bench.step_gains(stepped([(3, 32, 600)], step_events=2), band_gain({3: 80e6}))
+    assert failures == ["no lock sampled after step 1"]
+
+
+def test_sample_without_a_step_fails():
+    _, failures = bench.step_gains(stepped([(3, 32, 600)], step_events=0), band_gain({3: 80e6}))
+    assert failures
+
+
+def test_steps_past_the_slots_are_not_asked_for():
+    samples = [(3, 32, 600)] * bench.STEP_SLOTS
+    gains, failures = bench.step_gains(stepped(samples, step_events=bench.STEP_SLOTS + 2),
+                                       band_gain({3: 80e6}))
+    assert len(gains) == bench.STEP_SLOTS and failures == []
+
+
+def results_with(*gain_lists):
+    cases = []
+    for gains in gain_lists:
+        case = bench.Case("temperature")
+        case.step_gains = list(gains)
+        cases.append((case, ""))
+    return cases
+
+
+@pytest.mark.parametrize("first, second", [([1.02, 0.91], [1.08]), ([1.08], [1.02, 0.91])])
+def test_step_gain_error_takes_the_worst_either_order(first, second):
+    assert bench.step_gain_error_pct(results_with(first, second)) == pytest.approx(9.0)
+
+
+def test_step_gain_error_without_steps_fails():
+    with pytest.raises(ValueError):
+        bench.step_gain_error_pct(results_with([], []))
 
 
 @pytest.mark.parametrize("values", [

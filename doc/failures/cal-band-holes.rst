@@ -40,9 +40,8 @@ grid and the sweep calibrate every word ("stiquad crossing runs", section 9).
 
 A channel taken on a flat band lies below vfrc_mid hot, so cooling after
 calibration moves it further down until the watch steps it to the band
-below. The step keeps trim 63, which can give the steeper band a loop gain
-above nominal until the next calibration (design review R29). No bench runs
-that sequence.
+below, where the gain is measured again and the trim set from it (design
+review R29). No bench runs that sequence from a flat band.
 
 **Test.** The cal bench runs the grid and the 0.1 MHz sweep through the
 logic and prints refused_channels, refused_span_mhz and the spread of the
