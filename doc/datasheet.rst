@@ -1021,9 +1021,9 @@ channel_error and its interrupt and changes nothing else.
 
 The self-checking logic bench closes the logic around the loop model at its
 typical fit, and at its slow fit for one temperature case. The table gives
-its 16 cases in a run of the bench on the logic that measures the gain again
-after a band step (python3 tests/logic_bench.py, build/logic/bench), which
-passed them all. The 14 cases before the temperature case on the typical
+its 16 cases in a run of the bench on a5e8331, whose logic measures the
+gain again after a band step (python3 tests/logic_bench.py), which passed
+them all. The 14 cases before the temperature case on the typical
 fit gave the outcomes of the whole run of faea60d, apart from slow_drift.
 
 .. list-table::
