@@ -1,6 +1,6 @@
 cp bench
 * ----------------------------------------------------------------------------
-* cp.sp  pump up/down currents over the control range
+* cp.sp  pump up/down currents and output current noise
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
@@ -57,7 +57,12 @@ xcp        up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0
 * pump supply current alone
 vdd_cp     vdd vdd_cp 0
 
-vout       out 0 0.6
+vout       out 0 dc 0.6 ac 1
+hsense     sense 0 vout 1
+
+* KLU gives wrong .noise results, so the sparse solver is named even where it
+* is the default.
+.options sparse
 
 .control
 set wr_singlescale
@@ -99,6 +104,25 @@ alter vdn_in dc = 0
 .include lib/measure_cp.inc
 
 wrdata cp_curves.txt out_v iup_t0 idn_t0 iup_t32 idn_t32 iup_t63 idn_t63
+
+* output noise at trim 32, offset code 3, out at 0.60 V
+alter vtrim5 dc = $vhi
+alter vtrim4 dc = 0
+alter vtrim3 dc = 0
+alter vtrim2 dc = 0
+alter vtrim1 dc = 0
+alter vtrim0 dc = 0
+alter voffset1 dc = $vhi
+alter voffset0 dc = $vhi
+alter vout dc = 0.6
+
+set noise_state = up
+alter vup_in dc = $vhi
+.include lib/measure_cp_noise.inc
+
+set noise_state = idle
+alter vup_in dc = 0
+.include lib/measure_cp_noise.inc
 .endc
 
 .end

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_bench_measures.py  known answers for the bench deck measures
 # ----------------------------------------------------------------------------
+import math
 import re
 import subprocess
 from dataclasses import dataclass
@@ -103,6 +104,61 @@ def test_cp_missing_sweep_fails(tmp_path):
 def test_cp_other_sweep_fails(tmp_path, sweep):
     run = simulate(tmp_path, "cp", edits=[("dc vout 0.3 0.9 0.01", sweep)])
     assert run.failed_without("mismatch_ua")
+
+
+# ============================================================================
+# Pump output noise
+# ============================================================================
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 300.15
+
+
+def held_resistor_noise_pa(r1, hertz):
+    """Current noise of the case deck: r1 alone, and 1 kohm through a 100 kHz high-pass."""
+    ratio = (hertz / 1e5) ** 2
+    return math.sqrt(4 * BOLTZMANN * KELVIN * (1 / r1 + ratio / (1 + ratio) / 1e3)) * 1e12
+
+
+def garbled_noise_include(tmp_path, old, new):
+    text = (LIBRARY / "measure_cp_noise.inc").read_text()
+    assert old in text, old
+    path = tmp_path / "garbled_noise.inc"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_cp_noise_known_resistors(tmp_path):
+    run = simulate(tmp_path, "cp_noise")
+    for state, r1 in (("low", 1e3), ("high", 250)):
+        for suffix, hertz in (("_10k", 1e4), ("", 1e5), ("_1m", 1e6)):
+            expected = held_resistor_noise_pa(r1, hertz)
+            assert figure(run, f"noise_{state}{suffix}_pa") == pytest.approx(expected, rel=0.01)
+    assert figure(run, "noise_low_pa") == pytest.approx(4.986, abs=0.01)
+
+
+@pytest.mark.parametrize("edits", [
+    [("hsense sense 0    vout 1\n", "")],
+    [("vout   out", "vhold  out"), ("sense 0    vout 1", "sense 0    vhold 1")],
+], ids=["no-sense", "no-source"])
+def test_cp_noise_missing_input_fails(tmp_path, edits):
+    run = simulate(tmp_path, "cp_noise", edits=edits)
+    assert run.failed_without("noise_low_pa", "noise_high_pa")
+
+
+def test_cp_noise_stale_plot_fails(tmp_path):
+    # a second run that makes no plot must not read the first run's spectrum
+    silent = garbled_noise_include(tmp_path, "noise v(sense)", "* noise v(sense)")
+    second = f"set noise_state = high\n.include {LIBRARY}/measure_cp_noise.inc"
+    run = simulate(tmp_path, "cp_noise", edits=[(second, f"set noise_state = high\n.include {silent}")])
+    assert "noise_low_pa" in run.values
+    assert run.failed_without("noise_high_pa")
+
+
+def test_cp_noise_sweep_without_point_fails(tmp_path):
+    shifted = garbled_noise_include(tmp_path, "dec 10 1k 10meg", "dec 10 1.5k 10meg")
+    run = simulate(tmp_path, "cp_noise", edits=[(f"{LIBRARY}/measure_cp_noise.inc", str(shifted))])
+    assert run.failed_without("noise_low_pa", "noise_high_pa")
 
 
 # ============================================================================
