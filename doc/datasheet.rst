@@ -239,6 +239,19 @@ typical settling run reached the pump's excess charge near zero error
 (section 7.5), and the run carried a -35.6 dBc tone at 2.93 MHz (loop bench,
 schematic pump, whole run of 094197f).
 
+The pump's output current noise is given below in pA/rtHz, with trim 32,
+offset code 3 and out held at 0.60 V (cp bench, extracted pump on the bias
+block, runs of 6845a02). The two sides share the bias chain, whose noise
+cancels only while both conduct, and the offset sink carries it all the
+time, so both rows are missed (design review R25).
+
+==========================  =======  =======  =======  ==========
+State at 100 kHz            Typical  Slow     Fast     Limit
+==========================  =======  =======  =======  ==========
+up alone (pump_noise_up)    32.45    30.63    34.43    at most 12
+idle (pump_noise_idle)      4.413    4.133    4.687    at most 2.5
+==========================  =======  =======  =======  ==========
+
 cal_up sources Icp/64 into the filter while the force is released, and
 serves only the RC measurement. While frc is high, both mirrors are parked
 and the filter is held at the tap that frc_sel selects (0 vfrc_lo,
@@ -1769,6 +1782,22 @@ and fast.
        0.15 V apart, so a curve that is not a parabola between the taps
        and a one-edge count error times the bend term leave the trim off
        (design review R27).
+   * - step_gain_error
+     - 8.59 % against at most 5 (logic bench, temperature ramps on the
+       typical and slow fits, logic of a5e8331)
+     - A band step measures the gain again, so what is left is the tap
+       reading's own error, as for trim_gain_error. Keeping the trim on a
+       step gave 13.3 %.
+   * - pump_noise_up
+     - 32.45, 30.63, 34.43 pA/rtHz at 100 kHz against at most 12 (cp
+       bench, extracted pump)
+     - The mirrors share the bias chain, whose noise cancels only while
+       both sides conduct (design review R25).
+   * - pump_noise_idle
+     - 4.413, 4.133, 4.687 pA/rtHz at 100 kHz against at most 2.5 (cp
+       bench, extracted pump)
+     - The offset sink conducts all the time and carries the bias chain's
+       noise (design review R25).
 
 The stretch rows, which gate nothing, are missed as well. The systematic
 pump mismatch reaches 1.057 uA at fast against 1 uA (cp bench, extracted
@@ -1831,9 +1860,12 @@ The parts below are not built or not finished. Each stands in
        the loop bench was not rerun there after the PFD was held from
        power-up.
    * - review_rows
-     - Rows that the review of the loop in lock asks for are not built:
-       pulse_lock_gain on the pulse bench, and pump_noise_up and
-       pump_noise_idle (design review R24 and R25).
+     - The row pulse_lock_gain on the pulse bench, which the review of the
+       loop in lock asks for, is not built (design review R24).
+   * - watch_taps
+     - No settling run starts with vctrl at a watch tap, so the pump node's
+       excursion at the watch taps and at the largest trim has no figure
+       (design review R28).
    * - ci_time
      - ``.ci/run`` took 3778 s (63.0 minutes) on 8 cores in the whole run of
        faea60d and 5407 s (90.1 minutes) in that of 5752b0f, against the

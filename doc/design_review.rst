@@ -790,8 +790,9 @@ its state in the current tree.
        gated the both-on spectrum where the up side conducts alone.
      - high
      - Open. Keep the bias chain's noise out of the mirrors in the loop band.
-     - Rows pump_noise_up and pump_noise_idle not built (signoff/pending,
-       review_rows); jitter listed.
+     - Rows pump_noise_up and pump_noise_idle on the cp bench, 32.45 and
+       4.413 pA/rtHz at typical against 12 and 2.5, missed at every corner
+       and listed in signoff/pending with jitter.
    * - R26
      - loop_tone at the slow-and-cold crossing (-36.8 dBc) was not on the
        pending list.
