@@ -15,6 +15,8 @@ LINEAR_FROM = 0.1e-9
 LINEAR_TO = 1.5e-9
 SETTLE_SHARE = 0.05
 SETTLE_FLOOR = 2e-3
+LOCK_LEVEL = "0.6"
+LOCK_MEASURED = 4
 
 
 class PulseError(Exception):
@@ -210,6 +212,92 @@ def band_of(time, value, start, share=SETTLE_SHARE, floor=SETTLE_FLOOR):
 
 
 # ----------------------------------------------------------------------------
+# Lock run
+# ----------------------------------------------------------------------------
+
+def block_means(charge, lead, block, measured=LOCK_MEASURED, level=None):
+    """Lead, mean charge per cycle and mean level over the last measured cycles
+    of each lead block, in the order the blocks ran. Cycles of block -1 are
+    warm-up and are not measured."""
+    charge = np.asarray(charge, dtype=float)
+    lead = np.asarray(lead, dtype=float)
+    block = np.asarray(block, dtype=float)
+    level = np.zeros_like(charge) if level is None else np.asarray(level, dtype=float)
+    if not charge.size == lead.size == block.size == level.size:
+        raise PulseError("the lock plan and its charges differ in length")
+    if np.any(block != np.round(block)):
+        raise PulseError("a lock block number is not whole")
+    numbers = [int(number) for number in dict.fromkeys(block) if number >= 0]
+    if sorted(numbers) != list(range(len(numbers))):
+        raise PulseError("the lock blocks are not numbered in turn")
+    leads, charges, levels = [], [], []
+    for number in numbers:
+        cycles = np.flatnonzero(block == number)
+        if np.any(np.diff(cycles) != 1):
+            raise PulseError(f"lock block {number} is not one run of cycles")
+        if cycles.size < measured:
+            raise PulseError(f"lock block {number} holds {cycles.size} cycles, fewer than {measured}")
+        if np.ptp(lead[cycles]) > 1e-15:
+            raise PulseError(f"the lead of lock block {number} is not held")
+        last = cycles[-measured:]
+        leads.append(lead[last[0]])
+        charges.append(charge[last].mean())
+        levels.append(level[last].mean())
+    return np.array(leads), np.array(charges), np.array(levels)
+
+
+def lock_slope(leads, charges):
+    """Slope of charge per cycle against lead through the block means, and the
+    lead where that line crosses zero."""
+    leads = np.asarray(leads, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if np.unique(leads).size < 2:
+        raise PulseError("the lock run needs two or more distinct leads")
+    slope, intercept = np.polyfit(leads, charges, 1)
+    if slope == 0:
+        raise PulseError("the lock run's charge does not change with the lead")
+    return float(slope), float(-intercept / slope)
+
+
+def held_slope(phase, charge, low, high):
+    """Slope of the held charge per cycle over the sweep's phases that span
+    low to high, from the last phase at or below low to the first at or
+    above high."""
+    phase = np.asarray(phase, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    below = phase[phase <= low * (1 + 1e-9)]
+    above = phase[phase >= high * (1 - 1e-9)]
+    if below.size == 0 or above.size == 0:
+        raise PulseError("the held sweep does not span the lock run's leads")
+    chosen = (phase >= below.max()) & (phase <= above.min())
+    if np.count_nonzero(chosen) < 2:
+        raise PulseError("too few held phases over the lock run's leads")
+    return float(np.polyfit(phase[chosen], charge[chosen], 1)[0])
+
+
+def lock_gain(folder, phase, charge):
+    """Slope into the filter over the held slope at the same leads, the two
+    slopes and the zero lead, from the lock run's files in folder."""
+    folder = Path(folder)
+    starts, stops, leads, blocks = read_columns(
+        folder / "pulse_lock_plan.txt", ("lock_start", "lock_stop", "lock_lead", "lock_block"))
+    time, out, current = read_columns(folder / "pulse_lock_wave", ("time", "out_node", "charge_current"))
+    charges = cycle_charges(time, current, starts, stops)
+    levels = cycle_charges(time, out, starts, stops) / (stops - starts)
+    block_leads, block_charges, block_levels = block_means(charges, leads, blocks, level=levels)
+    swung, zero = lock_slope(block_leads, block_charges)
+
+    # The held runs take offset code 0. The sink only shifts their charge,
+    # and their slope over these leads is that of code 3 within 0.1 %.
+    held = held_slope(phase, charge, block_leads.min(), block_leads.max())
+    if not swung > 0 or not held > 0:
+        raise PulseError("the charge per cycle does not rise with the lead")
+    return {"lock_gain": swung / held, "lock_slope_ua": swung * 1e6, "lock_held_slope_ua": held * 1e6,
+            "lock_zero_ns": zero * 1e9, "lock_level_min_v": block_levels.min(),
+            "lock_level_max_v": block_levels.max()}
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
@@ -226,6 +314,8 @@ def evaluate(folder):
             folder / f"pulse_wave_{level}",
             ("time", "out_node", "charge_current", "x_node", "vcp_node", "vcn_node"))
         charge = cycle_charges(time, current, starts, stops)
+        if level == LOCK_LEVEL:
+            held_charge = charge
         up, down = pump_current(phase, charge)
         if min(up, down) <= 0:
             raise PulseError(f"pump current at {level} V is not positive")
@@ -263,6 +353,7 @@ def evaluate(folder):
     figures["vcn_min_v"] = min(extremes["vcn"])
     figures["vcn_max_v"] = max(extremes["vcn"])
     figures["x_error_mv"] = max(extremes["x_error"]) * 1e3
+    figures.update(lock_gain(folder, phase, held_charge))
     return figures, curves
 
 

@@ -62,8 +62,39 @@ xlockwin   ref up dn slip vdd 0 lockwin
 xcp        up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0
 +          cal_up frc frc_sel1 frc_sel0 vfrc_lo vfrc_mid vfrc_hi ib_cp out vdd 0 cp
 
+* ----------------------------------------------------------------------------
+* Output: held, or into the loop filter for the lock run
+* ----------------------------------------------------------------------------
+
+* The held runs' charge near zero error moves by some 0.03 fC with the time
+* steps whenever elements are added, so the filter and its loads are built
+* only for the lock run, which sets lock and resets.
+.param lock = 0
+.if (lock == 1)
+
+* ctrim code 3 is the nominal code. The ramp picks other codes at some
+* corners.
+vctrim2    ctrim2 0 0
+vctrim1    ctrim1 0 {vdd}
+vctrim0    ctrim0 0 {vdd}
+xlpf       in vctrl ctrim2 ctrim1 ctrim0 0 lpf
+xramp      en vctrl vfrc_hi ramp_hi vdd 0 rampcmp
+xwatch     en vctrl vctrl_low vctrl_high vdd 0 vwatch
+
+* The oscillator's control port is taken as the vco bench's port
+* capacitance near 0.6 V.
+cport      vctrl 0 0.25p
+
+* vout carries the charge into the filter
+vout       out in 0
+.ic v(in)=0.6 v(xlpf.nz)=0.6 v(vctrl)=0.6
+
+.else
+
 * out is held, and its step is written by the control block
 vout       out 0 pwl(0 0.6 1n 0.6)
+
+.endif
 
 .options method=trap
 
@@ -134,6 +165,53 @@ end
 alter @vfb_in[pwl] = fb_pwl
 
 * ----------------------------------------------------------------------------
+* Lead blocks of the lock run
+* ----------------------------------------------------------------------------
+
+* Each lead holds for a block of cycles, so the charge per cycle into the
+* filter settles to it. The centre lies near the zero lead into the filter
+* at offset code 3, so the pump node's mean stays near its 0.6 V start.
+* The leads rise one step a block, because a block that follows a double
+* step has not settled after eight cycles.
+let lock_centre = 1.18e-9
+let lock_step = 0.25e-9
+let lock_warm = 2
+let lock_length = 8
+let lock_leads = vector(3) * 0
+let lock_leads[0] = lock_centre - lock_step
+let lock_leads[1] = lock_centre
+let lock_leads[2] = lock_centre + lock_step
+let nlock = lock_warm + 3 * lock_length
+let lock_stop = first + nlock * period - period / 2
+
+echo lock_start lock_stop lock_lead lock_block > pulse_lock_plan.txt
+let lock_fb_pwl = vector(8 * nlock + 2) * 0
+let c = 0
+while c < nlock
+  let block = -1
+  if c >= lock_warm
+    let block = floor((c - lock_warm) / lock_length)
+  end
+  let lead = lock_leads[0]
+  if block >= 0
+    let lead = lock_leads[block]
+  end
+  let start = first + c * period - period / 2
+  let stop = start + period
+  echo $&start $&stop $&lead $&block >> pulse_lock_plan.txt
+  let rise = first + c * period + lead
+  let lock_fb_pwl[2 + 8 * c] = rise
+  let lock_fb_pwl[3 + 8 * c] = 0
+  let lock_fb_pwl[4 + 8 * c] = rise + edge
+  let lock_fb_pwl[5 + 8 * c] = hi
+  let lock_fb_pwl[6 + 8 * c] = rise + period / 2
+  let lock_fb_pwl[7 + 8 * c] = hi
+  let lock_fb_pwl[8 + 8 * c] = rise + period / 2 + edge
+  let lock_fb_pwl[9 + 8 * c] = 0
+  let c = c + 1
+end
+
+* ----------------------------------------------------------------------------
 * Transients at out 0.30, 0.60 and 0.90 V, each with a 0.2 V step
 * ----------------------------------------------------------------------------
 
@@ -170,6 +248,22 @@ foreach level 0.3 0.6 0.9
   let out_node = v(out)
   wrdata pulse_wave_$level out_node charge_current x_node vcp_node vcn_node
 end
+
+* ----------------------------------------------------------------------------
+* Lock run into the filter, offset code 3
+* ----------------------------------------------------------------------------
+
+* reset builds the circuit again and drops every earlier alter
+alterparam lock = 1
+reset
+alter voffset1 dc = $vhi
+alter voffset0 dc = $vhi
+alter @vfb_in[pwl] = lock_fb_pwl
+tran 50p $&lock_stop 0 100p
+let charge_current = i(vout)
+let out_node = v(out)
+let vctrl_node = v(vctrl)
+wrdata pulse_lock_wave out_node charge_current vctrl_node
 .endc
 
 .end

@@ -10,8 +10,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import pulse
-from pulse import (PulseError, band_of, cycle_charges, dead_zone, evaluate, follower_settle, largest_mismatch,
-                   linearity_pct, pump_current, read_columns, settle_time, slope_near_zero, step_time)
+from pulse import (PulseError, band_of, block_means, cycle_charges, dead_zone, evaluate, follower_settle, held_slope,
+                   largest_mismatch, linearity_pct, lock_gain, lock_slope, pump_current, read_columns, settle_time,
+                   slope_near_zero, step_time)
 
 ICP = 100e-6
 PERIOD = 8e-9
@@ -210,6 +211,37 @@ def write_table(path, names, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
+def charge_train(charges, step=10e-12, width=1e-9):
+    """Current of one rectangular pulse a cycle carrying each given charge."""
+    count = len(charges)
+    time = np.arange(round(count * PERIOD / step) + 1) * step
+    current = np.zeros_like(time)
+    half = step / 2
+    for cycle, charge in enumerate(charges):
+        start = cycle * PERIOD + 3e-9
+        current += np.where((time > start - half) & (time < start + width - half), charge / width, 0.0)
+    return time, current
+
+
+def lock_files(folder, slope=0.7 * ICP, zero=1.15e-9, leads=(0.9e-9, 1.15e-9, 1.4e-9), lengths=(8, 8, 8), warm=2,
+               kick=0.0, names=None):
+    """Plan and waveform of a lock run whose charge per cycle is slope times the
+    lead's distance from zero. The first cycle of each block carries kick more,
+    as a block that has not settled yet."""
+    lead = np.concatenate([np.full(warm, leads[0])] + [np.full(n, value) for n, value in zip(lengths, leads)])
+    block = np.concatenate([np.full(warm, -1)] + [np.full(n, number) for number, n in enumerate(lengths)])
+    charges = slope * (lead - zero)
+    firsts = np.flatnonzero(np.diff(np.concatenate(([-2], block))) != 0)
+    charges[firsts] += kick
+    starts = np.arange(lead.size) * PERIOD
+    write_table(folder / "pulse_lock_plan.txt", ("lock_start", "lock_stop", "lock_lead", "lock_block"),
+                (starts, starts + PERIOD, lead, block))
+    time, current = charge_train(charges)
+    out = 0.6 + np.interp(time, starts + PERIOD / 2, charges) * 1e12
+    names = names or ("time", "out_node", "charge_current", "vctrl_node")
+    write_table(folder / "pulse_lock_wave", names, (time, out, current, np.full_like(time, 0.6)))
+
+
 def bench_folder(folder, gain=1.0):
     phases = plan()
     starts = (3 + np.arange(phases.size)) * PERIOD
@@ -226,6 +258,7 @@ def bench_folder(folder, gain=1.0):
         write_table(folder / f"pulse_wave_{level}",
                     ("time", "out_node", "charge_current", "x_node", "vcp_node", "vcn_node"),
                     (time, out, current, x_node, vcp, np.full_like(time, 0.4)))
+    lock_files(folder)
 
 
 def test_evaluate_known_bench(tmp_path):
@@ -241,6 +274,8 @@ def test_evaluate_known_bench(tmp_path):
     assert figures["comp_settle_ns"] == pytest.approx(2 * np.log(20), abs=0.04)
     assert figures["vcp_min_v"] == pytest.approx(0.65, abs=0.002)
     assert figures["vcp_max_v"] == pytest.approx(0.7)
+    assert figures["lock_gain"] == pytest.approx(0.7, rel=0.01)
+    assert figures["lock_held_slope_ua"] == pytest.approx(100.0, rel=0.01)
     assert len(curves) == 3 * plan().size
 
 
@@ -269,6 +304,7 @@ def test_main_writes_curves_and_figures(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert "gain_ratio_min = " in printed
     assert "mismatch_ua = " in printed
+    assert "lock_gain = " in printed
     table = (tmp_path / "pulse_curves.txt").read_text().splitlines()
     assert table[0] == "out_v phase_ns charge_fc"
     assert len(table) == 1 + 3 * plan().size
@@ -288,3 +324,89 @@ def test_missing_or_garbled_inputs_fail(tmp_path, monkeypatch):
         read_columns(garbled, ("time", "value"))
     with pytest.raises(PulseError):
         read_columns(garbled, ("time", "current"))
+
+
+# ----------------------------------------------------------------------------
+# Lock run
+# ----------------------------------------------------------------------------
+
+def held_charges():
+    phases = plan()
+    return phases, ICP * phases + 2e-15
+
+
+def test_lock_gain_of_an_ideal_pump(tmp_path):
+    lock_files(tmp_path, slope=0.8 * ICP)
+    figures = lock_gain(tmp_path, *held_charges())
+    assert figures["lock_gain"] == pytest.approx(0.8, rel=0.01)
+    assert figures["lock_slope_ua"] == pytest.approx(80.0, rel=0.01)
+    assert figures["lock_held_slope_ua"] == pytest.approx(100.0, rel=0.01)
+    assert figures["lock_zero_ns"] == pytest.approx(1.15, abs=0.005)
+
+
+def test_lock_gain_catches_a_factor_of_two_and_a_swapped_sign(tmp_path):
+    lock_files(tmp_path, slope=1.6 * ICP)
+    assert lock_gain(tmp_path, *held_charges())["lock_gain"] == pytest.approx(1.6, rel=0.01)
+    phases, charges = held_charges()
+    assert lock_gain(tmp_path, phases, 2 * charges)["lock_gain"] == pytest.approx(0.8, rel=0.01)
+    lock_files(tmp_path, slope=-0.8 * ICP)
+    with pytest.raises(PulseError):
+        lock_gain(tmp_path, *held_charges())
+    lock_files(tmp_path, slope=0.8 * ICP)
+    with pytest.raises(PulseError):
+        lock_gain(tmp_path, phases, -charges)
+
+
+def test_lock_blocks_of_unequal_length_in_both_orders(tmp_path):
+    for leads in ((0.9e-9, 1.15e-9, 1.4e-9), (1.4e-9, 1.15e-9, 0.9e-9), (1.15e-9, 1.4e-9, 0.9e-9)):
+        lock_files(tmp_path, slope=0.75 * ICP, leads=leads, lengths=(6, 11, 5), kick=30e-15)
+        figures = lock_gain(tmp_path, *held_charges())
+        assert figures["lock_gain"] == pytest.approx(0.75, rel=0.01)
+        assert figures["lock_zero_ns"] == pytest.approx(1.15, abs=0.005)
+
+
+def test_only_the_last_cycles_of_a_block_count():
+    charge = np.array([9.0, 9.0, 5.0, 1.0, 1.0, 1.0, 1.0, 7.0, 3.0, 3.0, 3.0, 3.0])
+    lead = np.array([1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 2.0, 2.0, 2.0, 2.0, 2.0])
+    block = np.array([-1, -1, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1])
+    leads, charges, levels = block_means(charge, lead, block, measured=4, level=charge / 10)
+    assert list(leads) == [1.0, 2.0]
+    assert list(charges) == [1.0, 3.0]
+    assert list(levels) == pytest.approx([0.1, 0.3])
+    with pytest.raises(PulseError):
+        block_means(charge, lead, block, measured=6)
+
+
+def test_lock_blocks_must_hold_their_lead():
+    charge = np.ones(8)
+    block = np.array([0, 0, 0, 0, 1, 1, 1, 1])
+    with pytest.raises(PulseError):
+        block_means(charge, np.array([1, 1, 1, 1.1, 2, 2, 2, 2]) * 1e-9, block, measured=2)
+    with pytest.raises(PulseError):
+        block_means(charge, np.ones(8), np.array([0, 0, 1, 1, 0, 0, 1, 1]), measured=2)
+    with pytest.raises(PulseError):
+        lock_slope([1e-9, 1e-9], [1e-15, 2e-15])
+
+
+def test_held_slope_spans_the_lock_leads():
+    phases = plan()
+    # steeper beyond 1 ns, so the chosen points set the answer
+    charge = ICP * phases + np.where(phases > 1e-9, ICP * (phases - 1e-9), 0.0)
+    assert held_slope(phases, charge, 0.75e-9, 0.95e-9) == pytest.approx(ICP)
+    assert held_slope(phases, charge, 0.9e-9, 1.4e-9) == pytest.approx(np.polyfit([0.7, 1.0, 1.5], [0.7, 1.0, 2.0], 1)[0] * ICP)
+    with pytest.raises(PulseError):
+        held_slope(phases, charge, 0.9e-9, 1.6e-9)
+
+
+def test_missing_or_garbled_lock_run_fails(tmp_path):
+    lock_files(tmp_path, names=("time", "out_node", "current", "vctrl_node"))
+    with pytest.raises(PulseError):
+        lock_gain(tmp_path, *held_charges())
+    lock_files(tmp_path)
+    (tmp_path / "pulse_lock_wave").unlink()
+    with pytest.raises(PulseError):
+        lock_gain(tmp_path, *held_charges())
+    lock_files(tmp_path)
+    (tmp_path / "pulse_lock_plan.txt").unlink()
+    with pytest.raises(PulseError):
+        lock_gain(tmp_path, *held_charges())
