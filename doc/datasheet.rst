@@ -1446,6 +1446,18 @@ about 7 ns, but each later zero-error pulse kicks it by some 10 mV, as wide
 as the settling band, through the replicas' drains and the stronger
 drivers. At slow it does not settle within the 16 ns record.
 
+A fourth run drives the loop filter at ctrim 3 instead of a held out, with
+vctrl loaded by the ramp and window comparators and 0.25 pF for the
+oscillator's port, at trim 32 and offset code 3. Leads of 0.93, 1.18 and
+1.43 ns are held for eight cycles each, and the charge per cycle over the
+last four gives 68.7, 60.9 and 81.7 uA per ns at typical, slow and fast,
+0.723, 0.750 and 0.718 of the held slope at 0.60 V (row pulse_lock_gain, at
+least 0.85, runs of 9e382b5). Held for 24 cycles a lead, the reading rises to
+0.744 and 0.796 at typical and slow, because C1 still integrates the net
+charge. Each up pulse moves out on C2, and the capacitance inside the up
+side that rides with out takes charge that reaches the filter only in later
+cycles (design review R24).
+
 7.6 Jitter estimate
 -------------------
 
@@ -1788,6 +1800,11 @@ and fast.
      - A band step measures the gain again, so what is left is the tap
        reading's own error, as for trim_gain_error. Keeping the trim on a
        step gave 13.3 %.
+   * - pulse_lock_gain
+     - 0.723, 0.750, 0.718 of the held slope against at least 0.85 (pulse
+       bench, lock run into the filter)
+     - The same charge sharing in the up side as pump_lock_gain (design
+       review R24).
    * - pump_noise_up
      - 32.45, 30.63, 34.43 pA/rtHz at 100 kHz against at most 12 (cp
        bench, extracted pump)
@@ -1859,9 +1876,6 @@ The parts below are not built or not finished. Each stands in
        -59.3 dBc against at most -60 ("stiquad crossing runs", section 6);
        the loop bench was not rerun there after the PFD was held from
        power-up.
-   * - review_rows
-     - The row pulse_lock_gain on the pulse bench, which the review of the
-       loop in lock asks for, is not built (design review R24).
    * - watch_taps
      - No settling run starts with vctrl at a watch tap, so the pump node's
        excursion at the watch taps and at the largest trim has no figure

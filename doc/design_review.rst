@@ -783,8 +783,10 @@ its state in the current tree.
        from a lead swept at fref/64, 0.70 to 0.76 of the held slope. A
        PFD down window raised it to 0.89 but folded the modulator (failure
        note "PFD down window").
-     - Rows pump_lock_gain, loop_fc_low and loop_fc_high on the model bench;
-       pump_lock_gain and loop_fc_low listed in signoff/pending.
+     - Rows pump_lock_gain, loop_fc_low and loop_fc_high on the model bench,
+       and pulse_lock_gain on the pulse bench (0.723, 0.750 and 0.718 of
+       the held slope); pump_lock_gain, pulse_lock_gain and loop_fc_low
+       listed in signoff/pending.
    * - R25
      - The pump's noise in lock is mostly its bias chain's, and the estimate
        gated the both-on spectrum where the up side conducts alone.
