@@ -52,6 +52,15 @@ crossings: setup layout
 crossing-model: setup rtl layout
 	crossings/run.sh model
 
+# the oscillator's shift from the slow corner to slow and cold, for the
+# model's temperature ramp, from the model bench's fit at the slow corner and
+# the fit that make crossing-model wrote at slow_cold
+.PHONY: cold-shift
+cold-shift: setup
+	cp build/crossings/model_slow_cold/spec/model/slow_cold/fit.svh model/fit/slow_cold.svh
+	$(PYTHON) model/cold_shift.py model/fit/slow.svh model/fit/slow_cold.svh \
+		--out model/fit/cold_shift.svh --warm-name model/fit/slow.svh --cold-name model/fit/slow_cold.svh
+
 # Calibration over the channel grid at every crossing of process corner,
 # both supplies at each end of their range and both ends of temperature
 # (24 runs, about 4 CPU hours, four at a time)

@@ -648,24 +648,47 @@ time on a shared machine.
 
 ``make crossing-model`` runs the model bench, its plan and cold start
 included, at slow_cold and fast_hot_low through ``crossings/run.sh model``.
-Each run's folder is ``build/crossings/model_CROSSING``. It was run on the
-tree of cde122d and stopped at both crossings before the plan, so the cold
-start at the crossings still has no figure.
+Each run's folder is ``build/crossings/model_CROSSING``. The figures below
+come from ``signoff sim crossings/stiquad_crossings.toml model --corner
+CROSSING --samples 0`` on the tree of this section's commit (build/xm_sc3 and
+build/xm_fhl2), with the pump extracted.
 
-At slow_cold the block runs, the oscillator's band runs and the filter ran
-(bias taps 0.4267, 0.5690 and 0.7112 V, control port 0.192 pF, bands 21 to 30
-measured, ctrim 0 with the RC within 0.1 % of nominal), and then the centring
-run of the pump's pulse run into the filter found no operating point
-("Transient op failed, timestep too small"). At fast_hot_low the oscillator
-probe stopped 9.1 ns into its transient on the tank pair ("timestep too
-small" on xvco.xq1a). The model bench's oscillator runs still kick the tank by
-an .ic on its bases, the start that the loop's oscillator deck and the kick
-run left because it fails in some bands (failure note "Oscillator decks: no
-operating point at slow with the tank kicked by .ic"). That start is the next
-step for the probe. The pulse run holds the PFD from power-up as the pulse
-bench does, and why its operating point fails at slow and cold, where the
-pulse bench's succeeds, has not been found yet. The case stands in
-``signoff/pending`` (crossing_model).
+Two starts had stopped both runs on the tree of cde122d. At slow_cold the
+operating point of the pump's pulse run into the filter failed on the HBT
+receivers' diodes ("Transient op failed, timestep too small", with the
+temperature limiting function given NaN), while the same deck with out held
+converged. Nodesets of 0.8 V on the five receiver lines now start it, and
+the pulse, tone and cold-start runs follow. The oscillator's start-up run
+then had not settled by 80 ns, because at -40 C the amplitude still rose by
+some 3 % every 5 ns, so the start is run again at twice its length while the
+amplitude creeps (86.4 ns to 90 % at slow_cold). At fast_hot_low trap
+stopped 9.1 ns into the oscillator probe on the core pair's HBT. The probe
+and band runs are repeated with trap's damping factor at 0.45 when that
+happens, which moved the frequency by 0.25 MHz in the 2 ns before the stop.
+Only the probe needed it. None of the three changes acts at the sign-off
+corners, where the first runs succeed.
+
+The table gives the rows of the model bench at the two crossings.
+
+======================  ================  ==========  ============
+Row                     Limit             slow_cold   fast_hot_low
+======================  ================  ==========  ============
+cold_start (channels)   at most 0         0           0
+phase_margin (deg)      at least 50       42.81       47.37
+loop_fc_low (MHz)       at least 1.8      1.441       1.417
+loop_fc_high (MHz)      at most 2.2       1.777       1.645
+pump_lock_gain          at least 0.85     0.866       0.725
+trim_gain_error (%)     at most 5         12.92       9.69
+fractional_spur (dBc)   at most -40       -48.0       -50.27
+jitter (ps)             at most 1.5       1.867       1.600
+======================  ================  ==========  ============
+
+Every channel of the grid locks from the logic's cold start at both
+crossings. The margin, the crossover, the trim's accuracy and the jitter
+are missed as at the sign-off corners, and further at slow_cold, where the
+pump's line is 1.59 ps. These misses stand in ``signoff/pending``
+(crossing_model). The fit at slow_cold is kept as ``model/fit/slow_cold.svh``,
+from which the model's cold shift is taken (``make cold-shift``).
 
 9 Calibration over the channel range
 ====================================

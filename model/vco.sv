@@ -23,21 +23,20 @@ module vco
     // Temperature
     // ------------------------------------------------------------------------
 
-    // cold_share moves every curve from the fit (0, slow and 125 C) to the
-    // slow-and-cold crossing (1, -40 C). No model fit exists at that crossing,
-    // because the pulse run finds no operating point there. The shift is
-    // therefore taken from the vco bench's range ends, 14 MHz at 2.869 GHz and
-    // 17 MHz at 3.380 GHz, and is interpolated in frequency. The gain keeps
-    // its fitted value.
-    localparam real COLD_F_LOW      = 2.869e9;
-    localparam real COLD_F_HIGH     = 3.380e9;
-    localparam real COLD_SHIFT_LOW  = 14e6;
-    localparam real COLD_SHIFT_HIGH = 17e6;
+    // cold_share moves every curve from the slow fit (0, 125 C) to the
+    // slow-and-cold crossing (1, -40 C) by the shift of each grid point that
+    // the model bench's fits at the two give (fit/cold_shift.svh). The shift
+    // is largest near vfrc_mid, so the gain changes with it.
+`include "fit/cold_shift.svh"
 
     real cold_share = 0.0;
 
-    function automatic real cold_shift(real f);
-        return COLD_SHIFT_LOW + (COLD_SHIFT_HIGH - COLD_SHIFT_LOW) * (f - COLD_F_LOW) / (COLD_F_HIGH - COLD_F_LOW);
+    function automatic real cold_shift(real v);
+        int  point;
+        real share;
+        point = grid_index(v, VCO_V_FIRST, VCO_V_STEP, VCO_POINTS);
+        share = grid_share(v, VCO_V_FIRST, VCO_V_STEP, point);
+        return cold_table(point) + share * (cold_table(point + 1) - cold_table(point));
     endfunction
 
     // ------------------------------------------------------------------------
@@ -59,13 +58,14 @@ module vco
         point = grid_index(v, VCO_V_FIRST, VCO_V_STEP, VCO_POINTS);
         share = grid_share(v, VCO_V_FIRST, VCO_V_STEP, point);
         f = curve[code * VCO_POINTS + point] + share * (curve[code * VCO_POINTS + point + 1] - curve[code * VCO_POINTS + point]);
-        return f + cold_share * cold_shift(f);
+        return f + cold_share * cold_shift(v);
     endfunction
 
     function automatic real gain(int code, real v);
         int point;
         point = grid_index(v, VCO_V_FIRST, VCO_V_STEP, VCO_POINTS);
-        return (curve[code * VCO_POINTS + point + 1] - curve[code * VCO_POINTS + point]) / VCO_V_STEP;
+        return (curve[code * VCO_POINTS + point + 1] - curve[code * VCO_POINTS + point]
+                + cold_share * (cold_table(point + 1) - cold_table(point))) / VCO_V_STEP;
     endfunction
 
     // ------------------------------------------------------------------------

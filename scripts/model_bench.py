@@ -85,6 +85,23 @@ def ngspice(setup, name, body, options=""):
     return figures, folder
 
 
+# Trap stops on the core pair's HBT at fast, 125 C and 1.14 V (band 31 of
+# the probe, 9.1 ns in). The run is then repeated with trap's damping factor
+# at TANK_DAMPING, which moved the frequency by 0.25 MHz in the 2 ns before
+# the stop.
+TANK_DAMPING = 0.45
+
+
+def tank_run(setup, name, body):
+    """ngspice on an oscillator deck, once more with trap damped if the first stops on its time step."""
+    try:
+        return ngspice(setup, name, body)
+    except BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    return ngspice(setup, f"{name}_damped", body, options=f".options xmu={TANK_DAMPING}")
+
+
 def need(figures, names, deck):
     missing = [name for name in names if name not in figures]
     if missing:
@@ -595,6 +612,7 @@ def ramp_comparator(setup, vfrc_hi):
 START_EDGE   = 10e-9                    # s, en rises
 START_BIAS   = 2e-6                     # s, run length of the bias start
 START_VCO    = 80e-9                    # s, run length of the oscillator start
+START_RUNS   = 3                        # runs of the start, each twice as long, while the amplitude creeps
 START_SHARE  = 0.01                     # of the final value, where the bias counts as ready
 START_SWING  = 0.9                      # of the final amplitude, where the oscillator counts as running
 
@@ -658,7 +676,7 @@ def bias_start(setup):
     return settle_time(time_axis, signals, START_EDGE)
 
 
-def vco_start_deck(vdd, kick):
+def vco_start_deck(vdd, kick, length=START_VCO):
     """Oscillator enabled at START_EDGE with the bias already running, loaded as in the vco bench.
 
     The tank gets one kick of kick coulombs at the edge, since a transient
@@ -689,11 +707,15 @@ ikick   xvco.tank_p xvco.tank_n pulse(0 {kick / 100e-12:.4e} {START_EDGE:.4e} 10
 .options method=trap
 .save v(xvco.tank_p) v(xvco.tank_n)
 """ + CONTROL + f"""
-tran {VCO_STEP:.4e} {START_VCO:.4e} 0 {VCO_STEP:.4e}
+tran {VCO_STEP:.4e} {length:.4e} 0 {VCO_STEP:.4e}
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 wrdata vco_start.txt tank
 .endc
 """
+
+
+class StartUnsettled(BenchError):
+    pass
 
 
 def swing_time(time_axis, values, edge, share=START_SWING, tail=10e-9):
@@ -711,19 +733,30 @@ def swing_time(time_axis, values, edge, share=START_SWING, tail=10e-9):
         raise BenchError(f"the oscillator gave {late.size} peaks in the last {tail * 1e9:.0f} ns of its start")
     final = np.median(values[late])
     if np.ptp(values[late]) > 0.05 * final:
-        raise BenchError("the oscillator's amplitude has not settled by the end of its start-up run")
+        raise StartUnsettled("the oscillator's amplitude has not settled by the end of its start-up run")
     reached = peaks[values[peaks] >= share * final]
     return time_axis[reached[0]] - edge
 
 
 def vco_start(setup):
-    """Time from the oscillator's enable, with the bias running, to 90 % of its amplitude."""
+    """Time from the oscillator's enable, with the bias running, to 90 % of its amplitude.
+
+    At slow and cold the core's bias still raises the amplitude by some 3 %
+    every 5 ns at the end of the first run, so the run is repeated at twice
+    its length until the amplitude holds.
+    """
     inductance, _ = coil(setup)
     tank = 1 / ((2 * np.pi * 3.3e9) ** 2 * inductance)
     kick = np.sqrt(BOLTZMANN * kelvin() * tank)
-    _, folder = ngspice(setup, "vco_start", vco_start_deck(setup["vdd"], kick))
-    time_axis, (values,) = columns(folder / "vco_start.txt", 1)
-    return swing_time(time_axis, values, START_EDGE)
+    for run in range(START_RUNS):
+        name = "vco_start" if run == 0 else f"vco_start_{run + 1}"
+        _, folder = ngspice(setup, name, vco_start_deck(setup["vdd"], kick, START_VCO * 2 ** run))
+        time_axis, (values,) = columns(folder / "vco_start.txt", 1)
+        try:
+            return swing_time(time_axis, values, START_EDGE)
+        except StartUnsettled:
+            if run == START_RUNS - 1:
+                raise
 
 
 # ----------------------------------------------------------------------------
@@ -852,7 +885,7 @@ def oscillator(setup, vmid, channels):
     """Tuning curves of the bands that the grid needs, and the control-port capacitance."""
     probe_bands = sorted(PROBE_BANDS, reverse=True)
     body, edges = vco_deck(setup, probe_bands, [vmid, vmid], VCO_FIRST, 1.5e-9)
-    _, folder = ngspice(setup, "vco_probe", body)
+    _, folder = tank_run(setup, "vco_probe", body)
     table = columns(folder / "bands.txt", 2)
     probe = {band: band_frequencies(table, index, edges, 0.2e-9)[0][-1] for index, band in enumerate(probe_bands)}
     codes = np.array(probe_bands, dtype=float)
@@ -869,7 +902,7 @@ def oscillator(setup, vmid, channels):
     # missed is measured in a second run.
     for run in range(2):
         body, edges = vco_deck(setup, bands, volts, VCO_FIRST, VCO_POINT)
-        _, folder = ngspice(setup, f"vco_bands{run}", body)
+        _, folder = tank_run(setup, f"vco_bands{run}", body)
         table = columns(folder / "bands.txt", 2)
         for index, band in enumerate(bands):
             freqs, current, amplitude = band_frequencies(table, index, edges, VCO_SETTLE)

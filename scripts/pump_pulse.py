@@ -86,6 +86,10 @@ def tone_gain(measured, period=TONE_CYCLES):
     return (charge[2] + 1j * charge[3]) / lead_phasor
 
 
+# bias lines that end in diode-connected HBTs, as the HBT blocks take them
+RECEIVERS = ("ib_vco", "ib_qdiv", "ib_buf0", "ib_buf1", "ib_div")
+
+
 def deck(vdd, trim, offset, level, leads, control, ctrim=None, cport=None, cycles=None):
     """PFD, lock window and pump, fed with one lead a group of cycles, or with the lead of each cycle where
     cycles is given, into the filter charged to level at ctrim, or with out held at level where no ctrim is
@@ -111,7 +115,10 @@ def deck(vdd, trim, offset, level, leads, control, ctrim=None, cport=None, cycle
 xlpf    in vctrl ctrim2 ctrim1 ctrim0 0 lpf
 {ctrims}
 cport   vctrl 0 {cport:.4e}
-.ic v(in)={level:.6f} v(vctrl)={level:.6f} v(xlpf.nz)={level:.6f}"""
+.ic v(in)={level:.6f} v(vctrl)={level:.6f} v(xlpf.nz)={level:.6f}
+* With out on the filter the operating point at slow and cold fails on the
+* HBT receivers' diodes unless they start near their bias.
+.nodeset {" ".join(f"v({node})=0.8" for node in RECEIVERS)}"""
     return f"""
 vdd     vdd 0 {{vdd}}
 ven     en 0 {{vdd}}

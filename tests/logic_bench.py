@@ -14,6 +14,7 @@ MODEL = ROOT / "model"
 BUILD = ROOT / "build" / "logic" / "bench"
 FIT   = MODEL / "fit" / "typical.svh"
 SLOW  = MODEL / "fit" / "slow.svh"
+COLD  = MODEL / "fit" / "cold_shift.svh"
 
 sys.path.insert(0, str(MODEL))
 import loop_figures as lf  # noqa: E402
@@ -30,7 +31,7 @@ FIELDS = ["state", "locked", "cal_fail", "fail_cause", "band", "trim", "ctrim",
           "longest_lock", "railed", "step_events", "longest_gap", "vctrl_min_mv",
           "vctrl_max_mv"]
 STEP_SLOTS = 4
-FIELDS += [f"step{k}_{name}" for k in range(STEP_SLOTS) for name in ("band", "trim", "vctrl_mv")]
+FIELDS += [f"step{k}_{name}" for k in range(STEP_SLOTS) for name in ("band", "trim", "vctrl_mv", "cold")]
 
 STATE_CLOSED = 12
 STATE_FAIL   = 13
@@ -286,9 +287,10 @@ def temperature_failures(figures):
 
 
 def step_gains(figures, kvco_at):
-    """Loop gains in the locks that follow band steps, with kvco_at(band, v)
-    the local gain of the fit, and the steps that have no lock to judge.
-    The gains are judged by their own row, not by the case."""
+    """Loop gains in the locks that follow band steps, with kvco_at(band, v,
+    cold) the local gain of the model with the cold share cold, and the steps
+    that have no lock to judge. The gains are judged by their own row, not by
+    the case."""
     failures = []
     gains = []
     expected = min(figures["step_events"], STEP_SLOTS)
@@ -302,7 +304,8 @@ def step_gains(figures, kvco_at):
             failures.append(f"no lock sampled after step {k}")
             continue
         step = dict(trim=figures[f"step{k}_trim"], vctrl_mv=figures[f"step{k}_vctrl_mv"])
-        gains.append(loop_gain(step, lambda v: kvco_at(band, v)))
+        cold = figures[f"step{k}_cold"] / 1000
+        gains.append(loop_gain(step, lambda v: kvco_at(band, v, cold)))
     return gains, failures
 
 
@@ -482,7 +485,7 @@ def bad_channel_case(image):
 CHANNELS_TEMPERATURE = [CHANNEL_3300, channel_word(26, 1000), channel_word(25, 7000)]
 
 
-def temperature_case(image, fit_text, channels, name):
+def temperature_case(image, fit_text, cold_gains, channels, name):
     # hot to cold in 1.2 ms, held, and back
     case = Case(name)
     details = []
@@ -493,7 +496,8 @@ def temperature_case(image, fit_text, channels, name):
         case.runs += 1
         steps += figures["step_events"]
         where = f"{125e6 * ((word >> 13) + (word & 8191) / 8191) / 1e9:.4f} GHz"
-        gains, failures = step_gains(figures, lambda band, v: kvco_of_fit(fit_text, band, v))
+        gains, failures = step_gains(figures, lambda band, v, cold: kvco_of_fit(fit_text, band, v)
+                                     + cold * smooth_gain(cold_gains, v))
         for failure in temperature_failures(figures) + failures:
             case.check(False, f"{where}: {failure}")
         case.step_gains += gains
@@ -503,6 +507,17 @@ def temperature_case(image, fit_text, channels, name):
                        f"{figures['vctrl_max_mv']} mV")
     case.check(steps > 0, "no channel needed a band step, so the watch was not exercised")
     return case, "; ".join(details)
+
+
+def cold_gains_of(text):
+    """Gains of the cold shift's 0.1 V steps from 0.3 V, from its table."""
+    values = []
+    for point in range(7):
+        match = re.search(rf"^\s*{point}\s*:\s*return\s*([-+0-9.eE]+);", text, re.M)
+        if not match:
+            raise ValueError(f"the cold shift has no entry {point}")
+        values.append(float(match.group(1)))
+    return [(values[k + 1] - values[k]) / 0.1 for k in range(6)]
 
 
 def kvco_of_fit(text, band, v):
@@ -536,6 +551,7 @@ def main():
     nominal = int(re.search(r"RAMP_NOMINAL_RESET = 16'd(\d+)", logic_top).group(1))
     fit_text = base[base.index("function automatic real vco_table("):]
     slow_text = SLOW.read_text()
+    cold_gains = cold_gains_of(COLD.read_text())
     image = build(variant_text(base))
     slow_image = build(variant_text(slow_text), "slow")
 
@@ -555,8 +571,8 @@ def main():
         channel_change_case(image),
         relock_case(image),
         bad_channel_case(image),
-        temperature_case(slow_image, slow_text, CHANNELS_TEMPERATURE, "temperature_slow"),
-        temperature_case(image, base, CHANNELS_TEMPERATURE, "temperature_typical"),
+        temperature_case(slow_image, slow_text, cold_gains, CHANNELS_TEMPERATURE, "temperature_slow"),
+        temperature_case(image, base, cold_gains, CHANNELS_TEMPERATURE, "temperature_typical"),
     ]
 
     failures = 0

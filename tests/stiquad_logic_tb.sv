@@ -230,13 +230,15 @@ module stiquad_logic_tb;
 
     localparam int TAIL = 8192;
 
-    // band, trim and vctrl a while into each lock that follows a band step
+    // band, trim, vctrl and the cold share in thousandths a while into each
+    // lock that follows a band step
     localparam int STEP_SLOTS  = 4;
     localparam int STEP_SAMPLE = 2048;
 
     int   step_band     [STEP_SLOTS];
     int   step_trim     [STEP_SLOTS];
     int   step_vctrl_mv [STEP_SLOTS];
+    int   step_cold     [STEP_SLOTS];
     int   step_sampled  = 0;
     int   step_pending  = 0;
     int   sample_at     = -1;
@@ -246,6 +248,7 @@ module stiquad_logic_tb;
             step_band[k]     = -1;
             step_trim[k]     = -1;
             step_vctrl_mv[k] = -1;
+            step_cold[k]     = -1;
         end
 
     always @(posedge refclk) begin
@@ -278,6 +281,7 @@ module stiquad_logic_tb;
             step_band[step_sampled]     = band;
             step_trim[step_sampled]     = trim;
             step_vctrl_mv[step_sampled] = $rtoi(1e3 * vctrl);
+            step_cold[step_sampled]     = $rtoi(1e3 * model.oscillator.cold_share + 0.5);
             step_sampled = step_sampled + 1;
         end
 
@@ -406,6 +410,7 @@ module stiquad_logic_tb;
             $display("step%0d_band = %0d",     k, step_band[k]);
             $display("step%0d_trim = %0d",     k, step_trim[k]);
             $display("step%0d_vctrl_mv = %0d", k, step_vctrl_mv[k]);
+            $display("step%0d_cold = %0d",     k, step_cold[k]);
         end
         $finish;
     end

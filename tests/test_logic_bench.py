@@ -174,17 +174,19 @@ def test_step_gap_covers_three_tap_counts():
 # ----------------------------------------------------------------------------
 
 def stepped(samples, step_events=None):
-    """Figures with (band, trim, vctrl_mv) sampled after each step."""
+    """Figures with (band, trim, vctrl_mv) or (band, trim, vctrl_mv, cold) sampled after each step."""
     values = {f"step{k}_{name}": -1 for k in range(bench.STEP_SLOTS)
-              for name in ("band", "trim", "vctrl_mv")}
-    for k, (band, trim, millivolts) in enumerate(samples):
-        values.update({f"step{k}_band": band, f"step{k}_trim": trim, f"step{k}_vctrl_mv": millivolts})
+              for name in ("band", "trim", "vctrl_mv", "cold")}
+    for k, sample in enumerate(samples):
+        band, trim, millivolts, cold = (*sample, 0)[:4]
+        values.update({f"step{k}_band": band, f"step{k}_trim": trim, f"step{k}_vctrl_mv": millivolts,
+                       f"step{k}_cold": cold})
     return figures(step_events=len(samples) if step_events is None else step_events, **values)
 
 
 def band_gain(gains):
-    """Constant local gain of each band, whatever the voltage."""
-    return lambda band, v: gains[band]
+    """Constant local gain of each band, whatever the voltage and temperature."""
+    return lambda band, v, cold: gains[band]
 
 
 def test_step_gain_known_answer():
@@ -201,8 +203,24 @@ def test_step_gain_reads_its_own_band_and_trim():
 
 
 def test_step_gain_reads_the_voltage():
-    gains, _ = bench.step_gains(stepped([(3, 32, 450)]), lambda band, v: 80e6 * v / 0.6)
+    gains, _ = bench.step_gains(stepped([(3, 32, 450)]), lambda band, v, cold: 80e6 * v / 0.6)
     assert gains == pytest.approx([0.75])
+
+
+def test_step_gain_reads_the_cold_share():
+    # halfway to cold the gain has moved by half of 16 MHz/V
+    gains, _ = bench.step_gains(stepped([(3, 32, 600, 500)]), lambda band, v, cold: 80e6 + cold * 16e6)
+    assert gains == pytest.approx([1.1])
+
+
+def test_cold_gains_from_the_shift_table():
+    text = "\n".join(f"            {k}: return {1e7 + 1e6 * k * k:.6e};" for k in range(7))
+    assert bench.cold_gains_of(text) == pytest.approx([1e7 * (2 * k + 1) for k in range(6)])
+
+
+def test_cold_gains_need_every_point():
+    with pytest.raises(ValueError):
+        bench.cold_gains_of("            0: return 1.0e7;\n")
 
 
 def test_step_without_a_lock_fails():

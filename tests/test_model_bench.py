@@ -491,6 +491,88 @@ def test_swing_time_without_a_settled_oscillation_fails(tau):
         mb.swing_time(time, values, 10e-9)
 
 
+def test_creeping_amplitude_is_its_own_failure():
+    time = np.arange(0, 80e-9, 2e-12)
+    values = approach(time, 10e-9, 40e-9, 0.6) * np.sin(2e10 * time)
+    with pytest.raises(mb.StartUnsettled):
+        mb.swing_time(time, values, 10e-9)
+
+
+def start_runs(monkeypatch, envelope):
+    """vco_start on envelope(time), with the run length of each call recorded."""
+    lengths = []
+
+    def fake_ngspice(setup, name, body):
+        length = float(re.search(r"^tran \S+ (\S+)", body, re.M).group(1))
+        lengths.append(length)
+        return None, Path(f"{length:.6e}")
+
+    def fake_columns(path, count):
+        time = np.arange(0, float(path.parent.name), 2e-12)
+        return time, [envelope(time) * np.sin(2 * np.pi * 3.3e9 * time)]
+
+    monkeypatch.setattr(mb, "coil", lambda setup: (1e-9, None))
+    monkeypatch.setattr(mb, "kelvin", lambda: 300.0)
+    monkeypatch.setattr(mb, "ngspice", fake_ngspice)
+    monkeypatch.setattr(mb, "columns", lambda folder, count: fake_columns(folder, count))
+    return lengths, fake_columns
+
+
+def test_start_settled_at_once_runs_once(monkeypatch):
+    lengths, _ = start_runs(monkeypatch, lambda time: approach(time, 10e-9, 8e-9, 0.6))
+    assert mb.vco_start({"vdd": 1.2}) == pytest.approx(8e-9 * np.log(10), abs=0.5 / 3.3e9)
+    assert lengths == pytest.approx([mb.START_VCO])
+
+
+def test_slow_start_is_run_again_longer(monkeypatch):
+    # 40 ns still creeps by 5 % in the first run's tail and holds in the second
+    lengths, waveform = start_runs(monkeypatch, lambda time: approach(time, 10e-9, 40e-9, 0.6))
+    time, (values,) = waveform(Path(f"{2 * mb.START_VCO:.6e}") / "vco_start.txt", 1)
+    assert mb.vco_start({"vdd": 1.2}) == pytest.approx(mb.swing_time(time, values, mb.START_EDGE))
+    assert lengths == pytest.approx([mb.START_VCO, 2 * mb.START_VCO])
+
+
+def test_start_that_never_settles_fails(monkeypatch):
+    lengths, _ = start_runs(monkeypatch, lambda time: 0.6 + 0.1 * np.sin(2 * np.pi * time / 7e-9))
+    with pytest.raises(mb.StartUnsettled):
+        mb.vco_start({"vdd": 1.2})
+    assert lengths == pytest.approx([mb.START_VCO * 2 ** k for k in range(mb.START_RUNS)])
+
+
+def tank_calls(monkeypatch, failures):
+    """tank_run on a fake ngspice that fails with each message of failures in turn, then succeeds."""
+    calls = []
+
+    def fake_ngspice(setup, name, body, options=""):
+        calls.append((name, options))
+        if len(calls) <= len(failures):
+            raise mb.BenchError(f"{name}: ngspice failed: {failures[len(calls) - 1]}")
+        return {}, name
+
+    monkeypatch.setattr(mb, "ngspice", fake_ngspice)
+    return calls
+
+
+def test_tank_run_passes_at_once(monkeypatch):
+    calls = tank_calls(monkeypatch, [])
+    assert mb.tank_run({}, "vco_probe", "") == ({}, "vco_probe")
+    assert calls == [("vco_probe", "")]
+
+
+def test_tank_run_damps_trap_after_a_time_step_stop(monkeypatch):
+    calls = tank_calls(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 9.089e-09"])
+    assert mb.tank_run({}, "vco_probe", "") == ({}, "vco_probe_damped")
+    assert calls[1] == ("vco_probe_damped", f".options xmu={mb.TANK_DAMPING}")
+
+
+@pytest.mark.parametrize("failures", [["Error: no such vector v(vp)"],
+                                      ["Timestep too small", "Timestep too small"]])
+def test_tank_run_other_failures_stand(monkeypatch, failures):
+    tank_calls(monkeypatch, failures)
+    with pytest.raises(mb.BenchError):
+        mb.tank_run({}, "vco_probe", "")
+
+
 # ----------------------------------------------------------------------------
 # Two runs at a time
 # ----------------------------------------------------------------------------

@@ -351,6 +351,7 @@ The project needs ngspice 45 with XSPICE, Icarus Verilog, Verilator, Yosys, KLay
 | `make crossings` | the block benches at the crossing corners (not in CI) |
 | `make cal-crossings` | the cal bench, the logic's calibration on transistor band frequencies, at all 24 crossings of process, supply and temperature (not in CI) |
 | `make crossing-model` | the model bench, plan and cold start included, at the slow-and-cold and fast-hot-low crossings (not in CI) |
+| `make cold-shift` | the model's oscillator shift toward slow and cold (`model/fit/cold_shift.svh`) from the slow fit and the slow_cold fit of `make crossing-model` |
 | `make pump-in-lock CORNER=typical` | the pump's charge against lead in the settling run of the last whole run at that corner (LOOP_RUN names another loop run), beside held and swung pulse runs (not in CI) |
 | `make loop-behavioural`, `loop-pfd`, `loop-pump`, `loop-frozen` | the development decks of the loop, swapped block by block, outside sign-off |
 | `make test` | unit tests |

@@ -24,7 +24,7 @@ The table below lists the block models and what each takes from the fit.
 | `vwatch.sv` | vwatch | vctrl below 5/16 or above 11/16 of vdd, from the force taps | none |
 | `stiquad_model.sv` | top level | wiring | none |
 
-The oscillator's `cold_share` (0 by default) moves every tuning curve from the fit toward the slow-and-cold crossing (ss, -40 C, vdd 1.14 V), where no fit can be made because the model bench's pulse run finds no operating point. At 1 the curves rise by 14 MHz at 2.869 GHz and 17 MHz at 3.380 GHz, the shift of the vco bench's range ends from the slow corner to that crossing, interpolated in frequency. The gain keeps its fitted value. The logic bench ramps it on the slow fit (`model/fit/slow.svh`, written by the model bench at the slow corner).
+The oscillator's `cold_share` (0 by default) moves every tuning curve from the fit toward the slow-and-cold crossing (ss, -40 C, vdd 1.14 V). At 1 each point of the 0.1 V grid rises by the mean shift, over the bands that both fits measured, between the model bench's fit at the slow corner (`model/fit/slow.svh`) and its fit at that crossing (`model/fit/slow_cold.svh`, from `make crossing-model`): 14.9, 17.8, 20.4, 21.4, 20.1, 18.2 and 16.2 MHz at 0.3 to 0.9 V over bands 22 to 30. `model/cold_shift.py` writes the shift as `model/fit/cold_shift.svh` (`make cold-shift`). The shift is largest near vfrc_mid, so the local gain rises in the lower half of the range and falls in the upper half as the die cools. The logic bench ramps it on the slow fit, and the same shift on the typical fit.
 
 Outside its measured range each pump mirror falls linearly to zero at its own rail, so the filter stays between vss and vdd. The tuning curves are extrapolated linearly beyond 0.3 and 0.9 V. Bands that the channel grid does not use are not measured at a corner and follow the mean band step of the measured ones.
 
