@@ -60,6 +60,18 @@ cal-crossings: setup
 	$(SIGNOFF) sim $(CONFIG) cal --corner typical,slow,fast --at temp=-40,125 \
 		--at vdd=1.14,1.26 --at vcc=2.375,2.625 -j 4 --out build/cal_crossings
 
+# Settling runs locked at each vctrl watch tap at the largest trim, judged
+# by the pump node rows, outside sign-off (six runs of about 25 CPU minutes,
+# three at a time). A missed row still leaves its run, so the runs go on.
+WATCH_RUNS := $(foreach tap,low high,$(foreach corner,typical slow fast,$(tap)_$(corner)))
+.PHONY: watch-taps $(WATCH_RUNS:%=watch-tap-%)
+watch-taps: setup rtl layout
+	$(MAKE) -j3 -O $(WATCH_RUNS:%=watch-tap-%)
+
+$(WATCH_RUNS:%=watch-tap-%): watch-tap-%:
+	-LOOP_WATCH_TAP=$(word 1,$(subst _, ,$*)) $(SIGNOFF) sim $(CONFIG) loop \
+		--corner $(word 2,$(subst _, ,$*)) --samples 0 --out build/watch_taps/$*
+
 rtl: setup
 	$(MAKE) -C rtl
 

@@ -196,7 +196,7 @@ def table_run(setup, band):
     return vco_run(setup, f"vco_b{band}_table", band, [FIT_VOLTS[0]] + FIT_VOLTS, port=True)
 
 
-def fit_oscillator(setup, log):
+def fit_oscillator(setup, log, workers=2):
     """Band nearest the channel at the lock centre, the band step, and that band's curve and control port.
 
     Two runs go at a time: the first two bands together, then each further
@@ -204,7 +204,7 @@ def fit_oscillator(setup, log):
     choice is the one that the bands taken one at a time would give.
     """
     runs, logged = {}, set()
-    pool = ThreadPoolExecutor(max_workers=2)
+    pool = ThreadPoolExecutor(max_workers=workers)
 
     def start(band):
         if band not in runs:
@@ -241,14 +241,32 @@ def fit_oscillator(setup, log):
     return band, step, freqs, cport
 
 
-def preset(volts, freqs):
+def preset(volts, freqs, target=F_TARGET):
     """Control voltage for the channel on the band's piecewise-linear curve, and its slope there."""
     for index in range(len(volts) - 1):
         low, high = freqs[index], freqs[index + 1]
-        if min(low, high) <= F_TARGET <= max(low, high) and high != low:
+        if min(low, high) <= target <= max(low, high) and high != low:
             slope = (high - low) / (volts[index + 1] - volts[index])
-            return volts[index] + (F_TARGET - low) / slope, slope
-    raise BenchError(f"the band does not reach {F_TARGET / 1e9:.4f} GHz between {volts[0]} and {volts[-1]} V")
+            return volts[index] + (target - low) / slope, slope
+    raise BenchError(f"the band does not reach {target / 1e9:.4f} GHz between {volts[0]} and {volts[-1]} V")
+
+
+def channel_frequency(nint, frac):
+    return F_REF * (nint + frac / MODULUS)
+
+
+def channel_at(volts, freqs, level):
+    """Channel word whose frequency lies nearest the band's curve at level, and that frequency."""
+    order = np.argsort(volts)
+    volts, freqs = np.asarray(volts, dtype=float)[order], np.asarray(freqs, dtype=float)[order]
+    if not volts[0] <= level <= volts[-1]:
+        raise BenchError(f"the band's curve spans {volts[0]} to {volts[-1]} V and does not reach {level:.4f} V")
+    ratio = np.interp(level, volts, freqs) / F_REF
+    nint = int(np.floor(ratio))
+    frac = int(round((ratio - nint) * MODULUS))
+    if frac == MODULUS:
+        nint, frac = nint + 1, 0
+    return nint, frac, channel_frequency(nint, frac)
 
 
 def pump_trim(kvco):
@@ -275,10 +293,12 @@ aosc vctrl clk vco_fit_table
 # Settling run: oscillator and divider behavioural, fitted at this corner
 # ----------------------------------------------------------------------------
 
-def settle_run(setup, codes, vctrl, volts, freqs, cport):
+def settle_run(setup, codes, vctrl, volts, freqs, cport, channel=(NINT, X_WORD)):
     """Lock from the preset with a phase error, judged on the fitted curve at vctrl."""
+    nint, frac = channel
+    target = channel_frequency(nint, frac)
     files = {"fit.sp": fitted_oscillator(volts, freqs)}
-    values = dict(codes, vpreset=vctrl, cport=cport, n_int=NINT, x_frac=X_WORD, tdiv=DIVIDER_DELAY, tmax=STEP_SETTLE)
+    values = dict(codes, vpreset=vctrl, cport=cport, n_int=nint, x_frac=frac, tdiv=DIVIDER_DELAY, tmax=STEP_SETTLE)
     folder = run_deck(setup, "settle_dry", "settle.sp", dict(values, tref=1.0, thold=1.0, tstop=20e-9), files)
     dry = read_named(folder / "settle.txt")
     tref = first_edge(dry["time"], dry["v(fb)"], setup["vdd"], 2e-9) - STATIC_PHASE + PHASE_ERROR
@@ -290,7 +310,7 @@ def settle_run(setup, codes, vctrl, volts, freqs, cport):
     # ngspice may write its last point a few ps past tstop (4 ps at slow)
     if table["time"][-1] < stop - 0.1e-9:
         raise BenchError(f"the settling run ended at {table['time'][-1]:.4g} s, not {stop:.4g} s")
-    settled = lock_figures(table, "v(xloop.cpout)", volts, freqs, table["time"][-1], setup["vdd"])
+    settled = lock_figures(table, "v(xloop.cpout)", volts, freqs, table["time"][-1], setup["vdd"], target)
     if not settled["inner"]:
         raise BenchError("the settling run wrote no inner pump nodes")
     settled["response"] = transistor_response(table, setup["vdd"])
@@ -303,7 +323,7 @@ def settle_run(setup, codes, vctrl, volts, freqs, cport):
 WATCH_VECTORS = ("v(watch_low)", "v(watch_high)")
 
 
-def lock_figures(table, pump_vector, volts, freqs, stop, vdd):
+def lock_figures(table, pump_vector, volts, freqs, stop, vdd, target=F_TARGET):
     """Window errors, tone, phase error and pump extremes of a settling run."""
     time, vc, pump = table["time"], table["v(vctrl)"], table[pump_vector]
     begin = stop - WINDOWS * WINDOW
@@ -311,7 +331,7 @@ def lock_figures(table, pump_vector, volts, freqs, stop, vdd):
     phase = phase_errors(rising_crossings(time, table["v(ref)"], vdd / 2), fb_edges[fb_edges >= begin], 1 / F_REF)
     order = np.argsort(volts)
     frequency = np.interp(vc, np.asarray(volts)[order], np.asarray(freqs)[order])
-    errors = window_errors(time, frequency, F_TARGET, stop, WINDOW, WINDOWS)
+    errors = window_errors(time, frequency, target, stop, WINDOW, WINDOWS)
     tone, tone_frequency = phase_tone(time, frequency, begin, stop, TONE_FLOOR)
     last = time >= stop - WINDOW
     inner = {name: (values.min(), values.max()) for name, values in table.items()
@@ -769,7 +789,8 @@ def develop(stage):
     setup = {"header": corner_dir / "header.spice", "netlist": corner_dir / "cells.spice",
              "dir": ROOT / "build/loop/develop", "vdd": float(os.environ.get("SIGNOFF_VDD", "1.2"))}
     use_pfd, use_pump, frozen = STAGES[stage]
-    values = {name: params[name] for name in ("trim", "ctrim", "offset", "vpreset", "cport", "tref", "thold", "tstop")}
+    values = {name: params[name] for name in ("trim", "ctrim", "offset", "vpreset", "cport", "tref", "thold", "tstop",
+                                              "n_int", "x_frac")}
     values.update(use_pfd=use_pfd, use_pump=use_pump)
     files = {"fit.sp": source.joinpath("fit.sp").read_text(),
              "cp_frozen.sp": frozen_pump() if frozen else "* cp_frozen.sp  empty, the pump is not frozen\n"}
@@ -777,7 +798,8 @@ def develop(stage):
     started = cpu()
     folder = run_deck(setup, stage, "swap.sp", values, files)
     table = read_named(folder / "settle.txt")
-    settled = lock_figures(table, "v(cpout)", volts, freqs, table["time"][-1], setup["vdd"])
+    target = channel_frequency(int(params["n_int"]), int(params["x_frac"]))
+    settled = lock_figures(table, "v(cpout)", volts, freqs, table["time"][-1], setup["vdd"], target)
     print("window_errors_ppm = " + " ".join(f"{error:.2f}" for error in settled["errors"]))
     print(f"freq_error_ppm = {abs(worst(settled['errors'])):.3f}")
     print(f"vctrl_v = {settled['vctrl']:.4f}")
@@ -805,6 +827,8 @@ def develop_agreement(run, out):
     vdd = re.search(r"^\.param vdd=(\S+)", header, re.M)
     if not (all(arrays) and band and step and vdd):
         raise BenchError(f"{run}: no band code, band step, vdd or fitted curve")
+    if (int(params.get("n_int", -1)), int(params.get("x_frac", -1))) != (NINT, X_WORD):
+        raise BenchError(f"{run}: the model step takes the 3.30 GHz channel only (N {NINT}, X {X_WORD})")
     volts, freqs = ([float(value) for value in array.group(1).split()] for array in arrays)
     if len(volts) != len(freqs):
         raise BenchError(f"{run}: the fitted curve has {len(volts)} voltages and {len(freqs)} frequencies")
@@ -829,6 +853,66 @@ def develop_agreement(run, out):
 
 
 # ----------------------------------------------------------------------------
+# Lock at a vctrl watch tap, outside sign-off
+# ----------------------------------------------------------------------------
+
+# vwatch's ladder, in shares of vdd
+WATCH_TAPS = {"low": 5 / 16, "high": 11 / 16}
+TRIM_MAX   = 63
+
+
+def watch_tap(name):
+    """Share of vdd at the tap that LOOP_WATCH_TAP names, or None where it is unset or empty."""
+    name = name.strip().lower()
+    if not name:
+        return None
+    if name not in WATCH_TAPS:
+        raise BenchError(f"LOOP_WATCH_TAP={name!r}: not one of " + ", ".join(WATCH_TAPS))
+    return WATCH_TAPS[name]
+
+
+def watch_main(setup, log, tap, started):
+    """Settling run alone, on the 3.30 GHz band, for the channel whose lock point lies at the watch tap."""
+    # One oscillator run at a time, so that three corners can run side by side on three cores
+    band, step, freqs, cport = fit_oscillator(setup, log, workers=1)
+    level = tap * setup["vdd"]
+    nint, frac, target = channel_at(FIT_VOLTS, freqs, level)
+    vctrl, kvco = preset(FIT_VOLTS, freqs, target)
+    ctrim, rc_error = model_bench.ctrim_code(model_bench.filter_values(setup), cport)
+
+    # The pump node's saw about vctrl grows with trim, so the largest trim is
+    # the worst case for the pump_node rows.
+    codes = {"trim": TRIM_MAX, "ctrim": ctrim, "offset": OFFSET}
+    fit_cpu = cpu() - started
+    log(f"ctrim {ctrim}, filter RC within {rc_error * 100:.1f} % of nominal")
+    log(f"band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in freqs) + " GHz at 0.3 to 0.9 V")
+    log(f"watch tap {level:.4f} V ({tap * 16:.0f}/16 of vdd): channel N {nint}, X {frac} "
+        f"({target / 1e9:.6f} GHz), preset vctrl {vctrl:.4f} V, local Kvco {kvco / 1e6:.1f} MHz/V, "
+        f"trim {codes['trim']}, ctrim {codes['ctrim']}, offset {codes['offset']}")
+
+    settled = settle_run(setup, codes, vctrl, FIT_VOLTS, freqs, cport, (nint, frac))
+    log_settled(log, settled)
+
+    print(f"watch_tap_v = {level:.4f}")
+    print(f"channel_nint = {nint}")
+    print(f"channel_frac = {frac}")
+    print(f"channel_ghz = {target / 1e9:.6f}")
+    print(f"preset_v = {vctrl:.4f}")
+    print_settled(settled)
+    print(f"settle_run_cpu_s = {settled['run_cpu']:.0f}")
+    print(f"band_code = {band}")
+    print(f"trim_code = {codes['trim']}")
+    print(f"ctrim_code = {codes['ctrim']}")
+    print(f"offset_code = {codes['offset']}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"cport_pf = {cport * 1e12:.4f}")
+    print(f"settle_points = {settled['points']}")
+    print(f"fit_cpu_s = {fit_cpu:.0f}")
+    print(f"settle_cpu_s = {cpu() - started - fit_cpu:.0f}")
+    print(f"total_cpu_s = {cpu() - started:.0f}")
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
@@ -837,27 +921,7 @@ def inner_name(vector):
     return "pump_" + re.sub(r"\W+", "_", vector.split(".")[-1].rstrip(")")).strip("_")
 
 
-def main():
-    setup = corner()
-
-    def log(text):
-        print(f"# {text}", flush=True)
-
-    logic_images()
-    started = cpu()
-    band, step, freqs, cport = fit_oscillator(setup, log)
-    vctrl, kvco = preset(FIT_VOLTS, freqs)
-    ctrim, rc_error = model_bench.ctrim_code(model_bench.filter_values(setup), cport)
-    codes = {"trim": pump_trim(kvco), "ctrim": ctrim, "offset": OFFSET}
-    fit_cpu = cpu() - started
-    log(f"ctrim {ctrim}, filter RC within {rc_error * 100:.1f} % of nominal")
-    log(f"band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in freqs) + " GHz at 0.3 to 0.9 V")
-    log(f"band {band}, preset vctrl {vctrl:.4f} V, local Kvco {kvco / 1e6:.1f} MHz/V, band step {step / 1e6:.2f} MHz, "
-        f"control port {cport * 1e12:.3f} pF, trim {codes['trim']}, ctrim {codes['ctrim']}, offset {codes['offset']}")
-
-    beside, beside_folder = start_beside(setup, dict(codes, band=band), vctrl, cport)
-    settled = settle_run(setup, codes, vctrl, FIT_VOLTS, freqs, cport)
-    settle_cpu = cpu() - started - fit_cpu
+def log_settled(log, settled):
     log("settling run (transistor pump, PFD, lock window, filter, comparators, bias and logic; fitted oscillator "
         "and divider): "
         "last four 64-cycle windows " + ", ".join(f"{error:.2f}" for error in settled["errors"]) + " ppm, "
@@ -868,22 +932,8 @@ def main():
         f"{settled['ripple'] * 1e3:.2f} mV at {F_REF / 1e6:.0f} MHz on vctrl, "
         f"{settled['lock_gain'] / 1e6:.1f} MHz/V at the lock point, reference spur {settled['ref_spur']:.1f} dBc")
 
-    blocks = finish_blocks(beside, beside_folder)
-    before = cpu()
-    compared = step_agreement(setup, blocks, band, step, FIT_VOLTS, freqs, cport, codes, vctrl, settled["response"])
-    step_cpu = cpu() - before
-    log(f"model from the same phase step: largest difference {compared['percent']:.1f} % of the "
-        f"{compared['peak'] * 1e3:.1f} mV peak, {compared['worst_cycle']} reference cycles after the step; model "
-        f"{compared['model_cpu']:.2f} s against the settling run's {settled['run_cpu']:.0f} s of CPU for the same "
-        f"{RUN_TIME * 1e6:.0f} us")
 
-    cycles = finish_cycles(beside, beside_folder)
-    log(f"ten reference cycles on transistors from the preset {vctrl:.4f} V and {STATIC_PHASE * 1e9:.3f} ns "
-        f"(settled {settled['vctrl']:.4f} V and {settled['phase_mean'] * 1e9:.3f} ns): "
-        f"{cycles['count_errors']} count errors in {cycles['counts_compared']} divisions (word latency "
-        f"{cycles['count_latency']}), {cycles['correction_errors']} wrong corrections in {cycles['corrections_checked']}, "
-        f"vctrl {cycles['vctrl_low']:.4f} V at its lowest")
-
+def print_settled(settled):
     error = worst(settled["errors"])
     print(f"freq_error_ppm = {abs(error):.3f}")
     print(f"freq_error_signed_ppm = {error:.3f}")
@@ -909,6 +959,52 @@ def main():
     for vector, (low, high) in settled["inner"].items():
         print(f"{inner_name(vector)}_low_v = {low:.4f}")
         print(f"{inner_name(vector)}_high_v = {high:.4f}")
+
+
+def main():
+    setup = corner()
+    tap = watch_tap(os.environ.get("LOOP_WATCH_TAP", ""))
+
+    def log(text):
+        print(f"# {text}", flush=True)
+
+    logic_images()
+    started = cpu()
+    if tap is not None:
+        watch_main(setup, log, tap, started)
+        return
+    band, step, freqs, cport = fit_oscillator(setup, log)
+    vctrl, kvco = preset(FIT_VOLTS, freqs)
+    ctrim, rc_error = model_bench.ctrim_code(model_bench.filter_values(setup), cport)
+    codes = {"trim": pump_trim(kvco), "ctrim": ctrim, "offset": OFFSET}
+    fit_cpu = cpu() - started
+    log(f"ctrim {ctrim}, filter RC within {rc_error * 100:.1f} % of nominal")
+    log(f"band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in freqs) + " GHz at 0.3 to 0.9 V")
+    log(f"band {band}, preset vctrl {vctrl:.4f} V, local Kvco {kvco / 1e6:.1f} MHz/V, band step {step / 1e6:.2f} MHz, "
+        f"control port {cport * 1e12:.3f} pF, trim {codes['trim']}, ctrim {codes['ctrim']}, offset {codes['offset']}")
+
+    beside, beside_folder = start_beside(setup, dict(codes, band=band), vctrl, cport)
+    settled = settle_run(setup, codes, vctrl, FIT_VOLTS, freqs, cport)
+    settle_cpu = cpu() - started - fit_cpu
+    log_settled(log, settled)
+
+    blocks = finish_blocks(beside, beside_folder)
+    before = cpu()
+    compared = step_agreement(setup, blocks, band, step, FIT_VOLTS, freqs, cport, codes, vctrl, settled["response"])
+    step_cpu = cpu() - before
+    log(f"model from the same phase step: largest difference {compared['percent']:.1f} % of the "
+        f"{compared['peak'] * 1e3:.1f} mV peak, {compared['worst_cycle']} reference cycles after the step; model "
+        f"{compared['model_cpu']:.2f} s against the settling run's {settled['run_cpu']:.0f} s of CPU for the same "
+        f"{RUN_TIME * 1e6:.0f} us")
+
+    cycles = finish_cycles(beside, beside_folder)
+    log(f"ten reference cycles on transistors from the preset {vctrl:.4f} V and {STATIC_PHASE * 1e9:.3f} ns "
+        f"(settled {settled['vctrl']:.4f} V and {settled['phase_mean'] * 1e9:.3f} ns): "
+        f"{cycles['count_errors']} count errors in {cycles['counts_compared']} divisions (word latency "
+        f"{cycles['count_latency']}), {cycles['correction_errors']} wrong corrections in {cycles['corrections_checked']}, "
+        f"vctrl {cycles['vctrl_low']:.4f} V at its lowest")
+
+    print_settled(settled)
     print_agreement(compared, blocks)
     print(f"settle_run_cpu_s = {settled['run_cpu']:.0f}")
     print(f"count_errors = {cycles['count_errors']}")
