@@ -61,16 +61,19 @@ cal-crossings: setup
 		--at vdd=1.14,1.26 --at vcc=2.375,2.625 -j 4 --out build/cal_crossings
 
 # Settling runs locked at each vctrl watch tap at the largest trim, judged
-# by the pump node rows, outside sign-off (six runs of about 25 CPU minutes,
-# three at a time). A missed row still leaves its run, so the runs go on.
+# by the pump node rows, outside sign-off (six runs of 13 to 20 CPU minutes,
+# three at a time). The runs print no agreement, cycle or power figures, so
+# signoff sim always reports those rows unmeasured and exits 1. That exit is
+# ignored, and a run counts as failed only when it printed no pump node.
 WATCH_RUNS := $(foreach tap,low high,$(foreach corner,typical slow fast,$(tap)_$(corner)))
 .PHONY: watch-taps $(WATCH_RUNS:%=watch-tap-%)
 watch-taps: setup rtl layout
-	$(MAKE) -j3 -O $(WATCH_RUNS:%=watch-tap-%)
+	$(MAKE) -j3 -k -O $(WATCH_RUNS:%=watch-tap-%)
 
 $(WATCH_RUNS:%=watch-tap-%): watch-tap-%:
 	-LOOP_WATCH_TAP=$(word 1,$(subst _, ,$*)) $(SIGNOFF) sim $(CONFIG) loop \
 		--corner $(word 2,$(subst _, ,$*)) --samples 0 --out build/watch_taps/$*
+	grep -q '^pump_node_low_v = ' build/watch_taps/$*/spec/loop/$(word 2,$(subst _, ,$*))/command.log
 
 rtl: setup
 	$(MAKE) -C rtl
