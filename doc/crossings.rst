@@ -650,8 +650,8 @@ time on a shared machine.
 included, at slow_cold and fast_hot_low through ``crossings/run.sh model``.
 Each run's folder is ``build/crossings/model_CROSSING``. The figures below
 come from ``signoff sim crossings/stiquad_crossings.toml model --corner
-CROSSING --samples 0`` on the tree of this section's commit (build/xm_sc3 and
-build/xm_fhl2), with the pump extracted.
+CROSSING --samples 0`` on commit 7362c51 (build/xm_sc3 and build/xm_fhl2),
+with the pump extracted.
 
 Two starts had stopped both runs on the tree of cde122d. At slow_cold the
 operating point of the pump's pulse run into the filter failed on the HBT

@@ -1005,11 +1005,12 @@ and gain measurement with the RC result kept, about 1.2 ms with the loop
 open). The end bands lie about 100 MHz outside the channels, so this is not
 expected in use.
 
-In the logic bench's temperature ramps the loop gain after a step lies 5.8
-to 8.6 % above nominal (row step_gain_error, 6.10). That is the error of the
-gain reading from three tap counts, the cause of trim_gain_error as well.
-The same ramps on the logic of 01e847a, which kept the trim, gave up to
-13.3 %.
+In the logic bench's temperature ramps the loop gain after a step lies 3.4
+to 18.8 % above nominal (row step_gain_error, 6.10). That is the error of the
+gain reading from three tap counts, the cause of trim_gain_error as well,
+and it grows on the cold curves, whose gain rises in the lower half of the
+range. The same ramps on the logic of 01e847a, which kept the trim, gave up
+to 24.3 %.
 
 6.8 Channel change and recalibration
 ------------------------------------
@@ -1034,7 +1035,7 @@ channel_error and its interrupt and changes nothing else.
 
 The self-checking logic bench closes the logic around the loop model at its
 typical fit, and at its slow fit for one temperature case. The table gives
-its 16 cases in a run of the bench on a5e8331, whose logic measures the
+its 16 cases in a run of the bench on 7362c51, whose logic measures the
 gain again after a band step (python3 tests/logic_bench.py), which passed
 them all. The 14 cases before the temperature case on the typical
 fit gave the outcomes of the whole run of faea60d, apart from slow_drift.
@@ -1083,16 +1084,18 @@ fit gave the outcomes of the whole run of faea60d, apart from slow_drift.
    * - temperature_slow
      - On the slow fit, three channels (3.3000, 3.2653 and 3.2318 GHz)
        ramped from 125 to -40 C over 150000 cycles in lock, held 20000
-       cycles and ramped back. The ramp stands still while the PFD is held,
-       so the tap counts of a step see one temperature. Each channel stepped
-       down once and up once, with band_step raised, no loss and no
-       recalibration. Lock was lost for at most 66240 cycles against 66440,
-       vctrl stayed within 332 to 802 mV in lock, and the loop gain after
-       the steps was 1.058 to 1.086.
+       cycles and ramped back, with the model's cold shift (model README).
+       The ramp stands still while the PFD is held, so the tap counts of a
+       step see one temperature. Each channel stepped down once and up
+       once, with band_step raised, no loss and no recalibration. Lock was
+       lost for at most 66224 cycles against 66440, vctrl stayed within 334
+       to 800 mV in lock, and the loop gain after the steps was 1.061 to
+       1.188.
    * - temperature_typical
-     - The same ramp and channels on the typical fit. Each stepped down
-       once, lock was lost for at most 66199 cycles, vctrl stayed within 353
-       to 823 mV, and the loop gain after the step was 1.072 to 1.077.
+     - The same ramp, shift and channels on the typical fit. Each stepped
+       down once, lock was lost for at most 66213 cycles, vctrl stayed
+       within 354 to 821 mV, and the loop gain after the step was 1.034 to
+       1.088.
 
 6.11 Bring-up run
 -----------------
@@ -1326,6 +1329,32 @@ The tone meets -40 dBc at every corner, at slow by 0.07 dB. The model agrees
 with the transistors within 11.57, 12.48 and 14.86 % of the step's peak at
 typical, slow and fast. The model runs the 3 us in about 3 s of CPU, against
 1239 to 1410 s for the settling run beside the rest of the sign-off.
+
+The settling run was repeated with the lock point at each watch tap (5/16 and
+11/16 of vdd) on the band of the 3.30 GHz channel, at trim 63, where the pump
+node's saw is widest. The channel is the word nearest the fitted curve's
+frequency at the tap. The table gives the pump node over the last 64
+reference cycles (make watch-taps, build/watch_taps/TAP_CORNER, commit
+41710b1). The high-tap run at fast stopped at 1.46 us on its time step, and
+its figures come from the same deck run by hand with a 100 ps step limit
+(build/watch_taps/high_fast_tmax100).
+
+==================  ===============  ===============  ===============
+Tap                 Typical          Slow             Fast
+==================  ===============  ===============  ===============
+low, vctrl (V)      0.3756           0.3570           0.3940
+low, node (V)       0.208 to 0.594   0.218 to 0.548   0.209 to 0.650
+high, vctrl (V)     0.8251           0.7840           0.8667
+high, node (V)      0.662 to 1.001   0.648 to 0.921   0.673 to 1.072
+==================  ===============  ===============  ===============
+
+The node leaves the pump's matched range of 0.30 to 0.90 V at both taps at
+every corner, because at trim 63 it saws 0.14 to 0.19 V below and 0.14 to
+0.21 V above vctrl. It stays in range only for lock points of about 0.49 to
+0.69 V at fast. The same runs miss loop_tone at the low tap (-37.6, -31.0
+and -33.4 dBc) and at the high tap at slow (-38.0 dBc). A smaller saw (design
+review R24), or taps and an accepted lock window within that span, would
+close it (signoff/pending, watch_taps).
 
 7.4 Reference spur
 ------------------
@@ -1795,11 +1824,11 @@ and fast.
        and a one-edge count error times the bend term leave the trim off
        (design review R27).
    * - step_gain_error
-     - 8.59 % against at most 5 (logic bench, temperature ramps on the
-       typical and slow fits, logic of a5e8331)
+     - 18.84 % against at most 5 (logic bench, temperature ramps on the
+       typical and slow fits, 7362c51)
      - A band step measures the gain again, so what is left is the tap
-       reading's own error, as for trim_gain_error. Keeping the trim on a
-       step gave 13.3 %.
+       reading's own error, as for trim_gain_error, larger on the cold
+       curves. Keeping the trim on a step gave 24.3 %.
    * - pulse_lock_gain
      - 0.723, 0.750, 0.718 of the held slope against at least 0.85 (pulse
        bench, lock run into the filter)
@@ -1849,21 +1878,15 @@ The parts below are not built or not finished. Each stands in
        With the bias block the bench, which starts from zero because the
        TSPC nodes have no operating point, found the block still starting
        after 20 ns.
-   * - model_cold_shift
-     - The model's oscillator cold shift is taken from the vco bench's range
-       ends at the slow corner and the slow-and-cold crossing, not fitted at
-       the corner. Its window comparator is ideal at the ladder's ratios,
-       which the vwatch bench bears out within 3 mV.
    * - vctrl_load
      - vwatch and rampcmp load vctrl with 0.088 pF. The model bench adds it
        to C3 in its fit, pulse runs and linear loop, but the filter design
        and the loop bench's model step leave it out.
    * - crossing_model
-     - ``make crossing-model`` stopped before the plan at both crossings:
-       at slow and cold in the model bench's pulse run into the filter, and
-       at fast, hot and low supply in its oscillator probe ("stiquad
-       crossing runs", section 8). The cal bench runs the logic's
-       calibration at all 24 crossings, but no loop or model runs there.
+     - The model bench at slow_cold and fast_hot_low locks every channel
+       from the cold start, but misses phase_margin (42.81 and 47.37 deg),
+       jitter (1.867 and 1.600 ps), loop_fc_low and trim_gain_error, and
+       pump_lock_gain at fast_hot_low ("stiquad crossing runs", section 8).
    * - clkbuf_vce
      - On the bias block's 24.5 uA at slow the clock buffer's input pair
        conducts at 0.369 V of Vce, under the 0.4 V of the npn13G2 model's
@@ -1877,9 +1900,9 @@ The parts below are not built or not finished. Each stands in
        the loop bench was not rerun there after the PFD was held from
        power-up.
    * - watch_taps
-     - No settling run starts with vctrl at a watch tap, so the pump node's
-       excursion at the watch taps and at the largest trim has no figure
-       (design review R28).
+     - With the lock point at a watch tap and trim 63 the pump node leaves
+       0.30 to 0.90 V at every corner (7.3), and the high tap at fast has
+       no bench figure (design review R28).
    * - ci_time
      - ``.ci/run`` took 3778 s (63.0 minutes) on 8 cores in the whole run of
        faea60d and 5407 s (90.1 minutes) in that of 5752b0f, against the

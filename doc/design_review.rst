@@ -816,8 +816,9 @@ its state in the current tree.
        the pump node saws about it.
      - medium
      - Open.
-     - pump_node_low and pump_node_high at the 3.30 GHz lock point only,
-       listed in signoff/pending (watch_taps).
+     - Settling runs at each watch tap and trim 63 (make watch-taps): the
+       node reaches 0.208 to 0.218 V at the low tap and 0.921 to 1.072 V at
+       the high tap, listed in signoff/pending (watch_taps).
    * - R29
      - A band step keeps the trim while the gain at the new lock point
        differs (1.26 times at typical).
@@ -826,8 +827,8 @@ its state in the current tree.
        sets the trim again, keeping ctrim, so lock is lost for 0.53 ms a
        step instead of 40 us.
      - Row step_gain_error on the logic bench's temperature ramps (typical
-       and slow fits): 8.59 % against 5, 13.3 % with the trim kept; the rest
-       is the tap reading's own error (R27), listed in signoff/pending.
+       and slow fits): 18.84 % against 5, 24.3 % with the trim kept; the
+       rest is the tap reading's own error (R27), listed in signoff/pending.
 
 9 Cases found after the review of the loop in lock
 ==================================================
