@@ -900,13 +900,7 @@ def watch_main(setup, log, tap, started):
     print(f"preset_v = {vctrl:.4f}")
     print_settled(settled)
     print(f"settle_run_cpu_s = {settled['run_cpu']:.0f}")
-    print(f"band_code = {band}")
-    print(f"trim_code = {codes['trim']}")
-    print(f"ctrim_code = {codes['ctrim']}")
-    print(f"offset_code = {codes['offset']}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
-    print(f"cport_pf = {cport * 1e12:.4f}")
-    print(f"settle_points = {settled['points']}")
+    print_codes(band, codes, kvco, cport, settled)
     print(f"fit_cpu_s = {fit_cpu:.0f}")
     print(f"settle_cpu_s = {cpu() - started - fit_cpu:.0f}")
     print(f"total_cpu_s = {cpu() - started:.0f}")
@@ -931,6 +925,16 @@ def log_settled(log, settled):
         f"(low in {settled['watch_low_run']} and high in {settled['watch_high_run']} in all), "
         f"{settled['ripple'] * 1e3:.2f} mV at {F_REF / 1e6:.0f} MHz on vctrl, "
         f"{settled['lock_gain'] / 1e6:.1f} MHz/V at the lock point, reference spur {settled['ref_spur']:.1f} dBc")
+
+
+def print_codes(band, codes, kvco, cport, settled):
+    print(f"band_code = {band}")
+    print(f"trim_code = {codes['trim']}")
+    print(f"ctrim_code = {codes['ctrim']}")
+    print(f"offset_code = {codes['offset']}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"cport_pf = {cport * 1e12:.4f}")
+    print(f"settle_points = {settled['points']}")
 
 
 def print_settled(settled):
@@ -1015,13 +1019,7 @@ def main():
     print(f"power_mw = {cycles['power_mw']:.2f}")
     print(f"vdd_power_mw = {cycles['vdd_power_mw']:.3f}")
     print(f"vcc_power_mw = {cycles['vcc_power_mw']:.2f}")
-    print(f"band_code = {band}")
-    print(f"trim_code = {codes['trim']}")
-    print(f"ctrim_code = {codes['ctrim']}")
-    print(f"offset_code = {codes['offset']}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
-    print(f"cport_pf = {cport * 1e12:.4f}")
-    print(f"settle_points = {settled['points']}")
+    print_codes(band, codes, kvco, cport, settled)
     print(f"cycles_points = {cycles['points']}")
     print(f"fit_cpu_s = {fit_cpu:.0f}")
     print(f"settle_cpu_s = {settle_cpu:.0f}")

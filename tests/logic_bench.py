@@ -509,27 +509,25 @@ def temperature_case(image, fit_text, cold_gains, channels, name):
     return case, "; ".join(details)
 
 
-def cold_gains_of(text):
-    """Gains of the cold shift's 0.1 V steps from 0.3 V, from its table."""
+def table_gains(text, keys, what):
+    """Gains of the 0.1 V steps from 0.3 V between the table entries keys of a fit's text."""
     values = []
-    for point in range(7):
-        match = re.search(rf"^\s*{point}\s*:\s*return\s*([-+0-9.eE]+);", text, re.M)
+    for key in keys:
+        match = re.search(rf"^\s*{key}\s*:\s*return\s*([-+0-9.eE]+);", text, re.M)
         if not match:
-            raise ValueError(f"the cold shift has no entry {point}")
+            raise ValueError(f"{what} has no entry {key}")
         values.append(float(match.group(1)))
-    return [(values[k + 1] - values[k]) / 0.1 for k in range(6)]
+    return [(values[k + 1] - values[k]) / 0.1 for k in range(len(values) - 1)]
+
+
+def cold_gains_of(text):
+    """Gains of the cold shift's 0.1 V steps from 0.3 V."""
+    return table_gains(text, range(7), "the cold shift")
 
 
 def kvco_of_fit(text, band, v):
     """Local gain of a fit's band at v, from its table."""
-    values = []
-    for point in range(7):
-        match = re.search(rf"^\s*{band * 100 + point}\s*:\s*return\s*([-+0-9.eE]+);", text, re.M)
-        if not match:
-            raise ValueError(f"the model fit has no vco_table entry {band * 100 + point}")
-        values.append(float(match.group(1)))
-    gains = [(values[k + 1] - values[k]) / 0.1 for k in range(6)]
-    return smooth_gain(gains, v)
+    return smooth_gain(table_gains(text, [band * 100 + point for point in range(7)], "the model fit's vco_table"), v)
 
 
 def step_gain_error_pct(results):
