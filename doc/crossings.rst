@@ -574,16 +574,33 @@ run of the PFD and pump found no operating point at this crossing, as the
 pulse bench did then (section 5). The model step, the start state and the ten
 transistor cycles were therefore not run here.
 
-After the PFD was held from power-up, the loop bench was not rerun at this
-crossing, because its 45 minutes did not fit the time left for the change.
-The pump's pulse run of the loop (the four loop leads, trim 26, offset code
-3, filter at ctrim 0 charged to 0.52 V, 0.3 pF of port) was run alone at
-slow and cold as a development deck (build/probe_cold/pp.sp). It found its
-operating point in the first gmin stepping and ran to its end, with a zero
-lead of 1.22 ns and a slope of 65.8 uA, while the same deck with hold low
-found none (build/probe_cold/pp_unheld.sp). The step at which the bench stopped
-therefore passes, but the model step, the start state and the ten transistor
-cycles at slow and cold have still not been run.
+The whole loop bench was run again at slow_cold and, for the first time, at
+fast_hot_low on the present pump with the PFD held from power-up (``signoff
+sim crossings/stiquad_crossings.toml loop --corner CROSSING --samples 0``,
+build/xl_CROSSING, commit 24207f1). Both runs reached their end, with the
+model step, the start state and the ten transistor cycles. The table gives
+their figures.
+
+=================================  ==================  ==================
+Figure (row)                       slow_cold           fast_hot_low
+=================================  ==================  ==================
+band, trim, ctrim, offset code     27, 25, 0, 3        10, 63, 7, 3
+vctrl (V), local gain (MHz/V)      0.5048, 89.6        0.4352, 51.5
+worst window (ppm, lock)           22.62, missed       15.70, met
+largest tone beyond 2 MHz (dBc)    -35.2, missed       -45.9, met
+reference spur (dBc)               -61.06, met         -60.46, met
+pump node (V)                      0.411 to 0.619      0.273 to 0.645
+model against transistors (%)      12.64, met          24.32, missed
+divisions, corrections             0 of 10, 0 of 11    0 of 10, 0 of 11
+power (mW)                         38.82               76.88
+=================================  ==================  ==================
+
+At slow_cold the loop misses lock and loop_tone, and the tone at 2.44 MHz
+lies near the loop's crossover, as at the slow corner. At fast_hot_low the
+band the bench picks for 3.30 GHz is flat at its lock point, so the bench's
+trim rule runs at 63, where the pump node's saw reaches 0.273 V
+(pump_node_low) and the model departs by 24.3 % from the transistors. These
+misses stand in signoff/pending (crossing_loop_tone).
 
 7 Oscillator with threshold-following well taps
 ================================================

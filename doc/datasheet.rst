@@ -1894,11 +1894,9 @@ The parts below are not built or not finished. Each stands in
        oscillator decks was found that holds in every band with both the
        shorter and the present loads, so the present loads stay.
    * - crossing_loop_tone
-     - At the slow-and-cold crossing the settling run's largest tone beyond
-       2 MHz was -36.8 dBc against at most -40 and its reference spur
-       -59.3 dBc against at most -60 ("stiquad crossing runs", section 6);
-       the loop bench was not rerun there after the PFD was held from
-       power-up.
+     - The loop bench at slow_cold misses lock (22.62 ppm) and loop_tone
+       (-35.2 dBc), and at fast_hot_low pump_node_low (0.273 V at trim 63)
+       and model_agreement (24.32 %) ("stiquad crossing runs", section 6).
    * - watch_taps
      - With the lock point at a watch tap and trim 63 the pump node leaves
        0.30 to 0.90 V at every corner (7.3), and the high tap at fast has

@@ -799,8 +799,9 @@ its state in the current tree.
      - loop_tone at the slow-and-cold crossing (-36.8 dBc) was not on the
        pending list.
      - medium
-     - Open. List it until a rerun meets it.
-     - Loop bench at slow_cold, not rerun on the present pump.
+     - Listed in signoff/pending until a rerun meets it.
+     - Loop bench at slow_cold and fast_hot_low on the present pump (crossing
+       record section 6): -35.2 dBc at slow_cold, listed in signoff/pending.
    * - R27
      - The benches set the trim from the fitted curve's local slope, while
        the logic sets it from three tap counts, so the loop rows are taken
