@@ -884,3 +884,24 @@ its state in the current tree.
        band cannot hold the channel.
      - Rows cal_span_hot, cal_span_hot_low, cal_span_cold; logic bench
        flat_band; make cal-crossings.
+   * - C25
+     - The model bench stopped at both crossings: at slow_cold the pulse
+       run's operating point failed on the HBT receivers and the oscillator
+       start had not settled in 80 ns, at fast_hot_low trap stopped in the
+       oscillator probe.
+     - medium
+     - Nodesets on the receivers, a start run again at twice its length
+       while the amplitude creeps, and oscillator decks run again with trap
+       damped after a time-step stop.
+     - make crossing-model: cold start 0 channels at both crossings
+       (crossings record section 8).
+   * - C26
+     - The model's cold shift, 14 to 17 MHz uniform in vctrl, came from the
+       vco bench's range ends, while at vfrc_mid the model bench's fits
+       shift by 20 to 22 MHz.
+     - medium
+     - model/cold_shift.py takes the shift of each grid point from the slow
+       and slow_cold fits; the logic bench judges the gain on the shifted
+       curve.
+     - Logic bench temperature cases; step_gain_error 18.84 %, listed in
+       signoff/pending.
