@@ -1525,25 +1525,25 @@ cold start sets, with the gain read from the parabola through the three
 nearest points of the tuning curve, the tone run's gain and lag, the window
 and ramp comparators' 0.088 pF on vctrl in C3, and half a reference period
 of delay for the PFD's sampling. The calibration trims Icp for the DC
-current, so the loop crosses over at 1.34 to 1.56 MHz at typical, 1.34 to
+current, so the loop crosses over at 1.35 to 1.56 MHz at typical, 1.34 to
 1.61 MHz at slow and 1.39 to 1.64 MHz at fast, instead of the plan's
-2.0 MHz, with a least phase margin of 50.23, 44.91 and 50.05 deg. The lines
+2.0 MHz, with a least phase margin of 50.19, 44.93 and 50.02 deg. The lines
 of the estimate at each corner, on the channel with the largest sum, are
 given below in ps rms against the budget of each line (model bench,
-extracted pump, whole run of 5752b0f). The budget
+extracted pump, whole run of 252daf3). The budget
 of the sum is the limit of the row jitter.
 
 ==========  ===========  =======  =======  =======
 Line        Budget (ps)  Typical  Slow     Fast
 ==========  ===========  =======  =======  =======
-modulator   1.20         0.548    0.498    0.635
-folding     0.30         0.320    0.450    0.959
-pump        0.40         1.258    1.353    1.110
-filter      0.30         0.215    0.252    0.150
+modulator   1.20         0.548    0.498    0.616
+folding     0.30         0.310    0.447    0.856
+pump        0.40         1.258    1.353    1.173
+filter      0.30         0.215    0.252    0.158
 divider     0.15         0.004    0.007    0.002
-oscillator  0.15         0.110    0.146    0.073
-reference   0.15         0.106    0.110    0.110
-sum         1.50         1.434    1.542    1.611
+oscillator  0.15         0.110    0.146    0.072
+reference   0.15         0.106    0.110    0.109
+sum         1.50         1.431    1.541    1.591
 ==========  ===========  =======  =======  =======
 
 The pump line includes the noise of the offset sink, which conducts all the
@@ -1783,15 +1783,15 @@ and fast.
        sink was tried and left out, because its charge moved by -33 to
        +39 % over the corners.
    * - jitter
-     - 1.542, 1.611 ps at slow and fast against at most 1.5, met at typical
-       (1.434 ps) (model bench, estimate)
+     - 1.541, 1.591 ps at slow and fast against at most 1.5, met at typical
+       (1.431 ps) (model bench, estimate)
      - The pump's noise line, referred through its gain at crossover, is
-       1.26, 1.35 and 1.11 ps against its budget of 0.40 ps, and the folding
-       line 0.32, 0.45 and 0.96 ps against 0.30 ps (section 7.6). A pump
+       1.26, 1.35 and 1.17 ps against its budget of 0.40 ps, and the folding
+       line 0.31, 0.45 and 0.86 ps against 0.30 ps (section 7.6). A pump
        that keeps its charge when its output moves would close both.
    * - phase_margin
-     - 44.91 deg at slow (3.2475 GHz) against at least 50, met at typical
-       and fast by 0.2 deg (50.23 and 50.05 deg) (model bench, linear loop
+     - 44.93 deg at slow (3.2475 GHz) against at least 50, met at typical
+       and fast by 0.2 deg (50.19 and 50.02 deg) (model bench, linear loop
        at the logic's trims)
      - The pump gives 0.71 to 0.76 of its DC current at crossover and lags
        2.4 to 4.7 deg, most at slow, where R1 and R2 are 12 % up while most
@@ -1803,7 +1803,7 @@ and fast.
        higher gain at crossover lowers it (38.0 deg at the held slope).
        Exact trims would give 46.88 deg at slow.
    * - loop_fc_low
-     - 1.344, 1.340, 1.389 MHz against at least 1.8 (model bench, same
+     - 1.345, 1.340, 1.390 MHz against at least 1.8 (model bench, same
        loop)
      - The logic trims the pump's DC current for 100 uA times 80 MHz/V,
        and at crossover the pump gives 0.71 to 0.76 of it. A trim aimed at
@@ -1847,7 +1847,7 @@ and fast.
 
 The stretch rows, which gate nothing, are missed as well. The systematic
 pump mismatch reaches 1.057 uA at fast against 1 uA (cp bench, extracted
-pump), and the jitter estimate 1.434, 1.542 and 1.611 ps at typical, slow
+pump), and the jitter estimate 1.431, 1.541 and 1.591 ps at typical, slow
 and fast against 1.0 ps (model bench).
 
 The parts below are not built or not finished. Each stands in
@@ -1902,6 +1902,6 @@ The parts below are not built or not finished. Each stands in
        0.30 to 0.90 V at every corner (7.3), and the high tap at fast has
        no bench figure (design review R28).
    * - ci_time
-     - ``.ci/run`` took 3778 s (63.0 minutes) on 8 cores in the whole run of
-       faea60d and 5407 s (90.1 minutes) in that of 5752b0f, against the
+     - ``.ci/run`` took 3967 s (66.1 minutes) on 8 cores in the whole run of
+       252daf3 and 3778 s (63.0 minutes) in that of faea60d, against the
        30 minutes that CI aims at (README, section 4).

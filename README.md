@@ -20,13 +20,13 @@ The loop bench closes the loop in two runs, as the specification allows for a lo
 
 The calibration takes the band nearest the channel at the middle force tap, reads the gain at the expected lock point from the three taps' counts, and trims the pump for 100 uA times 80 MHz/V. Where the lock point falls outside the taps or the gain outside the trim's quotients (31 to 99 sixty-fourths of the nominal current), it tries the other band that brackets the channel once. A band too flat for the trim (quotient 100 to 127) is taken at the largest trim when the other band cannot hold the channel, with its loop gain 0.75 to 1 of nominal, and only when neither band can be taken does the calibration fail. The cal bench runs that calibration in the logic itself (Verilator) on band frequencies from transistor runs of the oscillator at the three force taps, loaded as in the top level, for the 35 grid channels and for channel words through 3.20 to 3.36 GHz in 0.1 MHz steps. `make cal-crossings` runs it at all 24 crossings of process, supply (1.14 to 1.26 V, 2.375 to 2.625 V) and temperature (-40 and 125 C), and every word of the grid and of the sweep calibrates at all of them, with loop gains of 0.911 to 1.077 of nominal (run of 24a65a3, "stiquad crossing runs", section 9). Rows hold the grid and the sweep at the crossings where the tuning curves move furthest (cal_refused_hot, cal_refused_hot_low, cal_refused_cold, cal_span_hot, cal_span_hot_low, cal_span_cold). When the watch on vctrl steps the band as the die's temperature moves, the logic measures the gain on the new band again and sets the trim from it, with the loop open for about 0.53 ms, and the logic bench's temperature ramps give loop gains 3.4 to 18.8 % above nominal after the steps (row step_gain_error, missed, with the tap reading's own error as its cause).
 
-The model bench takes the pump's gain at the loop's crossover from a run of the PFD and pump into the filter whose lead is swept at fref/64: 0.71, 0.76 and 0.71 of the DC current at typical, slow and fast, lagging 2.5 to 4.7 deg. A lead leaves charge for the next few cycles, which the swung pulse run's in-cycle reading misses. The linear loop runs each channel at the band, trim and lock point of the logic's cold start, with the comparators' 0.088 pF on vctrl and half a reference period of PFD delay. On that loop the phase margin is 50.23, 44.91 and 50.05 deg, missed at slow, the loop crosses over at 1.34 to 1.64 MHz, under the plan's 2.0 MHz (row loop_fc_low), and the jitter estimate is 1.434, 1.542 and 1.611 ps, missed at slow and fast. A filter placed again at the same reference spur reaches 45.5 deg at best, and trims that set every channel's gain exactly would give 46.9 deg (whole run of faea60d). On the same parts the margin falls as the loop gain rises, and without the pump's lag it would be 49.6 deg at slow, so the levers are the pump's lag at crossover and a filter placed for the real C2 and C3 at the plan's 2 MHz (`signoff/pending`, phase_margin, and design review R24).
+The model bench takes the pump's gain at the loop's crossover from a run of the PFD and pump into the filter whose lead is swept at fref/64: 0.71, 0.76 and 0.71 of the DC current at typical, slow and fast, lagging 2.5 to 4.7 deg. A lead leaves charge for the next few cycles, which the swung pulse run's in-cycle reading misses. The linear loop runs each channel at the band, trim and lock point of the logic's cold start, with the comparators' 0.088 pF on vctrl and half a reference period of PFD delay. On that loop the phase margin is 50.19, 44.93 and 50.02 deg, missed at slow, the loop crosses over at 1.34 to 1.64 MHz, under the plan's 2.0 MHz (row loop_fc_low), and the jitter estimate is 1.431, 1.541 and 1.591 ps, missed at slow and fast (whole run of 252daf3). A filter placed again at the same reference spur reaches 45.5 deg at best, and trims that set every channel's gain exactly would give 46.9 deg (whole run of faea60d). On the same parts the margin falls as the loop gain rises, and without the pump's lag it would be 49.6 deg at slow, so the levers are the pump's lag at crossover and a filter placed for the real C2 and C3 at the plan's 2 MHz (`signoff/pending`, phase_margin, and design review R24).
 
 In the whole runs of 5752b0f and faea60d the loop locks within 19.6, 8.55 and 17.1 ppm at typical, slow and fast in the worst of its last four 64-cycle windows, with no slip and no watch event in its last 256 cycles, the model agrees with the settling run within 11.6, 12.5 and 14.9 % of the step's peak, and the tone beyond 2 MHz is met at every corner (-45.9, -40.1 and -43.4 dBc). The lock figure at typical and the tone at slow pass by 0.4 ppm and 0.07 dB. The model's cold start calibrates and locks every grid channel at every corner, and in the run of faea60d the cal bench refuses no channel of the grid or the sweep at the three crossings of its rows. The rows missed are phase_margin (at slow), loop_fc_low and pump_lock_gain (at every corner), jitter (at slow and fast), kvco_min and cport (the oscillator, at every corner), pulse_gain_high, pulse_linearity and pulse_step_settle (the pump under pulses), and ref_spur (at fast, -58.4 dBc). Row trim_gain_error, added after those runs, reads 11.52, 10.81 and 16.23 % against at most 5 on the model bench's margins of the run of faea60d, so the logic's trims leave the loop gain up to 16 % off nominal. Each stands in `signoff/pending` with its analysis. No release run was made on this tree. The datasheet is doc/datasheet.rst.
 
 ## 2 Results
 
-The table below comes from `scripts/results_table.py` applied to the spec/values.csv of the whole run of commit faea60d (`.ci/run` on a clean clone). Apart from the logic's rows and the four cal rows added in that commit, its figures equal those of the whole run of 5752b0f. signoff/cp.toml ended in SIGNOFF PASS. The spec check of signoff/stiquad.toml passed 52 of 62 items, with every failed row on the pending list, and its faults check caught all four planted faults. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical. The cal rows are held at the temperature and supplies given beside their corner.
+The table below comes from `scripts/results_table.py` applied to the spec/values.csv of the whole run of commit 252daf3 (`.ci/run` on a clean clone with an empty HOME, exit 0 in 3967 s). signoff/cp.toml ended in SIGNOFF PASS. The spec check of signoff/stiquad.toml passed 52 of 67 items, with every failed row on the pending list, and its faults check caught all four planted faults. The model bench's rows moved slightly from the whole run of faea60d (phase margin by up to 0.04 deg, jitter at fast from 1.611 to 1.591 ps), because the pump's pulse runs into the filter now start from nodesets on the HBT receivers. The pump rows, the pulse rows and the loop and model rows simulate the extracted pump with every other block a schematic, which signoff labels "schematic". Rows from the model bench are model figures fitted to those netlists at each corner, and the jitter is an estimate. Mismatch rows give the range over their 20 samples at typical. The cal rows are held at the temperature and supplies given beside their corner.
 
 | Row | Unit, netlist | typical | slow | fast |
 |---|---|---|---|---|
@@ -40,22 +40,22 @@ The table below comes from `scripts/results_table.py` applied to the spec/values
 | quadrature_mc | deg, schematic | 0.126 to 1.169 (20 samples) |  |  |
 | duty | %, schematic | 1.25 | 1.199 | 1.289 |
 | duty_mc | %, schematic | 1.26 to 1.392 (20 samples) |  |  |
-| phase_margin | deg, schematic | 50.23 | 44.91 | 50.05 |
-| jitter | ps, schematic | 1.434 | 1.542 | 1.611 |
-| jitter_stretch | ps, schematic | 1.434 | 1.542 | 1.611 |
-| fractional_spur | dBc, schematic | -49.9 | -49.82 | -52.38 |
+| phase_margin | deg, schematic | 50.19 | 44.93 | 50.02 |
+| jitter | ps, schematic | 1.431 | 1.541 | 1.591 |
+| jitter_stretch | ps, schematic | 1.431 | 1.541 | 1.591 |
+| fractional_spur | dBc, schematic | -49.51 | -49.91 | -51.73 |
 | cold_start | channels, schematic | 0 | 0 | 0 |
 | lock_typical | ppm, schematic | 19.63 |  |  |
 | lock | ppm, schematic | 19.63 | 8.55 | 17.14 |
 | lock_point | V, schematic | 0.5881 | 0.5128 | 0.5302 |
 | power | mW, schematic | 57.99 |  |  |
-| model_agreement | %, schematic | 11.57 | 12.48 | 14.86 |
+| model_agreement | %, schematic | 11.57 | 12.48 | 14.9 |
 | logic_bench | configured | 0 |  |  |
-| logic_cases | configured | 15 |  |  |
+| logic_cases | configured | 16 |  |  |
 | reset | configured | 0 |  |  |
 | bringup | configured | 0 |  |  |
-| setup_slack | ns, configured | 0.5018 |  |  |
-| hold_slack | ns, configured | 0.0382 |  |  |
+| setup_slack | ns, configured | 0.6096 |  |  |
+| hold_slack | ns, configured | 0.0434 |  |  |
 | route_violations | configured | 0 |  |  |
 | kvco_min | MHz/V, schematic | 50.51 | 40.15 | 47.26 |
 | kvco_max | MHz/V, schematic | 90.98 | 84.91 | 99.55 |
@@ -75,7 +75,10 @@ The table below comes from `scripts/results_table.py` applied to the spec/values
 | pulse_linearity | %, schematic | 14.33 | 17.34 | 11.26 |
 | pulse_mismatch | uA, schematic | 1.377 | 2.182 | 2.017 |
 | pulse_step_settle | ns, schematic | 12.65 | 16 | 12.85 |
+| pulse_lock_gain | schematic | 0.7232 | 0.7501 | 0.7182 |
 | pump_node_high | V, schematic | 0.7175 | 0.6288 | 0.703 |
+| pump_noise_up | pA/rtHz, schematic | 32.45 | 30.63 | 34.43 |
+| pump_noise_idle | pA/rtHz, schematic | 4.413 | 4.133 | 4.687 |
 | loop_tone | dBc, schematic | -45.93 | -40.07 | -43.44 |
 | lpf_rc_trim | %, schematic | 0.0802 | 3.213 | 2.053 |
 | lock_slips | schematic | 0 | 0 | 0 |
@@ -85,9 +88,11 @@ The table below comes from `scripts/results_table.py` applied to the spec/values
 | rampcmp_delay | ns, schematic | 20.62 | 16.76 | 17.61 |
 | vwatch_low | V, schematic | 0.3732 | 0.3537 | 0.3927 |
 | vwatch_high | V, schematic | 0.8265 | 0.7846 | 0.8678 |
-| pump_lock_gain | schematic | 0.7068 | 0.7562 | 0.6982 |
-| loop_fc_low | MHz, schematic | 1.344 | 1.34 | 1.389 |
-| loop_fc_high | MHz, schematic | 1.558 | 1.612 | 1.643 |
+| pump_lock_gain | schematic | 0.7074 | 0.7561 | 0.6985 |
+| loop_fc_low | MHz, schematic | 1.345 | 1.34 | 1.39 |
+| loop_fc_high | MHz, schematic | 1.559 | 1.612 | 1.644 |
+| trim_gain_error | %, schematic | 11.52 | 10.81 | 16.23 |
+| step_gain_error | %, configured | 18.84 |  |  |
 | cal_refused_hot | schematic |  |  | 0 (temp=125) |
 | cal_refused_hot_low | schematic |  |  | 0 (temp=125 vcc=2.375 vdd=1.14) |
 | cal_span_hot | MHz, schematic |  |  | 0 (temp=125) |
@@ -118,14 +123,14 @@ The jitter estimate's lines are given below against their budget in the plan, in
 
 | Line | Budget | Typical | Slow | Fast |
 |---|---|---|---|---|
-| modulator | 1.20 | 0.548 | 0.498 | 0.635 |
-| folding | 0.30 | 0.320 | 0.450 | 0.959 |
-| pump | 0.40 | 1.258 | 1.353 | 1.110 |
-| filter | 0.30 | 0.215 | 0.252 | 0.150 |
+| modulator | 1.20 | 0.548 | 0.498 | 0.616 |
+| folding | 0.30 | 0.310 | 0.447 | 0.856 |
+| pump | 0.40 | 1.258 | 1.353 | 1.173 |
+| filter | 0.30 | 0.215 | 0.252 | 0.158 |
 | divider | 0.15 | 0.004 | 0.007 | 0.002 |
-| oscillator | 0.15 | 0.110 | 0.146 | 0.073 |
-| reference | 0.15 | 0.106 | 0.110 | 0.110 |
-| total | 1.36 (row jitter 1.50) | 1.434 | 1.542 | 1.611 |
+| oscillator | 0.15 | 0.110 | 0.146 | 0.072 |
+| reference | 0.15 | 0.106 | 0.110 | 0.109 |
+| total | 1.36 (row jitter 1.50) | 1.431 | 1.541 | 1.591 |
 
 The pump's line sets the miss at slow and the folding line the miss at fast. The pump's noise current, most of it from the offset sink that conducts all the time and from the mirrors' flicker, is referred to phase through the pump's gain at crossover. The folding line is the modulator's noise folded through the curvature of the pump's charge against phase error; with the model's charge table scaled up to the gain at crossover it folds more than it did at the in-cycle gain. A pump that keeps its charge when its output moves (design review R24, R25) is the lever for both. The oscillator's line comes from its kick run (-118.3, -115.7 and -122.0 dBc/Hz at 1 MHz at typical, slow and fast).
 
@@ -200,7 +205,7 @@ Each bench run takes one slot of signoff's eight. The flow runs three threads, t
 
 Signoff starts the benches in the order of their rows, the specification's first. The vco bench holds three slots for its first 22 to 33 minutes, the loop bench's fast corner starts when the first of them ends, the flow 34 minutes in, and the pump's pulse bench, whose rows are the project's own, 44 minutes in. The flow then runs alone for the last 8 minutes. The model bench's longest run is its tone run of the PFD and pump into the filter, 68 reference cycles on the extracted pump, 9 minutes alone; its corners run near 30 minutes beside the rest, against the 60 minutes of its time-out. In the faults check the filter's R1 fault runs the model bench again at all three corners, two of them at a time, while the logic, bring-up and C1-plate faults run beside it.
 
-The whole `.ci/run` took 3778 s (63.0 minutes: spec check 2485 s, faults check 1221 s, 652 unit tests in 197 s) on a clean clone of faea60d, twice the 30 minutes that CI aims at (`signoff/pending`, ci_time). On a clean clone of 5752b0f it took 5407 s (90.1 minutes): set-up and signoff/cp.toml about 110 s, the spec check of signoff/stiquad.toml 3699 s and its faults check 1595 s, with the unit tests (630 in 324 s) beside them. `.ci/run` on a clean clone of 1811028, which adds the bench and table changes of this revision, took 5291 s (spec check 3639 s, faults check 1554 s) and gave the same figures to the last digit. Through most of the spec check every core is busy, so its length follows the CPU that its runs need, some 30 % of it in the model bench, a fifth in the loop bench and a tenth in the vco bench; in the faults check the cores are mostly idle while the model bench's runs follow one another. In the whole run of 9be394a the faults check found cold_start failing without the fault; in this run the model bench's corners took 30.1 to 33.4 minutes beside the rest of the sign-off, past its former 30-minute time-out, and locked every channel at every corner, so its time-out is now 60 minutes, and the vco bench's, whose fast corner took 32.5 minutes against 40, 60 as well.
+The whole `.ci/run` took 3967 s (66.1 minutes: spec check 2618 s, faults check 1280 s, 718 unit tests in 171 s) on a clean clone of 252daf3, twice the 30 minutes that CI aims at (`signoff/pending`, ci_time). That commit adds the pulse bench's lock run, two noise runs to every cp bench run, and three longer temperature runs to the logic bench. On a clean clone of faea60d it took 3778 s (spec check 2485 s, faults check 1221 s). On a clean clone of 5752b0f it took 5407 s (90.1 minutes): set-up and signoff/cp.toml about 110 s, the spec check of signoff/stiquad.toml 3699 s and its faults check 1595 s, with the unit tests (630 in 324 s) beside them. `.ci/run` on a clean clone of 1811028, which adds the bench and table changes of this revision, took 5291 s (spec check 3639 s, faults check 1554 s) and gave the same figures to the last digit. Through most of the spec check every core is busy, so its length follows the CPU that its runs need, some 30 % of it in the model bench, a fifth in the loop bench and a tenth in the vco bench; in the faults check the cores are mostly idle while the model bench's runs follow one another. In the whole run of 9be394a the faults check found cold_start failing without the fault; in this run the model bench's corners took 30.1 to 33.4 minutes beside the rest of the sign-off, past its former 30-minute time-out, and locked every channel at every corner, so its time-out is now 60 minutes, and the vco bench's, whose fast corner took 32.5 minutes against 40, 60 as well.
 
 ## 5 Registers
 
