@@ -964,8 +964,10 @@ and lock is declared again after 256 clean cycles.
 ------------------------
 
 After calibration the die may move anywhere within -40 to 125 C. At a fixed
-band and vctrl the oscillator then runs 14 to 17 MHz faster cold than hot, so
-vctrl falls as the die cools and rises as it warms. The band search picks
+band and vctrl the oscillator then runs 15 to 21 MHz faster cold than hot
+with slow devices, most near vfrc_mid (the model bench's fits at slow and
+slow_cold, model README), so vctrl falls as the die cools and rises as it
+warms. The band search picks
 the band nearest the channel at vfrc_mid, so the lock point lies within half
 a band step (6 to 9 MHz) of vfrc_mid and leaves room for drift both ways,
 except on a channel calibrated on the other band (6.4). That second band is
