@@ -682,8 +682,11 @@ amplitude creeps (86.4 ns to 90 % at slow_cold). At fast_hot_low trap
 stopped 9.1 ns into the oscillator probe on the core pair's HBT. The probe
 and band runs are repeated with trap's damping factor at 0.45 when that
 happens, which moved the frequency by 0.25 MHz in the 2 ns before the stop.
-Only the probe needed it. None of the three changes acts at the sign-off
-corners, where the first runs succeed.
+Only the probe needed it. The repeated start and the damped rerun act only
+where the first run fails, which it does at no sign-off corner. The nodesets
+act at every corner: in the whole run of 252daf3 they moved the phase
+margin by up to 0.04 deg and the jitter at fast from 1.611 to 1.591 ps
+against the whole run of faea60d.
 
 The table gives the rows of the model bench at the two crossings.
 
