@@ -105,12 +105,18 @@ module stiquad_seq #(
     // below. Quotients 41 to 89 are Kvco 60 to 120 MHz/V with vdd anywhere
     // within 5 %. The trim reaches 32 to 95, and a quotient up to 5 % past
     // either end takes the end code, which trims the loop gain up to 5 %
-    // short on top of the reading's own error. A quotient of 100 to 127
-    // is a band too flat for the trim, which is taken at the end code only
-    // when the other band cannot hold the channel.
+    // short on top of the reading's own error. A quotient of 100 to 158
+    // is a band too flat for the trim, which is taken at the end code, with
+    // a loop gain of 95/158 (0.60) to 1, only when the other band cannot
+    // hold the channel; the loop's margin rises as its gain falls there.
+    // Past 158 the quotient is refused. A lock point up to a
+    // quarter tap step past an outer force tap, half way to the watch tap,
+    // is taken with its trim only when the other band cannot hold the
+    // channel within the taps; it is preferred to a flat band.
     localparam logic signed [31:0] GAIN_SCALE = 32'sd1649066115;
-    localparam logic [6:0]         QUOTIENT_MIN = 7'd31;
-    localparam logic [6:0]         QUOTIENT_MAX = 7'd99;
+    localparam logic [7:0]         QUOTIENT_MIN  = 8'd31;
+    localparam logic [7:0]         QUOTIENT_MAX  = 8'd99;
+    localparam logic [7:0]         QUOTIENT_FLAT = 8'd158;
     localparam logic [15:0]        CHORD_MAX    = 16'd4095;
 
     // ------------------------------------------------------------------------
@@ -197,14 +203,14 @@ module stiquad_seq #(
     logic        div_start;
     logic [47:0] div_dividend;
     logic [47:0] div_divisor;
-    logic [6:0]  quotient;
+    logic [7:0]  quotient;
     logic        quotient_over;
     logic        div_done;
     /* verilator lint_off UNUSEDSIGNAL */
     logic        div_busy;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    divider #(.WIDTH(48), .QUOTIENT_WIDTH(7)) trim_divider (
+    divider #(.WIDTH(48), .QUOTIENT_WIDTH(8)) trim_divider (
         .clk      (refclk),
         .rst_n    (rst_n),
         .start    (div_start),
@@ -229,8 +235,11 @@ module stiquad_seq #(
     logic signed [35:0] previous_error;       // magnitude
     logic [1:0]         tap;
     logic               retried;
-    logic               flat_seen;
-    logic [4:0]         flat_band;
+    logic               past_taps;            // lock point outside the force taps
+    logic               spare_valid;          // a band to fall back on
+    logic               spare_reach;          // ... past the taps with its trim, not flat
+    logic [4:0]         spare_band;
+    logic [5:0]         spare_trim;
     logic               stepping;
     logic [15:0]        tap_count [3];
     logic signed [35:0] scaled_mid;
@@ -271,11 +280,25 @@ module stiquad_seq #(
     // Band products are below 2^32, so the band error can't wrap, and ramp
     // products are below 65535 x 1220, so 28 bits hold their error. The
     // chords follow the tap counts a cycle later, long before S_KVCO_CALC.
+    // The reach is a quarter of the outer chord past its tap, read at
+    // S_KVCO_CALC step 3 with the vfrc_hi product.
+    logic signed [37:0] past_high;
+    logic signed [37:0] outer_high;
+    logic signed [37:0] past_low;
+    logic signed [37:0] outer_low;
+
+    assign past_high  = 38'(target) - 38'($signed(product[35:0]));
+    assign outer_high = 38'($signed(product[35:0])) - 38'(scaled_mid);
+    assign past_low   = 38'(scaled_low) - 38'(target);
+    assign outer_low  = 38'(scaled_mid) - 38'(scaled_low);
+
     logic               product_ready;
     logic               band_below;
     logic signed [35:0] band_error_abs;
     logic               above_high;
     logic               below_low;
+    logic               above_reach;
+    logic               below_reach;
     logic [27:0]        rc_error;
 
     always_ff @(posedge refclk or negedge rst_n) begin
@@ -285,6 +308,8 @@ module stiquad_seq #(
             band_error_abs <= '0;
             above_high     <= 1'b0;
             below_low      <= 1'b0;
+            above_reach    <= 1'b0;
+            below_reach    <= 1'b0;
             rc_error       <= '0;
             div_dividend   <= '0;
             chord_lo_mid   <= '0;
@@ -298,6 +323,8 @@ module stiquad_seq #(
                             : $signed(product[35:0]) - band_word;
             above_high     <= (target > $signed(product[35:0]));
             below_low      <= (target < scaled_low);
+            above_reach    <= (past_high <<< 2) > outer_high;
+            below_reach    <= (past_low <<< 2) > outer_low;
             rc_error       <= (product[27:0] > rc_target)
                             ? product[27:0] - rc_target
                             : rc_target - product[27:0];
@@ -373,10 +400,12 @@ module stiquad_seq #(
     // quotients past the trim's reach take its end codes
     logic [5:0] trim_code;
     logic       quotient_flat;
-    assign trim_code = quotient < 7'd32 ? 6'd0
-                     : quotient > 7'd95 ? 6'd63
-                     : 6'(quotient - 7'd32);
-    assign quotient_flat = !quotient_over && quotient > QUOTIENT_MAX;
+    assign trim_code = quotient < 8'd32 ? 6'd0
+                     : quotient > 8'd95 ? 6'd63
+                     : 6'(quotient - 8'd32);
+    assign quotient_flat = !quotient_over && quotient > QUOTIENT_MAX && quotient <= QUOTIENT_FLAT;
+    logic       quotient_trims;
+    assign quotient_trims = !quotient_over && quotient >= QUOTIENT_MIN && quotient <= QUOTIENT_MAX;
 
     // ------------------------------------------------------------------------
     // Watch on vctrl
@@ -467,7 +496,7 @@ module stiquad_seq #(
         timer        <= '0;
         band         <= '0;
         retried      <= 1'b0;
-        flat_seen    <= 1'b0;
+        spare_valid  <= 1'b0;
         stepping     <= 1'b0;
         cal_fail     <= 1'b0;
         fail_cause   <= FAIL_NONE;
@@ -492,8 +521,11 @@ module stiquad_seq #(
             previous_error <= '0;
             tap            <= TAP_LO;
             retried        <= 1'b0;
-            flat_seen      <= 1'b0;
-            flat_band      <= '0;
+            past_taps      <= 1'b0;
+            spare_valid    <= 1'b0;
+            spare_reach    <= 1'b0;
+            spare_band     <= '0;
+            spare_trim     <= '0;
             stepping       <= 1'b0;
             for (int k = 0; k < 3; k++)
                 tap_count[k] <= '0;
@@ -654,36 +686,53 @@ module stiquad_seq #(
                                         || chord_lo_mid > $signed({1'b0, CHORD_MAX})
                                         || chord_mid_hi > $signed({1'b0, CHORD_MAX}))
                                     fail(FAIL_GAIN_SIGN);
-                                // Hot with fast devices the lower half of a band can be
-                                // too flat for the trim while the band below reaches the
-                                // channel only past vfrc_hi. The flat band is then taken at
-                                // the end code, with its loop gain up to a quarter short.
-                                else if ((below_low || above_high) && retried && flat_seen)
-                                    take(flat_band, 6'd63);
-                                else if (below_low || above_high)
+                                // Beyond the reach the band is left at once.
+                                else if ((below_reach || above_reach) && retried && spare_valid)
+                                    take(spare_band, spare_trim);
+                                else if (below_reach || above_reach)
                                     other_band(FAIL_LOCK_RANGE, below_low);
+                                past_taps <= below_low || above_high;
                             end
                             4'd4: ;
                             4'd5: gain_term <= 48'(product);
+                            // Past the taps the parabola can bend to no gain at
+                            // all, which refuses the lock point, not the band.
                             4'd6: begin
-                                if (denominator <= 48'sd0)
+                                if (denominator <= 48'sd0 && !past_taps)
                                     fail(FAIL_GAIN_SIGN);
+                                else if (denominator <= 48'sd0 && retried && spare_valid)
+                                    take(spare_band, spare_trim);
+                                else if (denominator <= 48'sd0)
+                                    other_band(FAIL_LOCK_RANGE, lock_error < 32'sd0);
                             end
                             4'd7: ;
                             default: begin
                                 step <= step;
+                                // Hot with fast devices the lower half of a band can be
+                                // too flat for the trim while the band below reaches the
+                                // channel only past vfrc_hi, and cold with slow devices
+                                // the same holds of the upper half. The first band is kept
+                                // as a spare: past the taps within the reach with its
+                                // trim, or within the taps and flat at the end code, with
+                                // its loop gain 0.60 to 1 of nominal. On the second band
+                                // a lock point within the reach with its trim comes first,
+                                // then a flat band within the taps, the second before the
+                                // first.
                                 if (div_done) begin
-                                    if (!quotient_over && quotient >= QUOTIENT_MIN
-                                            && quotient <= QUOTIENT_MAX) begin
+                                    if (quotient_trims && (!past_taps || retried)) begin
                                         take(band, trim_code);
-                                    end else if (quotient_flat && retried) begin
+                                    end else if (quotient_flat && !past_taps && retried
+                                            && !(spare_valid && spare_reach)) begin
                                         take(band, 6'd63);
-                                    end else if (retried && flat_seen) begin
-                                        take(flat_band, 6'd63);
+                                    end else if (retried && spare_valid) begin
+                                        take(spare_band, spare_trim);
                                     end else begin
-                                        flat_seen <= quotient_flat;
-                                        flat_band <= band;
-                                        other_band(FAIL_GAIN_RANGE, lock_error < 32'sd0);
+                                        spare_valid <= quotient_trims || (quotient_flat && !past_taps);
+                                        spare_reach <= quotient_trims;
+                                        spare_band  <= band;
+                                        spare_trim  <= quotient_trims ? trim_code : 6'd63;
+                                        other_band(past_taps ? FAIL_LOCK_RANGE : FAIL_GAIN_RANGE,
+                                                   lock_error < 32'sd0);
                                     end
                                 end
                             end
@@ -771,7 +820,7 @@ module stiquad_seq #(
                                 band         <= watch_high ? band + 1'b1 : band - 1'b1;
                                 tap          <= TAP_LO;
                                 retried      <= 1'b0;
-                                flat_seen    <= 1'b0;
+                                spare_valid  <= 1'b0;
                                 stepping     <= 1'b1;
                                 frc          <= 1'b1;
                                 frc_sel      <= TAP_LO;

@@ -39,6 +39,7 @@ STATE_TRIMMED = 8           # the sequencer waits for the RC ramp with the trim 
 CAL_CYCLES    = 400000      # reference cycles, the cap of one calibration
 FINE_STEP     = 0.1e6       # Hz, channel step of the sweep between the grid's channels
 RANGE         = (3.20e9, 3.36e9)
+FLAT_CHORDS   = 0.80        # chords about vfrc_mid of the second sweep, bands flatter than the runs give
 LOGIC_JOBS    = 2           # calibrations run at a time
 
 
@@ -326,6 +327,27 @@ def span_summary(gains, fine_results):
     return figures
 
 
+def flattened(table, share):
+    """Band table with each band's two chords scaled by share about vfrc_mid.
+
+    A tap that was not measured stays 0.
+    """
+    if not 0 < share <= 1:
+        raise MeasureError(f"chord share {share} is not within (0, 1]")
+    table = np.asarray(table, dtype=float)
+    result = table.copy()
+    for column in (0, 2):
+        measured = (table[:, column] > 0) & (table[:, 1] > 0)
+        result[measured, column] = table[measured, 1] + share * (table[measured, column] - table[measured, 1])
+    return result
+
+
+def write_table(path, table):
+    path.write_text("".join(f"{band} {row[0]:.6e} {row[1]:.6e} {row[2]:.6e}\n"
+                            for band, row in enumerate(table)))
+    return path
+
+
 def lock_point(table, band, taps, frequency):
     """Control voltage where the parabola through the band's three taps meets the channel.
 
@@ -378,37 +400,42 @@ def main():
         table, bands = band_table(setup, taps, channels + fine, pool)
         image = image_job.result()
 
-    table_path = setup["dir"] / "bands.txt"
-    table_path.write_text("".join(f"{band} {row[0]:.6e} {row[1]:.6e} {row[2]:.6e}\n"
-                                  for band, row in enumerate(table)))
+    table_path = write_table(setup["dir"] / "bands.txt", table)
+    flat_table = flattened(table, FLAT_CHORDS)
+    flat_path = write_table(setup["dir"] / "bands_flat.txt", flat_table)
     print("# bands with three taps " + " ".join(map(str, sorted(bands))), flush=True)
     for band in sorted(bands):
         low, mid, high = table[band]
         print(f"# band {band}: {low / 1e9:.5f} {mid / 1e9:.5f} {high / 1e9:.5f} GHz, chords "
               f"{(mid - low) / 1e6:.2f} and {(high - mid) / 1e6:.2f} MHz", flush=True)
 
-    def channel(frequency):
+    def channel(frequency, bands=table, path=table_path):
         nint, x, actual = lf.channel_word(frequency)
-        figures = calibrate(image, table_path, (nint << 13) | x)
-        vlock = lock_point(table, figures["band"], taps, actual)
+        figures = calibrate(image, path, (nint << 13) | x)
+        vlock = lock_point(bands, figures["band"], taps, actual)
         gain = float("nan") if refused(figures) else \
-            loop_gain(table, figures["band"], taps, vlock, figures["trim"], setup["vdd"])
+            loop_gain(bands, figures["band"], taps, vlock, figures["trim"], setup["vdd"])
         return actual, figures, vlock, gain
+
+    def flat_channel(frequency):
+        return channel(frequency, flat_table, flat_path)
 
     with ThreadPoolExecutor(max_workers=LOGIC_JOBS) as pool:
         rows = list(pool.map(channel, channels))
         fine_rows = list(pool.map(channel, fine))
+        flat_rows = list(pool.map(flat_channel, fine))
 
     for actual, figures, vlock, gain in rows:
         verdict = (f"refused, cause {figures['fail_cause']}" if refused(figures)
                    else f"trim {figures['trim']}, loop gain {gain:.3f}")
         print(f"# {actual / 1e6:9.3f} MHz: band {figures['band']}, lock point {vlock:.3f} V, {verdict}", flush=True)
-    for actual, figures, _, _ in fine_rows:
-        if refused(figures):
-            print(f"# sweep {actual / 1e6:9.3f} MHz: refused on band {figures['band']}, "
-                  f"cause {figures['fail_cause']}", flush=True)
+    for label, sweep in (("sweep", fine_rows), ("flat sweep", flat_rows)):
+        for actual, figures, _, _ in sweep:
+            if refused(figures):
+                print(f"# {label} {actual / 1e6:9.3f} MHz: refused on band {figures['band']}, "
+                      f"cause {figures['fail_cause']}", flush=True)
 
-    for name, sweep in (("channels.csv", rows), ("sweep.csv", fine_rows)):
+    for name, sweep in (("channels.csv", rows), ("sweep.csv", fine_rows), ("sweep_flat.csv", flat_rows)):
         with open(setup["dir"] / name, "w") as out:
             out.write("frequency_hz,band,lock_point_v,trim,loop_gain,fail_cause,chord_low,chord_high\n")
             for actual, figures, vlock, gain in sweep:
@@ -417,8 +444,13 @@ def main():
 
     figures = summary([(figures, vlock) for _, figures, vlock, _ in rows])
     gains = [gain for _, result, _, gain in rows + fine_rows if not refused(result)]
+    flat_gains = [gain for _, result, _, gain in flat_rows if not refused(result)]
     try:
         figures.update(span_summary(gains, [result for _, result, _, _ in fine_rows]))
+        flat = span_summary(flat_gains, [result for _, result, _, _ in flat_rows])
+        figures["refused_span_flat_mhz"] = flat["refused_span_mhz"]
+        if "loop_gain_min" in flat:
+            figures["loop_gain_flat_min"] = flat["loop_gain_min"]
     except MeasureError as error:
         raise BenchError(str(error)) from error
     for name, value in figures.items():

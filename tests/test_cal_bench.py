@@ -183,11 +183,12 @@ def test_gain_just_past_the_trim_takes_the_end_code(image, tmp_path, chord, trim
     assert (figures["band"], figures["trim"]) == (20, trim)
 
 
-def test_half_gain_is_refused_on_both_bands(image, tmp_path):
-    # 40 MHz/V asks for 64 + 64, beyond the largest trim, on band 20; band
-    # 19 spans 12 MHz and holds 3.295 GHz 10 MHz over its mid point, beyond
-    # vfrc_hi, so the second try ends with the lock point outside the taps
-    table = write_table(tmp_path / "bands.txt", (6e6, 6e6))
+def test_gain_too_flat_even_for_the_end_code_is_refused_on_both_bands(image, tmp_path):
+    # 30 MHz/V asks for a quotient of some 170, past the flat band's 158, on
+    # band 20; band 19 spans 9 MHz and holds 3.295 GHz 10 MHz over its mid
+    # point, more than a quarter chord past vfrc_hi, so the second try ends
+    # with the lock point outside the taps
+    table = write_table(tmp_path / "bands.txt", (4.5e6, 4.5e6))
     figures = cb.calibrate(image, table, WORD_3295)
     assert cb.refused(figures)
     assert (figures["band"], figures["fail_cause"]) == (19, 4)
@@ -212,6 +213,63 @@ def test_flat_band_is_taken_at_the_end_code_when_the_band_below_falls_short(imag
     figures = cb.calibrate(image, table, WORD_3295)
     assert not cb.refused(figures)
     assert (figures["band"], figures["trim"]) == (20, 63)
+
+
+@pytest.mark.parametrize("high_chord, taken", [(8.5e6, True), (7.8e6, False)])
+def test_lock_point_past_the_taps_within_a_quarter_chord(image, tmp_path, high_chord, taken):
+    # band 20's lower half (5.2 MHz chord) asks for a quotient of about 200
+    # at 3.295 GHz, and band 19 holds the channel 10 MHz over its mid point:
+    # 1.18 of an 8.5 MHz chord, within a quarter chord past vfrc_hi, where
+    # its parabola gives some 72 MHz/V, or 1.28 of a 7.8 MHz chord, beyond
+    table = write_table(tmp_path / "bands.txt", (5.2e6, high_chord))
+    figures = cb.calibrate(image, table, WORD_3295)
+    if taken:
+        assert not cb.refused(figures)
+        assert figures["band"] == 19 and 30 <= figures["trim"] <= 50
+    else:
+        assert cb.refused(figures)
+        assert (figures["band"], figures["fail_cause"]) == (19, 4)
+
+
+# Bands 3 and 4 at fast, 125 C, vdd 1.26 V and vcc 2.625 V from transistor
+# runs of the oscillator loaded as in the top level, which the logic of
+# 6aee7c9 refused from 3216.59 to 3218.40 MHz; the other bands are made up,
+# 14.5 MHz apart
+HOT_BANDS = {3: (3200.42e6, 3207.04e6, 3216.68e6), 4: (3215.62e6, 3222.32e6, 3232.12e6)}
+
+
+def hot_table(path):
+    with open(path, "w") as out:
+        for band in range(32):
+            mid = 3207.04e6 + 14.5e6 * (band - 3) + (0.78e6 if band > 3 else 0.0)
+            low, mid, high = HOT_BANDS.get(band, (mid - 6.8e6, mid, mid + 9.8e6))
+            out.write(f"{band} {low:.6e} {mid:.6e} {high:.6e}\n")
+    return path
+
+
+@pytest.mark.parametrize("frequency", [3216.6e6, 3217.0e6, 3217.5e6, 3218.0e6, 3218.4e6])
+def test_channels_past_a_flat_band_calibrate(image, tmp_path, frequency):
+    nint, x, _ = cb.lf.channel_word(frequency)
+    figures = cb.calibrate(image, hot_table(tmp_path / "bands.txt"), (nint << 13) | x)
+    assert not cb.refused(figures)
+    assert figures["band"] in (3, 4)
+
+
+@pytest.mark.parametrize("share", [0.8, 0.5])
+def test_flattened_table_scales_chords_about_the_mid_point(share):
+    table = np.zeros((32, 3))
+    table[7] = [3.28e9, 3.29e9, 3.302e9]
+    table[8, 1] = 3.305e9
+    flat = cb.flattened(table, share)
+    assert flat[7] == pytest.approx([3.29e9 - share * 10e6, 3.29e9, 3.29e9 + share * 12e6], abs=1.0)
+    assert list(flat[8]) == [0.0, 3.305e9, 0.0]
+    assert table[7, 0] == 3.28e9
+
+
+@pytest.mark.parametrize("share", [0.0, 1.2, -0.8])
+def test_flattened_table_with_a_share_outside_zero_to_one_fails(share):
+    with pytest.raises(MeasureError):
+        cb.flattened(np.zeros((32, 3)), share)
 
 
 def test_missing_table_fails(image, tmp_path):

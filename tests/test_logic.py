@@ -149,11 +149,12 @@ def test_trim_from_linear_gain(image, kvco):
     assert figures["table_entry"] == 256 + figures["trim"]
 
 
-# 140 MHz/V asks for trim 5, inside the trim's reach; 36 and 180 MHz/V ask
-# for quotients of 142 and 28, past 127 and past the 5 % beyond the low end,
-# on both bands that bracket the channel, which lie 8 MHz apart with the
-# channel half way, so that each holds it between its taps
-@pytest.mark.parametrize("kvco", [36.0, 180.0])
+# 140 MHz/V asks for trim 5, inside the trim's reach; 30 and 180 MHz/V ask
+# for quotients of 171 and 28, past the flat band's 158 and past the 5 %
+# beyond the low end, on both bands that bracket the channel, which lie
+# 8 MHz apart with the channel half way, so that each holds it between its
+# taps
+@pytest.mark.parametrize("kvco", [30.0, 180.0])
 def test_gain_out_of_range_fails(image, kvco):
     step = kvco * 0.15
     figures = run(image, cycles=CALIBRATED + SECOND_TRY, f_band0=3248.0, f_step=8.0, f_down=step, f_up=step)
@@ -162,10 +163,11 @@ def test_gain_out_of_range_fails(image, kvco):
     assert figures["output_frc"] == 1
 
 
-# 45 MHz/V asks for a quotient of 114 on both bands, too flat for the trim
-# but within 127, so the second band is taken at the end code
-def test_flat_gain_on_both_bands_takes_the_end_code(image):
-    step = 45.0 * 0.15
+# 45 and 33 MHz/V ask for quotients of 114 and 155 on both bands, too flat
+# for the trim but within 158, so the second band is taken at the end code
+@pytest.mark.parametrize("kvco", [45.0, 33.0])
+def test_flat_gain_on_both_bands_takes_the_end_code(image, kvco):
+    step = kvco * 0.15
     figures = run(image, cycles=CALIBRATED + SECOND_TRY, f_band0=3246.0, f_step=10.0, f_down=step, f_up=step)
     assert figures["cal_fail"] == 0
     assert figures["trim"] == 63
