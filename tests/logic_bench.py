@@ -52,23 +52,34 @@ def skew_gain(v):
     return SKEW_SLOPE + 2 * SKEW_BEND * (v - 0.6)
 
 
-# Law 4: f - f(0.6 V) = FLAT_CHORD x + FLAT_BEND x^2 with x the distance from
-# 0.6 V in tap steps of 0.15 V, rising over the whole table, 33 MHz/V at
-# vfrc_lo and 87 MHz/V at vfrc_hi, as the bands run hot with fast devices
-FLAT_CHORD = 9e6
-FLAT_BEND  = 2e6
+# Laws 4 and 5: f - f(0.6 V) = chord x + bend x^2 with x the distance from
+# 0.6 V in tap steps of 0.15 V, rising over the whole table as the bands run
+# hot with fast devices: law 4 from 33 MHz/V at vfrc_lo to 87 MHz/V at
+# vfrc_hi, law 5 from 17 to 70 MHz/V
+FLAT_CHORD  = 9e6
+FLAT_BEND   = 2e6
+FLAT5_CHORD = 6.5e6
 
 
-def flat_gain(v):
-    return (FLAT_CHORD + 2 * FLAT_BEND * (v - 0.6) / 0.15) / 0.15
+def skewed_gain(chord, bend=FLAT_BEND):
+    return lambda v: (chord + 2 * bend * (v - 0.6) / 0.15) / 0.15
+
+
+flat_gain = skewed_gain(FLAT_CHORD)
+flatter_gain = skewed_gain(FLAT5_CHORD)
 
 
 # The loop gain is held to 5 % of Icp Kvco = 100 uA x 80 MHz/V
 GAIN_TOLERANCE = 0.05
 
 # A band too flat for the trim runs at the end code, 95 over a quotient of
-# at most 127
-FLAT_GAIN_LEAST = 95 / 127
+# at most 158
+FLAT_GAIN_LEAST = 95 / 158
+
+# vfrc_hi at 1.2 V, and a quarter tap step past it, the reach of a lock
+# point past the taps
+VFRC_HI_MV = 750
+REACH_MV   = 0.25 * 150
 
 
 def channel_word(nint, frac):
@@ -145,8 +156,8 @@ def variant_text(base):
     // Laws: 0 the fit, 1 the fit at 0.6 V with a constant gain, 2 band 17's
     // curve of the first loop on every band, 15 MHz apart, 3 a parabola
     // whose gain rises from 15 to 105 MHz/V across the force taps, 4 one
-    // from 33 to 87 MHz/V, each with bands 15 MHz apart and 3.3 GHz at
-    // 0.6 V in band 17
+    // from 33 to 87 MHz/V and 5 one from 17 to 70 MHz/V, each with bands
+    // 15 MHz apart and 3.3 GHz at 0.6 V in band 17
     function automatic real vco_table(int band, int point);
         real law;
         real f;
@@ -155,9 +166,10 @@ def variant_text(base):
         if (law == 3.0) begin
             u = 0.1 * point - 0.3;
             f = 3.3e9 + 15e6 * (band - 17) + {SKEW_BEND:.6e} * u * u + {SKEW_SLOPE:.6e} * u;
-        end else if (law == 4.0) begin
+        end else if (law == 4.0 || law == 5.0) begin
             u = (0.1 * point - 0.3) / 0.15;
-            f = 3.3e9 + 15e6 * (band - 17) + {FLAT_BEND:.6e} * u * u + {FLAT_CHORD:.6e} * u;
+            f = 3.3e9 + 15e6 * (band - 17) + {FLAT_BEND:.6e} * u * u
+              + (law == 4.0 ? {FLAT_CHORD:.6e} : {FLAT5_CHORD:.6e}) * u;
         end else if (law == 1.0) begin
             f = vco_table_fit(band, 3) + bench_setting("bench_kvco", 80e6) * (0.1 * point - 0.3);
         end else if (law == 2.0) begin
@@ -364,6 +376,11 @@ def curve_case(image):
     return case, f"trim {figures['trim']}, lock at {figures['vctrl_mv']} mV, loop gain {gain:.3f}"
 
 
+def channel_under_3300(offset):
+    ratio = (3.3e9 - offset) / 125e6
+    return channel_word(int(ratio), round((ratio - int(ratio)) * 8191))
+
+
 def other_band_case(image):
     # 3 MHz under band 17's mid point the gain asks for more than the trim
     # has, and 6 MHz under it the channel lies below vfrc_lo; each lies 12
@@ -371,9 +388,7 @@ def other_band_case(image):
     case = Case("other_band")
     details = []
     for offset in (3e6, 6e6):
-        ratio = (3.3e9 - offset) / 125e6
-        word = channel_word(int(ratio), round((ratio - int(ratio)) * 8191))
-        figures = run(image, cycles=260000, channel=word, bench_law=3)
+        figures = run(image, cycles=260000, channel=channel_under_3300(offset), bench_law=3)
         case.runs += 1
         gain = loop_gain(figures, skew_gain)
         where = f"{offset / 1e6:.0f} MHz under band 17"
@@ -387,16 +402,36 @@ def other_band_case(image):
     return case, "; ".join(details)
 
 
-def flat_band_case(image):
-    # 3.3 MHz under band 17's mid point the gain (49 MHz/V) asks for more
-    # than the trim has, and band 16 would need its lock point 0.7 MHz past
-    # vfrc_hi, so band 17 is taken at the largest trim
-    case = Case("flat_band")
-    ratio = (3.3e9 - 3.3e6) / 125e6
-    word = channel_word(int(ratio), round((ratio - int(ratio)) * 8191))
-    figures = run(image, cycles=260000, channel=word, bench_law=4)
+def reach_band_case(image):
+    # 3.3 MHz under band 17's mid point on law 4 the gain (49 MHz/V) asks
+    # for more than the trim has, and band 16 holds the channel 0.7 MHz past
+    # vfrc_hi, within a quarter of its 11 MHz chord, where its gain is some
+    # 89 MHz/V, so band 16 is taken with its trim
+    case = Case("reach_band")
+    figures = run(image, cycles=260000, channel=channel_under_3300(3.3e6), bench_law=4)
     case.runs += 1
     gain = loop_gain(figures, flat_gain)
+    case.check(figures["cal_fail"] == 0, f"cal_fail, cause {figures['fail_cause']}")
+    case.check(figures["band"] == 16 and figures["trim"] < 63,
+               f"band {figures['band']}, trim {figures['trim']}")
+    case.check(VFRC_HI_MV < figures["vctrl_mv"] <= VFRC_HI_MV + REACH_MV,
+               f"lock at {figures['vctrl_mv']} mV, not within the quarter step past vfrc_hi")
+    case.check(settled_in_lock(figures), "not in lock at the end")
+    case.check(abs(gain - 1) <= GAIN_TOLERANCE,
+               f"loop gain {gain:.3f} at {figures['vctrl_mv']} mV (trim {figures['trim']})")
+    return case, (f"band {figures['band']}, trim {figures['trim']}, lock at {figures['vctrl_mv']} mV, "
+                  f"loop gain {gain:.3f}")
+
+
+def flat_band_case(image):
+    # 1 MHz under band 17's mid point on law 5 the gain (37 MHz/V) asks for
+    # a quotient of about 137 as the logic reads it, past 127, and band 16
+    # would need its lock point 5.5 MHz past vfrc_hi, beyond a quarter of
+    # its 8.5 MHz chord, so band 17 is taken at the largest trim
+    case = Case("flat_band")
+    figures = run(image, cycles=260000, channel=channel_under_3300(1.0e6), bench_law=5)
+    case.runs += 1
+    gain = loop_gain(figures, flatter_gain)
     case.check(figures["cal_fail"] == 0, f"cal_fail, cause {figures['fail_cause']}")
     case.check((figures["band"], figures["trim"]) == (17, 63),
                f"band {figures['band']}, trim {figures['trim']}")
@@ -559,6 +594,7 @@ def main():
         window_phase_case(image, phases),
         curve_case(image),
         other_band_case(image),
+        reach_band_case(image),
         flat_band_case(image),
         ramp_case(image, nominal),
         dr4_case(image, "force_stuck", cycles=400000, stuck_force=1),
