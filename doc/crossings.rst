@@ -726,19 +726,20 @@ channels and for every channel word from 3.20 to 3.36 GHz in 0.1 MHz steps
 (1601 words), until the trim is written or cal_fail is raised. The RC ramp
 and the closed loop are not run here.
 
-The table gives the run of commit 24a65a3 (build/cal_crossings, 38 minutes
-of wall time and 249 CPU minutes). The refused span is the number of refused
-words in the sweep times 0.1 MHz. The column for the logic of 660448d runs
-that logic's sweep on the same band frequencies, at the four crossings of
-fast devices and 125 C only. The trims and lock points are those of the
-accepted grid channels, each lock point from the parabola through its band's
-three taps. The loop gain is Icp times the parabola's slope at the lock
-point over 100 uA times 80 MHz/V, over every accepted word of the grid and
-the sweep.
+The table gives the run of commit c857039 (build/cal_crossings,
+109 minutes of wall time beside other runs on the same 8 cores). The refused
+span is the number of refused words in the sweep times 0.1 MHz. A second
+sweep runs the same 1601 words on the run's band table with each band's two
+chords scaled to 0.80 about vfrc_mid, bands flatter than the run gives (its
+refused span and least loop gain in the columns "at 0.80"). The trims and
+lock points are those of the accepted grid channels, each lock point from
+the parabola through its band's three taps. The loop gain is Icp times the
+parabola's slope at the lock point over 100 uA times 80 MHz/V, over every
+accepted word of the grid and the sweep.
 
 .. list-table::
    :header-rows: 1
-   :widths: 9 6 6 6 7 8 9 10 13 13
+   :widths: 9 6 6 6 7 8 8 10 13 13 8
 
    * - Corner
      - Temp (C)
@@ -746,253 +747,284 @@ the sweep.
      - vcc (V)
      - Grid refused
      - Span refused (MHz)
-     - Span refused, logic of 660448d (MHz)
+     - Span refused at 0.80 (MHz)
      - Trims
      - Lock points (V)
      - Loop gain
+     - Least loop gain at 0.80
+
    * - typical
      - -40
      - 1.14
      - 2.375
      - 0
      - 0
-     - not run
+     - 0
      - 22 to 41
      - 0.470 to 0.673
      - 0.981 to 1.033
+     - 0.954
    * - typical
      - -40
      - 1.14
      - 2.625
      - 0
      - 0
-     - not run
+     - 0
      - 24 to 44
      - 0.473 to 0.679
      - 0.965 to 1.030
+     - 0.952
    * - typical
      - -40
      - 1.26
      - 2.375
      - 0
      - 0
-     - not run
+     - 0
      - 23 to 32
      - 0.537 to 0.732
      - 0.981 to 1.030
+     - 0.952
    * - typical
      - -40
      - 1.26
      - 2.625
      - 0
      - 0
-     - not run
+     - 0
      - 24 to 35
      - 0.538 to 0.737
      - 0.976 to 1.030
+     - 0.970
    * - typical
      - 125
      - 1.14
      - 2.375
      - 0
      - 0
-     - not run
+     - 0
      - 34 to 52
      - 0.455 to 0.681
      - 0.963 to 1.040
+     - 0.915
    * - typical
      - 125
      - 1.14
      - 2.625
      - 0
      - 0
-     - not run
+     - 0
      - 37 to 57
      - 0.440 to 0.684
      - 0.987 to 1.053
+     - 0.907
    * - typical
      - 125
      - 1.26
      - 2.375
      - 0
      - 0
-     - not run
+     - 0
      - 30 to 59
      - 0.516 to 0.742
      - 0.970 to 1.043
+     - 0.852
    * - typical
      - 125
      - 1.26
      - 2.625
      - 0
      - 0
-     - not run
+     - 0
      - 32 to 57
      - 0.501 to 0.738
      - 0.979 to 1.040
+     - 0.846
    * - slow
      - -40
      - 1.14
      - 2.375
      - 0
      - 0
-     - not run
+     - 0
      - 20 to 63
      - 0.458 to 0.691
      - 0.921 to 1.077
+     - 0.748
    * - slow
      - -40
      - 1.14
      - 2.625
      - 0
      - 0
-     - not run
+     - 0
      - 22 to 63
      - 0.451 to 0.686
      - 0.911 to 1.077
+     - 0.746
    * - slow
      - -40
      - 1.26
      - 2.375
      - 0
      - 0
-     - not run
+     - 0
      - 18 to 40
      - 0.527 to 0.723
      - 0.983 to 1.028
+     - 0.932
    * - slow
      - -40
      - 1.26
      - 2.625
      - 0
      - 0
-     - not run
+     - 0
      - 21 to 43
      - 0.529 to 0.731
      - 0.979 to 1.027
+     - 0.945
    * - slow
      - 125
      - 1.14
      - 2.375
      - 0
      - 0
-     - not run
+     - 0
      - 33 to 43
      - 0.460 to 0.687
      - 0.976 to 1.032
+     - 0.957
    * - slow
      - 125
      - 1.14
      - 2.625
      - 0
      - 0
-     - not run
+     - 0
      - 36 to 43
      - 0.451 to 0.692
      - 0.965 to 1.027
+     - 0.957
    * - slow
      - 125
      - 1.26
      - 2.375
      - 0
      - 0
-     - not run
+     - 0
      - 31 to 43
      - 0.510 to 0.743
      - 0.972 to 1.041
+     - 0.942
    * - slow
      - 125
      - 1.26
      - 2.625
      - 0
      - 0
-     - not run
+     - 0
      - 30 to 45
      - 0.503 to 0.746
      - 0.972 to 1.037
+     - 0.933
    * - fast
      - -40
      - 1.14
      - 2.375
      - 0
      - 0
-     - not run
+     - 0
      - 26 to 34
      - 0.484 to 0.656
      - 0.981 to 1.022
+     - 0.980
    * - fast
      - -40
      - 1.14
      - 2.625
      - 0
      - 0
-     - not run
+     - 0
      - 29 to 37
      - 0.486 to 0.662
      - 0.970 to 1.037
+     - 0.973
    * - fast
      - -40
      - 1.26
      - 2.375
      - 0
      - 0
-     - not run
+     - 0
      - 24 to 35
      - 0.550 to 0.720
      - 0.975 to 1.028
+     - 0.976
    * - fast
      - -40
      - 1.26
      - 2.625
      - 0
      - 0
-     - not run
+     - 0
      - 25 to 37
      - 0.552 to 0.724
      - 0.978 to 1.027
+     - 0.963
    * - fast
      - 125
      - 1.14
      - 2.375
      - 0
      - 0
-     - 0.0
+     - 0
      - 37 to 63
      - 0.469 to 0.657
      - 0.951 to 1.040
+     - 0.764
    * - fast
      - 125
      - 1.14
      - 2.625
      - 0
      - 0
-     - 0.0
+     - 0
      - 38 to 63
      - 0.474 to 0.664
      - 0.953 to 1.040
+     - 0.740
    * - fast
      - 125
      - 1.26
      - 2.375
      - 0
      - 0
-     - 0.0
+     - 0
      - 28 to 63
      - 0.517 to 0.758
      - 0.950 to 1.047
+     - 0.740
    * - fast
      - 125
      - 1.26
      - 2.625
      - 0
      - 0
-     - 0.2
+     - 0
      - 32 to 63
      - 0.507 to 0.766
-     - 0.958 to 1.035
+     - 0.961 to 1.035
+     - 0.722
 
-Every channel word calibrates at every crossing. The logic of 660448d lost
-0.2 MHz (3217.4 and 3217.5 MHz) at fast, 125 C, vdd 1.26 V and vcc
-2.625 V, in a hole just above band 3's vfrc_hi frequency, which the grid
-misses. The largest trim, 63, is set at fast and 125 C and at slow, -40 C
-and vdd 1.14 V, where the least loop gain is 0.950 and 0.911.
+Every channel word calibrates at every crossing, on the run's band tables
+and on the tables at 0.80 of the chords. On the run's tables the lock points
+of the accepted words lie within the force taps, apart from two words at
+fast, 125 C, vdd 1.26 V and vcc 2.625 V, 0.008 tap steps past vfrc_hi. On
+the tables at 0.80 of the chords up to 246 words at a crossing lock past the
+taps (none with fast devices at -40 C), at most 1.27 tap steps from
+vfrc_mid on the parabola. The largest trim, 63, is set at fast and 125 C and
+at slow, -40 C and vdd 1.14 V, where the least loop gain is 0.950 and
+0.911. The least loop gain at 0.80 of the chords is 0.722, at fast, 125 C,
+vdd 1.26 V and vcc 2.625 V.

@@ -703,8 +703,8 @@ Code  Cause
 1     counts do not rise with band
 2     no divider edge within 64 cycles after a tap settles
 3     gain chord zero, negative or above 4095 edges
-4     channel outside the frequencies of the force taps
-5     gain outside the trim's range
+4     channel outside the force taps, not taken past them (6.4)
+5     gain outside the trim's range and not a flat band
 6     ramp longer than twice its nominal
 7     ramp outside 0.75 to 1.30 of its nominal
 ====  ====================================================
@@ -897,36 +897,52 @@ trimmed up to 5 % short. One further out is refused on that band, and the
 flat fallback below is the only case in which it is still taken.
 The trim is written to the band's TRIM_TABLE entry.
 
-A channel outside the lo and hi tap frequencies, or a refused gain, does not
-end the calibration at once. The logic moves to the other band that brackets
-the channel, the band below when the channel lies under the band's vfrc_mid
-frequency and the band above otherwise, and measures its three taps again.
-The channel's lock point then lies on the other side of vfrc_mid, up to a
-whole band step from it. The tuning curves bend with process and
+A lock point outside the lo and hi tap frequencies, or a refused gain, does
+not end the calibration at once. The logic moves to the other band that
+brackets the channel, the band below when the channel lies under the band's
+vfrc_mid frequency and the band above otherwise, and measures its three taps
+again. The channel's lock point then lies on the other side of vfrc_mid, up
+to a whole band step from it. The tuning curves bend with process and
 temperature. With fast devices and heat the lower half of each band is too
 flat for the largest trim while the upper half is not, and with slow devices
 and cold the upper half is.
 
 Hot with fast devices, adjacent bands overlap by only a few megahertz at
 vfrc_hi, so a channel just above the lower band's vfrc_hi frequency lies on
-the flat half of the upper band. A band whose quotient is 100 to 127 is
-therefore kept as a fallback. When the other band cannot hold the channel
-either, the flat band is taken at the end code 63, and the loop gain on that
-channel is 95/127 (0.75) to 1 of nominal. The lock point then lies within
-the force taps, on the flat half of the band. Only when neither band can be
-taken does the logic raise cause 4 (channel outside the taps) or cause 5
-(gain refused), and STATUS then shows the second band and its cause. From
-band 0 or band 31 there is no band beyond, and the first cause is raised.
+the flat half of the upper band. The logic therefore keeps the first band as
+a spare in two cases:
+
+- its lock point lies past an outer tap by at most a quarter of that side's
+  chord (a quarter tap step, 1/32 of vdd, half way to the watch tap), and
+  the parabola's gain there asks for a quotient within the trim's reach;
+  past the taps a parabola that bends to no gain refuses the lock point;
+- its lock point lies within the taps and its quotient is 100 to 158, a band
+  too flat for the trim, which runs at the end code 63.
+
+On the second band a quotient within the trim's reach is taken, with the
+lock point within the taps or within the same quarter chord past them.
+Failing that, a spare past the taps is taken with its trim, and then a flat
+band within the taps at the end code, the second band before the first. A
+flat band's loop gain is 95/158 (0.60) to 1 of nominal. The loop's phase
+margin rises as its gain falls below nominal: on the filter's design values
+it is 53.5 deg at nominal gain and 63.2 deg at 0.60 (model/filter_design.py).
+The bands need a lock point past the taps where they are flattest and
+overlap least, hot with fast devices and cold with slow ones, and there the
+drift that can follow moves it back towards vfrc_mid (6.7).
+Only when no band can be taken does the logic raise cause 4 (channel outside
+the taps, or past them beyond the quarter chord) or cause 5 (gain refused),
+and STATUS then shows the second band and its cause. From band 0 or band 31
+there is no band beyond, and the first cause is raised.
 
 With these rules every channel word from 3.20 to 3.36 GHz calibrates at
 every crossing of process, supply and temperature that the cal bench ran,
-each swept in 0.1 MHz steps through the logic (stiquad crossing runs,
-section 9). At fast devices and 125 C the least loop gain over the sweep is
-0.958 at vdd 1.26 V and 0.951 at 1.14 V (cal bench runs of 24a65a3,
-build/c31b, band frequencies from the schematic oscillator). On the same band tables with each band's chords scaled to 0.88
-about vfrc_mid, the sweep still refuses none, at a least gain of 0.762 and
-0.816, and at 0.80 of the chords it refuses 10.5 and 1.3 MHz (sweeps of the
-logic of 24a65a3 on the band tables of build/c31).
+each swept in 0.1 MHz steps through the logic on the band frequencies of
+transistor runs, and again on the same tables with each band's chords
+scaled to 0.80 about vfrc_mid, bands flatter than the runs give (stiquad
+crossing runs, section 9, run of c857039). On the runs' tables the loop gain
+is 0.911 to 1.077 of nominal, and at fast devices and 125 C at least 0.950.
+At 0.80 of the chords it is at least 0.722, at fast devices, 125 C and
+vdd 1.26 V, where lock points lie up to a quarter tap step past the taps.
 
 6.5 RC ramp and filter trim
 ---------------------------
@@ -1037,10 +1053,10 @@ channel_error and its interrupt and changes nothing else.
 
 The self-checking logic bench closes the logic around the loop model at its
 typical fit, and at its slow fit for one temperature case. The table gives
-its 16 cases in a run of the bench on 7362c51, whose logic measures the
-gain again after a band step (python3 tests/logic_bench.py), which passed
-them all. The 14 cases before the temperature case on the typical
-fit gave the outcomes of the whole run of faea60d, apart from slow_drift.
+its 17 cases in a run of the bench on 7ca30c4, whose logic takes a lock
+point a quarter chord past the taps and flat bands to quotient 158 (python3
+tests/logic_bench.py), which passed them all. The cases other than
+reach_band and flat_band gave the outcomes of the run on 7362c51.
 
 .. list-table::
    :header-rows: 1
@@ -1059,11 +1075,16 @@ fit gave the outcomes of the whole run of faea60d, apart from slow_drift.
        has, and 6 MHz under it the channel lies below vfrc_lo; both
        calibrate on band 16 at the second try: trims 16 and 22, lock at
        742 and 714 mV, loop gain 0.962 and 0.994
-   * - flat_band
+   * - reach_band
      - 3.3 MHz under band 17's mid point on a law flat in its lower half the
-       gain asks for more than the trim has, and band 16 would need its
-       lock point past vfrc_hi; band 17 is taken at trim 63, lock at
-       535 mV, loop gain 0.899
+       gain asks for more than the trim has, and band 16 holds the channel
+       0.7 MHz past vfrc_hi, within a quarter of its chord; band 16 is
+       taken with trim 25, lock at 755 mV, loop gain 0.975
+   * - flat_band
+     - 1 MHz under band 17's mid point on a flatter law the gain asks for a
+       quotient of about 137, and band 16 would need its lock point 5.5 MHz
+       past vfrc_hi, beyond a quarter of its chord; band 17 is taken at
+       trim 63, lock at 570 mV, loop gain 0.705
    * - rc_ramp
      - ramp of 712 cycles, ctrim 3
    * - force_stuck
@@ -1190,7 +1211,11 @@ A flow run on commit d071e6b, which added the watch on vctrl and the STEP
 state, gave a setup slack of 0.844 ns, a hold slack of 0.028 ns and no
 violations in 2797 s (``flow/run.sh``, build/flow/work). The whole run of
 faea60d, whose sequencer keeps a flat band as a fallback (6.4), gave a setup
-slack of 0.502 ns and a hold slack of 0.038 ns, with no violation.
+slack of 0.502 ns and a hold slack of 0.038 ns, with no violation. A flow
+run on c857039, whose sequencer takes a lock point past the taps and has an
+eight-bit trim quotient (6.4), gave a setup slack of 0.2146 ns, a hold slack
+of 0.0474 ns and no violation (signoff sim signoff/stiquad.toml flow
+--corner typical, build/flow_c).
 
 7 Electrical characteristics
 ============================

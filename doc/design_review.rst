@@ -905,3 +905,10 @@ its state in the current tree.
        curve.
      - Logic bench temperature cases; step_gain_error 18.84 %, listed in
        signoff/pending.
+   * - C27
+     - Fast devices, 125 C, high supply: 3216.6 to 3218.4 MHz refused, band
+       4's quotient past 127.
+     - high
+     - Lock point a quarter chord past the taps; flat band to quotient 158.
+     - Rows cal_span_hot_flat, cal_span_hot_low_flat, cal_span_cold_flat;
+       logic bench reach_band, flat_band.

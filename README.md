@@ -18,7 +18,7 @@ The charge pump is drawn (`layout/cp.py`) and every bench simulates its extracte
 
 The loop bench closes the loop in two runs, as the specification allows for a loop whose whole transistor run would take hours. The settling run (transistor pump, PFD, lock window, filter, ramp and window comparators, bias and logic, with the oscillator and divider fitted at the corner) runs 3 us from a 0.2 ns phase error at the filter's nominal gain, with pump offset code 3 (12 % of Icp), which keeps the phase error on one side. Its lock figure is the worst of the last four 64-cycle windows, and it also gives the slips that the lock window flags in the last 256 cycles, the largest tone beyond 2 MHz and the 125 MHz reference spur. The model, fitted to block runs made beside it, runs the same phase step, and the two responses are compared (model_agreement). Ten reference cycles of the whole transistor loop check each division against 16 + P and the sign of each pump correction, and give the power. They run beside the settling run, started in the lock that the fit predicts.
 
-The calibration takes the band nearest the channel at the middle force tap, reads the gain at the expected lock point from the three taps' counts, and trims the pump for 100 uA times 80 MHz/V. Where the lock point falls outside the taps or the gain outside the trim's quotients (31 to 99 sixty-fourths of the nominal current), it tries the other band that brackets the channel once. A band too flat for the trim (quotient 100 to 127) is taken at the largest trim when the other band cannot hold the channel, with its loop gain 0.75 to 1 of nominal, and only when neither band can be taken does the calibration fail. The cal bench runs that calibration in the logic itself (Verilator) on band frequencies from transistor runs of the oscillator at the three force taps, loaded as in the top level, for the 35 grid channels and for channel words through 3.20 to 3.36 GHz in 0.1 MHz steps. `make cal-crossings` runs it at all 24 crossings of process, supply (1.14 to 1.26 V, 2.375 to 2.625 V) and temperature (-40 and 125 C), and every word of the grid and of the sweep calibrates at all of them, with loop gains of 0.911 to 1.077 of nominal (run of 24a65a3, "stiquad crossing runs", section 9). Rows hold the grid and the sweep at the crossings where the tuning curves move furthest (cal_refused_hot, cal_refused_hot_low, cal_refused_cold, cal_span_hot, cal_span_hot_low, cal_span_cold). When the watch on vctrl steps the band as the die's temperature moves, the logic measures the gain on the new band again and sets the trim from it, with the loop open for about 0.53 ms, and the logic bench's temperature ramps give loop gains 3.4 to 18.8 % above nominal after the steps (row step_gain_error, missed, with the tap reading's own error as its cause).
+The calibration takes the band nearest the channel at the middle force tap, reads the gain at the expected lock point from the three taps' counts, and trims the pump for 100 uA times 80 MHz/V. Where the lock point falls outside the taps or the gain outside the trim's quotients (31 to 99 sixty-fourths of the nominal current), it tries the other band that brackets the channel once. When neither band holds the channel within its taps at a quotient the trim reaches, a band whose lock point lies at most a quarter chord past its outer tap (1/32 of vdd, half way to the watch tap) is taken with its trim, and failing that a band too flat for the trim (quotient 100 to 158) at the largest trim, with its loop gain 0.60 to 1 of nominal; only when no band can be taken does the calibration fail. The cal bench runs that calibration in the logic itself (Verilator) on band frequencies from transistor runs of the oscillator at the three force taps, loaded as in the top level, for the 35 grid channels and for channel words through 3.20 to 3.36 GHz in 0.1 MHz steps. It sweeps the range a second time on its band table with each band's chords at 0.80 about vfrc_mid, bands flatter than the transistor runs give. `make cal-crossings` runs it at all 24 crossings of process, supply (1.14 to 1.26 V, 2.375 to 2.625 V) and temperature (-40 and 125 C), and every word of the grid, of the sweep and of the sweep at 0.80 of the chords calibrates at all of them, with loop gains of 0.911 to 1.077 of nominal on the run's tables and at least 0.722 at 0.80 of the chords (run of c857039, "stiquad crossing runs", section 9). Rows hold the grid and both sweeps at the crossings where the tuning curves move furthest (cal_refused_hot, cal_refused_hot_low, cal_refused_cold, cal_span_hot, cal_span_hot_low, cal_span_cold, cal_span_hot_flat, cal_span_hot_low_flat, cal_span_cold_flat). When the watch on vctrl steps the band as the die's temperature moves, the logic measures the gain on the new band again and sets the trim from it, with the loop open for about 0.53 ms, and the logic bench's temperature ramps give loop gains 3.4 to 18.8 % above nominal after the steps (row step_gain_error, missed, with the tap reading's own error as its cause).
 
 The model bench takes the pump's gain at the loop's crossover from a run of the PFD and pump into the filter whose lead is swept at fref/64: 0.71, 0.76 and 0.71 of the DC current at typical, slow and fast, lagging 2.5 to 4.7 deg. A lead leaves charge for the next few cycles, which the swung pulse run's in-cycle reading misses. The linear loop runs each channel at the band, trim and lock point of the logic's cold start, with the comparators' 0.088 pF on vctrl and half a reference period of PFD delay. On that loop the phase margin is 50.19, 44.93 and 50.02 deg, missed at slow, the loop crosses over at 1.34 to 1.64 MHz, under the plan's 2.0 MHz (row loop_fc_low), and the jitter estimate is 1.431, 1.541 and 1.591 ps, missed at slow and fast (whole run of 252daf3). A filter placed again at the same reference spur reaches 45.5 deg at best, and trims that set every channel's gain exactly would give 46.9 deg (whole run of faea60d). On the same parts the margin falls as the loop gain rises, and without the pump's lag it would be 49.6 deg at slow, so the levers are the pump's lag at crossover and a filter placed for the real C2 and C3 at the plan's 2 MHz (`signoff/pending`, phase_margin, and design review R24).
 
