@@ -98,6 +98,9 @@ vout       out 0 pwl(0 0.6 1n 0.6)
 
 .options method=trap
 
+* KLU takes a fifth off the extracted pump's runs
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -12,6 +12,9 @@ stiquad vco bench
 .param vtop    = 1.1
 .options method=trap
 
+* KLU takes a tenth off the band runs
+.options klu
+
 * ============================================================================
 * Supplies
 * ============================================================================

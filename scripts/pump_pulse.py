@@ -156,7 +156,8 @@ cslip   slip 0 5f
 xcp     up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0
 +       cal_up frc frc_sel1 frc_sel0 vfrc_lo vfrc_mid vfrc_hi ib_cp out vdd 0 cp
 {load}
-.options method=trap
+* KLU takes a fifth off the extracted pump's runs
+.options method=trap klu
 .save v(ref) v(fb) i(vout) v(out)
 """ + control + f"""
 tran 20p {stop:.4e} 0 {step_max * 1e12:.0f}p
