@@ -112,15 +112,24 @@ model: setup layout
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-# The test command: the whole sign-off of every configuration, one after the
-# other, with the unit tests running beside them. Each runs even when another
-# fails. The unit tests write to their own log, printed once they end, because
-# their output would otherwise break into the sign-off's lines.
+# The test command: the whole sign-off of every configuration, with the unit
+# tests running beside them. Each runs even when another fails. The other
+# configurations and the unit tests write to their own logs, printed once
+# they end, because their output would otherwise break into the lines of
+# the main configuration's sign-off.
+OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 check: setup rtl layout
-	@mkdir -p build; status=0; \
+	@mkdir -p build; status=0; others=""; \
 	$(PYTHON) -m pytest -q tests > build/unit_tests.log 2>&1 & tests=$$!; \
-	for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config --out build/signoff/$$(basename $$config .toml) || status=1; \
+	for config in $(OTHER_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run $$config --out build/signoff/$$name > build/signoff_$$name.log 2>&1 & others="$$others $$!:$$name"; \
+	done; \
+	$(SIGNOFF) run $(CONFIG) --out build/signoff/$$(basename $(CONFIG) .toml) || status=1; \
+	for job in $$others; do \
+	    wait $${job%%:*} || status=1; \
+	    echo "== $${job#*:}"; cat build/signoff_$${job#*:}.log; \
 	done; \
 	wait $$tests || status=1; \
 	echo "== unit tests"; cat build/unit_tests.log; exit $$status
