@@ -402,25 +402,36 @@ def other_band_case(image):
     return case, "; ".join(details)
 
 
+def channel_under_band_17(image, name, offset, law, gain_law):
+    """One calibration offset under band 17's mid point on a bench law, with the checks that every such
+    case shares; the case, the figures and the loop gain."""
+    case = Case(name)
+    figures = run(image, cycles=260000, channel=channel_under_3300(offset), bench_law=law)
+    case.runs += 1
+    gain = loop_gain(figures, gain_law)
+    case.check(figures["cal_fail"] == 0, f"cal_fail, cause {figures['fail_cause']}")
+    case.check(settled_in_lock(figures), "not in lock at the end")
+    return case, figures, gain
+
+
+def lock_summary(figures, gain):
+    return (f"band {figures['band']}, trim {figures['trim']}, lock at {figures['vctrl_mv']} mV, "
+            f"loop gain {gain:.3f}")
+
+
 def reach_band_case(image):
     # 3.3 MHz under band 17's mid point on law 4 the gain (49 MHz/V) asks
     # for more than the trim has, and band 16 holds the channel 0.7 MHz past
     # vfrc_hi, within a quarter of its 11 MHz chord, where its gain is some
     # 89 MHz/V, so band 16 is taken with its trim
-    case = Case("reach_band")
-    figures = run(image, cycles=260000, channel=channel_under_3300(3.3e6), bench_law=4)
-    case.runs += 1
-    gain = loop_gain(figures, flat_gain)
-    case.check(figures["cal_fail"] == 0, f"cal_fail, cause {figures['fail_cause']}")
+    case, figures, gain = channel_under_band_17(image, "reach_band", 3.3e6, 4, flat_gain)
     case.check(figures["band"] == 16 and figures["trim"] < 63,
                f"band {figures['band']}, trim {figures['trim']}")
     case.check(VFRC_HI_MV < figures["vctrl_mv"] <= VFRC_HI_MV + REACH_MV,
                f"lock at {figures['vctrl_mv']} mV, not within the quarter step past vfrc_hi")
-    case.check(settled_in_lock(figures), "not in lock at the end")
     case.check(abs(gain - 1) <= GAIN_TOLERANCE,
                f"loop gain {gain:.3f} at {figures['vctrl_mv']} mV (trim {figures['trim']})")
-    return case, (f"band {figures['band']}, trim {figures['trim']}, lock at {figures['vctrl_mv']} mV, "
-                  f"loop gain {gain:.3f}")
+    return case, lock_summary(figures, gain)
 
 
 def flat_band_case(image):
@@ -428,17 +439,11 @@ def flat_band_case(image):
     # a quotient of about 137 as the logic reads it, past 127, and band 16
     # would need its lock point 5.5 MHz past vfrc_hi, beyond a quarter of
     # its 8.5 MHz chord, so band 17 is taken at the largest trim
-    case = Case("flat_band")
-    figures = run(image, cycles=260000, channel=channel_under_3300(1.0e6), bench_law=5)
-    case.runs += 1
-    gain = loop_gain(figures, flatter_gain)
-    case.check(figures["cal_fail"] == 0, f"cal_fail, cause {figures['fail_cause']}")
+    case, figures, gain = channel_under_band_17(image, "flat_band", 1.0e6, 5, flatter_gain)
     case.check((figures["band"], figures["trim"]) == (17, 63),
                f"band {figures['band']}, trim {figures['trim']}")
-    case.check(settled_in_lock(figures), "not in lock at the end")
     case.check(FLAT_GAIN_LEAST <= gain <= 1, f"loop gain {gain:.3f} at {figures['vctrl_mv']} mV")
-    return case, (f"band {figures['band']}, trim {figures['trim']}, lock at {figures['vctrl_mv']} mV, "
-                  f"loop gain {gain:.3f}")
+    return case, lock_summary(figures, gain)
 
 
 def ramp_case(image, nominal):
