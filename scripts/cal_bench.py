@@ -244,9 +244,9 @@ def band_table(setup, taps, channels, pool):
 
 def build_logic(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", "1",
-               "-O3", "-CFLAGS", "-O2", "--top-module", "cal_tb", "--Mdir", str(folder / "verilator"), "-o", "cal_tb",
-               *[str(ROOT / "rtl" / name) for name in LOGIC], str(ROOT / "benches/lib/cal_tb.sv")]
+    command = ["verilator", "--cc", "--exe", "--build", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", "1",
+               "-O3", "-CFLAGS", "-O2", "--top-module", "stiquad_logic", "--Mdir", str(folder / "verilator"),
+               "-o", "cal_tb", *[str(ROOT / "rtl" / name) for name in LOGIC], str(ROOT / "benches/lib/cal_tb.cpp")]
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / "build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
