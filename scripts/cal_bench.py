@@ -261,7 +261,7 @@ CAL_FIELDS = ("state", "cal_fail", "fail_cause", "band", "trim", "trim_valid", "
 def parse_calibration(text):
     figures = {}
     for line in text.splitlines():
-        if not line.strip() or line.startswith("- "):
+        if not line.strip():
             continue
         name, equals, value = line.partition(" = ")
         if not equals or name not in CAL_FIELDS or not re.fullmatch(r"-?\d+", value.strip()):

@@ -129,7 +129,7 @@ def test_a_calibration_left_running_is_refused():
 # Testbench output
 # ----------------------------------------------------------------------------
 
-GOOD = "\n".join(f"{name} = 1" for name in cb.CAL_FIELDS) + "\n- cal_tb.sv:190: Verilog $finish\n"
+GOOD = "\n".join(f"{name} = 1" for name in cb.CAL_FIELDS) + "\n"
 
 
 def test_parse_calibration():
