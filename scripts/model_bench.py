@@ -369,7 +369,7 @@ def tone_run(setup, trim, level, ctrim, cport, centre):
     sine about centre, and the pump node's mean over the measured cycles less level."""
     cycles, measured_cycles = pump_pulse.tone(centre)
     body = pump_pulse.deck(setup["vdd"], trim, OFFSET_CODE, level, None, CONTROL, ctrim, cport, cycles,
-                           pump_pulse.TONE_STEP_MAX)
+                           pump_pulse.TONE_STEP_MAX, pump_pulse.TONE_SOLVER)
     _, folder = ngspice(setup, "tone", body)
     table = read_named(folder / "pulse.txt")
     measured = pump_pulse.charges(table["time"], table["v(ref)"], table["v(fb)"], table["charge"], setup["vdd"],

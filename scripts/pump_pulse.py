@@ -33,12 +33,14 @@ TONE_AMPLITUDE = 0.2e-9
 TONE_WARM      = 4
 TONE_PERIODS   = 1
 
-# Time step limits. The runs about the zero lead keep 50 ps, because their
-# charge near zero moves with the time steps. The tone's gain moved by
-# 0.03 % and its lag by under 0.01 deg from 50 to 200 ps, for a fifth less
-# CPU (tone deck of the typical model bench run, KLU).
+# Step limit and solver. The runs about the zero lead keep 50 ps and the
+# default solver, because their charge near zero moves with both (KLU moved
+# the swung run's slope by 1 %). The tone's gain moved by under 0.1 % and
+# its lag by under 0.01 deg with KLU and 200 ps, for two fifths less CPU
+# (tone deck of the typical model bench run).
 STEP_MAX      = 50e-12
 TONE_STEP_MAX = 200e-12
+TONE_SOLVER   = "klu"
 
 
 # ----------------------------------------------------------------------------
@@ -97,7 +99,8 @@ def tone_gain(measured, period=TONE_CYCLES):
 RECEIVERS = ("ib_vco", "ib_qdiv", "ib_buf0", "ib_buf1", "ib_div")
 
 
-def deck(vdd, trim, offset, level, leads, control, ctrim=None, cport=None, cycles=None, step_max=STEP_MAX):
+def deck(vdd, trim, offset, level, leads, control, ctrim=None, cport=None, cycles=None, step_max=STEP_MAX,
+         solver=""):
     """PFD, lock window and pump, fed with one lead a group of cycles, or with the lead of each cycle where
     cycles is given, into the filter charged to level at ctrim, or with out held at level where no ctrim is
     given."""
@@ -156,8 +159,7 @@ cslip   slip 0 5f
 xcp     up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 offset1 offset0
 +       cal_up frc frc_sel1 frc_sel0 vfrc_lo vfrc_mid vfrc_hi ib_cp out vdd 0 cp
 {load}
-* KLU takes a fifth off the extracted pump's runs
-.options method=trap klu
+.options method=trap {solver}
 .save v(ref) v(fb) i(vout) v(out)
 """ + control + f"""
 tran 20p {stop:.4e} 0 {step_max * 1e12:.0f}p

@@ -140,12 +140,12 @@ def test_deck_takes_the_lead_of_every_cycle():
     assert "wrdata pulse.txt v(ref) v(fb) charge v(out)" in body
 
 
-def test_deck_step_limit():
+def test_deck_step_limit_and_solver():
     held = pp.deck(1.2, 37, 3, 0.55, LEADS, "\n.control\n")
     cycles, _ = pp.swing(1.2e-9)
-    tone = pp.deck(1.2, 37, 3, 0.55, None, "\n.control\n", 5, 0.23e-12, cycles, pp.TONE_STEP_MAX)
-    assert " 0 50p\n" in held and " 0 200p\n" not in held
-    assert " 0 200p\n" in tone and " 0 50p\n" not in tone
+    tone = pp.deck(1.2, 37, 3, 0.55, None, "\n.control\n", 5, 0.23e-12, cycles, pp.TONE_STEP_MAX, pp.TONE_SOLVER)
+    assert " 0 50p\n" in held and " 0 200p\n" not in held and "klu" not in held
+    assert " 0 200p\n" in tone and " 0 50p\n" not in tone and ".options method=trap klu\n" in tone
 
 
 def square(time, period=PERIOD, first=pp.FIRST):

@@ -112,10 +112,6 @@ cport   vctrl   0       {cport}
 * doubled the time points. xtrtol restores the default truncation limit.
 .options method=trap reltol=1e-3 xtrtol=7
 
-* KLU takes a tenth off this run. It can't take a .nodeset on a node that
-* has no matrix entry, so it is set only in the long transient decks.
-.options klu
-
 .control
 set wr_vecnames
 set wr_singlescale
