@@ -912,3 +912,11 @@ its state in the current tree.
      - Lock point a quarter chord past the taps; flat band to quotient 158.
      - Rows cal_span_hot_flat, cal_span_hot_low_flat, cal_span_cold_flat;
        logic bench reach_band, flat_band.
+   * - C28
+     - CI did not end 8a44037 within its 7200 s; the spec check is bound by
+       CPU and the logic bench passed its 30 minutes at a load of 17 to 19.
+     - high
+     - Cal testbench in C++, flow with padded cells, tone run with KLU at
+       200 ps, pulse and vco benches with KLU, long benches first, logic
+       time-out 60 minutes.
+     - Whole run of ab3e23e, 7695 s; ci_time listed in signoff/pending.

@@ -203,7 +203,9 @@ Each bench run takes one slot of signoff's eight. The flow runs three threads, t
 | vwatch | 0.4 | 0.4 | 0.4 | |
 | cal | | 4.7 (at -40 C) | 6.3 (at 125 C) | |
 
-Signoff starts the benches in the order of their rows, the specification's first. The vco bench holds three slots for its first 22 to 33 minutes, the loop bench's fast corner starts when the first of them ends, the flow 34 minutes in, and the pump's pulse bench, whose rows are the project's own, 44 minutes in. The flow then runs alone for the last 8 minutes. The model bench's longest run is its tone run of the PFD and pump into the filter, 68 reference cycles on the extracted pump, 9 minutes alone; its corners run near 30 minutes beside the rest, against the 60 minutes of its time-out. In the faults check the filter's R1 fault runs the model bench again at all three corners, two of them at a time, while the logic, bring-up and C1-plate faults run beside it.
+Signoff starts the benches in the order of their rows, the specification's first, then the project's own, of which the pulse and cal benches' rows stand first because their runs take 15 to 30 minutes. The mismatch runs of the cp, div and buf benches hold the slots for the first 12 minutes, so the model and loop benches start after them. The loop bench runs its settling run and its ten transistor cycles side by side, and its corners take 66 to 71 minutes beside the rest (whole run of ab3e23e). The model bench's longest run is its tone run of the PFD and pump into the filter, 68 reference cycles on the extracted pump, with KLU and a 200 ps step limit. In the faults check each of the four faults gets two cores, so the filter's R1 fault runs the model bench again in two rounds, typical and slow, then fast, while the logic, bring-up and C1-plate faults run beside it.
+
+The whole `.ci/run` on a clean clone of ab3e23e took 7695 s (spec check 5819 s, faults check 1869 s, the pump's configuration beside them) with a flow search on three cores beside it for its first 64 minutes. It ended in SIGNOFF FAIL because the logic bench passed its 30-minute time-out, now 60 minutes; every other row missed is on the pending list, and signoff/cp.toml passed. Against the whole run of 2b95b01 the cal bench's runs took half the CPU with the same figures and the flow 2374 s beside the rest. No whole run has been made of the tree with the logic bench's longer time-out and the pulse rows before the cal rows. CI did not end 8a44037 within its 7200 s (`signoff/pending`, ci_time).
 
 The whole `.ci/run` on a clean clone of 2b95b01 ended its spec check after 5113 s in SIGNOFF ERROR, because the pulse bench passed its 30-minute time-out at typical and fast on a machine about twice as slow as that of 252daf3; the cal bench's runs, each now with a second sweep on the tables at 0.80 of the chords, took 22 to 26 minutes and the flow 43. The pulse and cal benches now have 60 minutes and the flow 90, which no whole run has tried yet. Before that, the whole `.ci/run` took 3967 s (66.1 minutes: spec check 2618 s, faults check 1280 s, 718 unit tests in 171 s) on a clean clone of 252daf3, twice the 30 minutes that CI aims at (`signoff/pending`, ci_time). That commit adds the pulse bench's lock run, two noise runs to every cp bench run, and three longer temperature runs to the logic bench. On a clean clone of faea60d it took 3778 s (spec check 2485 s, faults check 1221 s). On a clean clone of 5752b0f it took 5407 s (90.1 minutes): set-up and signoff/cp.toml about 110 s, the spec check of signoff/stiquad.toml 3699 s and its faults check 1595 s, with the unit tests (630 in 324 s) beside them. `.ci/run` on a clean clone of 1811028, which adds the bench and table changes of this revision, took 5291 s (spec check 3639 s, faults check 1554 s) and gave the same figures to the last digit. Through most of the spec check every core is busy, so its length follows the CPU that its runs need, some 30 % of it in the model bench, a fifth in the loop bench and a tenth in the vco bench; in the faults check the cores are mostly idle while the model bench's runs follow one another. In the whole run of 9be394a the faults check found cold_start failing without the fault; in this run the model bench's corners took 30.1 to 33.4 minutes beside the rest of the sign-off, past its former 30-minute time-out, and locked every channel at every corner, so its time-out is now 60 minutes, and the vco bench's, whose fast corner took 32.5 minutes against 40, 60 as well.
 
