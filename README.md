@@ -319,6 +319,8 @@ Pin access runs once, in the detailed router, because the stock pass before glob
 
 The detailed router's passes are now most of the run. In the run of build/flow_h/run6 (1488 s, timing mode on) the router ended its first pass with 2,805 violations and needed four passes, and the block had 212,265 um2 of cells and 462,686 um of wire. The longer wiring of this run may come from the placement without its timing mode, which was not rerun on its own.
 
+The table above comes from the former placement. Cells are now padded by one site on each side, which the placer meets by raising the density to 0.56, and global routes are steered further off Metal2 and Metal3 (flow/fastroute.tcl), because pin access and the first passes took most of the run (failure note "CI: past its 120 minutes on a slower machine"). In a run of flow/run.sh on 3 cores the router's passes ended with 2,274, 205, 134 and 0 violations, and the flow took 1716 s of CPU against 3158 s for the former placement in the same kind of run. The whole run of ab3e23e gave setup slack 0.5566 ns, hold slack 0.0413 ns and no violation, the flow taking 2374 s beside the rest of the sign-off.
+
 The image below (doc/img/logic_layout.png, made by flow/layout_png.py from that run's 6_final.odb) shows the routed block.
 
 ![routed logic](doc/img/logic_layout.png)
