@@ -131,47 +131,34 @@ public:
     // APB
     // ------------------------------------------------------------------------
 
-    void apb_write(uint8_t address, uint32_t data)
+    uint32_t apb_transfer(uint8_t address, bool write, uint32_t data)
     {
         run_to_apb_edge();
         logic.eval();
         logic.psel   = 1;
-        logic.pwrite = 1;
+        logic.pwrite = write;
         logic.paddr  = address;
-        logic.pwdata = data;
+        if (write)
+            logic.pwdata = data;
         run_to_apb_edge();
         logic.eval();
         logic.penable = 1;
         do
             run_to_apb_edge();
         while (!logic.pready);
-        if (logic.pslverr)
+        if (write && logic.pslverr)
             fatal("APB write of %08x to %02x refused", unsigned(data), unsigned(address));
+        uint32_t read = logic.prdata;
         logic.eval();
         logic.psel    = 0;
         logic.penable = 0;
         logic.pwrite  = 0;
+        return read;
     }
 
-    uint32_t apb_read(uint8_t address)
-    {
-        run_to_apb_edge();
-        logic.eval();
-        logic.psel   = 1;
-        logic.pwrite = 0;
-        logic.paddr  = address;
-        run_to_apb_edge();
-        logic.eval();
-        logic.penable = 1;
-        do
-            run_to_apb_edge();
-        while (!logic.pready);
-        uint32_t data = logic.prdata;
-        logic.eval();
-        logic.psel    = 0;
-        logic.penable = 0;
-        return data;
-    }
+    void apb_write(uint8_t address, uint32_t data) { apb_transfer(address, true, data); }
+
+    uint32_t apb_read(uint8_t address) { return apb_transfer(address, false, 0); }
 
 private:
     std::vector<double> table;
