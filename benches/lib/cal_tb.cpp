@@ -111,21 +111,9 @@ public:
     int            cycle = 0;
 
     // @(posedge pclk) and @(posedge refclk)
-    void run_to_apb_edge()
-    {
-        do {
-            logic.eval();
-            advance();
-        } while (!apb_rose);
-    }
+    void run_to_apb_edge() { run_to_edge(apb_rose); }
 
-    void run_to_ref_edge()
-    {
-        do {
-            logic.eval();
-            advance();
-        } while (!ref_rose);
-    }
+    void run_to_ref_edge() { run_to_edge(ref_rose); }
 
     // ------------------------------------------------------------------------
     // APB
@@ -169,6 +157,14 @@ private:
     uint64_t            fb_half  = 0;
     bool                apb_rose = false;
     bool                ref_rose = false;
+
+    void run_to_edge(const bool &rose)
+    {
+        do {
+            logic.eval();
+            advance();
+        } while (!rose);
+    }
 
     void advance()
     {
