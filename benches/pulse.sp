@@ -98,7 +98,8 @@ vout       out 0 pwl(0 0.6 1n 0.6)
 
 .options method=trap
 
-* KLU takes a fifth off the extracted pump's runs
+* KLU took a quarter off a short run of the model bench's tone deck on the
+* same pump, and moved this bench's figures at typical by 0.1 % or less
 .options klu
 
 .control
